@@ -1,0 +1,126 @@
+# COIR lane interfaces
+
+The contract between the leaf blocks of the lane, the fixtures and the benches. The blocks, their duties and
+the budgets are in `architecture.md` (in the shared plan); this page fixes what the plan leaves to the
+designers: port order in SPICE, levels, code conventions, bias currents and clock timing. Every listed cell
+keeps to it, and the levels above (`cells/dq_bit.sp`, `cells/dqs_path.sp`, `cells/lane.sp`) are wired by it.
+
+## Supplies and levels
+
+| net | value | used by |
+|---|---|---|
+| `vdd` | 1.2 V (1.14 at ss, 1.26 at ff): `{vdd}` in a deck | every cell |
+| `vss` | 0 V | every cell |
+| `vddq` | 0.6 V (0.57 at ss, 0.63 at ff): `{vddq}` in a deck | `vref_ladder`, the far-end driver |
+
+Codes and enables are CMOS levels: 0 V is 0, `vdd` is 1. Every enable is active high.
+
+## Port order (SPICE)
+
+Buses are spelled MSB first, one port a bit, as `code5 code4 ... code0` for `code[5:0]`.
+
+| cell | `.subckt` line |
+|---|---|
+| pad_rx | `pad_rx pad out odt_en vdd vss` |
+| vref_ladder | `vref_ladder vddq vref code5 code4 code3 code2 code1 code0 en vss` |
+| rx_bias | `rx_bias ibias_amp ibias_dqs ibias_dly en vdd vss` |
+| rx_amp | `rx_amp dq vref outp outn ibias en cal vdd vss` |
+| dfe | `dfe inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd vss` |
+| deskew | `deskew clk_in code5 code4 code3 code2 code1 code0 clk_e clk_o vdd vss` |
+| deser2to8 | `deser2to8 de do clk_e clk_o sclk q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss` |
+| dqs_rx | `dqs_rx inp inn out ofs_en ibias en vdd vss` |
+| dqs_gate | `dqs_gate strobe_in gate_en strobe_out ofs_en bl5 bl4 bl3 bl2 bl1 bl0 vdd vss` |
+| dqs_delay | `dqs_delay in out code6 code5 code4 code3 code2 code1 code0 ibias en vdd vss` |
+| clk_div | `clk_div in rst sclk vdd vss` |
+
+`dqs_gate` has one input more than the plan's table: `bl[5:0]`, the burst length, added for the second
+review's case 3 (a gate that counts a fixed number of edges closes early in a tracking burst or late after a
+short read). See "Strobe gating" below. `deser2to8` has one output more: `wr`, the FIFO's write pulse for
+each word, made from the edge that took the word's last bit and delayed past the latest `q` load over the
+deskew range (second review, case 2: the last word of a read has no `sclk` edge to write it).
+
+## Bias currents (rx_bias)
+
+Each `ibias_*` port of `rx_bias` sources a DC current out of `rx_bias` into the consumer, which sinks it in a
+diode-connected NMOS to `vss` (the consumer's `ibias` port is that diode's drain and gate). Nominal 20 uA each
+at tt; the consumer mirrors it up to what it needs.
+
+| port | kind | consumer |
+|---|---|---|
+| `ibias_amp` | constant-gm, from an rppd reference (gain then tracks the rppd loads) | `rx_amp` |
+| `ibias_dqs` | constant-gm, from the same reference | `dqs_rx` |
+| `ibias_dly` | supply- and temperature-compensated (architecture.md, R9) | `dqs_delay` |
+
+The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Outputs settle to 1% within
+150 ns of `en` rising.
+
+## Data path levels
+
+- `pad_rx.out`: the pad after ESD; DQ sits at 0..0.38 V (driver 40 ohm from VDDQ into the 60 ohm rppd
+  termination: a long 1 is VDDQ x 60/100 = 0.36 V at tt).
+- `vref`: 0.10..0.30 V at VDDQ = 0.6 V, ratiometric to VDDQ, code 0 lowest, step <= 3.5 mV, monotonic.
+- `rx_amp.outp - outn`: differential, positive when DQ > VREF; common mode 0.65..0.90 V at every corner (R1);
+  first-order response with its pole at 320 MHz +-25% set by an rppd load and a cap_cmim.
+- `dfe`: the latch pair compares `(inp - inn)` with `v_F = vfp - vfn`, the voltage of the shared two-leg network
+  (the internal nets are named `vfp` and `vfn`, so a bench probes `v(x1.vfp)`). A decided 1 is `inp - inn > v_F`.
+  The output that falls on a decided 1 dumps its charge onto `vfp` (R2), so
+  `v_F[n] = rho v_F[n-1] + w d[n-1]` with `d = +-1` and `rho = exp(-UI/tau)`.
+  `fb_en` = 0 or `wt` = 0 opens every dump path (R7).
+- `de`, `do`: CMOS NRZ from SR latches; `de` is the latest decision of the `clk_e` latch, `do` of the `clk_o`
+  latch. A decision is valid at the SR output within 250 ps of its clock's rising edge at the slow corner.
+- `q[7:0]`: CMOS; `q7` is the first bit of the group in time, `q0` the last.
+
+## Codes
+
+| code | meaning |
+|---|---|
+| `vref_ladder.code[5:0]` | VREF, 0 lowest, 63 highest |
+| `dfe.tau[2:0]` | the network's time constant, 0 shortest; about 300..900 ps in near-geometric steps |
+| `dfe.wt[2:0]` | the dumped charge, 0 none (dump paths open), 7 largest |
+| `dfe.trim_e[5:0]`, `trim_o[5:0]` | sign-magnitude: bit 5 is the sign (1 moves the latch's threshold up, so it needs a more positive `inp - inn` to decide 1), bits 4..0 the magnitude; range >= +-40 mV, step <= 3 mV at the sampler input |
+| `deskew.code[5:0]` | per-bit clock delay, 0 shortest, monotonic |
+| `dqs_delay.code[6:0]` | strobe delay, 0 shortest, monotonic |
+| `dqs_gate.bl[5:0]` | the burst's length in BL16 units less one: 0 is one BL16 read (8 tCK of data), 63 is 64 of them (a 64-wclk tracking burst) |
+
+## Clocks and framing
+
+- UI = 625 ps at 1.6 Gb/s; tCK = 1.25 ns (DQS at 800 MHz). DQ and DQS leave the DRAM edge-aligned.
+- `dqs_rx.out` is high when DQS_t > DQS_c. `dqs_gate.strobe_out` follows it only while the gate is open.
+- `deskew.clk_e` follows `clk_in` (its rising edge is the strobe's rising edge); `clk_o` is its complement
+  (its rising edge is the strobe's falling edge), within 10 ps.
+- Each StrongARM latch evaluates while its clock is high and precharges while it is low; the `clk_e` latch
+  takes the bits sent on the strobe's rising edges (even bits), the `clk_o` latch those on its falling edges.
+- A read burst on DQS: both legs undriven (0 V) before it; a 2 tCK toggling preamble (two rising edges
+  before the first data edge, DQ undriven, 0 V, so its bits are zeros); the data, 8 tCK for each BL16; a
+  1.5 tCK postamble (one more rise and fall, then low for 0.5 tCK); then undriven again.
+- `clk_div`: `rst` is asynchronous from the logic and is released in the gap before a burst; the divider
+  takes it in the delayed-strobe domain and counts from the first delayed rising edge of the burst. The
+  preamble's two rising edges are counted as the last two states of a word, so `sclk` (strobe / 4, 200 MHz)
+  rises on the first data rising edge and on every fourth rising edge after it: a word is the 8 bits from a
+  rising edge where `sclk` rose to the falling edge three strobe periods later.
+- `deser2to8`: each group of 8 is loaded into `q` by a pulse made from the `clk_o` rising edge that took the
+  group's last bit (no edge after it is needed, R3); `q` then holds for the next 5 ns less its switching time,
+  and is stable for >= 4 ns of each 5 ns `sclk` period over the whole deskew range (R11).
+- `deser2to8.wr`: one positive pulse of at least 300 ps for each word, rising after `q` has settled and falling
+  at least 1 ns before `q` next changes; `rd_fifo` writes `q` on it, and the lane's checker reads `q` on it.
+
+## Strobe gating
+
+- `gate_en` comes from the sequencer on the 100 MHz word clock: it rises anywhere in the undriven time before
+  the preamble (up to 10 ns early) and falls after the burst.
+- While the gate is closed, `ofs_en` = 1 and `dqs_rx` reads the undriven strobe (both legs at 0 V) as low. On
+  `gate_en` the gate opens while the strobe is low, but keeps `ofs_en` = 1 until the first rising edge of the
+  strobe has passed, so noise on an undriven strobe before the preamble makes no edge (second review, case 1).
+- The gate counts the strobe's falling edges and closes, while the strobe is low, after the postamble's
+  falling edge: 2 preamble + 8 x (bl + 1) data + 1 postamble falling edges. Back-to-back reads are one burst.
+
+## Fixtures (benches/fixtures)
+
+- `channel.sp`: `.subckt channel in out` (reference ground), the RLGC ladder of controller package, board trace
+  and DRAM package, 6.0..6.5 dB insertion loss at 800 MHz in 50 ohm. One instance for each of DQ, DQS_t and
+  DQS_c.
+- `driver.sp`: `.subckt drv_far pad data en vddq`: the DRAM's output, 40 ohm to `vddq` or to ground as `data`
+  says (0..1 V control, 120 ps edges carried by the stimulus), high impedance while `en` < 0.5 V, and 250 fF of
+  pad at `pad`. Behavioural, a bench fixture only.
+- `stimulus.py`: writes the PWL sources of a run (DQ data and enable, DQS_t and DQS_c, `gate_en`, `rst`,
+  `bl`) and the list of bursts with their bits, for the lane and the benches that need the channel's strobe.
