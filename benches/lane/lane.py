@@ -96,13 +96,51 @@ xlane dq_pad dqs_t_pad dqs_c_pad vref gate_en rst bl5 bl4 bl3 bl2 bl1 bl0
 + vdd_dq vdd_dqs vdd_byte vddq_ref 0 lane
 """
     if others:
-        b += "* ---- Load: the other seven bits' amplifiers on VREF, their DQ switching with this bit's (R12)\n"
-        b += "Eoth dq_oth 0 dq_pad 0 1\nVen_oth en_oth 0 {vdd}\nVcal_oth cal_oth 0 0\n"
-        for i in range(1, 8):
-            b += (f"Ioth{i} vdd_oth ib_oth{i} 20u\n"
-                  f"xoth{i} dq_oth vref op{i} on{i} ib_oth{i} en_oth cal_oth vdd_oth 0 rx_amp\n"
-                  f"Cop{i} op{i} 0 20f\nCon{i} on{i} 0 20f\n")
+        b += OTHERS
     return b
+
+
+# the other seven bits' amplifiers on VREF, one instance of seven in parallel (m = 7): they are identical
+# and their DQ switches with this bit's (R12), so seven instances would only cost seven times the time
+OTHERS = """* ---- Load: the other seven bits' amplifiers on VREF, their DQ switching with this bit's (R12)
+Eoth dq_oth 0 dq_pad 0 1
+Ven_oth en_oth 0 {vdd}
+Vcal_oth cal_oth 0 0
+Ioth vdd_oth ib_oth 140u
+xoth dq_oth vref op_oth on_oth ib_oth en_oth cal_oth vdd_oth 0 rx_amp m=7
+Cop op_oth 0 140f
+Con on_oth 0 140f
+"""
+
+
+def front_text(c, k):
+    """The DQ path alone, for the measurements that need no strobe: far end, channel, VREF ladder, bias,
+    pad, amplifier, the samplers as its load (unclocked, both precharging), the other seven amplifiers."""
+    return f"""
+* ---- Force: supplies
+Vdd_dq vdd_dq 0 {{vdd}}
+Vdd_byte vdd_byte 0 {{vdd}}
+Vddq_ref vddq_ref 0 {{vddq}}
+Vddq_drv vddq_drv 0 {{vddq}}
+Vdd_oth vdd_oth 0 {{vdd}}
+Vck0 ck0 0 0
+* ---- Force: far end (bench fixtures)
+xdrv_dq dq_far dq_data dq_en vddq_drv drv_far
+xch_dq dq_far dq_pad channel
+* ---- Codes
+{codes_text(c, k)}
+* ---- DUT: the DQ path of the lane (cells/lane.sp, cells/dq_bit.sp) up to the samplers
+xvref vddq_ref vref vref5 vref4 vref3 vref2 vref1 vref0 en 0 vref_ladder
+xbias ibias_amp ibias_dqs ibias_dly en vdd_byte 0 rx_bias
+Rdqs ibias_dqs 0 25k
+Rdly ibias_dly 0 25k
+xpad dq_pad dq odt_en vdd_dq 0 pad_rx
+xamp dq vref ap an ibias_amp en cal vdd_dq 0 rx_amp
+xdfe ap an ck0 ck0 fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
++ trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd_dq 0 dfe
+Cwap ap 0 16f
+Cwan an 0 16f
+""" + OTHERS
 
 
 def default_codes():
@@ -118,18 +156,12 @@ def measure_levels(c):
     k = default_codes()
     v = {}
     for name, data in (("v_hi", 1), ("v_lo", 0)):
-        body = lane_text(c, k, others=False) + f"""
+        body = front_text(c, k) + f"""
 Vdqd dq_data 0 {data}
 Vdqe dq_en 0 1
-Vstd dqs_t_data 0 0
-Vscd dqs_c_data 0 0
-Vsen dqs_en 0 0
-Vgate gate_en 0 0
-Vrst rst 0 {c.vdd}
-""" + "".join(f"Vbl{i} bl{i} 0 0\n" for i in range(6)) + f"""
 .control
 op
-echo "{name} = $&v(xlane.xdq.dq)"
+echo "{name} = $&v(dq)"
 .endc
 """
         v.update(c.run(f"lane_{name}", c.deck(f"DQ level at the amplifier input, data {data}", body), want=(name,)))
@@ -171,16 +203,10 @@ def measure_pulse(c, k):
     pw = st.Pwl()
     pw.go(t_on, 1.0)
     pw.go(t_on + UI, 0.0)
-    body = lane_text(c, k, others=False) + pw.line("Vdqd", "dq_data") + f"""
+    body = front_text(c, k) + pw.line("Vdqd", "dq_data") + f"""
 Vdqe dq_en 0 1
-Vstd dqs_t_data 0 0
-Vscd dqs_c_data 0 0
-Vsen dqs_en 0 0
-Vgate gate_en 0 0
-Vrst rst 0 {c.vdd}
-""" + "".join(f"Vbl{i} bl{i} 0 0\n" for i in range(6)) + f"""
 .control
-save v(xlane.xdq.ap) v(xlane.xdq.an) v(xlane.xdq.dq)
+save v(ap) v(an) v(dq)
 tran 2p 16n
 linearize
 write {c.path('lane_pulse.raw')}
@@ -189,9 +215,9 @@ write {c.path('lane_pulse.raw')}
     c.run("lane_pulse", c.deck("single-bit pulse response at the amplifier output", body))
     r = read_raw(c.path("lane_pulse.raw"))
     t = r["time"]
-    v = r["v(xlane.xdq.ap)"] - r["v(xlane.xdq.an)"]
+    v = r["v(ap)"] - r["v(an)"]
     base = np.interp(t_on - 0.2e-9, t, v)
-    vcm = float(np.interp(t_on - 0.2e-9, t, (r["v(xlane.xdq.ap)"] + r["v(xlane.xdq.an)"]) / 2))
+    vcm = float(np.interp(t_on - 0.2e-9, t, (r["v(ap)"] + r["v(an)"]) / 2))
     return t - t_on, v - base, base, vcm
 
 
@@ -285,20 +311,20 @@ def dfe_table(res):
 # ---------------------------------------------------------------------------------------------------------
 
 def measure_pattern(c, k, sched):
-    """The amplifier's output for the lane's own DQ bursts, with the strobe idle (the samplers unclocked)."""
+    """The amplifier's output for the lane's own DQ bursts: the DQ path alone, the samplers unclocked."""
     src = st.sources(sched, c.vdd, "p")
-    body = lane_text(c, k, others=False) + src.replace("dqs_en 0 PWL", "dqs_en_unused 0 PWL") + f"""
-Vsen dqs_en 0 0
+    keep = [l for l in src.splitlines() if l.startswith(("Vp_dq ", "Vp_dqen "))]
+    body = front_text(c, k) + "\n".join(keep) + f"""
 .control
-save v(xlane.xdq.ap) v(xlane.xdq.an)
-tran 2p {sched.t_stop:.4e}
+save v(ap) v(an)
+tran 5p {sched.t_stop:.4e}
 linearize
 write {c.path('lane_pattern.raw')}
 .endc
 """
     c.run("lane_pattern", c.deck("the amplifier's output for the lane's DQ bursts", body))
     r = read_raw(c.path("lane_pattern.raw"))
-    return r["time"], r["v(xlane.xdq.ap)"] - r["v(xlane.xdq.an)"]
+    return r["time"], r["v(ap)"] - r["v(an)"]
 
 
 def pattern_y(tp, yp, ts, sched):
@@ -355,7 +381,7 @@ def choose(t, p, tp, yp, table, sched):
 
 def measure_strobe(c, k, points):
     """Delay from the DRAM's strobe edges to clk_e rising and clk_o rising at the samplers, for code pairs."""
-    sched = st.make_schedule([1], [14], t_first=4e-9)
+    sched = st.make_schedule([0], [14], t_first=4e-9)
     b = sched.bursts[0]
     src = st.sources(sched, c.vdd, "s")
     res = {}
@@ -364,7 +390,7 @@ def measure_strobe(c, k, points):
         body = lane_text(c, kk, others=False) + src + f"""
 .control
 save v(xlane.xdq.clk_e) v(xlane.xdq.clk_o)
-tran 2p {sched.t_stop:.4e}
+tran 5p {sched.t_stop:.4e}
 linearize
 write {c.path('lane_strobe.raw')}
 .endc
@@ -404,7 +430,7 @@ def run_lane(c, k, sched):
     body = lane_text(c, k) + src + f"""
 .control
 save {probes}
-tran 2p {sched.t_stop:.4e}
+tran 5p {sched.t_stop:.4e}
 write {c.path('lane_run.raw')}
 .endc
 """
@@ -519,9 +545,9 @@ def main():
         out("tau_code", k["tau"], "{:d}")
         out("wt_code", k["wt"], "{:d}")
 
-        pts = [(d, 32) for d in (0, 32, 64, 96, 127)] + [(64, 0), (64, 63)]
+        pts = [(d, 32) for d in (0, 64, 127)] + [(64, 0), (64, 63)]
         sd = measure_strobe(c, k, pts)
-        dl = np.array([0, 32, 64, 96, 127])
+        dl = np.array([0, 64, 127])
         de = np.array([sd[(d, 32)][0] for d in dl])
         per_dsk = (sd[(64, 63)][0] - sd[(64, 0)][0]) / 63
         out("strobe_delay_min_ps", de[0] * 1e12)

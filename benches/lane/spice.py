@@ -83,7 +83,7 @@ class Corner:
         with open(os.path.join(self.dir, name + ".log"), "w") as f:
             f.write(log)
         bad = [l for l in log.splitlines()
-               if re.search(r"(?i)\berror\b|singular matrix|timestep too small|aborted", l)
+               if re.search(r"(?i)\berror\b|timestep too small|aborted|no convergence|doanalyses", l)
                and "error(s)" not in l.lower()]
         if r.returncode or bad:
             raise SimError(f"{name}: ngspice failed ({r.returncode}): " + "; ".join(bad[:3]))

@@ -104,6 +104,24 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
 - `deser2to8.wr`: one positive pulse of at least 300 ps for each word, rising after `q` has settled and falling
   at least 1 ns before `q` next changes; `rd_fifo` writes `q` on it, and the lane's checker reads `q` on it.
 
+## Strobe path delay budget
+
+Each strobe edge must reach the samplers at its DQ bit's sampling instant; there is no DQ delay. Measured
+in the lane at tt (transistor pad and amplifier): the amplifier's pulse peaks about 1180 ps after the DRAM
+launches the bit, and a strobe edge crosses at the strobe pads about 520 ps after its launch, so the strobe
+path from its pads to the samplers' clocks must take about 660..760 ps at tt with dqs_delay's and deskew's
+codes inside their ranges (deskew near its middle, for the per-bit search of +-0.5 UI). Allocation at tt:
+
+| block | delay at code 0 |
+|---|---|
+| dqs_rx, pad to out | <= 150 ps |
+| dqs_gate, strobe_in to strobe_out | <= 40 ps |
+| dqs_delay, in to out | <= 80 ps |
+| deskew, clk_in to clk_e | <= 100 ps |
+| clk_div, in to sclk | <= 100 ps (the 2:8's framing window) |
+
+dqs_delay's range then covers the corners' spread of the rest.
+
 ## Strobe gating
 
 - `gate_en` comes from the sequencer on the 100 MHz word clock: it rises anywhere in the undriven time before
@@ -124,3 +142,19 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
   pad at `pad`. Behavioural, a bench fixture only.
 - `stimulus.py`: writes the PWL sources of a run (DQ data and enable, DQS_t and DQS_c, `gate_en`, `rst`,
   `bl`) and the list of bursts with their bits, for the lane and the benches that need the channel's strobe.
+
+## Rules for parts not built yet
+
+Written here so that the issue that builds each part starts from them (second review, issue 4).
+
+- `idle` and `track` (logic, case 4): idle keeps every code but is left for a tracking burst at a stated
+  longest interval (100 us, about 7 ps of strobe drift at 0.5 ps/K and 145 K/ms), and a wake after a longer
+  idle runs tracking bursts until two agree before data is released. The drift run (`make drift`) holds its
+  idle for that whole interval, and the budget carries the drift accrued over it as a timing item.
+- The offset bench (case 5): for each mismatch sample the trim is searched at 25 C with fb_en = 0, the code is
+  held, and the offset is then measured at -40 C and 105 C and after the 5% supply step; `residual_mv` is
+  the largest of these, `before_mv` the largest untrimmed offset.
+- `rd_fifo` (case 2): writes each word on `deser2to8.wr`, not on `sclk`, so the last word of a read is
+  written with no strobe edge after it.
+- `seq` (case 1 and 3): opens the gate anywhere in the undriven time before the preamble (dqs_gate holds
+  `ofs_en` until the first rising edge) and sets `bl` for each burst, back-to-back reads as one burst.
