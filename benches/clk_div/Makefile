@@ -1,0 +1,14 @@
+# clk_div bench: runs clk_div.sp through signoff at CORNER (tt, ss or ff).
+# make            -> tt
+# make CORNER=ss
+CORNER ?= tt
+
+.PHONY: sim all
+all: sim
+
+sim:
+	cd ../.. && signoff sim signoff/coir.toml clkdiv --corner $(CORNER)
+
+.PHONY: corners
+corners:
+	for c in tt ss ff; do $(MAKE) sim CORNER=$$c || exit 1; done

@@ -1,0 +1,14 @@
+# dqs_delay bench: runs dqs_delay.sp through signoff at CORNER (tt, ss or ff).
+# make            -> tt
+# make CORNER=ss
+CORNER ?= tt
+
+.PHONY: sim all
+all: sim
+
+sim:
+	cd ../.. && signoff sim signoff/coir.toml dqsdelay --corner $(CORNER)
+
+.PHONY: corners
+corners:
+	for c in tt ss ff; do $(MAKE) sim CORNER=$$c || exit 1; done
