@@ -8,7 +8,7 @@ from what it prints.
    resistance is Rac * sqrt(f / 800 MHz) from 50 MHz to 10 GHz.
 2. Dielectric. A series R-C branch has the conductance (1/R) x^2/(1+x^2), x = f/f_d: two branches at
    190 MHz and 3.5 GHz, weighted so that their conductance is omega C tan_d from 100 MHz to 6.4 GHz.
-3. Lumping. The channel as channel.sp builds it (1 mm LC cells, loss lumped every two cells, Rdc once a
+3. Lumping. The channel as channel.sp builds it (LC cells of 2 to 3 mm, loss lumped every two cells, Rdc once a
    segment) against the distributed line with the same impedance and admittance per mm (the telegrapher's
    solution, cosh/sinh of gamma l), both between 50 ohm: the difference in insertion loss and in delay.
 
@@ -49,9 +49,9 @@ def report(name, fc, w, flo, fhi, power):
 
 # ---- the channel as channel.sp builds it (segment: length in units, td a cell, z0, rac a unit, tan_d, Rdc)
 SEGMENTS = [  # DRAM side first
-    ("DRAM package", 2, 6.2e-12, 45.0, 3.47, 0.01, 0.18),
-    ("board", 25, 6.67e-12, 50.0, 2.89, 0.02, 0.64),
-    ("controller package", 3, 6.2e-12, 45.0, 3.47, 0.01, 0.28),
+    ("DRAM package", 1, 12.4e-12, 45.0, 6.94, 0.01, 0.18),
+    ("board", 8, 20.84e-12, 50.0, 9.031, 0.02, 0.64),
+    ("controller package", 1, 18.6e-12, 45.0, 10.41, 0.01, 0.28),
 ]
 
 
@@ -112,7 +112,7 @@ def distributed(f, ws, wd):
     parts = []
     for _, n, td, z0, rac, tand, rdc in SEGMENTS:
         zs, yd, cfix = unit_parts(f, td, z0, rac, tand, ws, wd)
-        zu = 2j * w * z0 * td + zs + rdc / n  # per unit (2 mm), Rdc spread along the segment
+        zu = 2j * w * z0 * td + zs + rdc / n  # per unit (two cells), Rdc spread along the segment
         yu = 1j * w * (cfix[0] + cfix[1]) + yd[0] + yd[1]
         gl = np.sqrt(zu * yu) * n  # gamma x length
         zc = np.sqrt(zu / yu)

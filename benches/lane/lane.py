@@ -14,11 +14,20 @@ It measures at the corner what the codes need, then runs the whole lane with tho
               about the samplers' threshold over those bursts, v_F by the IIR recursion with each code's
               w and rho (bursts start after gaps of zeros, so this traffic's eye is not symmetric, and the
               amplifier is not linear at full swing: the bursts themselves are simulated).
-  5. strobe   the strobe path's delay, DRAM edge to clk_e at the samplers, for dqs_delay and deskew codes;
-              dqs_delay and deskew are set so the strobe lands on the chosen sampling instant.
+  5. strobe   the samplers' aperture (how long after its clock's crossing a latch takes its input), and
+              the strobe path's delay, DRAM edge to clk_e at the samplers, for dqs_delay and deskew codes;
+              each bit is taken by the strobe edge sent one UI before it (docs/interfaces.md, "Clocks and
+              framing"), so dqs_delay and deskew are set for a path delay of one UI plus the chosen
+              sampling instant less the aperture.
   6. lane     the whole lane with those codes: PRBS7 in read bursts with gaps, preambles and postambles
               (benches/fixtures/stimulus.py), the gate opened on the word clock's grid, the other seven
-              bits' amplifier inputs switching on VREF with this one (R12).
+              bits' amplifier inputs switching on VREF with this one (R12). The bursts run as
+              COIR_LANE_JOBS transients side by side (3: bursts 1-5, 6-10, 11-15), each from its own
+              operating point; a gap of 14..18 ns, with the gate closed and the clocks stopped, lies before
+              every burst in either arrangement.
+
+Steps 2 to 5 are independent and run side by side too; COIR_LANE_JOBS (default 3) bounds the ngspice
+processes, each one thread.
 
 It prints, at every corner, even when the lane fails:
   errors             bits that differ, compared as aligned words read on each wr pulse against what was sent;
@@ -49,6 +58,8 @@ import stimulus as st  # noqa: E402
 
 UI = st.UI
 NBURSTS = int(os.environ.get("COIR_LANE_BURSTS", "15"))   # 15 bursts, one of them two reads back to back
+JOBS = int(os.environ.get("COIR_LANE_JOBS", "3"))          # ngspice runs at a time, each one thread
+PRE = 3      # sampler decisions in a burst before its first data bit (preamble edges r1, f1, r2)
 
 
 def out(name, value, fmt="{:.4g}"):
@@ -207,7 +218,7 @@ def measure_pulse(c, k):
 Vdqe dq_en 0 1
 .control
 save v(ap) v(an) v(dq)
-tran 2p 16n
+tran 2p 16n 0 5p
 linearize
 write {c.path('lane_pulse.raw')}
 .endc
@@ -225,15 +236,79 @@ write {c.path('lane_pulse.raw')}
 # 3. the sampler pair's feedback, for each tau and wt code
 # ---------------------------------------------------------------------------------------------------------
 
+def dfe_alone(c, vcm, din, clk_e, clk_o, tau, wt, fb, t_stop, raw):
+    """The sampler pair alone: input vd (differential, about vcm) through 2 kohm a side, ideal clocks."""
+    return din.line("Vd", "vd") + f"""
+Vcm cmn 0 {vcm}
+Ep inp_s cmn vd 0 0.5
+En inn_s cmn vd 0 -0.5
+Rp inp_s inp 2k
+Rn inn_s inn 2k
+Vce clk_e 0 {clk_e}
+Vco clk_o 0 {clk_o}
+Vdd vdd 0 {{vdd}}
+Vfb fb_en 0 {c.vdd if fb else 0}
+{code_sources("tau", 3, tau, c.vdd)}{code_sources("wt", 3, wt, c.vdd)}{code_sources("te", 6, 0, c.vdd)}{code_sources("to", 6, 0, c.vdd)}
+xd inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
+Cde de 0 5f
+Cdo do 0 5f
+.control
+save v(xd.vfp) v(xd.vfn) v(clk_e) v(clk_o) v(de) v(do)
+tran 2p {t_stop:.4e} 0 10p
+linearize
+write {c.path(raw)}
+.endc
+"""
+
+
+def measure_aperture(c, vcm):
+    """The samplers' aperture: how long after its clock's crossing a latch takes its input.
+
+    Feedback off. Before each of a row of clock edges the input sits at -100 mV; it steps to +100 mV at
+    a delay d after the edge (d from -120 to +160 ps, 20 ps apart, 20 ps steps) and returns 300 ps later.
+    A latch that samples before the step decides 0, after it 1; the aperture is where the decisions turn,
+    interpolated between the two delays that bracket it.
+    """
+    t_start = 2e-9
+    delays = [(-120 + 20 * i) * 1e-12 for i in range(15)]
+    lead = 4
+    din = st.Pwl(-0.1)
+    for i, d in enumerate(delays):
+        te = t_start + (lead + i) * UI
+        din.go(te + d, 0.1, 20e-12)
+        din.go(te + d + 300e-12, -0.1, 20e-12)
+    clk_e = f"PULSE(0 {c.vdd} {t_start} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
+    clk_o = f"PULSE(0 {c.vdd} {t_start + UI:.4e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
+    t_stop = t_start + (lead + len(delays) + 2) * UI
+    c.run("lane_aperture", c.deck("sampler aperture", dfe_alone(c, vcm, din, clk_e, clk_o, 4, 0, 0, t_stop,
+                                                                 "lane_aperture.raw"), levels=False))
+    r = read_raw(c.path("lane_aperture.raw"))
+    t = r["time"]
+    got = []
+    for i, d in enumerate(delays):
+        te = t_start + (lead + i) * UI
+        wave = r["v(de)"] if (lead + i) % 2 == 0 else r["v(do)"]
+        got.append(int(np.interp(te + 0.9 * UI, t, wave) > c.vdd / 2))
+    # a step before the sampling instant is taken (1), a step after it is not (0): 1s first, then 0s
+    if got[0] != 1 or got[-1] != 0:
+        raise SimError(f"aperture: the decisions did not turn over {delays[0] * 1e12:.0f}.."
+                       f"{delays[-1] * 1e12:.0f} ps ({got})")
+    i0 = got.index(0)
+    if any(got[i0:]):
+        raise SimError(f"aperture: the decisions turned more than once ({got})")
+    # delays count from the start of the clock's 40 ps ramp; it crosses vdd/2 20 ps later
+    return (delays[i0 - 1] + delays[i0]) / 2 - 20e-12, got
+
+
 def measure_dfe(c, vcm):
     """w and rho of the feedback for each tau code (wt 4) and each wt code (tau 4).
 
-    The pair decides 0s for 24 UI, one 1, then 0s (input +-400 mV, beyond any feedback, through 2 kohm
+    The pair decides 0s for 14 UI, one 1, then 0s (input +-400 mV, beyond any feedback, through 2 kohm
     each, about the amplifier's output resistance). v_F is read just before each decision; its deviation
     from the long-zero level after the 1 is 2w, then 2w rho, 2w rho^2: rho is the least-squares slope of
     log(deviation) over the first four.
     """
-    n0, n_after = 24, 6
+    n0, n_after = 14, 6
     bits = [0] * n0 + [1] + [0] * n_after
     t_start = 2e-9
     din = st.Pwl(-0.15)
@@ -243,31 +318,14 @@ def measure_dfe(c, vcm):
     clk_o = f"PULSE(0 {c.vdd} {t_start + UI:.4e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
     t_stop = t_start + (len(bits) + 1) * UI
     runs = [(tau, 4) for tau in range(8)] + [(4, wt) for wt in range(8) if wt != 4]
+    jobs = [(f"lane_dfe_t{tau}_w{wt}",
+             c.deck(f"DFE feedback, tau {tau}, wt {wt}",
+                    dfe_alone(c, vcm, din, clk_e, clk_o, tau, wt, 1, t_stop, f"lane_dfe_t{tau}_w{wt}.raw"),
+                    levels=False), ()) for tau, wt in runs]
+    c.run_many(jobs, JOBS)
     res = {}
     for tau, wt in runs:
-        body = din.line("Vd", "vd") + f"""
-Vcm cmn 0 {vcm}
-Ep inp_s cmn vd 0 0.5
-En inn_s cmn vd 0 -0.5
-Rp inp_s inp 2k
-Rn inn_s inn 2k
-Vce clk_e 0 {clk_e}
-Vco clk_o 0 {clk_o}
-Vdd vdd 0 {{vdd}}
-Vfb fb_en 0 {c.vdd}
-{code_sources("tau", 3, tau, c.vdd)}{code_sources("wt", 3, wt, c.vdd)}{code_sources("te", 6, 0, c.vdd)}{code_sources("to", 6, 0, c.vdd)}
-xd inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
-Cde de 0 5f
-Cdo do 0 5f
-.control
-save v(xd.vfp) v(xd.vfn) v(clk_e) v(clk_o) v(de) v(do)
-tran 2p {t_stop:.4e}
-linearize
-write {c.path('lane_dfe.raw')}
-.endc
-"""
-        c.run(f"lane_dfe_t{tau}_w{wt}", c.deck(f"DFE feedback, tau {tau}, wt {wt}", body, levels=False))
-        r = read_raw(c.path("lane_dfe.raw"))
+        r = read_raw(c.path(f"lane_dfe_t{tau}_w{wt}.raw"))
         t = r["time"]
         vf = r["v(xd.vfp)"] - r["v(xd.vfn)"]
         # decision instants: clock edges, alternating e and o, one per bit
@@ -284,11 +342,9 @@ write {c.path('lane_dfe.raw')}
         else:
             rho = 0.0
         # the decisions themselves: de after even bits, do after odd
-        de = r["v(de)"]
-        dq = r["v(do)"]
         got = []
         for i, x in enumerate(te):
-            wave = de if i % 2 == 0 else dq
+            wave = r["v(de)"] if i % 2 == 0 else r["v(do)"]
             got.append(int(np.interp(x + UI * 0.9, t, wave) > c.vdd / 2))
         res[(tau, wt)] = dict(w=w, rho=rho, ok=(got == bits))
     return res
@@ -317,7 +373,7 @@ def measure_pattern(c, k, sched):
     body = front_text(c, k) + "\n".join(keep) + f"""
 .control
 save v(ap) v(an)
-tran 5p {sched.t_stop:.4e}
+tran 5p {sched.t_stop:.4e} 0 20p
 linearize
 write {c.path('lane_pattern.raw')}
 .endc
@@ -330,13 +386,13 @@ write {c.path('lane_pattern.raw')}
 def pattern_y(tp, yp, ts, sched):
     """The amplifier's output at every decision of the lane's bursts if each is sampled ts after its launch.
 
-    Returns, a burst at a time, the preamble's four decisions (zeros: DQ undriven) and the data's, with the
-    bits and the time of the first.
+    Returns, a burst at a time, the preamble's three decisions before the first data bit (clk_o on r1,
+    clk_e on f1, clk_o on r2; zeros: DQ undriven) and the data's, with the bits and the time of the first.
     """
     out = []
     for b in sched.bursts:
-        bits = [0, 0, 0, 0] + list(b.bits)
-        tn = b.r3 + (np.arange(len(bits)) - 4) * UI
+        bits = [0] * PRE + list(b.bits)
+        tn = b.r3 + (np.arange(len(bits)) - PRE) * UI
         out.append((bits, np.interp(tn + ts, tp, yp), tn[0]))
     return out
 
@@ -354,7 +410,7 @@ def pattern_margin(ys, w, rho):
         if t_prev is not None and rho > 0:
             vf *= rho ** ((t_first - t_prev) / UI)
         for n, bit in enumerate(bits):
-            if n >= 4:
+            if n >= PRE:
                 x = y[n] - vf
                 worst = min(worst, x if bit else -x)
             vf = rho * vf + w * (1 if bit else -1)
@@ -379,42 +435,131 @@ def choose(t, p, tp, yp, table, sched):
 # 5. strobe path delay
 # ---------------------------------------------------------------------------------------------------------
 
-def measure_strobe(c, k, points):
-    """Delay from the DRAM's strobe edges to clk_e rising and clk_o rising at the samplers, for code pairs."""
-    sched = st.make_schedule([0], [14], t_first=4e-9)
-    b = sched.bursts[0]
+def strobe_text(c, k):
+    """The strobe path alone, for its delay: far end and channels of DQS_t and DQS_c, the bias, the byte's
+    strobe path (cells/dqs_path.sp) with the lane's load on clk_out, and one bit's deskew whose two outputs
+    carry that bit's clock loads (a latch's clock, about 65 fF, and the 2:8's inputs, as in measure_deskew).
+    The DQ bit's samplers and 2:8 are left out: they cost most of the lane's simulation time and only load
+    these clocks."""
+    return f"""
+* ---- Force: supplies
+Vdd_dqs vdd_dqs 0 {{vdd}}
+Vdd_byte vdd_byte 0 {{vdd}}
+Vddq_drv vddq_drv 0 {{vddq}}
+* ---- Force: far end (bench fixtures)
+xdrv_t dqst_far dqs_t_data dqs_en vddq_drv drv_far
+xch_t dqst_far dqs_t_pad channel
+xdrv_c dqsc_far dqs_c_data dqs_en vddq_drv drv_far
+xch_c dqsc_far dqs_c_pad channel
+* ---- Codes
+{code_sources("dsk", 6, k["dsk"], c.vdd)}Vodt odt_en 0 {c.vdd}
+Ven en 0 {c.vdd}
+* ---- DUT: the strobe path of the lane (cells/lane.sp, cells/dqs_path.sp) and one bit's deskew
+xbias ibias_amp ibias_dqs ibias_dly en vdd_byte 0 rx_bias
+Ramp ibias_amp 0 25k
+xdqs dqs_t_pad dqs_c_pad ibias_dqs ibias_dly gate_en rst bl5 bl4 bl3 bl2 bl1 bl0
++ dly6 dly5 dly4 dly3 dly2 dly1 dly0 odt_en en clk_out sclk vdd_dqs 0 dqs_path
+Ccko clk_out 0 190f
+Cskl sclk 0 160f
+xdsk clk_out dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 ck_o ck_e vdd_dqs 0 deskew
+Cce ck_e 0 70f
+Cco ck_o 0 70f
+"""
+
+
+def measure_strobe(c, k, dlys):
+    """Delay from the DRAM's strobe edges to clk_e rising and clk_o rising at the samplers, deskew at code
+    k["dsk"], for each dqs_delay code of dlys: one transient, one BL16 read for each code, the code set in
+    the gap before its read while the gate is closed.
+
+    clk_e rises on the delayed strobe's falling edges (f1, f2, ... f11), clk_o on its rising edges (r1 ...
+    r11); bit 0 is taken on f2, launched one UI before it, and odd bit m on the rising edge launched one
+    UI before it. The delay is averaged over the edges that take the data's bits.
+    """
+    sched = st.make_schedule([0] * len(dlys), [12], t_first=4e-9)
     src = st.sources(sched, c.vdd, "s")
-    res = {}
-    for dly, dsk in points:
-        kk = dict(k, dly=dly, dsk=dsk)
-        body = lane_text(c, kk, others=False) + src + f"""
+    keep = "\n".join(l for l in src.splitlines() if not l.startswith(("Vs_dq ", "Vs_dqen ")))
+    bits = [st.Pwl() for _ in range(7)]
+    for b, dly in zip(sched.bursts, dlys):
+        for i in range(7):
+            bits[i].go(b.t_gate - 1e-9, c.vdd if (dly >> i) & 1 else 0.0, 50e-12)
+    codes = "".join(bits[i].line(f"Vdly{i}", f"dly{i}") for i in range(7))
+    body = strobe_text(c, k) + keep + "\n" + codes + f"""
 .control
-save v(xlane.xdq.clk_e) v(xlane.xdq.clk_o)
-tran 5p {sched.t_stop:.4e}
-linearize
+save v(ck_e) v(ck_o)
+tran 5p {sched.t_stop:.4e} 0 20p
 write {c.path('lane_strobe.raw')}
 .endc
 """
-        c.run(f"lane_strobe_{dly}_{dsk}", c.deck(f"strobe delay, dqs_delay {dly}, deskew {dsk}", body,
-                                                   params=beh_params(dly, dsk)))
-        r = read_raw(c.path("lane_strobe.raw"))
-        t = r["time"]
+    beh = f"beh_dly_td={100 + 6 * dlys[0]}p beh_dsk_td={60 + 8 * k['dsk']}p"
+    c.run("lane_strobe", c.deck("strobe path delay at dqs_delay codes " + " ".join(map(str, dlys)), body,
+                                params=beh))
+    r = read_raw(c.path("lane_strobe.raw"))
+    t = r["time"]
+    ce = crossings(t, r["v(ck_e)"], c.vdd / 2)
+    co = crossings(t, r["v(ck_o)"], c.vdd / 2)
+    res = {}
+    for j, (b, dly) in enumerate(zip(sched.bursts, dlys)):
+        lo = b.t_gate
+        hi = sched.bursts[j + 1].t_gate if j + 1 < len(dlys) else t[-1] + 1
+        e = ce[(ce >= lo) & (ce < hi)]
+        o = co[(co >= lo) & (co < hi)]
         n = len(b.bits)
-        ce = crossings(t, r["v(xlane.xdq.clk_e)"], c.vdd / 2)
-        co = crossings(t, r["v(xlane.xdq.clk_o)"], c.vdd / 2)
-        launch_e = b.r3 + np.arange(0, n, 2) * UI       # strobe rising edges of the data
-        launch_o = b.r3 + np.arange(1, n, 2) * UI
-        if len(ce) != n // 2 + 3 or len(co) != n // 2 + 3:
-            raise SimError(f"strobe path at dqs_delay {dly}, deskew {dsk}: {len(ce)} clk_e and {len(co)} "
+        if len(e) != n // 2 + 3 or len(o) != n // 2 + 3:
+            raise SimError(f"strobe path at dqs_delay {dly}, deskew {k['dsk']}: {len(e)} clk_e and {len(o)} "
                            f"clk_o edges where {n // 2 + 3} were sent")
-        d_e = np.mean(ce[2:2 + n // 2] - launch_e)
-        d_o = np.mean(co[2:2 + n // 2] - launch_o)
-        res[(dly, dsk)] = (d_e, d_o)
+        launch_e = b.r3 + np.arange(-1, n - 1, 2) * UI  # falling edges f2 .. f9, one UI before the even bits
+        launch_o = b.r3 + np.arange(0, n, 2) * UI       # rising edges r3 .. r10, one UI before the odd bits
+        res[dly] = (float(np.mean(e[1:1 + n // 2] - launch_e)), float(np.mean(o[2:2 + n // 2] - launch_o)))
     return res
 
 
+def measure_deskew(c):
+    """Delay of this bit's deskew at every code, less that at code 32 (one transient): from clk_in's falling
+    edge to the rise of its complement output, which is the samplers' clk_e (cells/dq_bit.sp).
+
+    The code steps once every two clock periods, while the clock is low; both outputs carry the lane's
+    loads (a latch's clock, about 65 fF, and the 2:8's inputs).
+    """
+    if "deskew" in c.behavioural:
+        return np.array([8e-12 * (code - 32) for code in range(64)])
+    t0, per = 1e-9, 2 * UI
+    seg = 2 * per
+    bits = [st.Pwl() for _ in range(6)]
+    for code in range(64):
+        for b in range(6):
+            bits[5 - b].go(t0 + code * seg - 0.3e-9, c.vdd if (code >> b) & 1 else 0.0, 20e-12)
+    t_stop = t0 + 64 * seg + 0.5e-9
+    body = "".join(bits[5 - b].line(f"Vk{b}", f"k{b}") for b in range(6)) + f"""
+Vdd vdd 0 {{vdd}}
+Vck ck 0 PULSE(0 {c.vdd} {t0} 40p 40p {UI - 40e-12:.4e} {per:.4e})
+xd ck k5 k4 k3 k2 k1 k0 clk_e clk_o vdd 0 deskew
+Ce clk_e 0 70f
+Co clk_o 0 70f
+.control
+save v(ck) v(clk_o)
+tran 5p {t_stop:.4e} 0 10p
+write {c.path('lane_deskew.raw')}
+.endc
+"""
+    c.run("lane_deskew", c.deck("deskew delay at every code", body, levels=False))
+    r = read_raw(c.path("lane_deskew.raw"))
+    t = r["time"]
+    co = crossings(t, r["v(clk_o)"], c.vdd / 2)
+    d = []
+    for code in range(64):
+        tin = t0 + code * seg + per + UI              # the segment's second falling edge
+        after = co[co > tin]
+        if not len(after):
+            raise SimError(f"deskew: no complement edge at code {code}")
+        d.append(after[0] - tin)
+    d = np.array(d)
+    return d - d[32]
+
+
 def beh_params(dly, dsk):
-    """Delays of the stand-ins of dqs_delay and deskew (used only when they are behavioural)."""
+    """Delays of the stand-ins of dqs_delay and deskew (used only when they are behavioural; the deskew's
+    matches measure_deskew's line for a stand-in)."""
     return f"beh_dly_td={100 + 6 * dly}p beh_dsk_td={60 + 8 * dsk}p"
 
 
@@ -422,20 +567,40 @@ def beh_params(dly, dsk):
 # 6. the lane
 # ---------------------------------------------------------------------------------------------------------
 
-def run_lane(c, k, sched):
-    src = st.sources(sched, c.vdd, "lane")
+def segments(sched, n):
+    """The schedule's bursts in n consecutive groups, each moved to start 12 ns into a run of its own."""
+    import copy
+    per = -(-len(sched.bursts) // n)
+    out = []
+    for i in range(0, len(sched.bursts), per):
+        group = [copy.copy(b) for b in sched.bursts[i:i + per]]
+        dt = group[0].t0 - 12e-9
+        for b in group:
+            b.t0 -= dt
+            b.t_gate -= dt
+            b.t_end -= dt
+        out.append(st.Schedule(bursts=group, t_stop=group[-1].t_end + 6e-9))
+    return out
+
+
+def run_lane(c, k, parts):
+    """The whole lane, one transient for each part of the schedule, JOBS at a time; returns their raws."""
     probes = ("v(xlane.xdq.ap) v(xlane.xdq.an) v(xlane.xdq.xdfe.vfp) v(xlane.xdq.xdfe.vfn) "
               "v(xlane.xdq.clk_e) v(xlane.xdq.clk_o) v(wr) " + " ".join(f"v(q{i})" for i in range(8)) +
               " i(vdd_dq) i(vdd_dqs) i(vdd_byte) i(vddq_ref)")
-    body = lane_text(c, k) + src + f"""
+    jobs = []
+    for j, part in enumerate(parts):
+        body = lane_text(c, k) + st.sources(part, c.vdd, "lane") + f"""
 .control
 save {probes}
-tran 5p {sched.t_stop:.4e}
-write {c.path('lane_run.raw')}
+tran 5p {part.t_stop:.4e} 0 20p
+write {c.path(f'lane_run{j}.raw')}
 .endc
 """
-    c.run("lane_run", c.deck("the lane: PRBS7 in read bursts", body, params=beh_params(k["dly"], k["dsk"])))
-    return read_raw(c.path("lane_run.raw"))
+        jobs.append((f"lane_run{j}", c.deck(f"the lane: PRBS7 in read bursts, part {j + 1} of {len(parts)}", body,
+                                            params=beh_params(k["dly"], k["dsk"])), ()))
+    c.run_many(jobs, JOBS)
+    return [read_raw(c.path(f"lane_run{j}.raw")) for j in range(len(parts))]
 
 
 def check(c, r, sched):
@@ -457,6 +622,7 @@ def check(c, r, sched):
     co = crossings(t, r["v(xlane.xdq.clk_o)"], half)
     ones, zeros = [], []
     lost_edges = 0
+    placed = []              # the strobe path's delay in the lane: f2 .. f9 to the samplers' clk_e
     bursts = sched.bursts
     for j, b in enumerate(bursts):
         lo = b.t0
@@ -470,19 +636,19 @@ def check(c, r, sched):
             else:
                 errors += 8
         errors += 8 * max(0, len(got) - len(want))
-        # sampling instants: clk_e edges R1 R2 (preamble) then the even data bits; clk_o likewise
+        # sampling instants: clk_e (f1, then f2 .. for the even data bits), clk_o (r1 r2, then r3 .. for the
+        # odd data bits)
         e = ce[(ce >= lo) & (ce < hi)]
         o = co[(co >= lo) & (co < hi)]
         n = len(b.bits)
-        if len(e) < 2 + n // 2 or len(o) < 2 + n // 2:
+        if len(e) < 1 + n // 2 or len(o) < 2 + n // 2:
             lost_edges += 1
             continue
+        placed += list(e[1:1 + n // 2] - (b.r3 + np.arange(-1, n - 1, 2) * UI))
         for m in range(n):
-            ts = e[2 + m // 2] if m % 2 == 0 else o[2 + m // 2]
+            ts = e[1 + m // 2] if m % 2 == 0 else o[2 + m // 2]
             x = np.interp(ts, t, diff) - np.interp(ts, t, vf)
             (ones if b.bits[m] else zeros).append(x)
-    eye = (min(ones) - max(zeros)) if ones and zeros else float("nan")
-    centre = (min(ones) + max(zeros)) / 2 if ones and zeros else float("nan")
     # energy while each burst's data pass the samplers: from its first to past its last sampling instant
     p = c.vdd * (-r["i(vdd_dq)"] - r["i(vdd_dqs)"] - r["i(vdd_byte)"]) + c.vddq * (-r["i(vddq_ref)"])
     energy = 0.0
@@ -491,16 +657,30 @@ def check(c, r, sched):
         lo = b.t0
         hi = bursts[j + 1].t0 if j + 1 < len(bursts) else t[-1] + 1
         e = ce[(ce >= lo) & (ce < hi)]
-        if len(e) < 3:
+        if len(e) < 2:
             continue
-        t_a = e[2] - UI / 2
+        t_a = e[1] - UI / 2
         t_b = t_a + len(b.bits) * UI
         sel = (t >= t_a) & (t <= t_b)
         ts_, ps_ = t[sel], p[sel]
         energy += float(np.sum((ps_[1:] + ps_[:-1]) / 2 * np.diff(ts_)))
         nb += len(b.bits)
-    return dict(errors=errors, bits=bits, eye=eye, centre=centre, words=len(words), lost_edges=lost_edges,
-                energy=energy / nb if nb else float("nan"))
+    return dict(errors=errors, bits=bits, ones=ones, zeros=zeros, words=len(words), lost_edges=lost_edges,
+                energy=energy, energy_bits=nb, placed=placed)
+
+
+def combine(results):
+    """The parts' checks as one: counts and energy add, the eye is taken over every compared bit."""
+    tot = {key: sum(r[key] for r in results) for key in ("errors", "bits", "words", "lost_edges", "energy",
+                                                          "energy_bits")}
+    ones = [x for r in results for x in r["ones"]]
+    zeros = [x for r in results for x in r["zeros"]]
+    tot["eye"] = (min(ones) - max(zeros)) if ones and zeros else float("nan")
+    tot["centre"] = (min(ones) + max(zeros)) / 2 if ones and zeros else float("nan")
+    tot["energy"] = tot["energy"] / tot["energy_bits"] if tot["energy_bits"] else float("nan")
+    placed = [x for r in results for x in r["placed"]]
+    tot["placed"] = float(np.mean(placed)) if placed else float("nan")
+    return tot
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -529,7 +709,22 @@ def main():
         out("amp_vcm_v", vcm)
         out("pulse_peak_mv", float(np.max(p)) * 1e3)
 
-        fb = measure_dfe(c, vcm)
+        # the measurements below are independent: run side by side, COIR_LANE_JOBS ngspice runs at a time
+        from concurrent.futures import ThreadPoolExecutor
+        sched = st.make_schedule(([0] * 7 + [1] + [0] * 7)[:NBURSTS], [14, 16, 18])
+        dlys = (0, 32, 64, 96, 127)
+        with ThreadPoolExecutor(max_workers=5) as pool:
+            f_ap = pool.submit(measure_aperture, c, vcm)
+            f_fb = pool.submit(measure_dfe, c, vcm)
+            f_pat = pool.submit(measure_pattern, c, k, sched)
+            f_dsk = pool.submit(measure_deskew, c)
+            f_sd = pool.submit(measure_strobe, c, dict(k, dsk=32), dlys)
+            aperture, _ = f_ap.result()
+            fb = f_fb.result()
+            tp, yp = f_pat.result()
+            dsk_curve = f_dsk.result()
+            sd = f_sd.result()
+        out("aperture_ps", aperture * 1e12)
         for tau in range(8):
             out(f"dfe_rho_t{tau}", fb[(tau, 4)]["rho"])
         for wt in range(8):
@@ -537,36 +732,36 @@ def main():
         bad = [f"tau {a} wt {b}" for (a, b), v in fb.items() if not v["ok"]]
         if bad:
             print("# the DFE bench decided other than it was driven at: " + ", ".join(bad), flush=True)
-        sched = st.make_schedule(([0] * 7 + [1] + [0] * 7)[:NBURSTS], [14, 16, 18])
-        tp, yp = measure_pattern(c, k, sched)
         margin, ts, (k["tau"], k["wt"]) = choose(t, p, tp, yp, dfe_table(fb), sched)
         out("pattern_margin_mv", margin * 1e3)
         out("t_sample_ps", ts * 1e12)
         out("tau_code", k["tau"], "{:d}")
         out("wt_code", k["wt"], "{:d}")
 
-        pts = [(d, 32) for d in (0, 64, 127)] + [(64, 0), (64, 63)]
-        sd = measure_strobe(c, k, pts)
-        dl = np.array([0, 64, 127])
-        de = np.array([sd[(d, 32)][0] for d in dl])
-        per_dsk = (sd[(64, 63)][0] - sd[(64, 0)][0]) / 63
+        out("dsk_range_ps", (dsk_curve[63] - dsk_curve[0]) * 1e12)
+        dl = np.array(dlys)
+        de = np.array([sd[d][0] for d in dl])
         out("strobe_delay_min_ps", de[0] * 1e12)
         out("strobe_delay_max_ps", de[-1] * 1e12)
         out("dly_step_ps", float(np.mean(np.diff(de) / np.diff(dl))) * 1e12)
-        out("dsk_step_ps", per_dsk * 1e12)
         fine = np.interp(np.arange(128), dl, de)
-        k["dly"] = int(np.argmin(np.abs(fine - ts)))
-        rest = ts - fine[k["dly"]]
-        k["dsk"] = int(np.clip(round(32 + rest / per_dsk), 0, 63)) if per_dsk > 0 else 32
+        # the edge sent one UI before the bit, its clock leading the sampling instant by the aperture
+        t_clk = ts - aperture + UI
+        k["dly"] = int(np.argmin(np.abs(fine - t_clk)))
+        rest = t_clk - fine[k["dly"]]
+        k["dsk"] = int(np.argmin(np.abs(dsk_curve - rest)))
         out("dly_code", k["dly"], "{:d}")
         out("dsk_code", k["dsk"], "{:d}")
-        out("strobe_spacing_err_ps", (sd[(64, 32)][1] - sd[(64, 32)][0]) * 1e12)
+        out("strobe_spacing_err_ps", (sd[64][1] - sd[64][0]) * 1e12)
+        out("strobe_delay_target_ps", t_clk * 1e12)
 
-        r = run_lane(c, k, sched)
-        res = check(c, r, sched)
+        parts = segments(sched, JOBS)
+        raws = run_lane(c, k, parts)
+        res = combine([check(c, r, part) for r, part in zip(raws, parts)])
     except SimError as e:
         print(f"lane: a simulation did not run: {e}", file=sys.stderr, flush=True)
         return 1
+    out("strobe_delay_lane_ps", res["placed"] * 1e12)
     out("words_read", res["words"], "{:d}")
     out("bursts_missing_edges", res["lost_edges"], "{:d}")
     out("errors", res["errors"], "{:d}")

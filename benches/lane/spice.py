@@ -41,6 +41,8 @@ class Corner:
             raise SimError("COIR_BEHAVIOURAL names no leaf block: " + ", ".join(unknown))
         self.cells = self._cells(env["SIGNOFF_NETLIST"])
         self._spiceinit()
+        import threading
+        self.slots = threading.BoundedSemaphore(max(1, int(env.get("COIR_LANE_JOBS", "3"))))
 
     def _cells(self, netlist):
         """The listed cells' netlist, with any block named in COIR_BEHAVIOURAL swapped for its stand-in."""
@@ -66,21 +68,26 @@ class Corner:
         if levels:
             lines += [f".include {os.path.join(ROOT, 'cells', f)}" for f in ("dq_bit.sp", "dqs_path.sp", "lane.sp")]
             lines += [f".include {os.path.join(ROOT, 'benches', 'fixtures', f)}" for f in ("channel.sp", "driver.sp")]
+        # KLU, the sparse solver: the lane's matrix is large and sparse (three channels' ladders and about
+        # 1600 transistors); it ran the lane's decks about 1.5 times as fast as the default solver (tt)
+        lines.append(".option klu")
         lines.append(".param beh_dly_td=100p beh_dsk_td=100p " + params)
         return "\n".join(lines) + "\n" + body + "\n.end\n"
 
-    def run(self, name, text, want=()):
+    def run(self, name, text, want=(), where=None):
         """Run a deck; return its printed figures (name = number). Raise SimError if it failed."""
-        path = os.path.join(self.dir, name + ".sp")
+        where = where or self.dir
+        path = os.path.join(where, name + ".sp")
         with open(path, "w") as f:
             f.write(text)
         try:
-            r = subprocess.run(["ngspice", "-b", path], cwd=self.dir, capture_output=True, text=True,
-                               timeout=3600)
+            with self.slots:                   # at most COIR_LANE_JOBS ngspice processes at a time
+                r = subprocess.run(["ngspice", "-b", path], cwd=where, capture_output=True, text=True,
+                                   timeout=3600)
         except subprocess.TimeoutExpired as e:
             raise SimError(f"{name}: ngspice ran past an hour") from e
         log = r.stdout + r.stderr
-        with open(os.path.join(self.dir, name + ".log"), "w") as f:
+        with open(os.path.join(where, name + ".log"), "w") as f:
             f.write(log)
         bad = [l for l in log.splitlines()
                if re.search(r"(?i)\berror\b|timestep too small|aborted|no convergence|doanalyses", l)
@@ -96,6 +103,22 @@ class Corner:
         if lost:
             raise SimError(f"{name}: no value for " + ", ".join(lost))
         return figs
+
+    def run_many(self, jobs, workers):
+        """Run independent decks side by side (the Corner's slots bound the processes), each in a folder of its own
+        (job k in job<k>/, with its own .spiceinit); jobs are (name, text, want); returns their figures in
+        order. A deck's raw file name is its own, under the lane's folder."""
+        from concurrent.futures import ThreadPoolExecutor
+        dirs = []
+        for k in range(len(jobs)):
+            d = os.path.join(self.dir, f"job{k}")
+            os.makedirs(d, exist_ok=True)
+            with open(os.path.join(self.dir, ".spiceinit")) as a, open(os.path.join(d, ".spiceinit"), "w") as b:
+                b.write(a.read())
+            dirs.append(d)
+        with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+            futs = [pool.submit(self.run, n, t, w, d) for (n, t, w), d in zip(jobs, dirs)]
+            return [f.result() for f in futs]
 
     def path(self, name):
         return os.path.join(self.dir, name)

@@ -88,16 +88,29 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
 - `dqs_rx.out` is high when DQS_t > DQS_c. `dqs_gate.strobe_out` follows it only while the gate is open.
 - `deskew.clk_e` follows `clk_in` (its rising edge is the strobe's rising edge); `clk_o` is its complement
   (its rising edge is the strobe's falling edge), within 10 ps.
+- **Each bit is taken by the strobe edge sent one UI before it.** The amplifier's pulse peaks about 660 ps
+  after its strobe edge reaches the strobe pads (tt), while the strobe path takes more than that at code 0
+  (see "Strobe path delay budget"), so the edge that launched a bit cannot reach the samplers at that bit's
+  sampling instant; the edge sent one UI earlier can, with a strobe path of one UI more. The samplers'
+  `clk_e` is therefore the delayed strobe's falling edge and `clk_o` its rising edge: `cells/dq_bit.sp` wires
+  `deskew.clk_o` to the samplers' and the 2:8's `clk_e`, and `deskew.clk_e` to their `clk_o`.
 - Each StrongARM latch evaluates while its clock is high and precharges while it is low; the `clk_e` latch
-  takes the bits sent on the strobe's rising edges (even bits), the `clk_o` latch those on its falling edges.
+  takes the even bits (sent on the strobe's rising edges, taken on the falling edge one UI before), the
+  `clk_o` latch the odd bits (sent on falling edges, taken on the rising edge one UI before).
+- Edges of a read on the gated strobe: preamble r1 f1 r2 f2; data r3 f3 ... r10 f10 for BL16 (8 x (bl + 1)
+  tCK); postamble r11 f11. Bit 0 (sent with r3) is taken on f2, bit 15 (sent with f10) on r10. Before bit 0
+  the samplers decide three times on the undriven DQ (r1, f1, r2: zeros), so the IIR network is near its
+  long-zero state when data starts (R4); the postamble's edges decide on the undriven DQ after the burst
+  and load nothing.
 - A read burst on DQS: both legs undriven (0 V) before it; a 2 tCK toggling preamble (two rising edges
   before the first data edge, DQ undriven, 0 V, so its bits are zeros); the data, 8 tCK for each BL16; a
   1.5 tCK postamble (one more rise and fall, then low for 0.5 tCK); then undriven again.
 - `clk_div`: `rst` is asynchronous from the logic and is released in the gap before a burst; the divider
-  takes it in the delayed-strobe domain and counts from the first delayed rising edge of the burst. The
-  preamble's two rising edges are counted as the last two states of a word, so `sclk` (strobe / 4, 200 MHz)
-  rises on the first data rising edge and on every fourth rising edge after it: a word is the 8 bits from a
-  rising edge where `sclk` rose to the falling edge three strobe periods later.
+  takes it in the delayed-strobe domain and counts the delayed strobe's falling edges (the samplers' `clk_e`
+  edges) from the first of the burst. The preamble's first falling edge is counted as the last state of a
+  word, so `sclk` (strobe / 4, 200 MHz) rises on the burst's second falling edge (f2, which takes bit 0) and
+  on every fourth falling edge after it: a word is the 8 bits taken from a `clk_e` edge where `sclk` rose to
+  the `clk_o` edge three strobe periods later.
 - `deser2to8`: each group of 8 is loaded into `q` by a pulse made from the `clk_o` rising edge that took the
   group's last bit (no edge after it is needed, R3); `q` then holds for the next 5 ns less its switching time,
   and is stable for >= 4 ns of each 5 ns `sclk` period over the whole deskew range (R11).
@@ -106,21 +119,29 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
 
 ## Strobe path delay budget
 
-Each strobe edge must reach the samplers at its DQ bit's sampling instant; there is no DQ delay. Measured
-in the lane at tt (transistor pad and amplifier): the amplifier's pulse peaks about 1180 ps after the DRAM
-launches the bit, and a strobe edge crosses at the strobe pads about 520 ps after its launch, so the strobe
-path from its pads to the samplers' clocks must take about 660..760 ps at tt with dqs_delay's and deskew's
-codes inside their ranges (deskew near its middle, for the per-bit search of +-0.5 UI). Allocation at tt:
+Each strobe edge must reach the samplers at the sampling instant of the bit sent one UI after it; there is
+no DQ delay. Measured in the lane at tt (transistor pad and amplifier): the amplifier's pulse peaks about
+1180 ps after the DRAM launches the bit, and a strobe edge crosses at the strobe pads about 520 ps after its
+launch, so the strobe path from its pads to the samplers' clocks must take about 660 + 625 = 1285 ps at tt,
+less the latches' aperture, with dqs_delay's and deskew's codes inside their ranges (deskew near its
+middle, for the per-bit search of +-0.5 UI).
+
+The first plan was to take each bit on its own edge, with a strobe path of about 660..760 ps; the first cuts
+of the strobe blocks took about 960 ps at codes 0 (dqs_rx 316, dqs_gate 88, dqs_delay 350, deskew 206 ps at
+tt), so that plan was dropped for the one above (docs/design-notes.md, "lane: strobe path longer than the
+DQ path"). The allocation below is kept as the target for each block: what a block saves at code 0 is range
+gained at the slow corner, where the path is longest against the DQ path. Allocation at tt:
 
 | block | delay at code 0 |
 |---|---|
 | dqs_rx, pad to out | <= 150 ps |
 | dqs_gate, strobe_in to strobe_out | <= 40 ps |
-| dqs_delay, in to out | <= 80 ps |
-| deskew, clk_in to clk_e | <= 100 ps |
+| dqs_delay, in to out | <= 350 ps (its two loaded nodes and their senses, cells/dqs_delay.sp) |
+| deskew, clk_in to clk_e | <= 210 ps, and about 250 ps more at code 32 |
 | clk_div, in to sclk | <= 100 ps (the 2:8's framing window) |
 
-dqs_delay's range then covers the corners' spread of the rest.
+That is about 1000 ps at tt with deskew at code 32, so the eye centre (about 1255 ps) falls near dqs_delay's
+code 50, with its range (>= 500 ps) covering the corners' spread of the rest.
 
 ## Strobe gating
 
