@@ -1,146 +1,191 @@
-* dqs_delay: the byte's strobe-centring delay line of COIR (current-starved, 7-bit code).
+* dqs_delay: the byte's strobe-centring delay line of COIR (current-starved, 7-bit code), second cut.
 *
-* What it does: delays the gated strobe by 128 codes, 0 shortest, monotonic. Eight current-starved inverters
-* in a chain (each node n1..n8 is charged and discharged by a mirrored current) carry switched loads: units
-* of a small cap_cmim (1.2 x 1.2 um, about 2.2 fF) whose bottom plate an NMOS switch ties to vss when its
-* code bit is 1. Delay is C V / I: a unit adds about C_unit x (trip voltage) / I_starve on its node; all
-* units are equal, so a code step is meant to be one unit's delay (monotonic by construction). In this cut the
-* units on odd and even nodes add different delays to a rising edge, enough to break that at ff.
-* Bit k has 2^k units, spread so that every node carries 15 or 16 units at code 127:
-*   code6: 8 units on each of n1..n8   code5: 4 on each   code4: 2 on each   code3: 1 on each
-*   code2: 1 on each of n1..n4         code1: 1 on n5, n6  code0: 1 on n7
-* Eight inverting stages: each strobe edge is a rising transition on four nodes and a falling one on the
-* other four, so a difference between the pull-up and pull-down currents or trip points cancels in the duty
-* cycle (in principle: see the figures below), and the three low bits sit on as many odd as even nodes
-* (code0 excepted).
-* The starving currents mirror rx_bias.ibias_dly (20 uA sourced into this block's diode, supply- and
-* temperature-compensated); the step still follows the switches' thresholds and vdd (figures below).
-* The output is NAND(en, n8) and an inverter: en = 0 turns the currents off and holds out low.
+* What it does: delays the gated strobe by one of 128 codes, 0 shortest, monotonic, for both edges. Two
+* identical current-starved stages in series, each a loaded node, its sense inverter and a flip:
+*   in -> S1 -> y1 -> se1 -> s1 -> fl1 -> f1 -> S2 -> y2 -> se2 -> s2 -> fl2 -> out
+* y1 falls on the strobe's rising edge while y2 rises (y2 is anti-phase to y1: se1, fl1 and S2 are three
+* inversions), and the other way round on the falling edge. Each node ramps on a mirrored current (NMOS
+* source for a falling ramp, PMOS source for a rising one) until its sense trips.
+* Code: a unit is a cap_cmim of minimum size (1.14 x 1.14 um, 2.13 fF) behind a switch; bit k has 2^k units,
+* half on y1 and half on y2 (bit 0: one unit, on y1). A unit adds C x dV / I to each edge on its node.
+* Why two nodes in anti-phase: each strobe edge then sees one falling and one rising ramp carrying the same
+* units, so (vdd - Vm)/In + Vm/Ip is the same for both edges whatever the corner does to the trip Vm and to
+* the N/P current ratio: the duty cycle does not move with the code. This needs the two stages to be equal
+* (same sources, switches, sense and sense load), which is why fl1 is the same inverter as the output
+* driver fl2 and why both senses carry about 24 um of gate. Why two and not more: each stage costs about
+* 150 ps at code 0 at tt, and the code-0 delay is what the strobe path is short of.
+* Why the sense and the flip: a starved stage driven by a slow ramp is switch-limited (the first cut's
+* fault); S2's switches see f1, a sharp CMOS edge, so the sources, not the switches, set the ramp.
+* Snap: each sense output also turns on a strong device beside its stage's source (fp/fn), so once a node
+* has passed its sense the stage finishes the swing through its own switch (which is off on the next edge,
+* so the snap never fights it). Every ramp must start from its rail: a node that has not finished its swing
+* when the next edge comes starts nearer its trip and shortens that edge. At ss the nodes at code 127
+* carry about 170 fF each and use about 300 ps of the 625 ps half period to reach the trip, the sense then
+* answers the slow ramp only after about 150 ps, and the snap has the rest; the ss sizes below are set so
+* that the four completions (y1 up, y1 down, y2 up, y2 down) end equally late, which keeps the duty cycle
+* at the top codes. What is left of a swing (about 50 mV at ss, code 127) still delays the first edge after
+* idle against the steady ones (first_ps below).
+* Units on y1 switch their bottom plate to vdd through a PMOS, units on y2 to vss through an NMOS: between
+* bursts y1 rests high and y2 low, and an off unit's floating bottom plate leaks to the rail of its switch.
+* With an NMOS switch on y1 (the first cut and the first version of this one) the plate leaked to 0 V under a
+* high y1 and the first falling edge drove it 1.1 V below ground into the switch's drain diode: the first
+* edge after idle came 104 ps late at code 0 (tt). With the PMOS the plate swings between vdd and about 0.1 V.
 *
-* Designed to (architecture.md, docs/interfaces.md): step <= 8 ps at ss, range >= 750 ps at ff (0.15..0.85
-* UI plus the path difference), monotonic; duty-cycle change small at code 127; with dqs_gate <= 0.7 mW at
-* tt. R9's raw figure (the code-64 delay's change for +60 mV of vdd) is printed for the later judgement.
-* Bench: benches/dqs_delay/dqs_delay.sp (`signoff sim signoff/coir.toml dqsdelay`) prints delay_min_ps,
-* range_ps, step_max_ps, step_min_ps, monotonic, dcd_ps, d_delay_dvdd_ps, idd_ua, idd64_ua.
-* First cut, tt / ss / ff: range 759 / 915 / 632 ps, step max 7.0 / 8.8 / 6.4 ps, monotonic 1 / 1 / 0 (a
-* -0.6 ps step at ff), code-0 delay 619 / 795 / 521 ps, duty-cycle change at code 127 -15 / +47 / -26 ps,
-* code-64 delay -50 / -94 / -16 ps for +60 mV, 565 / 525 / 600 uA at code 127. It misses the ss step, the
-* ff monotonicity and range, the duty cycle and (with dqs_gate) the 0.7 mW; see docs/design-notes.md.
+* Bias: rx_bias.ibias_dly sources 20 uA into the diode mb0 (2/0.5 um); the NMOS sources are its x16 copies
+* (32/0.5 um, 2 um fingers like the diode, about 320 uA); a x0.5 copy (10 uA) feeds the PMOS diode mp0
+* (2/0.5 um), whose x32 copies (63/0.5 um) are the PMOS sources (about 315 uA). Both bias lines carry a MOS
+* decoupling capacitor: each switch-on kicks its source's drain by about 0.2 V and couples into the line
+* through the source's gate-drain capacitance; on bare lines the currents moved with the code's timing.
+* en = 0: the PMOS line to vdd and the NMOS line to vss (no current), y1 held high and y2 low, so out is low.
+*
+* Designed to (architecture.md dqs_delay row, R9; docs/interfaces.md; the second cut's brief): step <= 8 ps
+* at ss, monotonic at every corner, range >= 500 ps at ff, duty-cycle change over the codes <= 10 ps, code-0
+* delay <= 350 ps at tt, first edge after idle within 20 ps of the steady delay, with dqs_gate <= 0.7 mW at tt,
+* with the lane's load on out (eight deskew inputs and the clock spine, 230 fF).
+* Bench: benches/dqs_delay/dqs_delay.sp (`signoff sim signoff/coir.toml dqsdelay --corner C`), delays taken
+* at the 8th edge of each run. Figures of the final runs, tt / ss / ff:
+*   FIGURES
+* Not met: MISSES
 
-* ---- load cells: n equal units, one cmim and its switch each -------------------------------------------
-* A unit is a cmim 1.2 x 1.2 um (1.44 um2, about 2.2 fF; the kit's model has no edge term to speak of) and an
-* NMOS switch 0.3 um (2.5 kohm on, so the cell's time constant, 6 ps, stays far below a node's ramp; its drain
-* junction, about 0.3 fF, is the off-state load). One unit adds about 7.5 ps at ss and 4.9 ps at ff.
-* Cells of 2, 4 and 8 units are the unit drawn n times as long and n times as wide in the switch: the same
-* area and width per unit, so every unit is equal (and the netlist is a third as long for the simulator).
-.subckt dqsd_u1 n c vss
-XC n b cap_cmim w=1.2u l=1.2u
-XM b c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-.ends dqsd_u1
-.subckt dqsd_u2 n c vss
-XC n b cap_cmim w=1.2u l=2.4u
-XM b c vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-.ends dqsd_u2
-.subckt dqsd_u4 n c vss
-XC n b cap_cmim w=1.2u l=4.8u
-XM b c vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-.ends dqsd_u4
-.subckt dqsd_u8 n c vss
-XC n b cap_cmim w=1.2u l=9.6u
-XM b c vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
-.ends dqsd_u8
-
-* ---- current-starved inverter ---------------------------------------------------------------------
-* NMOS source 18 um at L = 1 um mirrors the bias line x9 (about 180 uA). PMOS source 32 um (x8 of its diode's
-* 4 um fingers): the duty-cycle change at code 127 was -39 ps with 36 um, -15 ps with 32 um and +211 ps with
-* 24 um (there the rising nodes no longer settle within the half period), so 32 um sits short of that cliff.
-* Switches 3/6 um (P/N 2), wide so that the sources, not the switches, set the current once the input has
-* passed the switch's threshold: with 1/2 um switches the step at ss was twice that at ff (switch-limited).
-* The stages drive each other directly (slow ramps at the switch gates), and the polarity alternates from
-* node to node.
-.subckt dqsd_stage a y pb nb vdd vss
-XMps ps pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-XMp y a ps vdd sg13_lv_pmos w=6u l=0.13u ng=1
-XMn y a ns vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMns ns nb vss vss sg13_lv_nmos w=18u l=1u ng=3
-.ends dqsd_stage
+* ---- switched loads ----------------------------------------------------------------------------------
+* dqsd_cN: N minimum cmim in parallel, each drawn alone, so that area and perimeter (the model's 40 aF/um
+* edge term is 8% of a unit) both scale with N and every unit is equal.
+.subckt dqsd_c1 n b
+XC n b cap_cmim w=1.14u l=1.14u
+.ends dqsd_c1
+.subckt dqsd_c2 n b
+X1 n b dqsd_c1
+X2 n b dqsd_c1
+.ends dqsd_c2
+.subckt dqsd_c4 n b
+X1 n b dqsd_c2
+X2 n b dqsd_c2
+.ends dqsd_c4
+.subckt dqsd_c8 n b
+X1 n b dqsd_c4
+X2 n b dqsd_c4
+.ends dqsd_c8
+.subckt dqsd_c16 n b
+X1 n b dqsd_c8
+X2 n b dqsd_c8
+.ends dqsd_c16
+.subckt dqsd_c32 n b
+X1 n b dqsd_c16
+X2 n b dqsd_c16
+.ends dqsd_c32
 
 .subckt dqs_delay in out code6 code5 code4 code3 code2 code1 code0 ibias en vdd vss
 *
-* ---- bias ----------------------------------------------------------------------------------------
-* input diode, 2/1 um at 20 uA; the NMOS sources are its x9 copies
-XMb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
-* a x1 copy into the PMOS diode (4/1 um, 20 uA); the PMOS sources are its x8 copies. Switched off by en.
-XMb1 pb ibias nb1 vss sg13_lv_nmos w=2u l=1u ng=1
+* ---- bias ---------------------------------------------------------------------------------------------
+* input diode 2/0.5 um at 20 uA (Vov about 0.1 V); L = 0.5 um for matching and output resistance
+XMb0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* x0.5 copy (10 uA) into the PMOS diode, switched off by en; half the current of a x1 copy, same PMOS sources
+XMb1 pb ibias nb1 vss sg13_lv_nmos w=1u l=0.5u ng=1
 XMb1s nb1 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMp0 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* en = 0: pb to vdd and the NMOS bias line to vss, so every stage is off
+XMp0 pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* en = 0: pb to vdd and the NMOS line to vss (minimum devices; wake is set by the decoupling, about 50 ns)
 XMi1 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMi2 enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMpen pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMnen ibias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* line decoupling, 20 x 10 um MOS gates (about 1 pF on the NMOS line, 1.5 pF on the PMOS line): keeps each
+* switch-on kick on the lines to a few mV
+XDn vss ibias vss vss sg13_lv_nmos w=20u l=10u ng=2
+XDp vdd pb vdd vdd sg13_lv_pmos w=20u l=10u ng=2
 *
-* ---- eight starved stages --------------------------------------------------------------------------
-X1 in n1 pb ibias vdd vss dqsd_stage
-X2 n1 n2 pb ibias vdd vss dqsd_stage
-X3 n2 n3 pb ibias vdd vss dqsd_stage
-X4 n3 n4 pb ibias vdd vss dqsd_stage
-X5 n4 n5 pb ibias vdd vss dqsd_stage
-X6 n5 n6 pb ibias vdd vss dqsd_stage
-X7 n6 n7 pb ibias vdd vss dqsd_stage
-X8 n7 n8 pb ibias vdd vss dqsd_stage
+* ---- S1: starved inverter, in -> y1 --------------------------------------------------------------------
+* sources: x16 NMOS (320 uA), x32 PMOS on the 10 uA diode (315 uA); the currents set the range (about 500 ps
+* at ff, the step about 4 ps at ff and 5 ps at ss) and their ratio balances the falling and rising ramps so
+* that both stages' completions at ss end alike (the ss duty cycle at code 127 moves about 20 ps per 1.5 % of
+* ratio). Switches 8/3 um (P/N): the snap's current passes them, and at ss code 127 their resistance times
+* the node's 170 fF is what limits the completion (6/2.5 um left 0.1 V unfinished); they load `in` with
+* about 16 fF (dqs_gate's 1.2/2.4 um output stage drives it)
+XMps1 ps1 pb vdd vdd sg13_lv_pmos w=63u l=0.5u ng=32
+XMp1 y1 in ps1 vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMn1 y1 in ns1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMns1 ns1 ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16
+* snap of S1, on once s1 (= not y1) has tripped: 5 um P, 3.5 um N (the NMOS snap of S1 and the PMOS snap
+* of S2 are the larger ones: y1's fall and y2's rise follow the rising edge and had the least time left)
+XMfp1 ps1 s1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+XMfn1 ns1 s1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
+* sense of y1: 3/6 um, trip near vdd/2; its load is fl1 (15 um) and the snaps (8.5 um). Smaller senses answer
+* the slow ramps later (the lag grows as 1/sqrt(slope)) and leave the snap less of the half period; larger
+* ones add to the node's own capacitance and to the code-0 delay (2.5/5 um: +7 ps at code 0)
+XMse1n s1 y1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMse1p s1 y1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
+* flip: 5/10 um, the same inverter as the output driver fl2, so that se1 and se2 see equal loads; it gives S2
+* a sharp edge of y1's polarity (the third inversion that makes y2 anti-phase)
+XMfl1n f1 s1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+XMfl1p f1 s1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
 *
-* ---- switched loads: 127 equal units --------------------------------------------------------------
-* code6: 8 units on each node (64); code5: 4 on each (32); code4: 2 on each (16); code3: 1 on each (8)
-XL6n1 n1 code6 vss dqsd_u8
-XL6n2 n2 code6 vss dqsd_u8
-XL6n3 n3 code6 vss dqsd_u8
-XL6n4 n4 code6 vss dqsd_u8
-XL6n5 n5 code6 vss dqsd_u8
-XL6n6 n6 code6 vss dqsd_u8
-XL6n7 n7 code6 vss dqsd_u8
-XL6n8 n8 code6 vss dqsd_u8
-XL5n1 n1 code5 vss dqsd_u4
-XL5n2 n2 code5 vss dqsd_u4
-XL5n3 n3 code5 vss dqsd_u4
-XL5n4 n4 code5 vss dqsd_u4
-XL5n5 n5 code5 vss dqsd_u4
-XL5n6 n6 code5 vss dqsd_u4
-XL5n7 n7 code5 vss dqsd_u4
-XL5n8 n8 code5 vss dqsd_u4
-XL4n1 n1 code4 vss dqsd_u2
-XL4n2 n2 code4 vss dqsd_u2
-XL4n3 n3 code4 vss dqsd_u2
-XL4n4 n4 code4 vss dqsd_u2
-XL4n5 n5 code4 vss dqsd_u2
-XL4n6 n6 code4 vss dqsd_u2
-XL4n7 n7 code4 vss dqsd_u2
-XL4n8 n8 code4 vss dqsd_u2
-XL3n1 n1 code3 vss dqsd_u1
-XL3n2 n2 code3 vss dqsd_u1
-XL3n3 n3 code3 vss dqsd_u1
-XL3n4 n4 code3 vss dqsd_u1
-XL3n5 n5 code3 vss dqsd_u1
-XL3n6 n6 code3 vss dqsd_u1
-XL3n7 n7 code3 vss dqsd_u1
-XL3n8 n8 code3 vss dqsd_u1
-* code2: 1 on each of n1..n4, two odd and two even nodes (4)
-XL2n1 n1 code2 vss dqsd_u1
-XL2n2 n2 code2 vss dqsd_u1
-XL2n3 n3 code2 vss dqsd_u1
-XL2n4 n4 code2 vss dqsd_u1
-* code1: 1 on n5 and n6, one odd and one even (2); code0: 1 on n7 (1)
-XL1n5 n5 code1 vss dqsd_u1
-XL1n6 n6 code1 vss dqsd_u1
-XL0n7 n7 code0 vss dqsd_u1
+* ---- S2: starved inverter, f1 -> y2 (a copy of S1 but for the snap sizes) -----------------------------
+XMps2 ps2 pb vdd vdd sg13_lv_pmos w=63u l=0.5u ng=32
+XMp2 y2 f1 ps2 vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMn2 y2 f1 ns2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMns2 ns2 ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16
+* snap of S2: 9 um P, 1.5 um N (see S1); se2's load (fl2 15 um + snaps 10.5 um) then equals se1's within 2 um
+XMfp2 ps2 s2 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4
+XMfn2 ns2 s2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* sense of y2: equal to se1
+XMse2n s2 y2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMse2p s2 y2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
+* output driver: 5/10 um into the lane's 230 fF (about FO15: edges about 100 ps at tt); P/N 2 keeps the
+* fixed duty-cycle offset at code 0 within 3 ps (4/10 um gave 10..20 ps)
+XMfl2n out s2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+XMfl2p out s2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
 *
-* ---- output: NAND(en, n8) and an inverter ------------------------------------------------------------
-* NAND 2/2 um (series NMOS doubled), inverter 3/6 um for the byte's clock spine (eight deskew inputs,
-* clk_div and the wire: about 60 fF); eight starved stages and two gates make an even count, so out follows in
-XMan o1 n8 oa vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMbn oa en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMap o1 n8 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMbp o1 en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMon out o1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMop out o1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* en = 0 holds y2 low and y1 high (out low, s1 and s2 defined); minimum devices, off in use
+XMcl y2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMch y1 en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+*
+* ---- code inverters: the gates of y1's PMOS unit switches (static) ----------------------------------------
+XMc6n cb6 code6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc6p cb6 code6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc5n cb5 code5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc5p cb5 code5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc4n cb4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc4p cb4 code4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc3n cb3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc3p cb3 code3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc2n cb2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc2p cb2 code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc1n cb1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc1p cb1 code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMc0n cb0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc0p cb0 code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+*
+* ---- switched loads: 127 units, bit k = 2^k units, half on each node ------------------------------------
+* y2 (rests low): NMOS switch to vss, 0.15 um a unit: 4.9 kohm x 2.13 fF = 10 ps at tt, and 0.14 fF of drain
+* left on the node when off. y1 (rests high): PMOS switch to vdd, 0.2 um a unit (about 12 kohm at tt; 0.15 um
+* lagged the fast code-0 edges enough to shorten every step that carries into a new bit by 2 ps at ss, 0.3
+* um cost 20 ps at code 0 in drain capacitance). A group's switch is one single-finger device of N units'
+* width: a two-finger switch shares its drain and leaves a third less off-state load a unit, so the groups'
+* off loads no longer add up to the same total at a carry (63 -> 64 stepped 12 ps at tt in the first cut).
+X6a y1 b6a dqsd_c32
+XS6a b6a cb6 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1
+X6b y2 b6b dqsd_c32
+XS6b b6b code6 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1
+X5a y1 b5a dqsd_c16
+XS5a b5a cb5 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+X5b y2 b5b dqsd_c16
+XS5b b5b code5 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+X4a y1 b4a dqsd_c8
+XS4a b4a cb4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+X4b y2 b4b dqsd_c8
+XS4b b4b code4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+X3a y1 b3a dqsd_c4
+XS3a b3a cb3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+X3b y2 b3b dqsd_c4
+XS3b b3b code3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+X2a y1 b2a dqsd_c2
+XS2a b2a cb2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+X2b y2 b2b dqsd_c2
+XS2b b2b code2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+X1a y1 b1a dqsd_c1
+XS1a b1a cb1 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
+X1b y2 b1b dqsd_c1
+XS1b b1b code1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* bit 0: one unit, on y1 (its half-unit share of the duty cycle is under 1 ps at tt)
+X0a y1 b0a dqsd_c1
+XS0a b0a cb0 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
 .ends dqs_delay

@@ -1,37 +1,62 @@
-* dqs_rx: differential strobe receiver of COIR (DQS_t, DQS_c -> CMOS strobe), one a byte.
+* dqs_rx: differential strobe receiver of COIR (DQS_t, DQS_c -> CMOS strobe), one a byte. Second pass.
 *
-* What it does: compares DQS_t (inp) with DQS_c (inn), each leg 0..0.38 V at the pad after the channel, and
-* gives `out` high while inp > inn. A PMOS-input preamplifier (rppd loads) feeds two mirrored five-transistor
-* stages with swapped inputs; their outputs oa and ob are complementary with equal edge shapes, so the
-* crossing of oa and ob is free of the 5T's rise/fall asymmetry. Two inverter chains, cross-coupled at
-* their first two levels, turn the pair into one CMOS edge per strobe edge; the output is taken after four
-* inversions so that each strobe edge passes two NMOS-driven and two PMOS-driven transitions.
-* ofs_en = 1 (gate closed, and until the first strobe rising edge after opening) adds about 30 mV of offset
-* toward low, so an undriven strobe (both legs at 0 V) reads low (design-review R5); ofs_en = 0 removes it
-* completely (both offset branches are switched off in series). en = 0 turns every current off and holds
-* out low.
+* What it does: compares DQS_t (inp) with DQS_c (inn), each leg 0..0.38 V at the pad (terminated to vss),
+* and gives `out` high while inp > inn. Three differential stages and one inverter:
+*   1. common-gate input: an NMOS whose source is the leg itself, one for each leg, rppd loads to vdd.
+*      The legs are low-impedance nodes near 0 V, so the stage has no input pole and no PMOS in the path;
+*      its gates sit one Vgs above the legs' midpoint (a replica diode standing on the midpoint `cm`), so
+*      its currents do not follow the legs' common mode (undriven 0 V against toggling 0.18 V). Each gate
+*      line is decoupled to the opposite leg by a cmim: above about 300 MHz the gate moves with the other
+*      leg, which doubles the differential drive there (a continuous-time equaliser for the channel's
+*      6 dB at 800 MHz; with it stage 1 crosses 22 ps after the pads at tt instead of 54 ps, out 42 ps
+*      earlier).
+*   2. NMOS pair with split tails, rppd/cmim source degeneration (peaking above 1.7 GHz), rppd loads.
+*   3. NMOS pair with rppd loads hung from a common node h3; a loop (sense rppds, 5T OTA, PMOS header)
+*      holds the outputs' common mode at the switching threshold of a diode-connected replica of the
+*      output inverter, at every corner and supply.
+*   4. one inverter (3/6 um) drives `out` from a3n; the same inverter on a3p (into `outd`) keeps the
+*      two stage-3 outputs loaded alike.
+* Stages 1..3 are fully differential and symmetric, so their crossings carry no rise/fall asymmetry; the
+* only single-ended step is the last inverter, whose input common mode is set at its own threshold.
+* ofs_en = 1 (gate closed, and until the first strobe rising edge after opening) raises the inp-leg gate
+* line by about 30 mV over the inn-leg one (10 uA through Ro), an input-referred offset toward low that
+* does not depend on gm, so an undriven strobe (both legs 0 V) reads low (design-review R5); ofs_en = 0
+* steers the same 10 uA straight into the replica diode, Ro carries nothing and both gate lines are equal
+* (no offset, and the replica's current does not change when ofs_en toggles). en = 0 turns every current
+* off (all tails, the gate lines, the header and the replica switched) and holds out low.
 * Bias: `ibias` is the drain and gate of this block's diode; rx_bias.ibias_dqs sources 20 uA into it.
+* Stage 1 draws its bias current (about 2 x 0.2 mA) from vdd through the legs into the 60 ohm
+* terminations (about 12 mV of common mode); it needs odt on whenever en = 1.
 *
-* Designed to (architecture.md, docs/interfaces.md): preamplifier bandwidth >= 2 GHz; duty-cycle (spacing)
-* error <= 10 ps at the slow corner with the channel's strobe; offset 20..40 mV toward low with ofs_en = 1;
-* <= 1.5 mW at tt (about 0.8 mW at 800 MHz).
-* Bench: benches/dqs_rx/dqs_rx.sp (`signoff sim signoff/coir.toml dqsrx`) prints spacing_err_ps,
-* pad_spacing_err_ps, delay_ps, rise_ps, idle_low, idd_ua and bw_mhz. First cut, tt / ss / ff: spacing error
-* 4.9 / 8.4 / 10.4 ps (the channel alone 5.7 / 5.3 / 6.0), delay 316 / 389 / 268 ps, 669 / 593 / 734 uA,
-* preamplifier bandwidth 2.66 / 2.43 / 2.94 GHz; offset with ofs_en = 1 (ofs_mv, the rising threshold with
-* both legs near 0 V) 30.3 mV at all three. With ofs_en = 0 the dc thresholds (scratch) are +-0.8 mV at tt,
-* -2.2 mV at ss and +-4 mV of hysteresis at ff.
+* Designed to (architecture.md, docs/interfaces.md): pad-to-out delay <= 150 ps at tt (strobe-path
+* budget), as short as possible at ss; spacing (duty-cycle) error <= 10 ps at every corner with the
+* channel's strobe; offset 20..40 mV toward low with ofs_en = 1 and none with ofs_en = 0 (R5); bandwidth
+* of the first stage >= 2 GHz; <= 1.5 mW at tt.
+* Bench: benches/dqs_rx/dqs_rx.sp (`signoff sim signoff/coir.toml dqsrx`), schematic, one run a corner:
+*   corner  delay rise/fall  spacing_err  pad_spacing_err  rise_ps  idd_ua  bw_mhz  ofs_mv  ofs0_mv  off_ua
+*   tt      136 / 135 ps     6.7 ps       6.0 ps           86       1014    16565   33.5    0.75     0.001
+*   ss      171 / 170 ps     8.2 ps       5.6 ps           109      879     35174   34.0    0.48     0.004
+*   ff      117 / 119 ps     4.1 ps       6.3 ps           80       1176    14574   32.6    0.81     0.001
+* (first cut: 316 / 389 / 268 ps). 1.22 mW at tt. spacing_err includes the channel's own high-time error
+* (pad_spacing_err); the receiver adds -2..+4 ps. bw_mhz is the first stage's -3 dB point under its
+* 10 MHz gain (the equaliser lifts it in between, hence 35 GHz at ss). out is low (off_out_v ~ 0) with
+* en = 0. Not in the corner bench, from scratch runs (tt, mismatch models, 20 and 30 seeds): random
+* duty error of the receiver 8.3 ps rms (first cut 10.8 ps with the same deck), dc offset 5.2 mV rms
+* (first cut 6.0 mV). The price of the speed is the output edge: 86 ps 20-80 % at tt (first cut 20 ps),
+* because one inverter follows an rppd-loaded stage whose outputs move at 2.5 mV/ps; two more
+* inverters to sharpen it cost 95 ps. dqs_gate passes this edge on to dqs_delay. Crossings after the
+* pads' at tt (scratch): stage 1 22 ps, stage 2 30 ps, stage 3 60 ps, out 135 ps: the last inverter takes
+* half the delay; a faster last step (more stage-3 current, or a regenerative stage) is the next gain.
 .subckt dqs_rx inp inn out ofs_en ibias en vdd vss
 *
-* ---- bias --------------------------------------------------------------------------------------
-* input diode for the 20 uA: L = 1 um for matching and a gate voltage (about 0.5 V) that the mirrors track
+* ---- bias and enables ---------------------------------------------------------------------------
+* input diode for the 20 uA, L = 1 um (10 uA/um): the stage-2/3 tails and the OTA mirror it
 XMb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
-* NMOS mirror x2 (40 uA) into the PMOS diode; switched off by en in series
-XMb1 pb ibias nb1 vss sg13_lv_nmos w=4u l=1u ng=2
+* 20 uA into a PMOS diode (pb, 10 uA/um at L = 0.5 um) for the two 10 uA PMOS sources below
+XMb1 pb ibias nb1 vss sg13_lv_nmos w=2u l=1u ng=1
 XMb1s nb1 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* PMOS diode for the tail currents: 2 um a finger at L = 0.5 um, 40 uA, |Vgs| about 0.7 V
-XMp0 pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-* en = 0 pulls pb to vdd: every PMOS source off
+XMp0 pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* en = 0 pulls pb to vdd: both PMOS sources off
 XMpen pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * local inverters for the enables (minimum size, static)
 XMi1 ofsb ofs_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -39,75 +64,102 @@ XMi2 ofsb ofs_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMi3 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMi4 enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 *
-* ---- preamplifier: PMOS pair for the 0..0.38 V legs ---------------------------------------------
-* tail 15 fingers of the diode's 2 um: 7.5 x 36 uA = 265 uA at tt
-XMt1 s1 pb vdd vdd sg13_lv_pmos w=30u l=0.5u ng=15
-* pair: 24 um in 4 fingers at L = 0.13 um, 5.5 uA/um, near weak inversion for gm/I (1.65 mS at 132 uA);
-* bulk on the source so |Vt| stays low with the legs at 0 V (source sits at 0.6..0.9 V)
-XM1 d1 inp s1 s1 sg13_lv_pmos w=24u l=0.13u ng=4
-XM2 d2 inn s1 s1 sg13_lv_pmos w=24u l=0.13u ng=4
-* loads: rppd w=0.5u l=3.6u, 7.2 squares x 260 ohm plus two heads, about 1.97 kohm: output common mode
-* 0.26 V (room for the next PMOS pair), gain 3.2, pole with about 30 fF near 2.6 GHz at tt
-XR1 d1 vss vss rppd w=0.5u l=3.6u b=0
-XR2 d2 vss vss rppd w=0.5u l=3.6u b=0
+* ---- stage-1 gate lines: common-mode sensing, R5 offset, equaliser -------------------------------
+* midpoint of the legs: 2 x 5.2 kohm (rppd 0.5/9.6 um), 10 kohm across the legs against their 2 x 60 ohm
+XRcp inp cm vss rppd w=0.5u l=9.6u b=0
+XRcn inn cm vss rppd w=0.5u l=9.6u b=0
+* replica diode standing on cm: 20 uA (10 from XMrp, 10 from the offset source) at the stage-1 device's
+* L; W 1.2 um sets stage 1 at about 0.2 mA a side (1/6.7 of its W, and cm stands 50 mV above the legs:
+* the replica's 20 uA in the midpoint resistors)
+XMrp vgn pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMrn vgn vgn cm vss sg13_lv_nmos w=1.2u l=0.5u ng=1
+XMrd vgn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* offset source, 10 uA: into vgp through Ro (ofs_en = 1) or straight into vgn (ofs_en = 0)
+XMos os pb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XMoss vgp ofsb os vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMosn vgn ofs_en os vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* Ro: rppd 0.5/7.5 um: with the 10 uA it gives the 33..34 mV that the bench prints (ofs_mv) at all corners
+XRo vgp vgn vss rppd w=0.5u l=7.5u b=0
+* equaliser: each gate line to the opposite leg, 8 x 8 um cmim (about 100 fF, four times the gate's
+* Cgs, so the gate follows the other leg above 1/(2 pi 5 kohm 100 fF) = 300 MHz)
+XCgn vgn inp cap_cmim w=8u l=8u
+XCgp vgp inn cap_cmim w=8u l=8u
 *
-* ---- offset toward low (ofs_en = 1) ------------------------------------------------------------
-* 25 uA into d1 and 25 uA out of d2: 50 uA / 1.65 mS = 30 mV at the input, common mode unchanged;
-* each source has its own series switch, so with ofs_en = 0 nothing reaches d1 or d2
-XMo1 o1 pb vdd vdd sg13_lv_pmos w=2.8u l=0.5u ng=1
-XMo1s d1 ofsb o1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMo2 o2 ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=1
-XMo2s d2 ofs_en o2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+* ---- stage 1: common gate, sources on the legs ----------------------------------------------------
+* 8/0.5 um in 2 fingers: W.L = 4 um2 for 2 mV of Vt mismatch a device (4/0.13 um: 5.4 mV, about 30 ps
+* faster at tt but twice the random offset); a1p follows inp (less current when inp rises)
+XMca a1p vgp inp vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMcb a1n vgn inn vss sg13_lv_nmos w=8u l=0.5u ng=2
+* loads rppd 0.5/4 um, about 2.2 kohm: common mode 0.70..0.77 V (stage-2 tails keep 0.11..0.19 V),
+* gain 3.2, first-stage bandwidth 17 GHz at tt
+XRa a1p vdd vss rppd w=0.5u l=4u b=0
+XRb a1n vdd vss rppd w=0.5u l=4u b=0
 *
-* ---- limiting stage: two 5T stages with swapped inputs -----------------------------------------
-* tails 16 um at L = 0.5 um (the diode's density, 9 uA/um): about 120 uA each at tt, so that oa and ob
-* slew about 10 V/ns into their 12 fF
-* A: oa high when d2 > d1 (strobe high)
-XMta sa pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
-XMa1 ma d2 sa sa sg13_lv_pmos w=4u l=0.13u ng=2
-XMa2 oa d1 sa sa sg13_lv_pmos w=4u l=0.13u ng=2
-* mirror 1 um: its diode sets the balanced level of oa (0.74 V); 1 um gave the smallest duty-cycle
-* error over tt, ss and ff with the channel's strobe (2 um: -8 ps at every corner)
-XMa3 ma ma vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMa4 oa ma vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMa5 oa enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* B: ob high when d1 > d2 (strobe low)
-XMtb sb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
-XMb1a mb d1 sb sb sg13_lv_pmos w=4u l=0.13u ng=2
-XMb2 ob d2 sb sb sg13_lv_pmos w=4u l=0.13u ng=2
-XMb3 mb mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMb4 ob mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMb5 ob en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* ---- stage 2: degenerated NMOS pair ----------------------------------------------------------------
+* pair 4/0.13 um at about 75 uA a side; split tails 7.5/0.5 um each off the 1 um diode
+XM2a a2n a1p t2p vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM2b a2p a1n t2n vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM2tp t2p ibias t2s vss sg13_lv_nmos w=7.5u l=0.5u ng=2
+XM2tn t2n ibias t2s vss sg13_lv_nmos w=7.5u l=0.5u ng=2
+XM2s t2s en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* degeneration 1.7 kohm (rppd 0.5/3 um) bypassed by 6 x 6 um cmim (about 55 fF): zero near 1.7 GHz, so
+* the gain at dc is lower than near the strobe's edges; without it ss was 12 ps slower
+XRd2 t2p t2n vss rppd w=0.5u l=3u b=0
+XCd2 t2p t2n cap_cmim w=6u l=6u
+* loads rppd 0.5/4 um: common mode 1.0 V, room for stage 3's Vgs and tail
+XR2a a2p vdd vss rppd w=0.5u l=4u b=0
+XR2b a2n vdd vss rppd w=0.5u l=4u b=0
 *
-* ---- to CMOS: two chains, cross-coupled at the first two levels --------------------------------
-* level 1: 1/2 um (P/N 2 for equal drive), small load on the 5T outputs
-XM1an ya oa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1ap ya oa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM1bn yb ob vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM1bp yb ob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* weak cross-coupling (15% of level 1): pulls ya and yb to complementary crossings, too weak to latch
-XMxan ya yb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMxap ya yb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMxbn yb ya vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMxbp yb ya vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* level 2: 1/2 um, cross-coupled at 30%
-XM2an za ya vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2ap za ya vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM2bn zb yb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XM2bp zb yb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMyan za zb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMyap za zb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMybn zb za vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMybp zb za vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* level 3: fan-out 2.5 towards the output; side b carries the same gate so za and zb see equal loads
-XM3an wa za vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM3ap wa za vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XM3bn wb zb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM3bp wb zb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-* level 4: output driver, 4/8 um for about 20 ps 20-80% into dqs_gate and its wire; side b a dummy
-* of the same size so that wa and wb see equal loads
-XM4an out wa vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XM4ap out wa vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XM4bn wd wb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XM4bp wd wb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* ---- stage 3: NMOS pair, common mode held at the inverter's threshold ---------------------------
+* pair 4/0.13 um at about 125 uA a side; tail 20/0.5 um: at L = 1 um its drain capacitance made the
+* outputs' common mode dip at each crossing (+25 ps of duty error at ss; -1..+5 ps with L = 0.5 um)
+XM3a a3n a2p t3 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM3b a3p a2n t3 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM3t t3 ibias t3s vss sg13_lv_nmos w=20u l=0.5u ng=4
+XM3s t3s en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* loads rppd 0.5/3 um (1.7 kohm): +-0.2 V swing, small enough to keep the two edges alike (4 um: +7 ps)
+XR3a a3p h3 vss rppd w=0.5u l=3u b=0
+XR3b a3n h3 vss rppd w=0.5u l=3u b=0
+* pull-ups for en = 0 (header off): both outputs high, out low
+XM3pa a3p en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM3pn a3n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+*
+* ---- common-mode loop of stage 3 ---------------------------------------------------------------------
+* header 16/0.13 um: drops 0.34..0.43 V, so the loop can move the common mode both ways at every corner;
+* the common mode ends 2..5 mV under vm
+XMh h3 hg vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
+* sense: 2 x 20 kohm (rppd 0.5/38 um), 12 times the loads
+XRs3a vcm3 a3p vss rppd w=0.5u l=38u b=0
+XRs3b vcm3 a3n vss rppd w=0.5u l=38u b=0
+* replica of the output inverter, diode-connected, switched by en (switches 4 and 8 um, a few mV);
+* 1.5/3 um: this size puts the dc threshold within 1 mV of zero at all three corners
+XMvn vm vm vmf vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMvp vm vm vmh vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMvf vmf en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMvh vmh enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+* OTA: 5T, 4/1 um devices, 20 uA tail (with 2/0.5 um devices this loop and the output inverters alone
+* gave 10 ps rms of random duty error in a 10-seed mismatch run);
+* hg rises when vcm3 > vm, which lowers the header's current and the common mode
+XMo1 otd vcm3 ot vss sg13_lv_nmos w=4u l=1u ng=1
+XMo2 hg vm ot vss sg13_lv_nmos w=4u l=1u ng=1
+XMo3 otd otd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMo4 hg otd vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMot ot ibias ots vss sg13_lv_nmos w=2u l=1u ng=1
+XMots ots en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMoe hg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Miller compensation across the header (h3 is a high-impedance node: two current sources meet there):
+* 6 x 6 um cmim with 4.3 kohm (rppd 0.5/8 um) in series. With a plain capacitor from hg to vss the
+* loop rang for 6 ns after the preamble (delay +-10 ps at ff); the Miller capacitor alone left +-2 ps
+* of ringing, the series resistor removes it
+XCc hg zc cap_cmim w=6u l=6u
+XRz zc h3 vss rppd w=0.5u l=8u b=0
+*
+* ---- output ------------------------------------------------------------------------------------------
+* 3/6 um into the 10 fF of dqs_gate and wire; its edge (86 ps 20-80 % at tt) is set by a3's slope, not by
+* its size: a 2/4 um inverter loads a3 less but was 6 ps slower
+XLn out a3n vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XLp out a3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* the same inverter on a3p, so that a3p and a3n see the same load
+XLdn outd a3p vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XLdp outd a3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 .ends dqs_rx

@@ -7,9 +7,18 @@
 * so I_c R_L = 3 R_L (vdd - V_GS) / (R_c + R_x): rppd's corner cancels and the common mode is
 * 0.4 vdd + 0.6 V_GS, about 0.78 V; the sinks' share that carries the pair's current (I_tail/2) comes
 * from ibias like the tail itself, so the tail's spread does not reach the common mode.
-* Designed to (bench benches/rx_amp/amp.sp, `signoff sim signoff/coir.toml amp`, 20 fF latch load a
-* side): vcm_out_v 0.65..0.90 at tt/ss/ff; gain 2.5 V/V (8 dB) at tt; bw_mhz 320 +-25%;
-* p2_ratio >= 3; lin_err_pct <= 10 at 150 mV; idd_ua about 360 (0.43 mW, rx_bias adds its own).
+* Load (as in the lane, cells/dq_bit.sp): the dfe's inputs, 47.6 fF a side at tt (45.2 ss, 50.1 ff;
+* its evaluating latch's input pair in triode about 32 fF, the precharging one about 14 fF, the trim
+* fingers' gates included), and 16 fF of wire. The bench prints that load with the clocks held and checks
+* it with them running (cload_run_ff: -1..+6 fF on that; the pole the samplers see is bw_run_mhz).
+* Figures of the final runs (bench benches/rx_amp/amp.sp, `signoff sim signoff/coir.toml amp`, dfe + 16 fF
+* a side; bw with clk_e held high, clk_o low; bw_run with the clocks running):
+*   corner  vcm_out_v  vcm, vref 0.10..0.30  gain_db  bw_mhz  bw_run_mhz  p2_ratio  idd_ua  cload_dfe_ff
+*   tt      0.776      0.767..0.780          8.03     320     311         8.5       359     47.6
+*   ss      0.761      0.744..0.767          7.33     284     269         6.9       313     45.2
+*   ff      0.791      0.784..0.795          8.42     360     359         8.9       415     50.1
+* lin_err_pct 5.2..7.4 at 150 mV; tau_ps 495/545/443. Amplifier 0.43 mW at tt (rx_bias, 0.13 mW for the
+* byte, apart).
 * outp - outn > 0 when dq > vref. cal = 1 ties both inputs to vref (offset calibration);
 * en = 0 powers the amplifier down. ibias: 20 uA in from rx_bias, sunk here in a diode (MB0).
 .subckt rx_amp dq vref outp outn ibias en cal vdd vss
@@ -87,8 +96,11 @@ XMCB outp vcg fb vss sg13_lv_nmos w=10u l=0.13u ng=2
 * I_c R_L about 0.42 V of drop. Same width as R_c and R_x so that the ratio holds over corners.
 XRLA vdd outn vss rppd w=1u l=19u b=0
 XRLB vdd outp vss rppd w=1u l=19u b=0
-* C_L: cap_cmim 6.9u x 6.9u, 72 fF; with the 20 fF latch gates and about 9 fF of drains and
-* resistor, 101 fF on 4.98 kohm: 316 MHz at tt (bw_mhz).
-XCLA outn vss cap_cmim w=6.9u l=6.9u
-XCLB outp vss cap_cmim w=6.9u l=6.9u
+* C_L: cap_cmim 4.2u x 4.2u, 27 fF (+-10% over corners). With the dfe's 47.6 fF, 16 fF of wire and
+* about 11 fF of drains and resistor, 101 fF a side on 4.93 kohm: 320 MHz at tt. The MIM is the smaller
+* part of the node now (the first cut's 6.9u, 72 fF, was sized for a 20 fF latch and gave 222 MHz with this
+* lane); the dfe's gate capacitance moves the other way from rppd over corners, so the pole spreads less
+* (-11%..+12%) than with MIM alone.
+XCLA outn vss cap_cmim w=4.2u l=4.2u
+XCLB outp vss cap_cmim w=4.2u l=4.2u
 .ends rx_amp

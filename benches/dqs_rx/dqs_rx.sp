@@ -1,5 +1,6 @@
 * dqs_rx bench: the channel's strobe through the receiver with the gate open (R5)
-* Prints spacing_err_ps, pad_spacing_err_ps, delay_ps, rise_ps, idle_low, idd_ua, bw_mhz, ofs_mv.
+* Prints spacing_err_ps, pad_spacing_err_ps, delay_ps, delay_fall_ps, rise_ps, idle_low, idd_ua, bw_mhz,
+* ofs_mv, ofs0_mv, off_ua, off_out_v.
 * Run: cd ../.. && signoff sim signoff/coir.toml dqsrx --corner tt   (or make CORNER=ss here)
 
 *---- Include ----------------------------------------------------------------------------------
@@ -56,6 +57,12 @@ Vin in cm dc 0 ac -0.5
 Vz z 0 0
 X2 ip in out2 z ibias2 vdd2 vdd2 0 dqs_rx
 Cl2 out2 0 10f
+* disabled copy (en = 0) with ofs_en = 1, legs at 0.18 V and ibias still fed: its supply current and out
+Vdd3 vdd3 0 {vdd}
+Ib3 0 ibias3 dc 20u
+Vcm3 cm3 0 0.18
+X3 cm3 cm3 out3 vdd3 ibias3 0 vdd3 0 dqs_rx
+Cl3 out3 0 10f
 
 *---- Control ----------------------------------------------------------------------------------
 .control
@@ -69,13 +76,19 @@ let v80 = 0.8*vdd_c
 * idle: 5 ns of undriven strobe with ofs_en = 1 before t0
 meas tran outmax max v(out) from=0.5n to=5.5n > /dev/null
 let idle_low = outmax lt vmid
-* high times over the data edges (r3 onward): k-th rise of out is the k-th strobe rising edge
+* high times over the data edges (r3 onward): k-th rise of out is the k-th strobe rising edge; each
+* high time ends at the first fall after its rise (the far end's turn-on can cross 0 before the first
+* rise, so falls are not counted from the start)
 let errmax = 0
 let perrmax = 0
 let k = 3
 while k <= ncyc - 1
-  meas tran th trig v(out) val=$&vmid rise=$&k targ v(out) val=$&vmid fall=$&k > /dev/null
-  meas tran tp trig vd val=0 rise=$&k targ vd val=0 fall=$&k > /dev/null
+  meas tran tor when v(out)=$&vmid rise=$&k > /dev/null
+  meas tran tof when v(out)=$&vmid fall=1 td=$&tor > /dev/null
+  meas tran tvr when vd=0 rise=$&k > /dev/null
+  meas tran tvf when vd=0 fall=1 td=$&tvr > /dev/null
+  let th = tof - tor
+  let tp = tvf - tvr
   let e = abs(th - ui)
   let pe = abs(tp - ui)
   if e > errmax
@@ -90,8 +103,12 @@ let spacing_err_ps = errmax * 1e12
 let pad_spacing_err_ps = perrmax * 1e12
 * delay and edge at the sixth rising edge (a data edge)
 meas tran tdel trig vd val=0 rise=6 targ v(out) val=$&vmid rise=6 > /dev/null
+* the falling edge after it (the far end's turn-on also crosses 0, so count from the sixth rise)
+meas tran tr6 when vd=0 rise=6 > /dev/null
+meas tran tdelf trig vd val=0 fall=1 td=$&tr6 targ v(out) val=$&vmid fall=1 td=$&tr6 > /dev/null
 meas tran trf trig v(out) val=$&v20 rise=6 targ v(out) val=$&v80 rise=6 > /dev/null
 let delay_ps = tdel * 1e12
+let delay_fall_ps = tdelf * 1e12
 let rise_ps = trf * 1e12
 * supply current over 16 strobe periods of data
 let ta = r1 + 2*tck
@@ -104,12 +121,14 @@ echo "idle_low = $&idle_low"
 echo "spacing_err_ps = $&spacing_err_ps"
 echo "pad_spacing_err_ps = $&pad_spacing_err_ps"
 echo "delay_ps = $&delay_ps"
+echo "delay_fall_ps = $&delay_fall_ps"
 echo "rise_ps = $&rise_ps"
 echo "idd_ua = $&idd_ua"
-* small-signal bandwidth of the linear preamplifier (d2 - d1, before the limiting stages) of the
-* copy, at the strobe's common mode with the gate open
-ac dec 40 10meg 20g
-let g = vdb(x2.d2, x2.d1)
+* small-signal bandwidth of the first stage (a1p - a1n, the common-gate stage) of the copy, at the
+* strobe's common mode with the gate open: where its gain falls 3 dB under its 10 MHz gain (the
+* equaliser lifts it between)
+ac dec 40 10meg 50g
+let g = vdb(x2.a1p, x2.a1n)
 meas ac g0 find g at=10meg > /dev/null
 let g3 = g0 - 3
 meas ac f3 when g=$&g3 fall=1 > /dev/null
@@ -124,5 +143,19 @@ let vm2 = vdd_c/2
 meas dc vth when v(out2)=$&vm2 rise=1 > /dev/null
 let ofs_mv = vth*1000
 echo "ofs_mv = $&ofs_mv"
+* offset with ofs_en = 0 (gate open, R5: none): the same threshold at the strobe's common mode
+alter vz dc = 0
+alter vcm dc = 0.18
+dc vip -0.02 0.02 0.0001
+let vm3 = vdd_c/2
+meas dc vth0 when v(out2)=$&vm3 rise=1 > /dev/null
+let ofs0_mv = vth0*1000
+echo "ofs0_mv = $&ofs0_mv"
+* en = 0: supply current of the disabled copy and its out (must be low)
+op
+let off_ua = -i(vdd3)*1e6
+let off_out_v = v(out3)
+echo "off_ua = $&off_ua"
+echo "off_out_v = $&off_out_v"
 .endc
 .end

@@ -126,7 +126,10 @@ Con on_oth 0 140f
 
 def front_text(c, k):
     """The DQ path alone, for the measurements that need no strobe: far end, channel, VREF ladder, bias,
-    pad, amplifier, the samplers as its load (unclocked, both precharging), the other seven amplifiers."""
+    pad, amplifier, the samplers as its load, the other seven amplifiers. The samplers' clocks are held as
+    the idle strobe holds them (clk_e high, clk_o low: the gated strobe is low), which loads the amplifier
+    as running clocks do to within 2 fF a side at tt (benches/rx_amp/amp.sp, cload_dfe_ff against
+    cload_run_ff); with both clocks low the load was 19 fF a side less, a pole some 80 MHz higher."""
     return f"""
 * ---- Force: supplies
 Vdd_dq vdd_dq 0 {{vdd}}
@@ -135,6 +138,7 @@ Vddq_ref vddq_ref 0 {{vddq}}
 Vddq_drv vddq_drv 0 {{vddq}}
 Vdd_oth vdd_oth 0 {{vdd}}
 Vck0 ck0 0 0
+Vck1 ck1 0 {{vdd}}
 * ---- Force: far end (bench fixtures)
 xdrv_dq dq_far dq_data dq_en vddq_drv drv_far
 xch_dq dq_far dq_pad channel
@@ -147,7 +151,7 @@ Rdqs ibias_dqs 0 25k
 Rdly ibias_dly 0 25k
 xpad dq_pad dq odt_en vdd_dq 0 pad_rx
 xamp dq vref ap an ibias_amp en cal vdd_dq 0 rx_amp
-xdfe ap an ck0 ck0 fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+xdfe ap an ck1 ck0 fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
 + trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd_dq 0 dfe
 Cwap ap 0 16f
 Cwan an 0 16f
@@ -506,8 +510,10 @@ write {c.path('lane_strobe.raw')}
         o = co[(co >= lo) & (co < hi)]
         n = len(b.bits)
         if len(e) != n // 2 + 3 or len(o) != n // 2 + 3:
-            raise SimError(f"strobe path at dqs_delay {dly}, deskew {k['dsk']}: {len(e)} clk_e and {len(o)} "
-                           f"clk_o edges where {n // 2 + 3} were sent")
+            # a code that loses or adds an edge is a finding, printed; the codes are chosen among the others
+            print(f"# strobe path at dqs_delay {dly}, deskew {k['dsk']}: {len(e)} clk_e and {len(o)} clk_o "
+                  f"edges where {n // 2 + 3} were sent", flush=True)
+            continue
         launch_e = b.r3 + np.arange(-1, n - 1, 2) * UI  # falling edges f2 .. f9, one UI before the even bits
         launch_o = b.r3 + np.arange(0, n, 2) * UI       # rising edges r3 .. r10, one UI before the odd bits
         res[dly] = (float(np.mean(e[1:1 + n // 2] - launch_e)), float(np.mean(o[2:2 + n // 2] - launch_o)))
@@ -739,20 +745,24 @@ def main():
         out("wt_code", k["wt"], "{:d}")
 
         out("dsk_range_ps", (dsk_curve[63] - dsk_curve[0]) * 1e12)
-        dl = np.array(dlys)
+        out("strobe_codes_lost", len(dlys) - len(sd), "{:d}")
+        if len(sd) < 2:
+            raise SimError("the strobe path lost edges at all but %d of the dqs_delay codes measured" % len(sd))
+        dl = np.array(sorted(sd))
         de = np.array([sd[d][0] for d in dl])
         out("strobe_delay_min_ps", de[0] * 1e12)
         out("strobe_delay_max_ps", de[-1] * 1e12)
         out("dly_step_ps", float(np.mean(np.diff(de) / np.diff(dl))) * 1e12)
-        fine = np.interp(np.arange(128), dl, de)
+        fine = np.interp(np.arange(dl[0], dl[-1] + 1), dl, de)
         # the edge sent one UI before the bit, its clock leading the sampling instant by the aperture
         t_clk = ts - aperture + UI
-        k["dly"] = int(np.argmin(np.abs(fine - t_clk)))
-        rest = t_clk - fine[k["dly"]]
+        k["dly"] = int(dl[0] + np.argmin(np.abs(fine - t_clk)))
+        rest = t_clk - fine[k["dly"] - dl[0]]
         k["dsk"] = int(np.argmin(np.abs(dsk_curve - rest)))
         out("dly_code", k["dly"], "{:d}")
         out("dsk_code", k["dsk"], "{:d}")
-        out("strobe_spacing_err_ps", (sd[64][1] - sd[64][0]) * 1e12)
+        mid = dl[len(dl) // 2]
+        out("strobe_spacing_err_ps", (sd[mid][1] - sd[mid][0]) * 1e12)
         out("strobe_delay_target_ps", t_clk * 1e12)
 
         parts = segments(sched, JOBS)

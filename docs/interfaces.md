@@ -85,7 +85,9 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
 ## Clocks and framing
 
 - UI = 625 ps at 1.6 Gb/s; tCK = 1.25 ns (DQS at 800 MHz). DQ and DQS leave the DRAM edge-aligned.
-- `dqs_rx.out` is high when DQS_t > DQS_c. `dqs_gate.strobe_out` follows it only while the gate is open.
+- `dqs_rx.out` is high when DQS_t > DQS_c. Its first stage is common-gate: the input devices' sources are
+  the strobe pads, and each draws about 0.2 mA from vdd into its pad (cells/dqs_rx.sp), so the strobe pads'
+  termination (`odt_en`) is on whenever `dqs_rx.en` is; an undriven strobe then sits about 12 mV above 0 V. `dqs_gate.strobe_out` follows it only while the gate is open.
 - `deskew.clk_e` follows `clk_in` (its rising edge is the strobe's rising edge); `clk_o` is its complement
   (its rising edge is the strobe's falling edge), within 10 ps.
 - **Each bit is taken by the strobe edge sent one UI before it.** The amplifier's pulse peaks about 660 ps
