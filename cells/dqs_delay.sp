@@ -13,7 +13,7 @@
 * the N/P current ratio: the duty cycle does not move with the code. This needs the two stages to be equal
 * (same sources, switches, sense and sense load), which is why fl1 is the same inverter as the output
 * driver fl2 and why both senses carry about 24 um of gate. Why two and not more: each stage costs about
-* 150 ps at code 0 at tt, and the code-0 delay is what the strobe path is short of.
+* 170 ps at code 0 at tt, and the code-0 delay is what the strobe path is short of.
 * Why the sense and the flip: a starved stage driven by a slow ramp is switch-limited (the first cut's
 * fault); S2's switches see f1, a sharp CMOS edge, so the sources, not the switches, set the ramp.
 * Snap: each sense output also turns on a strong device beside its stage's source (fp/fn), so once a node
@@ -23,8 +23,11 @@
 * carry about 170 fF each and use about 300 ps of the 625 ps half period to reach the trip, the sense then
 * answers the slow ramp only after about 150 ps, and the snap has the rest; the ss sizes below are set so
 * that the four completions (y1 up, y1 down, y2 up, y2 down) end equally late, which keeps the duty cycle
-* at the top codes. What is left of a swing (about 50 mV at ss, code 127) still delays the first edge after
-* idle against the steady ones (first_ps below).
+* at the top codes. What is left of a swing (60..80 mV at ss, code 127) still delays the first edge after
+* idle against the steady ones (first_ps below). That balance has no margin: at ss, code 127 the duty cycle
+* moves about 20 ps per um of the PMOS sources (63 um), and with a sharper, differently skewed edge on `in`
+* (the pass gate of the pending dqs_gate rewrite, scratch stand-in) it moved by 50 ps above code 94 at ss.
+* The PMOS source width is the trim for the final strobe driver; set it in the lane or a dqs_path bench.
 * Units on y1 switch their bottom plate to vdd through a PMOS, units on y2 to vss through an NMOS: between
 * bursts y1 rests high and y2 low, and an off unit's floating bottom plate leaks to the rail of its switch.
 * With an NMOS switch on y1 (the first cut and the first version of this one) the plate leaked to 0 V under a
@@ -33,7 +36,7 @@
 *
 * Bias: rx_bias.ibias_dly sources 20 uA into the diode mb0 (2/0.5 um); the NMOS sources are its x16 copies
 * (32/0.5 um, 2 um fingers like the diode, about 320 uA); a x0.5 copy (10 uA) feeds the PMOS diode mp0
-* (2/0.5 um), whose x32 copies (63/0.5 um) are the PMOS sources (about 315 uA). Both bias lines carry a MOS
+* (2/0.5 um), whose x31.5 copies (63/0.5 um) are the PMOS sources (about 315 uA). Both bias lines carry a MOS
 * decoupling capacitor: each switch-on kicks its source's drain by about 0.2 V and couples into the line
 * through the source's gate-drain capacitance; on bare lines the currents moved with the code's timing.
 * en = 0: the PMOS line to vdd and the NMOS line to vss (no current), y1 held high and y2 low, so out is low.
@@ -44,8 +47,18 @@
 * with the lane's load on out (eight deskew inputs and the clock spine, 230 fF).
 * Bench: benches/dqs_delay/dqs_delay.sp (`signoff sim signoff/coir.toml dqsdelay --corner C`), delays taken
 * at the 8th edge of each run. Figures of the final runs, tt / ss / ff:
-*   FIGURES
-* Not met: MISSES
+*         delay_min range step_max/min monotonic dcd  dcd0  d_delay_dvdd idd(127) idd64 first_ps
+*   tt    336.2     563.6 5.46/2.66    1         -3.2 -2.5  -30.1        671 uA   562   38.6
+*   ss    442.5     589.8 6.27/1.84    1         -7.2 -2.3  -47.9        612 uA   533   140.9
+*   ff    264.1     505.6 4.95/2.82    1         +1.9 +0.9  -19.6        720 uA   596   6.7
+*   (ps unless marked; as printed by signoff sim dqsdelay at each corner for the sizes in this file)
+* Not met: first_ps (the first edge after idle is late by the unfinished swing: over 20 ps from code 111 at
+* tt and from code 81 at ss); power (562 uA at code 64 is 0.67 mW at tt, with dqs_gate's 0.1 mW 0.77 mW
+* against 0.7; the lane's 230 fF takes 0.27 mW and 64 minimum units 0.16 mW of it, so 0.5 mW is out of reach
+* with cmim units; the sense, flip, snap and switch sizes are what lets the ss top codes finish: 15 uA less
+* of them (scratch) cost 4 ps of ss duty cycle and 9 ps of ff range).
+* en = 0 expects `in` low (dqs_gate holds it low while closed): with `in` high the y1 clamp fights the snap
+* and draws about 50 uA.
 
 * ---- switched loads ----------------------------------------------------------------------------------
 * dqsd_cN: N minimum cmim in parallel, each drawn alone, so that area and perimeter (the model's 40 aF/um
@@ -94,18 +107,19 @@ XDn vss ibias vss vss sg13_lv_nmos w=20u l=10u ng=2
 XDp vdd pb vdd vdd sg13_lv_pmos w=20u l=10u ng=2
 *
 * ---- S1: starved inverter, in -> y1 --------------------------------------------------------------------
-* sources: x16 NMOS (320 uA), x32 PMOS on the 10 uA diode (315 uA); the currents set the range (about 500 ps
-* at ff, the step about 4 ps at ff and 5 ps at ss) and their ratio balances the falling and rising ramps so
+* sources: x16 NMOS (320 uA), x31.5 PMOS on the 10 uA diode (315 uA); the currents set the range (505 ps
+* at ff, average step 4.0 ps at ff and 4.6 ps at ss) and their ratio balances the falling and rising ramps so
 * that both stages' completions at ss end alike (the ss duty cycle at code 127 moves about 20 ps per 1.5 % of
 * ratio). Switches 8/3 um (P/N): the snap's current passes them, and at ss code 127 their resistance times
-* the node's 170 fF is what limits the completion (6/2.5 um left 0.1 V unfinished); they load `in` with
-* about 16 fF (dqs_gate's 1.2/2.4 um output stage drives it)
+* the node's 170 fF is what limits the completion (with 7/2.5 um the ss code-127 run no longer settled);
+* they load `in` with about 16 fF (dqs_gate's 1.2/2.4 um output stage drives it)
 XMps1 ps1 pb vdd vdd sg13_lv_pmos w=63u l=0.5u ng=32
 XMp1 y1 in ps1 vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMn1 y1 in ns1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 XMns1 ns1 ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16
-* snap of S1, on once s1 (= not y1) has tripped: 5 um P, 3.5 um N (the NMOS snap of S1 and the PMOS snap
-* of S2 are the larger ones: y1's fall and y2's rise follow the rising edge and had the least time left)
+* snap of S1, on once s1 (= not y1) has tripped: 5 um P, 3.5 um N. The stages' snaps differ (S2: 9 um P,
+* 1.5 um N): with the source ratio they make the unfinished swings equal for both edges at ss, code 127
+* (found by scan; with equal 5/1.5 um snaps and the ratio that balances tt, ss was 43 ps off at code 127)
 XMfp1 ps1 s1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 XMfn1 ns1 s1 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2
 * sense of y1: 3/6 um, trip near vdd/2; its load is fl1 (15 um) and the snaps (8.5 um). Smaller senses answer
@@ -156,9 +170,9 @@ XMc0p cb0 code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 *
 * ---- switched loads: 127 units, bit k = 2^k units, half on each node ------------------------------------
 * y2 (rests low): NMOS switch to vss, 0.15 um a unit: 4.9 kohm x 2.13 fF = 10 ps at tt, and 0.14 fF of drain
-* left on the node when off. y1 (rests high): PMOS switch to vdd, 0.2 um a unit (about 12 kohm at tt; 0.15 um
-* lagged the fast code-0 edges enough to shorten every step that carries into a new bit by 2 ps at ss, 0.3
-* um cost 20 ps at code 0 in drain capacitance). A group's switch is one single-finger device of N units'
+* left on the node when off. y1 (rests high): PMOS switch to vdd, 0.2 um a unit (0.15 um lagged the fast
+* low-code edges enough to shorten every step that carries into bit 2 or higher by about 2 ps at ss; 0.45 um
+* added 40 ps to the code-0 delay at ss in drain capacitance). A group's switch is one single-finger device of N units'
 * width: a two-finger switch shares its drain and leaves a third less off-state load a unit, so the groups'
 * off loads no longer add up to the same total at a carry (63 -> 64 stepped 12 ps at tt in the first cut).
 X6a y1 b6a dqsd_c32

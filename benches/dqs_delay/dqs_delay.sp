@@ -43,7 +43,10 @@ Vdrv vdrv 0 {vdd+dv}
 Ib 0 ibias dc 20u
 Ven en 0 {vdd+dv}
 * the gated strobe as dqs_gate drives it: an 800 MHz clock with 40 ps edges through dqs_gate's output stage
-* (a 0.6/1.2 um inverter, then its 1.2/2.4 um output inverter), so the cell sees a real CMOS edge and loads it
+* (a 0.6/1.2 um inverter, then its 1.2/2.4 um output inverter), so the cell sees a real CMOS edge and loads it.
+* This is the committed dqs_gate's output; a rewrite that drives `in` from dqs_rx through a pass gate was
+* pending when this bench last ran. The cell's duty cycle at the top codes at ss depends on this edge (see the
+* cell's header): when the strobe driver changes, change this stand-in with it and rerun ss.
 Vs s 0 pulse(0 {vdd+dv} 0.5n 40p 40p {tck/2-40p} {tck})
 XMs1n sb s 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMs1p sb s vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u ng=1

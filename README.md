@@ -48,7 +48,42 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim signoff/coir.toml BENCH --corner C` runs of 2026-12-19 and 2026-12-20 (each block's
+header comment names its run), and from the CI run named under the lane's rows. Schematic netlists; no block is
+drawn yet.
+
+**Rows of the specification**
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| channel_loss | 6.0..6.5 dB | 6.284 | | | `signoff sim ... channel`, 2026-12-20 (3 mm ladder) |
+| deskew_step_slow | <= 30 ps at ss | | 13.7 | | `signoff sim ... deskew`, 2026-12-19 |
+| deskew_range_fast | >= 320 ps at ff | | | 358 | the same |
+| lane_errors | 0 | 3 | 138 | 0 | CI clone of commit 01da76b, 2026-12-20 (`.ci/run`, empty HOME): not met, pending |
+| lane_bits | >= 254 | 256 | 256 | 256 | the same |
+| eye_height_slow | >= 50 mV at ss | (96.2) | 85.9 | (248.5) | the same |
+| energy_per_bit | <= 6 pJ/bit at tt | 2.24 | (1.83) | (2.81) | the same |
+
+In that run the lane chose dqs_delay 26 / 0 / 106 and deskew 32 / 11 / 32 (tt / ss / ff) for a strobe delay of
+1713 / 1753 / 1713 ps from the DRAM's edge, and the clocks landed at 1703 / 1744 / 1711 ps. Its lane took
+about 60 minutes a corner, the three corners side by side on a machine shared with two other simulations.
+
+**Blocks** (tt / ss / ff)
+
+| block | figures | bench |
+|---|---|---|
+| pad_rx | termination 59.9 / 67.95 / 53.65 ohm, 199 / 203 / 196 fF at the pad | `pad` |
+| vref_ladder | 100.0..300.0 mV in 64 codes at tt, largest step 3.2 mV, monotonic, kick from eight amplifiers 1.34 mV (R12), 31.7 uA from VDDQ | `vref` |
+| rx_bias | ibias_amp 19.9 / 19.5 / 21.1 uA; ibias_dly 20.05 / 17.0 / 23.7 uA | `bias` |
+| rx_amp | output common mode 0.776 / 0.761 / 0.791 V (R1), gain 8.0 / 7.3 / 8.4 dB, pole 320 / 284 / 360 MHz with a dfe and 16 fF a side as load (311 / 269 / 359 MHz with the samplers' clocks running), 0.43 mW at tt | `amp` |
+| dfe (first cut) | tau 302..891 ps, w 15..101 mV, steps of the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7); decision 219 / 302 / 164 ps for 20 mV (ss over 250), 415 uA at tt (over 333), trim range 36.8 mV at ss (under 40) | `dfe` |
+| deskew | code-0 delay 206 / 284 / 153 ps, range 501 / 716 / 358 ps, largest step 20.2 / 13.7 / 26 ps, monotonic | `deskew` |
+| deser2to8 | every word of its bench right, the last one included (R3, second review case 2), q stable 4.44 / 4.21 / 4.60 ns of 5 (R11) | `deser` |
+| dqs_rx | pad to out 136 / 171 / 117 ps, clk_e-to-clk_o spacing error 6.7 / 8.2 / 4.1 ps (R5), 1.22 mW at tt | `dqsrx` |
+| dqs_gate (first cut) | no false edge with the gate opened 9.9, 5 or 0.3 ns early (second review case 1), 11 and 19 falling edges for bl = 0 and 1 (case 3); strobe_in to strobe_out 112 / 152 / 88 ps behind the second-pass dqs_rx's slower edge (CI clone of 01da76b; 88 / 123 / 65 ps behind the first) | `dqsgate` |
+| dqs_delay (second cut) | code-0 delay 336 ps, range 564 ps, largest step 5.5 ps, monotonic, duty-cycle change -3.2 ps at tt; ss and ff not yet run on this cut | `dqsdelay` |
+| clk_div (first cut on falling edges) | 8 sclk rises and 7 falls as expected in its bench at tt, 378 ps from in to sclk, 95 uA | `clkdiv` |
+
 
 ## Folders
 
@@ -62,4 +97,13 @@ RESULTS_TABLE
 
 ## Status
 
-STATUS_TEXT
+Built: every leaf block of the plan as a hand-written transistor subcircuit with its bench, the levels
+above, the fixtures, the lane bench, the channel bench and test, the project's rows for the design review,
+and this sign-off configuration. The lane takes each bit on the strobe edge sent one UI before it
+(docs/interfaces.md, "Clocks and framing"), because the strobe path is longer than the DQ path.
+
+Not met yet (each with its figure in `signoff/pending`, which `make test` prints): the lane is not yet
+error-free with every block in transistors (the dfe's first cut decides late in the lane, its second pass
+is under way), and the slow corner's strobe path sits near the end of the codes' reach. Not built yet: the
+logic, the link model and the budget, the offset and wake benches, the drawn sampler pair, the flow and the
+datasheet (later issues); the crossed corners of issue 5 have not been run.

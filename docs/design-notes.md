@@ -64,7 +64,17 @@ below, and say so. Figures are `signoff sim signoff/coir.toml BENCH --corner C` 
   no figure, so every lane row gave no value.
 - Cause: the three corners run side by side, each with three ngspice runs at a time, and the transistor
   lane's 15 bursts with all the measurements before them took longer than the limit allowed.
-- Fix: see the swap log below for the timing of each run and what was changed.
+- Measured (the lead's profile of 2026-12-20, a 12 ns piece of the whole lane at tt, on a machine shared with
+  five other simulations): 3438 time points, 10521 iterations, 299 s with the default solver and 10 ps
+  largest step; about 28 ms an iteration for some 1550 transistors (dfe 432, deser2to8 468, dqs_gate 342 of
+  them), and about 300 time points a ns, 2.6 times as many as with the channels replaced by resistors: the
+  1 mm cells of the channel fixture ring near 48 GHz and the step control follows them.
+- Fix: KLU (`.option klu`, 20 s against 32 s on a 3 ns piece); a 20 ps largest step in the lane's long runs
+  (the gaps); the strobe path's delay measured in one strobe-only transient of five reads at five
+  dqs_delay codes instead of three whole-lane transients; the channel fixture's cells lengthened to 2..3 mm
+  (12 ns of the lane: 2122 time points against 3257, 146 s against 208 s, benches/fixtures/channel.sp);
+  and the lane's limit raised to 100 minutes (signoff/coir.toml). The lane run of the CI clone named in
+  README.md gives the time this costs now.
 
 ## rx_amp: pole at 222 MHz with the lane's load
 Symptom: with the dfe's inputs and 16 fF of wire a side on its outputs, as in the lane, the first cut's pole
@@ -161,3 +171,142 @@ value is still read at 59 ns. The same bench then ran clean at tt, ss and ff.
 - "stage-3 tail capacitance": with the 20/0.5 um tails the own high-time error was -1..+5 ps in that
   scratch run (not about 0), and the delay was not shorter.
 - "common-mode loop rang": the final cell's delay is flat within 2 ps (not 1) from the third edge on.
+
+## dqs_delay: first edge after idle 104 ps late at code 0 (floating unit plates)
+- Symptom: second cut, first version: first_ps 104.3 at tt (signoff sim dqsdelay --corner tt); a scratch run at
+  code 0 gave 453.8 ps for the first rising edge against 349 ps for the next ones.
+- Cause: y1 rests high between bursts. The bottom plate of an off unit on y1 (NMOS switch to vss) leaks to
+  0 V, so the first falling edge of y1 drives it about 1.1 V below ground into the switch's drain diode, which
+  clamps and hangs the unit's full capacitance on y1 for that edge.
+- Fix: y1's units switch to vdd through PMOS (0.2 um a unit, gates from seven code inverters): their plates
+  leak to vdd and swing vdd..0.1 V. y2 rests low and keeps NMOS switches. Code-0 first edge within 0.2 ps at
+  tt, ss and ff (scratch runs of the bench, per code).
+
+## dqs_delay: the bench read the delay before it had settled
+- Symptom: at ss, code 127 (first version) the rising-edge delay went 1225, 1166, 1123, 1093, 1074 ... 1051 ps
+  over the first eight edges and the falling one settled at 1180 ps (scratch run, 15 ns). The bench took the
+  4th edge and printed monotonic 1, dcd -17.9 ps at ss; taken at the 8th edge the same cell gives monotonic 0,
+  step_min -4.8, dcd 115 ps (scratch run of the bench with 12 ns transients).
+- Cause: at the top codes the nodes do not finish their swing in the half period; each ramp starts where the
+  last stopped, and that converges over several edges.
+- Fix: benches/dqs_delay/dqs_delay.sp measures at the 8th edge (12 ns runs, idd over 8.0..10.5 ns); the cell
+  changes in the next note.
+
+## dqs_delay: nodes short of their rails at ss, top codes
+- Symptom: first version, ss, code 127 (scratch): y1 rose only to 1.00 V and y2 to 1.06 V (of 1.14 V) before
+  their next ramp; steady duty-cycle change 130 ps.
+- Cause: at ss a node carries about 170 fF at code 127 and needs 250..300 ps to reach its trip; the sense
+  (1.1/2.2 um into 18 fF) answered that 1.5 V/ns ramp 185..205 ps later (at 1.14 V and 105 C, vdd/2 is about
+  Vth, so the sense is barely on at its trip); then the snap drove 170 fF through a 5 um PMOS switch (about
+  190 ps of RC). The PMOS completion cannot finish in the 625 ps half period.
+- Fix: both stages equal (sense 3/6 um each, fl1 the same 5/10 um inverter as the output driver, so the two
+  senses see equal loads), switches 8/3 um, snaps S1 5/3.5 um and S2 9/1.5 um, PMOS sources 63 um against
+  NMOS 32 um, the last three found by scanning the ss code-127 duty cycle. Now 60..80 mV is left at each rail
+  at ss, code 127, equally for both edges: dcd -3.2 / -7.2 / +1.9 ps at tt / ss / ff, monotonic everywhere
+  (signoff sim dqsdelay at each corner).
+- Left: the unfinished swing still makes the first edge after idle late: first_ps 38.6 ps at tt, 140.9 at ss
+  (over 20 ps from code 111 at tt and code 81 at ss). The ss balance has no margin: about 20 ps of duty cycle
+  at code 127 per um of PMOS source, and with a scratch stand-in of the pending dqs_gate (pass gate from a
+  4/8 um driver) in place of the committed 1.2/2.4 um output inverter, ss dcd reached -56.6 ps (|dcd| > 10
+  from code 94) while tt and ff stayed within 5 ps. A range of 500 ps at ff needs about 300 ps of ramp per
+  node at ss (cmim is +-10 % between wcs and bcs, so ss/ff range is about 1.17); more completion margin needs
+  smaller ramps per node (a third and fourth stage, about 170 ps more at code 0) or a stronger strobe
+  driver-independent input (an inverter pair in the cell, about 50 ps at code 0).
+
+## dqs_delay: duty cycle moved with the code
+- Symptom: first version, 4th-edge bench: dcd -18.55 / -17.9 / -18.9 ps at tt / ss / ff.
+- Cause: the two stages pair their ramps only if they are equal. se2 was 2.7 times se1 with a different load,
+  and its input put about 8 fF more on y2; the senses' lags grow with the code's slower ramps and no longer
+  matched. At ss the unfinished swings (previous note) added to it.
+- Fix: equal senses with equal loads (previous note); the fixed part at code 0 (dcd0) came from the output
+  driver's P/N ratio: 4/10 um gave 10..20 ps, 5/10 um gives -2.5 / -2.3 / +0.9 ps.
+
+## dqs_delay: power over budget
+- Symptom: idd64_ua 562 at tt (0.67 mW; 535 uA in the first version), against 0.6 mW left for this cell by
+  dqs_gate + dqs_delay <= 0.7 mW, and the 0.5 mW aim.
+- Cause: the lane's 230 fF on out takes 221 uA and 64 minimum cmim units at code 64 take 131 uA; the sense,
+  flip, snap and switch sizes that let the ss top codes finish take most of the rest (split-supply scratch
+  run: senses 95 uA, flip and driver 266 uA with the out load, sources, units and bias 201 uA).
+- Fix: none that keeps the ss top codes: 15 uA less of those sizes cost 4 ps of ss duty cycle and 9 ps of ff
+  range (scratch). Not met; the PMOS diode branch was halved (10 uA).
+
+## dqs_delay: corrections to the notes above
+- In "nodes short of their rails at ss, top codes": with the pass-gate stand-in, tt stayed within 4 ps over all
+  codes (full bench run) but ff was checked at code 127 only (within 4 ps); and the extra stages that would
+  halve each node's ramp are two (about 340 ps more at code 0), the input buffer an inverter pair (about 50 ps)
+  that makes the cell independent of the strobe driver's edge.
+
+## lane: swap log
+Each row is one lane run at tt, named by its date and the lead's run name; the blocks not listed as
+stand-ins were transistor subcircuits. Runs before 2026-12-20 took each bit on its own launching edge.
+
+| run | stand-ins | bursts | errors / bits | eye (centre) | what it showed |
+|---|---|---|---|---|---|
+| 2026-12-19, swap 1 | all eleven | 15 | 0 / 256 | 182 mV (-48) | the bench, fixtures, stimulus and checker close on stand-ins |
+| 2026-12-19, swap 2 | all but pad_rx | 4 | 0 / 64 | 192 mV | |
+| 2026-12-19, swap 3 | + vref_ladder, rx_bias, rx_amp in transistors | 4 | 0 / 64 | 221 mV | pulse peak 349 mV about 1180 ps after launch; strobe at the pads about 520 ps after launch |
+| 2026-12-19, swap 4 | + dfe first cut | 4 | 0 / 64 | 57 mV (+25) | the dfe's late decision ("the DFE's first cut decided late in the lane"), masked by the 2:8 stand-in |
+| 2026-12-19, swap 5 | dfe and strobe blocks stand-ins; deskew, deser2to8 in transistors | 4 | 0 / 64 | 218 mV | the strobe path at dqs_delay 0 and deskew 32 already at the needed delay ("strobe path longer than the DQ path") |
+| 2026-12-20, snap1 | clk_div (new rule) | 4 | none | | stopped by signoff's 30-minute limit in the lane parts: a 12 ns piece of the whole lane took 299 s without KLU, which led to KLU, the strobe-only delay deck and the 3 mm channel ladder |
+| 2026-12-20, mech1 | clk_div (new rule); dfe, dqs_rx, dqs_gate first cuts; dqs_delay second cut in progress | 2 | 1 / 32 | 134 mV (-39) | the one-UI-earlier edge frames every word right (4 words, no missing edge); the strobe path at dqs_delay 0 was 1758 ps against a target of 1759 ps, so dqs_rx and dqs_gate must be faster; the error is the dfe's: a 1 at +89 mV decided 0; energy 1.84 pJ/bit |
+| 2026-12-20, int1 | clk_div (new rule); rx_amp and dqs_rx second passes | 15 | none | | stopped in its strobe measurement: at dqs_delay 127 the last read lost its first edge pair (the dqs_delay cut then in progress); the lane now prints such codes and chooses among the others |
+
+## dqs_gate: a NAND and an inverter cannot pass the strobe in 40 ps
+Symptom: the first cut took 88 / 123 / 65 ps from strobe_in to strobe_out (`signoff sim ... dqsgate`, tt /
+ss / ff) against the 40 ps allotted at tt. Cause: two gate stages in this kit; a scratch sweep with
+dqs_rx's output stage as the driver and dqs_delay's input as the load (/tmp, tt) gave 47..63 ps rising and
+57..73 ps falling for NAND and inverter sizes up to a 6 um NAND input, about 50 ps at best. Fix: the strobe
+passes one transmission gate (N 2 um, P 4 um) enabled by the gate's state, with an NMOS holding strobe_out
+low when closed; dqs_rx's output stage drives dqs_delay's input through it. `signoff sim ... dqsgate`:
+gate_delay_ps 21.5 / 30.2 / 15.8, gate_dcd_ps -0.67 / -0.97 / -0.78. The cost moves to dqs_rx's output
+(its load is now 22..31 fF, not the 10 fF of its bench); from the node before dqs_rx's output stage to
+dqs_delay's output the path is still 25..40 ps shorter at tt (scratch).
+
+## dqs_gate: the pass gate closed later after the postamble
+Symptom: with the pass gate driven from the gating latch, the gate turned off 466 / 671 ps after the last
+falling edge at tt / ss (scratch deck of the dqsgate bench with an ideal strobe), the first cut 400 / 571,
+while the DRAM drives the strobe low for only 625 ps after it. Cause: done reached the pass gate through
+the latch (NOR, latch gate, inverter) whose outputs now also drive the pass gate's wide devices, and the
+done flop was clocked one inverter after the counter's clock. Fix: done turns the pass gate off directly
+(ton = NOR(closed, done), toff its inverse; the latch still takes done), and the done flop is a rising-edge
+flop on sob, the inverted strobe_out. `signoff sim ... dqsgate` prints close_ps 288 / 402 / 209.
+
+## dqs_gate: scratch bench stopped at a strobe breakpoint
+Symptom: "timestep too small ... vddg#branch" at the first rising ramp of the second burst, with dqs_delay
+as the load and the dqsgate deck's 10 ps largest step (scratch copy, tt; the first-cut cell did the same).
+Cause: ngspice's step control at that PWL breakpoint, not the circuit (shifting the breakpoint by 1 ps or a
+5 ps largest step both ran). Fix: the dqsgate bench now runs `tran 2p ... 0 5p`.
+
+## clk_div: a flop and a buffer on the clock edge miss 100 ps; then the enables came late at ss
+Symptom: the first cut took 382 / 534 / 277 ps from in to sclk into 100 fF. A second design with sclk
+driven by one clocked stage (pull-up P1 gated by in, pull-down N1 gated by its inverse, each in series with
+an enable) but with the enables decoded from a counter on in's rising edges settled 607 ps after the rising
+edge at ss (scratch, /tmp), with the falling edge that uses them 625 ps after it. Cause: clock buffer, a
+minimum flop's clock-to-output, the decode and the enable devices' wide gates in series within one half
+period. Fix: the counter counts falling edges and its decode passes to the enables through two latches
+transparent while in is high (clocked by nin), so the decode has more than a period and only the latch and
+its driver sit in the high phase: enrb settles 265 / 372 ps after the rising edge at tt / ss (scratch).
+`signoff sim ... clkdiv`: t_sclk_ps 84.1 / 121.0 / 58.3, t_sclk_fall_ps 94.9 / 136.1 / 68.4, align_ok 1.
+
+## clk_div: bench PWL started at 1 V, and its edge counts compared floats
+Symptom: the new clkdiv bench printed align_ok = 0 with t_sclk_ps 1335 at tt while sclk rose 8 times as
+expected. Cause: `vector(n)` counts 0, 1, 2, ..., so the PWL's first point (pw[1], never written) was 1 V
+and `in` started high and gave an extra falling edge, shifting every edge index by one (the first cut's
+bench had the same start, harmless for a rising-edge count); then `nup ne 8` failed on a count formed as
+mean x length (7.9999...). Fix: pw[0] and pw[1] set to 0, counts compared within 0.5. The fixed bench gives
+align_ok = 1 for this cell and 0 for the first cut's cell (scratch, tt).
+| 2026-12-20, CI clone of 01da76b | none | 15 (all three corners) | 3 / 256 (tt), 138 / 256 (ss), 0 / 256 (ff) | 96.2 mV (+2.1) tt, 85.9 (-18.7) ss, 248.5 (-44.0) ff | every block in transistors (dfe, dqs_gate first cuts; clk_div first cut on falling edges); see the two notes below |
+
+## lane: errors at tt and ss in the first all-transistor run (CI clone of 01da76b)
+- Symptom: 3 errors in 256 bits at tt with a positive inner eye of 96 mV at the clock crossings; 138 at ss,
+  all 32 words read and no edge missing; ff error-free with a 248 mV eye.
+- Cause, tt: the dfe's first cut decides wrongly for inputs well clear of v_F (its late decisions, see the
+  note above); the eye at the clock crossing does not show a decision that comes too late.
+- Cause, ss: the strobe path at dqs_delay 0 and deskew 32 took 1981 ps against a target of 1753 ps, so the
+  lane set deskew to code 11 (the clock then landed at 1744 ps); clk_div's first cut takes about 530 ps
+  from the strobe to sclk at ss, and the 2:8's framing samples, about deskew's delay plus 100 ps after the
+  strobe edge, then read sclk before it has risen (cells/deser2to8.sp, "Framing window"): words framed
+  wrongly. At ss the strobe deck also lost edges at dqs_delay 96 and 127 (3 of 11 at 127), which the
+  dqs_delay bench with the first-cut dqs_gate's driver did not show.
+- Fix (under way, not in this run): the dfe's second pass; clk_div's second cut (under 100 ps to sclk);
+  dqs_gate's second cut (88 ps at tt now); and dqs_delay's top codes at ss with the real strobe driver.
