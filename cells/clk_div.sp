@@ -1,24 +1,44 @@
 * clk_div: divide-by-4 of the gated, delayed strobe for COIR's word clock sclk (200 MHz), one a byte.
 *
-* What it does: a two-flop Johnson counter on `in`'s FALLING edges (the samplers' clk_e edges, docs/
-* interfaces.md "Clocks and framing"), (q0, q1) -> (not q1, q0), runs through (0,0) (1,0) (1,1) (0,1);
-* sclk = q1 buffered, so sclk rises on entering (1,1). rst (asynchronous, active high, from the logic,
-* released in the gap before a burst while `in` is low) sets a release flop's output low (rq = 0), which
-* holds both counter flops at (0,0); the burst's first RISING edge (r1) clocks rq to 1, so the counter
-* counts from the preamble's first falling edge f1: after f1 (1,0), and f2 (the edge that takes bit 0)
-* enters (1,1): sclk rises on the burst's second falling edge and on every fourth after it, and falls two
-* falling edges later. Between bursts `in` is low (the gate is closed), so the release never meets an edge
-* in flight. After rst, sclk is low until f2.
+* What it does: sclk rises on the burst's second falling edge of `in` (f2, the clk_e edge that takes bit 0)
+* and on every fourth falling edge after it, and falls on the falling edges halfway between (f4, f8, ...),
+* so the deser2to8 framing samples read it as before (docs/interfaces.md, "Clocks and framing"). rst
+* (asynchronous, active high, from the logic, released in the gap before a burst while in is low) is taken
+* in the delayed-strobe domain: it holds a release flop's output rq low, which holds the counter, the enables
+* and sclk low; the burst's first rising edge (r1) clocks rq to 1, so the counter counts from f1 (the
+* preamble's first falling edge, the last state of a word). After rst, sclk is low until f2.
 *
-* This is the first cut with its counter clocked by an inverter of `in` (one added inverter, 0.6/1.2 um),
-* made by the lead on 2026-12-20 when the lane moved to taking each bit on the edge sent one UI before it;
-* a faster second cut is under way (docs/design-notes.md). Not run in its bench at ss or ff: the clkdiv
-* bench at tt (benches/clk_div/clk_div.sp, new rule) counted 8 sclk rises and 7 falls as expected,
-* t_sclk_ps 378, t_sclk_fall_ps 413, 95 uA, but printed align_ok = 0 from a check that was not traced
-* before this commit; the lane's aligned word compare is the test of its framing.
-* Designed to: alignment as above for every burst after rst; <= 0.2 mW at tt. The 2:8's framing window
-* takes about 220 ps of in-to-sclk delay at tt with deskew at code 0 and more at higher codes
-* (cells/deser2to8.sp, "Framing window"); this cut's 378 ps needs deskew above about code 10 at tt.
+* How, and why it is fast: sclk is driven by one clocked stage whose switches are `in` itself and its
+* inverse nin. A pull-up stack (P1, gate = in; P2, gate = enrb) and a pull-down stack (N1, gate = nin; N2,
+* gate = enf) act only while in is low; enrb = 0 in the low phases where sclk must rise, enf = 1 where it
+* must fall, neither elsewhere, and a weak keeper holds sclk between. So a falling edge of in raises sclk
+* through P1 with no gate between (one stage), and lowers it through nin and N1 (two stages); the counting
+* is done beforehand, off that path:
+* - state (a, q1): a two-flop Johnson counter on in's falling edges, (a, q1) -> (q1, not a), held at (0,0)
+*   while rq = 0; after f1 (0,1), f2 (1,1), f3 (1,0), f4 (0,0), ... Decode dr = 1 in (0,1) and dfb = 0 in
+*   (1,0), so the state left by f(k-1) says what f(k) does: (0,1) raise, (1,0) lower.
+* - two latches, transparent while in is high (clocked by nin and its copy ninb), pass dr and dfb to the
+*   stack gates: the enables change only in the high phase, when P1 and N1 are off, and the decode has the
+*   whole low phase and more to settle (about 500 ps after a falling edge at ss, against 1250). They open
+*   on nin, after in, so N1 is off before enf can rise (no pull at the rising edge). While rq = 0 they are
+*   forced to "no change" (for power-up, when nothing else sets them).
+* - after a burst sclk stays high (it rose on the last word's edge) until the next rst.
+* The first cut (a flop on the clock edge, then a two-inverter buffer into the load) took 382 ps at tt into
+* 100 fF: a flop's clock-to-output and a buffer chain, where this cell has one or two gates.
+*
+* Cost: `in` sees P1 and the nin inverter, about 45 fF (scratch: dqs_delay's output driver, 5/10 um into
+* the lane's 195 fF, draws 44 uA more at 800 MHz with this cell on its output, its output is 11 ps later at
+* tt and its 20-80% edge 106 ps instead of 85).
+*
+* Designed to: sclk on f2, f6, f10, ... of every burst after rst; in-to-sclk <= 100 ps at tt into the lane's
+* 160 fF plus one deser2to8 input (the deser2to8 tolerates about 220 ps at tt, 140 at ff, 340 at ss);
+* <= 0.2 mW at tt. Bench: benches/clk_div/clk_div.sp (`signoff sim signoff/coir.toml clkdiv`) prints
+* align_ok, t_sclk_ps, t_sclk_fall_ps, period_ns and idd_ua.
+* Second cut, `signoff sim signoff/coir.toml clkdiv` (in driven as dqs_delay's 5/10 um stage drives it),
+* tt / ss / ff: align_ok 1 / 1 / 1, t_sclk_ps 95.0 / 138.0 / 65.7, t_sclk_fall_ps 102.8 / 148.5 / 73.8,
+* period_ns 5.00, idd_ua 159 / 147 / 172 (0.19 mW at tt; the input's 45 fF take another 0.05 mW from the
+* strobe driver's supply).
+* First cut (rising edges, sclk on the third): t_sclk 382 / 534 / 277 ps into 100 fF, 71 / 66 / 76 uA.
 
 * ---- helpers (used by clk_div only) -------------------------------------------------------------
 * minimum logic inverter 0.3/0.6 um (P/N 2)
@@ -58,29 +78,81 @@ Xg2 s r q vdd vss dvd_nor2
 Xf2 q qb vdd vss dvd_inv
 Xt4 qb s cb c vdd vss dvd_tg
 .ends dvd_dffpr
+* the same flop on the falling edge of c (master transparent while c = 1, slave while c = 0)
+.subckt dvd_dffnr d c r rb q qb vdd vss
+Xci c cb vdd vss dvd_inv
+Xt1 d m c cb vdd vss dvd_tg
+Xg1 m rb mx vdd vss dvd_nand2
+Xf1 mx mf vdd vss dvd_inv
+Xt2 mf m cb c vdd vss dvd_tg
+Xt3 mx s cb c vdd vss dvd_tg
+Xg2 s r q vdd vss dvd_nor2
+Xf2 q qb vdd vss dvd_inv
+Xt4 qb s c cb vdd vss dvd_tg
+.ends dvd_dffnr
 
 .subckt clk_div in rst sclk vdd vss
 *
-* ---- clock buffer: one inverter pair 0.6/1.2 um, so the three flops load the delay line's output
-* with one small gate
-Xb1 in inb vdd vss dvd_inv
-XMb2n ck inb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMb2p ck inb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-* the counter's clock, rising on in's falling edges (the samplers' clk_e edges): one inverter 0.6/1.2 um
-XMb3n ckf in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMb3p ckf in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+* ---- nin: in's inverse, the pull-down switch's gate --------------------------------------------------
+* 3.5/7 um for N1's 12 um gate (about 15 fF): nin rises about 40 ps after in falls at tt; larger loads in
+* more than it saves (4/8 um: the fall 1 ps faster, the rise 2 ps slower)
+XMin nin in vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1
+XMip nin in vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+* ninb: the latches' second clock phase (minimum)
+Xnb nin ninb vdd vss dvd_inv
+* ck: the counter's clock, a minimum two-inverter buffer, so the flops put one small gate on in
+Xb1 in inb1 vdd vss dvd_inv
+Xb2 inb1 ck vdd vss dvd_inv
 *
-* ---- release flop: rst holds rq = 0; the burst's first rising edge (r1) clocks in a 1 -----------
+* ---- release: rst holds rq = 0; r1 clocks in a 1 (this flop clocked by in itself: rq rises about 200 ps
+* after r1 at ss, and the counter is free about 450 ps before its first clock, f1 through ck) ------------
 Xrb rst rstb vdd vss dvd_inv
-Xr vdd ck rst rstb rq rqb vdd vss dvd_dffpr
+Xr vdd in rst rstb rq rqb vdd vss dvd_dffpr
 *
-* ---- Johnson counter on in's falling edges, held at (0,0) while rq = 0 (r = rqb, rb = rq) --------
-Xq0 qb1 ckf rqb rq q0 qb0 vdd vss dvd_dffpr
-Xq1 q0 ckf rqb rq q1 qb1 vdd vss dvd_dffpr
+* ---- state: Johnson counter on falling edges, held at (0,0) while rq = 0 (r = rqb, rb = rq) ----------
+Xqa q1 ck rqb rq a ab vdd vss dvd_dffnr
+Xq1 ab ck rqb rq q1 q1b vdd vss dvd_dffnr
+* decode: dr = not a and q1 (raise next), dfb = not (a and not q1) (lower next)
+Xdr a q1b dr vdd vss dvd_nor2
+Xdf a q1b dfb vdd vss dvd_nand2
 *
-* ---- sclk buffer: 1/2 um then 3/6 um, for the eight bits' deser2to8 and the FIFO (about 100 fF) -----
-XMs1n sb q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMs1p sb q1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMs2n sclk sb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMs2p sclk sb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* ---- enable latches, transparent while nin = 0 --------------------------------------------------------
+* R: xr follows dr; enrb = not xr, 1.5/3 um for P2's 36 um gate (about 40 fF): it settles about 270 ps
+* after the rising edge at tt, 370 at ss, inside the 625 ps high phase; feedback through a minimum inverter
+* and gate while nin = 1; while rq = 0 an NMOS holds xr low (enrb = 1, pull-up off)
+Xlr dr xr ninb nin vdd vss dvd_tg
+XMbrn enrb xr vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMbrp enrb xr vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+Xkr enrb xrk vdd vss dvd_inv
+Xlrf xrk xr nin ninb vdd vss dvd_tg
+XMfr xr rqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* F: xf follows dfb; enf = not xf, 1/2 um for N2's 24 um gate (about 25 fF); while rq = 0 a PMOS holds
+* xf high (enf = 0, pull-down off)
+Xlf dfb xf ninb nin vdd vss dvd_tg
+XMbfn enf xf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMbfp enf xf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xkf enf xfk vdd vss dvd_inv
+Xlff xfk xf nin ninb vdd vss dvd_tg
+XMff xf rq vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+*
+* ---- output stage: 160 fF of sclk wire and 2:8 inputs ---------------------------------------------------
+* P1 (gate = in) next to sclk, P2 (enable) next to vdd, whose node pu is then precharged when P1 turns on.
+* Scratch sweep at tt (in driven by an 8/16 um inverter into 200 fF; rise / fall in-to-sclk ps, supply
+* uA): P1 28 / P2 20, N1 14 / N2 14 um 95 / 96 ps, 142 uA; P1 28 / 28, N 14 / 20 86 / 92, 148 uA; P1 28 /
+* 40, N 14 / 28 80 / 90, 159 uA; P1 24 / 20, N 12 / 14 97 / 100. P1 loads in, P2 and N2 do not (the
+* latches drive them), so P1 24 um and the enable devices wide: P2 36, N1 12, N2 24 um gives 85 / 95 ps,
+* 152 uA (46 fF on in, 5 fF less than with P1 28). With dqs_delay's present 5/10 um driver: 95 / 103 ps;
+* P1 20 100 / 106; P1 28, N1 14 91 / 99; P2 48, N2 36 92 / 101 at 165 uA: kept.
+XMp1 sclk in pu vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XMp2 pu enrb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18
+XMn1 sclk nin pd vss sg13_lv_nmos w=12u l=0.13u ng=6
+XMn2 pd enf vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+* keeper: holds sclk through the phases where neither stack drives it; the feedback devices 0.15/1 um are
+* about 100 times weaker than the stacks
+XMk1n sk sclk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMk1p sk sclk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMk2n sclk sk vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMk2p sclk sk vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+* reset: sclk low while rq = 0 (1 um: about 1 ns into 160 fF, in the gap)
+XMrs sclk rqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends clk_div

@@ -1,6 +1,6 @@
 * dfe: the sampler pair of one DQ bit with its shared IIR feedback network (COIR read path)
 *
-* What it does. Two NMOS StrongARM latches sample the amplifier output (inp - inn) at half rate: the
+* What it does. Two double-tail NMOS latches sample the amplifier output (inp - inn) at half rate: the
 * clk_e latch evaluates while clk_e is high (even bits), the clk_o latch while clk_o is high (odd bits).
 * Each compares (inp - inn) with v_F = vfp - vfn, the voltage of one two-leg network that both latches
 * share: a decided 1 is inp - inn > v_F. After each decision the latch dumps a charge onto the legs,
@@ -8,38 +8,55 @@
 *     v_F[n] = rho v_F[n-1] + w d[n-1],  d = +-1,  rho = exp(-625 ps / tau),
 * the first-order tail of the amplifier cancelled in the samplers (the local-feedback IIR DFE of "A
 * 19.6-Gbps CMOS Optical Receiver with Local Feedback IIR DFE", Section II). The feedback delay is the
-* latch settling time: for a clear decision the dump is over ~400 ps after the clock edge at tt (~450
-* ps at ss), before the other latch samples; a near-threshold decision dumps later (see the notes).
+* latch settling time: for a clear decision the dump is over about 300 ps after the clock edge at tt,
+* before the other latch samples.
 *
 * Topology.
-*  - Latch (dfe_lat): NMOS StrongARM. The input pair's sources reach the legs through clocked tail
-*    switches and a shared port (tp, tn), so that the comparison of gate-source voltages includes v_F and
-*    the precharging latch, its tails open, injects nothing. The falling output's own charge (the outputs,
-*    the X nodes) goes down its own input transistor into that side's leg: with no flying capacitor
-*    selected (wt = 1) that charge alone is the feedback step.
-*  - Weight: three binary flying capacitors a latch (1, 2, 4 units of 6.6 fF), precharged to VDD while the
-*    latch precharges and, after a decision, connected across the port, top plate to the side of the
+*  - Latch (dfe_lat), second pass: a double-tail latch. Its first stage is the input pair, whose sources
+*    reach the legs through tail switches and a shared port (tp, tn), so that the comparison of gate-source
+*    voltages includes v_F and the precharging latch, its tails open, injects nothing; its drains (x1, x2),
+*    precharged to vdd and equalised, fall at rates set by that comparison. Each tail's gate rests at its
+*    own leg and is lifted by one step through a cap_cmim (bootstrapped), so both tails close at the same
+*    instant whatever the legs hold. The second stage is a cross-coupled inverter pair on its own tail
+*    from vdd, held low through two NMOS (MR) while x1 and x2 are high: the side whose x falls first lets
+*    its output rise first. Three local inverters time the stages (rest, bootstrap, second tail). The
+*    first cut was a StrongARM whose regenerating NMOS pair stood on x1/x2, so on the legs: in a run of
+*    ones (vfp about 0.2 V, vfn near 0) the leg voltages became an offset of the regeneration on top of
+*    v_F at the input pair, and the lane's latch decided 0 for inputs 90..130 mV above v_F; its clocked
+*    tails also closed at their legs' voltage (docs/design-notes.md, "dfe: ... second pass, 1 of 5" to
+*    "5 of 5"). Both x nodes discharge into their legs at every decision, so that charge is common mode;
+*    the feedback step is the flying capacitors' alone.
+*  - Weight: three binary flying capacitors a latch (1, 2, 4 units of 12.6 fF), precharged to VDD while
+*    the latch precharges and, after a decision, connected across the port, top plate to the side of the
 *    decision and bottom plate to the other. The charge goes in as +Q on one leg and -Q on the other, so
-*    it adds no common mode to the legs (a one-sided dump would lift the input pair's sources by about
-*    w tau / 2 UI, up to 90 mV, with the input common mode as low as 0.65 V). wt = k selects k - 1 units
-*    (wt - 1 in binary), so w(k) is about k x 14..17 mV at tt.
+*    it adds no common mode to the legs. wt = k selects k units (wt in binary), so w(k) is about
+*    k x 20 mV at tt, centred on the h1 / 2 of about 80 mV that the channel and amplifier ask for at tt.
 *  - fb_en = 0 or wt = 0: the port switches tie tp and tn to vss and open them from the legs, and no
 *    flying capacitor is selected, so every dump path is open (R7) and each latch decides plainly against
 *    its trim; the legs decay to 0.
-*  - Legs: each a cap_cmim (18.2 um square, 497 fF, with about 170 fF of switch and wire capacitance on the
+*  - Legs: each a cap_cmim (22.3 um square, 746 fF, with about 170 fF of switch and wire capacitance on the
 *    port) to vss and an rppd string to vss with eight taps; tau[2:0] closes one tap switch, one-hot, so
-*    tau is 300 ps x 1.17^code (300..900 ps, near-geometric; rppd x cap_cmim, as the amplifier's pole).
+*    tau is 450 ps x 1.18^code (450..1430 ps, rho 0.25..0.65, near-geometric; rppd x cap_cmim, as the
+*    amplifier's pole), centred on the rho of about 0.45 that the pulse's h2 / h1 asks for.
 *  - Trim: sign-magnitude per latch. Bit k connects 2^k unit fingers (0.15/0.25 um) in parallel with the
-*    input transistor of the side the sign picks (sign 1: the inn side, threshold up).
-*  - Outputs: an inverter on each StrongARM output (equal, history-free loads), then an SR latch (set by
-*    the buffered falling output, reset by the other, weak keeper) gives NRZ de / do; two gates make the
-*    mutually exclusive dump pulses dpd / dnd.
+*    input transistor of one side; sign 1 raises the threshold (see the trim's notes below).
+*  - Outputs: an inverter on each second-stage output (equal, history-free loads), giving o1, o2 that
+*    fall on a decided 1 and 0, then an SR latch (set by the buffered falling output, reset by the other,
+*    weak keeper) gives NRZ de / do; two gates make the mutually exclusive dump pulses dpd / dnd.
 *
-* Figures it was designed to (bench benches/dfe/dfe_fb.sp, `make` in benches/dfe; the numbers of the
-* first cut, at tt, ss and ff, are in docs/design-notes.md): tau_ps_t0..7 about 300..900 ps at tt;
-* step1_mv_w1..7 about +15..+120 mV and step0_mv_w1..7 the same negative; fboff_step_mv and wt0_step_mv
-* about 0; precharge_inj_mv < 1 mV; iir_err_mv a few mV; trim_lsb_mv <= 3 and trim_range_mv >= 40 (the
-* trim's corner spread is the weak point); t_decide_ps <= 250 at ss for 20 mV; idd_ua <= 333 (0.4 mW).
+* Figures of the second pass (bench benches/dfe/dfe_fb.sp, `signoff sim signoff/coir.toml dfe --corner C`,
+* runs of 2026-12-20 about 11:00, tt / ss / ff):
+*   tau_ps_t0..t7     523..1486 / 618..1651 / 436..1295, monotonic, x1.17 a code
+*   step1_mv_w1..w7   +27..+166 / +24..+151 / +23..+146 (step0 the same, negative: R2); fboff, wt0 0 (R7)
+*   precharge_inj_mv  2.8 / 4.2 / 1.3;  iir_err_mv 39 / 54 / 19 (the decisions' own discharge into the
+*                     legs shortens the decay while the latches run; the lane measures w and rho running)
+*   t_decide_ps       358 / 510 / 257 for 20 mV: over the 250 ps of docs/interfaces.md at tt and ss
+*   trim_lsb_mv       3.95 / 1.95 / 3.95 (3.95 is the search window's top) and trim_range_mv 18 / 50 / 20:
+*                     not met
+*   idd_ua            915 / 813 / 1008 (1.1 mW at tt: the local clocks, the bootstraps and the x nodes)
+* A scratch staircase (the pair alone, stiff inputs, complementary clocks, feedback off) decided every
+* input of 0.5 mV and more right at each corner, 10 mV in 277 / 401 / 197 ps to the outputs o1, o2.
+* What is not met is listed in signoff/pending (dfe-contract).
 * Input-referred noise of a latch, estimated from its integration phase (4 kT gamma (I/gm) / (C_X dV),
 * I/gm ~ 80 mV, C_X ~ 20 fF, dV ~ 0.5 V) plus the reset and regeneration terms: about 0.3 mV rms, well
 * inside the 1.2 mV rms shared with the amplifier.
@@ -89,110 +106,160 @@ XMP3 y c n2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 * decided side and -Q on the other. wv also gates b's path, so an unselected unit never touches the
 * port. Switches scale with nu so that every unit settles alike (about 60 ps at tt).
 .subckt dfe_fly wv rst rstb dp dn tp tn vdd vss nu=1
-* 6.6 fF unit (2.1 um square, above the 1.3 um2 MIM minimum): 2 x 6.6 fF x 1.2 V on ~750 fF of leg
-* gives about 17 mV of w per unit at the next sampling instant
-XC1 a b cap_cmim w=2.1u l=2.1u m={nu}
-* precharge of a to wv: a transmission gate, since wv is either rail
-XMPa a rstb wv vdd sg13_lv_pmos w={0.5u*nu} l=0.13u ng=1
-XMNa a rst wv vss sg13_lv_nmos w={0.5u*nu} l=0.13u ng=1
+* 12.6 fF unit (2.9 um square): 2 x 12.6 fF x 1.2 V on ~0.92 pF of leg gives about 33 mV at the dump,
+* about 20 mV of w at the next sampling instant
+XC1 a b cap_cmim w=2.9u l=2.9u m={nu}
+* precharge of a to wv: a transmission gate, since wv is either rail (twice the first cut's 6.6 fF
+* unit's switches, for the same settling)
+XMPa a rstb wv vdd sg13_lv_pmos w={1u*nu} l=0.13u ng=1
+XMNa a rst wv vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
 * b to vss while precharging
-XMNb b rst vss vss sg13_lv_nmos w={0.5u*nu} l=0.13u ng=1
+XMNb b rst vss vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
 * unit select in b's path (wider: it is in series with the dump switch)
-XMsb b wv bs vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
+XMsb b wv bs vss sg13_lv_nmos w={2u*nu} l=0.13u ng=1
 * dump switches; their sources sit near 0 V, so NMOS alone passes the whole swing
-XM1a a dp tp vss sg13_lv_nmos w={0.5u*nu} l=0.13u ng=1
-XM1b bs dp tn vss sg13_lv_nmos w={0.5u*nu} l=0.13u ng=1
-XM0a a dn tn vss sg13_lv_nmos w={0.5u*nu} l=0.13u ng=1
-XM0b bs dn tp vss sg13_lv_nmos w={0.5u*nu} l=0.13u ng=1
+XM1a a dp tp vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
+XM1b bs dp tn vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
+XM0a a dn tn vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
+XM0b bs dn tp vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
 .ends dfe_fly
 
 *---------------------------------------------------------------------------- one sampler
 * inp/inn: the amplifier output; clk: this latch's clock (evaluate while high); tp/tn: the shared port;
 * wv2..wv0: flying-capacitor selects; t5..t0: trim (t5 the sign); q: NRZ decision (1 = inp - inn > v_F).
-* Side 1 is the inp side: o1 falls on a decided 1 and its charge goes to tp (vfp).
+* Side 1 is the inp side: x1 falls faster, p1 rises and o1 falls on a decided 1, whose dump goes to tp (vfp).
 .subckt dfe_lat inp inn clk tp tn wv2 wv1 wv0 t5 t4 t3 t2 t1 t0 q vdd vss
-* -- StrongARM core
-* input pair 10 um: enough current at an input common mode of 0.65 V with the sources lifted by v_F's
-* common mode (t_decide), gm for ~0.3 mV rms noise, trim units of 1.5 % of its width; 4 fingers
++ wr=2u wn2=3u wp2=3u wt2=8u
+* -- first stage: the input pair on the legs, through bootstrapped tail switches
+* input pair 10 um: enough current at an input common mode of 0.65 V with the sources lifted by the legs'
+* common mode, gm for ~0.3 mV rms noise; 4 fingers
 XM1 x1 inp s1 vss sg13_lv_nmos w=10u l=0.13u ng=4
 XM2 x2 inn s2 vss sg13_lv_nmos w=10u l=0.13u ng=4
 * tail switches 16 um (~45 ohm): the floating sources settle to the port within the clock edge; smaller
-* tails made the trim step depend on the corner (1.8x ss to ff at 8 um, 1.5x at 16 um)
-XMt1 s1 clk tp vss sg13_lv_nmos w=16u l=0.13u ng=4
-XMt2 s2 clk tn vss sg13_lv_nmos w=16u l=0.13u ng=4
-* cross-coupled NMOS 4 um: regeneration from X near 0 V; wider added output load without speed
-XM3 o1 o2 x1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM4 o2 o1 x2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-* cross-coupled PMOS 2 um: restores the losing output
-XM5 o1 o2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM6 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* output and X precharge 1 um: complete (to a few mV) within the 625 ps precharge at ss; at 0.6 um and
-* 0.3 um the unfinished precharge left up to 13 mV of memory of the previous decision at ss
-XM7 o1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM8 o2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM9 x1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM10 x2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* tails made the trim step depend on the corner (1.8x ss to ff at 8 um, 1.5x at 16 um). Their gates g1, g2
+* rest at their own leg's level while the latch precharges and are lifted by the same clkd step through
+* Cb, so each tail turns on at the same instant whatever its leg's voltage. Driven by clk itself, a tail
+* whose leg sat 0.1 V lower turned on some 4 ps earlier on a 50 ps edge, while the X nodes fall at tens
+* of mV a ps: the leg voltages then acted as a second, larger v_F on top of the intended one at the
+* input pair (docs/design-notes.md, "dfe: the tails turned on at their legs' voltage")
+XMt1 s1 g1 tp vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMt2 s2 g2 tn vss sg13_lv_nmos w=16u l=0.13u ng=4
+* Cb 6.3 um square (60 fF) against the tail's ~20 fF of gate: the step reaches the gate as ~0.75 vdd
+XCb1 clkd g1 cap_cmim w=6.3u l=6.3u
+XCb2 clkd g2 cap_cmim w=6.3u l=6.3u
+* gate rest switches 0.5 um: g to its leg while clkb is high (precharge)
+XMg1 g1 clkb tp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMg2 g2 clkb tn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* source equaliser 1 um, on while precharging: the floating sources rest at one level (the larger input
+* less a Vt) instead of each at its own input less a Vt, so the charge they give up to their legs when the
+* tails close carries no copy of the input's difference into v_F
+XMeq s1 clkb s2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+* local clock, two inverters: clkb (3/6 um: the rest switches, the equaliser, the second tail, the next
+* inverter) and clkd (6/12 um: the two Cb, about 40 fF with the tails' gates behind them). The second
+* stage is armed from clkb, about 25 ps before the tails close, and MR (2 um) holds its outputs low
+* against its 3 um PMOS until x falls. Armed after the tails (from a third inverter), the x nodes had
+* fallen before it could see them at ss (x1 and x2 150 mV apart at the arming, then the pair regenerated
+* from its own mismatch: 500 ps and wrong, scratch); armed from clkb with MR at 1 um and a 4 um PMOS, the
+* fight lifted both outputs to 0.2..0.3 V before the first stage had a difference
+XCK clk clkb vdd vss dfe_inv wn=3u wp=6u
+XCK2 clkb clkd vdd vss dfe_inv wn=6u wp=12u
+* x precharge 3 um and an x equaliser 1.5 um: x and, through the input device, the floating source (the
+* trim fingers' switches on it) reach vdd within the 625 ps precharge at ss, and x1, x2 start each decision
+* equal. With 1.5 um and no equaliser x1 and x2 ended the precharge at ss 40 mV apart (1.09 / 1.05 V of
+* 1.14), and the lower one won: a +10 mV input decided 0 (scratch, ss); the first cut's 0.6 um and 0.3 um
+* left up to 13 mV of memory of the previous decision at ss
+XM9 x1 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XM10 x2 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMxe x1 clk x2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* -- second stage: cross-coupled inverters on their own tail, referenced to vdd and vss, not to the legs
+* MR {wr}: holds p low while x is high, against the armed second tail; it loads x with about 3 fF
+* (x carries the input pair's drains, the precharge and the trim fingers, about 20 fF)
+XMR1 p1 x1 vss vss sg13_lv_nmos w={wr} l=0.13u ng=1
+XMR2 p2 x2 vss vss sg13_lv_nmos w={wr} l=0.13u ng=1
+* latch NMOS {wn2} and PMOS {wp2}: the PMOS no stronger than the NMOS, so that MR keeps p low until its x
+* falls; regeneration time C_p / gm of about 15 ps at tt into p's ~15 fF
+XMN3 p1 p2 vss vss sg13_lv_nmos w={wn2} l=0.13u ng=1
+XMN4 p2 p1 vss vss sg13_lv_nmos w={wn2} l=0.13u ng=1
+XMP3 p1 p2 ph vdd sg13_lv_pmos w={wp2} l=0.13u ng=1
+XMP4 p2 p1 ph vdd sg13_lv_pmos w={wp2} l=0.13u ng=1
+* second tail {wt2}: carries both PMOS' current while the pair is balanced; on while clk is high, through
+* the local clock (clkb), so it is off whenever the first stage precharges even where the other latch's
+* clock is not this one's complement (the dfe bench's single pulses, a stopped strobe)
+XMT2 ph clkb vdd vdd sg13_lv_pmos w={wt2} l=0.13u ng=2
 * wire loads, doubled until drawn
-Co1 o1 vss 2f
-Co2 o2 vss 2f
+Cp1 p1 vss 2f
+Cp2 p2 vss 2f
 Cx1 x1 vss 1f
 Cx2 x2 vss 1f
-* -- trim: bit k switches 2^k unit fingers (0.15/0.25 um, ~2 mV each at tt; 0.25 um is where the
-* halo-doped device is strongest for its size) in parallel with M1 (sign 0) or M2 (sign 1). Fingers
-* sit between X and the source node, switched at the source, so X sees the same load at every code.
-* The switch gates are static but each source swing kicks them: a MOS decap (5x the switch gate)
-* holds them, else a 16-unit bit lost a fifth of its weight and 15 -> 16 stepped backwards.
+Co1 o1 vss 2f
+Co2 o2 vss 2f
+* -- trim: bit k switches 2^k unit fingers (0.15/0.25 um; 0.25 um is where the halo-doped device is
+* strongest for its size) in parallel with M1 (sign 1) or M2 (sign 0). Fingers sit between X and the
+* source node, switched at the source, so X sees the same load at every code. In the double-tail latch a
+* finger switched onto a side slows that side: its source diffusion adds to the floating source, which
+* starts each decision from the equaliser's level and must fall to its leg before that side's current
+* rises, and this outweighs the finger's current (a scratch staircase at tt with 0.4 um fingers moved the
+* threshold up by 10 mV at code 16 on the side it joined, 25 mV at 31). So the sign picks the side it
+* slows: sign 1 puts the fingers on the inp side and raises the threshold, as docs/interfaces.md says.
+* The fingers stay at the first cut's 0.15 um: their gates sit on the amplifier's output whatever the
+* code (31 fingers of 0.65 um a side took the lane's pulse peak at tt from 335 to 303 mV), and the trim's
+* range is the offset bench's work (signoff/pending, dfe-contract). The switch gates are static but each
+* source swing kicks them: a MOS decap (5x the switch gate) holds them, else a 16-unit bit of the first
+* cut lost a fifth of its weight and 15 -> 16 stepped backwards.
 XTi5 t5 t5b vdd vss dfe_inv
 XTi0 t0 t0b vdd vss dfe_inv
 XTi1 t1 t1b vdd vss dfe_inv
 XTi2 t2 t2b vdd vss dfe_inv
 XTi3 t3 t3b vdd vss dfe_inv
 XTi4 t4 t4b vdd vss dfe_inv
-* sign 0: the inp side
-XGp0 t0b t5 gp0 vdd vss dfe_nor2
+* sign 1: the inp side (fingers there slow the inp side: see above)
+XGp0 t0b t5b gp0 vdd vss dfe_nor2
 XDp0 vss gp0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XFp0 x1 inp fp0 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1
 XSp0 fp0 gp0 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XGp1 t1b t5 gp1 vdd vss dfe_nor2
+XGp1 t1b t5b gp1 vdd vss dfe_nor2
 XDp1 vss gp1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=2
 XFp1 x1 inp fp1 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=2
 XSp1 fp1 gp1 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-XGp2 t2b t5 gp2 vdd vss dfe_nor2
+XGp2 t2b t5b gp2 vdd vss dfe_nor2
 XDp2 vss gp2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=4
 XFp2 x1 inp fp2 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=4
 XSp2 fp2 gp2 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-XGp3 t3b t5 gp3 vdd vss dfe_nor2
+XGp3 t3b t5b gp3 vdd vss dfe_nor2
 XDp3 vss gp3 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8
 XFp3 x1 inp fp3 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=8
 XSp3 fp3 gp3 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-XGp4 t4b t5 gp4 vdd vss dfe_nor2
+XGp4 t4b t5b gp4 vdd vss dfe_nor2
 XDp4 vss gp4 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=16
 XFp4 x1 inp fp4 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=16
 XSp4 fp4 gp4 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
-* sign 1: the inn side
-XGn0 t0b t5b gn0 vdd vss dfe_nor2
+* sign 0: the inn side
+XGn0 t0b t5 gn0 vdd vss dfe_nor2
 XDn0 vss gn0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XFn0 x2 inn fn0 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1
 XSn0 fn0 gn0 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XGn1 t1b t5b gn1 vdd vss dfe_nor2
+XGn1 t1b t5 gn1 vdd vss dfe_nor2
 XDn1 vss gn1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=2
 XFn1 x2 inn fn1 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=2
 XSn1 fn1 gn1 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-XGn2 t2b t5b gn2 vdd vss dfe_nor2
+XGn2 t2b t5 gn2 vdd vss dfe_nor2
 XDn2 vss gn2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=4
 XFn2 x2 inn fn2 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=4
 XSn2 fn2 gn2 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-XGn3 t3b t5b gn3 vdd vss dfe_nor2
+XGn3 t3b t5 gn3 vdd vss dfe_nor2
 XDn3 vss gn3 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8
 XFn3 x2 inn fn3 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=8
 XSn3 fn3 gn3 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-XGn4 t4b t5b gn4 vdd vss dfe_nor2
+XGn4 t4b t5 gn4 vdd vss dfe_nor2
 XDn4 vss gn4 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=16
 XFn4 x2 inn fn4 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=16
 XSn4 fn4 gn4 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
-* -- outputs. One inverter on each StrongARM output: its load is the same whatever the latch decided
-* before (a NAND SR latch straight on o1/o2 gave 7.6 mV of hysteresis). PMOS-heavy (VM ~ 0.6 V) so
-* that it trips early on the falling output (2 um PMOS: still at ~0.3..0.4 V at ss).
+* -- outputs. One inverter on each second-stage output (p rises on its side's decision): its load is the
+* same whatever the latch decided before (the first cut's NAND SR latch straight on the latch outputs
+* gave 7.6 mV of hysteresis); NMOS-heavy so that it trips early on the rising p
+XP1 p1 o1 vdd vss dfe_inv wn=1.5u wp=1u
+XP2 p2 o2 vdd vss dfe_inv wn=1.5u wp=1u
+* then PMOS-heavy (VM ~ 0.6 V) so that it trips early on the falling o
 XI1 o1 a1 vdd vss dfe_inv wn=0.4u wp=2u
 XI2 o2 a2 vdd vss dfe_inv wn=0.4u wp=2u
 XI3 a1 b1 vdd vss dfe_inv wn=1u wp=1u
@@ -210,9 +277,9 @@ XKn q qb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 * drivers: at ss the dump starts ~280 ps after the edge for a large input (0.9 um: 350 ps)
 XE1 a1 b2 clk dpb vdd vss dfe_nand3 wn=2u wp=1.5u
 XE2 a2 b1 clk dnb vdd vss dfe_nand3 wn=2u wp=1.5u
-* drivers for the 7 um of dump-switch gates a side (+ the rst gate)
-XB2 dpb dpd vdd vss dfe_inv wn=1.5u wp=3u
-XB4 dnb dnd vdd vss dfe_inv wn=1.5u wp=3u
+* drivers for the 14 um of dump-switch gates a side (+ the rst gate)
+XB2 dpb dpd vdd vss dfe_inv wn=3u wp=6u
+XB4 dnb dnd vdd vss dfe_inv wn=3u wp=6u
 * flying-cap precharge only when the clock is low and both dump pulses are down: no overlap with a dump
 XR1 dpd dnd clk rst vdd vss dfe_nor3
 XR2 rst rstb vdd vss dfe_inv
@@ -228,21 +295,20 @@ XF2 wv2 rst rstb dpd dnd tp tn vdd vss dfe_fly nu=4
 * the two samplers, identical, on one port
 XLe inp inn clk_e tp tn wv2 wv1 wv0 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 de vdd vss dfe_lat
 XLo inp inn clk_o tp tn wv2 wv1 wv0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 do vdd vss dfe_lat
-* -- enable and weight decode (static). en = fb_en and (wt != 0); wv = (wt - 1) in binary, when en.
+* -- enable and weight decode (static). en = fb_en and (wt != 0); wv = wt in binary, when en.
 XW0 wt2 wt1 wt0 wz vdd vss dfe_nor3
 XW1 fb_en fbb vdd vss dfe_inv
 XW2 fbb wz enx vdd vss dfe_nor2
 XW3 enx enb vdd vss dfe_inv
 * en drives 48 um of port-switch gates: a larger inverter (static, only its settling after a code change)
 XW3b enb en vdd vss dfe_inv wn=1u wp=2u
-XW4 wt1 wt0 n10 vdd vss dfe_nor2
-XW5 wt1 n10 xp vdd vss dfe_nor2
-XW6 wt0 n10 xq vdd vss dfe_nor2
-XW7 wt2 w2b vdd vss dfe_inv
-* wv0 = en & !wt0; wv1 = en & (wt1 xnor wt0); wv2 = en & wt2 & (wt1 | wt0)
-XW8 enb wt0 wv0 vdd vss dfe_nor2
-XW9 enb xp xq wv1 vdd vss dfe_nor3
-XW10 enb w2b n10 wv2 vdd vss dfe_nor3
+XW4 wt0 w0b vdd vss dfe_inv
+XW5 wt1 w1b vdd vss dfe_inv
+XW6 wt2 w2b vdd vss dfe_inv
+* wv_k = en & wt_k
+XW8 enb w0b wv0 vdd vss dfe_nor2
+XW9 enb w1b wv1 vdd vss dfe_nor2
+XW10 enb w2b wv2 vdd vss dfe_nor2
 * -- port select: 24 um (~30 ohm) carries both latches' evaluation current (up to ~1.5 mA peak) with
 * little lift of the sources; the bypass is as strong, so t_decide is the same with the feedback off
 XMenp tp en vfp vss sg13_lv_nmos w=24u l=0.13u ng=8
@@ -252,40 +318,42 @@ XMdn tn enb vss vss sg13_lv_nmos w=24u l=0.13u ng=8
 * wire loads of the port, which runs past both latches; doubled until drawn
 Ctp tp vss 10f
 Ctn tn vss 10f
-* -- the legs. C: 497 fF MIM plus ~170 fF of port switches, tails and flying-cap switches and wire
-* (0.67 pF, from the measured tau); a flying unit then gives ~16 mV
-XCFp vfp vss cap_cmim w=18.2u l=18.2u
-XCFn vfn vss cap_cmim w=18.2u l=18.2u
+* -- the legs. C: 746 fF MIM plus ~180 fF of port switches, tails, flying-cap switches and wire
+* (0.91 pF effective, from the first cut's measured tau less its 497 fF MIM, plus this MIM); larger than
+* the first cut's 497 fF so that the longer tau needs no larger R, whose drop under the x nodes' common-
+* mode charge would lift the input pair's sources
+XCFp vfp vss cap_cmim w=22.3u l=22.3u
+XCFn vfn vss cap_cmim w=22.3u l=22.3u
 * wire loads, doubled until drawn
 Cvfp vfp vss 10f
 Cvfn vfn vss 10f
-* R: rppd strings, w = 4 um so that every segment is longer than the 0.5 um minimum; heads 17.5 ohm.
-* Totals to each tap (with ~36 ohm of tap switch): 415, 492, 583, 688, 812, 958, 1126, 1324 ohm for
-* tau = 300 ps x 1.17^code on the ~0.67 pF leg (the flying caps detached)
-* R0 415 ohm
-XRp0 vfp rp0 vss rppd w=4u l=6.125u b=0
-XRn0 vfn rn0 vss rppd w=4u l=6.125u b=0
-* +77 ohm
-XRp1 rp0 rp1 vss rppd w=4u l=0.911u b=0
-XRn1 rn0 rn1 vss rppd w=4u l=0.911u b=0
-* +91 ohm
-XRp2 rp1 rp2 vss rppd w=4u l=1.137u b=0
-XRn2 rn1 rn2 vss rppd w=4u l=1.137u b=0
-* +105 ohm
-XRp3 rp2 rp3 vss rppd w=4u l=1.345u b=0
-XRn3 rn2 rn3 vss rppd w=4u l=1.345u b=0
-* +124 ohm
-XRp4 rp3 rp4 vss rppd w=4u l=1.641u b=0
-XRn4 rn3 rn4 vss rppd w=4u l=1.641u b=0
-* +147 ohm
-XRp5 rp4 rp5 vss rppd w=4u l=1.988u b=0
-XRn5 rn4 rn5 vss rppd w=4u l=1.988u b=0
-* +168 ohm
-XRp6 rp5 rp6 vss rppd w=4u l=2.319u b=0
-XRn6 rn5 rn6 vss rppd w=4u l=2.319u b=0
-* +198 ohm
-XRp7 rp6 rp7 vss rppd w=4u l=2.782u b=0
-XRn7 rn6 rn7 vss rppd w=4u l=2.782u b=0
+* R: rppd strings, w = 4 um so that every segment is longer than the 0.5 um minimum; 260 ohm/sq and
+* 17.5 ohm of heads a segment. Totals to each tap: 458, 546, 650, 772, 915, 1085, 1285, 1521 ohm for
+* tau = 450 ps x 1.18^code (tau ~ 33 ps + R x 0.91 pF, the first cut's fit with this leg's C)
+* R0 458 ohm
+XRp0 vfp rp0 vss rppd w=4u l=6.777u b=0
+XRn0 vfn rn0 vss rppd w=4u l=6.777u b=0
+* +88 ohm
+XRp1 rp0 rp1 vss rppd w=4u l=1.085u b=0
+XRn1 rn0 rn1 vss rppd w=4u l=1.085u b=0
+* +104 ohm
+XRp2 rp1 rp2 vss rppd w=4u l=1.331u b=0
+XRn2 rn1 rn2 vss rppd w=4u l=1.331u b=0
+* +122 ohm
+XRp3 rp2 rp3 vss rppd w=4u l=1.608u b=0
+XRn3 rn2 rn3 vss rppd w=4u l=1.608u b=0
+* +143 ohm
+XRp4 rp3 rp4 vss rppd w=4u l=1.931u b=0
+XRn4 rn3 rn4 vss rppd w=4u l=1.931u b=0
+* +170 ohm
+XRp5 rp4 rp5 vss rppd w=4u l=2.346u b=0
+XRn5 rn4 rn5 vss rppd w=4u l=2.346u b=0
+* +200 ohm
+XRp6 rp5 rp6 vss rppd w=4u l=2.808u b=0
+XRn6 rn5 rn6 vss rppd w=4u l=2.808u b=0
+* +236 ohm
+XRp7 rp6 rp7 vss rppd w=4u l=3.362u b=0
+XRn7 rn6 rn7 vss rppd w=4u l=3.362u b=0
 * -- tau decode, one-hot: s_k high for code k
 XT0 tau0 a0b vdd vss dfe_inv
 XT1 tau1 a1b vdd vss dfe_inv

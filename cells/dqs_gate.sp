@@ -1,13 +1,15 @@
 * dqs_gate: the strobe gate of COIR, one a byte (docs/interfaces.md, "Strobe gating").
 *
-* What it does: strobe_out follows strobe_in (dqs_rx.out) only while the gate is open. A latch that is
-* transparent while strobe_in is low holds `open`, so the gate opens and closes only while the strobe is
-* low: it opens as soon as gate_en rises (anywhere in the undriven time before the preamble, where dqs_rx's
-* offset holds the strobe low) and closes after the burst's last falling edge. ofs_en = 1 while closed and
-* stays 1 after opening until strobe_out has risen once (second review, case 1), so noise on the undriven
-* strobe makes no edge. The gate counts strobe_out's falling edges and closes, while the strobe is low,
-* after 2 + 8 x (bl + 1) + 1 of them (preamble, data, postamble; second review, case 3); it then stays
-* closed until gate_en falls (which resets it) and rises again. bl[5:0] is held by the sequencer while open.
+* What it does: strobe_out follows strobe_in (dqs_rx.out) only while the gate is open: strobe_out = strobe_in
+* and ton, one NAND and one inverter. A latch that is transparent while strobe_in is low holds `open`, so
+* the gate opens and closes only while the strobe is low: it opens as soon as gate_en rises (anywhere in
+* the undriven time before the preamble, where dqs_rx's offset holds the strobe low). ofs_en = 1 while
+* closed and stays 1 after opening until strobe_out has risen once (second review, case 1), so noise on the
+* undriven strobe makes no edge. The gate counts strobe_out's falling edges and closes after
+* 2 + 8 x (bl + 1) + 1 of them (preamble, data, postamble; second review, case 3): the done flop rises in
+* the low phase after the last falling edge and turns the strobe path off directly (the strobe has no edge
+* after it), and the latch takes done too, so the gate stays closed until gate_en falls (which resets it)
+* and rises again. bl[5:0] is held by the sequencer while open.
 *
 * Counter: a 10-bit ripple counter of negative-edge toggle flops, preset while gate_en = 0 to 1018 (1024 - 6).
 * After k falling edges it holds (1018 + k) mod 1024; it first equals 8 bl + 4 after N - 1 = 8 bl + 10 edges
@@ -15,13 +17,23 @@
 * N-th falling edge. The preset puts the low bits' wrap, and with it the ripple through the upper bits,
 * four edges before the match, so the match settles through three stages only (about 0.4 ns of the 1.25 ns
 * period at ss). Bit k's value is the flop's q where the preset bit is 0 and its qb where it is 1, so every
-* flop resets to q = 0; each stage is clocked by the falling edge of the previous bit's value.
+* flop resets to q = 0; each stage is clocked by the falling edge of the previous bit's value. The done flop
+* is clocked by sob (the inverted strobe_out), one inverter ahead of the counter's clock sck, so the
+* counter's change after the N-th edge reaches the match after done has taken it (hold).
 *
 * Designed to (bench benches/dqs_gate/dqs_gate.sp, `signoff sim signoff/coir.toml dqsgate`): false_edges = 0,
 * edges_bl0 = 11, edges_bl1 = 19, closed_low = 1, with gate_en 9.9, 5 and 0.3 ns before the preamble;
-* strobe_in to strobe_out duty-cycle change within a few ps (printed as gate_dcd_ps); dqs_gate plus
-* dqs_delay <= 0.7 mW at tt. First cut, tt / ss / ff: false_edges 0, edges_bl0 11, edges_bl1 19, closed_low 1
-* at all three; gate_dcd_ps -2.2 / -4.1 / -3.8, gate_delay_ps 88 / 123 / 65, gate_idd_ua 86 / 81 / 93.
+* strobe_in to strobe_out delay <= 40 ps at tt (not met: see the strobe path below) and duty-cycle change
+* within a few ps; dqs_gate plus dqs_delay <= 0.7 mW at tt. The bench loads strobe_out with dqs_delay itself
+* (code 0) and 4 fF of wire, as in the lane, and times the edge from dqs_rx's input as well.
+* Second cut, `signoff sim signoff/coir.toml dqsgate`, tt / ss / ff: false_edges 0, edges_bl0 11,
+* edges_bl1 19, closed_low 1 at all three; gate_delay_ps 94.3 / 125.5 / 75.6 (rising), gate_delay_fall_ps
+* 92.4 / 124.8 / 72.1, gate_dcd_ps -1.9 / -0.6 / -3.6, rx_to_gated_ps 217 / 281 / 182, rx_to_dly_ps
+* 548 / 714 / 444, close_ps (last falling edge to the strobe path off) 347 / 480 / 256, gate_idd_ua
+* 113 / 104 / 123 (0.14 mW at tt).
+* First cut (NAND 1.2/1.5, inverter 1.2/2.4) in the same bench with the same dqs_rx and dqs_delay, tt (a
+* scratch copy of the run): gate_delay_ps 126, rx_to_dly_ps 579, close_ps 499, gate_dcd_ps -5.3, 98 uA;
+* as first reported (older dqs_rx and a 10 fF load): 88 / 123 / 65 ps.
 
 * ---- helpers (used by dqs_gate only) ------------------------------------------------------------
 * minimum logic inverter: 0.3/0.6 um (P/N 2 for equal edges)
@@ -29,6 +41,11 @@
 XMn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends dqsg_inv
+* inverter 0.6/1.2 um: the latch output that drives the enable NOR, and sob
+.subckt dqsg_inv2 a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+.ends dqsg_inv2
 * NOR2: series PMOS doubled (1.2 um) to match the inverter's pull-up
 .subckt dqsg_nor2 a b y vdd vss
 XMn1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -91,6 +108,19 @@ Xg2 s r q vdd vss dqsg_nor2
 Xf2 q qb vdd vss dqsg_inv
 Xt4 qb s c cb vdd vss dqsg_tg
 .ends dqsg_dffnr
+* the same flop on the rising edge of c (master transparent while c = 0): the done flop, clocked by the
+* inverted strobe so that it takes the N-th falling edge one inverter earlier
+.subckt dqsg_dffpr d c r rb q qb vdd vss
+Xci c cb vdd vss dqsg_inv
+Xt1 d m cb c vdd vss dqsg_tg
+Xg1 m rb mx vdd vss dqsg_nand2
+Xf1 mx mf vdd vss dqsg_inv
+Xt2 mf m c cb vdd vss dqsg_tg
+Xt3 mx s c cb vdd vss dqsg_tg
+Xg2 s r q vdd vss dqsg_nor2
+Xf2 q qb vdd vss dqsg_inv
+Xt4 qb s cb c vdd vss dqsg_tg
+.ends dqsg_dffpr
 
 .subckt dqs_gate strobe_in gate_en strobe_out ofs_en bl5 bl4 bl3 bl2 bl1 bl0 vdd vss
 *
@@ -102,32 +132,53 @@ XMrbn rb r vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMrbp rb r vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 *
 * ---- gating latch: transparent while strobe_in = 0, D = gate_en and not done ----------------------
+* closed also drives the enable NOR below (about 4 fF): its inverter 0.6/1.2 um
 Xsi strobe_in sib vdd vss dqsg_inv
 Xdg r done dg vdd vss dqsg_nor2
 Xlt dg lt sib strobe_in vdd vss dqsg_tg
-Xl1 lt closed vdd vss dqsg_inv
+Xl1 lt closed vdd vss dqsg_inv2
 Xl2 closed open vdd vss dqsg_inv
 Xlf open lt strobe_in sib vdd vss dqsg_tg
 *
-* ---- strobe path: strobe_out = strobe_in and open -------------------------------------------------
-* NAND: series NMOS 1.2 um, PMOS 1.5 um; output inverter 1.2/2.4 um for dqs_delay's input and the wire; a
-* second inverter 0.6/1.2 um gives the internal clock sck, so the flops' clock load stays off the delay
-* line's path. The NAND's PMOS sets the duty cycle through the gate (ideal 25 ps strobe, scratch): 1.2 um
-* gave +9 / +15 / +2 ps at tt / ss / ff, 2 um -15 / -19 / -16 ps, 1.5 um -2 / -1 / -6 ps
-XMan sn strobe_in na vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMbn na open vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMap sn strobe_in vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMbp sn open vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMon strobe_out sn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMop strobe_out sn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMcn sck sn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMcp sck sn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+* ---- enable: ton = open and not done, toff its complement ---------------------------------------------
+* done turns the strobe path off directly (it rises in the low phase after the N-th falling edge, after
+* which the strobe has no edge to cut), one gate after the done flop instead of three through the latch;
+* the latch also takes it, so that it stays closed after done is reset. NOR: NMOS 1 um on done for the
+* closing edge into the NAND's 2.4 um enable input, series PMOS 2.4 um; toff (minimum) resets seen.
+XMen1 ton closed vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMen2 ton done vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMep1 ton closed pe vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMep2 pe done vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+Xtf ton toff vdd vss dqsg_inv
 *
-* ---- ofs_en: 1 unless open and the first rising edge has passed ----------------------------------
-* seen: NOR set-reset latch, set by sck high, held reset while closed (sck is 0 whenever closed)
-Xs1 closed seenb seen vdd vss dqsg_nor2
+* ---- strobe path: strobe_out = strobe_in and ton (NAND, inverter) --------------------------------------
+* The strobe drives only the NAND's upper NMOS and its PMOS (and the latch's small inverter), ton the rest.
+* Sized for the delay from dqs_rx's input to dqs_delay's output, not for this gate alone: dqs_rx's output is
+* one 3/6 um inverter fed from an analog node, so its edge slows with every fF here. Scratch (an ideal
+* 120 ps strobe into dqs_rx through 24 ohm and 450 fF a leg, this cell, dqs_delay at code 0), rising /
+* falling ps at tt: first cut (NAND 1.2/1.5, inverter 1.2/2.4, sck on the NAND's output) 573 / 566;
+* NAND 2.4/2, inverter 2/4 539 / 549; 2.4/2.4, 3/6 538 / 542; 3.6/3, 3/6 535 / 545; 4.8/4, 4/8 539 / 549
+* (a plateau); a transmission gate in place of both 572 / 555 (its own delay 43 ps, but dqs_rx's edge 45 ps
+* later). Chosen: NAND NMOS 2.4 um each (series), strobe PMOS 3 um, inverter 3/6 um: 542 / 537 at tt,
+* 696 / 693 at ss, 440 / 438 at ff (first cut 745 / 737 and 461 / 457), the NAND's PMOS set so that the
+* gate's duty-cycle change is within 3 ps at all corners (2.4 um: +7 ps at tt, +11 at ss). The enable's
+* PMOS is minimum: it only holds sn high while closed, when the strobe is low and its own PMOS is on.
+XMan sn strobe_in na vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+XMbn na ton vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
+XMap sn strobe_in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMbp sn ton vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMon strobe_out sn vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMop strobe_out sn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
+* counter clocks off strobe_out: sob (inverted, 0.6/1.2 um, about 2 fF on strobe_out) for the done flop,
+* sck (strobe polarity, minimum) for the counter and the seen latch
+Xk1 strobe_out sob vdd vss dqsg_inv2
+Xk2 sob sck vdd vss dqsg_inv
+*
+* ---- ofs_en: 1 unless the strobe path is on (ton) and the first rising edge has passed ---------------
+* seen: NOR set-reset latch, set by sck high, held reset by toff (sck is 0 whenever toff = 1)
+Xs1 toff seenb seen vdd vss dqsg_nor2
 Xs2 sck seen seenb vdd vss dqsg_nor2
-Xof open seen ofs_en vdd vss dqsg_nand2
+Xof ton seen ofs_en vdd vss dqsg_nand2
 *
 * ---- falling-edge counter, preset 1018 = 11 1111 1010 (bit values b9..b0) ------------------------
 * value of bit k: q where the preset bit is 0 (b0, b2), qb where it is 1 (b1, b3..b9);
@@ -171,5 +222,5 @@ Xa3 eq7 eq8 q9 na3 vdd vss dqsg_nand3
 Xa4 na1 na2 na3 match vdd vss dqsg_nor3
 *
 * ---- done: takes the match on the N-th falling edge; held until gate_en falls -------------------
-Xdn match sck r rb done doneb vdd vss dqsg_dffnr
+Xdn match sob r rb done doneb vdd vss dqsg_dffpr
 .ends dqs_gate

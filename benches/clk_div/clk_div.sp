@@ -4,7 +4,7 @@
 * low before and after. Burst A is one BL16 read (11 rising edges), burst B two back to back (19).
 * rst is high at the start, released 3 ns before burst A, and pulsed high for 3 ns in the gap, released
 * 2 ns before burst B (in is low then).
-* `in` is driven as dqs_delay's output stage drives it in the lane (8/16 um from a 1.5/3 um stage, on its
+* `in` is driven as dqs_delay's output stage drives it in the lane (5/10 um from a 3/6 um stage, on its
 * own supply) and carries the lane's clk_out load; sclk carries the lane's 160 fF and one deser2to8.
 * Prints:
 *   align_ok        1 if sclk rises exactly on f2, f6, f10 of A and f2, f6, f10, f14, f18 of B (8 rises, each
@@ -39,12 +39,13 @@ Vsp sp 0 pwl(0 0 1 0)
 Vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 {trst} 0 {trst+0.1n} {vdd} {trst+3n} {vdd} {trst+3.1n} 0)
 
 *---- DUT --------------------------------------------------------------------------------------
-* in, as in the lane: dqs_delay's output driver (8/16 um) from a 1.5/3 um stage; its load the other seven
-* bits' deskew inputs and the clock spine (190 fF, cells/lane.sp) and this bit's deskew input (about 5 fF)
-XMa1 sa sp 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMa2 sa sp vdrv vdrv sg13_lv_pmos w=3u l=0.13u ng=1
-XMd1 in sa 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
-XMd2 in sa vdrv vdrv sg13_lv_pmos w=16u l=0.13u ng=8
+* in, as in the lane: dqs_delay's output driver (5/10 um) from a 3/6 um stage (its sense se2); its load the
+* other seven bits' deskew inputs and the clock spine (190 fF, cells/lane.sp) and this bit's deskew input
+* (about 5 fF)
+XMa1 sa sp 0 0 sg13_lv_nmos w=3u l=0.13u ng=2
+XMa2 sa sp vdrv vdrv sg13_lv_pmos w=6u l=0.13u ng=4
+XMd1 in sa 0 0 sg13_lv_nmos w=5u l=0.13u ng=2
+XMd2 in sa vdrv vdrv sg13_lv_pmos w=10u l=0.13u ng=5
 Ccko in 0 195f
 X1 in rst sclk vdd 0 clk_div
 * sclk load: the other seven bits' 2:8 inputs and the wire (160 fF, cells/lane.sp) and one deser2to8 (its
@@ -111,11 +112,12 @@ let dn = s[1,$&m1] lt s[0,$&m2]
 let nup = mean(up)*length(up)
 let ndn = mean(dn)*length(dn)
 let align_ok = 1
-if nup ne 8
+* (counts from mean x length carry rounding: compare within 0.5)
+if abs(nup - 8) gt 0.5
   let align_ok = 0
 end
 * falls: f4, f8 of A; the rst pulse in the gap; f4, f8, f12, f16 of B
-if ndn ne 7
+if abs(ndn - 7) gt 0.5
   let align_ok = 0
 end
 echo "sclk rises $&nup (8 expected), falls $&ndn (7 expected, one of them rst's)"

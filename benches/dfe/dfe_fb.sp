@@ -267,7 +267,7 @@ destroy $tp
 * input of the last few hundred ps); the decisions are read from the StrongARM outputs 450 ps after
 * each edge (long enough to resolve 0.1 mV; read earlier, a near-threshold latch still shows the
 * sign of its first phase, which the trim fingers' source capacitance tilts the other way). Both thresholds are found by bisection
-* at the same time, code by code: 0 (+-3 mV, 6 steps), 1 (4 mV below or above code 0, 5 steps), 15
+* at the same time, code by code: 0 (+-3 mV, 6 steps), 1 (0.3 to 4 mV below or above code 0, 6 steps), 15
 * (8 to 20 code-1 steps away, 8 steps), 16 (-2..+4 mV from 15, 6 steps), 31 (0.6 to 1.2 of code 16's
 * shift beyond code 16, 7 steps); resolution 0.1 mV. Binary codes step most at 0 -> 1 and at the
 * major carry 15 -> 16; the steps in between repeat the weights of the lower bits.
@@ -306,10 +306,10 @@ foreach cc 0 1 15 16 31
   end
   if c eq 1
     let lee = thv[0] - 0.004
-    let hee = thv[0] - 0.001
-    let loo = thv[1] + 0.001
+    let hee = thv[0] - 0.0003
+    let loo = thv[1] + 0.0003
     let hoo = thv[1] + 0.004
-    let ns = 5
+    let ns = 6
   end
   if c eq 15
     let lee = thv[0] + 15*(thv[2] - thv[0])

@@ -1,12 +1,16 @@
 * dqs_gate bench: gate placement and burst length with the channel's strobe through dqs_rx
 * Three runs, gate_en rising 9.9 ns, 5 ns and 0.3 ns before the preamble (t0); each run has a BL16 read
 * (bl = 0) and then two reads back to back (bl = 1). Both legs carry 3 mV rms of seeded noise throughout.
-* Prints false_edges, edges_bl0, edges_bl1, closed_low, gate_dcd_ps, gate_delay_ps, gate_idd_ua.
+* Prints false_edges, edges_bl0, edges_bl1, closed_low, gate_dcd_ps, gate_delay_ps, gate_delay_fall_ps,
+* rx_to_gated_ps, rx_to_dly_ps, close_ps, gate_idd_ua. strobe_out is loaded as in the lane: dqs_delay
+* itself (code 0, 20 uA bias, its output on the lane's 230 fF) and 4 fF of wire. rx_to_gated_ps and
+* rx_to_dly_ps time the same edge from dqs_rx's input crossing, because the gate's load slows dqs_rx's
+* output edge: they are what the gate costs the strobe path.
 * Run: cd ../.. && signoff sim signoff/coir.toml dqsgate --corner tt   (or make CORNER=ss here)
 
 *---- Include ----------------------------------------------------------------------------------
 * signoff supplies the kit models, temperature, .param vdd / vddq and the listed cells
-* (dqs_gate, dqs_rx, pad_rx); the far-end driver and the channel are bench fixtures.
+* (dqs_gate, dqs_rx, pad_rx, dqs_delay); the far-end driver and the channel are bench fixtures.
 .include benches/fixtures/driver.sp
 .include benches/fixtures/channel.sp
 
@@ -61,8 +65,12 @@ Xpt padt rxt odt vdd 0 pad_rx
 Xpc padc rxc odt vdd 0 pad_rx
 Xrx rxtn rxcn strobe ofs_en ibias en vdd 0 dqs_rx
 Xg strobe gate_en gated ofs_en bl5 bl4 bl3 bl2 bl1 bl0 vddg 0 dqs_gate
-* load: dqs_delay's input gate and 20 um of wire (wire load, doubled until drawn)
-Cl gated 0 10f
+* load, as in the lane (cells/dqs_path.sp): dqs_delay at code 0 on the main supply, its output on the
+* lane's 230 fF (eight deskew inputs and the spine), and 10 um of wire at 0.2 fF/um, doubled until drawn
+Ibd 0 ibd dc 20u
+Xd gated dly 0 0 0 0 0 0 0 ibd en vdd 0 dqs_delay
+Cdl dly 0 230f
+Cw gated 0 4f
 
 *---- Control ----------------------------------------------------------------------------------
 .control
@@ -144,7 +152,9 @@ foreach ld 9.9n 5n 0.3n
     let i = i + 1
   end
   alter @vnc[pwl] = pn
-  tran 2p $&tstop 0 10p
+  * 5 ps largest step: with 10 ps a scratch copy of this deck stopped at a strobe breakpoint (timestep too
+  * small) once dqs_delay loaded the gate
+  tran 2p $&tstop 0 5p
   * rising edges of the gated strobe, inside and outside each burst's window (r1 - 0.3 ns .. tend)
   let s = v(gated) gt vmid
   let n = length(s)
@@ -166,15 +176,16 @@ foreach ld 9.9n 5n 0.3n
   if abs(cb - 19) gt abs(e1 - 19)
     let e1 = cb
   end
-  * the gate's state changes (open rises and falls once a burst) must meet a low strobe
+  * the gate's state changes (the strobe path's enable ton rises and falls once a burst) must meet a low
+  * strobe
   let k = 1
   while k le 2
-    meas tran to when v(xg.open)=$&vmid rise=$&k > /dev/null
+    meas tran to when v(xg.ton)=$&vmid rise=$&k > /dev/null
     meas tran so find v(strobe) at=$&to > /dev/null
     if so gt vmid
       let closed_low = 0
     end
-    meas tran tc when v(xg.open)=$&vmid fall=$&k > /dev/null
+    meas tran tc when v(xg.ton)=$&vmid fall=$&k > /dev/null
     meas tran sc find v(strobe) at=$&tc > /dev/null
     if sc gt vmid
       let closed_low = 0
@@ -192,8 +203,24 @@ meas tran hin trig v(strobe) val=$&vmid rise=20 targ v(strobe) val=$&vmid fall=2
 meas tran hout trig v(gated) val=$&vmid rise=20 targ v(gated) val=$&vmid fall=20 > /dev/null
 meas tran tin when v(strobe)=$&vmid rise=20 > /dev/null
 meas tran tout when v(gated)=$&vmid rise=20 > /dev/null
+meas tran fin when v(strobe)=$&vmid fall=20 > /dev/null
+meas tran fout when v(gated)=$&vmid fall=20 > /dev/null
 let gate_dcd_ps = (hout - hin)*1e12
 let gate_delay_ps = (tout - tin)*1e12
+let gate_delay_fall_ps = (fout - fin)*1e12
+* the same rising edge from dqs_rx's input crossing (the first rising crossing in the 400 ps before the
+* strobe's edge: the legs' noise crosses zero only while undriven) to strobe_out and to dqs_delay's output
+let tq = tin - 400p
+let vrx = v(rxtn) - v(rxcn)
+meas tran tpx when vrx=0 rise=1 td=$&tq > /dev/null
+meas tran tdly when v(dly)=$&vmid rise=1 td=$&tin > /dev/null
+let rx_to_gated_ps = (tout - tpx)*1e12
+let rx_to_dly_ps = (tdly - tpx)*1e12
+* close_ps: from the strobe's last falling edge of the second burst (its 19th) to the strobe path's
+* turn-off (ton falling through vdd/2), which must come before the undriven strobe can wander
+meas tran flast when v(strobe)=$&vmid fall=30 > /dev/null
+meas tran tcl when v(xg.ton)=$&vmid fall=2 > /dev/null
+let close_ps = (tcl - flast)*1e12
 let ta = r1b + 4*ui
 let tb = ta + 32*ui
 meas tran ig avg i(vddg) from=$&ta to=$&tb > /dev/null
@@ -205,6 +232,10 @@ echo "edges_bl1 = $&edges_bl1"
 echo "closed_low = $&closed_low"
 echo "gate_dcd_ps = $&gate_dcd_ps"
 echo "gate_delay_ps = $&gate_delay_ps"
+echo "gate_delay_fall_ps = $&gate_delay_fall_ps"
+echo "rx_to_gated_ps = $&rx_to_gated_ps"
+echo "rx_to_dly_ps = $&rx_to_dly_ps"
+echo "close_ps = $&close_ps"
 echo "gate_idd_ua = $&gate_idd_ua"
 .endc
 .end

@@ -127,9 +127,12 @@ Con on_oth 0 140f
 def front_text(c, k):
     """The DQ path alone, for the measurements that need no strobe: far end, channel, VREF ladder, bias,
     pad, amplifier, the samplers as its load, the other seven amplifiers. The samplers' clocks are held as
-    the idle strobe holds them (clk_e high, clk_o low: the gated strobe is low), which loads the amplifier
-    as running clocks do to within 2 fF a side at tt (benches/rx_amp/amp.sp, cload_dfe_ff against
-    cload_run_ff); with both clocks low the load was 19 fF a side less, a pole some 80 MHz higher."""
+    the idle strobe holds them (clk_e high, clk_o low: the gated strobe is low). With the first-cut dfe that
+    loaded the amplifier as running clocks do to within 2 fF a side at tt; the second pass's held latches
+    load it with 33 fF a side against 48 fF running (benches/rx_amp/amp.sp, cload_dfe_ff against
+    cload_run_ff, 2026-12-20), a pole of 375 MHz here against 308 MHz in the running lane at tt, so the
+    pulse and the pattern read here are somewhat faster than the lane's (the lane review's L2 asks for
+    the eye read where the latch looks; issue 7)."""
     return f"""
 * ---- Force: supplies
 Vdd_dq vdd_dq 0 {{vdd}}
@@ -240,14 +243,14 @@ write {c.path('lane_pulse.raw')}
 # 3. the sampler pair's feedback, for each tau and wt code
 # ---------------------------------------------------------------------------------------------------------
 
-def dfe_alone(c, vcm, din, clk_e, clk_o, tau, wt, fb, t_stop, raw):
-    """The sampler pair alone: input vd (differential, about vcm) through 2 kohm a side, ideal clocks."""
+def dfe_alone(c, vcm, din, clk_e, clk_o, tau, wt, fb, t_stop, raw, rs="2k"):
+    """The sampler pair alone: input vd (differential, about vcm) through rs a side, ideal clocks."""
     return din.line("Vd", "vd") + f"""
 Vcm cmn 0 {vcm}
 Ep inp_s cmn vd 0 0.5
 En inn_s cmn vd 0 -0.5
-Rp inp_s inp 2k
-Rn inn_s inn 2k
+Rp inp_s inp {rs}
+Rn inn_s inn {rs}
 Vce clk_e 0 {clk_e}
 Vco clk_o 0 {clk_o}
 Vdd vdd 0 {{vdd}}
@@ -268,31 +271,39 @@ write {c.path(raw)}
 def measure_aperture(c, vcm):
     """The samplers' aperture: how long after its clock's crossing a latch takes its input.
 
-    Feedback off. Before each of a row of clock edges the input sits at -100 mV; it steps to +100 mV at
-    a delay d after the edge (d from -120 to +160 ps, 20 ps apart, 20 ps steps) and returns 300 ps later.
-    A latch that samples before the step decides 0, after it 1; the aperture is where the decisions turn,
-    interpolated between the two delays that bracket it.
+    Feedback off. The clk_e latch decides once every 4 UI (clk_o runs as its complement, its decisions are
+    not read). Before each clk_e edge the input sits at -100 mV; it steps to +100 mV at a delay d after the
+    edge (d from -160 to +320 ps, 20 ps apart, 20 ps steps) and returns 1000 ps later, after the decision
+    and well before the next edge's step. A latch that samples before the step decides 0, after it 1; the
+    aperture is where the decisions turn, interpolated between the two delays that bracket it. (A return
+    300 ps after the step, as first written, came before the second-pass latch had finished integrating at
+    ss, and the decisions then turned twice.)
     """
     t_start = 2e-9
-    delays = [(-120 + 20 * i) * 1e-12 for i in range(15)]
-    lead = 4
+    delays = [(-160 + 20 * i) * 1e-12 for i in range(25)]
+    per = 4 * UI
+    lead = 2
     din = st.Pwl(-0.1)
     for i, d in enumerate(delays):
-        te = t_start + (lead + i) * UI
+        te = t_start + (lead + i) * per
         din.go(te + d, 0.1, 20e-12)
-        din.go(te + d + 300e-12, -0.1, 20e-12)
+        din.go(te + d + 1000e-12, -0.1, 20e-12)
     clk_e = f"PULSE(0 {c.vdd} {t_start} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
     clk_o = f"PULSE(0 {c.vdd} {t_start + UI:.4e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
-    t_stop = t_start + (lead + len(delays) + 2) * UI
+    t_stop = t_start + (lead + len(delays) + 1) * per
+    # a stiff source (10 ohm): the latch's own aperture against the voltage at its inputs, where the lane's
+    # sampling instant is chosen. Through 2 kohm alone (no capacitance) the second-pass latch's kick on
+    # its own input (about 4 fF of gate-drain charge swinging 1.2 V into some 20 fF) outweighed the
+    # 200 mV step and turned the decisions over at tt and ss.
     c.run("lane_aperture", c.deck("sampler aperture", dfe_alone(c, vcm, din, clk_e, clk_o, 4, 0, 0, t_stop,
-                                                                 "lane_aperture.raw"), levels=False))
+                                                                 "lane_aperture.raw", rs="10"),
+                                  levels=False, klu=False))
     r = read_raw(c.path("lane_aperture.raw"))
     t = r["time"]
     got = []
     for i, d in enumerate(delays):
-        te = t_start + (lead + i) * UI
-        wave = r["v(de)"] if (lead + i) % 2 == 0 else r["v(do)"]
-        got.append(int(np.interp(te + 0.9 * UI, t, wave) > c.vdd / 2))
+        te = t_start + (lead + i) * per
+        got.append(int(np.interp(te + 0.95 * UI, t, r["v(de)"]) > c.vdd / 2))
     # a step before the sampling instant is taken (1), a step after it is not (0): 1s first, then 0s
     if got[0] != 1 or got[-1] != 0:
         raise SimError(f"aperture: the decisions did not turn over {delays[0] * 1e12:.0f}.."
@@ -325,7 +336,7 @@ def measure_dfe(c, vcm):
     jobs = [(f"lane_dfe_t{tau}_w{wt}",
              c.deck(f"DFE feedback, tau {tau}, wt {wt}",
                     dfe_alone(c, vcm, din, clk_e, clk_o, tau, wt, 1, t_stop, f"lane_dfe_t{tau}_w{wt}.raw"),
-                    levels=False), ()) for tau, wt in runs]
+                    levels=False, klu=False), ()) for tau, wt in runs]
     c.run_many(jobs, JOBS)
     res = {}
     for tau, wt in runs:

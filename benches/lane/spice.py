@@ -62,15 +62,18 @@ class Corner:
             for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
                 f.write(f"osdi {os.path.join(osdi, m + '.osdi')}\n")
 
-    def deck(self, title, body, levels=True, params=""):
+    def deck(self, title, body, levels=True, params="", klu=True):
         lines = [f"* {title} (benches/lane, corner {self.name})",
                  f".include {self.header}", f".include {self.cells}"]
         if levels:
             lines += [f".include {os.path.join(ROOT, 'cells', f)}" for f in ("dq_bit.sp", "dqs_path.sp", "lane.sp")]
             lines += [f".include {os.path.join(ROOT, 'benches', 'fixtures', f)}" for f in ("channel.sp", "driver.sp")]
         # KLU, the sparse solver: the lane's matrix is large and sparse (three channels' ladders and about
-        # 1600 transistors); it ran the lane's decks about 1.5 times as fast as the default solver (tt)
-        lines.append(".option klu")
+        # 1600 transistors); it ran the lane's decks about 1.5 times as fast as the default solver (tt). A
+        # small deck (the sampler pair alone) ran 13 times slower with it (2 ns of the dfe alone at tt: 107 s
+        # against 8 s), so those decks leave it out.
+        if klu:
+            lines.append(".option klu")
         lines.append(".param beh_dly_td=100p beh_dsk_td=100p " + params)
         return "\n".join(lines) + "\n" + body + "\n.end\n"
 

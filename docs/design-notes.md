@@ -236,6 +236,82 @@ value is still read at 59 ns. The same bench then ran clean at tt, ss and ff.
   halve each node's ramp are two (about 340 ps more at code 0), the input buffer an inverter pair (about 50 ps)
   that makes the cell independent of the strobe driver's edge.
 
+## dfe: the regeneration stood on the legs (second pass, 1 of 5)
+- Symptom: in the lane at tt (run "base" below) two 1s after runs of 1s decided 0 with (ap - an) - v_F at
+  +91 and +116 mV; each decision in a run of ones took longer than the one before it (150, 170, 190, 210,
+  230, 239, then 289 ps and wrong). A scratch replay of the lane's DQ path (driver, channel, pad, rx_amp,
+  the dfe, the other seven amplifiers on VREF, ideal clocks at the lane's instants, codes as the lane chose
+  them; about 90 s for two bursts at tt) repeated it with the same bit.
+- Cause: in the first cut's StrongARM the regenerating NMOS pair stood on x1 and x2, which the input pair
+  pulls down to its sources, the legs. In a run of ones vfp sat near 0.2 V and vfn near 0.02 V, so the
+  pull-down on the 1 side had 0.18 V less gate drive than the other: an offset of the regeneration toward
+  0, on top of the v_F that the input pair already compares (the latch's outputs in the replay fell
+  together to 0.75 V before the 0 side won).
+- Fix: a double-tail latch: the input pair on the legs as the first stage, and a cross-coupled inverter
+  pair on its own tail, referenced to vdd and vss, as the second (cells/dfe.sp). Both x nodes now
+  discharge into their legs at every decision, so the feedback step is the flying capacitors' alone: wt
+  = k selects k units (it selected k - 1 with the first cut's own charge as the first unit).
+
+## dfe: the tails turned on at their legs' voltage (second pass, 2 of 5)
+- Symptom: with the double tail and clocked tails, the replay decided a bit 1 with (ap - an) - v_F at
+  -71 mV (tt), and the dfe bench's steps came out with the wrong sign after a change to the first stage.
+- Cause: a tail switch gated by the clock turns on when the clock passes its leg's voltage plus a
+  threshold; with v_F = -0.1 V the tail on the lower leg closed about 4 ps earlier on a 50 ps edge, while
+  the x nodes fall at tens of mV a ps, so the leg voltages acted as a second, larger v_F. (A try with the
+  clock switch at the input pair's drains instead, sources fixed on the legs, lost the first stage's
+  timing to charge sharing: x fell to about 0.4 V on both sides at once through the drains' ~30 fF.)
+- Fix: bootstrapped tails: each tail's gate rests at its own leg while the latch precharges and is lifted
+  by one step through a 60 fF cap_cmim, so both tails close at the same instant whatever the legs hold.
+  An ideal version (gate = leg + clock, B-sources in a scratch copy) first showed decisions that followed
+  (ap - an) - v_F; the cell's version repeats it in the replay.
+
+## dfe: the second stage armed before the first had a difference (second pass, 3 of 5)
+- Symptom: with the second tail on the other latch's clock, the dfe bench's single clock pulses left a
+  latch's second tail on while it precharged; with a local inverter on clkb, the replay's latch
+  regenerated from the fight between the second tail's PMOS and MR, 80 ps before the tails closed.
+- Cause: the bootstrap's clock (two inverters) lagged the second tail's (one inverter), and the first
+  inverters (1/2, 2/4 um) were too small for the Cb and the tail gates (clkd rose over 150 ps).
+- Fix: three local inverters (3/6, 6/12, 2/4 um): clkb for the rest switches, clkd for the Cb, clkdb for
+  the second tail, which now turns on just after the tails close.
+
+## dfe: x1 and x2 ended the precharge 40 mV apart at ss (second pass, 4 of 5)
+- Symptom: a scratch staircase (the dfe alone, stiff inputs, complementary 800 MHz clocks, feedback off)
+  decided 0 for +10 mV and +2 mV inputs at ss on both latches; tt and ff were within 0.5 mV.
+- Cause: x also charges the floating source through the input device (and the trim fingers' switches
+  hang on that node); with a 1.5 um precharge PMOS at 1.14 V and 105 C, x1 and x2 stood at 1.09 and
+  1.05 V when the clock rose, and the lower one won.
+- Fix: 3 um precharge PMOS and a 1.5 um PMOS equaliser between x1 and x2 while the clock is low. Same
+  staircase after the fix: 0.5 mV at every corner; 10 mV decided in 282 / 431 / 197 ps (tt / ss / ff, to
+  the outputs o1, o2 crossing apart by vdd/2).
+
+## dfe: the trim's sign turned over in the double tail (second pass, 5 of 5)
+- Symptom: the dfe bench printed the same trim figures at every corner (trim_lsb_mv 1.05, trim_range_mv
+  17.6, the bisection's window limits); a scratch staircase at tt with 0.4 um fingers found the clk_e
+  latch's threshold 10 mV up at code 16 and 26 mV up at 31 with sign 0, the opposite way to the
+  contract.
+- Cause: a finger switched onto a side adds its source diffusion to that side's floating source, which
+  starts each decision from the equaliser's level and must fall to its leg before the side's current
+  rises; that delay outweighs the finger's own current in the double tail.
+- Fix (part): the sign decode swapped (sign 1 puts the fingers on the inp side, which raises the
+  threshold as docs/interfaces.md says) and the bench's first window 0.3..4 mV. Wider fingers (0.65 um)
+  gave trim_range_mv 53 / 83 / 27 (tt / ss / ff, `signoff sim ... dfe`): the capacitive mechanism spreads
+  with the corner; and their gates, on the amplifier's output whatever the code, took the lane's pulse
+  peak at tt from 335 to 303 mV, so the fingers went back to 0.15 um. Not met: trim_lsb_mv 3.95 / 1.95 /
+  3.95 and trim_range_mv 18 / 50 / 20 (tt / ss / ff, `signoff sim ... dfe`, 2026-12-20, the final cell). The trim belongs to the offset
+  bench's work (the second review's case 5 and the lane review's L6), still to be built; signoff/pending
+  says so (dfe-contract).
+
+## lane: the aperture measurement turned twice at ss
+- Symptom: the lane at ss with the second-pass dfe stopped in its aperture measurement: decisions
+  [0, 0, 1, 1, 1, 1, 1, 0, ...] over step delays of -120..+160 ps.
+- Cause: each step returned 300 ps after it came, before the latch at ss had finished its first stage.
+- Fix: benches/lane/lane.py measures the aperture on the clk_e latch alone, once every 4 UI, with steps
+  that last 1000 ps, over -160..+320 ps, turning once. A second failure followed with 0.15 um trim
+  fingers: through the bench's 2 kohm (no capacitance) the latch's kick on its own input (about 4 fF of
+  gate-drain charge swinging 1.2 V into some 20 fF) turned the decisions over at tt and ss; the aperture is
+  now measured from a stiff source (10 ohm), the voltage at the latch's inputs being where the lane
+  chooses its sampling instant: 90 / 130 / 70 ps (tt / ss / ff, lane runs lane_d). The sampler-alone decks also run without KLU now: with it they ran 13 times slower.
+
 ## lane: swap log
 Each row is one lane run at tt, named by its date and the lead's run name; the blocks not listed as
 stand-ins were transistor subcircuits. Runs before 2026-12-20 took each bit on its own launching edge.
@@ -250,6 +326,10 @@ stand-ins were transistor subcircuits. Runs before 2026-12-20 took each bit on i
 | 2026-12-20, snap1 | clk_div (new rule) | 4 | none | | stopped by signoff's 30-minute limit in the lane parts: a 12 ns piece of the whole lane took 299 s without KLU, which led to KLU, the strobe-only delay deck and the 3 mm channel ladder |
 | 2026-12-20, mech1 | clk_div (new rule); dfe, dqs_rx, dqs_gate first cuts; dqs_delay second cut in progress | 2 | 1 / 32 | 134 mV (-39) | the one-UI-earlier edge frames every word right (4 words, no missing edge); the strobe path at dqs_delay 0 was 1758 ps against a target of 1759 ps, so dqs_rx and dqs_gate must be faster; the error is the dfe's: a 1 at +89 mV decided 0; energy 1.84 pJ/bit |
 | 2026-12-20, int1 | clk_div (new rule); rx_amp and dqs_rx second passes | 15 | none | | stopped in its strobe measurement: at dqs_delay 127 the last read lost its first edge pair (the dqs_delay cut then in progress); the lane now prints such codes and chooses among the others |
+| 2026-12-20, CI clone of 01da76b | none | 15 (all three corners) | 3 / 256 (tt), 138 / 256 (ss), 0 / 256 (ff) | 96.2 mV (+2.1) tt, 85.9 (-18.7) ss, 248.5 (-44.0) ff | every block in transistors (dfe, dqs_gate first cuts; clk_div first cut on falling edges); see "lane: errors at tt and ss in the first all-transistor run" |
+| 2026-12-20, base | none | 15 | 2 / 256 | 93.9 mV (+1.8) | dqs_gate (NAND) and clk_div second cuts with the first-cut dfe: 32 words, no edge lost, the clock landed at 1703 ps against 1713; both wrong bits the dfe's (1s after runs of 1s) |
+| 2026-12-20, lane_a | none | 15 | 0 / 256 | 92.3 mV (-50.9) | the dfe's second pass (double-tail latch, bootstrapped tails, wt = k units, tau 450..1450 ps) with the strobe blocks of "base": codes tau 7, wt 4, vref 25, dqs_delay 51, deskew 32; energy 2.65 pJ/bit |
+| 2026-12-20, lane_d | none | 15 (all three corners) | 0 / 256 (tt), 0 / 256 (ss), 0 / 256 (ff) | 149.9 mV (-49.3) tt, 75.9 (-34.6) ss, 173.1 (-37.7) ff | the dfe's final second pass (x equaliser, 0.15 um trim fingers, second stage armed from clkb) and the aperture measured from a stiff source: aperture 90 / 130 / 70 ps; codes tau 3 / 3 / 6, wt 5 / 7 / 4, dqs_delay 21 / 0 / 89, deskew 32 / 6 / 32; energy 2.68 / 2.21 / 3.26 pJ/bit. Of the runs before it, lane_ss_a (ss alone) stopped in the aperture measurement (steps that returned 300 ps after they came), lane_b was stopped by hand when its pulse peak (303 mV at tt) showed the 0.65 um trim fingers' load, and lane_c stopped in the aperture measurement at tt and ss (a 2 kohm source without capacitance, whose kick turned the decisions over): "lane: the aperture measurement turned twice at ss" |
 
 ## dqs_gate: a NAND and an inverter cannot pass the strobe in 40 ps
 Symptom: the first cut took 88 / 123 / 65 ps from strobe_in to strobe_out (`signoff sim ... dqsgate`, tt /
@@ -295,7 +375,6 @@ and `in` started high and gave an extra falling edge, shifting every edge index 
 bench had the same start, harmless for a rising-edge count); then `nup ne 8` failed on a count formed as
 mean x length (7.9999...). Fix: pw[0] and pw[1] set to 0, counts compared within 0.5. The fixed bench gives
 align_ok = 1 for this cell and 0 for the first cut's cell (scratch, tt).
-| 2026-12-20, CI clone of 01da76b | none | 15 (all three corners) | 3 / 256 (tt), 138 / 256 (ss), 0 / 256 (ff) | 96.2 mV (+2.1) tt, 85.9 (-18.7) ss, 248.5 (-44.0) ff | every block in transistors (dfe, dqs_gate first cuts; clk_div first cut on falling edges); see the two notes below |
 
 ## lane: errors at tt and ss in the first all-transistor run (CI clone of 01da76b)
 - Symptom: 3 errors in 256 bits at tt with a positive inner eye of 96 mV at the clock crossings; 138 at ss,
@@ -310,3 +389,25 @@ align_ok = 1 for this cell and 0 for the first cut's cell (scratch, tt).
   dqs_delay bench with the first-cut dqs_gate's driver did not show.
 - Fix (under way, not in this run): the dfe's second pass; clk_div's second cut (under 100 ps to sclk);
   dqs_gate's second cut (88 ps at tt now); and dqs_delay's top codes at ss with the real strobe driver.
+
+## dqs_gate: the pass gate lost its gain behind dqs_rx's second pass (back to a NAND)
+Symptom: after dqs_rx's second pass landed (its output one 3/6 um inverter fed from an analog node), the
+pass-gate dqs_gate gave the slowest path: from an ideal strobe at dqs_rx's input to dqs_delay's output
+(scratch, tt) 572 / 555 ps rising / falling, against 573 / 566 for the first cut and 538 / 542 for a NAND
+2.4/2.4 um and inverter 3/6 um. Cause: through the pass gate dqs_rx's inverter drives dqs_delay's 16 fF
+input and the wire (22..31 fF in all), and its edge then comes 45 ps later; the gate's own 43 ps hid that.
+The first fix had been chosen against the first dqs_rx (a 4/8 um output stage, 21.5 ps gate delay). A
+stronger dqs_rx inverter (6/12 um, scratch) still left the pass gate at 557 / 559. Fix: NAND (NMOS 2.4 um
+each, strobe PMOS 3 um) and inverter 3/6 um, the enable and the direct close by done kept; the bench now
+also prints rx_to_gated_ps and rx_to_dly_ps, the edge timed from dqs_rx's input. `signoff sim ...
+dqsgate`: gate_delay_ps 94 / 126 / 76 (tt / ss / ff), rx_to_dly_ps 548 / 714 / 444, gate_dcd_ps -1.9 /
+-0.6 / -3.6, close_ps 347 / 480 / 256; the first cut in a scratch copy of the same tt run: 126, 579, -5.3,
+499. The 40 ps for strobe_in to strobe_out is not met: two gates from this dqs_rx's edge take about 90 ps
+at tt, and no sizing from 1.2 to 4.8 um moved the path to dqs_delay's output by more than 5 ps.
+
+## clk_div: bench driver stronger than dqs_delay's output stage
+Symptom: the clkdiv bench drove `in` with an 8/16 um inverter (dqs_delay's first-cut output stage), while
+dqs_delay's second cut drives clk_out with 5/10 um; with this cell's 45 fF on it, in's 20-80% edge is
+106 ps, not 80, and in-to-sclk 95 / 103 ps (rise / fall) at tt instead of 85 / 95 (scratch). Cause: the
+bench was written against the older cell. Fix: the bench's driver is now 5/10 um from a 3/6 um stage (as
+dqs_delay's sense and driver); sizes kept (P1 28 um or wider enables gained 3..4 ps for more load or power).
