@@ -19,7 +19,7 @@
 *    own leg and is lifted by one step through a cap_cmim (bootstrapped), so both tails close at the same
 *    instant whatever the legs hold. The second stage is a cross-coupled inverter pair on its own tail
 *    from vdd, held low through two NMOS (MR) while x1 and x2 are high: the side whose x falls first lets
-*    its output rise first. Three local inverters time the stages (rest, bootstrap, second tail). The
+*    its output rise first. Two local inverters time the stages (rest and second tail, bootstrap). The
 *    first cut was a StrongARM whose regenerating NMOS pair stood on x1/x2, so on the legs: in a run of
 *    ones (vfp about 0.2 V, vfn near 0) the leg voltages became an offset of the regeneration on top of
 *    v_F at the input pair, and the lane's latch decided 0 for inputs 90..130 mV above v_F; its clocked
@@ -30,13 +30,15 @@
 *    the latch precharges and, after a decision, connected across the port, top plate to the side of the
 *    decision and bottom plate to the other. The charge goes in as +Q on one leg and -Q on the other, so
 *    it adds no common mode to the legs. wt = k selects k units (wt in binary), so w(k) is about
-*    k x 20 mV at tt, centred on the h1 / 2 of about 80 mV that the channel and amplifier ask for at tt.
+*    k x 24 mV of step at tt (dfe bench); the h1 / 2 of about 80 mV that the channel and amplifier ask
+*    for at tt sits near wt 3.
 *  - fb_en = 0 or wt = 0: the port switches tie tp and tn to vss and open them from the legs, and no
 *    flying capacitor is selected, so every dump path is open (R7) and each latch decides plainly against
 *    its trim; the legs decay to 0.
-*  - Legs: each a cap_cmim (22.3 um square, 746 fF, with about 170 fF of switch and wire capacitance on the
+*  - Legs: each a cap_cmim (22.3 um square, 746 fF, with about 180 fF of switch and wire capacitance on the
 *    port) to vss and an rppd string to vss with eight taps; tau[2:0] closes one tap switch, one-hot, so
-*    tau is 450 ps x 1.18^code (450..1430 ps, rho 0.25..0.65, near-geometric; rppd x cap_cmim, as the
+*    tau is about 1.17^code apart (designed as 450..1430 ps; 523..1486 ps measured at tt: the port carries
+*    more switch capacitance than the first cut's fit assumed; rho 0.30..0.66; rppd x cap_cmim, as the
 *    amplifier's pole), centred on the rho of about 0.45 that the pulse's h2 / h1 asks for.
 *  - Trim: sign-magnitude per latch. Bit k connects 2^k unit fingers (0.15/0.25 um) in parallel with the
 *    input transistor of one side; sign 1 raises the threshold (see the trim's notes below).
@@ -106,8 +108,8 @@ XMP3 y c n2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 * decided side and -Q on the other. wv also gates b's path, so an unselected unit never touches the
 * port. Switches scale with nu so that every unit settles alike (about 60 ps at tt).
 .subckt dfe_fly wv rst rstb dp dn tp tn vdd vss nu=1
-* 12.6 fF unit (2.9 um square): 2 x 12.6 fF x 1.2 V on ~0.92 pF of leg gives about 33 mV at the dump,
-* about 20 mV of w at the next sampling instant
+* 12.6 fF unit (2.9 um square): 2 x 12.6 fF x 1.2 V on ~0.92 pF of leg gives about 33 mV at the dump;
+* the dfe bench measures about 24 mV a unit at the next sampling instant (tt)
 XC1 a b cap_cmim w=2.9u l=2.9u m={nu}
 * precharge of a to wv: a transmission gate, since wv is either rail (twice the first cut's 6.6 fF
 * unit's switches, for the same settling)
@@ -129,7 +131,6 @@ XM0b bs dn tp vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
 * wv2..wv0: flying-capacitor selects; t5..t0: trim (t5 the sign); q: NRZ decision (1 = inp - inn > v_F).
 * Side 1 is the inp side: x1 falls faster, p1 rises and o1 falls on a decided 1, whose dump goes to tp (vfp).
 .subckt dfe_lat inp inn clk tp tn wv2 wv1 wv0 t5 t4 t3 t2 t1 t0 q vdd vss
-+ wr=2u wn2=3u wp2=3u wt2=8u
 * -- first stage: the input pair on the legs, through bootstrapped tail switches
 * input pair 10 um: enough current at an input common mode of 0.65 V with the sources lifted by the legs'
 * common mode, gm for ~0.3 mV rms noise; 4 fingers
@@ -172,20 +173,20 @@ XM9 x1 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XM10 x2 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMxe x1 clk x2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 * -- second stage: cross-coupled inverters on their own tail, referenced to vdd and vss, not to the legs
-* MR {wr}: holds p low while x is high, against the armed second tail; it loads x with about 3 fF
+* MR 2 um: holds p low while x is high, against the armed second tail; it loads x with about 3 fF
 * (x carries the input pair's drains, the precharge and the trim fingers, about 20 fF)
-XMR1 p1 x1 vss vss sg13_lv_nmos w={wr} l=0.13u ng=1
-XMR2 p2 x2 vss vss sg13_lv_nmos w={wr} l=0.13u ng=1
-* latch NMOS {wn2} and PMOS {wp2}: the PMOS no stronger than the NMOS, so that MR keeps p low until its x
+XMR1 p1 x1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMR2 p2 x2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* latch NMOS 3 um and PMOS 3 um: the PMOS no stronger than the NMOS, so that MR keeps p low until its x
 * falls; regeneration time C_p / gm of about 15 ps at tt into p's ~15 fF
-XMN3 p1 p2 vss vss sg13_lv_nmos w={wn2} l=0.13u ng=1
-XMN4 p2 p1 vss vss sg13_lv_nmos w={wn2} l=0.13u ng=1
-XMP3 p1 p2 ph vdd sg13_lv_pmos w={wp2} l=0.13u ng=1
-XMP4 p2 p1 ph vdd sg13_lv_pmos w={wp2} l=0.13u ng=1
-* second tail {wt2}: carries both PMOS' current while the pair is balanced; on while clk is high, through
+XMN3 p1 p2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMN4 p2 p1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMP3 p1 p2 ph vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMP4 p2 p1 ph vdd sg13_lv_pmos w=3u l=0.13u ng=1
+* second tail 8 um: carries both PMOS' current while the pair is balanced; on while clk is high, through
 * the local clock (clkb), so it is off whenever the first stage precharges even where the other latch's
 * clock is not this one's complement (the dfe bench's single pulses, a stopped strobe)
-XMT2 ph clkb vdd vdd sg13_lv_pmos w={wt2} l=0.13u ng=2
+XMT2 ph clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * wire loads, doubled until drawn
 Cp1 p1 vss 2f
 Cp2 p2 vss 2f
@@ -204,8 +205,8 @@ Co2 o2 vss 2f
 * The fingers stay at the first cut's 0.15 um: their gates sit on the amplifier's output whatever the
 * code (31 fingers of 0.65 um a side took the lane's pulse peak at tt from 335 to 303 mV), and the trim's
 * range is the offset bench's work (signoff/pending, dfe-contract). The switch gates are static but each
-* source swing kicks them: a MOS decap (5x the switch gate) holds them, else a 16-unit bit of the first
-* cut lost a fifth of its weight and 15 -> 16 stepped backwards.
+* source swing kicks them: a MOS decap (0.25 um2, some 13 times the switch's gate area) holds them, else
+* a 16-unit bit of the first cut lost a fifth of its weight and 15 -> 16 stepped backwards.
 XTi5 t5 t5b vdd vss dfe_inv
 XTi0 t0 t0b vdd vss dfe_inv
 XTi1 t1 t1b vdd vss dfe_inv
@@ -329,7 +330,8 @@ Cvfp vfp vss 10f
 Cvfn vfn vss 10f
 * R: rppd strings, w = 4 um so that every segment is longer than the 0.5 um minimum; 260 ohm/sq and
 * 17.5 ohm of heads a segment. Totals to each tap: 458, 546, 650, 772, 915, 1085, 1285, 1521 ohm for
-* tau = 450 ps x 1.18^code (tau ~ 33 ps + R x 0.91 pF, the first cut's fit with this leg's C)
+* tau = 450 ps x 1.18^code by the first cut's fit with this leg's C (tau ~ 33 ps + R x 0.91 pF); measured
+* 523..1486 ps at tt (dfe bench): the port carries more switch capacitance than that fit assumed
 * R0 458 ohm
 XRp0 vfp rp0 vss rppd w=4u l=6.777u b=0
 XRn0 vfn rn0 vss rppd w=4u l=6.777u b=0

@@ -7,17 +7,25 @@
 * so I_c R_L = 3 R_L (vdd - V_GS) / (R_c + R_x): rppd's corner cancels and the common mode is
 * 0.4 vdd + 0.6 V_GS, about 0.78 V; the sinks' share that carries the pair's current (I_tail/2) comes
 * from ibias like the tail itself, so the tail's spread does not reach the common mode.
-* Load (as in the lane, cells/dq_bit.sp): the dfe's inputs, 47.6 fF a side at tt (45.2 ss, 50.1 ff;
-* its evaluating latch's input pair in triode about 32 fF, the precharging one about 14 fF, the trim
-* fingers' gates included), and 16 fF of wire. The bench prints that load with the clocks held and checks
-* it with them running (cload_run_ff: -1..+6 fF on that; the pole the samplers see is bw_run_mhz).
-* Figures of the final runs (bench benches/rx_amp/amp.sp, `signoff sim signoff/coir.toml amp`, dfe + 16 fF
-* a side; bw with clk_e held high, clk_o low; bw_run with the clocks running):
+* Load (as in the lane, cells/dq_bit.sp): the dfe's inputs and 16 fF of wire a side. The bench prints the
+* dfe's load with the clocks held (cload_dfe_ff) and with them running (cload_run_ff); the pole the
+* samplers see is bw_run_mhz. C_L below was set against the first-cut dfe (47.6 fF held, within a few fF
+* of running); the second-pass dfe (double-tail latches, 2026-12-20) loads 32..33 fF held and 48..50 fF
+* running, so the pole with the clocks running stayed within 320 MHz +-25% and the held one rose.
+* Figures (bench benches/rx_amp/amp.sp, `signoff sim signoff/coir.toml amp`, dfe + 16 fF a side; bw with
+* clk_e held high, clk_o low; bw_run with the clocks running):
+*   first-cut dfe (runs of 2026-12-20, before the dfe's second pass)
 *   corner  vcm_out_v  vcm, vref 0.10..0.30  gain_db  bw_mhz  bw_run_mhz  p2_ratio  idd_ua  cload_dfe_ff
 *   tt      0.776      0.767..0.780          8.03     320     311         8.5       359     47.6
 *   ss      0.761      0.744..0.767          7.33     284     269         6.9       313     45.2
 *   ff      0.791      0.784..0.795          8.42     360     359         8.9       415     50.1
-* lin_err_pct 5.2..7.4 at 150 mV; tau_ps 495/545/443. Amplifier 0.43 mW at tt (rx_bias, 0.13 mW for the
+*   second-pass dfe (runs of 2026-12-20, with the committed dfe)
+*   tt      0.776      0.767..0.780          8.03     375     308         7.2       359     32.8
+*   ss      0.761      0.744..0.767          7.33     326     269         6.0       313     32.0
+*   ff      0.791      0.784..0.795          8.42     432     348         7.3       415     33.2
+* The held-clock pole at ff (432 MHz) is over 400 MHz; the lane's pulse and pattern runs hold the clocks
+* (benches/lane/lane.py, front_text, says so). lin_err_pct 5.2..7.4 at 150 mV; tau_ps 495/545/443 with
+* the first-cut dfe, 425/465/372 with the second pass. Amplifier 0.43 mW at tt (rx_bias, 0.13 mW for the
 * byte, apart).
 * outp - outn > 0 when dq > vref. cal = 1 ties both inputs to vref (offset calibration);
 * en = 0 powers the amplifier down. ibias: 20 uA in from rx_bias, sunk here in a diode (MB0).

@@ -85,7 +85,7 @@ three block benches on 8 cores.
 | deser2to8 | every word of its bench right, the last one included (R3, second review case 2), q stable 4.44 / 4.21 / 4.60 ns of 5 (R11) | `deser` |
 | dqs_rx | pad to out 136 / 171 / 117 ps, clk_e-to-clk_o spacing error 6.7 / 8.2 / 4.1 ps (R5), 1.22 mW at tt | `dqsrx` |
 | dqs_gate (second cut, NAND) | no false edge with the gate opened 9.9, 5 or 0.3 ns early (second review case 1), 11 and 19 falling edges for bl = 0 and 1 (case 3); strobe_in to strobe_out 94 / 125 / 76 ps with dqs_delay as its load (over the 40 ps allotted), dqs_rx's input to dqs_delay's output 548 / 714 / 444 ps, closes 347 / 480 / 256 ps after the last falling edge (2026-12-20) | `dqsgate` |
-| dqs_delay (second cut) | code-0 delay 336 ps, range 564 ps, largest step 5.5 ps, monotonic, duty-cycle change -3.2 ps at tt; ss and ff not yet run on this cut | `dqsdelay` |
+| dqs_delay (second cut) | code-0 delay 336 ps, range 564 ps, largest step 5.5 ps, monotonic, duty-cycle change -3.2 ps at tt; ss and ff of this cut not recorded here (its own bench at ss and ff is in cells/dqs_delay.sp's header; CI does not run the `dqsdelay` bench, as no row uses it) | `dqsdelay` |
 | clk_div (second cut) | 8 sclk rises and 7 falls as expected (align_ok 1), in to sclk 95 / 138 / 66 ps rising and 103 / 149 / 74 ps falling, 159 / 147 / 172 uA with its bench's 2:8 load (2026-12-20) | `clkdiv` |
 
 

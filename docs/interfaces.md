@@ -68,7 +68,8 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
   `fb_en` = 0 or `wt` = 0 opens every dump path (R7).
 - `de`, `do`: CMOS NRZ from SR latches; `de` is the latest decision of the `clk_e` latch, `do` of the `clk_o`
   latch. A decision is valid at the SR output within 250 ps of its clock's rising edge at the slow corner
-  (the dfe's second pass takes 510 ps for 20 mV at ss and 358 ps at tt: not met, signoff/pending `dfe-contract`).
+  (the dfe's second pass takes 510 ps for 20 mV at ss and 358 ps at tt, `signoff sim ... dfe`, 2026-12-20:
+  not met, signoff/pending `dfe-contract`).
 - `q[7:0]`: CMOS; `q7` is the first bit of the group in time, `q0` the last.
 
 ## Codes
@@ -76,8 +77,8 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
 | code | meaning |
 |---|---|
 | `vref_ladder.code[5:0]` | VREF, 0 lowest, 63 highest |
-| `dfe.tau[2:0]` | the network's time constant, 0 shortest; about 450..1450 ps at tt in near-geometric steps (x1.17 a code) |
-| `dfe.wt[2:0]` | the dumped charge, 0 none (dump paths open), k selects k flying-capacitor units (about 24 mV of step each at tt), 7 largest |
+| `dfe.tau[2:0]` | the network's time constant, 0 shortest; 523..1486 ps at tt in near-geometric steps (x1.17 a code; `signoff sim ... dfe`, 2026-12-20) |
+| `dfe.wt[2:0]` | the dumped charge, 0 none (dump paths open), k selects k flying-capacitor units (about 24 mV of step each at tt, `signoff sim ... dfe`, 2026-12-20), 7 largest |
 | `dfe.trim_e[5:0]`, `trim_o[5:0]` | sign-magnitude: bit 5 is the sign (1 moves the latch's threshold up, so it needs a more positive `inp - inn` to decide 1), bits 4..0 the magnitude; range >= +-40 mV, step <= 3 mV at the sampler input |
 | `deskew.code[5:0]` | per-bit clock delay, 0 shortest, monotonic |
 | `dqs_delay.code[6:0]` | strobe delay, 0 shortest, monotonic |
