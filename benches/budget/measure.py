@@ -1,0 +1,240 @@
+"""The budget's measurements at a corner: the lane's own functions (benches/lane/lane.py, imported, not
+copied) and the few the model needs besides, in transistors through signoff's header and netlist.
+
+measure_all(c) returns the figures dict of model/figures.py. Runs: at most COIR_LANE_JOBS ngspice processes
+at a time (the bench sets 2), each one thread; every deck is written and run in $SIGNOFF_DIR.
+"""
+
+import copy
+import math
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lane"))
+
+import lane as L  # noqa: E402
+from spice import SimError, read_raw, code_sources, crossings  # noqa: E402
+
+UI = L.UI
+K_BOLTZ = 1.380649e-23
+DLYS = (0, 32, 64, 96, 127)          # dqs_delay codes measured (the lane's)
+
+# ---- Stated figures (each with its reason) -------------------------------------------------------------
+# Trim at the sampler input, per corner: the dfe's own bench (cells/dfe.sp header, trim_lsb_mv and
+# trim_range_mv, `signoff sim signoff/coir.toml dfe --corner C`, runs of 2026-12-20 about 11:00). The budget
+# does not search the trim itself yet; the range is short of the 40 mV of architecture.md (dfe-contract in
+# signoff/pending), and the byte model clips the trim at it.
+TRIM = {"tt": (3.95e-3, 18e-3), "ss": (1.95e-3, 50e-3), "ff": (3.95e-3, 20e-3)}
+# Offset of a latch before trim, 1 sigma at the sampler input, until the offset bench gives it:
+#   the latch pair, 10u/0.13u (cells/dfe.sp XM1/XM2): sqrt(2) A_VT / sqrt(WL) = 1.41 x 2.2 mV.um / 1.14 um
+#   = 2.7 mV, times 1.5 for the double tail's second stage and the clock's dynamic mismatch: 4 mV;
+#   the amplifier's pair (1.6 mV sigma, cells/rx_amp.sp) times its gain of 2.5 (8 dB): 4 mV;
+#   together sqrt(4^2 + 4^2) = 5.7 mV, stated as 6 mV.
+OFFSET_SIGMA = 6e-3
+# The latch's own input-referred noise (a stated method: the latch is a clocked circuit with no static
+# operating point that .noise could linearise). Integration phase, as cells/dfe.sp's header estimates it:
+# sigma^2 = 4 kT gamma (I/gm) / (C_X dV), with I/gm about 80 mV, C_X about 20 fF, dV about 0.5 V,
+# gamma 1.5 (short channel): 0.25 mV rms at 300 K; the reset and regeneration terms about double its
+# variance. Stated as the integration term times sqrt(2), scaled with the corner's absolute temperature.
+def latch_noise(temp_c):
+    kt = K_BOLTZ * (temp_c + 273.15)
+    return math.sqrt(2 * 4 * kt * 1.5 * 0.080 / (20e-15 * 0.5))
+# Random jitter (architecture.md, "Budgets": <= 2.5 ps rms for strobe and DQ paths, far end 2 ps stated):
+#   far end, DQ against DQS: 2 ps rms, stated by the specification's budget;
+#   the strobe path's own: dqs_rx's input-referred noise (about 1 mV rms, a differential pair of the
+#   amplifier's kind) over the strobe's slope at the pads (about 3 mV/ps after the channel's 6 dB, 120 ps
+#   edges of 0.36 V): 0.35 ps; some 20 CMOS stages (dqs_gate, dqs_delay's starved stages, clk buffers,
+#   deskew), each sqrt(kT/C) of about 10 fF (0.64 mV) over its edge of about 6 mV/ps (starved) to
+#   30 mV/ps (buffers): 0.02..0.1 ps a stage, 0.3 ps in quadrature; strobe path about 0.5 ps rms, stated
+#   as 1 ps rms to carry the supply's own random noise, which the budget does not simulate;
+#   the DQ path's own: the amplifier's and latch's noise, already in noise_rms (the statistical eye turns
+#   it into timing through the pulse's slope), so not counted twice.
+JITTER_FAR = 2.0e-12
+JITTER_STROBE = 1.0e-12
+
+
+def jitter_rms():
+    return math.sqrt(JITTER_FAR ** 2 + JITTER_STROBE ** 2)
+
+
+# ---- Measured here --------------------------------------------------------------------------------------
+
+def measure_noise_gain(c, k, v_hi, v_lo, vref):
+    """The amplifier's output noise at the sampler input (.noise, no KLU) with DQ held on VREF, and
+    d(outp - outn)/d(vref) from operating points at VREF codes k-4 and k+4 with a long 0 on DQ.
+
+    The far end is its Thevenin source held at a data level that puts DQ on VREF (the driver is linear:
+    dq = v_lo + data (v_hi - v_lo)); its 40 ohm legs are noiseless (behavioural), the channel's, the pad's
+    60 ohm, the ladder's and the amplifier's noise are the receiver's own. Integrated 100 kHz .. 20 GHz
+    (the pole is near 320 MHz; below 100 kHz the 1/f noise moves slower than a tracking interval and is
+    offset, which the trim and the training take)."""
+    kv = k["vref"]
+    lo, hi = max(0, kv - 4), min(63, kv + 4)
+    frac = float(np.clip((vref[kv] - v_lo) / (v_hi - v_lo), 0.0, 1.0))
+
+    def alter(code):
+        return "".join(f"alter Vvref{b} dc = {c.vdd if (code >> b) & 1 else 0}\n" for b in range(6))
+
+    body = L.front_text(c, k) + f"""
+Vdqd dq_data 0 DC 0 AC 1
+Vdqe dq_en 0 1
+.control
+{alter(lo)}op
+let o = v(ap) - v(an)
+echo "out_lo = $&o"
+{alter(hi)}op
+let o = v(ap) - v(an)
+echo "out_hi = $&o"
+{alter(kv)}alter Vdqd dc = {frac}
+op
+let o = v(ap) - v(an)
+echo "out_mid = $&o"
+let vq = v(dq) - v(vref)
+echo "dq_less_vref = $&vq"
+noise v(ap,an) Vdqd dec 20 1e5 2e10
+let nz = onoise_total
+echo "amp_noise = $&nz"
+.endc
+"""
+    f = c.run("budget_noise", c.deck("noise at the sampler input and VREF gain", body, klu=False),
+              want=("out_lo", "out_hi", "out_mid", "amp_noise", "dq_less_vref"))
+    gain = (f["out_hi"] - f["out_lo"]) / (vref[hi] - vref[lo])
+    return dict(amp_noise=f["amp_noise"], vref_gain=gain, out_mid=f["out_mid"], dq_less_vref=f["dq_less_vref"])
+
+
+def corner_at(c, vdd, tag):
+    """A copy of corner c with VDD changed (the header's .param vdd), in a folder of its own."""
+    cv = copy.copy(c)
+    cv.vdd = vdd
+    cv.dir = os.path.join(c.dir, tag)
+    os.makedirs(cv.dir, exist_ok=True)
+    shutil.copy(os.path.join(c.dir, ".spiceinit"), os.path.join(cv.dir, ".spiceinit"))
+    lines = open(c.header).read().splitlines()
+    n = 0
+    for i, l in enumerate(lines):
+        if l.strip().lower().startswith(".param vdd="):
+            lines[i] = f".param vdd={vdd:.4f}"
+            n += 1
+    if n != 1:
+        raise SimError(f"supply step: the header has {n} '.param vdd=' lines, not one")
+    cv.header = os.path.join(cv.dir, "header.spice")
+    with open(cv.header, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return cv
+
+
+def dq_delay(t, p):
+    """The DQ path's delay read from its pulse: the rising edge's crossing of half the peak."""
+    i = int(np.argmax(p))
+    half = p[i] / 2
+    j = np.nonzero(p[:i] < half)[0][-1]
+    return float(t[j] + (half - p[j]) * (t[j + 1] - t[j]) / (p[j + 1] - p[j]))
+
+
+def measure_supply(c, k, dly, pulse_nom):
+    """Strobe path less DQ path for VDD +5% and -5% of the corner's VDD (L4), at dqs_delay code dly and
+    deskew 32: the strobe's DRAM-edge-to-clk_e delay (lane.measure_strobe) and the DQ path's pulse edge
+    (lane.measure_pulse), each at the three supplies. A positive figure moves the sampling clock later
+    against the data."""
+    out = {}
+    base = {}
+    for tag, vdd in (("nom", c.vdd), ("up", c.vdd * 1.05), ("down", c.vdd * 0.95)):
+        cv = corner_at(c, vdd, f"vdd_{tag}")
+        sd = L.measure_strobe(cv, dict(k, dsk=32), [dly])
+        if dly not in sd:
+            raise SimError(f"supply step: the strobe path lost edges at VDD {vdd:.3f} V")
+        # the nominal pulse is the one measure_all already has (the same deck): not run again
+        t, p = pulse_nom if tag == "nom" else L.measure_pulse(cv, k)[:2]
+        base[tag] = (sd[dly][0], dq_delay(t, p))
+    for tag in ("up", "down"):
+        out[tag] = (base[tag][0] - base["nom"][0]) - (base[tag][1] - base["nom"][1])
+    out["strobe"] = {tag: base[tag][0] for tag in base}
+    out["dq"] = {tag: base[tag][1] for tag in base}
+    return out
+
+
+def pick_dly(sd, t_clk):
+    """The dqs_delay code whose clk_e delay (interpolated between measured codes) is nearest t_clk."""
+    dl = np.array(sorted(sd))
+    de = np.array([sd[d][0] for d in dl])
+    fine = np.interp(np.arange(dl[0], dl[-1] + 1), dl, de)
+    return int(dl[0] + np.argmin(np.abs(fine - t_clk)))
+
+
+def measure_all(c, log=print):
+    t0 = time.time()
+    k = L.default_codes()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f_lv = pool.submit(L.measure_levels, c)
+        f_vr = pool.submit(L.measure_vref, c)
+        v_hi, v_lo = f_lv.result()
+        vref = f_vr.result()
+    k["vref"] = int(np.argmin(np.abs(vref - (v_hi + v_lo) / 2)))
+    log(f"# levels and ladder: {time.time() - t0:.0f} s")
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        f_pu = pool.submit(L.measure_pulse, c, k)
+        f_nz = pool.submit(measure_noise_gain, c, k, v_hi, v_lo, vref)
+        f_dsk = pool.submit(L.measure_deskew, c)
+        f_sd = pool.submit(L.measure_strobe, c, dict(k, dsk=32), DLYS)
+        t, p, base, vcm = f_pu.result()
+        f_ap = pool.submit(L.measure_aperture, c, vcm)
+        f_fb = pool.submit(L.measure_dfe, c, vcm)
+        nz = f_nz.result()
+        dsk = f_dsk.result()
+        sd = f_sd.result()
+        aperture, _ = f_ap.result()
+        log(f"# pulse, noise, deskew, strobe, aperture: {time.time() - t0:.0f} s")
+        # the supply step at the code that places the strobe near the pulse's peak (as the lane places it)
+        if len(sd) < 2:
+            raise SimError("the strobe path lost edges at all but %d of the dqs_delay codes measured" % len(sd))
+        t_pk = float(t[int(np.argmax(p))])
+        dly = pick_dly(sd, t_pk - aperture + UI)
+        f_su = pool.submit(measure_supply, c, k, dly, (t, p))
+        fb = f_fb.result()
+        log(f"# dfe: {time.time() - t0:.0f} s")
+        sup = f_su.result()
+        log(f"# supply step: {time.time() - t0:.0f} s")
+
+    # the pulse on a 5 ps grid from 0.5 ns before the launch to 10 ns after it
+    tg = np.arange(-0.5e-9, 10e-9 + 1e-15, 5e-12)
+    yg = np.interp(tg, t, p)
+    dl = sorted(sd)
+    mid = dl[len(dl) // 2]
+    trim_step, trim_range = TRIM.get(c.name, TRIM["ss"])
+    n_latch = latch_noise(c.temp)
+    fig = {
+        "corner": c.name, "vdd": c.vdd, "temp": c.temp, "vddq": c.vddq, "ui": UI,
+        "generated_by": f"signoff sim signoff/coir.toml budget --corner {c.name} (benches/budget/budget.py)",
+        "run": f"{c.dir}, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}",
+        "dq_high": v_hi, "dq_low": v_lo,
+        "vref": [float(x) for x in vref],
+        "vref_code": k["vref"],
+        "pulse": {"t": [float(x) for x in tg], "y": [float(x) for x in yg]},
+        "pulse_base": float(base),
+        "amp_vcm": float(vcm),
+        "vref_gain": nz["vref_gain"],
+        "dfe": [{"tau": a, "wt": b, "w": v["w"], "rho": v["rho"], "ok": bool(v["ok"])}
+                for (a, b), v in sorted(fb.items())],
+        "trim_step": trim_step, "trim_range": trim_range, "trim_source": "stated: cells/dfe.sp header (dfe bench)",
+        "offset_sigma": OFFSET_SIGMA, "offset_source": "stated: benches/budget/measure.py OFFSET_SIGMA",
+        "noise_amp": nz["amp_noise"], "noise_latch": n_latch,
+        "noise_rms": math.sqrt(nz["amp_noise"] ** 2 + n_latch ** 2),
+        "noise_dq_less_vref": nz["dq_less_vref"],
+        "aperture": aperture,
+        "strobe": {"dly": [int(d) for d in dl], "delay": [sd[d][0] for d in dl],
+                   "delay_o": [sd[d][1] for d in dl], "dsk": 32},
+        "deskew": [float(x) for x in (dsk - dsk[0])],
+        "spacing": sd[mid][1] - sd[mid][0],
+        "jitter_rms": jitter_rms(), "jitter_far": JITTER_FAR, "jitter_strobe": JITTER_STROBE,
+        "supply_step": {"up": sup["up"], "down": sup["down"], "dly": dly,
+                        "strobe": sup["strobe"], "dq": sup["dq"]},
+        "measure_s": time.time() - t0,
+    }
+    return fig
