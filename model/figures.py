@@ -50,9 +50,17 @@ def load(corner):
 
 
 def save(fig, path):
+    """One key a line (the long vectors on theirs), floats to 6 significant digits."""
+    def r(x):
+        if isinstance(x, float):
+            return float(f"{x:.6g}")
+        if isinstance(x, list):
+            return [r(y) for y in x]
+        if isinstance(x, dict):
+            return {k: r(v) for k, v in x.items()}
+        return x
     with open(path, "w") as f:
-        json.dump(fig, f, indent=1)
-        f.write("\n")
+        f.write("{\n" + ",\n".join(f" {json.dumps(k)}: {json.dumps(r(v))}" for k, v in fig.items()) + "\n}\n")
 
 
 def check(fig):
@@ -67,18 +75,23 @@ def measure(c, log=print):
     return m.measure_all(c, log)
 
 
-def take(src_dir, corner):
-    """Copy a budget run's figures into model/data (the committed, generated per-corner file)."""
-    with open(os.path.join(src_dir, "figures.json")) as f:
+def take(src, corner):
+    """Copy a budget run's figures (its $SIGNOFF_DIR, or the figures.json in it) into model/data (the
+    committed, generated per-corner file); the run's folder is written relative to the project's root."""
+    path = os.path.join(src, "figures.json") if os.path.isdir(src) else src
+    with open(path) as f:
         fig = json.load(f)
+    where, when = fig["run"].rsplit(", ", 1)
+    if os.path.isabs(where) and where.startswith(ROOT):
+        fig["run"] = f"{os.path.relpath(where, ROOT)}, {when}"
     if fig.get("corner") != corner:
-        raise SystemExit(f"{src_dir}/figures.json is of corner {fig.get('corner')}, not {corner}")
+        raise SystemExit(f"{path} is of corner {fig.get('corner')}, not {corner}")
     lost = check(fig)
     if lost:
-        raise SystemExit(f"{src_dir}/figures.json lacks " + ", ".join(lost))
+        raise SystemExit(f"{path} lacks " + ", ".join(lost))
     fig["generated_by"] = (f"signoff sim signoff/coir.toml budget --corner {corner} "
                            f"(benches/budget/budget.py, model.figures.measure), copied by "
-                           f"python3 -m model.figures take {os.path.relpath(src_dir, ROOT)} {corner}")
+                           f"python3 -m model.figures take {fig['run'].rsplit(', ', 1)[0]} {corner}")
     save(fig, os.path.join(DATA, f"{corner}.json"))
     return fig
 
@@ -89,4 +102,4 @@ if __name__ == "__main__":
         print(f"model/data/{sys.argv[3]}.json from {f['run']}")
     else:
         print(__doc__)
-        raise SystemExit("usage: python3 -m model.figures take BUILD_DIR CORNER")
+        raise SystemExit("usage: python3 -m model.figures take BUILD_DIR|FIGURES_JSON CORNER")

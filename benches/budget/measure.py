@@ -144,15 +144,20 @@ def measure_supply(c, k, dly, pulse_nom):
     (lane.measure_pulse), each at the three supplies. A positive figure moves the sampling clock later
     against the data."""
     out = {}
-    base = {}
-    for tag, vdd in (("nom", c.vdd), ("up", c.vdd * 1.05), ("down", c.vdd * 0.95)):
+
+    def one(tag, vdd):
         cv = corner_at(c, vdd, f"vdd_{tag}")
         sd = L.measure_strobe(cv, dict(k, dsk=32), [dly])
         if dly not in sd:
             raise SimError(f"supply step: the strobe path lost edges at VDD {vdd:.3f} V")
         # the nominal pulse is the one measure_all already has (the same deck): not run again
         t, p = pulse_nom if tag == "nom" else L.measure_pulse(cv, k)[:2]
-        base[tag] = (sd[dly][0], dq_delay(t, p))
+        return sd[dly][0], dq_delay(t, p)
+
+    runs = (("nom", c.vdd), ("up", c.vdd * 1.05), ("down", c.vdd * 0.95))
+    with ThreadPoolExecutor(max_workers=3) as pool:       # the corner's slots bound the ngspice runs
+        futs = {tag: pool.submit(one, tag, vdd) for tag, vdd in runs}
+        base = {tag: f.result() for tag, f in futs.items()}
     for tag in ("up", "down"):
         out[tag] = (base[tag][0] - base["nom"][0]) - (base[tag][1] - base["nom"][1])
     out["strobe"] = {tag: base[tag][0] for tag in base}
@@ -182,13 +187,16 @@ def measure_all(c, log=print):
         f_pu = pool.submit(L.measure_pulse, c, k)
         f_nz = pool.submit(measure_noise_gain, c, k, v_hi, v_lo, vref)
         f_dsk = pool.submit(L.measure_deskew, c)
-        f_sd = pool.submit(L.measure_strobe, c, dict(k, dsk=32), DLYS)
+        # the five codes in two transients side by side (one BL16 read a code), the second in a folder of
+        # its own (measure_strobe names its raw file alike)
+        f_sd = pool.submit(L.measure_strobe, c, dict(k, dsk=32), DLYS[:3])
+        f_sd2 = pool.submit(L.measure_strobe, corner_at(c, c.vdd, "strobe_b"), dict(k, dsk=32), DLYS[3:])
         t, p, base, vcm = f_pu.result()
         f_ap = pool.submit(L.measure_aperture, c, vcm)
         f_fb = pool.submit(L.measure_dfe, c, vcm)
         nz = f_nz.result()
         dsk = f_dsk.result()
-        sd = f_sd.result()
+        sd = dict(f_sd.result(), **f_sd2.result())
         aperture, _ = f_ap.result()
         log(f"# pulse, noise, deskew, strobe, aperture: {time.time() - t0:.0f} s")
         # the supply step at the code that places the strobe near the pulse's peak (as the lane places it)
