@@ -141,16 +141,17 @@ def dq_delay(t, p):
 def measure_supply(c, k, dly, pulse_nom):
     """Strobe path less DQ path for VDD +5% and -5% of the corner's VDD (L4), at dqs_delay code dly and
     deskew 32: the strobe's DRAM-edge-to-clk_e delay (lane.measure_strobe) and the DQ path's pulse edge
-    (lane.measure_pulse), each at the three supplies. A positive figure moves the sampling clock later
+    (lane.measure_pulse), each at +5% and -5%, against the nominal ones. A positive figure moves the sampling clock later
     against the data."""
     out = {}
 
     def one(tag, vdd):
+        # the strobe at each supply in a run of the same form (one read at code dly, the same gate phase),
+        # so that the difference is the supply's alone; the nominal pulse is measure_all's (the same deck)
         cv = corner_at(c, vdd, f"vdd_{tag}")
         sd = L.measure_strobe(cv, dict(k, dsk=32), [dly])
         if dly not in sd:
             raise SimError(f"supply step: the strobe path lost edges at VDD {vdd:.3f} V")
-        # the nominal pulse is the one measure_all already has (the same deck): not run again
         t, p = pulse_nom if tag == "nom" else L.measure_pulse(cv, k)[:2]
         return sd[dly][0], dq_delay(t, p)
 
@@ -183,30 +184,35 @@ def measure_all(c, log=print):
         vref = f_vr.result()
     k["vref"] = int(np.argmin(np.abs(vref - (v_hi + v_lo) / 2)))
     log(f"# levels and ladder: {time.time() - t0:.0f} s")
-    with ThreadPoolExecutor(max_workers=8) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         f_pu = pool.submit(L.measure_pulse, c, k)
         f_nz = pool.submit(measure_noise_gain, c, k, v_hi, v_lo, vref)
-        f_dsk = pool.submit(L.measure_deskew, c)
-        # the five codes in two transients side by side (one BL16 read a code), the second in a folder of
-        # its own (measure_strobe names its raw file alike)
+        t, p, base, vcm = f_pu.result()
+        nz = f_nz.result()
+    log(f"# pulse and noise: {time.time() - t0:.0f} s")
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        # the longest chain first: the strobe's five codes in two transients side by side (one BL16 read a
+        # code; the second in a folder of its own, measure_strobe names its raw file alike), then the
+        # supply step at the measured code nearest the placement
         f_sd = pool.submit(L.measure_strobe, c, dict(k, dsk=32), DLYS[:3])
         f_sd2 = pool.submit(L.measure_strobe, corner_at(c, c.vdd, "strobe_b"), dict(k, dsk=32), DLYS[3:])
-        t, p, base, vcm = f_pu.result()
         f_ap = pool.submit(L.measure_aperture, c, vcm)
         f_fb = pool.submit(L.measure_dfe, c, vcm)
-        nz = f_nz.result()
-        dsk = f_dsk.result()
-        sd = dict(f_sd.result(), **f_sd2.result())
+        f_dsk = pool.submit(L.measure_deskew, c)
+        sd = {**f_sd.result(), **f_sd2.result()}
         aperture, _ = f_ap.result()
-        log(f"# pulse, noise, deskew, strobe, aperture: {time.time() - t0:.0f} s")
-        # the supply step at the code that places the strobe near the pulse's peak (as the lane places it)
+        log(f"# strobe and aperture: {time.time() - t0:.0f} s")
         if len(sd) < 2:
             raise SimError("the strobe path lost edges at all but %d of the dqs_delay codes measured" % len(sd))
+        # the supply step at the measured dqs_delay code nearest the one that places the strobe at the
+        # pulse's peak (as the lane places it)
         t_pk = float(t[int(np.argmax(p))])
-        dly = pick_dly(sd, t_pk - aperture + UI)
+        near = pick_dly(sd, t_pk - aperture + UI)
+        dly = min(sd, key=lambda d: abs(d - near))
         f_su = pool.submit(measure_supply, c, k, dly, (t, p))
+        dsk = f_dsk.result()
         fb = f_fb.result()
-        log(f"# dfe: {time.time() - t0:.0f} s")
+        log(f"# deskew and dfe: {time.time() - t0:.0f} s")
         sup = f_su.result()
         log(f"# supply step: {time.time() - t0:.0f} s")
 
