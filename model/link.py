@@ -344,11 +344,22 @@ def eye_for_bursts(fig, bursts, codes, t_sample):
 # the strobe's placement and the budget
 # ---------------------------------------------------------------------------------------------------------
 
+def code_delay(s, dly):
+    """clk_e delay at dqs_delay code dly: linear between the measured codes, and beyond the last measured
+    code along the last two (a code whose run lost edges is not in the figures)."""
+    x, y = np.asarray(s["dly"], float), np.asarray(s["delay"], float)
+    if dly > x[-1] and len(x) >= 2:
+        return float(y[-1] + (dly - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2]))
+    if dly < x[0] and len(x) >= 2:
+        return float(y[0] + (dly - x[0]) * (y[1] - y[0]) / (x[1] - x[0]))
+    return float(np.interp(dly, x, y))
+
+
 def strobe_delay(fig, dly, dsk, odd=False):
     """DRAM strobe edge to the latch's clock crossing at dqs_delay dly and deskew dsk (the strobe was
     measured at deskew fig["strobe"]["dsk"], 32); the clk_o latch's by the spacing later."""
+    d = code_delay(fig["strobe"], dly)
     s = fig["strobe"]
-    d = float(np.interp(dly, s["dly"], s["delay"]))
     ds = fig["deskew"]
     d += ds[int(dsk)] - ds[int(s.get("dsk", 32))]
     if odd:
