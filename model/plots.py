@@ -34,7 +34,7 @@ def draw_eye(fig, res, path):
     fig_, ax = plt.subplots(figsize=(5.2, 3.6), dpi=100)
     x = (t - t[0]) * 1e12 + t[0] * 1e12
     y = (v - thr) * 1e3
-    cs = ax.contourf(x, y, lb, levels=np.arange(-18, 0.1, 1.5), cmap="viridis")
+    cs = ax.contourf(x, y, lb, levels=[-31, -24, -18, -15, -12, -9, -6, -3, 0], cmap="viridis")
     ax.contour(x, y, lb, levels=[-12], colors="w", linewidths=1.2)
     j = res["json"]
     ax.axvline(j["t_sample_ps"], color="r", lw=0.8, ls="--")
