@@ -138,32 +138,79 @@ def dq_delay(t, p):
     return float(t[j] + (half - p[j]) * (t[j + 1] - t[j]) / (p[j + 1] - p[j]))
 
 
-def measure_supply(c, k, dly, pulse_nom):
-    """Strobe path less DQ path for VDD +5% and -5% of the corner's VDD (L4), at dqs_delay code dly and
-    deskew 32: the strobe's DRAM-edge-to-clk_e delay (lane.measure_strobe) and the DQ path's pulse edge
-    (lane.measure_pulse), each at +5% and -5%, against the nominal ones. A positive figure moves the sampling clock later
-    against the data."""
+def supply_pulses(c, k):
+    """The DQ path's pulse at VDD x 1.05 and x 0.95 (each in a folder of its own): its edge for the supply
+    step."""
     out = {}
-
-    def one(tag, vdd):
-        # the strobe at each supply in a run of the same form (one read at code dly, the same gate phase),
-        # so that the difference is the supply's alone; the nominal pulse is measure_all's (the same deck)
-        cv = corner_at(c, vdd, f"vdd_{tag}")
-        sd = L.measure_strobe(cv, dict(k, dsk=32), [dly])
-        if dly not in sd:
-            raise SimError(f"supply step: the strobe path lost edges at VDD {vdd:.3f} V")
-        t, p = pulse_nom if tag == "nom" else L.measure_pulse(cv, k)[:2]
-        return sd[dly][0], dq_delay(t, p)
-
-    runs = (("nom", c.vdd), ("up", c.vdd * 1.05), ("down", c.vdd * 0.95))
-    with ThreadPoolExecutor(max_workers=3) as pool:       # the corner's slots bound the ngspice runs
-        futs = {tag: pool.submit(one, tag, vdd) for tag, vdd in runs}
-        base = {tag: f.result() for tag, f in futs.items()}
-    for tag in ("up", "down"):
-        out[tag] = (base[tag][0] - base["nom"][0]) - (base[tag][1] - base["nom"][1])
-    out["strobe"] = {tag: base[tag][0] for tag in base}
-    out["dq"] = {tag: base[tag][1] for tag in base}
+    for tag, f in (("up", 1.05), ("down", 0.95)):
+        cv = corner_at(c, c.vdd * f, f"vdd_{tag}")
+        t, p = L.measure_pulse(cv, k)[:2]
+        out[tag] = dq_delay(t, p)
     return out
+
+
+def supply_strobe(c, k, dly, tag, f):
+    """The strobe path's DRAM-edge-to-clk_e delay at VDD x f, dqs_delay dly, deskew 32 (one BL16 read)."""
+    cv = corner_at(c, c.vdd * f, f"vdd_{tag}")
+    sd = L.measure_strobe(cv, dict(k, dsk=32), [dly])
+    if dly not in sd:
+        raise SimError(f"supply step: the strobe path lost edges at VDD {cv.vdd:.3f} V")
+    return sd[dly][0]
+
+
+def supply_step(strobe, dq):
+    """Strobe path less DQ path for VDD +5% and -5% (L4), from the delays at the three supplies (strobe at one
+    dqs_delay code and deskew 32; DQ path: the pulse's rising edge at half its peak). A positive figure moves
+    the sampling clock later against the data. The nominal strobe delay is the main strobe run's at that code:
+    a run of one read at the code gave the same to 0.01 ps (ss, code 0; ff, code 96; 2026-12-20)."""
+    return {tag: (strobe[tag] - strobe["nom"]) - (dq[tag] - dq["nom"]) for tag in ("up", "down")}
+
+
+def measure_deskew(c):
+    """This bit's deskew delay at every code, less that at code 0: from clk_in's falling edge to the rise
+    of its complement output (the samplers' clk_e, cells/dq_bit.sp), both outputs loaded as in the lane.
+
+    The lane's measure_deskew steps the code 0.3 ns before each two-period segment, which is 0.325 ns after
+    the edge it measures: the deskew takes 150..1000 ps, so the next code's loads switch while that edge is
+    still in flight, and at ss its curve alternates by -19..+43 ps a code where the deskew bench's largest
+    step is 13.7 ps. Here each segment is three clock periods and the code steps 0.6 ns before it, at least
+    1.2 ns after the last measured edge and 2.5 ns before the next one."""
+    if "deskew" in c.behavioural:
+        return np.array([8e-12 * code for code in range(64)])
+    t0, per = 1e-9, 2 * UI
+    seg = 3 * per
+    bits = [L.st.Pwl() for _ in range(6)]
+    for code in range(64):
+        for b in range(6):
+            bits[5 - b].go(t0 + code * seg - 0.6e-9, c.vdd if (code >> b) & 1 else 0.0, 20e-12)
+    t_stop = t0 + 64 * seg + 0.5e-9
+    body = "".join(bits[5 - b].line(f"Vk{b}", f"k{b}") for b in range(6)) + f"""
+* ---- Force: supply, clock (the deskew's input), its code a segment at a time
+Vdd vdd 0 {{vdd}}
+Vck ck 0 PULSE(0 {c.vdd} {t0} 40p 40p {UI - 40e-12:.4e} {per:.4e})
+* ---- DUT: one bit's deskew, the lane's loads on both outputs (a latch's clock and the 2:8's inputs)
+xd ck k5 k4 k3 k2 k1 k0 clk_e clk_o vdd 0 deskew
+Ce clk_e 0 70f
+Co clk_o 0 70f
+.control
+save v(ck) v(clk_o)
+tran 5p {t_stop:.4e} 0 10p
+write {c.path('budget_deskew.raw')}
+.endc
+"""
+    c.run("budget_deskew", c.deck("deskew delay at every code, settled codes", body, levels=False))
+    r = read_raw(c.path("budget_deskew.raw"))
+    t = r["time"]
+    co = crossings(t, r["v(clk_o)"], c.vdd / 2)
+    d = []
+    for code in range(64):
+        tin = t0 + code * seg + per + UI              # the segment's second falling edge
+        after = co[co > tin]
+        if not len(after) or after[0] - tin > 1.2e-9:
+            raise SimError(f"deskew: no complement edge within 1.2 ns at code {code}")
+        d.append(after[0] - tin)
+    d = np.array(d)
+    return d - d[0]
 
 
 def pick_dly(sd, t_clk):
@@ -184,21 +231,24 @@ def measure_all(c, log=print):
         vref = f_vr.result()
     k["vref"] = int(np.argmin(np.abs(vref - (v_hi + v_lo) / 2)))
     log(f"# levels and ladder: {time.time() - t0:.0f} s")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         f_pu = pool.submit(L.measure_pulse, c, k)
         f_nz = pool.submit(measure_noise_gain, c, k, v_hi, v_lo, vref)
+        f_sp = pool.submit(supply_pulses, c, k)
         t, p, base, vcm = f_pu.result()
         nz = f_nz.result()
-    log(f"# pulse and noise: {time.time() - t0:.0f} s")
+        dq_sup = f_sp.result()
+    dq_sup["nom"] = dq_delay(t, p)
+    log(f"# pulse, noise and the pulses at +-5% VDD: {time.time() - t0:.0f} s")
     with ThreadPoolExecutor(max_workers=8) as pool:
         # the longest chain first: the strobe's five codes in two transients side by side (one BL16 read a
         # code; the second in a folder of its own, measure_strobe names its raw file alike), then the
-        # supply step at the measured code nearest the placement
+        # strobe at +-5% VDD at the measured code nearest the placement
         f_sd = pool.submit(L.measure_strobe, c, dict(k, dsk=32), DLYS[:3])
         f_sd2 = pool.submit(L.measure_strobe, corner_at(c, c.vdd, "strobe_b"), dict(k, dsk=32), DLYS[3:])
         f_ap = pool.submit(L.measure_aperture, c, vcm)
         f_fb = pool.submit(L.measure_dfe, c, vcm)
-        f_dsk = pool.submit(L.measure_deskew, c)
+        f_dsk = pool.submit(measure_deskew, c)
         sd = {**f_sd.result(), **f_sd2.result()}
         aperture, _ = f_ap.result()
         log(f"# strobe and aperture: {time.time() - t0:.0f} s")
@@ -209,11 +259,13 @@ def measure_all(c, log=print):
         t_pk = float(t[int(np.argmax(p))])
         near = pick_dly(sd, t_pk - aperture + UI)
         dly = min(sd, key=lambda d: abs(d - near))
-        f_su = pool.submit(measure_supply, c, k, dly, (t, p))
+        f_up = pool.submit(supply_strobe, c, k, dly, "up", 1.05)
+        f_dn = pool.submit(supply_strobe, c, k, dly, "down", 0.95)
         dsk = f_dsk.result()
         fb = f_fb.result()
         log(f"# deskew and dfe: {time.time() - t0:.0f} s")
-        sup = f_su.result()
+        st_sup = {"nom": sd[dly][0], "up": f_up.result(), "down": f_dn.result()}
+        sup = dict(supply_step(st_sup, dq_sup), strobe=st_sup, dq=dq_sup)
         log(f"# supply step: {time.time() - t0:.0f} s")
 
     # the pulse on a 5 ps grid from 0.5 ns before the launch to 10 ns after it
@@ -244,7 +296,8 @@ def measure_all(c, log=print):
         "aperture": aperture,
         "strobe": {"dly": [int(d) for d in dl], "delay": [sd[d][0] for d in dl],
                    "delay_o": [sd[d][1] for d in dl], "dsk": 32},
-        "deskew": [float(x) for x in (dsk - dsk[0])],
+        "deskew": [float(x) for x in dsk],
+        "deskew_source": "benches/budget/measure.py measure_deskew (settled codes)",
         "spacing": sd[mid][1] - sd[mid][0],
         "jitter_rms": jitter_rms(), "jitter_far": JITTER_FAR, "jitter_strobe": JITTER_STROBE,
         "supply_step": {"up": sup["up"], "down": sup["down"], "dly": dly,
