@@ -11,7 +11,6 @@ measurements are imported from benches/lane/lane.py and reused as they stand:
                                                   code nearest the middle of the two levels
     aperture             lane.measure_aperture    clock crossing to the latch's sampling instant
     dfe                  lane.measure_dfe         w and rho of each tau (wt 4) and each wt (tau 4)
-    deskew               lane.measure_deskew      delay against code (stored here with code 0 = 0 s)
     strobe, spacing      lane.measure_strobe      DRAM edge to clk_e (and clk_o) at deskew 32
 
 and measured here (benches/budget/measure.py):
@@ -20,6 +19,8 @@ and measured here (benches/budget/measure.py):
                          the samplers as load) at the sampler input with DQ on VREF, without KLU
                          (tool-notes.md: KLU breaks .noise), plus the latch's own input-referred noise
     vref_gain            d(outp - outn)/d(vref) from two operating points, a long 0 on DQ
+    deskew               delay against code, code 0 = 0 s: the lane's measure_deskew with its code stepped
+                         well clear of the measured edge (the lane's steps it while that edge is in flight)
     supply_step          strobe path less DQ path for VDD +-5% of the corner's VDD (L4), in transistors
 
 and stated (each with its reason beside it in benches/budget/measure.py): the trim step and range (from

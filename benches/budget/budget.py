@@ -5,9 +5,10 @@ model of one DQ bit with its strobe (model/), and the margins.
 Run by signoff once a corner (`signoff sim signoff/coir.toml budget --corner ss`, or `make budget CORNER=ss`).
 
   1. measure   model.figures.measure(c): levels, VREF ladder, pulse at the amplifier output, the DFE's w
-               and rho, aperture, strobe path delay at five dqs_delay codes, deskew curve (the lane's own
-               functions, benches/lane/lane.py), the noise at the sampler input (.noise) and the VREF gain,
-               the 5% supply step of strobe path less DQ path (benches/budget/measure.py). At most two
+               and rho, aperture, strobe path delay at five dqs_delay codes (the lane's own functions,
+               benches/lane/lane.py); the deskew curve with settled codes, the noise at the sampler input
+               (.noise), the VREF gain, the 5% supply step of strobe path less DQ path
+               (benches/budget/measure.py). At most two
                ngspice processes at a time, one thread each. The figures go to $SIGNOFF_DIR/figures.json.
   2. model     model.link.budget(fig): the model's own best VREF code, sampling phase, tau and wt (as
                training would choose them), the statistical eye with the noise and jitter, eye height and

@@ -19,6 +19,18 @@ tt 14:01..14:11 UTC, ss 14:22..14:33 UTC, ff after 14:33 UTC (figures in model/d
 - Fix: not this helper's (strobe path): L4's regulated or replica-biased strobe supply, supply-compensated
   stages, or a shorter path. The budget keeps the item as measured.
 
+### lane: measure_deskew steps the code while the measured edge is in flight
+- Symptom: the deskew curve of lane.measure_deskew at ss alternates by -19..+43 ps a code above code 40
+  (budget runs of 14:33 UTC, ss), where the deskew bench's largest step is 13.7 ps; the budget's deskew item
+  (half the largest step) read 21.6 ps at ss.
+- Cause: the code steps 0.3 ns before each two-period segment, which is 0.325 ns after the edge measured in
+  the segment before; the deskew takes 150..1000 ps, so the next code's loads switch while that edge is still
+  in flight (worst at ss, where the delay is longest).
+- Fix: benches/budget/measure.py measure_deskew: three-period segments, the code stepped 0.6 ns before each
+  (at least 1.2 ns after the last measured edge, 2.5 ns before the next); at ss the largest step is then
+  14.7 ps and the item 7.3 ps (budget run of 15:04 UTC, ss). The lane's own function is the lane helper's
+  to change (its dsk code choice at ss reads the same curve).
+
 ### budget: a bookkeeping fault stopped the first ss run
 - Symptom: `budget ss: the command of bench budget exited with 1: TypeError: keywords must be strings`.
 - Cause: the strobe's two transients' results (dicts keyed by integer dqs_delay codes) were merged with
