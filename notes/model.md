@@ -53,7 +53,17 @@ tt 14:01..14:11 UTC, ss 14:22..14:33 UTC, ff after 14:33 UTC (figures in model/d
   lane's own pattern margin (simulated bursts with the IIR recursion) gives about 2 x 106..118 mV and the
   transistor lane's eye 135..150 mV (/work/ci_clone run of 12:14, /work/h/lane run of 14:04). The amplifier's
   large-signal response and the DFE's running feedback (iir_err_mv 39 / 54 / 19 in the dfe bench) are what
-  the linear model leaves out; eye_for_bursts reports what the model sees.
+  the linear model leaves out; eye_for_bursts reports what the model sees. With the lane's own bursts
+  (make_schedule of lane.py) and codes (tau 7, wt 4) on model/data/tt.json, eye_for_bursts gives 222 mV at
+  the lane's t_sample (1138 ps) and 181..193 mV at its clock crossings (t_sample less the 90 ps aperture,
+  less the 17 ps the lane's strobe lands early): 35..65% over the transistor lane's 135 mV.
+- The pulse with the samplers' clocks running (a scratch run at tt, 15:05 UTC, /tmp/prtest: lane.front_text
+  with complementary 800 MHz clocks on the latches, fb_en = 0, the difference of a run with the bit and one
+  without): peak 330 mV against 373 mV held, h1 198 against 157 mV, h2 81 against 55 mV, with the latches'
+  kick left in it as 15..40 mV notches at the clock edges; eye_for_bursts at the lane's crossings then gives
+  168..182 mV, still 25..35% over the lane. The held-clock pulse (lane.measure_pulse) stays the model's: the
+  running one depends on the clock's phase, which the statistical eye sweeps. For model_agreement the lane
+  helper may want lane.measure_pulse with the clocks running at the lane's own phase (the lane review's L2).
 
 ## Proposed review lines (docs/review.md)
 - R4 (first bit after a gap): the model starts every burst from v_F = 0 and decides the preamble's three
