@@ -53,6 +53,10 @@ def main():
         print(f"budget: a simulation did not run: {e}", file=sys.stderr, flush=True)
         return 1
     figures.save(fig, os.path.join(c.dir, "figures.json"))
+    # the model runs on the figures as saved (6 significant digits), so that the committed model/data file
+    # gives what this bench prints (a near-tie of two VREF codes can turn on the last digit)
+    with open(os.path.join(c.dir, "figures.json")) as f:
+        fig = json.load(f)
     print(f"# figures in {os.path.join(c.dir, 'figures.json')} ({fig['measure_s']:.0f} s)", flush=True)
     try:
         import model.link as link
