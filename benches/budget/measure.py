@@ -41,8 +41,9 @@ OFFSET_SIGMA = 6e-3
 # The latch's own input-referred noise (a stated method: the latch is a clocked circuit with no static
 # operating point that .noise could linearise). Integration phase, as cells/dfe.sp's header estimates it:
 # sigma^2 = 4 kT gamma (I/gm) / (C_X dV), with I/gm about 80 mV, C_X about 20 fF, dV about 0.5 V,
-# gamma 1.5 (short channel): 0.25 mV rms at 300 K; the reset and regeneration terms about double its
-# variance. Stated as the integration term times sqrt(2), scaled with the corner's absolute temperature.
+# gamma 1.5 (short channel): 0.44 mV rms at 300 K (cells/dfe.sp's 0.3 mV takes gamma near 2/3); the
+# reset and regeneration terms about double its variance. Stated as the integration term times sqrt(2):
+# 0.63 mV rms at 25 C, scaled with the corner's absolute temperature.
 def latch_noise(temp_c):
     kt = K_BOLTZ * (temp_c + 273.15)
     return math.sqrt(2 * 4 * kt * 1.5 * 0.080 / (20e-15 * 0.5))

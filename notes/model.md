@@ -1,13 +1,27 @@
 # Notes of the helper `model` (for the lead to move into place)
 
-Runs: `signoff sim signoff/coir.toml budget --corner C` in /work/h/model (branch h/model), 2026-12-20:
-tt 14:01..14:11 UTC, ss 14:22..14:33 UTC, ff after 14:33 UTC (figures in model/data/C.json, `run` names each).
+Runs: `signoff sim signoff/coir.toml budget --corner C` in /work/h/model (branch h/model), 2026-12-20; the
+committed model/data/C.json are the runs of 15:02 (ss), 15:21 (tt) and 15:32 UTC (ff), each named in `run`.
+Figures from those files through model.link.budget (what the bench prints; tt / ss / ff):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| eye_height_mv (1e-12) | 258.2 | 219.0 | 281.7 |
+| voltage_margin_mv | 246.2 | 207.0 | 269.7 |
+| eye_width_ui (1e-12) | 0.742 | 0.758 | 0.755 |
+| noise_mv_rms (amplifier .noise + latch, stated) | 1.13 | 1.19 | 1.05 |
+| jitter_ps_rms (stated) | 2.24 | 2.24 | 2.24 |
+| t_item_supply_up / down_ps (measured) | -99.9 / +124.3 | -131.5 / +169.7 | -79.0 / +98.0 |
+| t_items_fixed_ps | 148.5 | 194.7 | 120.6 |
+| strobe to left / right edge, ps | 230 / 234 | 239 / 235 | 235 / 237 |
+| timing_margin_ui (before the drift run) | 0.131 | 0.065 | 0.183 |
+| bench time, s (two ngspice processes, load 9..14) | 747 | 708 | 652 |
 
 ## Proposed docs/design-notes.md entries
 
 ### budget: the strobe path moves 100..170 ps for a 5% supply step (L4 measured)
-- Symptom: the budget's timing margin is 0.149 UI at tt and 0.043 UI at ss against 0.15 UI, with every eye
-  edge 236..242 ps from the placed strobe; the supply item alone is 123 ps (tt) and 170 ps (ss) a side.
+- Symptom: the budget's timing margin is 0.131 UI at tt and 0.065 UI at ss against 0.15 UI, with every eye
+  edge 230..239 ps from the placed strobe; the supply item alone is 124 ps (tt) and 170 ps (ss) a side.
 - Measured (benches/budget/measure.py, measure_supply: lane.measure_strobe at one dqs_delay code and deskew
   32, and lane.measure_pulse, at VDD x 1.05 and x 0.95 of the corner's): the strobe path's DRAM-edge-to-clk_e
   delay at tt, code 25: 1701 ps, 1601 ps at +5%, 1828 ps at -5%; at ss, code 0: 1971 / 1833 / 2151 ps. The DQ
@@ -40,12 +54,12 @@ tt 14:01..14:11 UTC, ss 14:22..14:33 UTC, ff after 14:33 UTC (figures in model/d
 ## Proposed pending rows (signoff/pending)
 - Replace the rows `coir:spec:timing_margin`, `coir:spec:voltage_margin` and `model` (the model and the bench
   exist now) with:
-  `coir:spec:timing_margin   the budget's timing margin, before the drift run, is 0.149 / 0.043 / (ff) UI
-  (tt / ss / ff) against 0.15: the strobe path less the DQ path moves 123 / 170 ps for a 5% VDD step (L4,
-  measured in transistors by the budget) against the 20 ps item; the drift run (make drift) is not built yet
-  (signoff sim signoff/coir.toml budget --corner C, 2026-12-20)`
-- voltage_margin is met at tt and ss (250 / 210.5 mV) in the model; it needs no row unless ff misses.
-- `budget-time   the budget takes 602 / 652 s (tt / ss) on two ngspice processes against the 6 minutes of
+  `coir:spec:timing_margin   the budget's timing margin, before the drift run, is 0.131 / 0.065 / 0.183 UI
+  (tt / ss / ff) against 0.15: the strobe path less the DQ path moves 124 / 170 / 98 ps for a 5% VDD step
+  (L4, measured in transistors by the budget) against the 20 ps item; the drift run (make drift) is not built
+  yet (signoff sim signoff/coir.toml budget --corner C, 2026-12-20)`
+- voltage_margin is met at every corner (246 / 207 / 270 mV); the row `coir:spec:voltage_margin` goes.
+- `budget-time   the budget takes 747 / 708 / 652 s (tt / ss / ff) on two ngspice processes against the 6 minutes of
   architecture.md ("Budgets", Simulation) on a machine at load 9..11: its decks (strobe path at five dqs_delay
   codes and at +-5% VDD, fifteen DFE codes, pulses, aperture, deskew, noise) take about 900 CPU-seconds`
 - `model-agreement-risk` (for the lane helper's row model_agreement): the model is a linear superposition
@@ -69,10 +83,12 @@ tt 14:01..14:11 UTC, ss 14:22..14:33 UTC, ff after 14:33 UTC (figures in model/d
 - R4 (first bit after a gap): the model starts every burst from v_F = 0 and decides the preamble's three
   zeros first (link.c_n, link.burst_x); test tests/test_model.py::test_peak_distortion_of_a_known_pulse
   (inner eye h0 - w rho^3 / (1 - rho) with a matched DFE); passes (pytest, 2026-12-20).
-- R8 (timing budget): the budget prints edge_slope_mv_per_ps (0.76 / 0.79 mV/ps tt / ss), each item
-  t_item_*_ps and eye_width_ui (0.771 / 0.758) at 1e-12 (signoff sim ... budget, 2026-12-20).
+- R8 (timing budget): the budget prints edge_slope_mv_per_ps (1.14 / 0.63 / 1.54 mV/ps), each item
+  t_item_*_ps and eye_width_ui (0.742 / 0.758 / 0.755) at 1e-12 (signoff sim ... budget, 2026-12-20).
 - L4 (supply step): measured in transistors by the budget at every corner, t_item_supply_up_ps and
-  t_item_supply_down_ps: -98 / +123 ps (tt), -132 / +170 ps (ss): not met (20 ps).
+  t_item_supply_down_ps: -100 / +124 ps (tt), -132 / +170 ps (ss), -79 / +98 ps (ff): not met (20 ps).
+- R5 (clk_e against clk_o through the transistor dqs_rx): the budget measures it (`spacing`, half of it the
+  item t_item_spacing_ps): 10.1 / 14.5 / 0.7 ps spacing (tt / ss / ff).
 
 ## For the lead
 - `make budget CORNER=ss` runs `signoff sim signoff/coir.toml budget --corner $(CORNER)` (as `lane`); the
