@@ -26,20 +26,57 @@ It measures at the corner what the codes need, then runs the whole lane with tho
               operating point; a gap of 14..18 ns, with the gate closed and the clocks stopped, lies before
               every burst in either arrangement.
 
+  7. scan     the eye from the decisions (L2 of design-review.md): the sampler pair alone, re-driven by
+              the lane's recorded amplifier outputs and samplers' clocks with a series offset, for the
+              burst that holds the lowest 1 and the one that holds the highest 0 by the port reading; the
+              offset is moved up and down, in two rounds of four offsets each way, to the first wrong
+              decision.
+  8. model    the model's eye height (model.link.eye_for_bursts) on figures from this run, for the lane's
+              own bursts, codes and sampling instant, against eye_height_mv.
+
 Steps 2 to 5 are independent and run side by side too; COIR_LANE_JOBS (default 3) bounds the ngspice
-processes, each one thread.
+processes, each one thread. The lane of step 6 is cells/lane.sp with each leaf block's supply brought out
+to a source of its own (lane_pwr, made at every run from cells/dq_bit.sp, dqs_path.sp and lane.sp by
+metered_lane: the same devices and nets).
 
 It prints, at every corner, even when the lane fails:
   errors             bits that differ, compared as aligned words read on each wr pulse against what was sent;
                      a missing or extra word counts all its bits (R10); every bit of every burst, the last
                      word included (R3)
   bits               bits sent and compared
-  eye_height_mv      inner eye at the sampler input, (inp - inn) - v_F at the sampling instants (clk_e or
-                     clk_o crossing vdd/2 at the samplers), lowest 1 less highest 0 over all compared bits
+  eye_height_mv      inner eye where the latch looks: (inp - inn) - (tp - tn), the amplifier output less the
+                     sampler pair's port (the input pair's sources sit on tp, tn through the tails), at each
+                     decision's clock crossing (clk_e or clk_o at vdd/2 at the samplers) plus the measured
+                     aperture; lowest 1 less highest 0 over all compared bits. This is the row eye_height_slow's
+                     figure: it is read at the instant and on the nodes the latch compares, which the clock
+                     crossing and the legs are not (design-review.md, L2)
   eye_centre_mv      where that eye's middle sits against the samplers' threshold (0 V)
+  eye_height_clk_mv  the first reading, kept beside it: (inp - inn) - (vfp - vfn), the legs, at the clock's
+                     crossing
+  eye_centre_clk_mv  that eye's middle
+  eye_decision_mv    the eye from the decisions (step 7): how far the threshold moved up plus how far down
+                     before the first wrong decision, each the largest offset that passed
+  eye_decision_centre_mv  the middle of that eye against the samplers' threshold
+  eye_decision_step_mv    the scan's resolution: the larger of the two gaps from a passing to a failing offset
   energy_pj_per_bit  the energy of vdd for this DQ bit, the whole strobe path and the byte's bias, with the
                      VREF ladder's VDDQ current, while the bursts' data pass, over the bits that passed
                      (termination current is the far end's and is not metered)
+  energy_<block>_pj_per_bit  the same energy by leaf block (dq_pad_rx, rx_amp, dfe, deskew, deser2to8,
+                     dqs_pad_rx (both strobe pads), dqs_rx, dqs_gate, dqs_delay, clk_div, rx_bias, vref_ladder),
+                     which add up to energy_pj_per_bit; a comment line names the block that costs most
+  cpu_s_per_bit      CPU seconds (user + system, the ngspice processes' own resource usage) of the lane's
+                     transients of step 6, over the bits compared
+  cpu_scan_s         CPU seconds of step 7's runs
+  cpu_total_s        CPU seconds of every ngspice run of this bench
+  tau_monotonic      1 if rho rises with every tau code (wt 4), else 0
+  wt_monotonic       1 if w rises with every wt code (tau 4), else 0
+  tau_room_lo, tau_room_hi, wt_room_lo, wt_room_hi   the chosen codes' distance from code 0 and code 7
+  dfe_rho_t<k>, dfe_w_mv_t<k>   rho and w at tau k (wt 4); dfe_w_mv_w<k>, dfe_rho_w<k> at wt k (tau 4)
+  t_sample_lane_ps   the lane's own sampling instant from the DRAM's launch of a bit: the clock's measured
+                     place (strobe_delay_lane_ps) less one UI, plus the aperture
+  model_eye_height_mv    the model's eye height for the lane's bursts, codes and t_sample_lane_ps (step 8)
+  eye_height_error_pct   |model_eye_height_mv - eye_height_mv| / eye_height_mv x 100 (row model_agreement);
+                     neither is printed when model/link.py is not on the branch (the row then has no value)
 and the codes and intermediate figures it chose. It exits non-zero only when a simulation did not run.
 """
 
@@ -79,15 +116,29 @@ def codes_text(c, k):
             + f"Vodt odt_en 0 {v}\nVen en 0 {v}\nVcal cal 0 0\nVfb fb_en 0 {v if k['fb_en'] else 0}\n")
 
 
-def lane_text(c, k, others=True):
-    """Supplies, far end, channels, the lane, and the other seven bits' amplifier inputs on VREF."""
+def lane_text(c, k, others=True, pwr=None):
+    """Supplies, far end, channels, the lane, and the other seven bits' amplifier inputs on VREF.
+
+    pwr: (lane_pwr's ports, {net: block}) from metered_lane: the lane as lane_pwr, one source a block (named
+    Vp_<net>), for the energy by block; otherwise the lane as cells/lane.sp, one source a supply."""
+    if pwr:
+        ports, names = pwr
+        sup = "".join(f"Vp_{n} {n} 0 {{vddq}}\n" if n == "vddq_ref" else f"Vp_{n} {n} 0 {{vdd}}\n"
+                      for n in names)
+    else:
+        sup = "Vdd_dq vdd_dq 0 {vdd}\nVdd_dqs vdd_dqs 0 {vdd}\nVdd_byte vdd_byte 0 {vdd}\nVddq_ref vddq_ref 0 {vddq}\n"
+    if pwr:
+        dut = "xlane " + " ".join("0" if n == "vss" else n for n in ports) + " lane_pwr"
+    else:
+        dut = """xlane dq_pad dqs_t_pad dqs_c_pad vref gate_en rst bl5 bl4 bl3 bl2 bl1 bl0
++ vref5 vref4 vref3 vref2 vref1 vref0 dly6 dly5 dly4 dly3 dly2 dly1 dly0
++ dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 tau2 tau1 tau0 wt2 wt1 wt0
++ trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0
++ odt_en en cal fb_en q7 q6 q5 q4 q3 q2 q1 q0 wr sclk clk_out
++ vdd_dq vdd_dqs vdd_byte vddq_ref 0 lane"""
     b = f"""
 * ---- Force: supplies, metered apart
-Vdd_dq vdd_dq 0 {{vdd}}
-Vdd_dqs vdd_dqs 0 {{vdd}}
-Vdd_byte vdd_byte 0 {{vdd}}
-Vddq_ref vddq_ref 0 {{vddq}}
-Vddq_drv vddq_drv 0 {{vddq}}
+{sup}Vddq_drv vddq_drv 0 {{vddq}}
 Vdd_oth vdd_oth 0 {{vdd}}
 * ---- Force: far end (bench fixtures)
 xdrv_dq dq_far dq_data dq_en vddq_drv drv_far
@@ -99,12 +150,7 @@ xch_c dqsc_far dqs_c_pad channel
 * ---- Codes
 {codes_text(c, k)}
 * ---- DUT
-xlane dq_pad dqs_t_pad dqs_c_pad vref gate_en rst bl5 bl4 bl3 bl2 bl1 bl0
-+ vref5 vref4 vref3 vref2 vref1 vref0 dly6 dly5 dly4 dly3 dly2 dly1 dly0
-+ dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 tau2 tau1 tau0 wt2 wt1 wt0
-+ trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0
-+ odt_en en cal fb_en q7 q6 q5 q4 q3 q2 q1 q0 wr sclk clk_out
-+ vdd_dq vdd_dqs vdd_byte vddq_ref 0 lane
+{dut}
 """
     if others:
         b += OTHERS
@@ -581,6 +627,128 @@ def beh_params(dly, dsk):
 
 
 # ---------------------------------------------------------------------------------------------------------
+# Energy by block: the lane's levels with one supply net a block
+# ---------------------------------------------------------------------------------------------------------
+
+def _subckts(path):
+    """The subcircuits of a netlist file: name -> (ports, body lines), continuation lines joined."""
+    lines = []
+    for l in open(path).read().splitlines():
+        if l.startswith("+") and lines:
+            lines[-1] += " " + l[1:].strip()
+        else:
+            lines.append(l.strip())
+    out, cur = {}, None
+    for l in lines:
+        low = l.lower()
+        if low.startswith(".subckt"):
+            tok = l.split()
+            cur = (tok[1], tok[2:], [])
+        elif low.startswith(".ends") and cur:
+            out[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur and l and not l.startswith("*"):
+            cur[2].append(l)
+    return out
+
+
+def _meter(name, ports, body, supplies, done):
+    """One level's subcircuit with each supply in `supplies` split into a net an instance.
+
+    An instance of a leaf block on supply s gets the net s_<instance>; an instance of a level already split
+    (in `done`: name -> (new name, ports, {net: leaf block})) gets s_<its own net's suffix> for each of its
+    nets. Returns (new name, ports, {net: leaf block}); the devices and their other nets are unchanged.
+    """
+    new_body, nets = [], {}
+    still = set()
+    for l in body:
+        tok = l.split()
+        if not tok[0].lower().startswith("x"):
+            still |= set(tok[1:]) & set(supplies)
+            if still:
+                raise SimError(f"metered netlist: a device of {name} on its supply itself: {l}")
+            new_body.append(l)
+            continue
+        if any("=" in t for t in tok):
+            raise SimError(f"metered netlist: parameters on an instance line of {name}: {l}")
+        inst, nodes, sub = tok[0], tok[1:-1], tok[-1]
+        out_nodes = []
+        if sub in done:
+            sub_new, sub_ports, sub_nets = done[sub]
+            orig = _LEVELS[sub][0]
+            # the child's original port list, with its split supply expanded, maps onto the instance's nodes
+            i = 0
+            for p, n in zip(orig, nodes):
+                if p in _SPLIT[sub] and n in supplies:
+                    for q in sub_ports[i:]:
+                        if not q.startswith(p + "_"):
+                            break
+                        net = n + q[len(p):]
+                        out_nodes.append(net)
+                        nets[net] = sub_nets[q]
+                        i += 1
+                else:
+                    out_nodes.append(n)
+                    i += 1
+            sub = sub_new
+        else:
+            for n in nodes:
+                if n in supplies:
+                    net = f"{n}_{inst.lower()}"
+                    out_nodes.append(net)
+                    nets[net] = sub
+                else:
+                    out_nodes.append(n)
+        new_body.append(" ".join([inst] + out_nodes + [sub]))
+    new_ports = []
+    for p in ports:
+        if p in supplies:
+            new_ports += [n for n in nets if n.startswith(p + "_")]
+            if p in still:
+                new_ports.append(p)
+        else:
+            new_ports.append(p)
+    text = f".subckt {name}_pwr " + " ".join(new_ports) + "\n" + "\n".join(new_body) + f"\n.ends {name}_pwr\n"
+    return (f"{name}_pwr", new_ports, nets), text
+
+
+_LEVELS = {}
+_SPLIT = {"dq_bit": ("vdd",), "dqs_path": ("vdd",), "lane": ("vdd_dq", "vdd_dqs")}
+
+
+def metered_lane(c):
+    """cells/dq_bit.sp, dqs_path.sp and lane.sp rewritten with one supply net a leaf block (lane_pwr.sp in
+    the run's folder, made at every run from the cells as they are): the same devices and nets, the supply
+    of each block brought out to a source of its own. Returns (path, lane_pwr's ports, {net: block name})."""
+    for f in ("dq_bit.sp", "dqs_path.sp", "lane.sp"):
+        _LEVELS.update(_subckts(os.path.join(HERE, "..", "..", "cells", f)))
+    done, text = {}, "* generated by benches/lane/lane.py (metered_lane) from cells/dq_bit.sp, dqs_path.sp, lane.sp\n"
+    for name in ("dq_bit", "dqs_path", "lane"):
+        ports, body = _LEVELS[name]
+        done[name], t = _meter(name, ports, body, _SPLIT[name], done)
+        text += t
+    _, ports, nets = done["lane"]
+    # the lane's own leaf supplies (rx_bias on vdd_byte, vref_ladder on vddq_ref)
+    for l in _LEVELS["lane"][1]:
+        tok = l.split()
+        for s in ("vdd_byte", "vddq_ref"):
+            if tok[0].lower().startswith("x") and s in tok[1:-1]:
+                nets[s] = tok[-1]
+    # a block's name is its cell's; a cell under two levels (pad_rx) is named for the level too
+    count = {}
+    for net, cell in nets.items():
+        count.setdefault(cell, set()).add(net.split("_x")[0])
+    names = {}
+    for net, cell in nets.items():
+        lvl = net.split("_x")[0]
+        names[net] = f"{lvl.replace('vdd_', '')}_{cell}" if len(count[cell]) > 1 else cell
+    path = c.path("lane_pwr.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    return path, ports, names
+
+
+# ---------------------------------------------------------------------------------------------------------
 # 6. the lane
 # ---------------------------------------------------------------------------------------------------------
 
@@ -601,13 +769,19 @@ def segments(sched, n):
 
 
 def run_lane(c, k, parts):
-    """The whole lane, one transient for each part of the schedule, JOBS at a time; returns their raws."""
+    """The whole lane, one transient for each part of the schedule, JOBS at a time; returns their raws.
+
+    The lane is lane_pwr (metered_lane): each leaf block on a supply source of its own, Vp_<net>; the
+    blocks' nets are returned in c.blocks ({net: block})."""
+    path, ports, names = metered_lane(c)
+    c.blocks = names
     probes = ("v(xlane.xdq.ap) v(xlane.xdq.an) v(xlane.xdq.xdfe.vfp) v(xlane.xdq.xdfe.vfn) "
-              "v(xlane.xdq.clk_e) v(xlane.xdq.clk_o) v(wr) " + " ".join(f"v(q{i})" for i in range(8)) +
-              " i(vdd_dq) i(vdd_dqs) i(vdd_byte) i(vddq_ref)")
+              "v(xlane.xdq.xdfe.tp) v(xlane.xdq.xdfe.tn) "
+              "v(xlane.xdq.clk_e) v(xlane.xdq.clk_o) v(wr) " + " ".join(f"v(q{i})" for i in range(8)) + " " +
+              " ".join(f"i(vp_{n})" for n in names))
     jobs = []
     for j, part in enumerate(parts):
-        body = lane_text(c, k) + st.sources(part, c.vdd, "lane") + f"""
+        body = f".include {path}\n" + lane_text(c, k, pwr=(ports, names)) + st.sources(part, c.vdd, "lane") + f"""
 .control
 save {probes}
 tran 5p {part.t_stop:.4e} 0 20p
@@ -620,8 +794,9 @@ write {c.path(f'lane_run{j}.raw')}
     return [read_raw(c.path(f"lane_run{j}.raw")) for j in range(len(parts))]
 
 
-def check(c, r, sched):
-    """Aligned word compare on wr, eye height at the sampling instants, energy over the data."""
+def check(c, r, sched, aperture=0.0, blocks=None):
+    """Aligned word compare on wr, eye height at the sampling instants, energy over the data (by block when
+    blocks, {net: block}, names the lane's supply sources Vp_<net>)."""
     t = r["time"]
     half = c.vdd / 2
     wr_rise = crossings(t, r["v(wr)"], half)
@@ -635,9 +810,12 @@ def check(c, r, sched):
     bits = 0
     diff = r["v(xlane.xdq.ap)"] - r["v(xlane.xdq.an)"]
     vf = r["v(xlane.xdq.xdfe.vfp)"] - r["v(xlane.xdq.xdfe.vfn)"]
+    vt = r["v(xlane.xdq.xdfe.tp)"] - r["v(xlane.xdq.xdfe.tn)"]
     ce = crossings(t, r["v(xlane.xdq.clk_e)"], half)
     co = crossings(t, r["v(xlane.xdq.clk_o)"], half)
-    ones, zeros = [], []
+    ones, zeros = [], []            # at the clock's crossing, against the legs (vfp - vfn): the first reading
+    ones_ap, zeros_ap = [], []      # at the crossing plus the aperture, against the port (tp - tn)
+    samples = []                    # (burst, bit index, bit, port reading, clock crossing) of every data bit
     lost_edges = 0
     placed = []              # the strobe path's delay in the lane: f2 .. f9 to the samplers' clk_e
     bursts = sched.bursts
@@ -666,9 +844,17 @@ def check(c, r, sched):
             ts = e[1 + m // 2] if m % 2 == 0 else o[2 + m // 2]
             x = np.interp(ts, t, diff) - np.interp(ts, t, vf)
             (ones if b.bits[m] else zeros).append(x)
+            xa = np.interp(ts + aperture, t, diff) - np.interp(ts + aperture, t, vt)
+            (ones_ap if b.bits[m] else zeros_ap).append(xa)
+            samples.append((j, m, b.bits[m], xa, ts))
     # energy while each burst's data pass the samplers: from its first to past its last sampling instant
-    p = c.vdd * (-r["i(vdd_dq)"] - r["i(vdd_dqs)"] - r["i(vdd_byte)"]) + c.vddq * (-r["i(vddq_ref)"])
-    energy = 0.0
+    blocks = blocks or {}
+    if blocks:
+        pb = {n: (c.vddq if n == "vddq_ref" else c.vdd) * -r[f"i(vp_{n})"] for n in blocks}
+    else:
+        pb = {"vdd_dq": c.vdd * -r["i(vdd_dq)"], "vdd_dqs": c.vdd * -r["i(vdd_dqs)"],
+              "vdd_byte": c.vdd * -r["i(vdd_byte)"], "vddq_ref": c.vddq * -r["i(vddq_ref)"]}
+    eb = {n: 0.0 for n in pb}
     nb = 0
     for j, b in enumerate(bursts):
         lo = b.t0
@@ -679,25 +865,255 @@ def check(c, r, sched):
         t_a = e[1] - UI / 2
         t_b = t_a + len(b.bits) * UI
         sel = (t >= t_a) & (t <= t_b)
-        ts_, ps_ = t[sel], p[sel]
-        energy += float(np.sum((ps_[1:] + ps_[:-1]) / 2 * np.diff(ts_)))
+        ts_ = t[sel]
+        for n, p in pb.items():
+            ps_ = p[sel]
+            eb[n] += float(np.sum((ps_[1:] + ps_[:-1]) / 2 * np.diff(ts_)))
         nb += len(b.bits)
-    return dict(errors=errors, bits=bits, ones=ones, zeros=zeros, words=len(words), lost_edges=lost_edges,
-                energy=energy, energy_bits=nb, placed=placed)
+    by_block = {}
+    for n, v in eb.items():
+        name = blocks.get(n, n)
+        by_block[name] = by_block.get(name, 0.0) + v
+    return dict(errors=errors, bits=bits, ones=ones, zeros=zeros, ones_ap=ones_ap, zeros_ap=zeros_ap,
+                samples=samples, words=len(words), lost_edges=lost_edges, energy=sum(eb.values()),
+                by_block=by_block, energy_bits=nb, placed=placed)
 
 
 def combine(results):
     """The parts' checks as one: counts and energy add, the eye is taken over every compared bit."""
     tot = {key: sum(r[key] for r in results) for key in ("errors", "bits", "words", "lost_edges", "energy",
                                                           "energy_bits")}
-    ones = [x for r in results for x in r["ones"]]
-    zeros = [x for r in results for x in r["zeros"]]
-    tot["eye"] = (min(ones) - max(zeros)) if ones and zeros else float("nan")
-    tot["centre"] = (min(ones) + max(zeros)) / 2 if ones and zeros else float("nan")
-    tot["energy"] = tot["energy"] / tot["energy_bits"] if tot["energy_bits"] else float("nan")
+    for suffix, a, b in (("", "ones_ap", "zeros_ap"), ("_clk", "ones", "zeros")):
+        ones = [x for r in results for x in r[a]]
+        zeros = [x for r in results for x in r[b]]
+        tot["eye" + suffix] = (min(ones) - max(zeros)) if ones and zeros else float("nan")
+        tot["centre" + suffix] = (min(ones) + max(zeros)) / 2 if ones and zeros else float("nan")
+    nb = tot["energy_bits"]
+    tot["energy"] = tot["energy"] / nb if nb else float("nan")
+    tot["by_block"] = {}
+    for r in results:
+        for name, v in r["by_block"].items():
+            tot["by_block"][name] = tot["by_block"].get(name, 0.0) + (v / nb if nb else float("nan"))
     placed = [x for r in results for x in r["placed"]]
     tot["placed"] = float(np.mean(placed)) if placed else float("nan")
     return tot
+
+
+# ---------------------------------------------------------------------------------------------------------
+# 7. the eye from the decisions: a threshold scan on the lane's own waveforms
+# ---------------------------------------------------------------------------------------------------------
+
+def _pwl(name, node, t, v):
+    """A PWL source from recorded points (strictly increasing times), a few points a line."""
+    keep = np.concatenate(([True], np.diff(t) > 1e-15))
+    t, v = t[keep], v[keep]
+    pts = [f"{a:.6e} {b:.6g}" for a, b in zip(t, v)]
+    lines = [" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)]
+    return f"{name} {node} 0 PWL(\n+ " + "\n+ ".join(lines) + ")\n"
+
+
+def scan_deck(c, k, r, t_a, t_b, offsets, raw):
+    """The sampler pair alone, one copy an offset, all driven by the lane's recorded amplifier outputs and
+    samplers' clocks from t_a to t_b (time moved to start at 0), with the lane's codes. Copy i sees
+    (inp - inn) - offsets[i]: a positive offset raises the threshold (a 1 must clear it), a negative one lowers
+    it. Ideal sources: the recording holds the lane's own latches' kick, so the copies see what the lane's
+    samplers saw as long as they decide alike."""
+    t = r["time"]
+    sel = (t >= t_a) & (t <= t_b)
+    tt = t[sel] - t_a
+    text = "* ---- Force: the lane's recorded amplifier outputs and samplers' clocks\n"
+    text += _pwl("Vap", "apr", tt, r["v(xlane.xdq.ap)"][sel])
+    text += _pwl("Van", "anr", tt, r["v(xlane.xdq.an)"][sel])
+    text += _pwl("Vce", "clk_e", tt, r["v(xlane.xdq.clk_e)"][sel])
+    text += _pwl("Vco", "clk_o", tt, r["v(xlane.xdq.clk_o)"][sel])
+    text += f"""Vdd vdd 0 {{vdd}}
+Vfb fb_en 0 {c.vdd if k['fb_en'] else 0}
+* ---- Codes: the lane's
+{code_sources("tau", 3, k["tau"], c.vdd)}{code_sources("wt", 3, k["wt"], c.vdd)}{code_sources("te", 6, k["trim_e"], c.vdd)}{code_sources("to", 6, k["trim_o"], c.vdd)}* ---- DUT: one sampler pair an offset, the 2:8's inputs as load (as in dfe_alone)
+"""
+    save = []
+    for i, vo in enumerate(offsets):
+        text += f"""Vop{i} inp{i} apr {-vo / 2:.6g}
+Von{i} inn{i} anr {vo / 2:.6g}
+xd{i} inp{i} inn{i} clk_e clk_o fb_en de{i} do{i} tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
+Cde{i} de{i} 0 5f
+Cdo{i} do{i} 0 5f
+"""
+        save += [f"v(de{i})", f"v(do{i})"]
+    text += f"""* ---- Control
+.control
+save {" ".join(save)}
+tran 5p {t_b - t_a:.4e} 0 20p
+write {c.path(raw)}
+.endc
+"""
+    return text
+
+
+def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=2):
+    """The eye from the decisions: how far the samplers' threshold moves up, and down, before the first
+    wrong decision, with everything else as the lane ran it.
+
+    Re-driven: the sampler pair alone (scan_deck), from 0.5 ns before a burst's driver turns on (in the gap,
+    clocks stopped, the legs at rest) to 1.2 UI past the last bit it checks, so each burst starts from the
+    state the lane's did. Checked: the burst holding the lowest 1 (scan up) and the one holding the highest
+    0 (scan down) by the port reading at the aperture (n_worst of each); every data bit of those bursts up
+    to the window's end must be decided right, read at the clock's crossing plus 0.95 UI, before the 2:8
+    takes it on the next clock edge (cells/deser2to8.sp). One deck a burst holds a copy of the pair for each
+    offset tried there. Round 1 tries four offsets about the port reading's margin (-30, -10, +10, +30 mV),
+    further ones when no pass and fail bracket the threshold; each later round splits the bracket in five.
+    A pass above a fail is not taken (the first wrong decision bounds it). Returns {'up': (largest passing,
+    smallest failing), 'down': (...)}, in V of threshold movement (down as a positive figure), and the
+    runs' names. Two rounds cost about 300 CPU s a burst and a direction at tt (four copies over one BL16
+    burst; scratch run of 2026-12-20).
+    """
+    samples = [(p, j, m, bit, x, ts) for p, ch in enumerate(checks) for (j, m, bit, x, ts) in ch["samples"]]
+    if not samples:
+        raise SimError("decision scan: the lane gave no sampled bit")
+    ones = sorted([s for s in samples if s[3]], key=lambda s: s[4])
+    zeros = sorted([s for s in samples if not s[3]], key=lambda s: -s[4])
+    plan = {}
+    for d, worst in (("up", ones[:n_worst]), ("down", zeros[:n_worst])):
+        if not worst:
+            raise SimError(f"decision scan: no {'1' if d == 'up' else '0'} was sampled")
+        wins = {}
+        for p, j, m, bit, x, ts in worst:
+            b = parts[p].bursts[j]
+            t_end = max(w[5] for w in worst if w[0] == p and w[1] == j) + 1.2 * UI
+            wins[(p, j)] = max(wins.get((p, j), 0.0), t_end)
+        margin = worst[0][4] if d == "up" else -worst[0][4]
+        plan[d] = dict(wins=wins, pred=margin, passed=None, failed=None, tried=[])
+    # one window a burst, long enough for every direction checked in it
+    bursts = {}
+    for d, pl in plan.items():
+        for (p, j), t_end in pl["wins"].items():
+            bursts[(p, j)] = max(bursts.get((p, j), 0.0), t_end)
+    runs = []
+    for rnd in range(rounds):
+        for d, pl in plan.items():
+            lo, hi = pl["passed"], pl["failed"]
+            if lo is None and hi is None:
+                pl["trial"] = [pl["pred"] + dv for dv in (-0.03, -0.01, 0.01, 0.03)]
+            elif hi is None:
+                pl["trial"] = [lo + dv for dv in (0.02, 0.04, 0.08, 0.16)]
+            elif lo is None:
+                pl["trial"] = [hi - dv for dv in (0.02, 0.04, 0.08, 0.16)]
+            else:
+                pl["trial"] = [lo + (hi - lo) * f for f in (0.2, 0.4, 0.6, 0.8)]
+        jobs, meta = [], []
+        for (p, j), t_end in bursts.items():
+            copies = [(d, v, v if d == "up" else -v) for d, pl in plan.items() if (p, j) in pl["wins"]
+                      for v in pl["trial"]]
+            t_a = parts[p].bursts[j].t0 - 0.5e-9
+            name = f"lane_scan_r{rnd}_p{p}_b{j}"
+            jobs.append((name, c.deck(f"decision scan, round {rnd + 1}, part {p + 1} burst {j + 1}",
+                                      scan_deck(c, k, raws[p], t_a, t_end, [o for _, _, o in copies], name + ".raw"),
+                                      levels=False, klu=False), ()))
+            meta.append((p, j, t_a, t_end, name, copies))
+            runs.append(name)
+        c.run_many(jobs, JOBS)
+        ok = {d: {v: True for v in pl["trial"]} for d, pl in plan.items()}
+        for p, j, t_a, t_b, name, copies in meta:
+            r = read_raw(c.path(name + ".raw"))
+            t = r["time"] + t_a
+            for i, (d, v, _) in enumerate(copies):
+                t_chk = plan[d]["wins"][(p, j)]
+                for (pp, jj, m, bit, x, ts) in samples:
+                    if pp != p or jj != j or ts + 0.95 * UI > t_chk:
+                        continue
+                    wave = r[f"v(de{i})"] if m % 2 == 0 else r[f"v(do{i})"]
+                    if int(np.interp(ts + 0.95 * UI, t, wave) > c.vdd / 2) != bit:
+                        ok[d][v] = False
+        for d, pl in plan.items():
+            pl["tried"] += list(ok[d].items())
+            bad = [v for v, g in pl["tried"] if not g]
+            pl["failed"] = min(bad) if bad else None
+            good = [v for v, g in pl["tried"] if g and (pl["failed"] is None or v < pl["failed"])]
+            pl["passed"] = max(good) if good else None
+            print(f"# decision scan {d}, round {rnd + 1}: " + ", ".join(
+                f"{v * 1e3:+.1f} mV {'right' if g else 'wrong'}" for v, g in ok[d].items()), flush=True)
+    return {d: (pl["passed"], pl["failed"]) for d, pl in plan.items()}, runs
+
+
+# ---------------------------------------------------------------------------------------------------------
+# 8. the model against the transistors
+# ---------------------------------------------------------------------------------------------------------
+
+def measure_vref_gain(c, k, vref, step=4):
+    """d(outp - outn)/d(vref) of the amplifier for a long 0, from two operating points at VREF codes
+    k["vref"] -+ step (the DQ path of front_text)."""
+    out_ = {}
+    for code in (k["vref"] - step, k["vref"] + step):
+        body = front_text(c, dict(k, vref=code)) + f"""
+Vdqd dq_data 0 0
+Vdqe dq_en 0 1
+.control
+op
+echo "vout_{code} = $&v(ap) $&v(an)"
+let d = v(ap) - v(an)
+echo "vd_{code} = $&d"
+.endc
+"""
+        name = f"vd_{code}"
+        out_.update(c.run(f"lane_vgain_{code}", c.deck(f"amplifier output for a long 0 at VREF code {code}", body),
+                          want=(name,)))
+    lo, hi = k["vref"] - step, k["vref"] + step
+    return (out_[f"vd_{hi}"] - out_[f"vd_{lo}"]) / (vref[hi] - vref[lo])
+
+
+def lane_figures(c, k, m):
+    """The model's figures of this corner (docs: the model's interface, "Figures of a corner") from what
+    this run measured. Figures the lane does not measure (trim, offset, noise, jitter, supply step) are
+    taken from model/data/<corner>.json when it is there, and named in "not_measured_here"."""
+    import datetime
+    import json
+    dl = sorted(m["sd"])
+    fig = {
+        "corner": c.name, "vdd": c.vdd, "temp": c.temp, "vddq": c.vddq, "ui": UI,
+        "generated_by": f"python3 benches/lane/lane.py (signoff sim signoff/coir.toml lane --corner {c.name})",
+        "run": datetime.datetime.utcnow().strftime("%Y-%m-%d %H:%M UTC") + ", " + c.dir,
+        "dq_high": m["v_hi"], "dq_low": m["v_lo"], "vref": [float(x) for x in m["vref"]],
+        "pulse": {"t": [float(x) for x in m["t"]], "y": [float(x) for x in m["p"]]},
+        "pulse_base": float(m["base"]), "vref_gain": float(m["vref_gain"]),
+        "dfe": [{"tau": a, "wt": b, "w": float(v["w"]), "rho": float(v["rho"])} for (a, b), v in sorted(m["fb"].items())],
+        "aperture": float(m["aperture"]),
+        "strobe": {"dly": [int(d) for d in dl], "delay": [float(m["sd"][d][0]) for d in dl]},
+        "deskew": [float(x) for x in m["dsk"]],
+        "spacing": float(m["sd"][dl[len(dl) // 2]][1] - m["sd"][dl[len(dl) // 2]][0]),
+    }
+    data = os.path.join(HERE, "..", "..", "model", "data", f"{c.name}.json")
+    fig["not_measured_here"] = []
+    if os.path.exists(data):
+        ref = json.load(open(data))
+        for key in ("trim_step", "trim_range", "offset_sigma", "noise_rms", "jitter_rms", "supply_step"):
+            if key in ref:
+                fig[key] = ref[key]
+                fig["not_measured_here"].append(key)
+    return fig
+
+
+def model_agreement(c, k, m, t_sample):
+    """The model's eye height (model.link.eye_for_bursts) for the lane's own bursts, codes and sampling
+    instant (t_sample, from the DRAM's launch of each bit), on figures from this run. None, with a comment
+    line, when the model is not on this branch: the figures eye_height_error_pct and model_eye_height_mv are
+    then not printed, and the row model_agreement has no value."""
+    root = os.path.abspath(os.path.join(HERE, "..", ".."))
+    if root not in sys.path:
+        sys.path.insert(0, root)
+    try:
+        from model.link import eye_for_bursts
+    except ImportError as e:
+        print(f"# model_agreement: model/link.py is not on this branch ({e}); no model figure", flush=True)
+        return None
+    m = dict(m, vref_gain=measure_vref_gain(c, k, m["vref"]))
+    fig = lane_figures(c, k, m)
+    import json
+    with open(c.path("lane_figures.json"), "w") as f:
+        json.dump(fig, f)
+    bursts = [list(b.bits) for b in m["sched"].bursts]
+    codes = dict(vref=k["vref"], dly=k["dly"], dsk=k["dsk"], tau=k["tau"], wt=k["wt"],
+                 trim_e=k["trim_e"], trim_o=k["trim_o"], fb_en=k["fb_en"], cal=0)
+    return float(eye_for_bursts(fig, bursts, codes, t_sample))
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -742,10 +1158,17 @@ def main():
             dsk_curve = f_dsk.result()
             sd = f_sd.result()
         out("aperture_ps", aperture * 1e12)
+        # L7: rho and w of every code measured (tau at wt 4, wt at tau 4)
         for tau in range(8):
             out(f"dfe_rho_t{tau}", fb[(tau, 4)]["rho"])
+            out(f"dfe_w_mv_t{tau}", fb[(tau, 4)]["w"] * 1e3)
         for wt in range(8):
             out(f"dfe_w_mv_w{wt}", fb[(4, wt)]["w"] * 1e3)
+            out(f"dfe_rho_w{wt}", fb[(4, wt)]["rho"])
+        rho_t = [fb[(tau, 4)]["rho"] for tau in range(8)]
+        w_w = [fb[(4, wt)]["w"] for wt in range(8)]
+        out("tau_monotonic", int(all(b > a for a, b in zip(rho_t, rho_t[1:]))), "{:d}")
+        out("wt_monotonic", int(all(b > a for a, b in zip(w_w, w_w[1:]))), "{:d}")
         bad = [f"tau {a} wt {b}" for (a, b), v in fb.items() if not v["ok"]]
         if bad:
             print("# the DFE bench decided other than it was driven at: " + ", ".join(bad), flush=True)
@@ -754,6 +1177,10 @@ def main():
         out("t_sample_ps", ts * 1e12)
         out("tau_code", k["tau"], "{:d}")
         out("wt_code", k["wt"], "{:d}")
+        out("tau_room_lo", k["tau"], "{:d}")
+        out("tau_room_hi", 7 - k["tau"], "{:d}")
+        out("wt_room_lo", k["wt"], "{:d}")
+        out("wt_room_hi", 7 - k["wt"], "{:d}")
 
         out("dsk_range_ps", (dsk_curve[63] - dsk_curve[0]) * 1e12)
         out("strobe_codes_lost", len(dlys) - len(sd), "{:d}")
@@ -778,18 +1205,49 @@ def main():
 
         parts = segments(sched, JOBS)
         raws = run_lane(c, k, parts)
-        res = combine([check(c, r, part) for r, part in zip(raws, parts)])
+        checks = [check(c, r, part, aperture, c.blocks) for r, part in zip(raws, parts)]
+        res = combine(checks)
+        out("strobe_delay_lane_ps", res["placed"] * 1e12)
+        out("words_read", res["words"], "{:d}")
+        out("bursts_missing_edges", res["lost_edges"], "{:d}")
+        out("errors", res["errors"], "{:d}")
+        out("bits", res["bits"], "{:d}")
+        out("eye_height_mv", res["eye"] * 1e3)
+        out("eye_centre_mv", res["centre"] * 1e3)
+        out("eye_height_clk_mv", res["eye_clk"] * 1e3)
+        out("eye_centre_clk_mv", res["centre_clk"] * 1e3)
+        out("energy_pj_per_bit", res["energy"] * 1e12)
+        for name in sorted(res["by_block"]):
+            out(f"energy_{name}_pj_per_bit", res["by_block"][name] * 1e12)
+        top = max(res["by_block"], key=res["by_block"].get)
+        print(f"# the block that costs most: {top}, {res['by_block'][top] * 1e12:.3g} pJ/bit of "
+              f"{res['energy'] * 1e12:.3g}", flush=True)
+        cpu_lane = sum(v for n, v in c.cpu.items() if n.startswith("lane_run"))
+        out("cpu_s_per_bit", cpu_lane / res["bits"] if res["bits"] else float("nan"))
+
+        # the eye from the decisions (L2)
+        scan, scan_runs = measure_decisions(c, k, raws, parts, checks)
+        (up, up_f), (dn, dn_f) = scan["up"], scan["down"]
+        if up is None or dn is None:
+            raise SimError("decision scan: no offset passed " + ("up" if up is None else "down"))
+        out("eye_decision_mv", (up + dn) * 1e3)
+        out("eye_decision_centre_mv", (dn - up) / 2 * 1e3)
+        steps = [f - p for p, f in ((up, up_f), (dn, dn_f)) if f is not None]
+        out("eye_decision_step_mv", max(steps) * 1e3 if len(steps) == 2 else float("nan"))
+        out("cpu_scan_s", sum(c.cpu.get(n, 0.0) for n in scan_runs))
+
+        # the model against the transistors (row model_agreement)
+        t_lane = res["placed"] - UI + aperture
+        out("t_sample_lane_ps", t_lane * 1e12)
+        model_eye = model_agreement(c, k, dict(v_hi=v_hi, v_lo=v_lo, vref=vref, t=t, p=p, base=base, fb=fb,
+                                               aperture=aperture, sd=sd, dsk=dsk_curve, sched=sched), t_lane)
+        if model_eye is not None:
+            out("model_eye_height_mv", model_eye * 1e3)
+            out("eye_height_error_pct", abs(model_eye - res["eye"]) / abs(res["eye"]) * 100)
+        out("cpu_total_s", sum(c.cpu.values()))
     except SimError as e:
         print(f"lane: a simulation did not run: {e}", file=sys.stderr, flush=True)
         return 1
-    out("strobe_delay_lane_ps", res["placed"] * 1e12)
-    out("words_read", res["words"], "{:d}")
-    out("bursts_missing_edges", res["lost_edges"], "{:d}")
-    out("errors", res["errors"], "{:d}")
-    out("bits", res["bits"], "{:d}")
-    out("eye_height_mv", res["eye"] * 1e3)
-    out("eye_centre_mv", res["centre"] * 1e3)
-    out("energy_pj_per_bit", res["energy"] * 1e12)
     return 0
 
 

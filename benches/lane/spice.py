@@ -9,6 +9,7 @@ fixtures, and runs in that folder with one thread.
 import os
 import re
 import subprocess
+import threading
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -41,8 +42,9 @@ class Corner:
             raise SimError("COIR_BEHAVIOURAL names no leaf block: " + ", ".join(unknown))
         self.cells = self._cells(env["SIGNOFF_NETLIST"])
         self._spiceinit()
-        import threading
         self.slots = threading.BoundedSemaphore(max(1, int(env.get("COIR_LANE_JOBS", "3"))))
+        self.lock = threading.Lock()
+        self.cpu = {}        # CPU seconds (user + system) of each ngspice run, by run name
 
     def _cells(self, netlist):
         """The listed cells' netlist, with any block named in COIR_BEHAVIOURAL swapped for its stand-in."""
@@ -83,20 +85,26 @@ class Corner:
         path = os.path.join(where, name + ".sp")
         with open(path, "w") as f:
             f.write(text)
-        try:
-            with self.slots:                   # at most COIR_LANE_JOBS ngspice processes at a time
-                r = subprocess.run(["ngspice", "-b", path], cwd=where, capture_output=True, text=True,
-                                   timeout=3600)
-        except subprocess.TimeoutExpired as e:
-            raise SimError(f"{name}: ngspice ran past an hour") from e
-        log = r.stdout + r.stderr
-        with open(os.path.join(where, name + ".log"), "w") as f:
-            f.write(log)
+        logpath = os.path.join(where, name + ".log")
+        with self.slots:                       # at most COIR_LANE_JOBS ngspice processes at a time
+            with open(logpath, "w") as lf:
+                p = subprocess.Popen(["ngspice", "-b", path], cwd=where, stdout=lf, stderr=subprocess.STDOUT)
+                # an hour at most; the child's own CPU time (user + system) from its resource usage
+                timer = threading.Timer(3600, p.kill)
+                timer.start()
+                _, status, ru = os.wait4(p.pid, 0)
+                timer.cancel()
+                p.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + ru.ru_utime + ru.ru_stime
+        if p.returncode == -9:
+            raise SimError(f"{name}: ngspice ran past an hour")
+        log = open(logpath, errors="replace").read()
         bad = [l for l in log.splitlines()
                if re.search(r"(?i)\berror\b|timestep too small|aborted|no convergence|doanalyses", l)
                and "error(s)" not in l.lower()]
-        if r.returncode or bad:
-            raise SimError(f"{name}: ngspice failed ({r.returncode}): " + "; ".join(bad[:3]))
+        if p.returncode or bad:
+            raise SimError(f"{name}: ngspice failed ({p.returncode}): " + "; ".join(bad[:3]))
         figs = {}
         for l in log.splitlines():
             m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", l)
