@@ -29,8 +29,8 @@ It measures at the corner what the codes need, then runs the whole lane with tho
   7. scan     the eye from the decisions (L2 of design-review.md): the sampler pair alone, re-driven by
               the lane's recorded amplifier outputs and samplers' clocks with a series offset, for the
               burst that holds the lowest 1 and the one that holds the highest 0 by the port reading; the
-              offset is moved up and down, in two rounds of four offsets each way, to the first wrong
-              decision.
+              offset is moved up and down, in rounds of four offsets each way (at most three, to a
+              5 mV bracket), to the first wrong decision.
   8. model    the model's eye height (model.link.eye_for_bursts) on figures from this run, for the lane's
               own bursts, codes and sampling instant, against eye_height_mv.
 
@@ -54,6 +54,9 @@ It prints, at every corner, even when the lane fails:
   eye_height_clk_mv  the first reading, kept beside it: (inp - inn) - (vfp - vfn), the legs, at the clock's
                      crossing
   eye_centre_clk_mv  that eye's middle
+  eye_height_legs_mv the amplifier output less the legs (vfp - vfn) at the crossing plus the aperture: the
+                     port reading without the drop that the evaluating latch's own current makes on the port
+  eye_centre_legs_mv that eye's middle
   eye_decision_mv    the eye from the decisions (step 7): how far the threshold moved up plus how far down
                      before the first wrong decision, each the largest offset that passed
   eye_decision_centre_mv  the middle of that eye against the samplers' threshold
@@ -815,6 +818,7 @@ def check(c, r, sched, aperture=0.0, blocks=None):
     co = crossings(t, r["v(xlane.xdq.clk_o)"], half)
     ones, zeros = [], []            # at the clock's crossing, against the legs (vfp - vfn): the first reading
     ones_ap, zeros_ap = [], []      # at the crossing plus the aperture, against the port (tp - tn)
+    ones_lg, zeros_lg = [], []      # at the crossing plus the aperture, against the legs (vfp - vfn)
     samples = []                    # (burst, bit index, bit, port reading, clock crossing) of every data bit
     lost_edges = 0
     placed = []              # the strobe path's delay in the lane: f2 .. f9 to the samplers' clk_e
@@ -846,6 +850,8 @@ def check(c, r, sched, aperture=0.0, blocks=None):
             (ones if b.bits[m] else zeros).append(x)
             xa = np.interp(ts + aperture, t, diff) - np.interp(ts + aperture, t, vt)
             (ones_ap if b.bits[m] else zeros_ap).append(xa)
+            xl = np.interp(ts + aperture, t, diff) - np.interp(ts + aperture, t, vf)
+            (ones_lg if b.bits[m] else zeros_lg).append(xl)
             samples.append((j, m, b.bits[m], xa, ts))
     # energy while each burst's data pass the samplers: from its first to past its last sampling instant
     blocks = blocks or {}
@@ -875,6 +881,7 @@ def check(c, r, sched, aperture=0.0, blocks=None):
         name = blocks.get(n, n)
         by_block[name] = by_block.get(name, 0.0) + v
     return dict(errors=errors, bits=bits, ones=ones, zeros=zeros, ones_ap=ones_ap, zeros_ap=zeros_ap,
+                ones_lg=ones_lg, zeros_lg=zeros_lg,
                 samples=samples, words=len(words), lost_edges=lost_edges, energy=sum(eb.values()),
                 by_block=by_block, energy_bits=nb, placed=placed)
 
@@ -883,7 +890,7 @@ def combine(results):
     """The parts' checks as one: counts and energy add, the eye is taken over every compared bit."""
     tot = {key: sum(r[key] for r in results) for key in ("errors", "bits", "words", "lost_edges", "energy",
                                                           "energy_bits")}
-    for suffix, a, b in (("", "ones_ap", "zeros_ap"), ("_clk", "ones", "zeros")):
+    for suffix, a, b in (("", "ones_ap", "zeros_ap"), ("_clk", "ones", "zeros"), ("_legs", "ones_lg", "zeros_lg")):
         ones = [x for r in results for x in r[a]]
         zeros = [x for r in results for x in r[b]]
         tot["eye" + suffix] = (min(ones) - max(zeros)) if ones and zeros else float("nan")
@@ -950,7 +957,7 @@ write {c.path(raw)}
     return text
 
 
-def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=2):
+def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005, per=2):
     """The eye from the decisions: how far the samplers' threshold moves up, and down, before the first
     wrong decision, with everything else as the lane ran it.
 
@@ -959,13 +966,15 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=2):
     state the lane's did. Checked: the burst holding the lowest 1 (scan up) and the one holding the highest
     0 (scan down) by the port reading at the aperture (n_worst of each); every data bit of those bursts up
     to the window's end must be decided right, read at the clock's crossing plus 0.95 UI, before the 2:8
-    takes it on the next clock edge (cells/deser2to8.sp). One deck a burst holds a copy of the pair for each
-    offset tried there. Round 1 tries four offsets about the port reading's margin (-30, -10, +10, +30 mV),
-    further ones when no pass and fail bracket the threshold; each later round splits the bracket in five.
-    A pass above a fail is not taken (the first wrong decision bounds it). Returns {'up': (largest passing,
-    smallest failing), 'down': (...)}, in V of threshold movement (down as a positive figure), and the
-    runs' names. Two rounds cost about 300 CPU s a burst and a direction at tt (four copies over one BL16
-    burst; scratch run of 2026-12-20).
+    takes it on the next clock edge (cells/deser2to8.sp). A deck holds `per` copies of the pair, each at
+    one offset, over one burst's window; the decks of a round run side by side (JOBS). Round 1 tries four
+    offsets about the port reading's margin (-30, -10, +10, +30 mV); a direction with no pass and fail
+    bracketing its threshold tries 10, 20, 30 and 45 mV beyond its last offset; a bracket wider than `step`
+    is split in five; at most `rounds` rounds. A pass above a fail is not taken (the first wrong decision
+    bounds it). Returns {'up': (largest passing, smallest failing), 'down': (...)}, in V of threshold
+    movement (down as a positive figure; None where no offset passed or failed), and the runs' names.
+    A round cost about 8.5 CPU minutes at tt over a BL16 burst each way with four offsets (run of
+    2026-12-20 14:30, two decks of four copies: 2.75 and 5.8 minutes).
     """
     samples = [(p, j, m, bit, x, ts) for p, ch in enumerate(checks) for (j, m, bit, x, ts) in ch["samples"]]
     if not samples:
@@ -990,33 +999,45 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=2):
             bursts[(p, j)] = max(bursts.get((p, j), 0.0), t_end)
     runs = []
     for rnd in range(rounds):
+        todo = []
         for d, pl in plan.items():
             lo, hi = pl["passed"], pl["failed"]
             if lo is None and hi is None:
                 pl["trial"] = [pl["pred"] + dv for dv in (-0.03, -0.01, 0.01, 0.03)]
             elif hi is None:
-                pl["trial"] = [lo + dv for dv in (0.02, 0.04, 0.08, 0.16)]
+                pl["trial"] = [lo + dv for dv in (0.01, 0.02, 0.03, 0.045)]
             elif lo is None:
-                pl["trial"] = [hi - dv for dv in (0.02, 0.04, 0.08, 0.16)]
-            else:
+                pl["trial"] = [hi - dv for dv in (0.01, 0.02, 0.03, 0.045)]
+            elif hi - lo > step:
                 pl["trial"] = [lo + (hi - lo) * f for f in (0.2, 0.4, 0.6, 0.8)]
+            else:
+                pl["trial"] = []
+            if pl["trial"]:
+                todo.append(d)
+        if not todo:
+            break
+        # decks of `per` copies: a burst's copies spread over the jobs, each deck the burst's whole window
         jobs, meta = [], []
         for (p, j), t_end in bursts.items():
-            copies = [(d, v, v if d == "up" else -v) for d, pl in plan.items() if (p, j) in pl["wins"]
-                      for v in pl["trial"]]
+            copies = [(d, v, v if d == "up" else -v) for d in todo if (p, j) in plan[d]["wins"]
+                      for v in plan[d]["trial"]]
             t_a = parts[p].bursts[j].t0 - 0.5e-9
-            name = f"lane_scan_r{rnd}_p{p}_b{j}"
-            jobs.append((name, c.deck(f"decision scan, round {rnd + 1}, part {p + 1} burst {j + 1}",
-                                      scan_deck(c, k, raws[p], t_a, t_end, [o for _, _, o in copies], name + ".raw"),
-                                      levels=False, klu=False), ()))
-            meta.append((p, j, t_a, t_end, name, copies))
-            runs.append(name)
-        c.run_many(jobs, JOBS)
-        ok = {d: {v: True for v in pl["trial"]} for d, pl in plan.items()}
-        for p, j, t_a, t_b, name, copies in meta:
+            for q in range(0, len(copies), per):
+                part_c = copies[q:q + per]
+                name = f"lane_scan_r{rnd}_p{p}_b{j}_{q // per}"
+                jobs.append((name, c.deck(f"decision scan, round {rnd + 1}, part {p + 1} burst {j + 1}",
+                                          scan_deck(c, k, raws[p], t_a, t_end, [o for _, _, o in part_c],
+                                                    name + ".raw"), levels=False, klu=False), ()))
+                meta.append((p, j, t_a, name, part_c))
+                runs.append(name)
+        # the longest windows first, so that the jobs end together
+        order = sorted(range(len(jobs)), key=lambda i: -len(jobs[i][1]))
+        c.run_many([jobs[i] for i in order], JOBS)
+        ok = {d: {v: True for v in plan[d]["trial"]} for d in todo}
+        for p, j, t_a, name, part_c in meta:
             r = read_raw(c.path(name + ".raw"))
             t = r["time"] + t_a
-            for i, (d, v, _) in enumerate(copies):
+            for i, (d, v, _) in enumerate(part_c):
                 t_chk = plan[d]["wins"][(p, j)]
                 for (pp, jj, m, bit, x, ts) in samples:
                     if pp != p or jj != j or ts + 0.95 * UI > t_chk:
@@ -1024,7 +1045,8 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=2):
                     wave = r[f"v(de{i})"] if m % 2 == 0 else r[f"v(do{i})"]
                     if int(np.interp(ts + 0.95 * UI, t, wave) > c.vdd / 2) != bit:
                         ok[d][v] = False
-        for d, pl in plan.items():
+        for d in todo:
+            pl = plan[d]
             pl["tried"] += list(ok[d].items())
             bad = [v for v, g in pl["tried"] if not g]
             pl["failed"] = min(bad) if bad else None
@@ -1077,7 +1099,9 @@ def lane_figures(c, k, m):
         "pulse_base": float(m["base"]), "vref_gain": float(m["vref_gain"]),
         "dfe": [{"tau": a, "wt": b, "w": float(v["w"]), "rho": float(v["rho"])} for (a, b), v in sorted(m["fb"].items())],
         "aperture": float(m["aperture"]),
-        "strobe": {"dly": [int(d) for d in dl], "delay": [float(m["sd"][d][0]) for d in dl]},
+        "vref_code": int(k["vref"]),
+        "strobe": {"dly": [int(d) for d in dl], "delay": [float(m["sd"][d][0]) for d in dl],
+                   "delay_o": [float(m["sd"][d][1]) for d in dl], "dsk": 32},
         "deskew": [float(x) for x in m["dsk"]],
         "spacing": float(m["sd"][dl[len(dl) // 2]][1] - m["sd"][dl[len(dl) // 2]][0]),
     }
@@ -1216,6 +1240,8 @@ def main():
         out("eye_centre_mv", res["centre"] * 1e3)
         out("eye_height_clk_mv", res["eye_clk"] * 1e3)
         out("eye_centre_clk_mv", res["centre_clk"] * 1e3)
+        out("eye_height_legs_mv", res["eye_legs"] * 1e3)
+        out("eye_centre_legs_mv", res["centre_legs"] * 1e3)
         out("energy_pj_per_bit", res["energy"] * 1e12)
         for name in sorted(res["by_block"]):
             out(f"energy_{name}_pj_per_bit", res["by_block"][name] * 1e12)
