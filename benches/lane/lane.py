@@ -1255,11 +1255,14 @@ def main():
         scan, scan_runs = measure_decisions(c, k, raws, parts, checks)
         (up, up_f), (dn, dn_f) = scan["up"], scan["down"]
         if up is None or dn is None:
-            raise SimError("decision scan: no offset passed " + ("up" if up is None else "down"))
-        out("eye_decision_mv", (up + dn) * 1e3)
-        out("eye_decision_centre_mv", (dn - up) / 2 * 1e3)
-        steps = [f - p for p, f in ((up, up_f), (dn, dn_f)) if f is not None]
-        out("eye_decision_step_mv", max(steps) * 1e3 if len(steps) == 2 else float("nan"))
+            # no figure: the row review_l2_eye_decision then has no value, which fails it
+            print("# decision scan: no offset tried " + ("up" if up is None else "down") + " kept every "
+                  "decision right; eye_decision_mv not printed", flush=True)
+        else:
+            out("eye_decision_mv", (up + dn) * 1e3)
+            out("eye_decision_centre_mv", (dn - up) / 2 * 1e3)
+            steps = [f - q for q, f in ((up, up_f), (dn, dn_f)) if f is not None]
+            out("eye_decision_step_mv", max(steps) * 1e3 if len(steps) == 2 else float("nan"))
         out("cpu_scan_s", sum(c.cpu.get(n, 0.0) for n in scan_runs))
 
         # the model against the transistors (row model_agreement)
