@@ -1260,7 +1260,8 @@ def main():
                   "decision right; eye_decision_mv not printed", flush=True)
         else:
             out("eye_decision_mv", (up + dn) * 1e3)
-            out("eye_decision_centre_mv", (dn - up) / 2 * 1e3)
+            # the eye spans -dn .. +up about the threshold (a 1 fails when the threshold rises past up)
+            out("eye_decision_centre_mv", (up - dn) / 2 * 1e3)
             steps = [f - q for q, f in ((up, up_f), (dn, dn_f)) if f is not None]
             out("eye_decision_step_mv", max(steps) * 1e3 if len(steps) == 2 else float("nan"))
         out("cpu_scan_s", sum(c.cpu.get(n, 0.0) for n in scan_runs))
