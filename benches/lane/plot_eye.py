@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The lane's eye where the latch looks, drawn from a lane run's own waveforms.
 
-    python3 benches/lane/plot_eye.py RUN_DIR OUT.png
+    python3 benches/lane/plot_eye.py RUN_DIR OUT.png [LABEL]
 
 RUN_DIR is a lane run's folder (build/signoff/coir.sim.lane/spec/lane/CORNER after `signoff sim
 signoff/coir.toml lane --corner CORNER`): its lane_run*.raw and its command.log (the printed figures). The
@@ -10,7 +10,7 @@ sampling instant (its clock's crossing plus the aperture), 1s and 0s apart, and 
 bench prints: the eye at the aperture (eye_height_mv, eye_centre_mv), the eye at the clock's crossing on the
 legs (eye_height_clk_mv) and the eye from the decisions' threshold scan (eye_decision_mv,
 eye_decision_centre_mv). The schedule is rebuilt from the run's bursts and jobs (COIR_LANE_BURSTS,
-COIR_LANE_JOBS, as the run had them). The title names the run folder.
+COIR_LANE_JOBS, as the run had them). The title names the run: LABEL, or the run folder.
 """
 
 import os
@@ -38,7 +38,7 @@ def figures(log):
     return f
 
 
-def main(run, png):
+def main(run, png, label=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -83,14 +83,14 @@ def main(run, png):
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("time from the sampling instant (clock crossing + aperture), ps")
     ax.set_ylabel("(inp - inn) - (tp - tn), mV")
-    ax.set_title(f"lane eye at the samplers, {int(f.get('bits', 0))} bits, {os.path.relpath(run)}", fontsize=8)
+    ax.set_title(f"lane eye at the samplers, {int(f.get('bits', 0))} bits, {label or os.path.relpath(run)}", fontsize=8)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
     fig.savefig(png)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         print(__doc__)
         sys.exit(2)
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:])
