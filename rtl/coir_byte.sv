@@ -183,7 +183,7 @@ module coir_byte (
         .mv_dsk_up(mv_up), .mv_dsk_dn(mv_dn), .mv_dly_up(mvd_up), .mv_dly_dn(mvd_dn),
         .vref(vref), .dly(dly), .fb_en(fb_en), .cal(cal), .dsk(dsk_code), .tau(tau), .wt(wt),
         .trim_e(trim_e), .trim_o(trim_o), .slip(slip), .width(width),
-        .req(s_req), .req_kind(s_kind), .req_bl(s_bl), .gnt(s_gnt), .done(s_done), .done_short(done_short),
+        .req(s_req), .req_kind(s_kind), .req_bl(s_bl), .gnt(s_gnt), .done(s_done), .bbusy(b_busy), .done_short(done_short),
         .r_errs(s_errs), .r_bits(s_bits), .r_ones_e(s_ones_e), .r_ones_o(s_ones_o),
         .r_slip_ok(s_slip_ok), .r_slip(s_slip)
     );

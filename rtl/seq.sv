@@ -71,6 +71,7 @@ module seq (
     output logic [5:0]  req_bl,
     input  logic        gnt,
     input  logic        done,              // done of a burst of this requester
+    input  logic        bbusy,             // a burst is in flight (its codes must hold)
     input  logic        done_short,
     input  logic [127:0] r_errs,           // 16 a bit
     input  logic [127:0] r_bits,
@@ -528,8 +529,8 @@ module seq (
                         default: begin step <= 4'd0; trained <= 1'b1; s <= S_IDLE; end
                     endcase
                 end
-                S_FAIL: begin
-                    // codes stay as they are; cal off, feedback on
+                S_FAIL: if (!bbusy) begin
+                    // once no burst is in flight: codes stay as they are; cal off, feedback on
                     cal <= 1'b0; fb_en <= 1'b1;
                     step_done <= 1'b1;
                     step <= 4'd0;
