@@ -52,6 +52,8 @@ module track (
     logic [1:0]  mvn;                    // steps still to make
     logic signed [2:0] old2 [0:7];       // the estimate of the slot before the one just evaluated
     logic        old2_v;
+    logic        kick_p;                 // a kick waiting for the slot engine
+    logic        up_all, dn_all;         // this slot moves dqs_delay
 
     function automatic logic signed [5:0] poff(input logic [5:0] w, input logic [1:0] p);
         logic signed [6:0] h, v;
@@ -93,21 +95,22 @@ module track (
 
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
-            s <= T_IDLE; cnt <= '0; pr <= '0; prev_v <= 1'b0; agree <= 1'b0; mvn <= '0;
+            s <= T_IDLE; cnt <= '0; pr <= '0; prev_v <= 1'b0; agree <= 1'b0; mvn <= '0; kick_p <= 1'b0; up_all <= 1'b0; dn_all <= 1'b0;
             slot_done <= 1'b0; slots <= '0; moves <= '0;
             mv_dsk_up <= '0; mv_dsk_dn <= '0; mv_dly_up <= 1'b0; mv_dly_dn <= 1'b0;
             for (int i = 0; i < 8; i++) begin fails[i] <= '0; est[i] <= '0; prev[i] <= '0; end
         end else begin
             slot_done <= 1'b0;
             mv_dsk_up <= '0; mv_dsk_dn <= '0; mv_dly_up <= 1'b0; mv_dly_dn <= 1'b0;
+            if (kick) kick_p <= 1'b1;
             if (!en) begin
                 s <= T_IDLE; cnt <= '0; prev_v <= 1'b0;
             end else begin
                 case (s)
                     T_IDLE: begin
                         cnt <= cnt + 1'b1;
-                        if ((cnt + 1'b1 >= period || kick) && !data_wait && !data_busy) begin
-                            cnt <= '0; pr <= '0; s <= T_SET;
+                        if ((cnt + 1'b1 >= period || kick || kick_p) && !data_wait && !data_busy) begin
+                            cnt <= '0; pr <= '0; s <= T_SET; kick_p <= 1'b0;
                             for (int i = 0; i < 8; i++) fails[i] <= '0;
                         end
                     end
@@ -140,11 +143,15 @@ module track (
                         prev_v <= 1'b1;
                         slots <= slots + 1'b1;
                         slot_done <= 1'b1;
-                        if (all_up) begin mv_dly_up <= 1'b1; moves <= moves + 1'b1; s <= T_IDLE; end
-                        else if (all_dn) begin mv_dly_dn <= 1'b1; moves <= moves + 1'b1; s <= T_IDLE; end
-                        else s <= T_MOVE;
+                        up_all <= all_up;
+                        dn_all <= all_dn;
+                        s <= T_MOVE;
                     end
-                    T_MOVE: begin
+                    T_MOVE: if (!data_busy) begin
+                        // codes move only with no burst in flight
+                        if (up_all || dn_all) begin
+                            mv_dly_up <= up_all; mv_dly_dn <= dn_all; moves <= moves + 1'b1; s <= T_IDLE;
+                        end else begin
                         // each bit whose two slots agree moves one step; a second step when both put the
                         // error over two steps
                         for (int i = 0; i < 8; i++) begin
@@ -152,8 +159,9 @@ module track (
                             if (old2_v && est[i] < 0 && old2[i] < 0) begin mv_dsk_dn[i] <= 1'b1; end
                         end
                         s <= T_MOVE2;
+                        end
                     end
-                    T_MOVE2: begin
+                    T_MOVE2: if (!data_busy) begin
                         for (int i = 0; i < 8; i++) begin
                             if (est[i] == 3'sd2 && old2[i] == 3'sd2) mv_dsk_up[i] <= 1'b1;
                             if (est[i] == -3'sd2 && old2[i] == -3'sd2) mv_dsk_dn[i] <= 1'b1;

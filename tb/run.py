@@ -21,6 +21,7 @@ ROOT = os.path.dirname(HERE)
 
 def build_and_run(cases, corner, out, extra_env=None, timeout_s=3000):
     from cocotb_tools.runner import get_runner
+    out = os.path.abspath(out)
     os.makedirs(out, exist_ok=True)
     res = os.path.join(out, "results")
     shutil.rmtree(res, ignore_errors=True)
@@ -67,6 +68,7 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "logic"))
     a = ap.parse_args()
+    a.out = os.path.abspath(a.out)
     res = build_and_run(a.cases.split(","), a.corner, os.path.join(a.out, a.corner))
     checks, failures = summary(res)
     print(f"checks = {checks}")

@@ -427,33 +427,40 @@ async def wake(dut):
     d = dut
     worst = 0
     for idle_us in (2.0, 20.0, 150.0):
-        await env.write(0x00, 0x06)              # track_en, idle
+        await FallingEdge(d.wclk)
+        d.idle_req.value = 1                     # the controller's idle request (pin)
         await Timer(idle_us, unit="us")
         env.t.check(to_int(d.amp_en) == 0 and to_int(d.bias_en) == 0 and to_int(d.dqs_en) == 0
                     and to_int(d.dly_en) == 0 and to_int(d.gate_en) == 0,
                     f"idle {idle_us} us: rx_amp, rx_bias outputs, dqs_rx, dqs_delay off, gate closed")
         await FallingEdge(d.wclk)
+        d.idle_req.value = 0                     # idle exit: taken at the next wclk edge, word clock 1
         c0 = env.wclk_count
         nsent = len(env.sent)
-        await env.write(0x00, 0x02)              # idle exit (the write lands on the next edge)
         got = await env.data_read(0, timeout=2000)
         if got is None:
             continue
         errs = env.compare(env.sent[nsent], got, f"first read after {idle_us} us of idle")
-        wc = got[0][2] - c0 - 1 if got else 9999
+        # word clocks from the idle exit's edge to the edge that delivers the first (error-free) word
+        wc = got[0][2] - c0 if got else 9999
         env.t.check(errs == 0, f"first word after {idle_us} us of idle error-free")
         worst = max(worst, wc)
         d._log.info("idle %.0f us: word_clocks %d (settle %d)", idle_us, wc, settle)
     # a long idle with tracking off: slots until two agree before data
-    await env.write(0x00, 0x04)
+    await env.write(0x00, 0x00)                  # track_en off
+    await FallingEdge(d.wclk)
+    d.idle_req.value = 1
     await Timer(120, unit="us")
+    await env.write(0x00, 0x02)                  # track_en on again: the wake tracks
+    await FallingEdge(d.wclk)
+    d.idle_req.value = 0
     c0 = env.wclk_count
-    await env.write(0x00, 0x02)
     nsent = len(env.sent)
     got = await env.data_read(0, timeout=5000)
     slots = (await env.read(0xD8)) & 0xFFFF
     agree = to_int(d.u_track.agree)
-    env.t.check(got is not None and agree == 1, f"long idle: data released after tracking slots agreed ({slots} slots)")
+    env.t.check(got is not None and agree == 1,
+                f"long idle: data released after tracking slots agreed ({slots} slots, agree {agree})")
     if got:
         env.compare(env.sent[nsent], got, "first read after a long idle")
         d._log.info("long idle (tracking off): %d wclk to the first word, slots %d", got[0][2] - c0, slots)
