@@ -142,24 +142,25 @@ module coir_byte (
     assign rd_last = rd_valid && l_olast[0];
     assign rd_data = l_data;
 
-    // ---- arbiter: training first; a waiting data read before tracking; check bursts last ----
+    // ---- arbiter: training first; a requested probe, then data; check bursts last ----
     logic c_pend, c_req, c_gnt;
     logic [31:0] check_res;
     always_comb begin
         b_req = 1'b0; b_kind = 2'd0; b_tag = 2'd0; b_bl = '0;
         if (s_busy) begin
             b_req = s_req; b_kind = s_kind; b_tag = 2'd1; b_bl = s_bl;
+        end else if (t_req && powered) begin
+            // a probe with its deskew offsets applied: before data (track lets a waiting read go first)
+            b_req = 1'b1; b_kind = 2'd1; b_tag = 2'd2; b_bl = t_bl;
         end else if (rd_req && ready) begin
             b_req = 1'b1; b_kind = 2'd0; b_tag = 2'd0; b_bl = rd_bl;
-        end else if (t_req && powered) begin
-            b_req = 1'b1; b_kind = 2'd1; b_tag = 2'd2; b_bl = t_bl;
         end else if (c_pend && powered && !t_busy) begin
             b_req = 1'b1; b_kind = 2'd1; b_tag = 2'd3; b_bl = train_bl;
         end
     end
     assign s_gnt = b_gnt && s_busy;
-    assign rd_gnt = b_gnt && !s_busy && rd_req && ready;
-    assign t_gnt = b_gnt && !s_busy && !(rd_req && ready) && t_req && powered;
+    assign t_gnt = b_gnt && !s_busy && t_req && powered;
+    assign rd_gnt = b_gnt && !s_busy && !(t_req && powered) && rd_req && ready;
     assign c_gnt = b_gnt && (b_tag == 2'd3);
     assign s_done = done && (done_tag == 2'd1);
     assign t_done = done && (done_tag == 2'd2);

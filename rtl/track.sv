@@ -13,8 +13,8 @@
 // A code moves only when two slots agree (R9, no dither on one noisy slot): by one step, or by two when both
 // slots put the error over two steps. When every bit agrees on the same direction, dqs_delay moves one step
 // and the deskews stay (the byte's common part); otherwise each agreeing bit's deskew moves. Data bursts are
-// never disturbed: a slot starts only between reads, and the arbiter serves a waiting data read first
-// after each probe; the deskew offsets are zero outside the probe bursts.
+// never disturbed: a slot starts only between reads, a waiting data read goes before each probe, a probe
+// once requested goes before data, and the deskew offsets are zero outside the probe bursts.
 module track (
     input  logic        wclk,
     input  logic        rst_n,
@@ -78,7 +78,7 @@ module track (
     endgenerate
 
     assign busy = (s != T_IDLE);
-    assign req = (s == T_REQ) && !data_wait;
+    assign req = (s == T_REQ);
     assign req_bl = probe_bl;
 
     // the estimate of the slot before the one just evaluated
@@ -114,7 +114,9 @@ module track (
                             for (int i = 0; i < 8; i++) fails[i] <= '0;
                         end
                     end
-                    T_SET: s <= T_REQ;                 // offsets settle a cycle before the command
+                    // a waiting or running data read goes first; the probe's offsets are applied only from
+                    // T_REQ, where the arbiter serves track before data, to the probe's end
+                    T_SET: if (!data_wait && !data_busy) s <= T_REQ;
                     T_REQ: if (gnt) s <= T_WAIT;
                     T_WAIT: if (done) begin
                         for (int i = 0; i < 8; i++)
