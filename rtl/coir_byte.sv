@@ -191,6 +191,7 @@ module coir_byte (
 
     track u_track (
         .wclk(wclk), .rst_n(rst_n), .en(trained && r_track_en && !s_busy && powered), .kick(kick),
+        .hist_clr(s_busy || !trained),
         .period(tperiod), .probe_bl(probe_bl), .data_wait(rd_req && ready), .data_busy(b_busy),
         .width(width), .busy(t_busy), .probe_off(probe_off), .req(t_req), .req_bl(t_bl), .gnt(t_gnt),
         .done(t_done), .done_short(done_short), .r_errs(s_errs), .r_bits(s_bits),

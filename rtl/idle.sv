@@ -84,12 +84,16 @@ module idle (
                     end
                 end
                 P_TRACK: if (slot_done) begin
-                    // until two slots agree
-                    if (agree) begin s <= P_ON; wake_cycles <= wk + 1'b1; end
+                    // until two slots of this wake agree
+                    if (agreed != 2'd3) agreed <= agreed + 1'b1;
+                    if (agree && agreed != 2'd0) begin s <= P_ON; wake_cycles <= wk + 1'b1; end
                     else kick <= 1'b1;
                 end
                 P_ITRACK: if (slot_done) begin
-                    if (idle_req) s <= P_DOWN; else s <= P_ON;
+                    // a periodic slot: back to idle; or, when the controller left idle meanwhile, on
+                    // as after a long idle (this slot is the first of the wake's)
+                    if (idle_req) s <= P_DOWN;
+                    else begin agreed <= 2'd1; kick <= 1'b1; s <= P_TRACK; end
                 end
                 default: s <= P_ON;
             endcase

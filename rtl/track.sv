@@ -20,6 +20,7 @@ module track (
     input  logic        rst_n,
     input  logic        en,              // trained and tracking enabled (regs) and not idle
     input  logic        kick,            // run a slot now (idle's timer, a wake)
+    input  logic        hist_clr,        // training: forget the slots before
     input  logic [15:0] period,
     input  logic [5:0]  probe_bl,        // 15: 16 wclk a probe, 64 a slot
     input  logic        data_wait,       // a data read is waiting: do not start a slot
@@ -86,8 +87,8 @@ module track (
         if (!rst_n) begin
             old2_v <= 1'b0;
             for (int i = 0; i < 8; i++) old2[i] <= '0;
-        end else if (!en) old2_v <= 1'b0;
-        else if (s == T_EVAL) begin
+        end else if (hist_clr) old2_v <= 1'b0;
+        else if (en && s == T_EVAL) begin
             old2_v <= prev_v;
             for (int i = 0; i < 8; i++) old2[i] <= prev[i];
         end
@@ -103,8 +104,10 @@ module track (
             slot_done <= 1'b0;
             mv_dsk_up <= '0; mv_dsk_dn <= '0; mv_dly_up <= 1'b0; mv_dly_dn <= 1'b0;
             if (kick) kick_p <= 1'b1;
+            if (hist_clr) prev_v <= 1'b0;
             if (!en) begin
-                s <= T_IDLE; cnt <= '0; prev_v <= 1'b0;
+                // idle powers the byte down between slots: the last slot's estimate is kept
+                s <= T_IDLE; cnt <= '0;
             end else begin
                 case (s)
                     T_IDLE: begin
