@@ -69,6 +69,14 @@ def main():
                                           "misses": [f"model/data/{corner}.json missing: training at {corner} not run"]}
             continue
         results.update(build_and_run(["train"], corner, os.path.join(out, corner)))
+    for corner in ("tt", "ss", "ff"):
+        r = results.get(f"train_{corner}", {})
+        for t in r.get("trace", []):
+            c = t["codes"]
+            print(f"train {corner} step {t['step']} {t['name']}: wclk {t['wclk']} error {t['err']} vref {c['vref']} "
+                  f"dly {c['dly']} dsk {c['dsk']} tau {c['tau']} wt {c['wt']} trim_e {c['trim_e']} trim_o {c['trim_o']}")
+        if r.get("trace"):
+            print(f"train {corner}: slips {r.get('slips')}, time-outs (wclk) {r.get('timeouts')}, error {r.get('error')}")
     c, f = summary(results)
     print(f"checks = {checks + c}")
     print(f"failures = {failures + f}")
