@@ -1,0 +1,72 @@
+# Notes of the part `logic` (rtl/, tb/, benches logic and wake), for the lead to move into place
+
+Runs named here: `signoff sim signoff/coir.toml logic --corner tt` and `signoff sim signoff/coir.toml wake
+--corner C`, 2026-12-20, branch h/logic; `python3 tb/run.py --cases ...` for single cases while working.
+
+## docs/design-notes.md entries (symptom, cause, fix, run)
+
+- **logic, track: a data read sampled with a tracking probe's deskew offsets.** Symptom: in the case `track`
+  (stand-in strobe drifting 3 ps a step), two whole data reads came back wrong (drift 21 and 66 ps), every
+  bit of every word, while the codes check around each burst passed. Cause: between two probes of a slot the
+  track sat in T_REQ with its probe offsets applied to dsk, the arbiter served the waiting data read first,
+  and the data burst went out with the offsets (up to half the trained eye). Fix: a waiting or running data
+  read goes before a probe (T_SET waits), but a probe once requested goes before data, and the offsets apply
+  from T_REQ to the probe's end only (rtl/track.sv, rtl/coir_byte.sv's arbiter). Run: `python3 tb/run.py
+  --cases track,back_to_back`, 0 failures in 6904 checks after the fix.
+- **logic, track: code moves while a burst was in flight.** Cause: the move was made in the cycle the slot's
+  last probe ended, and a data burst could already have been granted. Fix: T_MOVE waits for no burst in
+  flight (a move lands before the next command's preamble at the earliest).
+- **logic, seq: a time-out changed cal and fb_en while a calibration burst passed.** Symptom: the bench's check
+  "codes unchanged while the burst passed" failed once in the case `timeouts` (step 1 forced to time out).
+  Cause: S_FAIL restored cal = 0, fb_en = 1 at once. Fix: S_FAIL waits until no burst is in flight.
+- **logic, idle: a wake that met a periodic tracking slot released data after one slot.** Symptom: the case
+  `wake`'s long idle (tracking off for 120 us) released data with track.agree = 0. Cause: turning tracking on
+  while idle started a periodic slot at once (its interval had passed); the controller's exit during that
+  slot went straight to ready; and track forgot its last estimate whenever idle powered the byte down, so a
+  periodic slot could never agree with the one before it and never moved a code. Fix: a periodic slot that
+  ends after the exit counts as the wake's first slot and the wake runs slots until two of its own agree;
+  track keeps its last estimate across idle and forgets it only in training (hist_clr). Run: case `wake`,
+  0 failures in 4683 checks; 4 slots, 245 wclk to the first word after that long idle.
+- Bench (tb/byte_env.py), not design: lanes written in the same time step overwrote each other's q and wr
+  (read-modify-write of the vector); q and wr are now written whole from shadows. A read's grant was sampled
+  after the clock edge and the request was granted twice; the grant is now sampled before the edge.
+
+## Review lines (finding, test, result, run)
+
+| finding | test | result | run |
+|---|---|---|---|
+| R3 (logic case) | tb/test_byte.py `back_to_back`: two BL16 back to back as one burst (bl = 1), reads at the least spacing, four pipelined reads, a tracking slot straight after data and data during and after it; every word compared, no short burst, no extra word; FIFO pointers never reset | met: 364 checks, 0 failures | `signoff sim ... logic --corner tt` |
+| R6 | `train`: from all-default codes against model/byte.py at the corner, steps in R6's order, each step's codes and time-outs printed; then 12 data reads and a pattern check | met at tt: error 0, 13727 wclk, VREF 19, dly 24, dsk 29..34, slips 0, tau 3..4, wt 3..5 (docs/plots/training-trace.png); ss and ff not run: model/data/ss.json and ff.json had not landed (the bench counts each as a failure) | the same |
+| R9 (track part) | `track`: stand-in strobe drifting 69 ps in 3 ps steps with slots every 300 wclk and data reads between: 50 ps compensated, no data word lost, codes unchanged during every burst | met: 6540 checks, 0 failures (stand-in, not the model: the model has no drift yet; `make drift` is the budget's) | the same |
+| R10 | `slips`: after centred codes, DQ2's decisions one place late and DQ5's eight places late (a 2:8 word) are flagged (13 and 14 errors in 32 bits), no other bit; a wrong slip code on DQ6 flagged. Planted fault tests/faults/r10_self_sync_checker.patch (a self-synchronising checker): the case then fails 3 checks | met; the fault turns logic_failures | the same; fault by `patch -p1` and `python3 tb/run.py --cases slips` |
+| case 1 (logic part) | every burst of every case: gate_en high before the preamble (it rises RL wclk after the command, tDQSCK = 2..8 ns before the preamble), div_rst released, checked by the bench | met (counted in the checks) | the same |
+| case 3 (logic part) | every burst: bl equal to the burst's length, held; back-to-back reads as one burst with bl = 1 | met | the same |
+| case 4 (logic part) | `wake`: idle keeps every code; a tracking slot every 100 us of idle (the 150 us idle woke once); after an idle longer than the interval with no slot, slots until two agree before data | met: 4683 checks, 0 failures at tt | `signoff sim ... wake --corner tt` |
+| L3 (logic part) | prbs.sv's slip finder (the pattern's 7-bit window matched at offsets -16..+15) and bitlane.sv's rotation: training finds which strobe edge takes bit 0 and the framing per bit; `slips` shows a wrong one is flagged; `train` at tt found slips 0 on every bit | met at tt; ss and ff (where the strobe path sits at the end of its reach) wait for the model's figures | the same |
+
+## Rows (for signoff/pending)
+
+- `coir:spec:logic_failures`: 2 failures at tt, both "model/data/ss.json (ff.json) missing: training at ss (ff)
+  not run"; every case run passes (45459 checks). Goes when the model's ss and ff figures land and `train`
+  passes there.
+- `coir:spec:logic_checks`: met (45459, at least 1000): the row can leave pending.
+- `coir:spec:wake_from_idle`: tt met, 15 word clocks (settle_ns 37.0, settle count 4); ss and ff need the
+  model's ss and ff figures (the bench's logic case trains against them).
+- `logic` (part not built): built; the OpenROAD flow (`flow`) is not mine.
+
+## README lines
+
+```
+make train [CORNER=ss]   the RTL's training (seq) against the model's byte at the corner: each step's codes and
+                         time-outs, docs/plots/training-trace.png      (python3 tb/train.py --corner $(CORNER))
+make idle [CORNER=ss]    wake from idle: rx_bias and rx_amp settling from en in transistors, the settle count
+                         from it, then the RTL's idle exit against the model: word_clocks and settle_ns
+                         (signoff sim signoff/coir.toml wake --corner $(CORNER))
+```
+Makefile (the lead's): `train: deps tools` → `$(PYTHON) tb/train.py --corner $(CORNER)`; `idle: deps tools`
+→ `signoff sim $(CONFIG) wake --corner $(CORNER)`.
+
+## Asks of files not mine
+
+- requirements.txt needs `cocotb==2.1.0` (the bench imports cocotb and cocotb_tools; installed here by hand).
+- .ci/run: the bench needs iverilog and yosys (the machine's, as ngspice).
