@@ -38,7 +38,8 @@ SKEW_SEED = int(os.environ.get("COIR_SEED", "1"))
 def model_decide(corner=CORNER, seed=SKEW_SEED):
     """ByteModel at the corner's figures; raises if the model or its figures are missing (never a stand-in)."""
     from model.byte import ByteModel
-    path = os.path.join(ROOT, "model", "data", f"{corner}.json")
+    # COIR_FIG: another figures file (a diagnostic run; every bench run uses the corner's committed one)
+    path = os.environ.get("COIR_FIG") or os.path.join(ROOT, "model", "data", f"{corner}.json")
     with open(path) as f:
         fig = json.load(f)
     bm = ByteModel(fig, seed=seed)
@@ -365,6 +366,10 @@ async def train(dut):
     slips = [s - 64 if s >= 32 else s for s in slips]
     e, lost = await reads(env, 12, f"data after training ({CORNER})")
     env.t.check(e == 0, f"data after training at {CORNER}: {e} word errors")
+    # a trained slip of +-1 leaves a place at a burst's end that no framed decision took (the 2:8 frames from
+    # f2, docs/interfaces.md): the controller would get that bit flagged lost, not data
+    env.t.check(lost == 0, f"data after training at {CORNER} complete: {lost} bits lost at burst ends "
+                           f"(slips {slips})")
     ce, cb = await check_burst(env)
     env.t.check(sum(ce) == 0, f"pattern check after training: {ce}")
     save(env, f"train_{CORNER}", {"error": err, "trace": rows, "slips": slips, "lost_bits": lost,
