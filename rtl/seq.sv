@@ -10,11 +10,15 @@
 //   step 2 COARSE   default DFE code (tau_def, wt_def), deskew 32 on every bit, VREF at its default: dqs_delay
 //                   scanned in steps of 4; at each code one burst finds each bit's slip (prbs.sv) and a second
 //                   checks it; the byte passes where every bit has no error. The longest passing run's centre
-//                   is the byte's strobe code; if none passes, VREF moves by +8, -8, +16, -16 and the scan
-//                   repeats. Then VREF is scanned in steps of 2 at that code and centred, and the slips are
+//                   is the byte's strobe code. An eye where every bit's slip is 0 is preferred (the 2:8
+//                   frames from f2, so a slip of +-1 leaves a bit at the burst's end in no framed decision):
+//                   if the scan with the deskews at 32 has none, it repeats with them at 8 and at 56 (the
+//                   deskew's range as byte delay); if none of the three has one, the longest eye at 32 is
+//                   taken, slipped (data words then flag the lost place, rd_lost). If nothing passes at all,
+//                   VREF moves by +8, -8, +16, -16 and the scans repeat. Then VREF is scanned in steps of 2 at that code and centred, and the slips are
 //                   found again there. L3's repair: the slip (which strobe edge takes bit 0, and the framing)
 //                   comes from the pattern, so dqs_delay needs a reach of one UI plus drift only.
-//   step 3 DESKEW   each bit's deskew scanned over 32 +- dsk_half (regs: the codes of half a UI) with its slip
+//   step 3 DESKEW   each bit's deskew scanned over the byte's base (32, 8 or 56) +- dsk_half (regs: the codes of half a UI) with its slip
 //                   held: a neighbouring eye then fails (its bits are one place off), so the search stays within
 //                   +-0.5 UI of the byte's centre (R10). Each bit takes its passing run's centre; the run's
 //                   width is kept for tracking.
@@ -135,6 +139,11 @@ module seq (
     logic [6:0]  lbs [0:7];                // per bit longest run
     logic [6:0]  lbl [0:7];
     logic [2:0]  vtry;                     // coarse: VREF attempts
+    logic [1:0]  dtry;                     // coarse: deskew base attempts (32, 8, 56)
+    logic [5:0]  dbase;                    // the byte's deskew base
+    logic [6:0]  zcs, zcl, zbs, zbln;      // runs with every slip 0
+    logic [6:0]  fbs, fbl;                 // the longest run at deskew 32, any slip
+    logic        slips_zero;
     logic [5:0]  vref_c;                   // coarse VREF
     logic        df_phase;                 // 0: wt scan, 1: tau scan
     logic [2:0]  cand;
@@ -149,6 +158,11 @@ module seq (
     always_comb begin
         for (int i = 0; i < 8; i++)
             lpass[i] = (r_errs[16*i +: 16] == 16'd0) && (r_bits[16*i +: 16] != 16'd0);
+    end
+
+    always_comb begin
+        slips_zero = 1'b1;
+        for (int i = 0; i < 8; i++) if (slipr[i] != 0) slips_zero = 1'b0;
     end
 
     assign busy = (s != S_IDLE);
@@ -167,6 +181,7 @@ module seq (
             req_kind <= 2'd1; req_bl <= '0;
             sa_step <= '0; cur <= '0; lo <= '0; hi <= '0; stepsz <= 3'd1;
             cs <= '0; cl <= '0; bs <= '0; bln <= '0; vtry <= '0; vref_c <= '0;
+            dtry <= '0; dbase <= 6'd32; zcs <= '0; zcl <= '0; zbs <= '0; zbln <= '0; fbs <= '0; fbl <= '0;
             df_phase <= 1'b0; cand <= '0; fi_dly <= 1'b0; tmr <= '0; short_seen <= 1'b0;
         end else begin
             step_done <= 1'b0;
@@ -268,6 +283,8 @@ module seq (
                 S_CO_INIT: begin
                     lo <= 7'd0; hi <= 7'd127; stepsz <= 3'd4; cur <= 7'd0;
                     cs <= '0; cl <= '0; bs <= '0; bln <= '0;
+                    zcs <= '0; zcl <= '0; zbs <= '0; zbln <= '0;
+                    for (int i = 0; i < 8; i++) dskr[i] <= dbase;
                     req_kind <= 2'd1; req_bl <= train_bl;
                     s <= S_CO_PT;
                 end
@@ -285,6 +302,12 @@ module seq (
                         cl <= cl + 1'b1;
                         if (cl + 1'b1 > bln) begin bln <= cl + 1'b1; bs <= (cl == 0) ? cur : cs; end
                     end else cl <= '0;
+                    // the same for the codes where every bit's slip is 0 (complete bursts)
+                    if (&lpass && slips_zero) begin
+                        if (zcl == 0) zcs <= cur;
+                        zcl <= zcl + 1'b1;
+                        if (zcl + 1'b1 > zbln) begin zbln <= zcl + 1'b1; zbs <= (zcl == 0) ? cur : zcs; end
+                    end else zcl <= '0;
                     s <= S_CO_NEXT;
                 end
                 S_CO_NEXT: begin
@@ -292,22 +315,38 @@ module seq (
                     else begin cur <= cur + 7'(stepsz); s <= S_CO_PT; end
                 end
                 S_CO_END: begin
-                    if (bln == 0) begin
-                        vtry <= vtry + 1'b1;
-                        case (vtry)
-                            3'd0: vref <= vref_def + 6'd8;
-                            3'd1: vref <= vref_def - 6'd8;
-                            3'd2: vref <= vref_def + 6'd16;
-                            3'd3: vref <= vref_def - 6'd16;
-                            default: ;
-                        endcase
-                        if (vtry >= 3'd4) begin err <= 8'd2; s <= S_FAIL; end
-                        else s <= S_CO_INIT;
-                    end else begin
-                        // centre of the run (codes bs, bs + 4, ... ) in dly codes
-                        dly <= bs + 7'((int'(bln) - 1) * 2);
+                    // L3: prefer an eye where every bit's slip is 0 (the 2:8 frames from f2, so a slip of +-1
+                    // leaves a bit at the burst's end in no framed decision); look for one with the deskews
+                    // at 32, then 8, then 56 (byte-wide deskew as reach); else take the longest eye at 32
+                    if (dtry == 2'd0) begin fbs <= bs; fbl <= bln; end
+                    if (zbln >= 7'd2) begin
+                        dly <= zbs + 7'((int'(zbln) - 1) * 2);
                         s <= S_SL_FIND; ret <= S_VR_INIT;
-                        vtry <= '0;
+                        vtry <= '0; dtry <= '0;
+                    end else if (dtry != 2'd2) begin
+                        dtry <= dtry + 1'b1;
+                        dbase <= (dtry == 2'd0) ? 6'd8 : 6'd56;
+                        s <= S_CO_INIT;
+                    end else begin
+                        dtry <= '0;
+                        dbase <= 6'd32;
+                        for (int i = 0; i < 8; i++) dskr[i] <= 6'd32;
+                        if (fbl != 0) begin
+                            dly <= fbs + 7'((int'(fbl) - 1) * 2);
+                            s <= S_SL_FIND; ret <= S_VR_INIT;
+                            vtry <= '0;
+                        end else begin
+                            vtry <= vtry + 1'b1;
+                            case (vtry)
+                                3'd0: vref <= vref_def + 6'd8;
+                                3'd1: vref <= vref_def - 6'd8;
+                                3'd2: vref <= vref_def + 6'd16;
+                                3'd3: vref <= vref_def - 6'd16;
+                                default: ;
+                            endcase
+                            if (vtry >= 3'd4) begin err <= 8'd2; s <= S_FAIL; end
+                            else s <= S_CO_INIT;
+                        end
                     end
                 end
                 // find the slips at the codes now set, check them, then go on (or fail)
@@ -358,9 +397,10 @@ module seq (
 
                 // ---- step 3: per-bit deskew within +-0.5 UI of the byte's centre (R10) ----
                 S_DK_INIT: begin
-                    lo <= (dsk_half > 6'd32) ? 7'd0 : 7'(6'd32 - dsk_half);
-                    hi <= (dsk_half > 6'd31) ? 7'd63 : 7'(6'd32 + dsk_half);
-                    cur <= (dsk_half > 6'd32) ? 7'd0 : 7'(6'd32 - dsk_half);
+                    // +-dsk_half about the byte's deskew base (32, or 8 / 56 when the coarse step needed it)
+                    lo <= (dsk_half > dbase) ? 7'd0 : 7'(dbase - dsk_half);
+                    hi <= (7'(dbase) + 7'(dsk_half) > 7'd63) ? 7'd63 : 7'(dbase + dsk_half);
+                    cur <= (dsk_half > dbase) ? 7'd0 : 7'(dbase - dsk_half);
                     stepsz <= 3'd1;
                     for (int i = 0; i < 8; i++) begin lcl[i] <= '0; lbl[i] <= '0; lbs[i] <= '0; lcs[i] <= '0; end
                     req_kind <= 2'd1; req_bl <= train_bl;
@@ -380,7 +420,7 @@ module seq (
                             end
                         end else lcl[i] <= '0;
                     end
-                    if (cur + 1'b1 > hi) s <= S_DK_END;
+                    if (cur + 1'b1 > hi || cur == 7'd63) s <= S_DK_END;
                     else begin cur <= cur + 1'b1; s <= S_DK_PT; end
                 end
                 S_DK_END: begin
@@ -520,7 +560,7 @@ module seq (
                     step_done <= 1'b1;
                     tmr <= '0;
                     case (step)
-                        4'd1: begin step <= 4'd2; s <= S_CO_INIT; vtry <= '0; vref <= vref_def; end
+                        4'd1: begin step <= 4'd2; s <= S_CO_INIT; vtry <= '0; dtry <= '0; dbase <= 6'd32; vref <= vref_def; end
                         4'd2: begin step <= 4'd3; s <= S_DK_INIT; end
                         4'd3: begin step <= 4'd4; s <= S_DF_INIT; end
                         4'd4: begin step <= 4'd5; s <= S_FI_INIT; end
