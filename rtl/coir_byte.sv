@@ -209,6 +209,14 @@ module coir_byte (
 
     // ---- counters: pattern bursts of seq, track and check ----
     logic [255:0] errcnt, bitcnt;
+    logic [15:0]  chk_e, chk_b;              // the burst's errors and bits over the byte
+    always_comb begin
+        chk_e = '0; chk_b = '0;
+        for (int i = 0; i < 8; i++) begin
+            chk_e = chk_e + s_errs[16*i +: 16];
+            chk_b = chk_b + s_bits[16*i +: 16];
+        end
+    end
     logic [15:0]  shorts, extras;
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -228,15 +236,7 @@ module coir_byte (
                 if (done && done_short) shorts <= shorts + 1'b1;
                 if (extra) extras <= extras + 1'b1;
             end
-            if (done && done_tag == 2'd3) begin
-                logic [15:0] e, b;
-                e = '0; b = '0;
-                for (int i = 0; i < 8; i++) begin
-                    e = e + s_errs[16*i +: 16];
-                    b = b + s_bits[16*i +: 16];
-                end
-                check_res <= {b, e};
-            end
+            if (done && done_tag == 2'd3) check_res <= {chk_b, chk_e};
         end
     end
 

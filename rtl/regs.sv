@@ -7,7 +7,8 @@
 //   0x00 CTRL       W   [0] train (pulse) [1] track_en (1) [2] idle_req [3] clear counters (pulse)
 //                       [4] check: one pattern burst at the codes now set, its errors counted (pulse)
 //                       [5] restore: the codes written from a saved training are taken as trained (pulse)
-//   0x04 STATUS     R   [0] trained [1] training [2] ready [3] idle [4] tracking agreed [7:5] 0
+//   0x04 STATUS     R   [0] trained [1] training [2] ready [3] idle [4] tracking agreed
+//                       [5] a trained slip is not 0 (a place at a burst's end is lost: L3) [7:6] 0
 //                       [11:8] step [23:16] error code (seq.sv) [31:24] writes dropped
 //   0x08 RL         RW  [3:0] read latency, wclk (4)
 //   0x0C SETTLE     RW  [15:0] wake settle count, wclk (the bench `wake` sets it from transistors)
@@ -162,7 +163,7 @@ module regs (
         pslverr = 1'b0;
         case (paddr)
             8'h00: prdata = {29'b0, idle_req_r, track_en, 1'b0};
-            8'h04: prdata = {dropped, err, 4'b0, step, 3'b0, agree, is_idle, ready, seq_busy, trained};
+            8'h04: prdata = {dropped, err, 4'b0, step, 2'b0, (slip != 48'd0), agree, is_idle, ready, seq_busy, trained};
             8'h08: prdata = {28'b0, rl};
             8'h0C: prdata = {16'b0, settle};
             8'h10: prdata = {16'b0, tperiod};

@@ -429,7 +429,7 @@ module seq (
                         if (lbl[i] == 0) begin err <= 8'd4; s <= S_FAIL; dskr[i] <= 6'd32; end
                         else begin
                             dskr[i] <= 6'(lbs[i] + (lbl[i] - 1'b1) / 2);
-                            widr[i] <= 6'(lbl[i]);
+                            widr[i] <= (lbl[i] > 7'd63) ? 6'd63 : 6'(lbl[i]);   // a run of all 64 codes reads 63
                         end
                     end
                 end

@@ -51,7 +51,25 @@ module track (
     logic signed [2:0] prev [0:7];       // the slot before
     logic        prev_v;
     logic [1:0]  mvn;                    // steps still to make
-    logic signed [2:0] old2 [0:7];       // the estimate of the slot before the one just evaluated
+    logic signed [2:0] old2 [0:7];       // this slot's estimate per bit, and whether it agrees with the slot before
+    logic signed [2:0] est_n [0:7];
+    logic        agr_n, up_n, dn_n;
+    always_comb begin
+        agr_n = prev_v; up_n = 1'b1; dn_n = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            // left probes failing: the eye moved later (deskew up)
+            est_n[i] = 3'sd0;
+            if ((fails[i][0] || fails[i][1]) && !(fails[i][2] || fails[i][3]))
+                est_n[i] = fails[i][1] ? 3'sd2 : 3'sd1;
+            else if ((fails[i][2] || fails[i][3]) && !(fails[i][0] || fails[i][1]))
+                est_n[i] = fails[i][3] ? -3'sd2 : -3'sd1;
+            if (!(prev_v && prev[i] == est_n[i])) agr_n = 1'b0;
+            if (!(prev_v && est_n[i] > 0 && prev[i] > 0)) up_n = 1'b0;
+            if (!(prev_v && est_n[i] < 0 && prev[i] < 0)) dn_n = 1'b0;
+        end
+    end
+
+    // the estimate of the slot before the one just evaluated
     logic        old2_v;
     logic        kick_p;                 // a kick waiting for the slot engine
     logic        up_all, dn_all;         // this slot moves dqs_delay
@@ -128,28 +146,16 @@ module track (
                         else begin pr <= pr + 1'b1; s <= T_SET; end
                     end
                     T_EVAL: begin
-                        logic all_up, all_dn, agr;
-                        logic signed [2:0] e;
-                        all_up = 1'b1; all_dn = 1'b1; agr = prev_v;
                         for (int i = 0; i < 8; i++) begin
-                            // left probes failing: the eye moved later (deskew up)
-                            e = 3'sd0;
-                            if ((fails[i][0] || fails[i][1]) && !(fails[i][2] || fails[i][3]))
-                                e = fails[i][1] ? 3'sd2 : 3'sd1;
-                            else if ((fails[i][2] || fails[i][3]) && !(fails[i][0] || fails[i][1]))
-                                e = fails[i][3] ? -3'sd2 : -3'sd1;
-                            est[i] <= e;
-                            prev[i] <= e;
-                            if (!(prev_v && prev[i] == e)) agr = 1'b0;
-                            if (!(prev_v && e > 0 && prev[i] > 0)) all_up = 1'b0;
-                            if (!(prev_v && e < 0 && prev[i] < 0)) all_dn = 1'b0;
+                            est[i] <= est_n[i];
+                            prev[i] <= est_n[i];
                         end
-                        agree <= agr;
+                        agree <= agr_n;
                         prev_v <= 1'b1;
                         slots <= slots + 1'b1;
                         slot_done <= 1'b1;
-                        up_all <= all_up;
-                        dn_all <= all_dn;
+                        up_all <= up_n;
+                        dn_all <= dn_n;
                         s <= T_MOVE;
                     end
                     T_MOVE: if (!data_busy) begin

@@ -111,8 +111,23 @@ class Byte:
         await RisingEdge(d.wclk)
         cocotb.start_soon(self._dram())
         cocotb.start_soon(self._count())
-        if os.environ.get("COIR_MON"):
+        if os.environ.get("COIR_MON") == "1":
             cocotb.start_soon(self._monitor())
+        if os.environ.get("COIR_MON") == "slots":
+            cocotb.start_soon(self._slots())
+
+    async def _slots(self):
+        """Diagnostic: each tracking slot's probe failures (p0..p3 as bits 0..3) and the deskews."""
+        d = self.dut
+        while True:
+            await RisingEdge(d.wclk)
+            await ReadOnly()
+            if to_int(d.u_track.slot_done):
+                f = [to_int(d.u_track.fails[i]) for i in range(8)]
+                w = to_int(d.u_track.width)
+                d._log.info("slot: fails %s widths %s dsk %s dly %d", [format(x, '04b') for x in f],
+                            [(w >> (6 * i)) & 63 for i in range(8)], [(to_int(d.dsk) >> (6 * i)) & 63 for i in range(8)],
+                            to_int(d.dly))
 
     async def _monitor(self):
         d = self.dut

@@ -41,7 +41,7 @@ def build_and_run(cases, corner, out, extra_env=None, timeout_s=3000):
                         results_xml=os.path.join(out, f"{case}.xml"))
         except BaseException as e:            # a failed case still leaves its json; a crash leaves none
             print(f"case {case}: the run raised {type(e).__name__}: {e}")
-        name = case if case != "train" else f"train_{corner}"
+        name = f"{case}_{corner}" if case in ("train", "track_model") else case
         path = os.path.join(res, f"{name}.json")
         if os.path.exists(path):
             with open(path) as f:

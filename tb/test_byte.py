@@ -407,6 +407,49 @@ async def track(dut):
 
 
 @cocotb.test()
+async def track_model(dut):
+    """R9 against the model at the corner: after training, the strobe path's delay drifts by up to +-60 ps
+    (model figures' strobe delay moved, a stated drift: the budget's temperature and supply items are larger
+    than one slot's share) while data reads run; tracking follows and no data word is lost."""
+    bm, decide = model_decide()
+    env = Byte(dut, decide, seed=10)
+    await env.start()
+    await env.write(0x10, 60000)
+    dsk = bm.fig["deskew"]
+    per = (dsk[-1] - dsk[0]) / 63.0
+    half = max(4, min(32, int(0.5 * 625e-12 / per)))
+    await env.write(0x18, 26 | (3 << 8) | (4 << 12) | (half << 16) | (1 << 24))
+    await env.write(0x00, 0x03)
+    err = await env.wait_trained()
+    env.t.check(err == 0, f"training at {CORNER}: error {err}")
+    # COIR_PROBE_BL: a diagnostic probe length (the bench runs the design's 15)
+    await env.write(0x1C, 7 | (int(os.environ.get("COIR_PROBE_BL", "15")) << 8))
+    base = list(bm.fig["strobe"]["delay"])
+    base_o = list(bm.fig["strobe"].get("delay_o", base))
+    await env.write(0x10, 300)
+    d0 = [(await env.read(0x50 + 4 * i)) & 63 for i in range(8)]
+    dly0 = await env.read(0x44)
+    total = 0
+    drift = [3.0 * k for k in range(21)] + [60.0 - 6.0 * k for k in range(21)]   # +60 ps, then to -60 ps
+    for dd in drift:
+        bm.fig["strobe"]["delay"] = [x + dd * 1e-12 for x in base]
+        if "delay_o" in bm.fig["strobe"]:
+            bm.fig["strobe"]["delay_o"] = [x + dd * 1e-12 for x in base_o]
+        e, _ = await reads(env, 2, f"strobe drift {dd:+.0f} ps", bls=(1, 3))
+        total += e
+        for _ in range(250):
+            await RisingEdge(dut.wclk)
+    d1 = [(await env.read(0x50 + 4 * i)) & 63 for i in range(8)]
+    dly1 = await env.read(0x44)
+    tr = await env.read(0xD8)
+    dut._log.info("tracking against the model: drift +60 then -60 ps; dly %d -> %d, dsk %s -> %s, slots %d moves %d",
+                  dly0, dly1, d0, d1, tr & 0xFFFF, tr >> 16)
+    env.t.check(total == 0, f"no data word lost while the strobe drifted ({total})")
+    env.t.check((tr >> 16) > 0, "tracking moved codes")
+    save(env, f"track_model_{CORNER}", {"moves": tr >> 16, "slots": tr & 0xFFFF})
+
+
+@cocotb.test()
 async def wake(dut):
     """Idle exit to the first error-free word, against the model at the corner, with the settle count of
     $COIR_SETTLE wclk (the bench `wake` sets it from rx_bias and rx_amp in transistors)."""
