@@ -27,6 +27,19 @@ Runs named here: `signoff sim signoff/coir.toml logic --corner tt` and `signoff 
   ends after the exit counts as the wake's first slot and the wake runs slots until two of its own agree;
   track keeps its last estimate across idle and forgets it only in training (hist_clr). Run: case `wake`,
   0 failures in 4683 checks; 4 slots, 245 wclk to the first word after that long idle.
+- **logic, seq: a deskew pass width of 64 codes read 0.** Symptom: a tracking slot's diagnostic showed bit 4's
+  trained width 0 (probes at its centre). Cause: the 7-bit run length stored in a 6-bit width. Fix: 64 reads 63.
+- **logic, L3: a trained slip of +-1 loses a bit at every burst's end.** Symptom: training against the tt
+  figures with the strobe path 500 ps longer (a diagnostic, COIR_FIG=build/tt_shift500.json) passed with
+  slip -1 on every bit, and 96 bits of 12 data reads came back flagged lost (rd_lost). Cause: the 2:8 frames 16
+  decisions from f2 (docs/interfaces.md); with slip -1 bit 0 is taken on r2 (a preamble edge no word holds),
+  with slip +1 bit 15 on f10 (no word either). The rotation aligns the stream but cannot make that decision.
+  Fix in seq (partial): the coarse step prefers an eye with every slip 0, trying the deskews at 32, 8 and 56
+  (deskew range as byte delay) before a slipped eye; +300 ps then trains at slip 0 (dly 15, deskew base 8),
+  +500 ps still slips (no slip-0 eye within dqs_delay's 563 ps and the deskew's 498 ps at tt). The rest
+  belongs to the strobe path or the framing: a dqs_delay reach of one UI plus drift *and* the framing edge
+  chosen by the logic (clk_div's count started one edge earlier or later, a code), or a DLL-referenced delay.
+  The case `train` counts lost bits as failures, so a corner that trains slipped shows it.
 - Bench (tb/byte_env.py), not design: lanes written in the same time step overwrote each other's q and wr
   (read-modify-write of the vector); q and wr are now written whole from shadows. A read's grant was sampled
   after the clock edge and the request was granted twice; the grant is now sampled before the edge.
@@ -65,6 +78,17 @@ make idle [CORNER=ss]    wake from idle: rx_bias and rx_amp settling from en in 
 ```
 Makefile (the lead's): `train: deps tools` → `$(PYTHON) tb/train.py --corner $(CORNER)`; `idle: deps tools`
 → `signoff sim $(CONFIG) wake --corner $(CORNER)`.
+
+## Found in files not mine
+
+- **model/byte.py holds the pulse's last sample for ever.** `ByteModel._p` interpolates the pulse with
+  `right=self.yp[-1]`; at tt the table ends at 10 ns with 3.97 mV, so every bit older than 10 ns adds 4 mV
+  (times the bit) to every later decision. At trained codes (tt) PRBS7 bursts of 32 and 64 bits decide
+  without error, 128 bits give 2..5 errors a bit, 256 bits 43..55 (python, model/data/tt.json, ByteModel seed
+  10). Tracking's probes (bl = 15, 256 bits, the architecture's 64-wclk tracking burst in four) therefore
+  fail on both sides against the model and no code moves: the case `track_model` is a listed miss at tt
+  until the tail goes to 0 (or decays) past the table. With 64-bit probes (diagnostic, COIR_PROBE_BL=3) the
+  same case passes: 7930 checks, no data word lost over +60..-60 ps of strobe drift, codes followed.
 
 ## Asks of files not mine
 
