@@ -89,6 +89,10 @@ Makefile (the lead's): `train: deps tools` → `$(PYTHON) tb/train.py --corner $
   fail on both sides against the model and no code moves: the case `track_model` is a listed miss at tt
   until the tail goes to 0 (or decays) past the table. With 64-bit probes (diagnostic, COIR_PROBE_BL=3) the
   same case passes: 7930 checks, no data word lost over +60..-60 ps of strobe drift, codes followed.
+  The same tail is why `train` at ss misses: trained from defaults at ss (error 0, slip 0 on every bit, dly
+  14, deskew base 8), 6 of 12 data reads' words had single-bit errors, all in the last words of 64-bit reads;
+  ByteModel at ss with those codes gives errors by 16-bit word of a 64-bit burst of 3, 10, 36, 145 (20 random
+  bursts): they grow with the place in the burst, as the held tail does (ss.json's pulse ends at 3.55 mV).
 
 ## Asks of files not mine
 
