@@ -6,7 +6,8 @@
   2. cases   tb/test_byte.py on Icarus under cocotb (tb/run.py): fifo_crossing, back_to_back, slips, timeouts,
              track on the stand-in (tb/standin.py: the cases that need no model), and `train` against the
              model's byte (model/byte.py) at tt, ss and ff, each from all-default codes with the corner's figures
-             (model/data/CORNER.json); a corner whose figures are missing is a failure, never skipped.
+             (model/data/CORNER.json), and `track_model` at tt (the strobe drifting +-60 ps under tracking
+             against the model); a corner whose figures are missing is a failure, never skipped.
 Prints every case's checks and failures, each miss, and the totals `checks` and `failures`. A case that failed
 stays in and counts; the bench exits non-zero only when it could not run at all.
 """
@@ -68,7 +69,8 @@ def main():
             results[f"train_{corner}"] = {"checks": 0, "failures": 1,
                                           "misses": [f"model/data/{corner}.json missing: training at {corner} not run"]}
             continue
-        results.update(build_and_run(["train"], corner, os.path.join(out, corner)))
+        results.update(build_and_run(["train"] + (["track_model"] if corner == "tt" else []), corner,
+                                     os.path.join(out, corner)))
     for corner in ("tt", "ss", "ff"):
         r = results.get(f"train_{corner}", {})
         for t in r.get("trace", []):
