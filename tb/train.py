@@ -44,8 +44,10 @@ def plot(rec, corner, path):
         a.grid(alpha=0.3)
         for xx, n in zip(x, names):
             a.axvline(xx, color="0.85", lw=0.6)
-    fig.suptitle(f"COIR training trace, {corner}: seq (rtl/) against model/byte.py; steps "
-                 + ", ".join(names), fontsize=8)
+    import datetime
+    day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    fig.suptitle(f"COIR training trace, {corner}: seq (rtl/) against model/byte.py, model/data/{corner}.json; steps "
+                 + ", ".join(names) + f"\n`python3 tb/train.py --corner {corner}`, {day}", fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
 
