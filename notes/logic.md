@@ -49,22 +49,25 @@ Runs named here: `signoff sim signoff/coir.toml logic --corner tt` and `signoff 
 | finding | test | result | run |
 |---|---|---|---|
 | R3 (logic case) | tb/test_byte.py `back_to_back`: two BL16 back to back as one burst (bl = 1), reads at the least spacing, four pipelined reads, a tracking slot straight after data and data during and after it; every word compared, no short burst, no extra word; FIFO pointers never reset | met: 364 checks, 0 failures | `signoff sim ... logic --corner tt` |
-| R6 | `train`: from all-default codes against model/byte.py at the corner, steps in R6's order, each step's codes and time-outs printed; then 12 data reads and a pattern check | met at tt: error 0, 13727 wclk, VREF 19, dly 24, dsk 29..34, slips 0, tau 3..4, wt 3..5 (docs/plots/training-trace.png); ss and ff not run: model/data/ss.json and ff.json had not landed (the bench counts each as a failure) | the same |
-| R9 (track part) | `track`: stand-in strobe drifting 69 ps in 3 ps steps with slots every 300 wclk and data reads between: 50 ps compensated, no data word lost, codes unchanged during every burst | met: 6540 checks, 0 failures (stand-in, not the model: the model has no drift yet; `make drift` is the budget's) | the same |
+| R6 | `train`: from all-default codes against model/byte.py at the corner, steps in R6's order, each step's codes and time-outs printed; then 12 data reads (none may lose a bit) and a pattern check | training error 0 at all three: tt 13727 wclk, VREF 19, dly 24, deskew 29..34; ss 14209 wclk, VREF 19, dly 14, deskew 11..16 (base 8: no slip-0 eye with the deskews at 32); ff 13487 wclk, VREF 18, dly 96, deskew 31; slips 0 on every bit at every corner (docs/plots/training-trace.png, ss). Data after training: tt and ff whole; ss 6 words with single-bit errors, in the last words of 64-bit reads (the model's held pulse tail, below) | the same, 2026-12-20 |
+| R9 (track part) | `track`: stand-in strobe drifting 69 ps in 3 ps steps with slots every 300 wclk and data reads between: 50 ps compensated, no data word lost, codes unchanged during every burst. `track_model`: the model's strobe delay moved +60 then -60 ps at tt | stand-in met (6540 checks, 0 failures); against the model no code moved: every 256-bit probe fails on both sides from the model's held pulse tail (below); with 64-bit probes (diagnostic) met | the same |
 | R10 | `slips`: after centred codes, DQ2's decisions one place late and DQ5's eight places late (a 2:8 word) are flagged (13 and 14 errors in 32 bits), no other bit; a wrong slip code on DQ6 flagged. Planted fault tests/faults/r10_self_sync_checker.patch (a self-synchronising checker): the case then fails 3 checks | met; the fault turns logic_failures | the same; fault by `patch -p1` and `python3 tb/run.py --cases slips` |
 | case 1 (logic part) | every burst of every case: gate_en high before the preamble (it rises RL wclk after the command, tDQSCK = 2..8 ns before the preamble), div_rst released, checked by the bench | met (counted in the checks) | the same |
 | case 3 (logic part) | every burst: bl equal to the burst's length, held; back-to-back reads as one burst with bl = 1 | met | the same |
-| case 4 (logic part) | `wake`: idle keeps every code; a tracking slot every 100 us of idle (the 150 us idle woke once); after an idle longer than the interval with no slot, slots until two agree before data | met: 4683 checks, 0 failures at tt | `signoff sim ... wake --corner tt` |
-| L3 (logic part) | prbs.sv's slip finder (the pattern's 7-bit window matched at offsets -16..+15) and bitlane.sv's rotation: training finds which strobe edge takes bit 0 and the framing per bit; `slips` shows a wrong one is flagged; `train` at tt found slips 0 on every bit | met at tt; ss and ff (where the strobe path sits at the end of its reach) wait for the model's figures | the same |
+| case 4 (logic part) | `wake`: idle keeps every code; a tracking slot every 100 us of idle (the 150 us idle woke once); after an idle longer than the interval with no slot, slots until two of the wake agree before data | met at tt, ss, ff (4683 / 4843 / 4603 checks, 0 failures) | `signoff sim ... wake --corner C` |
+| L3 (logic part) | prbs.sv's slip finder (the pattern's 7-bit window matched at offsets -16..+15) and bitlane.sv's rotation; seq prefers a slip-0 eye (deskew base 32, 8, 56) | slips found and undone (diagnostic: tt figures with the strobe 300 / 500 ps longer train at slip 0 / slip -1); at ss training needed the deskew base 8 for a slip-0 eye (dly 14 of 127); a slip of +-1 still loses a bit at each burst's end (design note above): open for the strobe path or the framing | the same |
 
 ## Rows (for signoff/pending)
 
-- `coir:spec:logic_failures`: 2 failures at tt, both "model/data/ss.json (ff.json) missing: training at ss (ff)
-  not run"; every case run passes (45459 checks). Goes when the model's ss and ff figures land and `train`
-  passes there.
-- `coir:spec:logic_checks`: met (45459, at least 1000): the row can leave pending.
-- `coir:spec:wake_from_idle`: tt met, 15 word clocks (settle_ns 37.0, settle count 4); ss and ff need the
-  model's ss and ff figures (the bench's logic case trains against them).
+- `coir:spec:logic_failures   8 failures (66274 checks) at tt, 2026-12-20: train_ss 7 (6 data words with single-bit
+  errors at the ends of 64-bit reads after training at ss) and track_model_tt 1 (no code moved); both from
+  model/byte.py holding the pulse's last sample for every later bit (notes/logic.md); every other case passes`
+- `coir:spec:logic_checks`: met (66274, at least 1000): the row leaves pending.
+- `coir:spec:wake_from_idle`: met at tt, ss, ff: 15 / 14 / 15 word clocks (settle_ns 37.0 / 24.6 / 32.6, settle
+  count 4 / 3 / 4): the row leaves pending.
+- `review-case-4`: the logic's part is built and met (wake case); the drift run is not mine.
+- new key `l3-framing`: a trained slip of +-1 loses one bit at each burst's end (the 2:8 frames from f2); ss
+  trains at slip 0 only with the deskew base at 8 and dqs_delay at 14 of 127.
 - `logic` (part not built): built; the OpenROAD flow (`flow`) is not mine.
 
 ## README lines
@@ -93,6 +96,16 @@ Makefile (the lead's): `train: deps tools` → `$(PYTHON) tb/train.py --corner $
   14, deskew base 8), 6 of 12 data reads' words had single-bit errors, all in the last words of 64-bit reads;
   ByteModel at ss with those codes gives errors by 16-bit word of a 64-bit burst of 3, 10, 36, 145 (20 random
   bursts): they grow with the place in the burst, as the held tail does (ss.json's pulse ends at 3.55 mV).
+
+## The planted fault
+
+tests/faults/r10_self_sync_checker.patch (first lines: a deliberate test bug) makes prbs.sv's checker
+self-synchronising (each bit predicted from the 7 received before it). Checked by hand: `patch -p1` then
+`python3 tb/run.py --cases slips,back_to_back`: slips fails 3 checks (the slipped bit 0 errors, the slipped
+word 3, the wrong slip code 0), back_to_back passes; reverted. `signoff run signoff/coir.toml --only faults`
+was started and stopped: it first runs the whole clean sign-off with -j 8 (lane, budget, deskew ...), beyond
+this part's cores. Until logic_failures passes on a clean copy (the model's pulse tail, above) signoff's
+faults check cannot see the fault turn that row.
 
 ## Asks of files not mine
 
