@@ -187,9 +187,13 @@ module seq (
             step_done <= 1'b0;
             // ---- moves from track (only while training is not running) ----
             if (s == S_IDLE) begin
+                // track's moves keep each deskew within the byte's base +- dsk_half (R10: no walk into a
+                // neighbouring eye, nor to a range end where one side's probes are clamped and never fail)
                 for (int i = 0; i < 8; i++) begin
-                    if (mv_dsk_up[i] && dskr[i] != 6'd63) dskr[i] <= dskr[i] + 1'b1;
-                    else if (mv_dsk_dn[i] && dskr[i] != 6'd0) dskr[i] <= dskr[i] - 1'b1;
+                    if (mv_dsk_up[i] && dskr[i] != 6'd63 && 7'(dskr[i]) < 7'(dbase) + 7'(dsk_half))
+                        dskr[i] <= dskr[i] + 1'b1;
+                    else if (mv_dsk_dn[i] && dskr[i] != 6'd0 && 7'(dskr[i]) + 7'(dsk_half) > 7'(dbase))
+                        dskr[i] <= dskr[i] - 1'b1;
                 end
                 if (mv_dly_up && dly != 7'd127) dly <= dly + 1'b1;
                 else if (mv_dly_dn && dly != 7'd0) dly <= dly - 1'b1;
