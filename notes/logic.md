@@ -51,7 +51,7 @@ Runs named here: `signoff sim signoff/coir.toml logic --corner tt` and `signoff 
 | R3 (logic case) | tb/test_byte.py `back_to_back`: two BL16 back to back as one burst (bl = 1), reads at the least spacing, four pipelined reads, a tracking slot straight after data and data during and after it; every word compared, no short burst, no extra word; FIFO pointers never reset | met: 364 checks, 0 failures | `signoff sim ... logic --corner tt` |
 | R6 | `train`: from all-default codes against model/byte.py at the corner, steps in R6's order, each step's codes and time-outs printed; then 12 data reads (none may lose a bit) and a pattern check | training error 0 at all three: tt 13727 wclk, VREF 19, dly 24, deskew 29..34; ss 14209 wclk, VREF 19, dly 14, deskew 11..16 (base 8: no slip-0 eye with the deskews at 32); ff 13487 wclk, VREF 18, dly 96, deskew 31; slips 0 on every bit at every corner (docs/plots/training-trace.png, ss). Data after training: tt and ff whole; ss 6 words with single-bit errors, in the last words of 64-bit reads (the model's held pulse tail, below) | the same, 2026-12-20 |
 | R9 (track part) | `track`: stand-in strobe drifting 69 ps in 3 ps steps with slots every 300 wclk and data reads between: 50 ps compensated, no data word lost, codes unchanged during every burst. `track_model`: the model's strobe delay moved +60 then -60 ps at tt | stand-in met (6540 checks, 0 failures); against the model no code moved: every 256-bit probe fails on both sides from the model's held pulse tail (below); with 64-bit probes (diagnostic) met | the same |
-| R10 | `slips`: after centred codes, DQ2's decisions one place late and DQ5's eight places late (a 2:8 word) are flagged (13 and 14 errors in 32 bits), no other bit; a wrong slip code on DQ6 flagged. Planted fault tests/faults/r10_self_sync_checker.patch (a self-synchronising checker): the case then fails 3 checks | met; the fault turns logic_failures | the same; fault by `patch -p1` and `python3 tb/run.py --cases slips` |
+| R10 | `slips`: after centred codes, DQ2's decisions one place late and DQ5's eight places late (a 2:8 word) are flagged (13 and 14 errors in 32 bits), no other bit; a wrong slip code on DQ6 flagged. Planted fault tests/faults/r10_self_sync_checker.patch (a self-synchronising checker): the case then fails 3 checks | met; with the fault the case fails 3 checks (signoff's faults check not run to its end: see "The planted fault") | the same; fault by `patch -p1` and `python3 tb/run.py --cases slips` |
 | case 1 (logic part) | every burst of every case: gate_en high before the preamble (it rises RL wclk after the command, tDQSCK = 2..8 ns before the preamble), div_rst released, checked by the bench | met (counted in the checks) | the same |
 | case 3 (logic part) | every burst: bl equal to the burst's length, held; back-to-back reads as one burst with bl = 1 | met | the same |
 | case 4 (logic part) | `wake`: idle keeps every code; a tracking slot every 100 us of idle (the 150 us idle woke once); after an idle longer than the interval with no slot, slots until two of the wake agree before data | met at tt, ss, ff (4683 / 4843 / 4603 checks, 0 failures) | `signoff sim ... wake --corner C` |
