@@ -67,7 +67,7 @@ class ByteModel:
         self.ref = fig.get("vref_code", int(np.argmin(np.abs(np.asarray(fig["vref"]) - (fig["dq_high"] + fig["dq_low"]) / 2))))
 
     def _p(self, t):
-        return np.interp(t, self.tp, self.yp, left=0.0, right=self.yp[-1])
+        return link.p_at(self.fig, t)
 
     def read(self, bits, codes):
         if len(bits) != 8:

@@ -53,10 +53,32 @@ def pulse(fig):
     return np.asarray(fig["pulse"]["t"], float), np.asarray(fig["pulse"]["y"], float)
 
 
-def p_at(fig, t):
-    """p(t): the pulse at instants t after a launch (0 before the record, its last value after it)."""
+def tail_tau(fig):
+    """Time constant of the pulse's slow tail, from its record's last 2 ns: tau = dt / ln(p(t1) / p(t2)).
+
+    The channel's skin-effect tail is still a few mV at the record's end (10 ns); it is carried on as
+    p(t) = p(t_end) exp(-(t - t_end) / tau) rather than held at its last value (which adds it again for
+    every older bit of a long burst) or cut off. None when the record's end does not decay.
+    """
     tp, yp = pulse(fig)
-    return np.interp(t, tp, yp, left=0.0, right=yp[-1])
+    t2 = tp[-1]
+    t1 = t2 - 2e-9
+    y1, y2 = float(np.interp(t1, tp, yp)), float(yp[-1])
+    if y1 <= 0 or y2 <= 0 or y2 >= y1:
+        return None
+    return (t2 - t1) / np.log(y1 / y2)
+
+
+def p_at(fig, t):
+    """p(t): the pulse at instants t after a launch: 0 before the record, its tail's exponential after it."""
+    tp, yp = pulse(fig)
+    t = np.asarray(t, float)
+    p = np.interp(t, tp, yp, left=0.0, right=0.0)
+    tau = tail_tau(fig)
+    if tau is not None:
+        late = t > tp[-1]
+        p = np.where(late, yp[-1] * np.exp(-np.clip(t - tp[-1], 0.0, None) / tau), p)
+    return p
 
 
 def n_post(fig):
