@@ -26,46 +26,52 @@
 *    tails also closed at their legs' voltage (docs/design-notes.md, "dfe: ... second pass, 1 of 5" to
 *    "5 of 5"). Both x nodes discharge into their legs at every decision, so that charge is common mode;
 *    the feedback step is the flying capacitors' alone.
-*  - Weight: three binary flying capacitors a latch (1, 2, 4 units of 12.6 fF), precharged to VDD while
+*  - Weight: three binary flying capacitors a latch (1, 2, 4 units of 18.9 fF), precharged to VDD while
 *    the latch precharges and, after a decision, connected across the port, top plate to the side of the
 *    decision and bottom plate to the other. The charge goes in as +Q on one leg and -Q on the other, so
 *    it adds no common mode to the legs. wt = k selects k units (wt in binary), so w(k) is about
-*    k x 24 mV of step at tt (dfe bench); the h1 / 2 of about 80 mV that the channel and amplifier ask
-*    for at tt sits near wt 3.
+*    k x 38 mV of step at tt (dfe bench); the lane's choices of the second pass (wt 5 / 7 / 4 with a
+*    12.6 fF unit, tt / ss / ff) fall near 3 / 5 / 3 (the lane review's L7). At ss the dump is still
+*    running at the next edge (the decision takes ~480 ps there), so its step grows less (see below).
 *  - fb_en = 0 or wt = 0: the port switches tie tp and tn to vss and open them from the legs, and no
 *    flying capacitor is selected, so every dump path is open (R7) and each latch decides plainly against
 *    its trim; the legs decay to 0.
 *  - Legs: each a cap_cmim (22.3 um square, 746 fF, with about 180 fF of switch and wire capacitance on the
 *    port) to vss and an rppd string to vss with eight taps; tau[2:0] closes one tap switch, one-hot, so
-*    tau is about 1.17^code apart (designed as 450..1430 ps; 523..1486 ps measured at tt: the port carries
-*    more switch capacitance than the first cut's fit assumed; rho 0.30..0.66; rppd x cap_cmim, as the
-*    amplifier's pole), centred on the rho of about 0.45 that the pulse's h2 / h1 asks for.
-*  - Trim: sign-magnitude per latch. Bit k connects 2^k unit fingers (0.15/0.25 um) in parallel with the
-*    input transistor of one side; sign 1 raises the threshold (see the trim's notes below).
+*    tau is about 1.17^code apart (617..1752 ps at tt, rho 0.36..0.70; rppd x cap_cmim, as the
+*    amplifier's pole). The string sits one code above the second pass's (523..1486 ps), whose codes the
+*    lane chose at 3 / 3 / 6 (tt / ss / ff): those taus now fall near codes 2 / 2 / 5 (L7).
+*  - Trim: sign-magnitude per latch, capacitive: bit k puts 2^k NMOS varactors (0.15/0.27 um) on the
+*    integrating node x1 (sign 1) or x2 (sign 0); the loaded side falls more slowly, so sign 1 raises the
+*    threshold (see the trim's notes below). Nothing of the trim sits on the amplifier's output.
 *  - Outputs: an inverter on each second-stage output (equal, history-free loads), giving o1, o2 that
 *    fall on a decided 1 and 0, then an SR latch (set by the buffered falling output, reset by the other,
 *    weak keeper) gives NRZ de / do; two gates make the mutually exclusive dump pulses dpd / dnd.
 *
-* Figures of the second pass (bench benches/dfe/dfe_fb.sp, `signoff sim signoff/coir.toml dfe --corner C`,
-* runs of 2026-12-20 about 11:00, tt / ss / ff):
-*   tau_ps_t0..t7     523..1486 / 618..1651 / 436..1295, monotonic, x1.17 a code
-*   step1_mv_w1..w7   +27..+166 / +24..+151 / +23..+146 (step0 the same, negative: R2); fboff, wt0 0 (R7)
-*   precharge_inj_mv  2.8 / 4.2 / 1.3;  iir_err_mv 39 / 54 / 19 (the decisions' own discharge into the
-*                     legs shortens the decay while the latches run; the lane measures w and rho running)
-*   t_decide_ps       358 / 510 / 257 for 20 mV: over the 250 ps of docs/interfaces.md at tt and ss
-*   trim_lsb_mv       3.95 / 1.95 / 3.95 (3.95 is the search window's top) and trim_range_mv 18 / 50 / 20:
-*                     not met
-*   idd_ua            915 / 813 / 1008 (1.1 mW at tt: the local clocks, the bootstraps and the x nodes)
-* A scratch staircase (the pair alone, stiff inputs, complementary clocks, feedback off) decided every
-* input of 0.5 mV and more right at each corner, 10 mV in 277 / 401 / 197 ps to the outputs o1, o2.
+* Figures of the third pass (bench benches/dfe/dfe_fb.sp, `signoff sim signoff/coir.toml dfe --corner C`,
+* runs of 2026-12-20 about 14:50, tt / ss / ff):
+*   tau_ps_t0..t7     617..1752 / 727..1942 / 514..1510, monotonic (tau_monotonic 1), x1.16 a code
+*   step1_mv_w1..w7   +40..+242 / +27..+168 / +35..+220 (step0 the same, negative: R2; wt_monotonic 1);
+*                     fboff, wt0 below 0.001 mV (R7)
+*   precharge_inj_mv  4.3 / 6.6 / 2.3;  iir_err_mv 93 / 111 / 51 (the decisions' own discharge into
+*                     the legs shortens the decay while the latches run; the lane measures w and rho running)
+*   trim_lsb_mv       2.38 / 2.52 / 2.59, trim_range_mv 62.7 / 57.4 / 68.6, trim_step_min_mv 2.35 / 1.82 /
+*                     2.35: met (docs/interfaces.md, Codes: >= +-40 mV, <= 3 mV)
+*   legs_cm_mv        88 / 87 / 84 with the feedback running; the trim at code 16 (about 38 mV) moves by
+*                     trim_cm_err_mv 3.6 / 1.9 / 1.8 mV with the legs there (L6)
+*   aperture_ps       102 / 135 / 79
+*   t_decide_ps       357 / 509 / 256 for 20 mV: over the 250 ps of docs/interfaces.md at tt and ss
+*   idd_ua            957 / 804 / 1094 (1.1 mW at tt: the local clocks, the bootstraps and the x nodes)
+* A scratch staircase of the second pass (the pair alone, stiff inputs, complementary clocks, feedback off)
+* decided every input of 0.5 mV and more right at each corner, 10 mV in 277 / 401 / 197 ps to o1, o2.
 * What is not met is listed in signoff/pending (dfe-contract).
 * Input-referred noise of a latch, estimated from its integration phase (4 kT gamma (I/gm) / (C_X dV),
 * I/gm ~ 80 mV, C_X ~ 20 fF, dV ~ 0.5 V) plus the reset and regeneration terms: about 0.3 mV rms, well
 * inside the 1.2 mV rms shared with the amplifier.
 *
-* Loads it puts on the amplifier: about 30..60 fF a side of gate capacitance (two 10 um input devices,
-* and up to 31 trim fingers each when trimmed to that side) and its kickback, shown in the bench through
-* 2.5 kohm and 250 fF.
+* Loads it puts on the amplifier: the gate capacitance of two 10 um input devices a side (the second
+* pass's trim fingers, up to 31 a side, are gone) and its kickback, shown in the dfe bench through 2.5
+* kohm and 250 fF and behind a real rx_amp in the dfeamp bench (benches/dfe/dfe_amp.sp, L1).
 * Wire loads are estimates, doubled until drawn. Port order per docs/interfaces.md.
 
 *---------------------------------------------------------------------------- small static gates
@@ -101,6 +107,22 @@ XMP2 n2 b n1 vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 XMP3 y c n2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends dfe_nor3
 
+*---------------------------------------------------------------------------- trim bit
+* nu NMOS varactors on the integrating node x, selected when both ab (the bit, inverted) and sb (the
+* sign, inverted) are low. The select line l is driven by an inverter and held by a PMOS decap, both
+* scaled with nu, because x swings 1.2 V each decision and kicks l through the varactors: with NAND
+* drivers whose pull-up depended on the sign, the kick alone gave the latch 8 mV of offset at code 0
+* (scratch, tt); with these the staircase reads 0.03 mV at code 0.
+.subckt dfe_tbit ab sb x vdd vss nu=1
+XG ab sb a vdd vss dfe_nor2
+* line driver 0.3 um a unit (about 5 kohm a unit against its unit's gate charge)
+XI a l vdd vss dfe_inv wn={0.3u*nu} wp={0.3u*nu}
+* varactor: gate on x, source and drain on l (low: inverted, the gate's full capacitance; vdd: off)
+XV l x l vss sg13_lv_nmos w=0.15u l=0.27u ng=1 m={nu}
+* decap on the selected (low) line: a PMOS inverted while l is low, the varactor's size
+XD vdd l vdd vdd sg13_lv_pmos w=0.15u l=0.27u ng=1 m={nu}
+.ends dfe_tbit
+
 *---------------------------------------------------------------------------- flying-capacitor unit
 * nu unit capacitors between plates a and b. While rst is high (the latch precharging, its dump pulses
 * low): a to wv (VDD if this unit is selected, 0 if not) and b to vss. After a decision: dp (a 1) puts a
@@ -108,22 +130,23 @@ XMP3 y c n2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 * decided side and -Q on the other. wv also gates b's path, so an unselected unit never touches the
 * port. Switches scale with nu so that every unit settles alike (about 60 ps at tt).
 .subckt dfe_fly wv rst rstb dp dn tp tn vdd vss nu=1
-* 12.6 fF unit (2.9 um square): 2 x 12.6 fF x 1.2 V on ~0.92 pF of leg gives about 33 mV at the dump;
-* the dfe bench measures about 24 mV a unit at the next sampling instant (tt)
-XC1 a b cap_cmim w=2.9u l=2.9u m={nu}
-* precharge of a to wv: a transmission gate, since wv is either rail (twice the first cut's 6.6 fF
-* unit's switches, for the same settling)
-XMPa a rstb wv vdd sg13_lv_pmos w={1u*nu} l=0.13u ng=1
-XMNa a rst wv vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
+* 18.9 fF unit (3.55 um square). The second pass's 12.6 fF unit gave about 24 mV of step a unit at tt
+* (dfe bench), and the lane chose wt 5 / 7 / 4 (tt / ss / ff, lane_d), at the top at ss, where the h1 to
+* cancel is largest; 1.5 times the unit puts those choices near 3 / 5 / 3 with room each side (L7)
+XC1 a b cap_cmim w=3.55u l=3.55u m={nu}
+* precharge of a to wv: a transmission gate, since wv is either rail (switches 1.5 um a unit, scaled
+* with the unit's capacitance from the first cut's 6.6 fF and 0.5 um, for the same settling)
+XMPa a rstb wv vdd sg13_lv_pmos w={1.5u*nu} l=0.13u ng=1
+XMNa a rst wv vss sg13_lv_nmos w={1.5u*nu} l=0.13u ng=1
 * b to vss while precharging
-XMNb b rst vss vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
+XMNb b rst vss vss sg13_lv_nmos w={1.5u*nu} l=0.13u ng=1
 * unit select in b's path (wider: it is in series with the dump switch)
-XMsb b wv bs vss sg13_lv_nmos w={2u*nu} l=0.13u ng=1
+XMsb b wv bs vss sg13_lv_nmos w={3u*nu} l=0.13u ng=1
 * dump switches; their sources sit near 0 V, so NMOS alone passes the whole swing
-XM1a a dp tp vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
-XM1b bs dp tn vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
-XM0a a dn tn vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
-XM0b bs dn tp vss sg13_lv_nmos w={1u*nu} l=0.13u ng=1
+XM1a a dp tp vss sg13_lv_nmos w={1.5u*nu} l=0.13u ng=1
+XM1b bs dp tn vss sg13_lv_nmos w={1.5u*nu} l=0.13u ng=1
+XM0a a dn tn vss sg13_lv_nmos w={1.5u*nu} l=0.13u ng=1
+XM0b bs dn tp vss sg13_lv_nmos w={1.5u*nu} l=0.13u ng=1
 .ends dfe_fly
 
 *---------------------------------------------------------------------------- one sampler
@@ -164,8 +187,8 @@ XMeq s1 clkb s2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 * fight lifted both outputs to 0.2..0.3 V before the first stage had a difference
 XCK clk clkb vdd vss dfe_inv wn=3u wp=6u
 XCK2 clkb clkd vdd vss dfe_inv wn=6u wp=12u
-* x precharge 3 um and an x equaliser 1.5 um: x and, through the input device, the floating source (the
-* trim fingers' switches on it) reach vdd within the 625 ps precharge at ss, and x1, x2 start each decision
+* x precharge 3 um and an x equaliser 1.5 um: x (with the trim's varactors on it) and, through the input
+* device, the floating source reach vdd within the 625 ps precharge at ss, and x1, x2 start each decision
 * equal. With 1.5 um and no equaliser x1 and x2 ended the precharge at ss 40 mV apart (1.09 / 1.05 V of
 * 1.14), and the lower one won: a +10 mV input decided 0 (scratch, ss); the first cut's 0.6 um and 0.3 um
 * left up to 13 mV of memory of the previous decision at ss
@@ -174,7 +197,8 @@ XM10 x2 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMxe x1 clk x2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 * -- second stage: cross-coupled inverters on their own tail, referenced to vdd and vss, not to the legs
 * MR 2 um: holds p low while x is high, against the armed second tail; it loads x with about 3 fF
-* (x carries the input pair's drains, the precharge and the trim fingers, about 20 fF)
+* (x carries the input pair's drains, the precharge and the trim's varactors, about 20 fF with none
+* selected, up to some 15 fF more on the trimmed side)
 XMR1 p1 x1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMR2 p2 x2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * latch NMOS 3 um and PMOS 3 um: the PMOS no stronger than the NMOS, so that MR keeps p low until its x
@@ -194,67 +218,39 @@ Cx1 x1 vss 1f
 Cx2 x2 vss 1f
 Co1 o1 vss 2f
 Co2 o2 vss 2f
-* -- trim: bit k switches 2^k unit fingers (0.15/0.25 um; 0.25 um is where the halo-doped device is
-* strongest for its size) in parallel with M1 (sign 1) or M2 (sign 0). Fingers sit between X and the
-* source node, switched at the source, so X sees the same load at every code. In the double-tail latch a
-* finger switched onto a side slows that side: its source diffusion adds to the floating source, which
-* starts each decision from the equaliser's level and must fall to its leg before that side's current
-* rises, and this outweighs the finger's current (a scratch staircase at tt with 0.4 um fingers moved the
-* threshold up by 10 mV at code 16 on the side it joined, 25 mV at 31). So the sign picks the side it
-* slows: sign 1 puts the fingers on the inp side and raises the threshold, as docs/interfaces.md says.
-* The fingers stay at the first cut's 0.15 um: their gates sit on the amplifier's output whatever the
-* code (31 fingers of 0.65 um a side took the lane's pulse peak at tt from 335 to 303 mV), and the trim's
-* range is the offset bench's work (signoff/pending, dfe-contract). The switch gates are static but each
-* source swing kicks them: a MOS decap (0.25 um2, some 13 times the switch's gate area) holds them, else
-* a 16-unit bit of the first cut lost a fifth of its weight and 15 -> 16 stepped backwards.
+* -- trim: a capacitive trim on the integrating nodes. Bit k adds 2^k NMOS varactors (0.15/0.27 um)
+* to x1 (sign 1) or x2 (sign 0): gate on x, source and drain on a select line that is low when the bit is
+* set (channel inverted while x is above a threshold, so the full gate capacitance loads x through its
+* whole fall) and at vdd when not (no channel, only the overlap, alike on both sides). The loaded side
+* falls more slowly, so sign 1 raises the threshold as docs/interfaces.md asks. The first stage
+* integrates, x_i falling at I_i / C_i: the threshold moves by (I / gm) (dC / C_x), the charge of the
+* input pair against x's capacitance, with nothing on the legs or the amplifier's output. Figures of a
+* scratch staircase (the pair alone, stiff inputs, fb_en = 0): 0.15/0.30 um gave 3.8 mV a code at tt,
+* 0.15/0.35 um 3.1 mV, 0.15/0.31 um 2.75 mV at tt and up to 2.9 mV at ss, 0.15/0.29 um 2.0..2.75 mV over
+* tt, ss and ff with 62..74 mV of range; the step falls more slowly than the area (the gate's overlap is
+* on in both states), so 0.27 um is set for about 2.3 mV a code and 55 mV or more of range at every
+* corner (the dfe bench's trim figures). The second pass's fingers in parallel with the input pair (0.15/0.25 um,
+* switched at the floating source) reached 18 mV: their source diffusion slowed the side they joined
+* more than their current sped it ("dfe: the trim's sign turned over in the double tail"), and their
+* gates loaded the amplifier; they are gone.
 XTi5 t5 t5b vdd vss dfe_inv
 XTi0 t0 t0b vdd vss dfe_inv
 XTi1 t1 t1b vdd vss dfe_inv
 XTi2 t2 t2b vdd vss dfe_inv
 XTi3 t3 t3b vdd vss dfe_inv
 XTi4 t4 t4b vdd vss dfe_inv
-* sign 1: the inp side (fingers there slow the inp side: see above)
-XGp0 t0b t5b gp0 vdd vss dfe_nor2
-XDp0 vss gp0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XFp0 x1 inp fp0 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1
-XSp0 fp0 gp0 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XGp1 t1b t5b gp1 vdd vss dfe_nor2
-XDp1 vss gp1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=2
-XFp1 x1 inp fp1 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=2
-XSp1 fp1 gp1 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-XGp2 t2b t5b gp2 vdd vss dfe_nor2
-XDp2 vss gp2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=4
-XFp2 x1 inp fp2 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=4
-XSp2 fp2 gp2 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-XGp3 t3b t5b gp3 vdd vss dfe_nor2
-XDp3 vss gp3 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8
-XFp3 x1 inp fp3 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=8
-XSp3 fp3 gp3 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-XGp4 t4b t5b gp4 vdd vss dfe_nor2
-XDp4 vss gp4 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=16
-XFp4 x1 inp fp4 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=16
-XSp4 fp4 gp4 s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
-* sign 0: the inn side
-XGn0 t0b t5 gn0 vdd vss dfe_nor2
-XDn0 vss gn0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XFn0 x2 inn fn0 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1
-XSn0 fn0 gn0 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XGn1 t1b t5 gn1 vdd vss dfe_nor2
-XDn1 vss gn1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=2
-XFn1 x2 inn fn1 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=2
-XSn1 fn1 gn1 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-XGn2 t2b t5 gn2 vdd vss dfe_nor2
-XDn2 vss gn2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=4
-XFn2 x2 inn fn2 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=4
-XSn2 fn2 gn2 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
-XGn3 t3b t5 gn3 vdd vss dfe_nor2
-XDn3 vss gn3 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8
-XFn3 x2 inn fn3 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=8
-XSn3 fn3 gn3 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
-XGn4 t4b t5 gn4 vdd vss dfe_nor2
-XDn4 vss gn4 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=16
-XFn4 x2 inn fn4 vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=16
-XSn4 fn4 gn4 s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+* sign 1: the x1 (inp) side
+XBp0 t0b t5b x1 vdd vss dfe_tbit nu=1
+XBp1 t1b t5b x1 vdd vss dfe_tbit nu=2
+XBp2 t2b t5b x1 vdd vss dfe_tbit nu=4
+XBp3 t3b t5b x1 vdd vss dfe_tbit nu=8
+XBp4 t4b t5b x1 vdd vss dfe_tbit nu=16
+* sign 0: the x2 (inn) side
+XBn0 t0b t5 x2 vdd vss dfe_tbit nu=1
+XBn1 t1b t5 x2 vdd vss dfe_tbit nu=2
+XBn2 t2b t5 x2 vdd vss dfe_tbit nu=4
+XBn3 t3b t5 x2 vdd vss dfe_tbit nu=8
+XBn4 t4b t5 x2 vdd vss dfe_tbit nu=16
 * -- outputs. One inverter on each second-stage output (p rises on its side's decision): its load is the
 * same whatever the latch decided before (the first cut's NAND SR latch straight on the latch outputs
 * gave 7.6 mV of hysteresis); NMOS-heavy so that it trips early on the rising p
@@ -278,12 +274,16 @@ XKn q qb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 * drivers: at ss the dump starts ~280 ps after the edge for a large input (0.9 um: 350 ps)
 XE1 a1 b2 clk dpb vdd vss dfe_nand3 wn=2u wp=1.5u
 XE2 a2 b1 clk dnb vdd vss dfe_nand3 wn=2u wp=1.5u
-* drivers for the 14 um of dump-switch gates a side (+ the rst gate)
-XB2 dpb dpd vdd vss dfe_inv wn=3u wp=6u
-XB4 dnb dnd vdd vss dfe_inv wn=3u wp=6u
-* flying-cap precharge only when the clock is low and both dump pulses are down: no overlap with a dump
-XR1 dpd dnd clk rst vdd vss dfe_nor3
-XR2 rst rstb vdd vss dfe_inv
+* drivers for the 21 um of dump-switch gates a side (+ the rst gate): 4.5/9 um, scaled with the
+* flying capacitors' switches (3/6 um for the second pass's 14 um)
+XB2 dpb dpd vdd vss dfe_inv wn=4.5u wp=9u
+XB4 dnb dnd vdd vss dfe_inv wn=4.5u wp=9u
+* flying-cap precharge only when the clock is low and both dump pulses are down: no overlap with a dump.
+* NOR3 NMOS 0.6 um and rstb's inverter 0.6/1.2 um for the 21 um of precharge-switch gates of the 18.9 fF
+* units: with the minimum NMOS, rst took some 500 ps to fall at ss and was still at 0.3 V when the dump
+* began (scratch, ss, wt 7)
+XR1 dpd dnd clk rst vdd vss dfe_nor3 wn=0.6u
+XR2 rst rstb vdd vss dfe_inv wn=0.6u wp=1.2u
 * -- weight: 1, 2 and 4 units
 XF0 wv0 rst rstb dpd dnd tp tn vdd vss dfe_fly nu=1
 XF1 wv1 rst rstb dpd dnd tp tn vdd vss dfe_fly nu=2
@@ -329,33 +329,36 @@ XCFn vfn vss cap_cmim w=22.3u l=22.3u
 Cvfp vfp vss 10f
 Cvfn vfn vss 10f
 * R: rppd strings, w = 4 um so that every segment is longer than the 0.5 um minimum; 260 ohm/sq and
-* 17.5 ohm of heads a segment. Totals to each tap: 458, 546, 650, 772, 915, 1085, 1285, 1521 ohm for
-* tau = 450 ps x 1.18^code by the first cut's fit with this leg's C (tau ~ 33 ps + R x 0.91 pF); measured
-* 523..1486 ps at tt (dfe bench): the port carries more switch capacitance than that fit assumed
-* R0 458 ohm
-XRp0 vfp rp0 vss rppd w=4u l=6.777u b=0
-XRn0 vfn rn0 vss rppd w=4u l=6.777u b=0
-* +88 ohm
-XRp1 rp0 rp1 vss rppd w=4u l=1.085u b=0
-XRn1 rn0 rn1 vss rppd w=4u l=1.085u b=0
+* 17.5 ohm of heads a segment. Totals to each tap: 546, 650, 772, 915, 1085, 1285, 1521, 1781 ohm, about
+* x1.17 a code. The second pass had 458..1521 ohm (523..1486 ps at tt) and the lane chose tau 3 / 3 / 6
+* (tt / ss / ff, lane_d), ff two codes from the top: the string moves up one code (its first two segments
+* made one, a 260 ohm segment on top), so that those choices fall near 2 / 2 / 5 with two codes of room
+* each side (the lane review's L7). R rather than C grows: a larger leg C would need larger flying
+* capacitors for the same step.
+* R0 546 ohm
+XRp0 vfp rp0 vss rppd w=4u l=8.131u b=0
+XRn0 vfn rn0 vss rppd w=4u l=8.131u b=0
 * +104 ohm
-XRp2 rp1 rp2 vss rppd w=4u l=1.331u b=0
-XRn2 rn1 rn2 vss rppd w=4u l=1.331u b=0
+XRp1 rp0 rp1 vss rppd w=4u l=1.331u b=0
+XRn1 rn0 rn1 vss rppd w=4u l=1.331u b=0
 * +122 ohm
-XRp3 rp2 rp3 vss rppd w=4u l=1.608u b=0
-XRn3 rn2 rn3 vss rppd w=4u l=1.608u b=0
+XRp2 rp1 rp2 vss rppd w=4u l=1.608u b=0
+XRn2 rn1 rn2 vss rppd w=4u l=1.608u b=0
 * +143 ohm
-XRp4 rp3 rp4 vss rppd w=4u l=1.931u b=0
-XRn4 rn3 rn4 vss rppd w=4u l=1.931u b=0
+XRp3 rp2 rp3 vss rppd w=4u l=1.931u b=0
+XRn3 rn2 rn3 vss rppd w=4u l=1.931u b=0
 * +170 ohm
-XRp5 rp4 rp5 vss rppd w=4u l=2.346u b=0
-XRn5 rn4 rn5 vss rppd w=4u l=2.346u b=0
+XRp4 rp3 rp4 vss rppd w=4u l=2.346u b=0
+XRn4 rn3 rn4 vss rppd w=4u l=2.346u b=0
 * +200 ohm
-XRp6 rp5 rp6 vss rppd w=4u l=2.808u b=0
-XRn6 rn5 rn6 vss rppd w=4u l=2.808u b=0
+XRp5 rp4 rp5 vss rppd w=4u l=2.808u b=0
+XRn5 rn4 rn5 vss rppd w=4u l=2.808u b=0
 * +236 ohm
-XRp7 rp6 rp7 vss rppd w=4u l=3.362u b=0
-XRn7 rn6 rn7 vss rppd w=4u l=3.362u b=0
+XRp6 rp5 rp6 vss rppd w=4u l=3.362u b=0
+XRn6 rn5 rn6 vss rppd w=4u l=3.362u b=0
+* +260 ohm
+XRp7 rp6 rp7 vss rppd w=4u l=3.731u b=0
+XRn7 rn6 rn7 vss rppd w=4u l=3.731u b=0
 * -- tau decode, one-hot: s_k high for code k
 XT0 tau0 a0b vdd vss dfe_inv
 XT1 tau1 a1b vdd vss dfe_inv

@@ -9,6 +9,10 @@
 *                    after the edge, when the dump is over and no latch evaluates
 *   step1_mv_w1..7   change of v_F across one decided 1 from v_F = 0 (tau = 3): 625 ps after the clk_e
 *                    edge less 5 ps before it; step0_mv_w1..7 the same for a decided 0 (clk_o latch)
+*   rho_t0..7        exp(-625 ps / tau_ps_t), the feedback's decay per UI (L7)
+*   w_mv_w1..7       (step1_mv_w - step0_mv_w) / 2, the weight per code (L7)
+*   tau_monotonic    1 when tau rises at every code; wt_monotonic 1 when step1 rises and step0 falls at
+*                    every code from wt 1 (the lane reads w and rho running; these are from rest)
 *   fboff_step_mv    largest |v_F| over six decisions of toggling data with fb_en = 0, wt = 7
 *   wt0_step_mv      the same with fb_en = 1, wt = 0
 *   precharge_inj_mv largest change of v_F beyond its own decay (exp(-t/tau_t3)) across each half period
@@ -21,6 +25,13 @@
 *                    clk_e latch and sign 1 on the clk_o latch (bisection on the decisions)
 *   trim_range_mv    the smaller of |threshold(31) - threshold(0)| of the two signs
 *   trim_step_min_mv the smallest of those steps (positive if they go the right way)
+*   aperture_ps      how long after the clock's vdd/2 crossing the clk_e latch takes its input: a +-100 mV
+*                    step (20 ps ramp) decided 1 when it comes earlier, 0 later, bisected to 2 ps
+*   legs_cm_mv       the legs' common mode (vfp + vfn) / 2 at a decision with the feedback running (tau 2,
+*                    wt 1, three periods of 1, 0 data): L6's running common mode
+*   trim_cm_shift_mv_c0, _c16  the clk_e latch's threshold (less v_F at its aperture) at that decision,
+*                    less its threshold with fb_en = 0, at trim code 0 and 16 (sign 0)
+*   trim_cm_err_mv   _c16 less _c0: what the legs' common mode does to the trim's own step (L6)
 *   t_decide_ps      clock edge to de or do crossing vdd/2 for a 20 mV input whose sign alternates each
 *                    decision (the worst of rise and fall of both latches)
 *   idd_ua           average supply current at 1.6 Gb/s, data 1,1,0,0,.. at +-150 mV, wt = 4, tau = 3
@@ -102,6 +113,7 @@ alter @Vip[pwl] = [ 0 $&vp 1u $&vp ]
 alter @Vin[pwl] = [ 0 $&vn 1u $&vn ]
 alter @Vce[pulse] = [ 0 $&vv 0.3n 40p 40p 585p 100n ]
 alter @Vco[pulse] = [ 0 0 0.3n 40p 40p 585p 100n ]
+let tauv = vector(8)
 foreach kk 0 1 2 3 4 5 6 7
   let k = $kk
   let b2 = floor(k/4)
@@ -119,9 +131,11 @@ foreach kk 0 1 2 3 4 5 6 7
   if k eq 3
     set tau3 = "$&tau"
   end
+  set tauk = "$&tau"
   set tp = $curplot
   setplot const
   destroy $tp
+  let tauv[k] = $tauk
 end
 * ---------------------------------------------------------------- run 2: steps per weight (tau = 3)
 alter Vt2 dc = 0
@@ -135,6 +149,8 @@ alter @Vip[pwl] = [ 0 $&vp 1.1n $&vp 1.15n $&vn ]
 alter @Vin[pwl] = [ 0 $&vn 1.1n $&vn 1.15n $&vp ]
 alter @Vce[pulse] = [ 0 $&vv 0.3n 40p 40p 585p 100n ]
 alter @Vco[pulse] = [ 0 $&vv 3.3n 40p 40p 585p 100n ]
+let w1v = vector(8)
+let w0v = vector(8)
 foreach kk 1 2 3 4 5 6 7
   let k = $kk
   let b2 = floor(k/4)
@@ -157,10 +173,34 @@ foreach kk 1 2 3 4 5 6 7
     set w1 = "$&s1"
     set w0 = "$&s0"
   end
+  set s1k = "$&s1"
+  set s0k = "$&s0"
   set tp = $curplot
   setplot const
   destroy $tp
+  let w1v[k] = $s1k
+  let w0v[k] = $s0k
 end
+* rho and w of every code, and whether they are monotonic (L7): rho_t = exp(-625 ps / tau_t), w_mv_w the
+* mean of the two steps' sizes; tau_monotonic = 1 when tau rises at every code, wt_monotonic = 1 when
+* step1 rises and step0 falls at every code from wt 1 (and wt 1 is already past 0)
+let tau_monotonic = 1
+let wt_monotonic = (w1v[1] gt 0)*(w0v[1] lt 0)
+foreach kk 0 1 2 3 4 5 6 7
+  let k = $kk
+  let r = exp(-625/tauv[k])
+  echo "rho_t$kk = $&r"
+  if k gt 0
+    let tau_monotonic = tau_monotonic*(tauv[k] gt tauv[k-1])
+    let w = (w1v[k] - w0v[k])/2
+    echo "w_mv_w$kk = $&w"
+  end
+  if k gt 1
+    let wt_monotonic = wt_monotonic*(w1v[k] gt w1v[k-1])*(w0v[k] lt w0v[k-1])
+  end
+end
+echo "tau_monotonic = $&tau_monotonic"
+echo "wt_monotonic = $&wt_monotonic"
 * ---------------------------------------------------------------- runs 3, 4: feedback off, weight 0
 * both latches clocked, data 1,1,0,1,0,0,1,1 at +-200 mV (one UI each, changing midway between edges)
 alter @Vce[pulse] = [ 0 $&vv 0.3n 40p 40p 585p 1.25n ]
@@ -266,10 +306,10 @@ destroy $tp
 * latch sees v_o through most of a precharge, as in operation: its floating sources remember the
 * input of the last few hundred ps); the decisions are read from the StrongARM outputs 450 ps after
 * each edge (long enough to resolve 0.1 mV; read earlier, a near-threshold latch still shows the
-* sign of its first phase, which the trim fingers' source capacitance tilts the other way). Both thresholds are found by bisection
-* at the same time, code by code: 0 (+-3 mV, 6 steps), 1 (0.3 to 4 mV below or above code 0, 6 steps), 15
-* (8 to 20 code-1 steps away, 8 steps), 16 (-2..+4 mV from 15, 6 steps), 31 (0.6 to 1.2 of code 16's
-* shift beyond code 16, 7 steps); resolution 0.1 mV. Binary codes step most at 0 -> 1 and at the
+* sign of its first phase). Both thresholds are found by bisection at the same time, code by code: 0
+* (+-3 mV, 7 steps), 1 (0.5 to 5 mV below or above code 0, 7 steps), 15 (10 to 20 code-1 steps away, 8
+* steps), 16 (-3..+6 mV from 15, 7 steps), 31 (0.7 to 1.2 of code 16's shift beyond code 16, 8 steps);
+* resolution 0.05..0.2 mV. Binary codes step most at 0 -> 1 and at the
 * major carry 15 -> 16; the steps in between repeat the weights of the lower bits.
 alter Vfb dc = 0
 alter Rp resistance = 1
@@ -298,39 +338,39 @@ foreach cc 0 1 15 16 31
   alter Vo0 dc = b0*vv
   * brackets [lo, hi] for the clk_e latch (thresholds fall with the code) and mirrored for clk_o
   if c eq 0
-    let lee = -0.002
-    let hee = 0.002
-    let loo = -0.002
-    let hoo = 0.002
-    let ns = 5
+    let lee = -0.003
+    let hee = 0.003
+    let loo = -0.003
+    let hoo = 0.003
+    let ns = 7
   end
   if c eq 1
-    let lee = thv[0] - 0.004
-    let hee = thv[0] - 0.0003
-    let loo = thv[1] + 0.0003
-    let hoo = thv[1] + 0.004
-    let ns = 6
+    let lee = thv[0] - 0.005
+    let hee = thv[0] - 0.0005
+    let loo = thv[1] + 0.0005
+    let hoo = thv[1] + 0.005
+    let ns = 7
   end
   if c eq 15
-    let lee = thv[0] + 15*(thv[2] - thv[0])
-    let hee = thv[0] + 12*(thv[2] - thv[0])
-    let loo = thv[1] + 12*(thv[3] - thv[1])
-    let hoo = thv[1] + 15*(thv[3] - thv[1])
-    let ns = 6
+    let lee = thv[0] + 20*(thv[2] - thv[0])
+    let hee = thv[0] + 10*(thv[2] - thv[0])
+    let loo = thv[1] + 10*(thv[3] - thv[1])
+    let hoo = thv[1] + 20*(thv[3] - thv[1])
+    let ns = 8
   end
   if c eq 16
-    let lee = thv[4] - 0.004
-    let hee = thv[4] + 0.002
-    let loo = thv[5] - 0.002
-    let hoo = thv[5] + 0.004
-    let ns = 6
+    let lee = thv[4] - 0.006
+    let hee = thv[4] + 0.003
+    let loo = thv[5] - 0.003
+    let hoo = thv[5] + 0.006
+    let ns = 7
   end
   if c eq 31
-    let lee = thv[6] + 0.9*(thv[6] - thv[0])
-    let hee = thv[6] + 0.65*(thv[6] - thv[0])
-    let loo = thv[7] + 0.65*(thv[7] - thv[1])
-    let hoo = thv[7] + 0.9*(thv[7] - thv[1])
-    let ns = 6
+    let lee = thv[6] + 1.2*(thv[6] - thv[0])
+    let hee = thv[6] + 0.7*(thv[6] - thv[0])
+    let loo = thv[7] + 0.7*(thv[7] - thv[1])
+    let hoo = thv[7] + 1.2*(thv[7] - thv[1])
+    let ns = 8
   end
   let i = 0
   while i lt ns
@@ -393,6 +433,136 @@ let trim_range_mv = a1*(a1 le a2) + a2*(a2 lt a1)
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_step_min_mv = $&trim_step_min_mv"
+* ---------------------------------------------------------------- run 7b: aperture
+* The clk_e latch alone (clk_o held low), feedback off, stiff inputs at -100 mV stepping to +100 mV (20
+* ps ramp) whose midpoint lies d after the clock's vdd/2 crossing at 0.32 ns: a step the latch takes
+* decides 1, one that comes later 0. d is searched over -160..+320 ps (8 steps, 1.9 ps); aperture_ps is
+* where the decisions turn (the lane's aperture, to a few ps).
+foreach vs Ve5 Ve4 Ve3 Ve2 Ve1 Ve0 Vo5 Vo4 Vo3 Vo2 Vo1 Vo0
+  alter $vs dc = 0
+end
+alter @Vce[pulse] = [ 0 $&vv 0.3n 40p 40p 585p 100n ]
+alter @Vco[pulse] = [ 0 0 0.3n 40p 40p 585p 100n ]
+let hp = vc + 0.05
+let lp = vc - 0.05
+let lo = -160e-12
+let hi = 320e-12
+let i = 0
+while i lt 8
+  let d = (lo + hi)/2
+  let ta = 0.31n + d
+  let tb = 0.33n + d
+  alter @Vip[pwl] = [ 0 $&lp $&ta $&lp $&tb $&hp 2n $&hp ]
+  alter @Vin[pwl] = [ 0 $&hp $&ta $&hp $&tb $&lp 2n $&lp ]
+  tran 5p 0.92n
+  meas tran de1 find v(x1.xle.o1) at=0.91n > /dev/null
+  meas tran de2 find v(x1.xle.o2) at=0.91n > /dev/null
+  set ye = "$&de1"
+  set ze = "$&de2"
+  set tp = $curplot
+  setplot const
+  destroy $tp
+  * decided 1: the step came before the aperture, which is later than d
+  let se1 = ($ye lt $ze)
+  let lo = d*se1 + lo*(1 - se1)
+  let hi = d*(1 - se1) + hi*se1
+  let i = i + 1
+end
+let aperture_ps = 1e12*(lo + hi)/2
+echo "aperture_ps = $&aperture_ps"
+* ---------------------------------------------------------------- run 7c: trim with the legs running (L6)
+* The clk_e latch at code 0 and at code 16 of sign 0 (thresholds thv[0] and thv[6] of run 7, found with
+* fb_en = 0 and the port tied to vss) decides again with the feedback running: fb_en = 1, tau = 2 (the
+* tau the lane chose at tt and ss, code 3 before the string moved up a code), wt = 1 (the legs' common
+* mode comes from the x nodes' charge, which every decision gives to both legs whatever the weight; the
+* smallest weight keeps v_F and its decay small), stiff inputs, three clock periods of data 1 (clk_e)
+* and 0 (clk_o) at +-150 mV, which lift the legs to their running common mode, then the test decision at
+* the clk_e edge at 4.07 ns on v_F + d, with v_F read at the aperture (4.07 ns + aperture_ps of run 7b,
+* where the latch takes its input, v_F decaying meanwhile), d searched over +-8 mV about the run-7
+* threshold (8 steps, 0.06 mV). Prints
+*   legs_cm_mv          (vfp + vfn) / 2 at the test edge
+*   trim_cm_shift_mv_c0 (threshold - v_F) at the test less thv[0]; _c16 the same at code 16
+*   trim_cm_err_mv      _c16 less _c0: how much of the trim's own step the legs' common mode moves
+alter Vfb dc = $&vv
+alter Vt2 dc = 0
+alter Vt1 dc = $&vv
+alter Vt0 dc = 0
+alter Vw2 dc = 0
+alter Vw1 dc = 0
+alter Vw0 dc = $&vv
+alter Ve5 dc = 0
+alter Vo5 dc = 0
+alter Vo4 dc = 0
+alter Vo3 dc = 0
+alter Vo2 dc = 0
+alter Vo1 dc = 0
+alter Vo0 dc = 0
+alter Ve3 dc = 0
+alter Ve2 dc = 0
+alter Ve1 dc = 0
+alter Ve0 dc = 0
+alter @Vce[pulse] = [ 0 $&vv 0.3n 40p 40p 585p 1.25n ]
+alter @Vco[pulse] = [ 0 $&vv 0.925n 40p 40p 585p 1.25n ]
+let hp = vc + 0.075
+let lp = vc - 0.075
+let tap = 4.07e-9 + aperture_ps*1e-12
+let cms = vector(2)
+let thc = vector(2)
+foreach cc 0 16
+  let c = $cc
+  alter Ve4 dc = vv*(c gt 0)
+  let k2 = 6*(c gt 0)
+  let vfr = 0
+  let lo = thv[k2] - 0.008
+  let hi = thv[k2] + 0.008
+  let i = -1
+  while i lt 8
+    * the first pass (i = -1) reads v_F and the legs at the test edge with d = 0
+    let x = (lo + hi)/2
+    if i lt 0
+      let x = 0
+    end
+    let tpp = vc + (vfr + x)/2
+    let tpn = vc - (vfr + x)/2
+    alter @Vip[pwl] = [ 0 $&hp 0.6325n $&hp 0.6425n $&lp 1.2575n $&lp 1.2675n $&hp 1.8825n $&hp 1.8925n $&lp 2.5075n $&lp 2.5175n $&hp 3.1325n $&hp 3.1425n $&lp 3.7575n $&lp 3.7675n $&tpp 5n $&tpp ]
+    alter @Vin[pwl] = [ 0 $&lp 0.6325n $&lp 0.6425n $&hp 1.2575n $&hp 1.2675n $&lp 1.8825n $&lp 1.8925n $&hp 2.5075n $&hp 2.5175n $&lp 3.1325n $&lp 3.1425n $&hp 3.7575n $&hp 3.7675n $&tpn 5n $&tpn ]
+    tran 20p 4.53n
+    meas tran vfa find v(x1.vfp) at=$&tap > /dev/null
+    meas tran vfb find v(x1.vfn) at=$&tap > /dev/null
+    meas tran de1 find v(x1.xle.o1) at=4.52n > /dev/null
+    meas tran de2 find v(x1.xle.o2) at=4.52n > /dev/null
+    set va = "$&vfa"
+    set vb = "$&vfb"
+    set ye = "$&de1"
+    set ze = "$&de2"
+    set tp = $curplot
+    setplot const
+    destroy $tp
+    if i lt 0
+      let vfr = $va - $vb
+      let cms[k2/6] = 1e3*($va + $vb)/2
+    else
+      let se1 = ($ye lt $ze)
+      let hi = x*se1 + hi*(1 - se1)
+      let lo = x*(1 - se1) + lo*se1
+    end
+    let i = i + 1
+  end
+  let thc[k2/6] = 1e3*((lo + hi)/2 - thv[k2])
+end
+let legs_cm_mv = cms[0]
+let c0 = thc[0]
+let c16 = thc[1]
+let trim_cm_err_mv = c16 - c0
+echo "legs_cm_mv = $&legs_cm_mv"
+echo "trim_cm_shift_mv_c0 = $&c0"
+echo "trim_cm_shift_mv_c16 = $&c16"
+echo "trim_cm_err_mv = $&trim_cm_err_mv"
+alter Vfb dc = 0
+alter Ve4 dc = 0
+alter Vt2 dc = 0
+alter Vt1 dc = $&vv
+alter Vt0 dc = $&vv
 * ---------------------------------------------------------------- run 8: decision time, 20 mV
 * stiff +-10 mV a side, sign changing 300 ps after each clk_o edge (mid-precharge of the clk_e latch),
 * so that each latch's decision alternates
