@@ -9,26 +9,32 @@
 * design-review.md R6, R7, L6), each part for both latches unless it says otherwise:
 *   1. 25 C, the corner's supply, fb_en = 0: each latch's code searched by bisection over -32..31 (6 steps,
 *      both latches in one transient); the code c = lo is held (it and c + 1 decide 1 and 0: R6's rule)
-*   2. -40 C and 105 C, code held: the balance point searched within c - 4 .. c + 4 (3 steps), and again
-*      in the next window of 8 codes if it lies at the window's edge
+*   2. -40 C and 105 C, code held: the balance searched in c - 4 .. c + 4 (3 steps, both latches in each
+*      transient), then 8 codes further out for a latch whose balance lies at that window's edge
 *   3. after the 5% supply step at 25 C (architecture.md, Model: up 60 mV from the slow corner's 1.14 V,
 *      down 60 mV from the fast corner's 1.26 V, both ways at tt), code held, searched as in 2
-*   4. the first preamble decision (clk_e latch): fb_en = 1, tau = 2, wt = 1, the legs at rest
+*   4. the first preamble decision (clk_e latch): fb_en = 1, tau = 2, wt = 1, the legs at rest; a gallop
+*      from c (c, c + 1 or c - 1, then 2, 4 codes out, then bisection)
 *   5. the legs at their running common mode (clk_o latch, L6): fb_en = 1, tau = 2, wt = 1, five decisions
 *      forced by the trim codes (clk_e -31, clk_o +31, clk_e -31, clk_o -31, clk_e +31: decided 1, 0, 1,
-*      1, 0), then the clk_o latch's test decision at 3.445 ns; v_F = vfp - vfn is read 5 ps before it
-*      and taken off (its own threshold shift is the feedback, not an offset)
+*      1, 0), then the clk_o latch's test decision at 3.445 ns; v_F = vfp - vfn is read at that edge plus
+*      the aperture and taken off (the feedback is the intended threshold, not an offset); a gallop from
+*      c - v_F0 / step, v_F0 the v_F expected there at the corner (this bench's own runs)
 * An offset is the latch's threshold at code c less the input it sees (0, and v_F in part 5), referred to
 * the sampler input: (c - balance) x step, with the balance point between lo and lo + 1 (so its bound is
-* taken: the larger of |c - lo| and |c - lo - 1| steps). The step is the dfe bench's largest trim step at
-* the corner (trim_lsb_mv: 2.38 / 2.52 / 2.7 mV at tt / ss / ff, `signoff sim signoff/coir.toml dfe
-* --corner C`, 2026-12-20 runs of this cell), the conservative choice for a figure that must stay small.
+* taken: the larger of |c - lo| and |c - lo - 1| steps, one step at 25 C by construction). The step is
+* the dfe bench's largest trim step at the corner (trim_lsb_mv 2.38 / 2.52 / 2.59 mV at tt / ss / ff),
+* the aperture its aperture_ps (102 / 135 / 79 ps), `signoff sim signoff/coir.toml dfe --corner C`,
+* 2026-12-20 runs of this cell: the conservative step for a figure that must stay small. The corner is
+* told by its supply (1.14 V ss, 1.26 V ff).
 * Prints: code_e, code_o (held), before_e_mv, before_o_mv (untrimmed: the bound of |balance| steps),
 * res_cold_mv, res_hot_mv, res_up_mv, res_down_mv (supply; -1 where not run), res_preamble_mv,
-* res_cm_mv, legs_cm_mv (the legs' common mode at the part-5 test), and
+* res_cm_mv, legs_cm_mv and vf_cm_mv (the legs' common mode and v_F at the part-5 test), and
 *   residual_mv  the largest of the parts 2..5 and of the held code's own bound at 25 C
 *   before_mv    the larger of before_e_mv, before_o_mv
-* A balance point beyond the searched windows or the trim's range prints 99 for its part, so the row fails.
+* A balance beyond the searched windows or the trim's range prints 99 for its part, so the row fails.
+* Cost: 22 transients a run (about 38 ns simulated), 53 s of CPU on this machine under a load of 13..19;
+* signoff runs the samples side by side (-j).
 * Run: make (CORNER=tt|ss|ff, SAMPLES=30) in this folder, or
 *      signoff sim signoff/coir.toml offset --corner tt --samples 30
 

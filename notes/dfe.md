@@ -50,6 +50,52 @@ pending rows (signoff/pending). Figures are `signoff sim signoff/coir.toml BENCH
   dfe-contract); until it is met the step at ss reaches 26..152 mV (wt 1..7) at the next edge, and more
   (about 1.4 x at the other latch's aperture, scratch) as the dump ends.
 
+### dfeamp: the last test bit missed its +30 mV margin (bench, first run)
+- Symptom: `signoff sim ... dfeamp --corner tt`, first version: T4 (+30 mV right after a 0) read -15.6 mV
+  of margin and decided 0, T3 -51 mV instead of -30 mV.
+- Cause: the test bits' DQ levels were set from two runs with each test's margin linear in its own level
+  alone; T3's level, moved from a full 0 to a marginal one, changed the amplifier's tail under T4 (and
+  the decisions before T3 changed T3's start).
+- Fix: a second setting pass from the margins of the run with the first levels (a Newton step with the
+  same slopes); the bench then reads the run with those levels, and the clocks-held run for the kick.
+
+### offset: ngspice took `$kb[pwl]` for an index of the variable kb (bench, first run)
+- Symptom: every code searched to 31 (both latches decided 1 at every code) in a scratch run of the offset
+  deck.
+- Cause: `alter @Ve$kb[pwl]` expands `$kb[pwl]` as the variable kb indexed by "pwl", so no source changed.
+- Fix: `set src = "@Ve{$kb}[pwl]"` then `alter $src = ...`.
+
+### offset: 131 s of CPU a run (bench, first runs)
+- Symptom: one sample took 84..131 s of CPU (scratch, tt, load 13..19 on 8 cores) against about 40 s.
+- Cause: 30 transients, each with its own operating point (about 1.1..1.7 s with gmin stepping), a
+  gallop that spent 4 transients a condition, and a part-5 search that began at the held code rather than
+  where v_F puts the balance.
+- Fix: windows of 8 codes bisected in 3 transients (extended only when the balance is at an edge), part
+  5 starting from the expected v_F: 22 transients, 53 s of CPU under the same load. Still over 40 s on
+  this machine; not lower without fewer parts.
+
+### offset: 13 of 30 samples over 12 mV at tt, most with the port on the legs (not fixed)
+- Symptom: `signoff sim signoff/coir.toml offset --corner tt --samples 30` (2026-12-20, 14:58..15:36):
+  residual_mv 4.76..30.0 mV, 13 samples over 12 mV; by part, samples over 12 mV and the largest: legs at
+  their running common mode (res_cm_mv) 12, 30.0 mV; -40 C (res_cold_mv) 4, 14.3; supply up 1, 14.3; first
+  preamble decision (res_preamble_mv) 2, 14.3; 105 C 0, 11.9; supply down 0, 11.9. before_mv 9.5..59.5 mV
+  (held codes -23..24, sigma about 10 codes).
+- Cause (as far as read): the code is searched with fb_en = 0, the port tied to vss through 30 ohm; in
+  use the port sits on the legs (0.92 pF each, at rest at the first preamble decision and some 95 mV up
+  at the aperture when running). Each decision's x-node charge then lifts the legs during the decision,
+  each side by its own charge, so the latch's mismatch acts through a different source impedance and
+  level than when it was trimmed: the offset moves by up to some 15 mV in samples with small codes (6:
+  code 1, 16.2 mV) and more with large ones (11: code 22, 30 mV). The capacitive trim's step goes as
+  I / gm, so a large code also moves with temperature (14.3 mV at -40 C for codes 17 and -23). The
+  part-5 test decision follows decisions forced with codes -31 / +31, which a running lane does not
+  make, so part of res_cm_mv may be that history; not separated yet.
+- Fix (proposed, not made: the cell was frozen at 16:05 for the lane): search the trim with the port on
+  the legs and the latches running, as they run in the lane: wt = 0 opening the dump paths but leaving the
+  port on the legs (fb_en alone choosing the port), and the search made with fb_en = 1, wt = 0, cal = 1, so
+  that the legs sit at their running common mode while each latch decides (R7 still holds: nothing is
+  dumped); and a smaller raw offset (sigma about 24 mV at the sampler input now, the trim's range 57..69
+  mV) so that the codes, and what temperature does to them, stay small.
+
 ## Review lines (docs/review.md)
 
 | finding | test | result | run |
