@@ -7,3 +7,9 @@ SAMPLES ?= 30
 .PHONY: sim
 sim:
 	cd ../.. && signoff sim signoff/coir.toml offset --corner $(CORNER) --samples $(SAMPLES)
+
+# the per-sample plot of a finished run (OUT as given to signoff's --out)
+OUT ?= build/signoff/coir.sim.offset
+.PHONY: plot
+plot:
+	cd ../.. && python3 benches/offset/plot_offset.py $(OUT) $(CORNER) benches/offset/offset_$(CORNER).png
