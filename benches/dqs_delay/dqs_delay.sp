@@ -1,8 +1,11 @@
 * dqs_delay bench: both edges' delay at every one of the 128 codes of cells/dqs_delay.sp, with an 800 MHz strobe
-* driven as dqs_gate drives it and the output loaded as in the lane; supply current; the R9 supply step.
+* driven as dqs_gate drives it, the output loaded as in the lane and the bias from rx_bias itself (its
+* ibias_dly, whose spread over the corners sets the line's: a flat 20 uA stand-in hid it until the third cut);
+* supply current; the R9 supply step.
 * Prints (figures, one a line):
-*   delay_min_ps     in to out at code 0, rising edge (docs/interfaces.md allots 80 ps at tt)
-*   range_ps         code 127 less code 0, rising edge (aim >= 500 at ff)
+*   delay_min_ps     in to out at code 0, rising edge
+*   range_ps         code 127 less code 0, rising edge (the reach: >= 705 ps, one UI plus 80 ps of drift, at
+*                    every corner; the lane review's L3)
 *   step_max_ps      largest step between adjacent codes, rising or falling edge (<= 8 at ss)
 *   step_min_ps      smallest such step (the monotonic margin)
 *   monotonic        1 if every step of both edges is positive
@@ -10,7 +13,8 @@
 *                    less (fall - rise delay) at code 0|, signed (<= 10); the high time of out is the
 *                    input's plus (fall - rise delay)
 *   dcd0_ps          fall less rise delay at code 0 (the fixed part, which the path's other blocks see too)
-*   d_delay_dvdd_ps  code-64 rising-edge delay with vdd 60 mV (5%) higher, less at nominal (R9)
+*   d_delay_dvdd_ps  code-64 rising-edge delay with vdd 60 mV (5%) higher, less at nominal (R9); rx_bias
+*                    takes the step too
 *   idd_ua           average supply current of the cell at code 127 (steady 800 MHz strobe)
 *   idd64_ua         the same at code 64 (dqs_gate + dqs_delay <= 0.7 mW at tt; aim for this cell 0.5 mW)
 *   first_ps         largest |first rising edge's delay after idle - steady delay| over the codes (the
@@ -21,7 +25,8 @@
 * Run: make (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml dqsdelay --corner tt
 
 **** Include
-* (signoff supplies the kit's models, the corner's temperature, .param vdd and cells/dqs_delay.sp)
+* (signoff supplies the kit's models, the corner's temperature, .param vdd, cells/dqs_delay.sp and
+* cells/rx_bias.sp)
 
 **** Options
 * no listing of the initial transient solution; gear keeps the 10 ps steps quiet on the slow ramps
@@ -39,8 +44,12 @@
 Vdd vdd 0 {vdd+dv}
 * the stimulus's own supply, so that idd counts the cell alone; it takes the step too
 Vdrv vdrv 0 {vdd+dv}
-* rx_bias.ibias_dly stand-in: 20 uA sourced into the cell's diode, flat (docs/interfaces.md)
-Ib 0 ibias dc 20u
+* the bias: rx_bias on its own supply (so that idd counts the delay line alone), its ibias_dly into the cell's
+* diode; its other two outputs into 25 kohm
+Vbias vbias 0 {vdd+dv}
+Xb ib_amp ib_dqs ibias en vbias 0 rx_bias
+Rba ib_amp 0 25k
+Rbd ib_dqs 0 25k
 Ven en 0 {vdd+dv}
 * the gated strobe as dqs_gate drives it: an 800 MHz clock with 40 ps edges through dqs_gate's output stage
 * (a 0.6/1.2 um inverter, then its 1.2/2.4 um output inverter), so the cell sees a real CMOS edge and loads it.
