@@ -38,12 +38,15 @@ Prints (name = number, at the corner and temperature of the run):
   dly_reach_ps        max less min
   strobe_edges_lost   reads (of the three codes' and the two supply runs') that lost or added a clk_e edge
   dq_cross_ps, dq_cross_spread_ps, dq_centre_ps, aperture_ps
+  dq_pulse_peak_ps    the single-bit pulse's peak at the amplifier (the lane chooses its sampling instant
+                      within 0.4 UI of it), a cross-check of dq_centre_ps
   target_ps           target(m) for the chosen m;  edge_ui  m
   slack_lo_ps, slack_hi_ps, reach_ok
   strobe_step_up_ps, strobe_step_down_ps, dq_step_up_ps, dq_step_down_ps
   supply_step_up_ps, supply_step_down_ps       (strobe less DQ) at +5% and -5%, less at nominal
   supply_budget_ok    1 when both are within the timing budget's 20 ps (architecture.md)
-It exits non-zero when a simulation did not run or a figure could not be measured.
+It exits non-zero when a simulation did not run, or when the path lost or added a strobe edge at an end of
+dqs_delay's range (after printing every figure it could measure).
 """
 
 import os
@@ -66,6 +69,9 @@ BUDGET = 20e-12         # s, the timing budget's item for a 5% supply step (arch
 DSK = 32                # deskew code: the middle, as the lane holds it for the byte's centring
 CODES = (0, 64, 127)    # dqs_delay codes of the nominal run
 STEP_CODE = 64          # dqs_delay code of the supply runs
+# COIR_STROBE_SUPPLY=0 leaves the four supply runs out (for hand-run drift sweeps with --at temp=...; the
+# sign-off's run always makes them)
+SUPPLY = os.environ.get("COIR_STROBE_SUPPLY", "1") != "0"
 
 
 def out(name, value, fmt="{:.4g}"):
@@ -263,15 +269,21 @@ def main():
         with ThreadPoolExecutor(max_workers=6) as pool:
             f_s0 = pool.submit(strobe_run, c, "strobe_nom", CODES, 1.0)
             f_q0 = pool.submit(dq_run, c, "dq_nom", 1.0)
-            f_sp = pool.submit(strobe_run, c, "strobe_up", (STEP_CODE,), 1.05)
-            f_sm = pool.submit(strobe_run, c, "strobe_dn", (STEP_CODE,), 0.95)
-            f_qp = pool.submit(dq_run, c, "dq_up", 1.05)
-            f_qm = pool.submit(dq_run, c, "dq_dn", 0.95)
+            if SUPPLY:
+                f_sp = pool.submit(strobe_run, c, "strobe_up", (STEP_CODE,), 1.05)
+                f_sm = pool.submit(strobe_run, c, "strobe_dn", (STEP_CODE,), 0.95)
+                f_qp = pool.submit(dq_run, c, "dq_up", 1.05)
+                f_qm = pool.submit(dq_run, c, "dq_dn", 0.95)
+            f_pk = pool.submit(L.measure_pulse, c, L.default_codes())
             q0, spread, vcm = f_q0.result()
             f_ap = pool.submit(L.measure_aperture, c, vcm)
-            s0, sp, sm = f_s0.result(), f_sp.result(), f_sm.result()
-            qp, qm = f_qp.result()[0], f_qm.result()[0]
+            s0 = f_s0.result()
+            sp, sm, qp, qm = {}, {}, None, None
+            if SUPPLY:
+                sp, sm = f_sp.result(), f_sm.result()
+                qp, qm = f_qp.result()[0], f_qm.result()[0]
             aperture, _ = f_ap.result()
+            tp, pp, _, _ = f_pk.result()
     except SimError as e:
         print(f"strobe: a simulation did not run: {e}", file=sys.stderr, flush=True)
         return 1
@@ -283,29 +295,40 @@ def main():
     centre = q0 + UI / 2
     out("dq_centre_ps", centre * 1e12)
     out("aperture_ps", aperture * 1e12)
-    if s0[CODES[0]] is None or s0[CODES[-1]] is None:
-        print("strobe: the strobe path lost edges at an end of dqs_delay's range", file=sys.stderr, flush=True)
-        return 1
-    d_min, d_max = s0[CODES[0]], s0[CODES[-1]]
-    out("strobe_delay_min_ps", d_min * 1e12)
+    # a cross-check against the lane's way: the single-bit pulse's peak (benches/lane/lane.py, measure_pulse),
+    # near which the lane chooses its sampling instant
+    out("dq_pulse_peak_ps", float(tp[int(np.argmax(pp))]) * 1e12)
+    ends_ok = s0[CODES[0]] is not None and s0[CODES[-1]] is not None
+    if not ends_ok:
+        print("# the strobe path lost or added an edge at an end of dqs_delay's range: no reach figures",
+              flush=True)
+        out("reach_ok", 0, "{:d}")
+    else:
+        d_min, d_max = s0[CODES[0]], s0[CODES[-1]]
+        out("strobe_delay_min_ps", d_min * 1e12)
+        out("strobe_delay_max_ps", d_max * 1e12)
+        out("dly_reach_ps", (d_max - d_min) * 1e12)
     if s0[STEP_CODE] is not None:
         out("strobe_delay_mid_ps", s0[STEP_CODE] * 1e12)
-    out("strobe_delay_max_ps", d_max * 1e12)
-    out("dly_reach_ps", (d_max - d_min) * 1e12)
-    best = None
-    for m in range(0, 6):
-        tgt = centre + m * UI - aperture
-        lo = tgt - DRIFT - d_min
-        hi = d_max - tgt - DRIFT
-        if best is None or min(lo, hi) > min(best[2], best[3]):
-            best = (m, tgt, lo, hi)
-    m, tgt, lo, hi = best
-    out("edge_ui", m, "{:d}")
-    out("target_ps", tgt * 1e12)
-    out("slack_lo_ps", lo * 1e12)
-    out("slack_hi_ps", hi * 1e12)
-    out("reach_ok", int(lo >= 0 and hi >= 0), "{:d}")
+    if ends_ok:
+        best = None
+        for m in range(0, 6):
+            tgt = centre + m * UI - aperture
+            lo = tgt - DRIFT - d_min
+            hi = d_max - tgt - DRIFT
+            if best is None or min(lo, hi) > min(best[2], best[3]):
+                best = (m, tgt, lo, hi)
+        m, tgt, lo, hi = best
+        out("edge_ui", m, "{:d}")
+        out("target_ps", tgt * 1e12)
+        out("slack_lo_ps", lo * 1e12)
+        out("slack_hi_ps", hi * 1e12)
+        out("reach_ok", int(lo >= 0 and hi >= 0), "{:d}")
+    rc = 0 if ends_ok else 1
 
+    if not SUPPLY:
+        print("# supply runs left out (COIR_STROBE_SUPPLY=0)", flush=True)
+        return rc
     if s0[STEP_CODE] is None or sp[STEP_CODE] is None or sm[STEP_CODE] is None:
         print("strobe: the strobe path lost edges in a supply run", file=sys.stderr, flush=True)
         return 1
@@ -318,7 +341,9 @@ def main():
     out("supply_step_up_ps", up * 1e12)
     out("supply_step_down_ps", dn * 1e12)
     out("supply_budget_ok", int(abs(up) <= BUDGET and abs(dn) <= BUDGET), "{:d}")
-    return 0
+    if rc:
+        print("strobe: the strobe path lost edges at an end of dqs_delay's range", file=sys.stderr, flush=True)
+    return rc
 
 
 if __name__ == "__main__":
