@@ -70,9 +70,10 @@
 * code 127 is near what it can finish in 625 ps (x11 sources lost the first edge after idle).
 * Not met in the strobe path: at ss the line at code 127 swallowed the preamble's first pulse (10 clk_e
 * edges of 11 at the samplers; `signoff sim signoff/coir.toml strobe --corner ss`, 2026-12-20), though its
-* own bench's driver (40 ps edges through two inverters) passes it 62 ps late: dqs_gate's output after idle
-* (dqs_rx's slower first edge) leaves the first high phase shorter than a stage's delay at code 127. More
-* current (x13) or six stages would shorten a stage's share; not tried (the cells froze at 16:05).
+* own bench's driver (40 ps edges through two inverters) passes it 62 ps late. The path's first pulse was
+* not probed; the likely cause is a first high phase (dqs_gate's output after idle) shorter than what a
+* stage at code 127 needs at ss. More current (x13) or six stages would shorten a stage's share; not tried
+* (the cells froze at 16:05).
 * dcd (the duty-cycle change over the codes, +11 ps) is 1 to 2 ps over its 10 ps at every corner; power
 * (768 uA at code 64, 0.92 mW at tt) is over the 0.7 mW allotted to dqs_gate and dqs_delay together;
 * first_ps at ss, code 127 (62 ps) is over 20 ps as in the second cut (141 ps there).
