@@ -46,6 +46,19 @@ hand-run ngspice decks under build/scr (not committed) on the same kit and corne
 - Fix: 5.5/3.25 um (S1, S3) and 8.5/1.75 um (S2, S4): 0 ps at ss, code 127 (scratch v4m).
 - Run: scratch build/scr/dly3.tpl at ss, 2026-12-20.
 
+### strobe path: the four-stage line swallows the preamble's first pulse at ss, code 127
+- Symptom: `signoff sim signoff/coir.toml strobe --corner ss` (2026-12-20): at dqs_delay 127 the samplers'
+  clk_e had 10 edges of 11; the first came 4440 ps after the preamble's f1 at the far end against about
+  3190 ps for the data edges that followed, so the preamble's first pulse was lost. Codes 0 and 64 kept
+  every edge. The dqs_delay bench at ss passes code 127 with its first edge 62 ps late (first_ps).
+- Cause: not probed. Likely the first high phase out of dqs_gate after idle is shorter than a stage at
+  code 127 needs at ss (each stage takes about 210 ps at code 0 and 240 ps more at code 127, near the
+  half period); the bench's stand-in driver gives a full 625 ps first pulse.
+- Fix: not made (the cells froze at 16:05). Candidates: sources x13 (about 8 % less range: ss 890 ps,
+  ff 600 ps), or six stages (three anti-phase pairs; about 300 ps more at code 0 at tt).
+- Run: `signoff sim signoff/coir.toml strobe --corner ss`, 2026-12-20 (its raw files read again by hand for
+  the figures below, since that run's script stopped at the lost edge before printing them).
+
 ### strobe deck: an isolated DQ bit does not cross before the DFE; the front end's .op at -40 C
 - Symptom: the first strobe deck stopped at tt: "dq_nom: transition 14 has 0 crossings near its expected
   time"; at -40 C its VREF operating point ran for minutes (gmin and source stepping failed, transient op).
@@ -57,8 +70,16 @@ hand-run ngspice decks under build/scr (not committed) on the same kit and corne
 
 ## Review lines (for docs/review.md)
 
-RESULTS
+| finding | test | result | run |
+|---|---|---|---|
+| L3 the strobe path cannot reach its target over corners and drift | `signoff sim signoff/coir.toml strobe --corner C` (benches/strobe/strobe.py): path from the DRAM's edge to the dfe's clk_e at dqs_delay 0 / 64 / 127 (deskew 32, real dfe and deser2to8 loads), target = DQ crossing + UI/2 + m UI - aperture, slack at each end with 40 ps of drift each way; `--at temp=-40`, `--at temp=105` at tt; dqs_delay bench (now on rx_bias) at tt, ss, ff | partly met. dqs_delay third cut (four stages, ibias_dly = Vgs/R): line range 812 / 957 / 650 ps, largest step 8.2 / 9.9 / 6.7 ps, monotonic (tt / ss / ff); path 1862..2688 ps at tt (reach 826, m = 2, slack 642 / 104 ps, reach_ok 1), 1569..2232 at ff (reach 663, m = 1, slack 270 / 313, reach_ok 1), 2301 / 2821 at ss codes 0 / 64 but code 127 swallows the preamble's first pulse (reach_ok 0; about 3270 ps steady, reach about 970). Not met: reach 650 ps at ff against 705 ps (1 UI + 80), 9.9 ps steps at ss against 8, the lost first edge at ss, code 127. Second cut for comparison (run lane_d): 1584..2147 / 1971..2364 (edges lost at 96, 127) / 1334..1784 ps. DRIFT | `signoff sim ... strobe`, 2026-12-20, tt / ss / ff; `signoff sim ... dqsdelay`, 2026-12-20 |
+| L4 a 5% supply step moves the strobe path by more than the budget | the same bench: the strobe path and the DQ path (driver, channel, pad, rx_amp) with every core supply at 1.05 and 0.95 of the corner's, dqs_delay 64 | not met: strobe path less DQ path -110.6 / +137.5 ps at tt, -158 / +198 ps at ss, -78.3 / +94.0 ps at ff (+5 % / -5 %); the DQ path moves -3.0 / +4.2 ps at tt. The budget's 20 ps item must carry the measured figure until the strobe path's supply is regulated or replica-biased (a later repair). The third cut's bias made the line's current nearly supply-flat (0.15 %/%, from about 1), but four stages put more gates in the path; dqs_delay alone moves -51.9 / -77.5 / -32.2 ps at code 64 for +60 mV | `signoff sim ... strobe`, 2026-12-20 (ss figures read from that run's raw files: its script stopped at the lost edge before printing them; the rerun with the fixed script is SSRERUN) |
+| second review case 1 (planted) | tests/faults/case1_ofs_release.patch: dqs_gate releases ofs_en as the gate opens; [[fault]] case1_ofs_release aimed at review2_case1_false_edges | caught: dqsgate at tt gives false_edges 1 (and edges_bl0 10) with the patch, 0 (and 11) without | `signoff sim ... dqsgate --corner tt` on a patched copy and on the worktree, 2026-12-20 |
 
 ## Pending rows proposed (for signoff/pending)
 
-PENDING
+strobe-reach      (replaces the row of that name) the strobe path's reach is not met: dqs_delay's third cut reaches 650 ps at ff (705 asked: 1 UI + 80 ps) with 9.9 ps steps at ss (8 asked), and at ss the path loses the preamble's first pulse at dqs_delay 127 (`signoff sim signoff/coir.toml strobe --corner C` and `... dqsdelay --corner C`, 2026-12-20). The line's ss/ff spread (1.47) is cmim's +-10 % plus the bias's temperature coefficient that the drift needs; a tCK-referenced current or MOS-capacitor units are the repair. The lane review's L3
+coir:spec:review_l3_reach  reach_ok 0 at ss (the lost first edge at dqs_delay 127); 1 at tt and ff, where the path's reach (826, 663 ps) holds the target with 104 and 270 ps of least slack (`signoff sim ... strobe`, 2026-12-20)
+coir:spec:review_l4_supply_up  the strobe path less the DQ path moves -110.6 / -158 / -78.3 ps for VDD +5 % (tt / ss / ff) against 20 ps; the budget carries the measured figure until the strobe path's supply is regulated (the lane review's L4)
+coir:spec:review_l4_supply_down  +137.5 / +198 / +94.0 ps for VDD -5 % (tt / ss / ff) against 20 ps; as above
+dqs-delay-contract  dqs_delay's third cut misses the duty-cycle change (+11.0 / +11.6 / +11.8 ps against 10), power (768 uA at code 64, 0.92 mW at tt with dqs_gate's 0.14 mW against 0.7 mW) and the first edge after idle at ss (62 ps against 20), `signoff sim ... dqsdelay`, 2026-12-20
