@@ -1,14 +1,22 @@
 * deser2to8: one DQ bit's 2:8 deserialiser of COIR, on the bit's own clocks (clk_e, clk_o from deskew).
 *
 * de is the clk_e latch's NRZ decision (even bits), do the clk_o latch's (odd bits). A word is the 8 bits
-* taken from the clk_e edge of the strobe's rising edge on which sclk rose (b0, sent first) to the clk_o edge
-* three strobe periods later (b7). Out: q7 = b0 ... q0 = b7, held for 5 ns; wr, one pulse a word.
+* taken from the clk_e edge of the burst's second falling strobe edge (f2, b0, sent first) and every fourth
+* clk_e edge after it, to the clk_o edge three strobe periods later (b7). Out: q7 = b0 ... q0 = b7, held
+* for 5 ns; wr, one pulse a word. rst (asynchronous, active high, the logic's reset that clk_div takes too)
+* is high in the gap between bursts and is released in the gap, while the clocks are still.
 *
 * How it works, and how its two banks are used:
-* - Framing: four flip-flops clocked about 160 ps after each clk_e rising edge (cf) shift in samples of sclk
-*   (through a two-inverter buffer, sd). Over a word they read P,Q,R,S = 1001, 1100, 0110, 0011 after the edges
-*   taking b0, b2, b4, b6. A preamble reads 0000 (after the idle clear, below) or, after a short gap,
-*   0100 and 0010: none of them is a word's state, so the preamble loads nothing.
+* - Framing, in the bit's own clock domain (design-review.md, L5): a two-flop Johnson counter (P, Q) with two
+*   more flops (R, S) shifting Q, all clocked about 160 ps after each clk_e rising edge (cf), counts this
+*   bit's own clk_e edges from the burst's first. rst holds a release flop's output rq low, and rq holds
+*   the counter at P,Q,R,S = 0100; the burst's first clk_o rising edge (the strobe's r1) clocks rq to 1, so
+*   the counter leaves 0100 on f1 (the preamble's first falling edge) for 0010, and reads 1001, 1100, 0110,
+*   0011 after the edges taking b0, b2, b4, b6 (f2, f3, f4, f5), and so on every four edges. Neither 0100
+*   nor 0010 is a word's state, so the preamble loads nothing. Framing is thus fixed per burst and is the
+*   same at every deskew code and corner: no sample of sclk is taken. (The first cut sampled sclk, made
+*   from the strobe before deskew, on cf: its window was what the deskew's range left of the strobe period,
+*   and it closed at ss; docs/design-notes.md, "deser2to8: framing slipped with the deskew's range".)
 * - Bank 1, capture (written in place): each capture flop is written once a word, at its own bit's position,
 *   by clk_o gated with the state. The gate pulse G1 (clk_o high while the state reads 1001) takes b0 from de
 *   on its rising edge and b1 from do on its falling edge (= the next clk_e edge); G3 and G5 likewise take
@@ -22,27 +30,17 @@
 *   word's load, 5 ns later.
 * - wr is ld delayed by about 420 ps: it rises about 240 ps after q has settled, is as wide as clk_o's high
 *   phase (about 650 ps), and falls about 4 ns before q next changes.
-* - Framing window: each framing sample must fall clear of sd's edges. With the deskew's delay D (clk_in to
-*   clk_e) a sample lands about D + 100 ps (tt) after the sclk edge it follows, so D from about -100 to
-*   1150 ps at tt keeps it clear. The second-cut deskew gives D = 0.20..0.70 ns at tt, 0.15..0.51 at ff,
-*   0.27..0.99 at ss (with this bench's 30 fF loads), so no replica delay is needed on sclk (the first cut's
-*   eight stages, about 540 ps, matched the first deskew's 0.5 ns fixed delay and went with it).
-*   Least distance from a sample to the sd edge before it (code 0; the side that clk_div's clock-to-sclk
-*   delay eats): 219 ps at ff, 297 at tt, 417 at ss; to the edge after it (code 63): 101 ps at ss, 435 at
-*   tt, 660 at ff (benches/deser2to8 prints both). So clk_div's clock-to-sclk delay may be up to about
-*   140 ps at ff (220 at tt, 340 at ss) with 75 ps left; the bench's run with 150 ps keeps 68 ps at ff.
-*   Moving the samples later by x ps (tt) would give the fast corner 0.7x more room and take 1.4x from the
-*   slow corner's 101 ps; at ss the two distances add up to what the deskew's 716 ps range leaves of the
-*   1.25 ns period, so the window cannot be wider there.
-* - Idle clear: when clk_e has stopped for a few ns (3.7 ns at tt, 2.3 at ff, 6.3 at ss) the framing flops
-*   are cleared. That is the state a postamble leaves anyway; it matters at power-up, where it keeps the
-*   first preamble from looking like a word's end. After a burst with no postamble it also ends wr.
+* - Release: rq rises about 200 ps (tt) after the first clk_o edge and the counter's first clock comes half a
+*   strobe period plus cf's delay after that edge, so the release has about 550 ps at tt (printed by the
+*   bench as release_ns). rst may rise again as soon as the last word's gate pulse G7 has risen: the load
+*   and wr run from G7 alone; while rst is high the postamble's edges move nothing.
 *
-* Designed to: words loaded on the bit's own clocks, the last word with no edge after the postamble; q
-* stable for >= 4 ns of each 5 ns sclk period; wr >= 300 ps wide, rising after q has settled and falling
-* >= 1 ns before q changes; <= 0.2 mW at tt (1.6 Gb/s). Bench: benches/deser2to8/deser.sp prints
-* words_ok, words_sent, last_word_ok, q_stable_min_ns, q_change_early_ns, q_change_late_ns, wr_margin_ns,
-* the framing margins (frame_early_ns, frame_late_ns, frame_lag_ns) and more.
+* Designed to: words loaded on the bit's own clocks, framed alike at every deskew code and corner, the last
+* word with no edge after the postamble; q stable for >= 4 ns of each 5 ns sclk period; wr >= 300 ps wide,
+* rising after q has settled and falling >= 1 ns before q changes; <= 0.2 mW at tt (1.6 Gb/s).
+* Bench: benches/deser2to8/deser.sp (the real deskew, dfe and clk_div around it) prints frame_ok_d0,
+* frame_ok_d63, misframed_d0, misframed_d63, words_ok, last_word_ok, q_stable_min_ns, q_change_early_ns,
+* q_change_late_ns, wr_margin_ns, release_ns and more.
 *
 * Helper cells below are private to this block (prefix deser2to8_).
 
@@ -78,33 +76,72 @@ XMqn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMqp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends deser2to8_dff
 
-* the same flip-flop with an asynchronous clear (clrb low forces q = 0): a PMOS (0.3 um, stronger than the
-* 0.15 um slave feedback) pulls the slave node s high; the master needs no clear, because the clear acts
-* only while the clocks are stopped and cf is low, when the master follows its input
-.subckt deser2to8_dffc d ck clrb q qb vdd vss
+* the framing flops: the same master-slave flop with an asynchronous reset (r = 1, rb = 0: q = 0) that acts
+* on master and slave, whichever the clock's level (in the lane clk_e rests high in the gap, so cf does and
+* the slaves are open then). The master's output stage is a NAND with rb, the slave's a NOR with r, so the
+* forced state is the one each stage stores and nothing moves on release. NAND: series NMOS 0.6 um (two in
+* series pull down like the 0.3 um inverter), PMOS 0.3 um; NOR: series PMOS 1.2 um, NMOS 0.3 um
+.subckt deser2to8_dffr d ck r rb q qb vdd vss
 XMcn ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMcp ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* master input gate, open while ck is low (0.3/0.3)
 XMt1n d ckb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt1p d ck m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMm1n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMm1p mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* master: mb = NAND(m, rb); weak feedback inverter (minimum) through a gate open while ck is high
+XMm1n mb m mn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMm1r mn rb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMm1p mb m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMm1q mb rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMm2n mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMm2p mf mb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMt2n mf ck m vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMt2p mf ckb m vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* slave input gate, open while ck is high (0.3/0.3)
 XMt3n mb ck s vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMt3p mb ckb s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* slave: q = NOR(s, r); weak feedback through a gate open while ck is low
 XMs1n q s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMs1p q s vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMs1r q r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMs1p q s sp vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMs1q sp r vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMs2n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMs2p sf q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMt4n sf ckb s vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMt4p sf ck s vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* complement output (minimum, drives one decode gate input or the next flop)
 XMqn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMqp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* clear
-XMclr s clrb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-.ends deser2to8_dffc
+.ends deser2to8_dffr
+
+* the same flop with an asynchronous set (s = 1, sb = 0: q = 1): master NOR with s, slave NAND with sb
+.subckt deser2to8_dffs d ck s sb q qb vdd vss
+XMcn ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMcp ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt1n d ckb m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt1p d ck m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* master: mb = NOR(m, s)
+XMm1n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMm1s mb s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMm1p mb m mp vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMm1q mp s vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMm2n mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMm2p mf mb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMt2n mf ck m vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt2p mf ckb m vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMt3n mb ck sl vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt3p mb ckb sl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* slave: q = NAND(sl, sb)
+XMs1n q sl sn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMs1s sn sb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMs1p q sl vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMs1q q sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMs2n sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMs2p sf q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMt4n sf ckb sl vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMt4p sf ck sl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMqn qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMqp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+.ends deser2to8_dffs
 
 * inverter, given sizes
 .subckt deser2to8_inv a y vdd vss wn=0.3u wp=0.6u
@@ -144,7 +181,7 @@ XC1 y vss cap_cmim w=1.14u l=1.14u
 XC2 y vss cap_cmim w=1.14u l=1.14u
 .ends deser2to8_dly
 
-.subckt deser2to8 de do clk_e clk_o sclk q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss
+.subckt deser2to8 de do clk_e clk_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss
 *
 * clock inputs: clk_o through two small inverters (co) for the gates; clk_e through four (cf, about 160 ps
 * at tt), so that the framing state changes well after clk_o has fallen (no runt at the gates)
@@ -155,36 +192,24 @@ Xcf2 cf1 cf2 vdd vss deser2to8_inv wn=0.3u wp=0.6u
 Xcf3 cf2 cf3 vdd vss deser2to8_inv wn=0.3u wp=0.6u
 Xcf4 cf3 cf vdd vss deser2to8_inv wn=0.6u wp=1.2u
 *
-* sclk input buffer: two small inverters (0.3/0.6, then 0.3/0.6) give sd, a clean copy of sclk about 50 ps
-* later at tt, and keep the framing flop's input gate off the byte's sclk net
-Xs1 sclk sb vdd vss deser2to8_inv wn=0.3u wp=0.6u
-Xs2 sb sd vdd vss deser2to8_inv wn=0.3u wp=0.6u
+* release: rst holds rq low (rstb through a minimum inverter); the first clk_o rising edge of a burst (co)
+* clocks a 1 in. rst is released in the gap, while co is low and steady, so the release flop's master
+* already holds the 1 and rq rises one clock-to-output after that edge
+Xrb rst rstb vdd vss deser2to8_inv wn=0.3u wp=0.6u
+Xrel vdd co rst rstb rq rqb vdd vss deser2to8_dffr
 *
-* idle clear: each clk_e high phase charges node act through a PMOS (0.5 um, about 100 ps); a long NMOS
-* (0.15/10 um, a few uA) discharges it, so that act falls below the inverter's threshold only when clk_e
-* has stopped for several ns (about 4 ns at tt, never within one 1.25 ns period at ff); then clrb clears
-* the framing flops. The cleared state is the one a postamble leaves anyway, so a clear in a short gap
-* changes nothing, and at power-up (act = 0) it gives the first burst the right state.
-XMa1 act cf1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMa2 act vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
-* act's capacitance: four cap_cmim unit cells (about 8.5 fF) set the decay time with the NMOS
-XCa1 act vss cap_cmim w=1.14u l=1.14u
-XCa2 act vss cap_cmim w=1.14u l=1.14u
-XCa3 act vss cap_cmim w=1.14u l=1.14u
-XCa4 act vss cap_cmim w=1.14u l=1.14u
-Xa3 act actb vdd vss deser2to8_inv wn=0.3u wp=0.3u
-Xa4 actb clrb vdd vss deser2to8_inv wn=0.3u wp=0.6u
+* framing counter on cf, held at P,Q,R,S = 0100 while rq = 0: P <- not Q, Q <- P (a Johnson counter, four
+* states a word), R <- Q, S <- R
+Xfp fqb cf rqb rq fp fpb vdd vss deser2to8_dffr
+Xfq fp cf rqb rq fq fqb vdd vss deser2to8_dffs
+Xfr fq cf rqb rq fr frb vdd vss deser2to8_dffr
+Xfs fr cf rqb rq fs fsb vdd vss deser2to8_dffr
 *
-* framing: P <- sd, Q <- P, R <- Q, S <- R on cf, all cleared while idle
-Xfp sd cf clrb fp fpb vdd vss deser2to8_dffc
-Xfq fp cf clrb fq fqb vdd vss deser2to8_dffc
-Xfr fq cf clrb fr frb vdd vss deser2to8_dffc
-Xfs fr cf clrb fs fsb vdd vss deser2to8_dffc
-*
-* gate pulses: gNb = NAND(co, state); gN = its inverse (0.3/0.6, drives one or two flop clocks)
+* gate pulses: gNb = NAND(co, state); gN = its inverse (0.3/0.6, drives one or two flop clocks). G5 also
+* needs R = 1, so that the held state 0100 opens no gate
 Xg1 co fp fqb g1b vdd vss deser2to8_nand3
 Xg3 co fp fq g3b vdd vss deser2to8_nand3
-Xg5 co fpb fq g5b vdd vss deser2to8_nand3
+Xg5 co fpb fq fr g5b vdd vss deser2to8_nand4
 Xg7 co fpb fqb fs g7b vdd vss deser2to8_nand4
 Xi1 g1b g1 vdd vss deser2to8_inv wn=0.3u wp=0.6u
 Xi3 g3b g3 vdd vss deser2to8_inv wn=0.3u wp=0.6u

@@ -5,7 +5,8 @@
 * rst is high at the start, released 3 ns before burst A, and pulsed high for 3 ns in the gap, released
 * 2 ns before burst B (in is low then).
 * `in` is driven as dqs_delay's output stage drives it in the lane (5/10 um from a 3/6 um stage, on its
-* own supply) and carries the lane's clk_out load; sclk carries the lane's 160 fF and one deser2to8.
+* own supply) and carries the lane's clk_out load; sclk carries the lane's 160 fF (the 2:8s no longer take
+* sclk: they frame on their own clocks, cells/deser2to8.sp, so the 160 fF now overstate the logic's load).
 * Prints:
 *   align_ok        1 if sclk rises exactly on f2, f6, f10 of A and f2, f6, f10, f14, f18 of B (8 rises, each
 *                   0..600 ps after its falling edge of in), falls on f4, f8 of A and f4, f8, f12, f16 of B,
@@ -17,7 +18,7 @@
 * Run: cd ../.. && signoff sim signoff/coir.toml clkdiv --corner tt   (or make CORNER=ss here)
 
 *---- Include ----------------------------------------------------------------------------------
-* signoff supplies the kit models, temperature, .param vdd and the listed cells clk_div and deser2to8.
+* signoff supplies the kit models, temperature, .param vdd and the cell clk_div.
 
 *---- Options ----------------------------------------------------------------------------------
 .option method=gear maxord=2
@@ -48,11 +49,8 @@ XMd1 in sa 0 0 sg13_lv_nmos w=5u l=0.13u ng=2
 XMd2 in sa vdrv vdrv sg13_lv_pmos w=10u l=0.13u ng=5
 Ccko in 0 195f
 X1 in rst sclk vdd 0 clk_div
-* sclk load: the other seven bits' 2:8 inputs and the wire (160 fF, cells/lane.sp) and one deser2to8 (its
-* sclk input buffer; clocks and data held low), on its own supply so that idd is clk_div's alone
+* sclk load: the wire and the inputs it reached in the lane (160 fF, cells/lane.sp)
 Cl sclk 0 160f
-Vdds vdds 0 {vdd}
-Xds 0 0 0 0 sclk q7 q6 q5 q4 q3 q2 q1 q0 wr vdds 0 deser2to8
 
 *---- Control ----------------------------------------------------------------------------------
 .control

@@ -1,105 +1,122 @@
-* deser bench: cells/deser2to8.sp on the bit's own clocks from the transistor deskew (codes 0 and 63), three
-* read bursts with gaps (R3, R11, idle clear), and a run with clk_div's clock-to-sclk delay. Words are read on
-* wr and compared with what was sent.
+* deser bench: cells/deser2to8.sp framing and loading words on the bit's own clocks, as cells/dq_bit.sp
+* wires it: the transistor deskew (codes 0 and 63) drives the 2:8 and one dfe (its two latches' clock
+* inputs, the real load), clk_div makes sclk from the same delayed strobe with the logic's rst, over three
+* read bursts with gaps. Words are read on wr and compared with what was sent (the lane review's L5 test,
+* R3, R11, the second review's case 2). Written by benches/deser2to8/gen_deser.py; edit that, not this.
 *
-* Stimulus (times at the deskew input, the delayed strobe; UI 625 ps, tCK 1.25 ns):
-*   burst A at 3 ns: 2 tCK preamble, 32 data bits (4 words), 1.5 tCK postamble, then the strobe stops low;
-*   burst B at 38 ns (35 ns later, so sclk's 5 ns grid runs on): preamble, 16 bits (2 words), postamble;
-*   burst C at 68 ns, 16.8 ns after B's postamble (the lane's gaps are 14..18 ns): preamble, 2 words, postamble.
-*   Words sent, q7 first: A 0x96 0x5A 0xC3 0x71, B 0x0F 0xE8, C 0xA5 0x3C.
-*   sclk (ideal, as clk_div makes it, delayed by slag): rises on each word's first rising edge and on the
-*   postamble's rise, high 2.5 ns; after a postamble it stays high until rst (30, 55 and 90 ns).
-*   de, do (ideal CMOS, as the dfe's SR latches give them): each decision changes 150..250 ps (a fixed cycle
-*   of 150, 250, 200, 175, 225) after its own clock edge at the deskew output; preamble and postamble decide
-*   0. The deck shifts them by the deskew delay that a first short run measures (dly).
-*   Runs: deskew code 0 and code 63 with slag = 0 (the deskew's whole range at the corner), then code 0 with
-*   slag = 150 ps, clk_div's clock-to-sclk delay, which moves every framing sample towards the edge before
-*   it (code 0 is that side's worst case). The q phase figures come from the two slag = 0 runs.
-* Prints (figures): words_ok words_sent words_read last_word_ok q_stable_min_ns q_change_early_ns
-*   q_change_late_ns wr_margin_ns wr_setup_ns wr_width_ns frame_margin_ns frame_early_ns frame_late_ns
-*   frame_lag_ns dly_min_ns dly_max_ns idd_ua
-*   words_ok        words read on wr (q at the middle of each wr pulse) equal to the word sent, all runs
-*   words_sent      words sent, all runs (8 a run); words_read: wr pulses, all runs
-*   last_word_ok    1 if, in every run, the last word of each burst was read on wr
-*   q_change_early_ns, q_change_late_ns   earliest and latest change of any q after the last sclk rising
-*                   edge, over the slag = 0 runs: the window the logic's SDC states
+* Stimulus (times at the driver's input; the delayed strobe, UI 625 ps, tCK 1.25 ns):
+*   burst A, r1 at 4 ns: 2 tCK preamble r1 f1 r2 f2, 32 bits (two BL16 back to back), postamble r19 f19;
+*   burst B, r1 at 39 ns (35 ns later, so sclk's 5 ns grid runs on), 16 bits; burst C, r1 at 69 ns, 16 bits.
+*   Words sent, q7 first: 0x96 0x5a 0xc3 0x71 0x0f 0xe8 0xa5 0x3c.
+*   rst (as the logic moves it, benches/fixtures/stimulus.py): high at the start, falls 2, 6 and 9 ns before
+*   each r1, rises 1 ns after each postamble's last falling edge.
+*   de, do (ideal CMOS, as the dfe's SR latches give them): bit 2m is taken on f(2+m) by the samplers'
+*   clk_e (deskew's complement output), bit 2m+1 on r(3+m) by clk_o; each decision changes 150..250 ps (a
+*   fixed cycle of 150, 250, 200, 175, 225) after its own clock's edge at the 2:8; preamble and postamble
+*   decide 0. The deck shifts de by the deskew delay (clk_in falling to clk_e rising) and do by clk_in
+*   rising to clk_o rising, which a first short run measures at each code (dly_e, dly_o).
+*   Runs: deskew code 0 and code 63 (the deskew's whole range at the corner).
+* Prints (figures):
+*   frame_ok_d0, frame_ok_d63   1 if at that code every word of every burst was read on wr, in order, equal
+*                   to the word sent (the same framing for both codes: bit 0 on f2)
+*   misframed_d0, misframed_d63 words read equal to the sent stream one strobe period (2 bits) early or
+*                   late: the slip of L5; words_bad_d0, words_bad_d63: words sent and not read right
+*   words_ok, words_sent, words_read   over both runs
+*   last_word_ok    1 if, in both runs, the last word of each burst was read on wr (second review, case 2)
+*   q_change_early_ns, q_change_late_ns   earliest and latest change of any q after the last rising edge
+*                   of sclk (clk_div's, 50%), both runs: the window the logic's SDC states
 *   q_stable_min_ns 5 ns less (late - early): the part of every sclk period in which q is stable, whatever
 *                   the deskew code (R11)
-*   wr_margin_ns    least time from wr falling to the next change of any q
-*   wr_setup_ns     least time from the last q change to wr rising; wr_width_ns the narrowest wr pulse
-*   frame_early_ns  least time from an edge of sclk (after the deser's input buffer, sd) to the next framing
-*                   sample (cf rising), slag = 0 runs: a clock-to-sclk delay of clk_div eats into it
-*   frame_late_ns   least time from a framing sample to the next edge of sd, slag = 0 runs
-*   frame_lag_ns    least distance between a framing sample and an sd edge in the run with slag = 150 ps
-*   frame_margin_ns least of the three
-*   dly_min_ns, dly_max_ns   deskew delay (clk_in to clk_e, first data edge) of the runs
+*   wr_margin_ns    least time from wr falling to the next change of any q; wr_setup_ns the least time from
+*                   the last q change to wr rising; wr_width_ns the narrowest wr pulse
+*   release_ns      least time from the 2:8's framing release (rq rising) to its next framing clock (cf)
+*   dly_min_ns, dly_max_ns   deskew delay (clk_in falling to the samplers' clk_e rising) of the two runs
+*   t_sclk_ps       clk_div's delay, the first data falling edge at clk_in to sclk rising (code 0 run)
 *   idd_ua          the deserialiser's own supply current over burst A's data, at deskew code 0
 * Run: make (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deser --corner tt
 
 **** Include
-* (signoff supplies the kit's models, the corner, .param vdd and the cells deskew and deser2to8)
+* (signoff supplies the kit's models, the corner, .param vdd and the cells deskew, deser2to8, dfe, clk_div)
 
 **** Options
 * no listing of the initial transient solution
 .option noinit
 
 **** Parameters
-* dly: deskew delay (s), set from the first short run; slag: sclk lag (s); cd: 1 sets all six deskew
-* code bits (code 63), 0 clears them
-.param dly=0 slag=0 cd=0
+* dly_e, dly_o: deskew delays (s), set from the first short run; cd: 1 sets all six deskew code bits (63)
+.param dly_e=0 dly_o=0 cd=0
 .csparam vh={vdd/2}
 
 **** Force
 Vdd vdd 0 {vdd}
-* the deserialiser's own supply, so that its current is measured alone
+* the deserialiser's own supply, so that its current is measured alone; the strobe driver's and the dfe's
 Vddd vddd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+Vdfe vdfe 0 {vdd}
 Vcd cd 0 {cd*vdd}
-Vin clk_in 0 PWL(0.0000n 0 2.9800n 0 3.0200n {vdd} 3.6050n {vdd} 3.6450n 0 4.2300n 0 4.2700n {vdd}
-+ 4.8550n {vdd} 4.8950n 0 5.4800n 0 5.5200n {vdd} 6.1050n {vdd} 6.1450n 0 6.7300n 0 6.7700n {vdd}
-+ 7.3550n {vdd} 7.3950n 0 7.9800n 0 8.0200n {vdd} 8.6050n {vdd} 8.6450n 0 9.2300n 0 9.2700n {vdd}
-+ 9.8550n {vdd} 9.8950n 0 10.4800n 0 10.5200n {vdd} 11.1050n {vdd} 11.1450n 0 11.7300n 0 11.7700n {vdd}
-+ 12.3550n {vdd} 12.3950n 0 12.9800n 0 13.0200n {vdd} 13.6050n {vdd} 13.6450n 0 14.2300n 0 14.2700n {vdd}
-+ 14.8550n {vdd} 14.8950n 0 15.4800n 0 15.5200n {vdd} 16.1050n {vdd} 16.1450n 0 16.7300n 0 16.7700n {vdd}
-+ 17.3550n {vdd} 17.3950n 0 17.9800n 0 18.0200n {vdd} 18.6050n {vdd} 18.6450n 0 19.2300n 0 19.2700n {vdd}
-+ 19.8550n {vdd} 19.8950n 0 20.4800n 0 20.5200n {vdd} 21.1050n {vdd} 21.1450n 0 21.7300n 0 21.7700n {vdd}
-+ 22.3550n {vdd} 22.3950n 0 22.9800n 0 23.0200n {vdd} 23.6050n {vdd} 23.6450n 0 24.2300n 0 24.2700n {vdd}
-+ 24.8550n {vdd} 24.8950n 0 25.4800n 0 25.5200n {vdd} 26.1050n {vdd} 26.1450n 0 37.9800n 0 38.0200n {vdd}
-+ 38.6050n {vdd} 38.6450n 0 39.2300n 0 39.2700n {vdd} 39.8550n {vdd} 39.8950n 0 40.4800n 0 40.5200n {vdd}
-+ 41.1050n {vdd} 41.1450n 0 41.7300n 0 41.7700n {vdd} 42.3550n {vdd} 42.3950n 0 42.9800n 0 43.0200n {vdd}
-+ 43.6050n {vdd} 43.6450n 0 44.2300n 0 44.2700n {vdd} 44.8550n {vdd} 44.8950n 0 45.4800n 0 45.5200n {vdd}
-+ 46.1050n {vdd} 46.1450n 0 46.7300n 0 46.7700n {vdd} 47.3550n {vdd} 47.3950n 0 47.9800n 0 48.0200n {vdd}
-+ 48.6050n {vdd} 48.6450n 0 49.2300n 0 49.2700n {vdd} 49.8550n {vdd} 49.8950n 0 50.4800n 0 50.5200n {vdd}
-+ 51.1050n {vdd} 51.1450n 0 67.9800n 0 68.0200n {vdd} 68.6050n {vdd} 68.6450n 0 69.2300n 0 69.2700n {vdd}
-+ 69.8550n {vdd} 69.8950n 0 70.4800n 0 70.5200n {vdd} 71.1050n {vdd} 71.1450n 0 71.7300n 0 71.7700n {vdd}
-+ 72.3550n {vdd} 72.3950n 0 72.9800n 0 73.0200n {vdd} 73.6050n {vdd} 73.6450n 0 74.2300n 0 74.2700n {vdd}
-+ 74.8550n {vdd} 74.8950n 0 75.4800n 0 75.5200n {vdd} 76.1050n {vdd} 76.1450n 0 76.7300n 0 76.7700n {vdd}
-+ 77.3550n {vdd} 77.3950n 0 77.9800n 0 78.0200n {vdd} 78.6050n {vdd} 78.6450n 0 79.2300n 0 79.2700n {vdd}
-+ 79.8550n {vdd} 79.8950n 0 80.4800n 0 80.5200n {vdd} 81.1050n {vdd} 81.1450n 0)
-Vsclk sclk 0 PWL(0.0000n 0 5.4800n 0 5.5200n {vdd} 7.9800n {vdd} 8.0200n 0 10.4800n 0 10.5200n {vdd}
-+ 12.9800n {vdd} 13.0200n 0 15.4800n 0 15.5200n {vdd} 17.9800n {vdd} 18.0200n 0 20.4800n 0 20.5200n {vdd}
-+ 22.9800n {vdd} 23.0200n 0 25.4800n 0 25.5200n {vdd} 29.9800n {vdd} 30.0200n 0 40.4800n 0 40.5200n {vdd}
-+ 42.9800n {vdd} 43.0200n 0 45.4800n 0 45.5200n {vdd} 47.9800n {vdd} 48.0200n 0 50.4800n 0 50.5200n {vdd}
-+ 54.9800n {vdd} 55.0200n 0 70.4800n 0 70.5200n {vdd} 72.9800n {vdd} 73.0200n 0 75.4800n 0 75.5200n {vdd}
-+ 77.9800n {vdd} 78.0200n 0 80.4800n 0 80.5200n {vdd} 89.9800n {vdd} 90.0200n 0) td={slag}
-Vde de 0 PWL(0.0000n 0 5.6300n 0 5.6700n {vdd} 6.9300n {vdd} 6.9700n 0 9.4800n 0 9.5200n {vdd} 10.6550n {vdd}
-+ 10.6950n 0 13.1800n 0 13.2200n {vdd} 16.9050n {vdd} 16.9450n 0 19.4300n 0 19.4700n {vdd} 20.7050n {vdd}
-+ 20.7450n 0 21.9800n 0 22.0200n {vdd} 23.1550n {vdd} 23.1950n 0 43.1550n 0 43.1950n {vdd} 49.4050n {vdd}
-+ 49.4450n 0 70.6800n 0 70.7200n {vdd} 73.2300n {vdd} 73.2700n 0 76.9300n 0 76.9700n {vdd} 79.4800n {vdd}
-+ 79.5200n 0) td={dly}
-Vdo do 0 PWL(0.0000n 0 7.5300n 0 7.5700n {vdd} 10.0550n {vdd} 10.0950n 0 11.3300n 0 11.3700n {vdd}
-+ 13.7800n {vdd} 13.8200n 0 16.3050n 0 16.3450n {vdd} 17.5800n {vdd} 17.6200n 0 20.0300n 0 20.0700n {vdd}
-+ 23.8300n {vdd} 23.8700n 0 25.1050n 0 25.1450n {vdd} 26.2800n {vdd} 26.3200n 0 43.8300n 0 43.8700n {vdd}
-+ 47.5050n {vdd} 47.5450n 0 73.8050n 0 73.8450n {vdd} 76.3550n {vdd} 76.3950n 0 77.5300n 0 77.5700n {vdd}
-+ 80.0550n {vdd} 80.0950n 0) td={dly}
-* words sent: 0x96 0x5A 0xC3 0x71, 0x0F 0xE8, 0xA5 0x3C (150 90 195 113, 15 232, 165 60: wexp below)
+* the delayed strobe at the driver's input (the two driver stages do not invert it)
+Vsp sp 0 PWL(0.0000n 0 3.9800n 0 4.0200n {vdd} 4.6050n {vdd} 4.6450n 0 5.2300n 0 5.2700n {vdd} 5.8550n {vdd} 
++ 5.8950n 0 6.4800n 0 6.5200n {vdd} 7.1050n {vdd} 7.1450n 0 7.7300n 0 7.7700n {vdd} 8.3550n {vdd} 
++ 8.3950n 0 8.9800n 0 9.0200n {vdd} 9.6050n {vdd} 9.6450n 0 10.2300n 0 10.2700n {vdd} 10.8550n {vdd} 
++ 10.8950n 0 11.4800n 0 11.5200n {vdd} 12.1050n {vdd} 12.1450n 0 12.7300n 0 12.7700n {vdd} 
++ 13.3550n {vdd} 13.3950n 0 13.9800n 0 14.0200n {vdd} 14.6050n {vdd} 14.6450n 0 15.2300n 0 
++ 15.2700n {vdd} 15.8550n {vdd} 15.8950n 0 16.4800n 0 16.5200n {vdd} 17.1050n {vdd} 17.1450n 0 
++ 17.7300n 0 17.7700n {vdd} 18.3550n {vdd} 18.3950n 0 18.9800n 0 19.0200n {vdd} 19.6050n {vdd} 
++ 19.6450n 0 20.2300n 0 20.2700n {vdd} 20.8550n {vdd} 20.8950n 0 21.4800n 0 21.5200n {vdd} 
++ 22.1050n {vdd} 22.1450n 0 22.7300n 0 22.7700n {vdd} 23.3550n {vdd} 23.3950n 0 23.9800n 0 
++ 24.0200n {vdd} 24.6050n {vdd} 24.6450n 0 25.2300n 0 25.2700n {vdd} 25.8550n {vdd} 25.8950n 0 
++ 26.4800n 0 26.5200n {vdd} 27.1050n {vdd} 27.1450n 0 38.9800n 0 39.0200n {vdd} 39.6050n {vdd} 
++ 39.6450n 0 40.2300n 0 40.2700n {vdd} 40.8550n {vdd} 40.8950n 0 41.4800n 0 41.5200n {vdd} 
++ 42.1050n {vdd} 42.1450n 0 42.7300n 0 42.7700n {vdd} 43.3550n {vdd} 43.3950n 0 43.9800n 0 
++ 44.0200n {vdd} 44.6050n {vdd} 44.6450n 0 45.2300n 0 45.2700n {vdd} 45.8550n {vdd} 45.8950n 0 
++ 46.4800n 0 46.5200n {vdd} 47.1050n {vdd} 47.1450n 0 47.7300n 0 47.7700n {vdd} 48.3550n {vdd} 
++ 48.3950n 0 48.9800n 0 49.0200n {vdd} 49.6050n {vdd} 49.6450n 0 50.2300n 0 50.2700n {vdd} 
++ 50.8550n {vdd} 50.8950n 0 51.4800n 0 51.5200n {vdd} 52.1050n {vdd} 52.1450n 0 68.9800n 0 
++ 69.0200n {vdd} 69.6050n {vdd} 69.6450n 0 70.2300n 0 70.2700n {vdd} 70.8550n {vdd} 70.8950n 0 
++ 71.4800n 0 71.5200n {vdd} 72.1050n {vdd} 72.1450n 0 72.7300n 0 72.7700n {vdd} 73.3550n {vdd} 
++ 73.3950n 0 73.9800n 0 74.0200n {vdd} 74.6050n {vdd} 74.6450n 0 75.2300n 0 75.2700n {vdd} 
++ 75.8550n {vdd} 75.8950n 0 76.4800n 0 76.5200n {vdd} 77.1050n {vdd} 77.1450n 0 77.7300n 0 
++ 77.7700n {vdd} 78.3550n {vdd} 78.3950n 0 78.9800n 0 79.0200n {vdd} 79.6050n {vdd} 79.6450n 0 
++ 80.2300n 0 80.2700n {vdd} 80.8550n {vdd} 80.8950n 0 81.4800n 0 81.5200n {vdd} 82.1050n {vdd} 
++ 82.1450n 0)
+Vrst rst 0 PWL(0.0000n {vdd} 1.9800n {vdd} 2.0200n 0 28.1050n 0 28.1450n {vdd} 32.9800n {vdd} 33.0200n 0 53.1050n 0 
++ 53.1450n {vdd} 59.9800n {vdd} 60.0200n 0 83.1050n 0 83.1450n {vdd})
+Vde de 0 PWL(0.0000n 0 6.1050n 0 6.1450n {vdd} 7.3050n {vdd} 7.3450n 0 9.8300n 0 9.8700n {vdd} 11.0050n {vdd} 
++ 11.0450n 0 13.5550n 0 13.5950n {vdd} 17.2550n {vdd} 17.2950n 0 19.8050n 0 19.8450n {vdd} 
++ 21.0300n {vdd} 21.0700n 0 22.3300n 0 22.3700n {vdd} 23.5050n {vdd} 23.5450n 0 43.6050n 0 
++ 43.6450n {vdd} 49.8550n {vdd} 49.8950n 0 71.1050n 0 71.1450n {vdd} 73.5300n {vdd} 73.5700n 0 
++ 77.3550n 0 77.3950n {vdd} 79.7800n {vdd} 79.8200n 0) td={dly_e}
+Vdo do 0 PWL(0.0000n 0 7.9300n 0 7.9700n {vdd} 10.4550n {vdd} 10.4950n 0 11.6300n 0 11.6700n {vdd} 14.1800n {vdd} 
++ 14.2200n 0 16.7050n 0 16.7450n {vdd} 17.8800n {vdd} 17.9200n 0 20.4300n 0 20.4700n {vdd} 
++ 24.1300n {vdd} 24.1700n 0 25.4800n 0 25.5200n {vdd} 26.6800n {vdd} 26.7200n 0 44.1550n 0 
++ 44.1950n {vdd} 47.9800n {vdd} 48.0200n 0 74.1300n 0 74.1700n {vdd} 76.6800n {vdd} 76.7200n 0 
++ 77.9050n 0 77.9450n {vdd} 80.3800n {vdd} 80.4200n 0) td={dly_o}
+* the amplifier's output at the dfe: 0.75 V common mode, +-100 mV, turning every 3.1 ns (not a multiple of
+* the strobe period, so both latches decide ones and zeros and their clocks see every kind of cycle)
+Vinp inp 0 PULSE({0.75-0.1} {0.75+0.1} 1n 50p 50p 3.05n 6.2n)
+Vinn inn 0 PULSE({0.75+0.1} {0.75-0.1} 1n 50p 50p 3.05n 6.2n)
+* the dfe's codes: feedback on, tau 4, wt 4, trims 0 (a mid-range setting; the clock load barely moves)
+Vfb fb_en 0 {vdd}
+Vt2 t2 0 {vdd}
+Vw2 w2 0 {vdd}
 
 **** DUT
-* the bit's clocks from the transistor deskew, all six code bits tied to cd (code 0 or 63)
-Xdsk clk_in cd cd cd cd cd cd clk_e clk_o vdd 0 deskew
-* one StrongARM's clock transistors on each clock (30 fF estimate, as in the deskew bench)
-Cle clk_e 0 30f
-Clo clk_o 0 30f
-Xdes de do clk_e clk_o sclk q7 q6 q5 q4 q3 q2 q1 q0 wr vddd 0 deser2to8
+* clk_in as in the lane: dqs_delay's output driver (5/10 um) from a 3/6 um stage (cells/dqs_delay.sp), its
+* load the other seven bits' deskew inputs and the clock spine (190 fF, cells/lane.sp), this deskew and clk_div
+XMa1 sa sp 0 0 sg13_lv_nmos w=3u l=0.13u ng=2
+XMa2 sa sp vdrv vdrv sg13_lv_pmos w=6u l=0.13u ng=4
+XMd1 clk_in sa 0 0 sg13_lv_nmos w=5u l=0.13u ng=2
+XMd2 clk_in sa vdrv vdrv sg13_lv_pmos w=10u l=0.13u ng=5
+Ccko clk_in 0 190f
+Xdiv clk_in rst sclk vdd 0 clk_div
+* sclk: the other bits' inputs and the wire (160 fF, cells/lane.sp), and the logic
+Cskl sclk 0 160f
+* the bit's clocks as cells/dq_bit.sp wires them: deskew's complement output is the samplers' clk_e, its
+* true output their clk_o; all six code bits tied to cd (code 0 or 63)
+Xdsk clk_in cd cd cd cd cd cd clk_o clk_e vdd 0 deskew
+* the real load on both clocks: one dfe (both latches' clock inputs, local clocks and bootstraps)
+Xdfe inp inn clk_e clk_o fb_en dfe_e dfe_o t2 0 0 w2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdfe 0 dfe
+Xdes de do clk_e clk_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vddd 0 deser2to8
 * the FIFO's inputs: 5 fF on each q, 10 fF on wr (estimates)
 Cq7 q7 0 5f
 Cq6 q6 0 5f
@@ -112,8 +129,8 @@ Cq0 q0 0 5f
 Cwr wr 0 10f
 
 **** Measures
-* in the control section: per run the wr pulses, q at each pulse's middle, q's change times, and the framing
-* samples against the edges of sd
+* in the control section: per run the wr pulses, q at each pulse's middle against the words sent (and the
+* same stream one strobe period early and late), q's change times against sclk's rising edges
 
 **** Probe
 * default node voltages and supply currents only
@@ -121,8 +138,9 @@ Cwr wr 0 10f
 **** Control
 .control
 compose wexp values 150 90 195 113 15 232 165 60
-compose rcd values 0 1 0
-compose rlag values 0 0 150e-12
+compose wm2 values 37 150 176 220 3 250 41 79
+compose wp2 values 89 107 13 196 63 160 148 240
+compose rcd values 0 1
 let nok = 0
 let nsent = 0
 let nread = 0
@@ -132,38 +150,47 @@ let ql = -1
 let wm = 1
 let ws = 1
 let ww = 1
+let rel = 1
 let dmin = 1
 let dmax = -1
 let idd = 0
-let fe = 1
-let fl = 1
-let fg = 1
+let tsc = 0
+let fok = vector(2)
+let fmis = vector(2)
+let fbad = vector(2)
 let ir = 0
-while ir < 3
+while ir < 2
     let c = rcd[ir]
-    let g = rlag[ir]
     alterparam cd = $&c
-    alterparam slag = $&g
-    alterparam dly = 0
+    alterparam dly_e = 0
+    alterparam dly_o = 0
     reset
-    * first short run: the deskew delay at this code (third rising edge: the first data edge)
-    tran 10p 8n
-    meas tran ta when v(clk_in)=$&vh rise=3 > /dev/null
+    * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
+    tran 10p 9n
+    meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
     meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
+    meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
+    meas tran td when v(clk_o)=$&vh rise=3 > /dev/null
     let d = tb - ta
+    let d2 = td - tc
     set s_d = "$&d"
+    set s_d2 = "$&d2"
     set tp = $curplot
     setplot const
     destroy $tp
-    alterparam dly = $s_d
+    alterparam dly_e = $s_d
+    alterparam dly_o = $s_d2
     reset
-    tran 20p 96n
+    tran 20p 88.0n
+    * sclk's first rise (burst A's f2 through clk_div) starts the 5 ns grid; clk_div's delay from f2
+    meas tran t0 when v(sclk)=$&vh rise=1 > /dev/null
+    meas tran tf2 when v(clk_in)=$&vh fall=2 > /dev/null
+    let tsd = t0 - tf2
     * q changes: each q's crossings of vdd/2 after 3 ns, interpolated between time points (tc_qN, mask
-    * cx_qN); their phase after the last sclk rising edge, which rises on a 5 ns grid from 5.5 ns
+    * cx_qN); their phase after the last sclk rising edge
     let n = length(time)
     let ta0 = time[0,n-2]
     let ta1 = time[1,n-1]
-    let t0 = 5.5e-9
     let e1 = 1
     let l1 = -1
     foreach b q7 q6 q5 q4 q3 q2 q1 q0
@@ -182,6 +209,7 @@ while ir < 3
     let nw = floor(mean((dw[1,n-1] - dw[0,n-2]) gt 0) * (n - 1) + 0.5)
     let k = 1
     let okr = 0
+    let mis = 0
     let m1 = 1
     let s1 = 1
     let w1 = 1
@@ -206,9 +234,12 @@ while ir < 3
       let good = 0
       if k le 8
         let good = word eq wexp[k-1]
+        if good eq 0
+          let mis = mis + (((word eq wm2[k-1]) + (word eq wp2[k-1])) gt 0)
+        end
       end
       let okr = okr + good
-      * the last word of each burst (4th, 6th, 8th)
+      * the last word of each burst
       if ((k eq 4) + (k eq 6) + (k eq 8)) * (good eq 0)
         let lastok = 0
       end
@@ -218,30 +249,25 @@ while ir < 3
     if nw ne 8
       let lastok = 0
     end
-    * framing: the crossings of sd (tc_sd, mask cx_sd); for each framing sample (cf rising) the time since
-    * the last sd edge (early) and to the next one (late)
-    let va = v(xdes.sd)[0,n-2]
-    let vb = v(xdes.sd)[1,n-1]
-    let cx_sd = abs((vb gt $&vh) - (va gt $&vh))
-    let tc_sd = ta0 + (ta1 - ta0) * ($&vh - va) / (vb - va + 1 - cx_sd)
+    * release: least time from the 2:8's release (rq rising) to the next framing clock (cf rising)
+    let va = v(xdes.rq)[0,n-2]
+    let vb = v(xdes.rq)[1,n-1]
+    let cx_rq = ((vb gt $&vh) - (va gt $&vh)) gt 0
+    let tc_rq = ta0 + (ta1 - ta0) * ($&vh - va) / (vb - va + 1 - cx_rq)
     let dc = v(xdes.cf) gt $&vh
     let ncf = floor(mean((dc[1,n-1] - dc[0,n-2]) gt 0) * (n - 1) + 0.5)
-    let f1 = 1
-    let f2 = 1
     let k = 1
     while k le ncf
       meas tran tcf when v(xdes.cf)=$&vh rise=$&k > /dev/null
-      let dd = tcf - tc_sd
-      let mk = cx_sd * (dd gt 0)
+      let dd = tcf - tc_rq
+      let mk = cx_rq * (dd gt 0) * (dd lt 1.25e-9)
       let a = vecmin(dd * mk + 1 * (1 - mk))
-      let f1 = f1 * (f1 le a) + a * (a lt f1)
-      let mk = cx_sd * (dd lt 0)
-      let a = vecmin(-dd * mk + 1 * (1 - mk))
-      let f2 = f2 * (f2 le a) + a * (a lt f2)
+      let rel = rel * (rel le a) + a * (a lt rel)
       let k = k + 1
     end
-    meas tran iav avg i(Vddd) from=5.5n to=25.5n > /dev/null
+    meas tran iav avg i(Vddd) from=6.5n to=26.5n > /dev/null
     set r_ok = "$&okr"
+    set r_mis = "$&mis"
     set r_nw = "$&nw"
     set r_e = "$&e1"
     set r_l = "$&l1"
@@ -249,11 +275,13 @@ while ir < 3
     set r_s = "$&s1"
     set r_w = "$&w1"
     set r_i = "$&iav"
-    set r_f1 = "$&f1"
-    set r_f2 = "$&f2"
+    set r_t = "$&tsd"
     set tp = $curplot
     setplot const
     destroy $tp
+    let fok[ir] = ($r_ok eq 8) * ($r_nw eq 8)
+    let fmis[ir] = $r_mis
+    let fbad[ir] = 8 - $r_ok
     let nok = nok + $r_ok
     let nsent = nsent + 8
     let nread = nread + $r_nw
@@ -262,20 +290,20 @@ while ir < 3
     let ww = ww * (ww le $r_w) + $r_w * ($r_w lt ww)
     let dmin = dmin * (dmin le $s_d) + $s_d * ($s_d lt dmin)
     let dmax = dmax * (dmax ge $s_d) + $s_d * ($s_d gt dmax)
-    if ir lt 2
-      let qe = qe * (qe le $r_e) + $r_e * ($r_e lt qe)
-      let ql = ql * (ql ge $r_l) + $r_l * ($r_l gt ql)
-      let fe = fe * (fe le $r_f1) + $r_f1 * ($r_f1 lt fe)
-      let fl = fl * (fl le $r_f2) + $r_f2 * ($r_f2 lt fl)
-    else
-      let a = $r_f1 * ($r_f1 le $r_f2) + $r_f2 * ($r_f2 lt $r_f1)
-      let fg = fg * (fg le a) + a * (a lt fg)
-    end
+    let qe = qe * (qe le $r_e) + $r_e * ($r_e lt qe)
+    let ql = ql * (ql ge $r_l) + $r_l * ($r_l gt ql)
     if ir eq 0
       let idd = -$r_i
+      let tsc = $r_t
     end
   let ir = ir + 1
 end
+let frame_ok_d0 = fok[0]
+let frame_ok_d63 = fok[1]
+let misframed_d0 = fmis[0]
+let misframed_d63 = fmis[1]
+let words_bad_d0 = fbad[0]
+let words_bad_d63 = fbad[1]
 let words_ok = nok
 let words_sent = nsent
 let words_read = nread
@@ -286,14 +314,17 @@ let q_stable_min_ns = 5 - 1e9 * (ql - qe)
 let wr_margin_ns = 1e9 * wm
 let wr_setup_ns = 1e9 * ws
 let wr_width_ns = 1e9 * ww
-let frame_early_ns = 1e9 * fe
-let frame_late_ns = 1e9 * fl
-let frame_lag_ns = 1e9 * fg
-let a = fe * (fe le fl) + fl * (fl lt fe)
-let frame_margin_ns = 1e9 * (a * (a le fg) + fg * (fg lt a))
+let release_ns = 1e9 * rel
 let dly_min_ns = 1e9 * dmin
 let dly_max_ns = 1e9 * dmax
+let t_sclk_ps = 1e12 * tsc
 let idd_ua = 1e6 * idd
+echo "frame_ok_d0 = $&frame_ok_d0"
+echo "frame_ok_d63 = $&frame_ok_d63"
+echo "misframed_d0 = $&misframed_d0"
+echo "misframed_d63 = $&misframed_d63"
+echo "words_bad_d0 = $&words_bad_d0"
+echo "words_bad_d63 = $&words_bad_d63"
 echo "words_ok = $&words_ok"
 echo "words_sent = $&words_sent"
 echo "words_read = $&words_read"
@@ -304,12 +335,10 @@ echo "q_change_late_ns = $&q_change_late_ns"
 echo "wr_margin_ns = $&wr_margin_ns"
 echo "wr_setup_ns = $&wr_setup_ns"
 echo "wr_width_ns = $&wr_width_ns"
-echo "frame_margin_ns = $&frame_margin_ns"
-echo "frame_early_ns = $&frame_early_ns"
-echo "frame_late_ns = $&frame_late_ns"
-echo "frame_lag_ns = $&frame_lag_ns"
+echo "release_ns = $&release_ns"
 echo "dly_min_ns = $&dly_min_ns"
 echo "dly_max_ns = $&dly_max_ns"
+echo "t_sclk_ps = $&t_sclk_ps"
 echo "idd_ua = $&idd_ua"
 .endc
 

@@ -1,5 +1,6 @@
 * deskew bench: delay, step, range, monotonicity, clk_e/clk_o skew, edges and supply current over all 64 codes
-* of cells/deskew.sp, at 800 MHz, with the loads the cell drives in the lane.
+* of cells/deskew.sp, at 800 MHz, with the loads the cell drives in the lane: one dfe (both latches' clock
+* inputs, the real samplers) and one deser2to8, wired as cells/dq_bit.sp wires them (the lane review's L2).
 * Prints (figures, one a line): step_ps range_ps monotonic step_min_ps skew_eo_ps delay_min_ps rise_ps fall_ps
 *   dcd_ps idd_ua first_ps
 *   step_ps       largest delay step between adjacent codes, rising or falling edge (spec <= 30 at ss)
@@ -16,7 +17,7 @@
 * Run: make (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deskew --corner tt
 
 **** Include
-* (signoff supplies the kit's models, the corner, .param vdd and cells/deskew.sp)
+* (signoff supplies the kit's models, the corner, .param vdd and the cells deskew, dfe and deser2to8)
 
 **** Options
 .option reltol=1e-4
@@ -40,12 +41,25 @@ V3 code3 0 {c3*vdd}
 V2 code2 0 {c2*vdd}
 V1 code1 0 {c1*vdd}
 V0 code0 0 {c0*vdd}
+* the loads' own supplies, so that idd is the deskew's alone
+Vdfe vdfe 0 {vdd}
+Vdes vdes 0 {vdd}
+* the amplifier's output at the dfe: 0.75 V common mode, +-100 mV, turning every 3.1 ns (not a multiple of
+* the strobe period, so both latches decide ones and zeros); its codes: feedback on, tau 4, wt 4, trims 0
+Vinp inp 0 PULSE({0.75-0.1} {0.75+0.1} 0.2n 50p 50p 3.05n 6.2n)
+Vinn inn 0 PULSE({0.75+0.1} {0.75-0.1} 0.2n 50p 50p 3.05n 6.2n)
+Vfb fb_en 0 {vdd}
+Vt2 t2 0 {vdd}
+Vw2 w2 0 {vdd}
 
 **** DUT
 X1 clk_in code5 code4 code3 code2 code1 code0 clk_e clk_o vdd 0 deskew
-* loads: one StrongARM's clock transistors (30 fF estimate) and the deserialiser (20 fF estimate) on each
-Cle clk_e 0 50f
-Clo clk_o 0 50f
+* loads, as cells/dq_bit.sp wires them: the deskew's complement output clk_o is the samplers' and the 2:8's
+* clk_e, its true output clk_e their clk_o. One dfe (the two latches' clock inputs, local clocks and
+* bootstraps: the first cut's 50 fF lumps stood for 30 fF of StrongARM clock and 20 fF of 2:8) and one
+* deser2to8 running (rst low, de and do held low)
+Xdfe inp inn clk_o clk_e fb_en dfe_e dfe_o t2 0 0 w2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdfe 0 dfe
+Xdes 0 0 clk_o clk_e 0 q7 q6 q5 q4 q3 q2 q1 q0 wr vdes 0 deser2to8
 
 **** Measures
 * in the loop below: the 4th input rising edge (steady state) and the falling edge after it
