@@ -1,8 +1,9 @@
 * clk_div: divide-by-4 of the gated, delayed strobe for COIR's word clock sclk (200 MHz), one a byte.
 *
 * What it does: sclk rises on the burst's second falling edge of `in` (f2, the clk_e edge that takes bit 0)
-* and on every fourth falling edge after it, and falls on the falling edges halfway between (f4, f8, ...),
-* so the deser2to8 framing samples read it as before (docs/interfaces.md, "Clocks and framing"). rst
+* and on every fourth falling edge after it, and falls on the falling edges halfway between (f4, f8, ...):
+* the logic's word clock (docs/interfaces.md, "Clocks and framing"). Each deser2to8 frames its words alike
+* from the same rst on its own deskewed clock and no longer samples sclk (design-review.md, L5). rst
 * (asynchronous, active high, from the logic, released in the gap before a burst while in is low) is taken
 * in the delayed-strobe domain: it holds a release flop's output rq low, which holds the counter, the enables
 * and sclk low; the burst's first rising edge (r1) clocks rq to 1, so the counter counts from f1 (the
@@ -31,7 +32,8 @@
 * tt and its 20-80% edge 106 ps instead of 85).
 *
 * Designed to: sclk on f2, f6, f10, ... of every burst after rst; in-to-sclk <= 100 ps at tt into the lane's
-* 160 fF plus one deser2to8 input (the deser2to8 tolerates about 220 ps at tt, 140 at ff, 340 at ss);
+* 160 fF (the 2:8's first cut sampled sclk and tolerated about 220 ps at tt, 140 at ff, 340 at ss; its
+* framing now counts its own clock, so the delay only sets where q's window sits in the sclk period);
 * <= 0.2 mW at tt. Bench: benches/clk_div/clk_div.sp (`signoff sim signoff/coir.toml clkdiv`) prints
 * align_ok, t_sclk_ps, t_sclk_fall_ps, period_ns and idd_ua.
 * Second cut, `signoff sim signoff/coir.toml clkdiv` (in driven as dqs_delay's 5/10 um stage drives it),
@@ -135,7 +137,7 @@ Xkf enf xfk vdd vss dvd_inv
 Xlff xfk xf nin ninb vdd vss dvd_tg
 XMff xf rq vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 *
-* ---- output stage: 160 fF of sclk wire and 2:8 inputs ---------------------------------------------------
+* ---- output stage: 160 fF of sclk wire and inputs ---------------------------------------------------
 * P1 (gate = in) next to sclk, P2 (enable) next to vdd, whose node pu is then precharged when P1 turns on.
 * Scratch sweep at tt (in driven by an 8/16 um inverter into 200 fF; rise / fall in-to-sclk ps, supply
 * uA): P1 28 / P2 20, N1 14 / N2 14 um 95 / 96 ps, 142 uA; P1 28 / 28, N 14 / 20 86 / 92, 148 uA; P1 28 /

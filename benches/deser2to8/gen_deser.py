@@ -103,7 +103,7 @@ def deck(sclk_port):
         ta=f"{t_a}n", tgrid=f"{t_grid}n", tdata0=f"{t_a + 2 * TCK}n", tdata1=f"{t_a + 2 * TCK + 16 * UI * 2}n",
         sclk_note=("* (first cut: the 2:8's framing flops sample sclk: Xdes takes sclk in rst's place)\n"
                    if sclk_port else ""),
-        rel=("" if sclk_port else REL))
+        rel=(SDM if sclk_port else REL))
 
 
 REL = r"""    * release: least time from the 2:8's release (rq rising) to the next framing clock (cf rising)
@@ -122,6 +122,33 @@ REL = r"""    * release: least time from the 2:8's release (rq rising) to the ne
       let rel = rel * (rel le a) + a * (a lt rel)
       let k = k + 1
     end
+"""
+
+SDM = r"""    * first cut only: each framing sample (cf rising) against the edges of sclk after its input buffer (sd):
+    * the least time since the last sd edge (early) and to the next one (late), printed as release_ns (late)
+    * and, in the log, both
+    let va = v(xdes.sd)[0,n-2]
+    let vb = v(xdes.sd)[1,n-1]
+    let cx_sd = abs((vb gt $&vh) - (va gt $&vh))
+    let tc_sd = ta0 + (ta1 - ta0) * ($&vh - va) / (vb - va + 1 - cx_sd)
+    let dc = v(xdes.cf) gt $&vh
+    let ncf = floor(mean((dc[1,n-1] - dc[0,n-2]) gt 0) * (n - 1) + 0.5)
+    let f1 = 1
+    let f2 = 1
+    let k = 1
+    while k le ncf
+      meas tran tcf when v(xdes.cf)=$&vh rise=$&k > /dev/null
+      let dd = tcf - tc_sd
+      let mk = cx_sd * (dd gt 0)
+      let a = vecmin(dd * mk + 1 * (1 - mk))
+      let f1 = f1 * (f1 le a) + a * (a lt f1)
+      let mk = cx_sd * (dd lt 0)
+      let a = vecmin(-dd * mk + 1 * (1 - mk))
+      let f2 = f2 * (f2 le a) + a * (a lt f2)
+      let k = k + 1
+    end
+    echo "first cut, run $&ir: frame_early_ns $&f1 frame_late_ns $&f2"
+    let rel = rel * (rel le f2) + f2 * (f2 lt rel)
 """
 
 TEMPLATE = r"""* deser bench: cells/deser2to8.sp framing and loading words on the bit's own clocks, as cells/dq_bit.sp
