@@ -37,9 +37,10 @@
 * <= 0.2 mW at tt. Bench: benches/clk_div/clk_div.sp (`signoff sim signoff/coir.toml clkdiv`) prints
 * align_ok, t_sclk_ps, t_sclk_fall_ps, period_ns and idd_ua.
 * Second cut, `signoff sim signoff/coir.toml clkdiv` (in driven as dqs_delay's 5/10 um stage drives it),
-* tt / ss / ff: align_ok 1 / 1 / 1, t_sclk_ps 95.0 / 138.0 / 65.7, t_sclk_fall_ps 102.8 / 148.5 / 73.8,
-* period_ns 5.00, idd_ua 159 / 147 / 172 (0.19 mW at tt; the input's 45 fF take another 0.05 mW from the
-* strobe driver's supply).
+* tt / ss / ff, sclk into 160 fF (2026-12-20, after the 2:8 stopped taking sclk): align_ok 1 / 1 / 1,
+* t_sclk_ps 94.6 / 137.5 / 65.4, t_sclk_fall_ps 102.6 / 148.2 / 73.6, period_ns 5.00, idd_ua 159 / 147 / 172
+* (0.19 mW at tt; the input's 45 fF take another 0.05 mW from the strobe driver's supply). With one 2:8's
+* sclk buffer on sclk as well (before): 95.0 / 138.0 / 65.7 ps.
 * First cut (rising edges, sclk on the third): t_sclk 382 / 534 / 277 ps into 100 fF, 71 / 66 / 76 uA.
 
 * ---- helpers (used by clk_div only) -------------------------------------------------------------
