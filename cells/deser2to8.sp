@@ -16,7 +16,8 @@
 *   nor 0010 is a word's state, so the preamble loads nothing. Framing is thus fixed per burst and is the
 *   same at every deskew code and corner: no sample of sclk is taken. (The first cut sampled sclk, made
 *   from the strobe before deskew, on cf: its window was what the deskew's range left of the strobe period,
-*   and it closed at ss; docs/design-notes.md, "deser2to8: framing slipped with the deskew's range".)
+*   and it closed at ss with clk_div's first cut; docs/design-notes.md, "deser2to8: framing sampled sclk,
+*   so its window was what the deskew range left".)
 * - Bank 1, capture (written in place): each capture flop is written once a word, at its own bit's position,
 *   by clk_o gated with the state. The gate pulse G1 (clk_o high while the state reads 1001) takes b0 from de
 *   on its rising edge and b1 from do on its falling edge (= the next clk_e edge); G3 and G5 likewise take
@@ -40,7 +41,10 @@
 * rising after q has settled and falling >= 1 ns before q changes; <= 0.2 mW at tt (1.6 Gb/s).
 * Bench: benches/deser2to8/deser.sp (the real deskew, dfe and clk_div around it) prints frame_ok_d0,
 * frame_ok_d63, misframed_d0, misframed_d63, words_ok, last_word_ok, q_stable_min_ns, q_change_early_ns,
-* q_change_late_ns, wr_margin_ns, release_ns and more.
+* q_change_late_ns, wr_margin_ns, release_ns and more. `signoff sim signoff/coir.toml deser --corner C`,
+* 2026-12-20, tt / ss / ff: frame_ok_d0 and _d63 1 / 1 / 1, misframed 0, last_word_ok 1 / 1 / 1,
+* q_stable_min_ns 4.45 / 4.22 / 4.61, wr_margin_ns 4.05 / 3.88 / 4.15, wr_setup_ns 0.24 / 0.37 / 0.16,
+* release_ns 0.56 / 0.54 / 0.59, idd_ua 126 / 116 / 140 (0.15 mW at tt).
 *
 * Helper cells below are private to this block (prefix deser2to8_).
 
