@@ -32,7 +32,12 @@ rx_amp bench: output common mode (R1), gain, bandwidth, second pole, step tail, 
 * signoff supplies the kit models, .temp, .param vdd and vddq, and the cells rx_amp and dfe.
 
 * ---- Options ----
-.option reltol=1e-4
+* rshunt 1 Tohm from every node to ground: with clk_e held high, X1's evaluating latch has nodes that
+* no DC path holds (the bootstrapped tail gates g1, g2 behind their Cb, and the first stage's x and
+* floating sources with the tails off), and its second stage sits at its balanced point; at ss, 1.14 V,
+* -40 C no operating point was found without it (gmin and source stepping failed; notes/crossed.md).
+* Against the 5 kohm outputs and the microamp branches it moves nothing (tt, ss and ff figures as before).
+.option reltol=1e-4 rshunt=1e12
 
 * ---- Parameters ----
 * vr: vref of X1 and X6; cw: wire a side, amplifier to samplers (cells/dq_bit.sp, Cwap/Cwan)

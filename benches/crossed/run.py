@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Run each block's bench at the crossed corners of issue 5 (outside CI).
+
+Each run is `signoff sim signoff/crossed.toml BENCH --corner C --out build/crossed/BENCH/C -j 1` under
+`nice -n 10`, with its output kept as build/crossed/BENCH/C/sim.log, headed by the command, the UTC start
+time and the cells' git state, and ended by the wall time and exit code. At most JOBS runs at once (the
+project's share of the machine). benches/crossed/table.py reads these logs.
+
+    python3 benches/crossed/run.py                         every bench at every crossing
+    python3 benches/crossed/run.py --benches amp,vref --corners tt,ss_cold
+"""
+import argparse
+import datetime
+import os
+import subprocess
+import threading
+import time
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+CONFIG = "signoff/crossed.toml"
+# The block benches of signoff/coir.toml (the lane and the channel fixture are not block benches).
+BENCHES = ["pad", "vref", "bias", "amp", "dfe", "dqsrx", "dqsgate", "dqsdelay", "clkdiv", "deser", "deskew"]
+CROSSINGS = ["ss_cold", "ff_hot_lo", "ss_bcs", "ff_wcs"]
+
+
+def git_state():
+    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                         text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return rev + (" (cells changed since)" if dirty else "")
+
+
+def run_one(bench, corner):
+    out = os.path.join("build", "crossed", bench, corner)
+    cmd = ["nice", "-n", "10", "signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "1"]
+    start = datetime.datetime.now(datetime.timezone.utc)
+    t0 = time.time()
+    res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    wall = time.time() - t0
+    os.makedirs(os.path.join(ROOT, out), exist_ok=True)
+    with open(os.path.join(ROOT, out, "sim.log"), "w") as f:
+        f.write("# command: " + " ".join(cmd[3:]) + "\n")
+        f.write("# started: " + start.strftime("%Y-%m-%d %H:%M UTC") + "\n")
+        f.write("# commit: " + git_state() + "\n")
+        f.write(res.stdout)
+        f.write(res.stderr)
+        f.write("# wall_s: %.0f\n# exit: %d\n" % (wall, res.returncode))
+    print("%-9s %-10s exit %d, %4.0f s" % (bench, corner, res.returncode, wall), flush=True)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--benches", default=",".join(BENCHES))
+    ap.add_argument("--corners", default=",".join(CROSSINGS))
+    ap.add_argument("--skip", default="", help="BENCH:CORNER pairs to leave out, with commas between them")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args()
+    skip = set(a.skip.split(","))
+    todo = [(b, c) for b in a.benches.split(",") for c in a.corners.split(",") if b + ":" + c not in skip]
+    lock = threading.Lock()
+
+    def worker():
+        while True:
+            with lock:
+                if not todo:
+                    return
+                b, c = todo.pop(0)
+            run_one(b, c)
+
+    threads = [threading.Thread(target=worker) for _ in range(a.jobs)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+
+
+if __name__ == "__main__":
+    main()
