@@ -26,9 +26,9 @@ CROSSINGS = ["ss_cold", "ff_hot_lo", "ss_bcs", "ff_wcs"]
 def git_state():
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                          text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells"], cwd=ROOT, capture_output=True,
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
-    return rev + (" (cells changed since)" if dirty else "")
+    return rev + (" (sources changed since)" if dirty else "")
 
 
 def run_one(bench, corner):
