@@ -45,6 +45,10 @@ rx_amp bench: output common mode (R1), gain, bandwidth, second pole, step tail, 
 * cl: the lane's load a side on X2..X5, whose figures are static or common mode: the dfe's input as
 * cload_dfe_ff prints it at tt (47.6 fF), plus the wire
 .param cl=64f
+* ib: the bias current from rx_bias (ibias_amp), 20 uA at tt; `--at ib=13.07u` runs the amplifier on the
+* current that rx_bias gives at another corner (bias.sp's i_amp_ua), since rx_bias is constant-gm and
+* the amplifier's gain rests on that tracking
+.param ib=20u
 
 * ---- Force ----
 * Each instance has its own vdd source, so one operating point gives every current.
@@ -58,28 +62,28 @@ Vdf1 vdf1 0 {vdd}
 Vdf6 vdf6 0 {vdd}
 Vr1 vr1 0 {vr}
 Vdq1 dq1 0 dc {vr} ac 1 pwl(0 {vr-0.05} 1n {vr-0.05} 1.01n {vr+0.05} 6n {vr+0.05} 6.01n {vr+0.02})
-Ib1 vbb ib1 20u
-Ib6 vbb ib6 20u
+Ib1 vbb ib1 {ib}
+Ib6 vbb ib6 {ib}
 * test current for the output admittance (switched on in the control section)
 Iout op1 on1 dc 0 ac 0
 * X2, X3: dq = vref at the ends of the VREF range (common mode over the range)
 Vdd2 vdd2 0 {vdd}
 Vr2 vr2 0 0.10
 Vdq2 dq2 0 dc 0.10 ac 1
-Ib2 vbb ib2 20u
+Ib2 vbb ib2 {ib}
 Vdd3 vdd3 0 {vdd}
 Vr3 vr3 0 0.30
 Vdq3 dq3 0 dc 0.30 ac 1
-Ib3 vbb ib3 20u
+Ib3 vbb ib3 {ib}
 * X4: cal = 1 with dq at a long 1 (0.36 V): both inputs must see vref
 Vdd4 vdd4 0 {vdd}
 Vr4 vr4 0 {vr}
 Vdq4 dq4 0 0.36
-Ib4 vbb ib4 20u
+Ib4 vbb ib4 {ib}
 * X5: en = 0 at the operating point (ibias still fed, as when rx_bias stays on); en rises at 10 ns
 Vdd5 vdd5 0 {vdd}
 Vr5 vr5 0 {vr}
-Ib5 vbb ib5 20u
+Ib5 vbb ib5 {ib}
 Von on 0 {vdd}
 Ven5 en5 0 pwl(0 0 10n 0 10.1n {vdd})
 Vbb vbb 0 {vdd}
