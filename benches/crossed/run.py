@@ -8,6 +8,7 @@ project's share of the machine). benches/crossed/table.py reads these logs.
 
     python3 benches/crossed/run.py                         every bench at every crossing
     python3 benches/crossed/run.py --benches amp,vref --corners tt,ss_cold
+    python3 benches/crossed/run.py --benches amp --corners ss_cold --at ib=13.07u   (folder ss_cold@ib=13.07u)
 """
 import argparse
 import datetime
@@ -31,9 +32,11 @@ def git_state():
     return rev + (" (sources changed since)" if dirty else "")
 
 
-def run_one(bench, corner):
-    out = os.path.join("build", "crossed", bench, corner)
+def run_one(bench, corner, at=""):
+    out = os.path.join("build", "crossed", bench, corner + ("@" + at if at else ""))
     cmd = ["nice", "-n", "10", "signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "1"]
+    if at:
+        cmd += ["--at", at]
     start = datetime.datetime.now(datetime.timezone.utc)
     t0 = time.time()
     res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
@@ -54,6 +57,7 @@ def main():
     ap.add_argument("--benches", default=",".join(BENCHES))
     ap.add_argument("--corners", default=",".join(CROSSINGS))
     ap.add_argument("--skip", default="", help="BENCH:CORNER pairs to leave out, with commas between them")
+    ap.add_argument("--at", default="", help="one parameter setting, NAME=VALUE, for every run (own folder)")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args()
     skip = set(a.skip.split(","))
@@ -66,7 +70,7 @@ def main():
                 if not todo:
                     return
                 b, c = todo.pop(0)
-            run_one(b, c)
+            run_one(b, c, a.at)
 
     threads = [threading.Thread(target=worker) for _ in range(a.jobs)]
     for t in threads:
