@@ -58,10 +58,13 @@ def main():
     ap.add_argument("--corners", default=",".join(CROSSINGS))
     ap.add_argument("--skip", default="", help="BENCH:CORNER pairs to leave out, with commas between them")
     ap.add_argument("--at", default="", help="one parameter setting, NAME=VALUE, for every run (own folder)")
+    ap.add_argument("--reverse", action="store_true", help="take the list from its end")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args()
     skip = set(a.skip.split(","))
     todo = [(b, c) for b in a.benches.split(",") for c in a.corners.split(",") if b + ":" + c not in skip]
+    if a.reverse:
+        todo.reverse()
     lock = threading.Lock()
 
     def worker():
@@ -70,6 +73,13 @@ def main():
                 if not todo:
                     return
                 b, c = todo.pop(0)
+            # a claim file lets two runners share one list: the second skips what the first took
+            claim = os.path.join(ROOT, "build", "crossed", b, c + ("@" + a.at if a.at else "") + ".claim")
+            os.makedirs(os.path.dirname(claim), exist_ok=True)
+            try:
+                os.close(os.open(claim, os.O_CREAT | os.O_EXCL))
+            except FileExistsError:
+                continue
             run_one(b, c, a.at)
 
     threads = [threading.Thread(target=worker) for _ in range(a.jobs)]
