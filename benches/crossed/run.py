@@ -29,7 +29,8 @@ def git_state():
                          text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
-    return rev + (" (sources changed since)" if dirty else "")
+    paths = " ".join(line[3:] for line in dirty.splitlines())
+    return rev + (" (uncommitted: %s)" % paths if dirty else "")
 
 
 def run_one(bench, corner, at=""):
