@@ -31,8 +31,6 @@ LIM = "locked row "
 IF = "docs/interfaces.md"
 AR = "architecture.md, Leaf blocks"
 CHECKS = [
-    ("pad", "r_odt_ohm", 53.65, 67.95, "termination inside the locked corners' spread (60 ohm nominal)", AR + " (60 ohm; spread of tt/ss/ff in README.md)"),
-    ("pad", "c_pad_ff", 196.0, 203.0, "pad capacitance inside the locked corners' spread (200 fF nominal)", AR + " (200 fF; spread of tt/ss/ff in README.md)"),
     ("vref", "kick_mv", None, 3.5, "VREF kick from eight amplifier inputs", ROW + "review_r12_vref_kick"),
     ("vref", "kick_mv", None, 2.0, "VREF kick from eight amplifier inputs", AR + " (vref_ladder, R12)"),
     ("vref", "step_max_mv", None, 3.5, "largest step", IF + " (vref: step <= 3.5 mV)"),
@@ -68,6 +66,12 @@ CHECKS = [
     ("deskew", "range_ps", 320, None, "range >= 320 ps (bound at ff)", LIM + "deskew_range_fast"),
     ("deskew", "monotonic", 1, None, "monotonic", AR + " (deskew)"),
     ("deskew", "skew_eo_ps", -10, 10, "clk_o the complement of clk_e within 10 ps", AR + " (deskew)"),
+]
+# Figures whose contract has a nominal value and no tolerance: a crossing is compared with the spread of
+# the locked corners' runs (tt, ss, ff, run here), and one outside it is written "outside", not "missed".
+SPREAD = [
+    ("pad", "r_odt_ohm", "ODT termination, 60 ohm nominal", AR + " (pad_rx: 60 ohm, no tolerance written)"),
+    ("pad", "c_pad_ff", "pad capacitance, 200 fF nominal", AR + " (pad_rx: 200 fF, no tolerance written)"),
 ]
 # Checks that compare two figures of one run: (bench, what, function of the figures, source)
 PAIRED = [
@@ -211,7 +215,16 @@ def main():
                     miss.append(what.split(":")[0] + (" not measured" if val is None else ""))
             if r.get("exit") not in ("0", None) and not miss:
                 miss.append("exit " + r["exit"])
-            cells.append("met" if not miss else "missed: " + "; ".join(miss))
+            note = []
+            for (bb, fig, what, src) in SPREAD:
+                ref = [runs[(b, k)]["figures"].get(fig) for k in LOCKED if (b, k) in runs]
+                ref = [v for v in ref if v is not None]
+                v = r["figures"].get(fig)
+                if bb == b and len(ref) == 3 and v is not None and not (min(ref) <= v <= max(ref)):
+                    note.append("%s %s outside tt..ff spread" % (fig, fmt(v)))
+                elif bb == b and (len(ref) < 3 or v is None):
+                    note.append("%s not judged" % fig)
+            cells.append(("met" if not miss else "missed: " + "; ".join(miss)) + (" (" + "; ".join(note) + ")" if note else ""))
             if miss:
                 summary_misses.append((b, c, miss))
         w("| %s (%s) | %s |" % (b, BENCH_CELL[b], " | ".join(cells)))
@@ -230,6 +243,25 @@ def main():
                 continue
             w("| %s: `%s` | %s | %s | %s |" % (what, fig, bar(lo, hi), src,
                                               " | ".join(judge(runs[(b, c)]["figures"].get(fig), lo, hi) for c in have)))
+        for (bb, fig, what, src) in SPREAD:
+            if bb != b:
+                continue
+            ref = [runs[(b, c)]["figures"].get(fig) for c in LOCKED if (b, c) in runs]
+            ref = [v for v in ref if v is not None]
+            if len(ref) < 3:
+                w("| %s: `%s` | spread of tt, ss, ff | %s | %s |" % (what, fig, src, " | ".join(
+                    "not judged (tt, ss, ff not all run)" for c in have)))
+                continue
+            lo, hi = min(ref), max(ref)
+            cells = []
+            for c in have:
+                v = runs[(b, c)]["figures"].get(fig)
+                if v is None:
+                    cells.append("not measured")
+                else:
+                    cells.append("%s %s" % (fmt(v), "inside" if lo <= v <= hi else
+                                            "outside, by %s" % fmt(max(lo - v, v - hi))))
+            w("| %s: `%s` | %s..%s (tt, ss, ff) | %s | %s |" % (what, fig, fmt(lo), fmt(hi), src, " | ".join(cells)))
         for (bb, what, fn, src) in PAIRED:
             if bb != b:
                 continue
