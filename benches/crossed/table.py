@@ -59,6 +59,7 @@ CHECKS = [
     ("dqsgate", "closed_low", 1, None, "opens and closes only while the strobe is low", AR + " (dqs_gate)"),
     ("dqsdelay", "step_max_ps", None, 8, "steps <= 8 ps (bound at ss)", AR + " (dqs_delay)"),
     ("dqsdelay", "monotonic", 1, None, "monotonic", AR + " (dqs_delay)"),
+    ("dqsdelay", "dcd_ps", -10, 10, "duty-cycle change over the codes", "benches/dqs_delay/dqs_delay.sp (<= 10); architecture.md, Budgets (clk_e against clk_o)"),
     ("clkdiv", "align_ok", 1, None, "8 sclk rises and 7 falls where expected", "benches/clk_div/clk_div.sp; " + IF + " (clk_div)"),
     ("deser", "q_stable_min_ns", 4, None, "q stable >= 4 ns of 5 (R11)", ROW + "review_r11_q_stable"),
     ("deser", "last_word_ok", 1, None, "last word of a burst written (case 2)", ROW + "review2_case2_last_word"),

@@ -25,27 +25,30 @@ changed in this work (vref_ladder, the amp bench), as the proof of the mend.
 
 | bench (cell) | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| pad (pad_rx) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) |
+| pad (pad_rx) | met | met (c_pad_ff 203.2 outside tt..ff spread) | met (c_pad_ff 203.4 outside tt..ff spread) | met (c_pad_ff 196.0 outside tt..ff spread) |
 | vref (vref_ladder) | met | met | met | met |
 | bias (rx_bias) | met | met | met | met |
 | amp (rx_amp) | met | met | met | met |
 | dfe (dfe) | missed: t_decide_ps 523.8; trim_range_mv 30.30 | missed: t_decide_ps 318.2; trim_lsb_mv 3.39 | missed: t_decide_ps 510.7 | missed: t_decide_ps 256.3; trim_range_mv 13.65 |
 | dqsrx (dqs_rx) | missed: spacing_err_ps 13.69 | missed: bw_mhz not measured | missed: spacing_err_ps 10.52; bw_mhz not measured | met |
-| dqsgate (dqs_gate) | met | met | not run | not run |
-| dqsdelay (dqs_delay) | not run | not run | not run | not run |
+| dqsgate (dqs_gate) | met | met | met | met |
+| dqsdelay (dqs_delay) | missed: step_max_ps 18.56; monotonic 0; dcd_ps 274.9 | not run | not run | not run |
 | clkdiv (clk_div) | not run | not run | not run | not run |
 | deser (deser2to8) | not run | not run | not run | not run |
-| deskew (deskew) | not run | not run | not run | met |
+| deskew (deskew) | not run | missed: step_ps 36.98 | missed: step_ps 40.08 | met |
 
 ## pad (pad_rx)
 
-| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| ODT termination, 60 ohm nominal: `r_odt_ohm` | spread of tt, ss, ff | architecture.md, Leaf blocks (pad_rx: 60 ohm, no tolerance written) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) |
-| pad capacitance, 200 fF nominal: `c_pad_ff` | spread of tt, ss, ff | architecture.md, Leaf blocks (pad_rx: 200 fF, no tolerance written) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) |
+| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| ODT termination, 60 ohm nominal: `r_odt_ohm` | 53.65..67.95 (tt, ss, ff) | architecture.md, Leaf blocks (pad_rx: 60 ohm, no tolerance written) | 59.90 inside | 67.95 inside | 53.65 inside | 64.72 inside | 57.43 inside | 58.17 inside | 63.27 inside |
+| pad capacitance, 200 fF nominal: `c_pad_ff` | 196.3..202.8 (tt, ss, ff) | architecture.md, Leaf blocks (pad_rx: 200 fF, no tolerance written) | 199.3 inside | 202.8 inside | 196.3 inside | 196.8 inside | 203.2 outside, by 0.43 | 203.4 outside, by 0.69 | 196.0 outside, by 0.31 |
 
 All figures printed (one run a line):
 
+- tt: leak_ua 0.00272, r_odt_ohm 59.90, c_pad_ff 199.3. Run: `signoff sim signoff/crossed.toml pad --corner tt --out build/crossed/pad/tt -j 1`, 2026-12-20 15:06 UTC, commit d9ce673, exit 0.
+- ss: leak_ua 0.00974, r_odt_ohm 67.95, c_pad_ff 202.8. Run: `signoff sim signoff/crossed.toml pad --corner ss --out build/crossed/pad/ss -j 1`, 2026-12-20 15:06 UTC, commit d9ce673, exit 0.
+- ff: leak_ua 0.000591, r_odt_ohm 53.65, c_pad_ff 196.3. Run: `signoff sim signoff/crossed.toml pad --corner ff --out build/crossed/pad/ff -j 1`, 2026-12-20 15:07 UTC, commit d9ce673, exit 0.
 - ss_cold: leak_ua 1.85e-06, r_odt_ohm 64.72, c_pad_ff 196.8. Run: `signoff sim signoff/crossed.toml pad --corner ss_cold --out build/crossed/pad/ss_cold -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
 - ff_hot_lo: leak_ua 0.331, r_odt_ohm 57.43, c_pad_ff 203.2. Run: `signoff sim signoff/crossed.toml pad --corner ff_hot_lo --out build/crossed/pad/ff_hot_lo -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
 - ss_bcs: leak_ua 0.00974, r_odt_ohm 58.17, c_pad_ff 203.4. Run: `signoff sim signoff/crossed.toml pad --corner ss_bcs --out build/crossed/pad/ss_bcs -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
@@ -98,15 +101,27 @@ All figures printed (one run a line):
 
 ## amp (rx_amp)
 
-| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| output common mode (R1): `vcm_out_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm | 0.744 met | 0.745 met | 0.785 met | 0.773 met |
-| the same, VREF 0.10 V: `vcm_vref_lo_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_lo | 0.751 met | 0.749 met | 0.789 met | 0.777 met |
-| the same, VREF 0.30 V: `vcm_vref_hi_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_hi | 0.727 met | 0.738 met | 0.771 met | 0.764 met |
-| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 266.3 met | 344.1 met | 345.0 met | 273.1 met |
+| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| output common mode (R1): `vcm_out_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm | 0.776 met | 0.761 met | 0.791 met | 0.744 met | 0.745 met | 0.785 met | 0.773 met |
+| the same, VREF 0.10 V: `vcm_vref_lo_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_lo | 0.78 met | 0.767 met | 0.795 met | 0.751 met | 0.749 met | 0.789 met | 0.777 met |
+| the same, VREF 0.30 V: `vcm_vref_hi_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_hi | 0.767 met | 0.744 met | 0.784 met | 0.727 met | 0.738 met | 0.771 met | 0.764 met |
+| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 306.4 met | 269.2 met | 348.1 met | 266.3 met | 344.1 met | 345.0 met | 273.1 met |
 
 All figures printed (one run a line):
 
+- tt: vcm_out_v 0.776, vcm_vref_lo_v 0.78, vcm_vref_hi_v 0.767, idd_ua 358.6, idd_off_ua 0.00252, cal_out_uv 0.0482, gain_db 8.03, bw_mhz 374.2, p2_ratio 7.22, gain_vref_lo_db 7.97, gain_vref_hi_db 8, cload_dfe_ff 32.90, cout_total_ff 86.67, noise_out_mv_rms 0.945, tau_ps 426.0, tau_held_ps 441.0, tau_run_ps 519.5, bw_run_mhz 306.4, gain_run_ratio 1.04, cload_run_ff 48.33, wake_ns 18.53, lin_err_pct 5.95. Run: `signoff sim signoff/crossed.toml amp --corner tt --out build/crossed/amp/tt -j 1`, 2026-12-20 15:07 UTC, commit d9ce673, exit 0.
+  - signoff: row review_r1_vcm, met on the schematic: 0.776196 V (at least 0.65, at most 0.9) at tt
+  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.78046 V (at least 0.65, at most 0.9) at tt
+  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.767163 V (at least 0.65, at most 0.9) at tt
+- ss: vcm_out_v 0.761, vcm_vref_lo_v 0.767, vcm_vref_hi_v 0.744, idd_ua 312.7, idd_off_ua 0.0159, cal_out_uv 0.0263, gain_db 7.33, bw_mhz 326.1, p2_ratio 5.95, gain_vref_lo_db 7.3, gain_vref_hi_db 7.16, cload_dfe_ff 32.01, cout_total_ff 89.44, noise_out_mv_rms 0.97, tau_ps 465.5, tau_held_ps 492.4, tau_run_ps 591.2, bw_run_mhz 269.2, gain_run_ratio 1.05, cload_run_ff 49.97, wake_ns 20.36, lin_err_pct 5.17. Run: `signoff sim signoff/crossed.toml amp --corner ss --out build/crossed/amp/ss -j 1`, 2026-12-20 15:10 UTC, commit d9ce673, exit 0.
+  - signoff: row review_r1_vcm, met on the schematic: 0.761005 V (at least 0.65, at most 0.9) at ss
+  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.766636 V (at least 0.65, at most 0.9) at ss
+  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.743944 V (at least 0.65, at most 0.9) at ss
+- ff: vcm_out_v 0.791, vcm_vref_lo_v 0.795, vcm_vref_hi_v 0.784, idd_ua 414.7, idd_off_ua 0.000903, cal_out_uv 0.0911, gain_db 8.42, bw_mhz 432.3, p2_ratio 7.32, gain_vref_lo_db 8.32, gain_vref_hi_db 8.44, cload_dfe_ff 33.22, cout_total_ff 83.98, noise_out_mv_rms 0.893, tau_ps 372.4, tau_held_ps 383.3, tau_run_ps 457.2, bw_run_mhz 348.1, gain_run_ratio 1.02, cload_run_ff 49.40, wake_ns 16.21, lin_err_pct 7.36. Run: `signoff sim signoff/crossed.toml amp --corner ff --out build/crossed/amp/ff -j 1`, 2026-12-20 15:13 UTC, commit d9ce673, exit 0.
+  - signoff: row review_r1_vcm, met on the schematic: 0.79108 V (at least 0.65, at most 0.9) at ff
+  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.794646 V (at least 0.65, at most 0.9) at ff
+  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.784341 V (at least 0.65, at most 0.9) at ff
 - ss_cold: vcm_out_v 0.744, vcm_vref_lo_v 0.751, vcm_vref_hi_v 0.727, idd_ua 319.4, idd_off_ua 5e-05, cal_out_uv 0.0167, gain_db 9.4, bw_mhz 345.3, p2_ratio 7.42, gain_vref_lo_db 9.44, gain_vref_hi_db 9.2, cload_dfe_ff 30.21, cout_total_ff 86.15, noise_out_mv_rms 0.897, tau_ps 438.3, tau_held_ps 465.9, tau_run_ps 597.6, bw_run_mhz 266.3, gain_run_ratio 1.08, cload_run_ff 54.57, wake_ns 16.40, lin_err_pct 7.98. Run: `signoff sim signoff/crossed.toml amp --corner ss_cold --out build/crossed/amp/ss_cold -j 1`, 2026-12-20 14:27 UTC, commit 9a9cadd, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.744431 V (at least 0.65, at most 0.9) at ss_cold
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.75134 V (at least 0.65, at most 0.9) at ss_cold
@@ -126,6 +141,7 @@ All figures printed (one run a line):
 - ff_hot_lo@no-rshunt: vcm_out_v 0.745, vcm_vref_lo_v 0.749, vcm_vref_hi_v 0.738, idd_ua 365.5, idd_off_ua 0.204, cal_out_uv 0.282, gain_db 6.18, bw_mhz 415.9, p2_ratio 5.46, gain_vref_lo_db 5.7, gain_vref_hi_db 6.33, cload_dfe_ff 33.76, cout_total_ff 85.72, noise_out_mv_rms 0.968, tau_ps 386.5, tau_held_ps 392.6, tau_run_ps 462.6, bw_run_mhz 344.1, gain_run_ratio 1.02, cload_run_ff 49.03, wake_ns 20.06, lin_err_pct 10.30. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo -j 1`, 2026-12-20 14:12 UTC, commit 9a9cadd, exit 0.
 - ff_wcs@no-rshunt: vcm_out_v 0.773, vcm_vref_lo_v 0.777, vcm_vref_hi_v 0.764, idd_ua 378.3, idd_off_ua 0.00088, cal_out_uv 0.111, gain_db 10.08, bw_mhz 334.9, p2_ratio 9.05, gain_vref_lo_db 9.97, gain_vref_hi_db 10.11, cload_dfe_ff 33.21, cout_total_ff 89.32, noise_out_mv_rms 0.93, tau_ps 477.1, tau_held_ps 483.7, tau_run_ps 582.9, bw_run_mhz 273.1, gain_run_ratio 1.03, cload_run_ff 51.52, wake_ns 17.02, lin_err_pct 7.65. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs -j 1`, 2026-12-20 14:16 UTC, commit 9a9cadd, exit 0.
 - ss_bcs@no-rshunt: vcm_out_v 0.785, vcm_vref_lo_v 0.789, vcm_vref_hi_v 0.771, idd_ua 335.9, idd_off_ua 0.0159, cal_out_uv 0.0226, gain_db 5.61, bw_mhz 420.1, p2_ratio 4.63, gain_vref_lo_db 5.59, gain_vref_hi_db 5.44, cload_dfe_ff 31.98, cout_total_ff 84.20, noise_out_mv_rms 0.928, tau_ps 352.8, tau_held_ps 387.2, tau_run_ps 461.3, bw_run_mhz 345.0, gain_run_ratio 1.04, cload_run_ff 48.09, wake_ns 19.50, lin_err_pct 5.04. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs -j 1`, 2026-12-20 14:14 UTC, commit 9a9cadd, exit 0.
+- ss_cold@ib=13.07u: vcm_out_v 0.761, vcm_vref_lo_v 0.765, vcm_vref_hi_v 0.752, idd_ua 264.5, idd_off_ua 5e-05, cal_out_uv 0.0106, gain_db 7.63, bw_mhz 345.1, p2_ratio 6.91, gain_vref_lo_db 7.66, gain_vref_hi_db 7.49, cload_dfe_ff 30.30, cout_total_ff 86.12, noise_out_mv_rms 0.839, tau_ps 434.7, tau_held_ps 469.8, tau_run_ps 597.2, bw_run_mhz 266.5, gain_run_ratio 1.07, cload_run_ff 53.64, wake_ns 20.65, lin_err_pct 10.54. Run: `signoff sim signoff/crossed.toml amp --corner ss_cold --out build/crossed/amp/ss_cold@ib=13.07u -j 1 --at ib=13.07u`, 2026-12-20 15:20 UTC, commit d9ce673, exit 0.
 
 ## dfe (dfe)
 
@@ -186,12 +202,12 @@ All figures printed (one run a line):
 
 ## dqsgate (dqs_gate)
 
-| check | bar | source | ss_cold | ff_hot_lo |
-|---|---|---|---|---|
-| no edge from an undriven strobe (second review, case 1): `false_edges` | <= 0 | signoff/coir.toml, row review2_case1_false_edges | 0 met | 0 met |
-| bl = 1: 19 falling edges (case 3): `edges_bl1` | 19.00 | signoff/coir.toml, row review2_case3_bl1 | 19.00 met | 19.00 met |
-| bl = 0: 11 falling edges (case 3): `edges_bl0` | 11.00 | signoff/coir.toml, row review2_case3_bl0 | 11.00 met | 11.00 met |
-| opens and closes only while the strobe is low: `closed_low` | >= 1 | architecture.md, Leaf blocks (dqs_gate) | 1 met | 1 met |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| no edge from an undriven strobe (second review, case 1): `false_edges` | <= 0 | signoff/coir.toml, row review2_case1_false_edges | 0 met | 0 met | 0 met | 0 met |
+| bl = 1: 19 falling edges (case 3): `edges_bl1` | 19.00 | signoff/coir.toml, row review2_case3_bl1 | 19.00 met | 19.00 met | 19.00 met | 19.00 met |
+| bl = 0: 11 falling edges (case 3): `edges_bl0` | 11.00 | signoff/coir.toml, row review2_case3_bl0 | 11.00 met | 11.00 met | 11.00 met | 11.00 met |
+| opens and closes only while the strobe is low: `closed_low` | >= 1 | architecture.md, Leaf blocks (dqs_gate) | 1 met | 1 met | 1 met | 1 met |
 
 All figures printed (one run a line):
 
@@ -203,18 +219,44 @@ All figures printed (one run a line):
   - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_hot_lo
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ff_hot_lo
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ff_hot_lo
+- ss_bcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps 1.57, gate_delay_ps 137.8, gate_delay_fall_ps 139.3, rx_to_gated_ps 301.6, rx_to_dly_ps 734.1, close_ps 494.8, gate_idd_ua 104.2. Run: `signoff sim signoff/crossed.toml dqsgate --corner ss_bcs --out build/crossed/dqsgate/ss_bcs -j 1`, 2026-12-20 14:54 UTC, commit d9ce673, exit 0.
+  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ss_bcs
+  - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ss_bcs
+  - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ss_bcs
+- ff_wcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps -3.48, gate_delay_ps 71.81, gate_delay_fall_ps 68.33, rx_to_gated_ps 180.3, rx_to_dly_ps 442.2, close_ps 252.2, gate_idd_ua 123.3. Run: `signoff sim signoff/crossed.toml dqsgate --corner ff_wcs --out build/crossed/dqsgate/ff_wcs -j 1`, 2026-12-20 15:08 UTC, commit d9ce673, exit 0.
+  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_wcs
+  - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ff_wcs
+  - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ff_wcs
 
-## deskew (deskew)
+## dqsdelay (dqs_delay)
 
-| check | bar | source | ff_wcs |
+| check | bar | source | ss_cold |
 |---|---|---|---|
-| largest step <= 30 ps (bound at ss): `step_ps` | <= 30.00 | locked row deskew_step_slow | 12.96 met |
-| range >= 320 ps (bound at ff): `range_ps` | >= 320.0 | locked row deskew_range_fast | 371.8 met |
-| monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (deskew) | 1 met |
-| clk_o the complement of clk_e within 10 ps: `skew_eo_ps` | -10.00..10.00 | architecture.md, Leaf blocks (deskew) | 3.08 met |
+| steps <= 8 ps (bound at ss): `step_max_ps` | <= 8 | architecture.md, Leaf blocks (dqs_delay) | **18.56 missed** |
+| monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (dqs_delay) | **0 missed** |
+| duty-cycle change over the codes: `dcd_ps` | -10.00..10.00 | benches/dqs_delay/dqs_delay.sp (<= 10); architecture.md, Budgets (clk_e against clk_o) | **274.9 missed** |
 
 All figures printed (one run a line):
 
+- ss_cold: delay_min_ps 442.9, range_ps 507.6, step_max_ps 18.56, step_min_ps -23.16, monotonic 0, dcd_ps 274.9, dcd0_ps -2.65, d_delay_dvdd_ps -54.75, idd_ua 574.8, idd64_ua 530.4, first_ps 1497. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ss_cold --out build/crossed/dqsdelay/ss_cold -j 1`, 2026-12-20 15:21 UTC, commit d9ce673, exit 0.
+
+## deskew (deskew)
+
+| check | bar | source | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| largest step <= 30 ps (bound at ss): `step_ps` | <= 30.00 | locked row deskew_step_slow | **36.98 missed** | **40.08 missed** | 12.96 met |
+| range >= 320 ps (bound at ff): `range_ps` | >= 320.0 | locked row deskew_range_fast | 453.5 met | 691.5 met | 371.8 met |
+| monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (deskew) | 1 met | 1 met | 1 met |
+| clk_o the complement of clk_e within 10 ps: `skew_eo_ps` | -10.00..10.00 | architecture.md, Leaf blocks (deskew) | 2.66 met | 4.59 met | 3.08 met |
+
+All figures printed (one run a line):
+
+- ff_hot_lo: step_ps 36.98, range_ps 453.5, monotonic 1, step_min_ps 5.24, skew_eo_ps 2.66, delay_min_ps 192.0, rise_ps 50.89, fall_ps 44.77, dcd_ps 12.05, idd_ua 344.6, first_ps 0.456. Run: `signoff sim signoff/crossed.toml deskew --corner ff_hot_lo --out build/crossed/deskew/ff_hot_lo -j 1`, 2026-12-20 15:22 UTC, commit d9ce673, exit 1.
+  - signoff: row deskew_step_slow, missed on the schematic: 36.975 ps (at most 30) at ff_hot_lo
+  - signoff: row deskew_range_fast, met on the schematic: 453.474 ps (at least 320) at ff_hot_lo
+- ss_bcs: step_ps 40.08, range_ps 691.5, monotonic 1, step_min_ps 8.49, skew_eo_ps 4.59, delay_min_ps 284.1, rise_ps 70.45, fall_ps 61.50, dcd_ps 8.51, idd_ua 326.2, first_ps 2.85. Run: `signoff sim signoff/crossed.toml deskew --corner ss_bcs --out build/crossed/deskew/ss_bcs -j 1`, 2026-12-20 15:01 UTC, commit d9ce673, exit 1.
+  - signoff: row deskew_step_slow, missed on the schematic: 40.077 ps (at most 30) at ss_bcs
+  - signoff: row deskew_range_fast, met on the schematic: 691.534 ps (at least 320) at ss_bcs
 - ff_wcs: step_ps 12.96, range_ps 371.8, monotonic 1, step_min_ps 5.14, skew_eo_ps 3.08, delay_min_ps 153.2, rise_ps 37.99, fall_ps 32.84, dcd_ps 6.38, idd_ua 387.2, first_ps 0.254. Run: `signoff sim signoff/crossed.toml deskew --corner ff_wcs --out build/crossed/deskew/ff_wcs -j 1`, 2026-12-20 14:55 UTC, commit 0fa84be, exit 0.
   - signoff: row deskew_step_slow, met on the schematic: 12.957 ps (at most 30) at ff_wcs
   - signoff: row deskew_range_fast, met on the schematic: 371.806 ps (at least 320) at ff_wcs
