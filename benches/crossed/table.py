@@ -63,6 +63,9 @@ CHECKS = [
     ("clkdiv", "align_ok", 1, None, "8 sclk rises and 7 falls where expected", "benches/clk_div/clk_div.sp; " + IF + " (clk_div)"),
     ("deser", "q_stable_min_ns", 4, None, "q stable >= 4 ns of 5 (R11)", ROW + "review_r11_q_stable"),
     ("deser", "last_word_ok", 1, None, "last word of a burst written (case 2)", ROW + "review2_case2_last_word"),
+    ("deser", "wr_width_ns", 0.3, None, "wr pulse at least 300 ps", IF + " (deser2to8.wr)"),
+    ("deser", "wr_setup_ns", 0, None, "wr rises after q has settled", IF + " (deser2to8.wr)"),
+    ("deser", "wr_margin_ns", 1, None, "wr falls at least 1 ns before q next changes", IF + " (deser2to8.wr)"),
     ("deskew", "step_ps", None, 30, "largest step <= 30 ps (bound at ss)", LIM + "deskew_step_slow"),
     ("deskew", "range_ps", 320, None, "range >= 320 ps (bound at ff)", LIM + "deskew_range_fast"),
     ("deskew", "monotonic", 1, None, "monotonic", AR + " (deskew)"),
@@ -184,6 +187,8 @@ def main():
     w("judged at every crossing here, as the issue asks what the ranges allow. A figure that a run did not")
     w("print is 'not measured' and counts as a miss. Runs at tt, ss and ff are listed where a cell or bench")
     w("changed in this work (vref_ladder, the amp bench), as the proof of the mend.")
+    w("docs/plots/crossed_vref_kick.png (docs/plots/plot_crossed_kick.py, from the same logs) shows the VREF kick")
+    w("before and after the vref_ladder mend; notes/crossed.md has each failure with its cause and fix.")
     w("")
     # summary
     w("## Summary")

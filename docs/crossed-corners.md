@@ -20,6 +20,8 @@ locked file binds at one corner only (deskew's step at ss, range at ff; dqs_dela
 judged at every crossing here, as the issue asks what the ranges allow. A figure that a run did not
 print is 'not measured' and counts as a miss. Runs at tt, ss and ff are listed where a cell or bench
 changed in this work (vref_ladder, the amp bench), as the proof of the mend.
+docs/plots/crossed_vref_kick.png (docs/plots/plot_crossed_kick.py, from the same logs) shows the VREF kick
+before and after the vref_ladder mend; notes/crossed.md has each failure with its cause and fix.
 
 ## Summary
 
@@ -32,10 +34,10 @@ changed in this work (vref_ladder, the amp bench), as the proof of the mend.
 | dfe (dfe) | missed: t_decide_ps 523.8; trim_range_mv 30.30 | missed: t_decide_ps 318.2; trim_lsb_mv 3.39 | missed: t_decide_ps 510.7 | missed: t_decide_ps 256.3; trim_range_mv 13.65 |
 | dqsrx (dqs_rx) | missed: spacing_err_ps 13.69 | missed: bw_mhz not measured | missed: spacing_err_ps 10.52; bw_mhz not measured | met |
 | dqsgate (dqs_gate) | met | met | met | met |
-| dqsdelay (dqs_delay) | missed: step_max_ps 18.56; monotonic 0; dcd_ps 274.9 | not run | not run | not run |
-| clkdiv (clk_div) | not run | not run | not run | not run |
-| deser (deser2to8) | not run | not run | not run | not run |
-| deskew (deskew) | not run | missed: step_ps 36.98 | missed: step_ps 40.08 | met |
+| dqsdelay (dqs_delay) | missed: step_max_ps 18.56; monotonic 0; dcd_ps 274.9 | met | met | met |
+| clkdiv (clk_div) | met | met | met | not run |
+| deser (deser2to8) | not run | met | met | met |
+| deskew (deskew) | missed: monotonic 0 | missed: step_ps 36.98 | missed: step_ps 40.08 | met |
 
 ## pad (pad_rx)
 
@@ -230,27 +232,68 @@ All figures printed (one run a line):
 
 ## dqsdelay (dqs_delay)
 
-| check | bar | source | ss_cold |
-|---|---|---|---|
-| steps <= 8 ps (bound at ss): `step_max_ps` | <= 8 | architecture.md, Leaf blocks (dqs_delay) | **18.56 missed** |
-| monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (dqs_delay) | **0 missed** |
-| duty-cycle change over the codes: `dcd_ps` | -10.00..10.00 | benches/dqs_delay/dqs_delay.sp (<= 10); architecture.md, Budgets (clk_e against clk_o) | **274.9 missed** |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| steps <= 8 ps (bound at ss): `step_max_ps` | <= 8 | architecture.md, Leaf blocks (dqs_delay) | **18.56 missed** | 4.23 met | 5.19 met | 5.6 met |
+| monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (dqs_delay) | **0 missed** | 1 met | 1 met | 1 met |
+| duty-cycle change over the codes: `dcd_ps` | -10.00..10.00 | benches/dqs_delay/dqs_delay.sp (<= 10); architecture.md, Budgets (clk_e against clk_o) | **274.9 missed** | 2.33 met | -4.74 met | -4.49 met |
 
 All figures printed (one run a line):
 
 - ss_cold: delay_min_ps 442.9, range_ps 507.6, step_max_ps 18.56, step_min_ps -23.16, monotonic 0, dcd_ps 274.9, dcd0_ps -2.65, d_delay_dvdd_ps -54.75, idd_ua 574.8, idd64_ua 530.4, first_ps 1497. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ss_cold --out build/crossed/dqsdelay/ss_cold -j 1`, 2026-12-20 15:21 UTC, commit d9ce673, exit 0.
+- ff_hot_lo: delay_min_ps 298.6, range_ps 449.8, step_max_ps 4.23, step_min_ps 2.1, monotonic 1, dcd_ps 2.33, dcd0_ps 2.99, d_delay_dvdd_ps -21.17, idd_ua 662.7, idd64_ua 547.6, first_ps 13.56. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ff_hot_lo --out build/crossed/dqsdelay/ff_hot_lo -j 1`, 2026-12-20 15:26 UTC, commit 05526b1, exit 0.
+- ss_bcs: delay_min_ps 442.0, range_ps 531.3, step_max_ps 5.19, step_min_ps 2.37, monotonic 1, dcd_ps -4.74, dcd0_ps -2.27, d_delay_dvdd_ps -47.75, idd_ua 593.2, idd64_ua 511.7, first_ps 53.53. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ss_bcs --out build/crossed/dqsdelay/ss_bcs -j 1`, 2026-12-20 15:32 UTC, commit 05526b1, exit 0.
+- ff_wcs: delay_min_ps 264.5, range_ps 587.9, step_max_ps 5.6, step_min_ps 3.07, monotonic 1, dcd_ps -4.49, dcd0_ps 0.745, d_delay_dvdd_ps -19.49, idd_ua 765.1, idd64_ua 622.7, first_ps 23.82. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ff_wcs --out build/crossed/dqsdelay/ff_wcs -j 1`, 2026-12-20 15:36 UTC, commit 05526b1, exit 0.
 
-## deskew (deskew)
+## clkdiv (clk_div)
 
-| check | bar | source | ff_hot_lo | ss_bcs | ff_wcs |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs |
 |---|---|---|---|---|---|
-| largest step <= 30 ps (bound at ss): `step_ps` | <= 30.00 | locked row deskew_step_slow | **36.98 missed** | **40.08 missed** | 12.96 met |
-| range >= 320 ps (bound at ff): `range_ps` | >= 320.0 | locked row deskew_range_fast | 453.5 met | 691.5 met | 371.8 met |
-| monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (deskew) | 1 met | 1 met | 1 met |
-| clk_o the complement of clk_e within 10 ps: `skew_eo_ps` | -10.00..10.00 | architecture.md, Leaf blocks (deskew) | 2.66 met | 4.59 met | 3.08 met |
+| 8 sclk rises and 7 falls where expected: `align_ok` | >= 1 | benches/clk_div/clk_div.sp; docs/interfaces.md (clk_div) | 1 met | 1 met | 1 met |
 
 All figures printed (one run a line):
 
+- ss_cold: align_ok 1, t_sclk_ps 136.5, t_sclk_fall_ps 148.9, period_ns 5, idd_ua 145.7. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_cold --out build/crossed/clkdiv/ss_cold -j 1`, 2026-12-20 15:43 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
+- ff_hot_lo: align_ok 1, t_sclk_ps 79.57, t_sclk_fall_ps 91.56, period_ns 5, idd_ua 159.7. Run: `signoff sim signoff/crossed.toml clkdiv --corner ff_hot_lo --out build/crossed/clkdiv/ff_hot_lo -j 1`, 2026-12-20 15:48 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
+- ss_bcs: align_ok 1, t_sclk_ps 138.0, t_sclk_fall_ps 148.5, period_ns 5, idd_ua 147.3. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_bcs --out build/crossed/clkdiv/ss_bcs -j 1`, 2026-12-20 15:51 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
+
+## deser (deser2to8)
+
+| check | bar | source | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| q stable >= 4 ns of 5 (R11): `q_stable_min_ns` | >= 4 | signoff/coir.toml, row review_r11_q_stable | 4.5 met | 4.23 met | 4.59 met |
+| last word of a burst written (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word | 1 met | 1 met | 1 met |
+| wr pulse at least 300 ps: `wr_width_ns` | >= 0.3 | docs/interfaces.md (deser2to8.wr) | 0.648 met | 0.663 met | 0.641 met |
+| wr rises after q has settled: `wr_setup_ns` | >= 0 | docs/interfaces.md (deser2to8.wr) | 0.202 met | 0.326 met | 0.18 met |
+| wr falls at least 1 ns before q next changes: `wr_margin_ns` | >= 1 | docs/interfaces.md (deser2to8.wr) | 4.09 met | 3.92 met | 4.13 met |
+| words_ok = words_sent: every word right | | benches/deser2to8/deser.sp (R3) | 24.00 met | 24.00 met | 24.00 met |
+
+All figures printed (one run a line):
+
+- ff_hot_lo: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.5, q_change_early_ns 0.341, q_change_late_ns 0.837, wr_margin_ns 4.09, wr_setup_ns 0.202, wr_width_ns 0.648, frame_margin_ns 0.125, frame_early_ns 0.277, frame_late_ns 0.504, frame_lag_ns 0.125, dly_min_ns 0.183, dly_max_ns 0.638, idd_ua 117.3. Run: `signoff sim signoff/crossed.toml deser --corner ff_hot_lo --out build/crossed/deser/ff_hot_lo -j 1`, 2026-12-20 15:46 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
+  - signoff: row review_r11_q_stable, met on the schematic: 4.50452 ns (at least 4) at ff_hot_lo
+  - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
+- ss_bcs: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.23, q_change_early_ns 0.89, q_change_late_ns 1.66, wr_margin_ns 3.92, wr_setup_ns 0.326, wr_width_ns 0.663, frame_margin_ns 0.127, frame_early_ns 0.416, frame_late_ns 0.127, frame_lag_ns 0.266, dly_min_ns 0.27, dly_max_ns 0.962, idd_ua 107.7. Run: `signoff sim signoff/crossed.toml deser --corner ss_bcs --out build/crossed/deser/ss_bcs -j 1`, 2026-12-20 15:38 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
+  - signoff: row review_r11_q_stable, met on the schematic: 4.23465 ns (at least 4) at ss_bcs
+  - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ss_bcs
+- ff_wcs: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.59, q_change_early_ns 0.179, q_change_late_ns 0.59, wr_margin_ns 4.13, wr_setup_ns 0.18, wr_width_ns 0.641, frame_margin_ns 0.0676, frame_early_ns 0.219, frame_late_ns 0.645, frame_lag_ns 0.0676, dly_min_ns 0.146, dly_max_ns 0.52, idd_ua 131.6. Run: `signoff sim signoff/crossed.toml deser --corner ff_wcs --out build/crossed/deser/ff_wcs -j 1`, 2026-12-20 15:32 UTC, commit 05526b1, exit 0.
+  - signoff: row review_r11_q_stable, met on the schematic: 4.58922 ns (at least 4) at ff_wcs
+  - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ff_wcs
+
+## deskew (deskew)
+
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| largest step <= 30 ps (bound at ss): `step_ps` | <= 30.00 | locked row deskew_step_slow | 13.73 met | **36.98 missed** | **40.08 missed** | 12.96 met |
+| range >= 320 ps (bound at ff): `range_ps` | >= 320.0 | locked row deskew_range_fast | 710.6 met | 453.5 met | 691.5 met | 371.8 met |
+| monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (deskew) | **0 missed** | 1 met | 1 met | 1 met |
+| clk_o the complement of clk_e within 10 ps: `skew_eo_ps` | -10.00..10.00 | architecture.md, Leaf blocks (deskew) | 7.7 met | 2.66 met | 4.59 met | 3.08 met |
+
+All figures printed (one run a line):
+
+- ss_cold: step_ps 13.73, range_ps 710.6, monotonic 0, step_min_ps -5.38, skew_eo_ps 7.7, delay_min_ps 276.8, rise_ps 62.23, fall_ps 55.64, dcd_ps 6.28, idd_ua 332.0, first_ps 4.24. Run: `signoff sim signoff/crossed.toml deskew --corner ss_cold --out build/crossed/deskew/ss_cold -j 1`, 2026-12-20 15:28 UTC, commit 05526b1, exit 0.
+  - signoff: row deskew_step_slow, met on the schematic: 13.734 ps (at most 30) at ss_cold
+  - signoff: row deskew_range_fast, met on the schematic: 710.592 ps (at least 320) at ss_cold
 - ff_hot_lo: step_ps 36.98, range_ps 453.5, monotonic 1, step_min_ps 5.24, skew_eo_ps 2.66, delay_min_ps 192.0, rise_ps 50.89, fall_ps 44.77, dcd_ps 12.05, idd_ua 344.6, first_ps 0.456. Run: `signoff sim signoff/crossed.toml deskew --corner ff_hot_lo --out build/crossed/deskew/ff_hot_lo -j 1`, 2026-12-20 15:22 UTC, commit d9ce673, exit 1.
   - signoff: row deskew_step_slow, missed on the schematic: 36.975 ps (at most 30) at ff_hot_lo
   - signoff: row deskew_range_fast, met on the schematic: 453.474 ps (at least 320) at ff_hot_lo

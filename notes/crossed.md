@@ -32,7 +32,8 @@ ss_cold = ss, 1.14 V, -40 C, wcs passives; ff_hot_lo = ff, 1.14 V, 105 C, bcs pa
   the ground-referenced DQ does not share.
 
 ### rx_amp bench: no operating point with the held latch at ss, -40 C (issue 5)
-- Symptom: `signoff sim signoff/crossed.toml amp --corner ss_cold` (2026-12-20 14:0x UTC, commit 9a9cadd):
+- Symptom: `signoff sim signoff/crossed.toml amp --corner ss_cold` (2026-12-20, started about 13:57 UTC,
+  commit 9a9cadd):
   "Dynamic gmin stepping failed ... source stepping failed ... Transient op failed, timestep too small";
   every figure empty, the run still busy after 14 minutes (stopped). The same deck ran at tt, ss, ff and
   the three other crossings.
@@ -45,14 +46,67 @@ ss_cold = ss, 1.14 V, -40 C, wcs passives; ff_hot_lo = ff, 1.14 V, 105 C, bcs pa
   trap for tool-notes.md.
 - Fix: `.option rshunt=1e12` in benches/rx_amp/amp.sp (1 Tohm from every node to ground): the op is found
   in seconds at ss_cold; the held latch's floating nodes then sit at about 0.2 V (x = s, tails off), as
-  before within tens of mV. Proven at tt, ss, ff and the crossings: see docs/crossed-corners.md, amp.
+  before within tens of mV. Proven (commit 2007071 and after): tt vcm_out_v 0.776 V, gain 8.03 dB, bw 374
+  MHz held, 306 running, cload_dfe 32.9 fF; ss 0.761 / 7.33 / 326 / 269; ff 0.791 / 8.42 / 432 / 348: the
+  cell header's figures to the last digit. ss_cold: vcm 0.727..0.751 V, bw_run 266 MHz (R1 and the pole
+  met). The bench also takes the bias current as a parameter (`--at ib=13.07u`): on the 13.07 uA that
+  rx_bias gives at ss_cold (bias bench, i_amp_ua) the amplifier keeps vcm 0.752..0.765 V, gain 7.63 dB
+  (9.40 on an ideal 20 uA), bw_run 267 MHz.
+
+### pad_rx at the crossings (no change)
+- 57.4..64.7 ohm and 196.0..203.4 fF at the four crossings, inside the locked corners' 53.65..67.95 ohm;
+  the capacitance lies up to 0.7 fF outside tt..ff's 196.3..202.8 fF (passives and diodes crossed), within
+  2% of 200 fF. architecture.md writes no tolerance; listed, not mended.
+
 
 ## Failures met in blocks owned by others (listed, not mended here)
+
+Figures from `signoff sim signoff/crossed.toml BENCH --corner C`, 2026-12-20, cells of commit 9a9cadd (the
+runs' logs name their commit); each is in docs/crossed-corners.md with its run.
+- dqs_delay, ss_cold (the block stops working properly): not monotonic (smallest step -23.2 ps), largest
+  step 18.6 ps (bar 8 at ss), duty-cycle change over the codes 275 ps (bench's bar 10), the first edge after
+  idle 1497 ps off the steady delay at some code; code-0 delay 443 ps, range 508 ps. Met at ff_hot_lo,
+  ss_bcs and ff_wcs (largest step 4.2 / 5.2 / 5.6 ps). Supply step at code 64: -54.8 ps at ss_cold, -47.7
+  at ss_bcs (L4, for the budget).
+- deskew: largest step 36.98 ps at ff_hot_lo and 40.08 ps at ss_bcs against the 30 ps of the locked row
+  deskew_step_slow (bound at ss in the locked file, 13.7 ps there); not monotonic at ss_cold (smallest step
+  -5.38 ps). Range >= 320 ps everywhere (371.8 ps at ff_wcs the least).
+- dqs_rx: review_r5_spacing (<= 10 ps) missed at ss_cold, 13.69 ps, and at ss_bcs, 10.52 ps (tt / ss / ff
+  6.7 / 8.2 / 4.1); pad to out 224 ps at ss_cold (171 at ss). The deck's bandwidth measure (f3: the first
+  stage's -3 dB point in an ac sweep to 50 GHz) found no point at ff_hot_lo and ss_bcs, so bw_mhz was not
+  printed and signoff voided the runs; their other figures are read from the runs' ngspice logs.
 - dfe (pending dfe-contract, already listed at tt / ss / ff): decision for 20 mV 524 / 318 / 511 / 256 ps
-  at ss_cold / ff_hot_lo / ss_bcs / ff_wcs (bar 250 ps); trim range 30.3 mV at ss_cold and 13.7 mV at
-  ff_wcs (bar 40); largest trim step 3.39 mV at ff_hot_lo (bar 3). R2 and R7 rows met at every crossing.
-- dqs_rx: review_r5_spacing (<= 10 ps) missed at ss_cold, 13.69 ps, and at ss_bcs, 10.52 ps (6.7 / 8.2 /
-  4.1 ps at tt / ss / ff); met at ff_hot_lo 4.62 and ff_wcs 4.81. The bench's bandwidth measure (f3, the
-  first stage's -3 dB point in an ac sweep 10 MHz..50 GHz) found no crossing at ff_hot_lo and ss_bcs, so
-  bw_mhz was not printed there and signoff voids the run's other figures (read from its run.log here);
-  15.7 GHz at ss_cold, 12.9 GHz at ff_wcs.
+  at ss_cold / ff_hot_lo / ss_bcs / ff_wcs (bar 250); trim range 30.3 mV at ss_cold and 13.7 mV at ff_wcs
+  (bar 40); largest trim step 3.39 mV at ff_hot_lo (bar 3). R2 and R7 rows met at every crossing.
+- The strobe path at ss_cold is longer than at the locked ss: dqs_rx input to dqs_delay output 787 ps in the
+  dqsgate bench (714 at ss), dqs_rx 224 ps (171). The strobe reach (pending strobe-reach, L3) is worst at
+  the slow, cold crossing, not at the locked ss.
+- Met at every crossing: rx_bias (settling 35..39 ns, outputs off with en = 0; ibias_amp 13.1..27.4 uA,
+  constant-gm), dqs_gate (no false edge, 11 and 19 edges, closes low). clk_div and deser2to8: see below.
+
+## Review lines (for docs/review.md)
+
+| finding | test or run | result now |
+|---|---|---|
+| issue 5: the crossed corners | each block bench once at ss_cold, ff_hot_lo, ss_bcs, ff_wcs (signoff/crossed.toml, benches/crossed/run.py, table in docs/crossed-corners.md), 2026-12-20 | vref_ladder mended (kick 2.60 -> 1.68 mV at ss_cold); amp bench mended (op at ss_cold); pad_rx, rx_bias, rx_amp, dqs_gate met; dqs_delay, deskew, dqs_rx, dfe miss at some crossing (pending rows below) |
+| R12 VREF kick | bench `vref` at tt, ss, ff and the crossings | 0.87 / 0.73 / 0.93 mV (tt / ss / ff), 1.68 / 0.62 / 0.75 / 0.91 mV at the crossings; the first cut's 2.60 mV at ss_cold missed architecture.md's 2 mV |
+| R1 output common mode | bench `amp` at the crossings | 0.727..0.789 V over the VREF range at the four crossings |
+| R5 spacing | bench `dqsrx` at the crossings | missed at ss_cold 13.69 ps and ss_bcs 10.52 ps |
+
+## Pending rows (for signoff/pending)
+
+Replace the row `crossed-corners` (issue 5 has run) by:
+
+    crossed-dqs_delay  at ss, 1.14 V, -40 C (issue 5) dqs_delay is not monotonic (smallest step -23.2 ps), its largest step is 18.6 ps (<= 8) and its duty-cycle change 275 ps (`signoff sim signoff/crossed.toml dqsdelay --corner ss_cold`, 2026-12-20; docs/crossed-corners.md)
+    crossed-deskew     deskew's largest step is 36.98 ps at ff, 1.14 V, 105 C and 40.08 ps at ss with best-case passives (<= 30, the locked row deskew_step_slow bound at ss), and deskew is not monotonic at ss, -40 C (smallest step -5.38 ps) (`signoff sim signoff/crossed.toml deskew --corner C`, 2026-12-20)
+    crossed-dqs_rx     review_r5_spacing missed at ss, -40 C (13.69 ps) and at ss with best-case passives (10.52 ps); the dqsrx bench prints no bw_mhz at ff, 1.14 V, 105 C and at ss with best-case passives (its -3 dB search ends at 50 GHz) (`signoff sim signoff/crossed.toml dqsrx --corner C`, 2026-12-20)
+
+and add to `dfe-contract`: at the crossings the decision takes 524 / 318 / 511 / 256 ps (ss_cold / ff_hot_lo /
+ss_bcs / ff_wcs), the trim reaches 30.3 mV at ss_cold and 13.7 mV at ff_wcs, its largest step 3.39 mV at
+ff_hot_lo. Add to `strobe-reach`: at ss_cold the strobe path is 73 ps longer than at ss (dqsgate bench,
+rx_to_dly_ps 787 against 714).
+
+## Tool note (for tool-notes.md, ngspice)
+- `.nodeset` in a deck with the kit's PSP (OSDI) devices crashed ngspice (exit -11, before the operating
+  point), on the latch's inner nodes and on plain outer nodes alike; `.option rshunt=1e12` gave floating
+  nodes a DC path instead (benches/rx_amp/amp.sp).
