@@ -45,8 +45,9 @@ Prints (name = number, at the corner and temperature of the run):
   strobe_step_up_ps, strobe_step_down_ps, dq_step_up_ps, dq_step_down_ps
   supply_step_up_ps, supply_step_down_ps       (strobe less DQ) at +5% and -5%, less at nominal
   supply_budget_ok    1 when both are within the timing budget's 20 ps (architecture.md)
-It exits non-zero when a simulation did not run, or when the path lost or added a strobe edge at an end of
-dqs_delay's range (after printing every figure it could measure).
+It exits non-zero when a simulation did not run. A strobe edge lost or added at an end of dqs_delay's range
+is a result of the circuit, not a failed run: it prints strobe_edges_lost and reach_ok = 0 (the row
+review_l3_reach then fails) and leaves out the reach figures it cannot measure.
 """
 
 import os
@@ -120,7 +121,8 @@ Vinp inp 0 {{0.78 + 0.025}}
 Vinn inn 0 {{0.78 - 0.025}}
 xdfe inp inn ck_e ck_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
 + te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd_dq 0 dfe
-xdes de do ck_e ck_o sclk q7 q6 q5 q4 q3 q2 q1 q0 wr vdd_dq 0 deser2to8
+* the 2:8 takes the logic's rst, as cells/dq_bit.sp wires it (its clocks' load is what counts here)
+xdes de do ck_e ck_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vdd_dq 0 deser2to8
 """
 
 
@@ -324,7 +326,7 @@ def main():
         out("slack_lo_ps", lo * 1e12)
         out("slack_hi_ps", hi * 1e12)
         out("reach_ok", int(lo >= 0 and hi >= 0), "{:d}")
-    rc = 0 if ends_ok else 1
+    rc = 0
 
     if not SUPPLY:
         print("# supply runs left out (COIR_STROBE_SUPPLY=0)", flush=True)
@@ -341,8 +343,8 @@ def main():
     out("supply_step_up_ps", up * 1e12)
     out("supply_step_down_ps", dn * 1e12)
     out("supply_budget_ok", int(abs(up) <= BUDGET and abs(dn) <= BUDGET), "{:d}")
-    if rc:
-        print("strobe: the strobe path lost edges at an end of dqs_delay's range", file=sys.stderr, flush=True)
+    if not ends_ok:
+        print("# the strobe path lost edges at an end of dqs_delay's range (reach_ok 0)", flush=True)
     return rc
 
 

@@ -411,3 +411,434 @@ dqs_delay's second cut drives clk_out with 5/10 um; with this cell's 45 fF on it
 106 ps, not 80, and in-to-sclk 95 / 103 ps (rise / fall) at tt instead of 85 / 95 (scratch). Cause: the
 bench was written against the older cell. Fix: the bench's driver is now 5/10 um from a 3/6 um stage (as
 dqs_delay's sense and driver); sizes kept (P1 28 um or wider enables gained 3..4 ps for more load or power).
+
+# Issue 7, 2026-12-20: the lane review's repairs, the model, the logic and the crossed corners
+
+Failures met by each part of issue 7's work, written where each part was built (a helper session on its own
+branch, merged by the lead); the figures name their runs. `## part:` headings below group them.
+
+## part: the sampler pair's third pass, the offset bench and the L1 bench (branch h/dfe)
+
+## dfe: the trim's fingers reached 18 mV; a capacitive trim replaces them (third pass, 1 of 4)
+- Symptom: trim_range_mv 18 / 50 / 20 and trim_lsb_mv 3.95 / 1.95 / 3.95 (tt / ss / ff, second pass);
+  signoff/pending dfe-contract.
+- Cause: in the double tail a finger in parallel with an input device slows its own side through its
+  source diffusion on the floating source more than its current speeds it ("dfe: the trim's sign turned
+  over in the double tail"); the two effects nearly cancel and their balance moves with the corner.
+- Fix: NMOS varactors (gate on x1 or x2, source and drain on a select line, 2^k of them for bit k) on the
+  first stage's integrating nodes: the loaded side falls more slowly, so the threshold moves by
+  (I / gm)(dC / C_x), with nothing on the amplifier's output. 0.15/0.27 um a unit. Result (dfe bench):
+  trim_lsb_mv 2.38 / 2.52 / 2.59, trim_range_mv 62.7 / 57.4 / 68.6, trim_step_min_mv 2.35 / 1.82 / 2.35
+  (tt / ss / ff): met (range >= 40, step <= 3). The fingers' gate load (up to 31 of them a side) left
+  the amplifier's output.
+
+## dfe: the trim's select lines kicked by x gave 8 mV at code 0 (third pass, 2 of 4)
+- Symptom: scratch staircase (pair alone, stiff inputs, fb_en = 0) at tt with the first varactor trim:
+  the clk_e latch balanced at -8.4 mV and the clk_o latch at +8.5 mV at code 0, and codes 1..31 stepped
+  unevenly (4.3, 7, 10, 13 mV at 1, 2, 4, 8).
+- Cause: each select line was a NAND output whose pull-up depended on the sign bit (one PMOS on for sign
+  1, two for sign 0); x swings 1.2 V at each decision and kicks the line through the varactors' overlap,
+  so the two sides' lines moved differently.
+- Fix: each bit's line driven by an inverter scaled with the bit (0.3 um a unit) behind a NOR decode, and
+  held by a PMOS decap of the varactor's size. Same staircase: 0.03 mV at code 0, steps of 3.8 mV a
+  code evenly at 0.15/0.30 um (scratch, tt).
+
+## dfe: the trim step does not scale with the varactor's area (third pass, 3 of 4)
+- Symptom: scratch staircases: 0.15/0.30 um 3.8 mV a code, 0.15/0.35 um 3.1 mV, 0.15/0.31 um 2.75 mV
+  (tt) and up to 2.9 mV at ff; 0.15/0.29 um 2.0..2.75 mV over corners with the 15 -> 16 step at ff at 2.75.
+- Cause: the gate overlap and fringe, on in both states, carry a large part of a minimum-width device's
+  capacitance; the step goes roughly as W (L - 0.22 um).
+- Fix: 0.15/0.27 um, which leaves 0.4 mV of room under the 3 mV step at ff and 17 mV over the 40 mV range
+  at ss (dfe bench figures above).
+
+## dfe: at ss the dump is cut short by the clock (third pass, 4 of 4; not fixed)
+- Symptom: with the flying-capacitor unit 1.5 times larger (12.6 -> 18.9 fF) step1_mv_w1 rose x1.5 at tt
+  (26.5 -> 39.6 mV) and ff (23 -> 36 mV) but only 24 -> 26 mV at ss.
+- Cause: at ss a decided 1 of 100 mV reaches dpd some 480..530 ps after the clock's edge (scratch probe:
+  local clock 118 ps, x at 0.6 V 188 ps, p 248, o 308, a 352, dpb 448, dpd 528 ps), and the dump ends with
+  the clock ~625 ps after the edge, so the flying capacitors move about 60% of their charge before the
+  other latch's edge; the rest arrives during its aperture. Upsizing the local clock and the NAND3 took
+  dpd 46 ps earlier but de 30 ps later (scratch), and was not kept.
+- Fix: none in this pass. It is the decision time of docs/interfaces.md (250 ps at ss against 509 ps,
+  dfe-contract); until it is met the step at ss reaches 26..152 mV (wt 1..7) at the next edge, and more
+  (about 1.4 x at the other latch's aperture, scratch) as the dump ends.
+
+## dfeamp: the last test bit missed its +30 mV margin (bench, first run)
+- Symptom: `signoff sim ... dfeamp --corner tt`, first version: T4 (+30 mV right after a 0) read -15.6 mV
+  of margin and decided 0, T3 -51 mV instead of -30 mV.
+- Cause: the test bits' DQ levels were set from two runs with each test's margin linear in its own level
+  alone; T3's level, moved from a full 0 to a marginal one, changed the amplifier's tail under T4 (and
+  the decisions before T3 changed T3's start).
+- Fix: a second setting pass from the margins of the run with the first levels (a Newton step with the
+  same slopes); the bench then reads the run with those levels, and the clocks-held run for the kick.
+
+## offset: ngspice took `$kb[pwl]` for an index of the variable kb (bench, first run)
+- Symptom: every code searched to 31 (both latches decided 1 at every code) in a scratch run of the offset
+  deck.
+- Cause: `alter @Ve$kb[pwl]` expands `$kb[pwl]` as the variable kb indexed by "pwl", so no source changed.
+- Fix: `set src = "@Ve{$kb}[pwl]"` then `alter $src = ...`.
+
+## offset: 131 s of CPU a run (bench, first runs)
+- Symptom: one sample took 84..131 s of CPU (scratch, tt, load 13..19 on 8 cores) against about 40 s.
+- Cause: 30 transients, each with its own operating point (about 1.1..1.7 s with gmin stepping), a
+  gallop that spent 4 transients a condition, and a part-5 search that began at the held code rather than
+  where v_F puts the balance.
+- Fix: windows of 8 codes bisected in 3 transients (extended only when the balance is at an edge), part
+  5 starting from the expected v_F: 22 transients, 53 s of CPU under the same load. Still over 40 s on
+  this machine; not lower without fewer parts.
+
+## offset: 13 of 30 samples over 12 mV at tt, most with the port on the legs (not fixed)
+- Symptom: `signoff sim signoff/coir.toml offset --corner tt --samples 30` (2026-12-20, 14:58..15:36):
+  residual_mv 4.76..30.0 mV, 13 samples over 12 mV; by part, samples over 12 mV and the largest: legs at
+  their running common mode (res_cm_mv) 12, 30.0 mV; -40 C (res_cold_mv) 4, 14.3; supply up 1, 14.3; first
+  preamble decision (res_preamble_mv) 2, 14.3; 105 C 0, 11.9; supply down 0, 11.9. before_mv 9.5..59.5 mV
+  (held codes -23..24, sigma about 10 codes).
+- Cause (as far as read): the code is searched with fb_en = 0, the port tied to vss through 30 ohm; in
+  use the port sits on the legs (0.92 pF each, at rest at the first preamble decision and some 95 mV up
+  at the aperture when running). Each decision's x-node charge then lifts the legs during the decision,
+  each side by its own charge, so the latch's mismatch acts through a different source impedance and
+  level than when it was trimmed: the offset moves by up to some 15 mV in samples with small codes (6:
+  code 1, 16.2 mV) and more with large ones (11: code 22, 30 mV). The capacitive trim's step goes as
+  I / gm, so a large code also moves with temperature (14.3 mV at -40 C for codes 17 and -23). The
+  part-5 test decision follows decisions forced with codes -31 / +31, which a running lane does not
+  make, so part of res_cm_mv may be that history; not separated yet.
+- Fix (proposed, not made: the cell was frozen at 16:05 for the lane): search the trim with the port on
+  the legs and the latches running, as they run in the lane: wt = 0 opening the dump paths but leaving the
+  port on the legs (fb_en alone choosing the port), and the search made with fb_en = 1, wt = 0, cal = 1, so
+  that the legs sit at their running common mode while each latch decides (R7 still holds: nothing is
+  dumped); and a smaller raw offset (sigma about 24 mV at the sampler input now, the trim's range 57..69
+  mV) so that the codes, and what temperature does to them, stay small.
+
+## part: word framing on the bit's own clocks and the deskew bench's loads (branch h/framing)
+
+## deser bench: the deck did not test the 2:8 as the lane wires it
+- Symptom: the deser bench passed at tt, ss and ff with the 2:8's clk_e driven by deskew's clk_e (the
+  strobe's rising edge), an ideal sclk with no divider delay, and 30 fF lumps for the samplers' clocks.
+- Cause: the deck predates the one-UI-earlier strobe edge. cells/dq_bit.sp wires deskew's complement output
+  to the samplers' and the 2:8's clk_e, so in the lane the 2:8's clk_e rests high in the gap (its idle
+  clear, charged on clk_e's high phases, never fired there), and sclk comes from clk_div 65..138 ps late.
+- Fix: benches/deser2to8/deser.sp, written by gen_deser.py: deskew, one dfe and the 2:8 wired as dq_bit
+  wires them; clk_in through dqs_delay's output stages into the lane's clk_out load; sclk from the real
+  clk_div with the logic's rst (released 2, 6 and 9 ns before r1, raised 1 ns after the postamble); prints
+  frame_ok_d0, frame_ok_d63, misframed_d0, misframed_d63, words_bad_d0, words_bad_d63 beside R11's and case
+  2's figures. The 2:8's first cut in that deck (`python3 benches/deser2to8/gen_deser.py --sclk`), scratch,
+  ss: frame_ok 1 / 1, misframed 0 / 0, q_stable_min_ns 4.22, deskew 0.346..1.042 ns (real loads).
+
+## deser bench: do shifted one strobe period by the deck's own delay measurement
+- Symptom: the new deck's first runs read every word wrong at tt and ss, first and second 2:8 alike: even
+  bits right, odd bits each one strobe period late (0x96 read as 0x87).
+- Cause: the deck measured clk_o's delay from clk_in's third rising edge to clk_o's fourth; clk_o follows
+  clk_in and rests low, so the third is the matching edge, and do was placed 1.25 ns late.
+- Fix: rise=3 for both. The deck now also compares each word with the sent stream two bits early and late,
+  so a deck error (every word bad, none misframed) reads differently from a framing slip.
+- Run: scratch, tt and ss, 14:22; the runs below.
+
+## deser2to8: framing sampled sclk, so its window was what the deskew range left (L5)
+- Symptom (design-review.md, L5): at ss with clk_div's first cut (530 ps) every burst framed one strobe
+  period late. With clk_div's second cut (137 ps at ss) and the real loads the first cut frames right at
+  codes 0 and 63 (above), but only inside what the deskew range (696 ps at ss from 0.346 ns, real loads)
+  leaves of the 1.25 ns period; a later strobe path (L3's reach), a slower divider or drift moves it out.
+- Cause: the framing flops sampled sclk, made from the strobe before deskew, on the bit's deskewed clock:
+  where the sample falls in sclk's period moves with the deskew code and the corner.
+- Fix: the 2:8 counts its own clk_e edges. A Johnson counter (P <- not Q, Q <- P) with R, S shifting Q,
+  held at 0100 by a release flop while rst is high, released on the burst's first clk_o rising edge (r1),
+  leaves 0100 on f1 and reads the word states 1001, 1100, 0110, 0011 after f2..f5 and every four edges
+  after; G5 also needs R, so the held state opens no gate. The framing flops reset master and slave
+  (NAND/NOR stages), since clk_e, so cf, rests high in the gap. The idle clear (act, a 0.15/10 um NMOS,
+  four cmim) went. Port: `sclk` replaced by `rst`, the logic's reset that clk_div takes; dq_bit passes it.
+- Run: `signoff sim signoff/coir.toml deser --corner tt|ss|ff`: frame_ok_d0 and frame_ok_d63 1 / 1 / 1,
+  misframed 0, words_ok 16 of 16, last_word_ok 1 / 1 / 1, q_stable_min_ns 4.453 / 4.220 / 4.609, release_ns
+  0.565 / 0.538 / 0.586, wr_margin_ns 4.05 / 3.88 / 4.15, wr_setup_ns 0.242 / 0.366 / 0.159, deskew
+  0.248..0.735 / 0.346..1.042 / 0.183..0.528 ns, clk_div 94 / 137 / 65 ps, idd_ua 126 / 116 / 140.
+
+## deskew bench: 50 fF lumps where the samplers are; 70 minutes a corner with them
+- Symptom (design-review.md, L2): the deskew bench loaded each output with 50 fF. With a real dfe and 2:8
+  in their place the first deck (64 runs of 7 ns, each from its own operating point) ran about 70 s a code
+  at tt and signoff stopped the ss run at its 30 minute limit after 25 codes.
+- Cause: the dfe's and 2:8's ~450 transistors and their fast inner nodes make every time point about ten
+  times dearer than the deskew alone (4 s a code before); the transient, not the operating point (7 s),
+  is the cost.
+- Fix: the real loads wired as dq_bit wires them (deskew's clk_o on the dfe's and 2:8's clk_e), on their
+  own supplies; one 240 ns transient steps the code every three periods while clk_in is low and reads each
+  code in its third period; eight short runs (codes 0, 15, 16, 31, 32, 47, 48, 63) give first_ps;
+  minutes = 90. Scratch check at tt, codes 0..3: steps 7.2..7.9 ps, delay at code 0 200.16 ps, the same as
+  the per-code runs (200.155).
+- Run: DESKEW
+
+## part: the strobe path's reach and supply step (branch h/strobe; its dqs_delay third cut and rx_bias are held back from this landing, see strobe-reach in signoff/pending)
+
+## dqs_delay: its bench's flat bias hid the line's spread over the corners
+- Symptom: the second cut's own bench gave a range of 564 / 590 / 505 ps (tt / ss / ff, ss/ff 1.17), but
+  in the lane the same line spanned 563 / about 780 (to code 64: 393) / 450 ps (run lane_d, ss/ff about 1.75).
+- Cause: benches/dqs_delay fed the cell a flat 20 uA; the cell's real bias, rx_bias.ibias_dly =
+  (2/3) vdd / R_DL, is 17.0 / 20.05 / 23.7 uA at ss / tt / ff (rppd +-10 % and vdd +-5 % in the same
+  direction as cmim's +-10 %), so the line's reach spread as rppd x cmim x 1, about 1.5, on top of the
+  transistors. Scratch, dqs_delay with rx_bias at codes 0 / 64 / 127: range 563 / 680 (code 127 broken) / 447 ps.
+- Fix: the bench now instantiates rx_bias (benches/dqs_delay/dqs_delay.sp, Force), and ibias_dly is a
+  Vgs/R current that is flat over process (below).
+- Run: scratch build/scr/dly3.tpl at tt, ss, ff, 2026-12-20; `signoff sim signoff/coir.toml dqsdelay`.
+
+## dqs_delay: two nodes cannot carry one UI of reach at ss
+- Symptom: the lane's strobe deck lost edges at dqs_delay 96 and 127 at ss (run lane_d); with the real bias
+  the second cut's code-127 first edge after idle came two periods late at ss (scratch: 3711 ps).
+- Cause: each node at code 127 ramped, sensed and finished within the 625 ps half period only just at
+  ss with a flat 20 uA; with 17 uA (the real ss bias) or with more range it no longer finishes, the next
+  edge starts from an unfinished swing and the first edge after idle is lost.
+- Fix: four starved stages (two anti-phase pairs) with the units spread over four nodes, sources x12 /
+  x23.5; at x11 / x21.5 the ss code-127 first edge was still lost with the new bias (scratch v4a), x12
+  finishes (scratch v4h, v4m).
+- Run: scratch build/scr/dly3.tpl, variants v4a, v4g, v4h, v4i, v4j, v4m at ss, 2026-12-20.
+
+## dqs_delay: a constant-gm (PTAT) bias would trade the spread for drift
+- Symptom: with ibias_dly from the constant-gm core (ibias_amp's kind) the four-stage line's range was
+  870 / 950 / 722 ps (ss/ff 1.32, scratch v4a), but that current rises 0.24 %/K.
+- Cause: the line with a temperature-flat current already falls 0.27 (code 0) to 0.74 ps/K (code 64) by
+  itself (scratch v4a with the second cut's bias at -40, 25, 105 C: code 64 1152 / 1097 / 1045 ps); the
+  rest of the strobe path less the DQ path moves little (scratch build/scr/rest.tpl: +35 ps from 25 to
+  -40 C, -5 ps from 25 to 105 C). A PTAT current would add about 2 ps/K: some 300 ps of drift.
+- Fix: ibias_dly = Vgs(MDD)/R_DL, MDD 4/0.5 um on a 10 uA PTAT copy: -0.12 %/K, supply +0.15 %/%,
+  19.8 uA at tt, 17.8 uA at ss (105 C), 21.5 uA at ff (-40 C); at 25 C 19.7 / 19.8 / 20.0 uA over ss / tt / ff.
+- Run: scratch build/scr/comp.tpl and bt.tpl, 2026-12-20; `signoff sim signoff/coir.toml bias`.
+
+## dqs_delay: the duty cycle at ss, code 127 follows the snaps' split
+- Symptom: with the second cut's snaps (5/3.5 and 9/1.5 um) on four stages the duty cycle moved +21 ps at
+  ss, code 127; equal snaps (7/2.5 um) -36 ps; 6/3 and 8/2 um -17 ps.
+- Cause: at ss, code 127 a node still finishes its swing after the sense trips; what is left of each
+  swing when the next edge comes differs between the rising and falling ramps by the snaps' N/P split.
+- Fix: 5.5/3.25 um (S1, S3) and 8.5/1.75 um (S2, S4): 0 ps at ss, code 127 (scratch v4m).
+- Run: scratch build/scr/dly3.tpl at ss, 2026-12-20.
+
+## strobe path: the four-stage line swallows the preamble's first pulse at ss, code 127
+- Symptom: `signoff sim signoff/coir.toml strobe --corner ss` (2026-12-20): at dqs_delay 127 the samplers'
+  clk_e had 10 edges of 11; the first came 4440 ps after the preamble's f1 at the far end against about
+  3190 ps for the data edges that followed, so the preamble's first pulse was lost. Codes 0 and 64 kept
+  every edge. The dqs_delay bench at ss passes code 127 with its first edge 62 ps late (first_ps).
+- Cause: not probed. Likely the first high phase out of dqs_gate after idle is shorter than a stage at
+  code 127 needs at ss (each stage takes about 210 ps at code 0 and 240 ps more at code 127, near the
+  half period); the bench's stand-in driver gives a full 625 ps first pulse.
+- Fix: not made (the cells froze at 16:05). Candidates: sources x13 (about 8 % less range: ss 890 ps,
+  ff 600 ps), or six stages (three anti-phase pairs; about 300 ps more at code 0 at tt).
+- Run: `signoff sim signoff/coir.toml strobe --corner ss`, 2026-12-20 (its raw files read again by hand for
+  the figures below, since that run's script stopped at the lost edge before printing them).
+
+## strobe deck: an isolated DQ bit does not cross before the DFE; the front end's .op at -40 C
+- Symptom: the first strobe deck stopped at tt: "dq_nom: transition 14 has 0 crossings near its expected
+  time"; at -40 C its VREF operating point ran for minutes (gmin and source stepping failed, transient op).
+- Cause: through this channel the amplifier's output for a lone bit does not reach the middle before the
+  DFE cancels the tail; the lane's front-end .op at -40 C falls back to a slow transient.
+- Fix: benches/strobe/strobe.py reads the amplifier's two levels from plateaus of 16 bits and times the
+  crossings of the middle after runs of eight, with no operating-point run.
+- Run: `signoff sim signoff/coir.toml strobe --corner tt`, 2026-12-20.
+
+## part: the lane bench's figures (branch h/lane)
+
+## lane: the model's eye is 25 % over the transistors' eye read at the aperture
+- Symptom: run2 at tt printed model_eye_height_mv 250.9 against eye_height_mv 200.0 (the port at the
+  clock's crossing plus the 90 ps aperture): eye_height_error_pct 25.5 %, over the 20 % of the row
+  model_agreement. Against the decisions' eye (220 mV) the model is 14 % over; against the clock-crossing
+  reading (149.7 mV) 68 %. In run1 (3 bursts, tau 7, wt 4) the three were 250.9 / 197.9 / 250 mV (the
+  decision scan's 0 side bracketed to 20 mV only).
+- Cause: not established. The model (model.link.eye_for_bursts on this run's figures) takes the pulse
+  from the front deck, whose samplers' clocks are held: 33 fF a side against 48 fF running (front_text's
+  docstring), a faster pole, so a larger pulse and a smaller tail than the running lane's; it takes v_F as
+  the recursion with the running w and rho, and no kick. Which of these makes the 50 mV is not measured.
+  The folded waveforms (benches/lane/plots/lane-eye-tt.png) show (inp - inn) moving by tens of mV within
+  100 ps of the instant: the lowest 1s are the first bits of bursts, still rising, and the 0s lift by
+  15..22 mV about 50 ps after their clock's crossing (the latches' kick), so a single reading depends on
+  the instant chosen.
+- Fix: none here (the model and the circuit are not this bench's). Next tests: the model on the lane's own
+  running pulse (the pulse read from the lane's waveforms, or the front deck with running clocks), and the
+  decision scan against a reading at a few instants about the aperture.
+
+## lane: the decision scan's first search did not bracket the 0 side
+- Symptom: run1's scan tried offsets about the port reading's margins (-30, -10, +10, +30 mV); every offset
+  down passed (up to 154.8 mV), and the second round, stepping out by 20, 40, 80 and 160 mV, bracketed the
+  threshold only to 20 mV (154.8 right, 174.8 wrong): eye_decision_step_mv = 20.
+- Cause: the port reading understated the 0 side by more than 30 mV in that run, and the second round's
+  steps were too coarse.
+- Fix: steps out of 10, 20, 30 and 45 mV, a third round, and a bracket split in five until it is under
+  5 mV (measure_decisions). run2 bracketed both sides in two rounds: up 57.6 right / 61.6 wrong, down
+  162.3 right / 166.3 wrong.
+
+## lane: the decision scan took 12 minutes at tt with two decks of four copies
+- Symptom: run1's two rounds took 12 minutes of wall time with two jobs (753 CPU s); the deck over the
+  first part's raw took 5.8 minutes against 2.75 for the second part's.
+- Cause: a deck of four copies runs on one core, and the recorded waveforms carry every time point of the
+  whole lane's transient (each a PWL breakpoint); the first part's raw had about twice as many points a
+  nanosecond.
+- Fix: decks of two copies, the longest first, spread over COIR_LANE_JOBS; only directions whose bracket is
+  wider than 5 mV run another round. run2 (the worst 1 in the BL32 burst): 905 CPU s, 12 minutes with two
+  jobs (15:22..15:34); with the lead's three jobs about 8 minutes at tt; ss is slower (not run here).
+
+## lane: eye_decision_centre_mv printed with the wrong sign
+- Symptom: run2 printed eye_decision_centre_mv = +52.35 where the eye from the decisions spans -162.3 ..
+  +57.6 mV about the threshold, and eye_centre_mv was -40.4.
+- Cause: the centre was written (down - up) / 2.
+- Fix: (up - down) / 2 (commit after run2); run3 is the proof. The committed plot takes run2's figures
+  with the sign corrected by hand in a copy of its log (build/, not committed).
+
+## lane: a CPU second a bit is nine
+- Symptom: tool-notes.md says a lane costs about a CPU second a bit; run2's transients took 8.82 CPU s a
+  bit (2258 s for 256 bits), run1's 7.8.
+- Cause: the figure now comes from the ngspice processes' own resource usage (os.wait4), where the older
+  one was an estimate; each part also simulates 12 ns before its first burst and the gaps.
+- Fix: none needed; the tool note should read about 9 CPU s a bit at tt (the lead's file).
+
+## lane: a 0.5 mV change of the clock-crossing eye with the supplies split
+- Symptom: eye_height_clk_mv was 135.6 mV in run1, where base (same schedule and codes on cells/lane.sp with
+  four supply sources) printed 135.1 mV as eye_height_mv; errors 0 and energy 2.632 pJ/bit in both.
+- Cause: lane_pwr has the same devices and nets, each leaf block on its own ideal source; the matrix and its
+  ordering under KLU differ, and the time steps with them: numerical, not the circuit. run2's 149.7 mV
+  against lane_d's 149.9 mV is the same.
+- Fix: none; noted so that a reader comparing runs does not look for one.
+
+## part: the model and the budget bench (branch h/model)
+
+## budget: the strobe path moves 100..170 ps for a 5% supply step (L4 measured)
+- Symptom: the budget's timing margin is 0.131 UI at tt and 0.065 UI at ss against 0.15 UI, with every eye
+  edge 230..239 ps from the placed strobe; the supply item alone is 124 ps (tt) and 170 ps (ss) a side.
+- Measured (benches/budget/measure.py, measure_supply: lane.measure_strobe at one dqs_delay code and deskew
+  32, and lane.measure_pulse, at VDD x 1.05 and x 0.95 of the corner's): the strobe path's DRAM-edge-to-clk_e
+  delay at tt, code 25: 1701 ps, 1601 ps at +5%, 1828 ps at -5%; at ss, code 0: 1971 / 1833 / 2151 ps. The DQ
+  path's pulse edge moves 2..10 ps. Strobe less DQ: up -98 / -132 ps, down +123 / +170 ps (tt / ss), against
+  the 20 ps item of architecture.md ("Budgets") and the review's 60 ps estimate (design-review.md, L4).
+- Cause: some 1.6..2 ns of CMOS gates (dqs_rx's output stages, dqs_gate, dqs_delay's starved stages, clk
+  buffers, deskew) on the bare VDD; a delay of CMOS gates moves about 1:1 with the relative supply change
+  times its length (6..9% of 1.7..2 ns here).
+- Fix: not this helper's (strobe path): L4's regulated or replica-biased strobe supply, supply-compensated
+  stages, or a shorter path. The budget keeps the item as measured.
+
+## lane: measure_deskew steps the code while the measured edge is in flight
+- Symptom: the deskew curve of lane.measure_deskew at ss alternates by -19..+43 ps a code above code 40
+  (budget runs of 14:33 UTC, ss), where the deskew bench's largest step is 13.7 ps; the budget's deskew item
+  (half the largest step) read 21.6 ps at ss.
+- Cause: the code steps 0.3 ns before each two-period segment, which is 0.325 ns after the edge measured in
+  the segment before; the deskew takes 150..1000 ps, so the next code's loads switch while that edge is still
+  in flight (worst at ss, where the delay is longest).
+- Fix: benches/budget/measure.py measure_deskew: three-period segments, the code stepped 0.6 ns before each
+  (at least 1.2 ns after the last measured edge, 2.5 ns before the next); at ss the largest step is then
+  14.7 ps and the item 7.3 ps (budget run of 15:04 UTC, ss). The lane's own function is the lane helper's
+  to change (its dsk code choice at ss reads the same curve).
+
+## budget: a bookkeeping fault stopped the first ss run
+- Symptom: `budget ss: the command of bench budget exited with 1: TypeError: keywords must be strings`.
+- Cause: the strobe's two transients' results (dicts keyed by integer dqs_delay codes) were merged with
+  `dict(a, **b)`, which needs string keys.
+- Fix: `{**a, **b}` (commit after 77a83dc); a fake-function dry run of measure_all checks the bookkeeping.
+
+## part: the logic and its bench (branch h/logic)
+
+- **logic, track: a data read sampled with a tracking probe's deskew offsets.** Symptom: in the case `track`
+  (stand-in strobe drifting 3 ps a step), two whole data reads came back wrong (drift 21 and 66 ps), every
+  bit of every word, while the codes check around each burst passed. Cause: between two probes of a slot the
+  track sat in T_REQ with its probe offsets applied to dsk, the arbiter served the waiting data read first,
+  and the data burst went out with the offsets (up to half the trained eye). Fix: a waiting or running data
+  read goes before a probe (T_SET waits), but a probe once requested goes before data, and the offsets apply
+  from T_REQ to the probe's end only (rtl/track.sv, rtl/coir_byte.sv's arbiter). Run: `python3 tb/run.py
+  --cases track,back_to_back`, 0 failures in 6904 checks after the fix.
+- **logic, track: code moves while a burst was in flight.** Cause: the move was made in the cycle the slot's
+  last probe ended, and a data burst could already have been granted. Fix: T_MOVE waits for no burst in
+  flight (a move lands before the next command's preamble at the earliest).
+- **logic, seq: a time-out changed cal and fb_en while a calibration burst passed.** Symptom: the bench's check
+  "codes unchanged while the burst passed" failed once in the case `timeouts` (step 1 forced to time out).
+  Cause: S_FAIL restored cal = 0, fb_en = 1 at once. Fix: S_FAIL waits until no burst is in flight.
+- **logic, idle: a wake that met a periodic tracking slot released data after one slot.** Symptom: the case
+  `wake`'s long idle (tracking off for 120 us) released data with track.agree = 0. Cause: turning tracking on
+  while idle started a periodic slot at once (its interval had passed); the controller's exit during that
+  slot went straight to ready; and track forgot its last estimate whenever idle powered the byte down, so a
+  periodic slot could never agree with the one before it and never moved a code. Fix: a periodic slot that
+  ends after the exit counts as the wake's first slot and the wake runs slots until two of its own agree;
+  track keeps its last estimate across idle and forgets it only in training (hist_clr). Run: case `wake`,
+  0 failures in 4683 checks; 4 slots, 245 wclk to the first word after that long idle.
+- **logic, seq: a deskew pass width of 64 codes read 0.** Symptom: a tracking slot's diagnostic showed bit 4's
+  trained width 0 (probes at its centre). Cause: the 7-bit run length stored in a 6-bit width. Fix: 64 reads 63.
+- **logic, L3: a trained slip of +-1 loses a bit at every burst's end.** Symptom: training against the tt
+  figures with the strobe path 500 ps longer (a diagnostic, COIR_FIG=build/tt_shift500.json) passed with
+  slip -1 on every bit, and 96 bits of 12 data reads came back flagged lost (rd_lost). Cause: the 2:8 frames 16
+  decisions from f2 (docs/interfaces.md); with slip -1 bit 0 is taken on r2 (a preamble edge no word holds),
+  with slip +1 bit 15 on f10 (no word either). The rotation aligns the stream but cannot make that decision.
+  Fix in seq (partial): the coarse step prefers an eye with every slip 0, trying the deskews at 32, 8 and 56
+  (deskew range as byte delay) before a slipped eye; +300 ps then trains at slip 0 (dly 15, deskew base 8),
+  +500 ps still slips (no slip-0 eye within dqs_delay's 563 ps and the deskew's 498 ps at tt). The rest
+  belongs to the strobe path or the framing: a dqs_delay reach of one UI plus drift *and* the framing edge
+  chosen by the logic (clk_div's count started one edge earlier or later, a code), or a DLL-referenced delay.
+  The case `train` counts lost bits as failures, so a corner that trains slipped shows it.
+- Bench (tb/byte_env.py), not design: lanes written in the same time step overwrote each other's q and wr
+  (read-modify-write of the vector); q and wr are now written whole from shadows. A read's grant was sampled
+  after the clock edge and the request was granted twice; the grant is now sampled before the edge.
+
+## part: the crossed corners, issue 5 (branch h/crossed)
+
+## vref_ladder: the decap lost its depth at the slow, cold crossing (issue 5)
+- Symptom: the kick from eight amplifier inputs switching together was 2.60 mV at ss_cold against the
+  2 mV of architecture.md (vref_ladder, R12); 0.96 / 1.17 / 1.41 mV at ff_hot_lo / ss_bcs / ff_wcs, 1.34 mV
+  at tt. The row review_r12_vref_kick (<= 3.5 mV) held. Run: `signoff sim signoff/crossed.toml vref
+  --corner ss_cold`, 2026-12-20 13:54 UTC, commit 9a9cadd.
+- Cause: the decap's NMOS part (gate on VREF, 0.17 V at code 25 with VDDQ 0.57 V) sits in depletion. A
+  scratch deck (ac at 100 MHz, 20u x 10u device) gave 0.96 fF/um2 at ss and -40 C against 2.7 at tt,
+  3.2 at ss and 105 C, 2.3 at ff and -40 C; with the MIM (1.5..1.66 fF/um2 everywhere) the node had about
+  11 pF at ss_cold against 19 at tt. The first cut's decap was sized at the locked corners only.
+- Fix: the decap grew by half (NMOS m = 22 -> 34, MIM 66u square -> two of 58u square over the same
+  6800 um2): 1.72 mV at ss_cold. That alone slowed a code change (0 -> 60) past the bench's 3 us at tt
+  (settle_mid_ns not found), so both strings' resistances were halved (every rppd m=2, every switch twice
+  the fingers, the foot switch 200 um), which keeps every ratio and the codes' voltages exactly. Result,
+  `signoff sim signoff/crossed.toml vref --corner C`, commit 2007071: kick 0.87 / 0.73 / 0.93 mV at
+  tt / ss / ff, 1.68 / 0.62 / 0.75 / 0.91 mV at ss_cold / ff_hot_lo / ss_bcs / ff_wcs; code 0 -> 60
+  settles in 1.78 / 2.06 / 1.65 us (tt / ss / ff; the first cut took 2.3 us at tt); VREF 100.0..300.0 mV
+  at tt, largest step 3.20 mV, monotonic everywhere. Cost: 63.5 uA from VDDQ at tt (31.7 before), 19 uW
+  more, about 0.012 pJ/bit; disabled leakage 1.19 uA at ff_hot_lo (0.64 before), from the wider foot.
+  A decap tied to vdd (denser, in inversion) was not taken: it would put the supply's noise on VREF, which
+  the ground-referenced DQ does not share.
+
+## rx_amp bench: no operating point with the held latch at ss, -40 C (issue 5)
+- Symptom: `signoff sim signoff/crossed.toml amp --corner ss_cold` (2026-12-20, started about 13:57 UTC,
+  commit 9a9cadd):
+  "Dynamic gmin stepping failed ... source stepping failed ... Transient op failed, timestep too small";
+  every figure empty, the run still busy after 14 minutes (stopped). The same deck ran at tt, ss, ff and
+  the three other crossings.
+- Cause: X1's dfe is held with clk_e high (its latch evaluating) for the ac runs. In that DC state the
+  bootstrapped tail gates g1, g2 (behind their Cb) and the first stage's x and floating source nodes have
+  no DC path, and the second stage has no input difference (x1 = x2 = s), so its balanced point is the
+  one to find. Scratch ops printed g1 about 0.2 mV and x1 = x2 = s1 = 82 / 62 mV at tt / ss. With the
+  clocks running (X6) or with the amplifiers alone the operating point converged at ss_cold at once.
+  A .nodeset on the latch's nodes (or on the amplifier's outputs) crashed this ngspice (exit -11): a tool
+  trap for tool-notes.md.
+- Fix: `.option rshunt=1e12` in benches/rx_amp/amp.sp (1 Tohm from every node to ground): the op is found
+  in seconds at ss_cold; the held latch's floating nodes then sit at about 0.2 V (x = s, tails off), as
+  before within tens of mV. Proven (commit 2007071 and after): tt vcm_out_v 0.776 V, gain 8.03 dB, bw 374
+  MHz held, 306 running, cload_dfe 32.9 fF; ss 0.761 / 7.33 / 326 / 269; ff 0.791 / 8.42 / 432 / 348: the
+  cell header's figures to the last digit. ss_cold: vcm 0.727..0.751 V, bw_run 266 MHz (R1 and the pole
+  met). The bench also takes the bias current as a parameter (`--at ib=13.07u`): on the 13.07 uA that
+  rx_bias gives at ss_cold (bias bench, i_amp_ua) the amplifier keeps vcm 0.752..0.765 V, gain 7.63 dB
+  (9.40 on an ideal 20 uA), bw_run 267 MHz.
+
+## pad_rx at the crossings (no change)
+- 57.4..64.7 ohm and 196.0..203.4 fF at the four crossings, inside the locked corners' 53.65..67.95 ohm;
+  the capacitance lies up to 0.7 fF outside tt..ff's 196.3..202.8 fF (passives and diodes crossed), within
+  2% of 200 fF. architecture.md writes no tolerance; listed, not mended.
+
+## crossed corners: failures in blocks owned by other parts (listed, not mended)
+
+Figures from `signoff sim signoff/crossed.toml BENCH --corner C`, 2026-12-20, cells of commit 9a9cadd (the
+runs' logs name their commit); each is in docs/crossed-corners.md with its run.
+- dqs_delay, ss_cold (the block stops working properly): not monotonic (smallest step -23.2 ps), largest
+  step 18.6 ps (bar 8 at ss), duty-cycle change over the codes 275 ps (bench's bar 10), the first edge after
+  idle 1497 ps off the steady delay at some code; code-0 delay 443 ps, range 508 ps. Met at ff_hot_lo,
+  ss_bcs and ff_wcs (largest step 4.2 / 5.2 / 5.6 ps). Supply step at code 64: -54.8 ps at ss_cold, -47.7
+  at ss_bcs (L4, for the budget).
+- deskew: largest step 36.98 ps at ff_hot_lo and 40.08 ps at ss_bcs against the 30 ps of the locked row
+  deskew_step_slow (bound at ss in the locked file, 13.7 ps there); not monotonic at ss_cold (smallest step
+  -5.38 ps). Range >= 320 ps everywhere (371.8 ps at ff_wcs the least).
+- dqs_rx: review_r5_spacing (<= 10 ps) missed at ss_cold, 13.69 ps, and at ss_bcs, 10.52 ps (tt / ss / ff
+  6.7 / 8.2 / 4.1); pad to out 224 ps at ss_cold (171 at ss). The deck's bandwidth measure (f3: the first
+  stage's -3 dB point in an ac sweep to 50 GHz) found no point at ff_hot_lo and ss_bcs, so bw_mhz was not
+  printed and signoff voided the runs; their other figures are read from the runs' ngspice logs.
+- dfe (pending dfe-contract, already listed at tt / ss / ff): decision for 20 mV 524 / 318 / 511 / 256 ps
+  at ss_cold / ff_hot_lo / ss_bcs / ff_wcs (bar 250); trim range 30.3 mV at ss_cold and 13.7 mV at ff_wcs
+  (bar 40); largest trim step 3.39 mV at ff_hot_lo (bar 3). R2 and R7 rows met at every crossing.
+- The strobe path at ss_cold is longer than at the locked ss: dqs_rx input to dqs_delay output 787 ps in the
+  dqsgate bench (714 at ss), dqs_rx 224 ps (171). The strobe reach (pending strobe-reach, L3) is worst at
+  the slow, cold crossing, not at the locked ss.
+- Met at every crossing: rx_bias (settling 35..39 ns, outputs off with en = 0; ibias_amp 13.1..27.4 uA,
+  constant-gm), dqs_gate (no false edge, 11 and 19 edges, closes low). clk_div and deser2to8: see below.
+

@@ -49,3 +49,78 @@ below.
 | L5 the word framing window at ss | the deser bench at ss and ff with deskew codes 0 and 63 and the real clk_div | not built yet (issue 7); clk_div's second cut (in to sclk 95 / 138 / 66 ps, tt / ss / ff) replaces the first cut's 530 ps at ss |
 | L6 the trim's common mode | the offset bench with the legs at their running common mode | not built yet (issue 7); the second-pass latch's trim is short of its range (signoff/pending, dfe-contract) |
 | L7 the DFE's code ranges | the dfe bench and the lane print rho and w for every code | second pass: tau 524..1495 ps at tt (monotonic in the dfe bench) and w about 26 mV a unit, so the h1 / 2 of about 80 mV sits near wt 3..4; the lane's running rho is not monotonic at ss (0.418 at code 1, 0.346 at code 2, scratch run of the lane's own measurement): issue 7 |
+
+## Issue 7's tests (2026-12-20)
+
+The lines below come from each part's own runs on its branch before the merge (the run named in each line);
+the clean-clone run of `.ci/run` after the merge is named in README.md, "Results".
+
+### the sampler pair's third pass, the offset bench and the L1 bench (branch h/dfe)
+
+| finding | test | result | run |
+|---|---|---|---|
+| L1 kickback into the amplifier's output | bench `dfeamp` (benches/dfe/dfe_amp.sp): the dfe behind a real rx_amp and rx_bias (16 fF of wire a side), fb_en = 1, tau 2, wt 3; test bits T1 +30 mV deep in ones, T2 -30 mV deep in zeros, T3 -30 mV right after a 1, T4 +30 mV right after a 0; row review_l1_decisions (ok_all) | all 25 bits right at tt, ss and ff (ok_all 1). Kick at the aperture (clocked less clocks held, ap - an) T1..T4: 10.4 / -11.3 / 17.1 / -3.1 mV (tt), 13.2 / -16.2 / 11.5 / -3.6 (ss), 7.3 / -6.4 / 12.9 / 3.0 (ff). Margins read: T1, T2 at 30.0 / -30.4 (tt), 30.0 / -30.1 (ss), 30.0 / -31.3 (ff); T3 and T4 missed their setting (T3 -2.8 / -14.9 / -9.1 mV, decided right; T4 +57 / +46 / +57 mV) | `signoff sim signoff/coir.toml dfeamp --corner tt/ss/ff`, 2026-12-20 15:37..15:48 |
+| L6 trim found at one common mode of the legs, used at another | bench `dfe`: legs_cm_mv, trim_cm_shift_mv_c0/_c16, trim_cm_err_mv (nominal devices); bench `offset`: res_cm_mv (clk_o latch after five decisions, legs running) and res_preamble_mv (clk_e latch, first decision with fb_en = 1) with mismatch | nominal: legs 88 / 87 / 84 mV up, the trim's step at code 16 moves 3.6 / 1.9 / 1.8 mV (tt / ss / ff). With mismatch, tt, 30 samples: res_cm_mv 1.5..30.0 mV, 12 samples over 12 mV; res_preamble_mv up to 14.3 mV (2 over). Not met: see the design note "offset: 13 of 30 samples over 12 mV at tt" | `signoff sim ... dfe --corner C`; `signoff sim ... offset --corner tt --samples 30`, 2026-12-20 |
+| L7 codes at the ends of their ranges, tau not monotonic | bench `dfe`: rho_t0..7, w_mv_w1..7, tau_monotonic, wt_monotonic, aperture_ps (bisected to 2 ps) | tau string one code up (617..1752 / 727..1942 / 514..1510 ps), flying unit 1.5 x (w 41..245 / 27..174 / 35..223 mV over wt 1..7); tau_monotonic 1, wt_monotonic 1 at tt, ss, ff; aperture 102 / 135 / 79 ps. At ss the step grows less (26 -> 27 mV at wt 1): the dump is cut by the clock (design note 4 of 4). Whether the lane's choices now sit inside the ranges is for the lane's next run | `signoff sim ... dfe --corner C`, 2026-12-20 14:42..15:00 |
+| R7 (offset part) calibration with the feedback live | bench `offset`: the search with fb_en = 0, cal = 1; before_mv, residual_mv of both latches | tt, 30 samples: before_mv 9.5..59.5 mV, residual_mv 4.8..30.0 mV, 13 over 12 mV (row offset_residual missed). ss (10 samples) and ff (8 samples): see the report | `signoff sim ... offset --corner tt --samples 30 -j 2`, 14:58..15:36 |
+| second review, case 5: trim carried over temperature | bench `offset`: code held from 25 C; res_cold_mv, res_hot_mv, res_up_mv, res_down_mv | tt, 30 samples: -40 C up to 14.3 mV (4 over 12), 105 C up to 11.9, supply +60 mV up to 14.3 (1 over), -60 mV up to 11.9 (each bound includes one code of quantisation, 2.38 mV) | the same |
+| R2, R7 planted faults | tests/faults/r2_dump_wrong_leg.patch (fails review_r2_step_after_1), tests/faults/r7_fboff_dump_closed.patch (fails review_r7_fboff), [[fault]] entries | scratch runs of the dfe bench's runs 2..4 on the patched cell at tt: step1_mv_w1 -37.9 mV (clean +39.6), fboff_step_mv 257 mV (clean 0.0004); signoff's own fault run (every corner, the whole dfe bench) not run here | scratch decks in build/scratch, 2026-12-20 15:37 |
+
+### word framing on the bit's own clocks and the deskew bench's loads (branch h/framing)
+
+| finding | test | result | run |
+|---|---|---|---|
+| L5 framing window closes at ss | deser bench: real deskew at codes 0 and 63, one dfe's clock load, real clk_div from rst, bursts of 4, 2 and 2 words with rst released 2, 6, 9 ns before r1, at tt, ss, ff; rows review_l5_frame_code0, review_l5_frame_code63, review_l5_misframed, review_r11_q_stable, review2_case2_last_word | first cut (samples sclk) right at ss with clk_div's second cut, inside what the range leaves; repaired: the 2:8 frames on its own clk_e edges from rst, the same at both codes and every corner: frame_ok 1 / 1 and misframed 0 at tt, ss, ff; q_stable_min_ns 4.453 / 4.220 / 4.609 | `signoff sim signoff/coir.toml deser --corner tt`, `ss`, `ff`, 2026-12-20 |
+| L2 (deskew part) bench loads | deskew bench loaded by one dfe and one deser2to8 as dq_bit wires them | DESKEWROW | `signoff sim signoff/coir.toml deskew --corner ss`, `ff`, 2026-12-20 |
+| second review, case 2 | fault tests/faults/case2_wr_on_sclk.patch (wr made from sclk, not from the word's own pulse) aimed at review2_case2_last_word | FAULTROW | scratch, patched copy of HEAD |
+
+### the strobe path's reach and supply step (branch h/strobe; its dqs_delay third cut and rx_bias are held back from this landing, see strobe-reach in signoff/pending)
+
+| finding | test | result | run |
+|---|---|---|---|
+| L3 the strobe path cannot reach its target over corners and drift | `signoff sim signoff/coir.toml strobe --corner C` (benches/strobe/strobe.py): path from the DRAM's edge to the dfe's clk_e at dqs_delay 0 / 64 / 127 (deskew 32, real dfe and deser2to8 loads), target = DQ crossing + UI/2 + m UI - aperture, slack at each end with 40 ps of drift each way; `--at temp=-40`, `--at temp=105` at tt; dqs_delay bench (now on rx_bias) at tt, ss, ff | partly met. dqs_delay third cut (four stages, ibias_dly = Vgs/R): line range 812 / 957 / 650 ps, largest step 8.2 / 9.9 / 6.7 ps, monotonic (tt / ss / ff); path 1862..2688 ps at tt (reach 826, m = 2, slack 642 / 104 ps, reach_ok 1), 1569..2232 at ff (reach 663, m = 1, slack 270 / 313, reach_ok 1), 2301 / 2821 at ss codes 0 / 64 but code 127 swallows the preamble's first pulse (reach_ok 0; about 3270 ps steady, reach about 970). Not met: reach 650 ps at ff against 705 ps (1 UI + 80), 9.9 ps steps at ss against 8, the lost first edge at ss, code 127. Second cut for comparison (run lane_d): 1584..2147 / 1971..2364 (edges lost at 96, 127) / 1334..1784 ps. DRIFT | `signoff sim ... strobe`, 2026-12-20, tt / ss / ff; `signoff sim ... dqsdelay`, 2026-12-20 |
+| L4 a 5% supply step moves the strobe path by more than the budget | the same bench: the strobe path and the DQ path (driver, channel, pad, rx_amp) with every core supply at 1.05 and 0.95 of the corner's, dqs_delay 64 | not met: strobe path less DQ path -110.6 / +137.5 ps at tt, -158 / +198 ps at ss, -78.3 / +94.0 ps at ff (+5 % / -5 %); the DQ path moves -3.0 / +4.2 ps at tt. The budget's 20 ps item must carry the measured figure until the strobe path's supply is regulated or replica-biased (a later repair). The third cut's bias made the line's current nearly supply-flat (0.15 %/%, from about 1), but four stages put more gates in the path; dqs_delay alone moves -51.9 / -77.5 / -32.2 ps at code 64 for +60 mV | `signoff sim ... strobe`, 2026-12-20 (ss figures read from that run's raw files: its script stopped at the lost edge before printing them; the rerun with the fixed script is SSRERUN) |
+| second review case 1 (planted) | tests/faults/case1_ofs_release.patch: dqs_gate releases ofs_en as the gate opens; [[fault]] case1_ofs_release aimed at review2_case1_false_edges | caught: dqsgate at tt gives false_edges 1 (and edges_bl0 10) with the patch, 0 (and 11) without | `signoff sim ... dqsgate --corner tt` on a patched copy and on the worktree, 2026-12-20 |
+
+### the lane bench's figures (branch h/lane)
+
+| finding | test | result | run |
+|---|---|---|---|
+| L2 (lane part) figures read where the latch does not look | the lane prints eye_height_mv at each decision's clock crossing plus the measured aperture from the port (tp, tn), eye_height_legs_mv from the legs at that instant, eye_height_clk_mv (the first reading), and eye_decision_mv from a threshold scan (the sampler pair re-driven by the lane's recorded amplifier outputs and clocks with a series offset, up and down to the first wrong decision, to 4 mV); row review_l2_eye_decision (>= 50 mV); plot benches/lane/plots/lane-eye-tt.png | tt, 256 bits: 200.0 / 199.0 / 149.7 / 220 mV; the decisions' eye is 20 mV wider than the reading at the aperture, 70 mV wider than the first reading; ss and ff not run here; the deskew bench's load is not this bench's | run2 |
+| L7 (lane part) the DFE's code ranges | the lane prints rho and w for every tau (wt 4) and every wt (tau 4) it measured, tau_monotonic, wt_monotonic, and the chosen codes' distance from each end; rows review_l7_tau_monotonic, review_l7_wt_monotonic, review_l7_{tau,wt}_room_{lo,hi} (>= 1) | tt: rho 0.345..0.550 over tau 0..7 and w 31.6..138 mV over wt 1..7, both monotonic (w3 73.2 mV, w4 73.9 mV: a step of 0.7 mV, the thinnest); chosen tau 3, wt 5: room 3 / 4 and 5 / 2, all rows met; run1's 3-burst schedule chose tau 7 (room 0 at the top) | run2 |
+| model agreement | model.link.eye_for_bursts on figures from this run (levels, ladder, pulse, running w and rho, aperture, strobe, deskew; trim, offset, noise, jitter and supply step from model/data/tt.json, named in not_measured_here), the lane's bursts, codes and its measured instant | 250.9 mV against 200.0: 25.5 % (row model_agreement missed at tt) | run2 |
+
+### the model and the budget bench (branch h/model)
+
+- R4 (first bit after a gap): the model starts every burst from v_F = 0 and decides the preamble's three
+  zeros first (link.c_n, link.burst_x); test tests/test_model.py::test_peak_distortion_of_a_known_pulse
+  (inner eye h0 - w rho^3 / (1 - rho) with a matched DFE); passes (pytest, 2026-12-20).
+- R8 (timing budget): the budget prints edge_slope_mv_per_ps (1.14 / 0.63 / 1.54 mV/ps), each item
+  t_item_*_ps and eye_width_ui (0.742 / 0.758 / 0.755) at 1e-12 (signoff sim ... budget, 2026-12-20).
+- L4 (supply step): measured in transistors by the budget at every corner, t_item_supply_up_ps and
+  t_item_supply_down_ps: -100 / +124 ps (tt), -132 / +170 ps (ss), -79 / +98 ps (ff): not met (20 ps).
+- R5 (clk_e against clk_o through the transistor dqs_rx): the budget measures it (`spacing`, half of it the
+  item t_item_spacing_ps): 10.1 / 14.5 / 0.7 ps spacing (tt / ss / ff).
+
+### the logic and its bench (branch h/logic)
+
+| finding | test | result | run |
+|---|---|---|---|
+| R3 (logic case) | tb/test_byte.py `back_to_back`: two BL16 back to back as one burst (bl = 1), reads at the least spacing, four pipelined reads, a tracking slot straight after data and data during and after it; every word compared, no short burst, no extra word; FIFO pointers never reset | met: 364 checks, 0 failures | `signoff sim ... logic --corner tt` |
+| R6 | `train`: from all-default codes against model/byte.py at the corner, steps in R6's order, each step's codes and time-outs printed; then 12 data reads (none may lose a bit) and a pattern check | training error 0 at all three: tt 13727 wclk, VREF 19, dly 24, deskew 29..34; ss 14209 wclk, VREF 19, dly 14, deskew 11..16 (base 8: no slip-0 eye with the deskews at 32); ff 13487 wclk, VREF 18, dly 96, deskew 31; slips 0 on every bit at every corner (docs/plots/training-trace.png, ss). Data after training: tt and ff whole; ss 6 words with single-bit errors, in the last words of 64-bit reads (the model's held pulse tail, below) | the same, 2026-12-20 |
+| R9 (track part) | `track`: stand-in strobe drifting 69 ps in 3 ps steps with slots every 300 wclk and data reads between: 50 ps compensated, no data word lost, codes unchanged during every burst. `track_model`: the model's strobe delay moved +60 then -60 ps at tt | stand-in met (6540 checks, 0 failures); against the model no code moved: every 256-bit probe fails on both sides from the model's held pulse tail (below); with 64-bit probes (diagnostic) met | the same |
+| R10 | `slips`: after centred codes, DQ2's decisions one place late and DQ5's eight places late (a 2:8 word) are flagged (13 and 14 errors in 32 bits), no other bit; a wrong slip code on DQ6 flagged. Planted fault tests/faults/r10_self_sync_checker.patch (a self-synchronising checker): the case then fails 3 checks | met; with the fault the case fails 3 checks (signoff's faults check not run to its end: see "The planted fault") | the same; fault by `patch -p1` and `python3 tb/run.py --cases slips` |
+| case 1 (logic part) | every burst of every case: gate_en high before the preamble (it rises RL wclk after the command, tDQSCK = 2..8 ns before the preamble), div_rst released, checked by the bench | met (counted in the checks) | the same |
+| case 3 (logic part) | every burst: bl equal to the burst's length, held; back-to-back reads as one burst with bl = 1 | met | the same |
+| case 4 (logic part) | `wake`: idle keeps every code; a tracking slot every 100 us of idle (the 150 us idle woke once); after an idle longer than the interval with no slot, slots until two of the wake agree before data | met at tt, ss, ff (4683 / 4843 / 4603 checks, 0 failures) | `signoff sim ... wake --corner C` |
+| L3 (logic part) | prbs.sv's slip finder (the pattern's 7-bit window matched at offsets -16..+15) and bitlane.sv's rotation; seq prefers a slip-0 eye (deskew base 32, 8, 56) | slips found and undone (diagnostic: tt figures with the strobe 300 / 500 ps longer train at slip 0 / slip -1); at ss training needed the deskew base 8 for a slip-0 eye (dly 14 of 127); a slip of +-1 still loses a bit at each burst's end (design note above): open for the strobe path or the framing | the same |
+
+### the crossed corners, issue 5 (branch h/crossed)
+
+| finding | test or run | result now |
+|---|---|---|
+| issue 5: the crossed corners | each block bench once at ss_cold, ff_hot_lo, ss_bcs, ff_wcs (signoff/crossed.toml, benches/crossed/run.py, table in docs/crossed-corners.md), 2026-12-20 | vref_ladder mended (kick 2.60 -> 1.68 mV at ss_cold); amp bench mended (op at ss_cold); pad_rx, rx_bias, rx_amp, dqs_gate met; dqs_delay, deskew, dqs_rx, dfe miss at some crossing (pending rows below) |
+| R12 VREF kick | bench `vref` at tt, ss, ff and the crossings | 0.87 / 0.73 / 0.93 mV (tt / ss / ff), 1.68 / 0.62 / 0.75 / 0.91 mV at the crossings; the first cut's 2.60 mV at ss_cold missed architecture.md's 2 mV |
+| R1 output common mode | bench `amp` at the crossings | 0.727..0.789 V over the VREF range at the four crossings |
+| R5 spacing | bench `dqsrx` at the crossings | missed at ss_cold 13.69 ps and ss_bcs 10.52 ps |
+
