@@ -563,7 +563,7 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
   code in its third period; eight short runs (codes 0, 15, 16, 31, 32, 47, 48, 63) give first_ps;
   minutes = 90. Scratch check at tt, codes 0..3: steps 7.2..7.9 ps, delay at code 0 200.16 ps, the same as
   the per-code runs (200.155).
-- Run: DESKEW
+- Run: a scratch check at tt, codes 0..3 (above); the bench was not run at ss and ff before the merge, and this landing keeps the 50 fF bench (signoff/pending, l2-deskew-loads).
 
 ## part: the strobe path's reach and supply step (branch h/strobe; its dqs_delay third cut and rx_bias are held back from this landing, see strobe-reach in signoff/pending)
 

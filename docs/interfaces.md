@@ -27,7 +27,7 @@ Buses are spelled MSB first, one port a bit, as `code5 code4 ... code0` for `cod
 | rx_amp | `rx_amp dq vref outp outn ibias en cal vdd vss` |
 | dfe | `dfe inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd vss` |
 | deskew | `deskew clk_in code5 code4 code3 code2 code1 code0 clk_e clk_o vdd vss` |
-| deser2to8 | `deser2to8 de do clk_e clk_o sclk q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss` |
+| deser2to8 | `deser2to8 de do clk_e clk_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss` |
 | dqs_rx | `dqs_rx inp inn out ofs_en ibias en vdd vss` |
 | dqs_gate | `dqs_gate strobe_in gate_en strobe_out ofs_en bl5 bl4 bl3 bl2 bl1 bl0 vdd vss` |
 | dqs_delay | `dqs_delay in out code6 code5 code4 code3 code2 code1 code0 ibias en vdd vss` |
@@ -37,7 +37,9 @@ Buses are spelled MSB first, one port a bit, as `code5 code4 ... code0` for `cod
 review's case 3 (a gate that counts a fixed number of edges closes early in a tracking burst or late after a
 short read). See "Strobe gating" below. `deser2to8` has one output more: `wr`, the FIFO's write pulse for
 each word, made from the edge that took the word's last bit and delayed past the latest `q` load over the
-deskew range (second review, case 2: the last word of a read has no `sclk` edge to write it).
+deskew range (second review, case 2: the last word of a read has no `sclk` edge to write it). Since the lane
+review's L5 its framing input is the logic's `rst` (the one clk_div takes), not `sclk`: the 2:8 frames words
+on its own clocks (see "Clocks and framing").
 
 ## Bias currents (rx_bias)
 
@@ -77,9 +79,9 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
 | code | meaning |
 |---|---|
 | `vref_ladder.code[5:0]` | VREF, 0 lowest, 63 highest |
-| `dfe.tau[2:0]` | the network's time constant, 0 shortest; 523..1486 ps at tt in near-geometric steps (x1.17 a code; `signoff sim ... dfe`, 2026-12-20) |
-| `dfe.wt[2:0]` | the dumped charge, 0 none (dump paths open), k selects k flying-capacitor units (about 24 mV of step each at tt, `signoff sim ... dfe`, 2026-12-20), 7 largest |
-| `dfe.trim_e[5:0]`, `trim_o[5:0]` | sign-magnitude: bit 5 is the sign (1 moves the latch's threshold up, so it needs a more positive `inp - inn` to decide 1), bits 4..0 the magnitude; range >= +-40 mV, step <= 3 mV at the sampler input |
+| `dfe.tau[2:0]` | the network's time constant, 0 shortest; 617..1752 ps at tt, 727..1942 at ss, 514..1510 at ff, monotonic (third pass, `signoff sim ... dfe`, 2026-12-20, branch h/dfe) |
+| `dfe.wt[2:0]` | the dumped charge, 0 none (dump paths open), k selects k flying-capacitor units of 18.9 fF (step 41..245 mV over wt 1..7 at tt, 27..174 at ss, 35..223 at ff, monotonic; third pass, `signoff sim ... dfe`, 2026-12-20, branch h/dfe), 7 largest |
+| `dfe.trim_e[5:0]`, `trim_o[5:0]` | sign-magnitude: bit 5 is the sign (1 moves the latch's threshold up, so it needs a more positive `inp - inn` to decide 1), bits 4..0 the magnitude; range >= +-40 mV, step <= 3 mV at the sampler input. The third pass trims with binary-weighted NMOS varactors on the first stage's integrating nodes: 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV (tt / ss / ff, `signoff sim ... dfe`, 2026-12-20, branch h/dfe) |
 | `deskew.code[5:0]` | per-bit clock delay, 0 shortest, monotonic |
 | `dqs_delay.code[6:0]` | strobe delay, 0 shortest, monotonic |
 | `dqs_gate.bl[5:0]` | the burst's length in BL16 units less one: 0 is one BL16 read (8 tCK of data), 63 is 64 of them (a 64-wclk tracking burst) |
@@ -115,9 +117,17 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
   word, so `sclk` (strobe / 4, 200 MHz) rises on the burst's second falling edge (f2, which takes bit 0) and
   on every fourth falling edge after it: a word is the 8 bits taken from a `clk_e` edge where `sclk` rose to
   the `clk_o` edge three strobe periods later.
-- `deser2to8`: each group of 8 is loaded into `q` by a pulse made from the `clk_o` rising edge that took the
-  group's last bit (no edge after it is needed, R3); `q` then holds for the next 5 ns less its switching time,
-  and is stable for >= 4 ns of each 5 ns `sclk` period over the whole deskew range (R11).
+- `deser2to8`: frames words on this bit's own clocks (the lane review's L5): a Johnson counter on its `clk_e`,
+  held by the logic's `rst` and released on the burst's first `clk_o` rising edge (r1), so its word states
+  follow f2..f5 and every four edges after, the same framing as `sclk` above for every deskew code and corner
+  (bench `deser`, frame_ok_d0 / frame_ok_d63). `sclk` no longer frames the 2:8; clk_div still makes it for
+  the byte's word clock. Each group of 8 is loaded into `q` by a pulse made from the `clk_o` rising edge that
+  took the group's last bit (no edge after it is needed, R3); `q` then holds for the next 5 ns less its
+  switching time, and is stable for >= 4 ns of each 5 ns word period over the whole deskew range (R11).
+- Edge choice (the lane review's L3): which strobe edge takes bit 0 is found by training, with a bit and word
+  slip in the logic (rtl/seq.sv, rtl/bitlane.sv); a slip of one UI loses one bit at a burst's end or start
+  while the 2:8 frames from f2 (signoff/pending, l3-framing). The lane bench still places the strobe on the
+  edge sent one UI before the bit.
 - `deser2to8.wr`: one positive pulse of at least 300 ps for each word, rising after `q` has settled and falling
   at least 1 ns before `q` next changes; `rd_fifo` writes `q` on it, and the lane's checker reads `q` on it.
 

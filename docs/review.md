@@ -71,7 +71,7 @@ the clean-clone run of `.ci/run` after the merge is named in README.md, "Results
 | finding | test | result | run |
 |---|---|---|---|
 | L5 framing window closes at ss | deser bench: real deskew at codes 0 and 63, one dfe's clock load, real clk_div from rst, bursts of 4, 2 and 2 words with rst released 2, 6, 9 ns before r1, at tt, ss, ff; rows review_l5_frame_code0, review_l5_frame_code63, review_l5_misframed, review_r11_q_stable, review2_case2_last_word | first cut (samples sclk) right at ss with clk_div's second cut, inside what the range leaves; repaired: the 2:8 frames on its own clk_e edges from rst, the same at both codes and every corner: frame_ok 1 / 1 and misframed 0 at tt, ss, ff; q_stable_min_ns 4.453 / 4.220 / 4.609 | `signoff sim signoff/coir.toml deser --corner tt`, `ss`, `ff`, 2026-12-20 |
-| L2 (deskew part) bench loads | deskew bench loaded by one dfe and one deser2to8 as dq_bit wires them | DESKEWROW | `signoff sim signoff/coir.toml deskew --corner ss`, `ff`, 2026-12-20 |
+| L2 (deskew part) bench loads | deskew bench loaded by one dfe and one deser2to8 as dq_bit wires them | not run at ss and ff on this landing: the deskew bench with a real dfe and 2:8 as load (one 240 ns scan of the 64 codes, about 30 minutes a corner) stays on branch h/framing until it has run there (signoff/pending, l2-deskew-loads); CI judges the deskew rows on the 50 fF bench | `signoff sim signoff/coir.toml deskew --corner ss`, `ff`, 2026-12-20 |
 | second review, case 2 | fault tests/faults/case2_wr_on_sclk.patch (wr made from sclk, not from the word's own pulse) aimed at review2_case2_last_word | FAULTROW | scratch, patched copy of HEAD |
 
 ### the strobe path's reach and supply step (branch h/strobe; its dqs_delay third cut and rx_bias are held back from this landing, see strobe-reach in signoff/pending)
