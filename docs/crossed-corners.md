@@ -35,8 +35,8 @@ before and after the vref_ladder mend; notes/crossed.md has each failure with it
 | dqsrx (dqs_rx) | missed: spacing_err_ps 13.69 | missed: bw_mhz not measured | missed: spacing_err_ps 10.52; bw_mhz not measured | met |
 | dqsgate (dqs_gate) | met | met | met | met |
 | dqsdelay (dqs_delay) | missed: step_max_ps 18.56; monotonic 0; dcd_ps 274.9 | met | met | met |
-| clkdiv (clk_div) | met | met | met | not run |
-| deser (deser2to8) | not run | met | met | met |
+| clkdiv (clk_div) | met | met | met | met |
+| deser (deser2to8) | met | met | met | met |
 | deskew (deskew) | missed: monotonic 0 | missed: step_ps 36.98 | missed: step_ps 40.08 | met |
 
 ## pad (pad_rx)
@@ -108,7 +108,7 @@ All figures printed (one run a line):
 | output common mode (R1): `vcm_out_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm | 0.776 met | 0.761 met | 0.791 met | 0.744 met | 0.745 met | 0.785 met | 0.773 met |
 | the same, VREF 0.10 V: `vcm_vref_lo_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_lo | 0.78 met | 0.767 met | 0.795 met | 0.751 met | 0.749 met | 0.789 met | 0.777 met |
 | the same, VREF 0.30 V: `vcm_vref_hi_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_hi | 0.767 met | 0.744 met | 0.784 met | 0.727 met | 0.738 met | 0.771 met | 0.764 met |
-| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 306.4 met | 269.2 met | 348.1 met | 266.3 met | 344.1 met | 345.0 met | 273.1 met |
+| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 306.4 met | 269.2 met | 348.1 met | 266.3 met | 344.1 met | 345.2 met | 273.1 met |
 
 All figures printed (one run a line):
 
@@ -128,20 +128,23 @@ All figures printed (one run a line):
   - signoff: row review_r1_vcm, met on the schematic: 0.744431 V (at least 0.65, at most 0.9) at ss_cold
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.75134 V (at least 0.65, at most 0.9) at ss_cold
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.726847 V (at least 0.65, at most 0.9) at ss_cold
-- ff_hot_lo: vcm_out_v 0.745, vcm_vref_lo_v 0.749, vcm_vref_hi_v 0.738, idd_ua 365.5, idd_off_ua 0.204, cal_out_uv 0.282, gain_db 6.18, bw_mhz 415.9, p2_ratio 5.46, gain_vref_lo_db 5.7, gain_vref_hi_db 6.33, cload_dfe_ff 33.76, cout_total_ff 85.72, noise_out_mv_rms 0.968, tau_ps 386.5, tau_held_ps 392.6, tau_run_ps 462.6, bw_run_mhz 344.1, gain_run_ratio 1.02, cload_run_ff 49.03, wake_ns 20.06, lin_err_pct 10.30. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo -j 1`, 2026-12-20 14:12 UTC, commit 9a9cadd, exit 0.
+- ff_hot_lo: vcm_out_v 0.745, vcm_vref_lo_v 0.749, vcm_vref_hi_v 0.738, idd_ua 365.5, idd_off_ua 0.204, cal_out_uv 0.281, gain_db 6.18, bw_mhz 415.9, p2_ratio 5.46, gain_vref_lo_db 5.7, gain_vref_hi_db 6.33, cload_dfe_ff 33.76, cout_total_ff 85.73, noise_out_mv_rms 0.968, tau_ps 386.4, tau_held_ps 392.8, tau_run_ps 462.6, bw_run_mhz 344.1, gain_run_ratio 1.02, cload_run_ff 49.00, wake_ns 20.06, lin_err_pct 10.30. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo -j 1`, 2026-12-20 15:58 UTC, commit 498fe4e, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.745426 V (at least 0.65, at most 0.9) at ff_hot_lo
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.748787 V (at least 0.65, at most 0.9) at ff_hot_lo
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.737921 V (at least 0.65, at most 0.9) at ff_hot_lo
-- ss_bcs: vcm_out_v 0.785, vcm_vref_lo_v 0.789, vcm_vref_hi_v 0.771, idd_ua 335.9, idd_off_ua 0.0159, cal_out_uv 0.0226, gain_db 5.61, bw_mhz 420.1, p2_ratio 4.63, gain_vref_lo_db 5.59, gain_vref_hi_db 5.44, cload_dfe_ff 31.98, cout_total_ff 84.20, noise_out_mv_rms 0.928, tau_ps 352.8, tau_held_ps 387.2, tau_run_ps 461.3, bw_run_mhz 345.0, gain_run_ratio 1.04, cload_run_ff 48.09, wake_ns 19.50, lin_err_pct 5.04. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs -j 1`, 2026-12-20 14:14 UTC, commit 9a9cadd, exit 0.
+- ss_bcs: vcm_out_v 0.785, vcm_vref_lo_v 0.789, vcm_vref_hi_v 0.771, idd_ua 335.9, idd_off_ua 0.0159, cal_out_uv 0.0216, gain_db 5.61, bw_mhz 420.1, p2_ratio 4.63, gain_vref_lo_db 5.59, gain_vref_hi_db 5.44, cload_dfe_ff 31.98, cout_total_ff 84.20, noise_out_mv_rms 0.928, tau_ps 354.0, tau_held_ps 387.2, tau_run_ps 461.1, bw_run_mhz 345.2, gain_run_ratio 1.04, cload_run_ff 48.05, wake_ns 19.50, lin_err_pct 5.04. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs -j 1`, 2026-12-20 16:00 UTC, commit 498fe4e, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.78452 V (at least 0.65, at most 0.9) at ss_bcs
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.789133 V (at least 0.65, at most 0.9) at ss_bcs
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.770539 V (at least 0.65, at most 0.9) at ss_bcs
-- ff_wcs: vcm_out_v 0.773, vcm_vref_lo_v 0.777, vcm_vref_hi_v 0.764, idd_ua 378.3, idd_off_ua 0.00088, cal_out_uv 0.111, gain_db 10.08, bw_mhz 334.9, p2_ratio 9.05, gain_vref_lo_db 9.97, gain_vref_hi_db 10.11, cload_dfe_ff 33.21, cout_total_ff 89.32, noise_out_mv_rms 0.93, tau_ps 477.1, tau_held_ps 483.7, tau_run_ps 582.9, bw_run_mhz 273.1, gain_run_ratio 1.03, cload_run_ff 51.52, wake_ns 17.02, lin_err_pct 7.65. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs -j 1`, 2026-12-20 14:16 UTC, commit 9a9cadd, exit 0.
+- ff_wcs: vcm_out_v 0.773, vcm_vref_lo_v 0.777, vcm_vref_hi_v 0.764, idd_ua 378.3, idd_off_ua 0.000903, cal_out_uv 0.11, gain_db 10.08, bw_mhz 334.9, p2_ratio 9.05, gain_vref_lo_db 9.97, gain_vref_hi_db 10.11, cload_dfe_ff 33.20, cout_total_ff 89.31, noise_out_mv_rms 0.93, tau_ps 477.2, tau_held_ps 483.6, tau_run_ps 582.9, bw_run_mhz 273.1, gain_run_ratio 1.03, cload_run_ff 51.54, wake_ns 17.02, lin_err_pct 7.65. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs -j 1`, 2026-12-20 16:03 UTC, commit 498fe4e, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.772524 V (at least 0.65, at most 0.9) at ff_wcs
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.776853 V (at least 0.65, at most 0.9) at ff_wcs
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.764341 V (at least 0.65, at most 0.9) at ff_wcs
+- ff_hot_lo@ib=27.38u: vcm_out_v 0.736, vcm_vref_lo_v 0.741, vcm_vref_hi_v 0.721, idd_ua 423.3, idd_off_ua 0.204, cal_out_uv 0.357, gain_db 7.44, bw_mhz 415.8, p2_ratio 5.68, gain_vref_lo_db 7.03, gain_vref_hi_db 7.53, cload_dfe_ff 33.75, cout_total_ff 85.94, noise_out_mv_rms 1.01, tau_ps 385.1, tau_held_ps 389.9, tau_run_ps 460.8, bw_run_mhz 345.4, gain_run_ratio 1.02, cload_run_ff 49.38, wake_ns 18.13, lin_err_pct 9.07. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo@ib=27.38u -j 1 --at ib=27.38u`, 2026-12-20 16:03 UTC, commit 498fe4e, exit 0.
 - ff_hot_lo@no-rshunt: vcm_out_v 0.745, vcm_vref_lo_v 0.749, vcm_vref_hi_v 0.738, idd_ua 365.5, idd_off_ua 0.204, cal_out_uv 0.282, gain_db 6.18, bw_mhz 415.9, p2_ratio 5.46, gain_vref_lo_db 5.7, gain_vref_hi_db 6.33, cload_dfe_ff 33.76, cout_total_ff 85.72, noise_out_mv_rms 0.968, tau_ps 386.5, tau_held_ps 392.6, tau_run_ps 462.6, bw_run_mhz 344.1, gain_run_ratio 1.02, cload_run_ff 49.03, wake_ns 20.06, lin_err_pct 10.30. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo -j 1`, 2026-12-20 14:12 UTC, commit 9a9cadd, exit 0.
+- ff_wcs@ib=15.88u: vcm_out_v 0.778, vcm_vref_lo_v 0.781, vcm_vref_hi_v 0.772, idd_ua 344.5, idd_off_ua 0.000903, cal_out_uv 0.0919, gain_db 9.13, bw_mhz 334.5, p2_ratio 8.61, gain_vref_lo_db 9.02, gain_vref_hi_db 9.15, cload_dfe_ff 33.22, cout_total_ff 89.32, noise_out_mv_rms 0.896, tau_ps 478.9, tau_held_ps 485.8, tau_run_ps 584.5, bw_run_mhz 272.3, gain_run_ratio 1.03, cload_run_ff 51.37, wake_ns 18.25, lin_err_pct 8.73. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs@ib=15.88u -j 1 --at ib=15.88u`, 2026-12-20 16:06 UTC, commit 498fe4e, exit 0.
 - ff_wcs@no-rshunt: vcm_out_v 0.773, vcm_vref_lo_v 0.777, vcm_vref_hi_v 0.764, idd_ua 378.3, idd_off_ua 0.00088, cal_out_uv 0.111, gain_db 10.08, bw_mhz 334.9, p2_ratio 9.05, gain_vref_lo_db 9.97, gain_vref_hi_db 10.11, cload_dfe_ff 33.21, cout_total_ff 89.32, noise_out_mv_rms 0.93, tau_ps 477.1, tau_held_ps 483.7, tau_run_ps 582.9, bw_run_mhz 273.1, gain_run_ratio 1.03, cload_run_ff 51.52, wake_ns 17.02, lin_err_pct 7.65. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs -j 1`, 2026-12-20 14:16 UTC, commit 9a9cadd, exit 0.
+- ss_bcs@ib=25.92u: vcm_out_v 0.775, vcm_vref_lo_v 0.783, vcm_vref_hi_v 0.747, idd_ua 380.0, idd_off_ua 0.0159, cal_out_uv 0.0278, gain_db 6.48, bw_mhz 418.2, p2_ratio 4.57, gain_vref_lo_db 6.49, gain_vref_hi_db 6.11, cload_dfe_ff 31.98, cout_total_ff 84.66, noise_out_mv_rms 0.946, tau_ps 357.6, tau_held_ps 386.6, tau_run_ps 461.5, bw_run_mhz 344.9, gain_run_ratio 1.04, cload_run_ff 48.39, wake_ns 16.30, lin_err_pct 5.09. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs@ib=25.92u -j 1 --at ib=25.92u`, 2026-12-20 16:04 UTC, commit 498fe4e, exit 0.
 - ss_bcs@no-rshunt: vcm_out_v 0.785, vcm_vref_lo_v 0.789, vcm_vref_hi_v 0.771, idd_ua 335.9, idd_off_ua 0.0159, cal_out_uv 0.0226, gain_db 5.61, bw_mhz 420.1, p2_ratio 4.63, gain_vref_lo_db 5.59, gain_vref_hi_db 5.44, cload_dfe_ff 31.98, cout_total_ff 84.20, noise_out_mv_rms 0.928, tau_ps 352.8, tau_held_ps 387.2, tau_run_ps 461.3, bw_run_mhz 345.0, gain_run_ratio 1.04, cload_run_ff 48.09, wake_ns 19.50, lin_err_pct 5.04. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs -j 1`, 2026-12-20 14:14 UTC, commit 9a9cadd, exit 0.
 - ss_cold@ib=13.07u: vcm_out_v 0.761, vcm_vref_lo_v 0.765, vcm_vref_hi_v 0.752, idd_ua 264.5, idd_off_ua 5e-05, cal_out_uv 0.0106, gain_db 7.63, bw_mhz 345.1, p2_ratio 6.91, gain_vref_lo_db 7.66, gain_vref_hi_db 7.49, cload_dfe_ff 30.30, cout_total_ff 86.12, noise_out_mv_rms 0.839, tau_ps 434.7, tau_held_ps 469.8, tau_run_ps 597.2, bw_run_mhz 266.5, gain_run_ratio 1.07, cload_run_ff 53.64, wake_ns 20.65, lin_err_pct 10.54. Run: `signoff sim signoff/crossed.toml amp --corner ss_cold --out build/crossed/amp/ss_cold@ib=13.07u -j 1 --at ib=13.07u`, 2026-12-20 15:20 UTC, commit d9ce673, exit 0.
 
@@ -247,29 +250,33 @@ All figures printed (one run a line):
 
 ## clkdiv (clk_div)
 
-| check | bar | source | ss_cold | ff_hot_lo | ss_bcs |
-|---|---|---|---|---|---|
-| 8 sclk rises and 7 falls where expected: `align_ok` | >= 1 | benches/clk_div/clk_div.sp; docs/interfaces.md (clk_div) | 1 met | 1 met | 1 met |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| 8 sclk rises and 7 falls where expected: `align_ok` | >= 1 | benches/clk_div/clk_div.sp; docs/interfaces.md (clk_div) | 1 met | 1 met | 1 met | 1 met |
 
 All figures printed (one run a line):
 
 - ss_cold: align_ok 1, t_sclk_ps 136.5, t_sclk_fall_ps 148.9, period_ns 5, idd_ua 145.7. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_cold --out build/crossed/clkdiv/ss_cold -j 1`, 2026-12-20 15:43 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
 - ff_hot_lo: align_ok 1, t_sclk_ps 79.57, t_sclk_fall_ps 91.56, period_ns 5, idd_ua 159.7. Run: `signoff sim signoff/crossed.toml clkdiv --corner ff_hot_lo --out build/crossed/clkdiv/ff_hot_lo -j 1`, 2026-12-20 15:48 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
 - ss_bcs: align_ok 1, t_sclk_ps 138.0, t_sclk_fall_ps 148.5, period_ns 5, idd_ua 147.3. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_bcs --out build/crossed/clkdiv/ss_bcs -j 1`, 2026-12-20 15:51 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
+- ff_wcs: align_ok 1, t_sclk_ps 65.73, t_sclk_fall_ps 73.80, period_ns 5, idd_ua 172.2. Run: `signoff sim signoff/crossed.toml clkdiv --corner ff_wcs --out build/crossed/clkdiv/ff_wcs -j 1`, 2026-12-20 15:55 UTC, commit 498fe4e, exit 0.
 
 ## deser (deser2to8)
 
-| check | bar | source | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|
-| q stable >= 4 ns of 5 (R11): `q_stable_min_ns` | >= 4 | signoff/coir.toml, row review_r11_q_stable | 4.5 met | 4.23 met | 4.59 met |
-| last word of a burst written (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word | 1 met | 1 met | 1 met |
-| wr pulse at least 300 ps: `wr_width_ns` | >= 0.3 | docs/interfaces.md (deser2to8.wr) | 0.648 met | 0.663 met | 0.641 met |
-| wr rises after q has settled: `wr_setup_ns` | >= 0 | docs/interfaces.md (deser2to8.wr) | 0.202 met | 0.326 met | 0.18 met |
-| wr falls at least 1 ns before q next changes: `wr_margin_ns` | >= 1 | docs/interfaces.md (deser2to8.wr) | 4.09 met | 3.92 met | 4.13 met |
-| words_ok = words_sent: every word right | | benches/deser2to8/deser.sp (R3) | 24.00 met | 24.00 met | 24.00 met |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| q stable >= 4 ns of 5 (R11): `q_stable_min_ns` | >= 4 | signoff/coir.toml, row review_r11_q_stable | 4.21 met | 4.5 met | 4.23 met | 4.59 met |
+| last word of a burst written (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word | 1 met | 1 met | 1 met | 1 met |
+| wr pulse at least 300 ps: `wr_width_ns` | >= 0.3 | docs/interfaces.md (deser2to8.wr) | 0.663 met | 0.648 met | 0.663 met | 0.641 met |
+| wr rises after q has settled: `wr_setup_ns` | >= 0 | docs/interfaces.md (deser2to8.wr) | 0.36 met | 0.202 met | 0.326 met | 0.18 met |
+| wr falls at least 1 ns before q next changes: `wr_margin_ns` | >= 1 | docs/interfaces.md (deser2to8.wr) | 3.89 met | 4.09 met | 3.92 met | 4.13 met |
+| words_ok = words_sent: every word right | | benches/deser2to8/deser.sp (R3) | 24.00 met | 24.00 met | 24.00 met | 24.00 met |
 
 All figures printed (one run a line):
 
+- ss_cold: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.21, q_change_early_ns 0.929, q_change_late_ns 1.72, wr_margin_ns 3.89, wr_setup_ns 0.36, wr_width_ns 0.663, frame_margin_ns 0.119, frame_early_ns 0.405, frame_late_ns 0.119, frame_lag_ns 0.256, dly_min_ns 0.264, dly_max_ns 0.975, idd_ua 110.5. Run: `signoff sim signoff/crossed.toml deser --corner ss_cold --out build/crossed/deser/ss_cold -j 1`, 2026-12-20 15:54 UTC, commit 498fe4e, exit 0.
+  - signoff: row review_r11_q_stable, met on the schematic: 4.20858 ns (at least 4) at ss_cold
+  - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ss_cold
 - ff_hot_lo: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.5, q_change_early_ns 0.341, q_change_late_ns 0.837, wr_margin_ns 4.09, wr_setup_ns 0.202, wr_width_ns 0.648, frame_margin_ns 0.125, frame_early_ns 0.277, frame_late_ns 0.504, frame_lag_ns 0.125, dly_min_ns 0.183, dly_max_ns 0.638, idd_ua 117.3. Run: `signoff sim signoff/crossed.toml deser --corner ff_hot_lo --out build/crossed/deser/ff_hot_lo -j 1`, 2026-12-20 15:46 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
   - signoff: row review_r11_q_stable, met on the schematic: 4.50452 ns (at least 4) at ff_hot_lo
   - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo

@@ -51,7 +51,11 @@ ss_cold = ss, 1.14 V, -40 C, wcs passives; ff_hot_lo = ff, 1.14 V, 105 C, bcs pa
   cell header's figures to the last digit. ss_cold: vcm 0.727..0.751 V, bw_run 266 MHz (R1 and the pole
   met). The bench also takes the bias current as a parameter (`--at ib=13.07u`): on the 13.07 uA that
   rx_bias gives at ss_cold (bias bench, i_amp_ua) the amplifier keeps vcm 0.752..0.765 V, gain 7.63 dB
-  (9.40 on an ideal 20 uA), bw_run 267 MHz.
+  (9.40 on an ideal 20 uA), bw_run 267 MHz. On rx_bias's current at the other crossings (27.38 / 25.92 /
+  15.88 uA at ff_hot_lo / ss_bcs / ff_wcs): vcm 0.721..0.783 V, gain 7.44 / 6.48 / 9.13 dB, bw_run 345 /
+  345 / 272 MHz. The gain's spread (6.5..9.1 dB, against 7.3..8.4 at tt / ss / ff on 20 uA) has no bar of
+  its own; whether ss_bcs's 6.5 dB keeps the eye is the lane's and the budget's to show (not run here).
+  The amp runs at ff_hot_lo, ss_bcs and ff_wcs before and after the rshunt line agree to the last digit.
 
 ### pad_rx at the crossings (no change)
 - 57.4..64.7 ohm and 196.0..203.4 fF at the four crossings, inside the locked corners' 53.65..67.95 ohm;
@@ -82,7 +86,9 @@ runs' logs name their commit); each is in docs/crossed-corners.md with its run.
   dqsgate bench (714 at ss), dqs_rx 224 ps (171). The strobe reach (pending strobe-reach, L3) is worst at
   the slow, cold crossing, not at the locked ss.
 - Met at every crossing: rx_bias (settling 35..39 ns, outputs off with en = 0; ibias_amp 13.1..27.4 uA,
-  constant-gm), dqs_gate (no false edge, 11 and 19 edges, closes low). clk_div and deser2to8: see below.
+  constant-gm; ibias_dly 17.3..21.0 uA), dqs_gate (no false edge, 11 and 19 edges, closes low; strobe_in to
+  strobe_out 148 ps at ss_cold), clk_div (align_ok 1, in to sclk 80..138 ps), deser2to8 (24 of 24 words,
+  last word written, q stable 4.21 ns at least (ss_cold), wr 0.64 ns or wider, 3.89 ns or more before q moves).
 
 ## Review lines (for docs/review.md)
 
