@@ -188,7 +188,7 @@ def main():
     w("print is 'not measured' and counts as a miss. Runs at tt, ss and ff are listed where a cell or bench")
     w("changed in this work (vref_ladder, the amp bench), as the proof of the mend.")
     w("Six vref runs (ss .. ff_wcs, 14:46..14:53 UTC) say \"commit 53dfa87 (sources changed since)\": the")
-    w("uncommitted files then were in benches/crossed/ (the runner and this script, committed in 0fa84be at 14:55), which")
+    w("uncommitted files then were in benches/crossed/ (run.py and table.py, committed in 0fa84be at 14:55), which")
     w("the vref bench does not read; cells/vref_ladder.sp was as committed in 2007071. Later logs name the files.")
     w("")
     w("docs/plots/crossed_vref_kick.png (docs/plots/plot_crossed_kick.py, from the same logs) shows the VREF kick")
