@@ -242,6 +242,9 @@ Ven en 0 {{vdd}}
 {code_sources("c", 6, 0, c.vdd)}
 xv vddq vref c5 c4 c3 c2 c1 c0 en 0 vref_ladder
 .control
+* every operating point first, then every value: a solver's note on stderr (gmin stepping) can land
+* inside a line still in stdout's buffer, so nothing is echoed while an operating point may still print
+let vr = vector(64)
 let k = 0
 while k < 64
   alter Vc5 dc = {c.vdd} * (floor(k / 32) % 2)
@@ -251,7 +254,13 @@ while k < 64
   alter Vc1 dc = {c.vdd} * (floor(k / 2) % 2)
   alter Vc0 dc = {c.vdd} * (k % 2)
   op
-  echo "vref_$&k = $&v(vref)"
+  let vr[k] = v(vref)
+  let k = k + 1
+end
+let k = 0
+while k < 64
+  let vk = vr[k]
+  echo "vref_$&k = $&vk"
   let k = k + 1
 end
 .endc

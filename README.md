@@ -11,6 +11,10 @@ with later issues; see "Status").
 ```
 make lane              # one DQ bit and its strobe in transistors at tt (CORNER=ss or ff for the others)
 make test              # the project's tests, then the whole sign-off: signoff run signoff/coir.toml
+make budget CORNER=ss  # the model's eye and its voltage and timing budget at the corner (bench budget)
+make train CORNER=ss   # the RTL's training (seq) against the model's byte: each step's codes, the trace plot
+make idle CORNER=ss    # wake from idle: rx_bias and rx_amp settling in transistors, then the RTL's idle
+                       # exit against the model: word_clocks (bench wake)
 ```
 
 Both install what they need (`make deps`: the Python packages of `requirements.txt`); the EDA tools (ngspice,
@@ -48,41 +52,54 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
-Figures from `signoff sim signoff/coir.toml BENCH --corner C` runs of 2026-12-19 and 2026-12-20 (each block's
-header comment names its run). Schematic netlists; no block is drawn yet.
+Figures from the clean-clone run of `.ci/run` on commit ff12354 (2026-12-20, /tmp/ci.sd7U, empty HOME, the
+three corners and every bench side by side on 8 cores while other runs shared the machine; its spec group took
+5191 s) unless a row names another run. Schematic netlists; no block is drawn yet. That run ended SIGNOFF ERROR
+on one item outside `signoff/pending`: the budget bench stopped at ss, where a solver's note on stderr broke
+the VREF ladder's read-out (docs/design-notes.md, "lane: a solver's note split a VREF value"); the read-out
+was mended (every operating point first, then every value) and the budget re-run alone at ss; the whole of
+`.ci/run` has not been run again since.
 
 **Rows of the specification**
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| channel_loss | 6.0..6.5 dB | 6.284 | | | `signoff sim ... channel`, 2026-12-20 (3 mm ladder) |
-| deskew_step_slow | <= 30 ps at ss | | 13.7 | | `signoff sim ... deskew`, 2026-12-19 |
-| deskew_range_fast | >= 320 ps at ff | | | 358 | the same |
-| lane_errors | 0 | 0 | 0 | 0 | `signoff sim ... lane --corner C`, 2026-12-20, the three corners side by side (runs lane_d, docs/design-notes.md swap log) |
+| channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of ff12354 |
+| deskew_step_slow | <= 30 ps at ss | | 13.73 | | the same (the bench with 50 fF loads) |
+| deskew_range_fast | >= 320 ps at ff | | | 357.75 | the same |
+| lane_errors | 0 | 0 | 0 | 0 | the same |
 | lane_bits | >= 254 | 256 | 256 | 256 | the same |
-| eye_height_slow | >= 50 mV at ss | (149.9) | 75.9 | (173.1) | the same |
-| energy_per_bit | <= 6 pJ/bit at tt | 2.68 | (2.21) | (3.26) | the same |
+| eye_height_slow | >= 50 mV at ss | (260.5) | 149.5 | (310.8) | the same: read at the clock's crossing plus the aperture on the port (L2) |
+| energy_per_bit | <= 6 pJ/bit at tt | 2.73 | (2.18) | (3.36) | the same; dqs_rx costs most (0.76 pJ/bit at tt), then the dfe (0.74) |
+| model_agreement | <= 20 % | 6.0 | **28.0** | 3.5 | the same (model 276.1 / 191.3 / 300.1 mV against 260.5 / 149.5 / 310.8 mV): pending |
+| offset_residual | <= 12 mV, 30 samples | **up to 99 mV over the 90 runs, 46 over 12** | | | the same: pending (L6, case 5) |
+| offset_before_trim | printed | 7.6..67.3 mV over the 90 runs | | | the same |
+| voltage_margin | >= 20 mV | 257.0 | 173.5 | 296.7 | tt, ff: the same; ss: `signoff sim ... budget --corner ss` after the read-out's mend, 2026-12-20 |
+| timing_margin | >= 0.15 UI | **0.146** | **0.058** | 0.190 | the same; before the drift run, with the measured 5% supply step (L4): pending |
+| noise_stated, jitter_stated | printed | 1.198 mV, 2.236 ps | 1.259 mV, 2.236 ps | 1.122 mV, 2.236 ps | the same |
+| eye_width (stretch) | >= 0.5 UI | 0.774 | 0.749 | 0.768 | the same |
+| wake_from_idle | <= 32 word clocks | 15 | 14 | 15 | CI run of ff12354 (settling 37.0 / 24.6 / 32.6 ns from transistors) |
+| logic_failures, logic_checks | 0, >= 1000 | 0, 66194 | | | the same (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
+| flow_*, lane_2g | | | | | not built yet (issue 9) |
 
-In those runs the lane chose VREF 25 / 27 / 22, tau 3 / 3 / 6 and wt 5 / 7 / 4, dqs_delay 21 / 0 / 89 and
-deskew 32 / 6 / 32 (tt / ss / ff) for a strobe delay of 1683 / 1683 / 1651 ps from the DRAM's edge; the clocks
-landed at 1666 / 1674 / 1642 ps; every burst gave its 32 words with no strobe edge lost. The eye (amplifier
-output less v_F at the clock's crossing, lowest 1 less highest 0) sat 49 / 35 / 38 mV below the samplers'
-threshold. At ss the strobe path at dqs_delay 0 is 288 ps longer than the target, so deskew is spent as
-byte delay (code 6 of 63), and the strobe deck loses edges at dqs_delay 96 and 127: the reach over corners
-and drift is the lane review's L3 (issue 7). Each lane took about 50 minutes, the three side by side with
-three block benches on 8 cores.
+In the CI run the lane chose VREF 25 / 27 / 22, tau 1 / 5 / 2 and wt 5 / 7 / 3, dqs_delay 18 / 0 / 90 and
+deskew 32 / 5 / 32 (tt / ss / ff), every burst gave its 32 words with no strobe edge lost; the eye from the
+decisions (a threshold scan on the lane's own waveforms, L2) was 272.5 / 153.5 / 306.8 mV beside the port
+reading's 260.5 / 149.5 / 310.8 mV and the old reading at the clock's crossing, 205.3 / 43.9 / 253.6 mV. The
+lane took 9.4 / 8.7 / 9.4 CPU seconds a bit. At ss the codes sit at ends of their ranges (dqs_delay 0, wt 7):
+signoff/pending, strobe-reach and l7-rows.
 
 **Blocks** (tt / ss / ff)
 
 | block | figures | bench |
 |---|---|---|
 | pad_rx | termination 59.9 / 67.95 / 53.65 ohm, 199 / 203 / 196 fF at the pad | `pad` |
-| vref_ladder | 100.0..300.0 mV in 64 codes at tt, largest step 3.2 mV, monotonic, kick from eight amplifiers 1.34 mV (R12), 31.7 uA from VDDQ | `vref` |
+| vref_ladder (second cut) | 100.0..300.0 mV in 64 codes at tt, largest step 3.20 mV, monotonic; kick from eight amplifiers 0.87 / 0.73 / 0.93 mV (R12), 1.68 mV at the slow, cold crossing; 63.5 uA from VDDQ at tt (issue 5's runs, 2026-12-20, docs/crossed-corners.md) | `vref` |
 | rx_bias | ibias_amp 19.9 / 19.5 / 21.1 uA; ibias_dly 20.05 / 17.0 / 23.7 uA | `bias` |
 | rx_amp | output common mode 0.776 / 0.761 / 0.791 V (R1), gain 8.0 / 7.3 / 8.4 dB; with the second-pass dfe and 16 fF a side as load, pole 308 / 269 / 348 MHz with the samplers' clocks running, 375 / 326 / 432 MHz with them held (2026-12-20); 0.43 mW at tt | `amp` |
-| dfe (second pass) | double-tail latches with bootstrapped tails; tau 523..1486 ps at tt, steps +27..+166 mV over wt 1..7 with the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7); decision 358 / 510 / 257 ps for 20 mV (over 250 at tt and ss), trim 18 / 50 / 20 mV (under 40), 1.1 mW at tt: signoff/pending, dfe-contract | `dfe` |
+| dfe (third pass) | double-tail latches with bootstrapped tails; tau 617..1752 / 727..1942 / 514..1510 ps, w 41..245 / 27..174 / 35..223 mV over wt 1..7, both monotonic (L7), the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7); capacitive trim 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV; aperture 102 / 135 / 79 ps; all 25 test bits right behind a real rx_amp (L1, bench `dfeamp`); decision 357 / 509 / 256 ps for 20 mV (over 250 at ss: signoff/pending, dfe-contract); 957 / 804 / 1094 uA (2026-12-20, branch h/dfe) | `dfe`, `dfeamp` |
 | deskew | code-0 delay 206 / 284 / 153 ps, range 501 / 716 / 358 ps, largest step 20.2 / 13.7 / 26 ps, monotonic | `deskew` |
-| deser2to8 | every word of its bench right, the last one included (R3, second review case 2), q stable 4.44 / 4.21 / 4.60 ns of 5 (R11) | `deser` |
+| deser2to8 (second cut) | frames words on its own clocks from the logic's rst (L5): every word framed right at deskew 0 and 63 with the real deskew, dfe and clk_div around it, the last word written (R3, case 2), q stable 4.45 / 4.22 / 4.61 ns of 5 (R11); 0.15 mW at tt (2026-12-20, branch h/framing) | `deser` |
 | dqs_rx | pad to out 136 / 171 / 117 ps, clk_e-to-clk_o spacing error 6.7 / 8.2 / 4.1 ps (R5), 1.22 mW at tt | `dqsrx` |
 | dqs_gate (second cut, NAND) | no false edge with the gate opened 9.9, 5 or 0.3 ns early (second review case 1), 11 and 19 falling edges for bl = 0 and 1 (case 3); strobe_in to strobe_out 94 / 125 / 76 ps with dqs_delay as its load (over the 40 ps allotted), dqs_rx's input to dqs_delay's output 548 / 714 / 444 ps, closes 347 / 480 / 256 ps after the last falling edge (2026-12-20) | `dqsgate` |
 | dqs_delay (second cut) | code-0 delay 336 ps, range 564 ps, largest step 5.5 ps, monotonic, duty-cycle change -3.2 ps at tt; ss and ff of this cut not recorded here (its own bench at ss and ff is in cells/dqs_delay.sp's header; CI does not run the `dqsdelay` bench, as no row uses it) | `dqsdelay` |
@@ -94,8 +111,11 @@ three block benches on 8 cores.
 | folder | what |
 |---|---|
 | `cells/` | the leaf blocks, one hand-written SPICE subcircuit a file, and the levels above (dq_bit, dqs_path, lane) |
+| `model/` | the peak-distortion model (figures.py: the corner's figures from ngspice; link.py: the eye, the statistical eye, the bathtub; byte.py: the bit-level decision function of a byte; plots.py) and `data/`, each corner's figures from a budget run (generated, each file names its command and run) |
+| `rtl/` | the byte's logic in SystemVerilog, one module a file: coir_byte, rd_fifo, prbs, bitlane, burst, seq, track, idle, regs |
+| `tb/` | the logic's cocotb bench on Icarus against model/byte.py (test_byte.py, byte_env.py), train.py (make train) |
 | `benches/` | one folder a block with its deck and Makefile; `fixtures/` channel, far-end driver, stimulus; `lane/` the lane bench; `behavioural/` the stand-ins used to close the lane first (never listed) |
-| `tests/` | the project's own tests (pytest) |
+| `tests/` | the project's own tests (pytest: the channel, the model) and `faults/`, the planted faults (patches) |
 | `docs/` | interfaces, review table, design notes, plots |
 | `signoff/` | sign-off configuration, the locked limits' copy, the pending list |
 

@@ -522,7 +522,9 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
   clk_div with the logic's rst (released 2, 6 and 9 ns before r1, raised 1 ns after the postamble); prints
   frame_ok_d0, frame_ok_d63, misframed_d0, misframed_d63, words_bad_d0, words_bad_d63 beside R11's and case
   2's figures. The 2:8's first cut in that deck (`python3 benches/deser2to8/gen_deser.py --sclk`), scratch,
-  ss: frame_ok 1 / 1, misframed 0 / 0, q_stable_min_ns 4.22, deskew 0.346..1.042 ns (real loads).
+  ss, 16:26: frame_ok 1 / 1, misframed 0 / 0, q_stable_min_ns 4.22, deskew 0.346..1.042 ns (real loads);
+  least distance from a framing sample to the sd edge before it 321 ps (code 0), to the edge after it
+  211 ps (code 63): 321 + 211 + the 696 ps range fill the 1.25 ns period.
 
 ## deser bench: do shifted one strobe period by the deck's own delay measurement
 - Symptom: the new deck's first runs read every word wrong at tt and ss, first and second 2:8 alike: even
@@ -536,8 +538,9 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
 ## deser2to8: framing sampled sclk, so its window was what the deskew range left (L5)
 - Symptom (design-review.md, L5): at ss with clk_div's first cut (530 ps) every burst framed one strobe
   period late. With clk_div's second cut (137 ps at ss) and the real loads the first cut frames right at
-  codes 0 and 63 (above), but only inside what the deskew range (696 ps at ss from 0.346 ns, real loads)
-  leaves of the 1.25 ns period; a later strobe path (L3's reach), a slower divider or drift moves it out.
+  codes 0 and 63 (above, 211 ps left at code 63), but only inside what the deskew range (696 ps at ss,
+  real loads) leaves of the 1.25 ns period: a longer range (L3's reach of 1 UI and drift), a slower divider
+  or a slower 2:8 clock buffer takes it away, and the framing then depends on the deskew code.
 - Cause: the framing flops sampled sclk, made from the strobe before deskew, on the bit's deskewed clock:
   where the sample falls in sclk's period moves with the deskew code and the corner.
 - Fix: the 2:8 counts its own clk_e edges. A Johnson counter (P <- not Q, Q <- P) with R, S shifting Q,
@@ -563,7 +566,27 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
   code in its third period; eight short runs (codes 0, 15, 16, 31, 32, 47, 48, 63) give first_ps;
   minutes = 90. Scratch check at tt, codes 0..3: steps 7.2..7.9 ps, delay at code 0 200.16 ps, the same as
   the per-code runs (200.155).
-- Run: a scratch check at tt, codes 0..3 (above); the bench was not run at ss and ff before the merge, and this landing keeps the 50 fF bench (signoff/pending, l2-deskew-loads).
+- Run: `signoff sim signoff/coir.toml deskew --corner ff --out build/sig_deskew_ff`: step_ps 26.4, range_ps
+  357.7, monotonic 1, step_min_ps 3.9, skew_eo_ps 4.89, delay_min_ps 150.0, rise_ps 36.7, fall_ps 30.9,
+  dcd_ps 7.7, idd_ua 384, first_ps 0.27 (the second cut's header, 50 fF: 26.0, 358, 153 ps at code 0). The
+  real loads are lighter than the 50 fF lumps (code-0 delay 200 against 206 ps at tt, scratch): L2's 68 fF a
+  latch was the first-cut StrongARM's 16 um tails; the double-tail latch's clock drives a 3/6 um inverter
+  and the precharge PMOS. ss (`... deskew --corner ss --out build/sig_deskew_ss`, 16:21): step_ps 39.6
+  (row deskew_step_slow missed, <= 30), range_ps 715.4, monotonic 0, step_min_ps -16, skew_eo_ps 8.2,
+  delay_min_ps 274.5, rise_ps 63.2, fall_ps 54.4, dcd_ps 35.4, idd_ua 325, first_ps 8.4 (the second cut's
+  header, 50 fF, per-code runs: step 13.7, range 716, dcd 7.7, code 0 284 ps). Not yet separated: a real
+  effect of the loads at ss or of the stepped scan (each code meets another pattern of the dfe's decisions,
+  so a data-dependent clock load shows as step noise; the per-code runs all saw the same pattern). See
+  "Open" below.
+
+## deskew bench: the scan ended before code 63's last output edge at ss
+- Symptom: the first ss run of the stepped scan failed: the measures of code 63's falling edges found
+  nothing ("out of interval").
+- Cause: the scan stopped 0.2 ns after code 63's third rising edge's period; at ss the falling output edge
+  comes about 1.04 ns after clk_in falls, past the end.
+- Fix: the scan runs 1.6 ns past it. ff was not affected (0.53 ns).
+- Run: `signoff sim signoff/coir.toml deskew --corner ss --out build/sig_deskew_ss`, 16:15 (failed), rerun
+  16:21.
 
 ## part: the strobe path's reach and supply step (branch h/strobe; its dqs_delay third cut and rx_bias are held back from this landing, see strobe-reach in signoff/pending)
 
@@ -594,8 +617,9 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
   870 / 950 / 722 ps (ss/ff 1.32, scratch v4a), but that current rises 0.24 %/K.
 - Cause: the line with a temperature-flat current already falls 0.27 (code 0) to 0.74 ps/K (code 64) by
   itself (scratch v4a with the second cut's bias at -40, 25, 105 C: code 64 1152 / 1097 / 1045 ps); the
-  rest of the strobe path less the DQ path moves little (scratch build/scr/rest.tpl: +35 ps from 25 to
-  -40 C, -5 ps from 25 to 105 C). A PTAT current would add about 2 ps/K: some 300 ps of drift.
+  rest of the strobe path less the DQ path moved little in a scratch estimate (build/scr/rest.tpl, VREF
+  fixed at 0.18 V and the crossing read at zero: +35 ps from 25 to -40 C, -5 ps from 25 to 105 C; the
+  strobe bench later found the DQ centre 56 ps later at -40 C, so the cold end is not settled). A PTAT current would add about 2 ps/K: some 300 ps of drift.
 - Fix: ibias_dly = Vgs(MDD)/R_DL, MDD 4/0.5 um on a 10 uA PTAT copy: -0.12 %/K, supply +0.15 %/%,
   19.8 uA at tt, 17.8 uA at ss (105 C), 21.5 uA at ff (-40 C); at 25 C 19.7 / 19.8 / 20.0 uA over ss / tt / ff.
 - Run: scratch build/scr/comp.tpl and bt.tpl, 2026-12-20; `signoff sim signoff/coir.toml bias`.
@@ -620,6 +644,18 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
   ff 600 ps), or six stages (three anti-phase pairs; about 300 ps more at code 0 at tt).
 - Run: `signoff sim signoff/coir.toml strobe --corner ss`, 2026-12-20 (its raw files read again by hand for
   the figures below, since that run's script stopped at the lost edge before printing them).
+
+## strobe deck: no operating point at tt, -40 C
+- Symptom: `signoff sim signoff/coir.toml strobe --corner tt --at temp=-40` stopped: "strobe_nom: ... Transient
+  op failed, timestep too small; trouble with diodevdd_mod-instance d.xdqs.xpadt.xdp.diodevdd_2k"; gmin and
+  source stepping failed too; with .option rshunt=1e12 and without KLU the same (scratch build/scr/m40).
+  The ff corner (also -40 C) found its operating point.
+- Cause: not found (the pads' ESD diodes at -40 C with the typical models; the dfe's rppd also warned).
+- Fix: not found. A second try from zero (uic, core supplies ramped over 20 ns, 80 ns before the first read)
+  gave no strobe edge at the samplers in any read (cause not found); it was taken out again, so the run at
+  tt, -40 C fails, as a run that cannot start must. The DQ path, the aperture (90 ps) and the DQ crossing
+  (1127 ps, centre 1440 ps) did run at -40 C in that try; the lane's pulse (.op) did not.
+- Run: `signoff sim signoff/coir.toml strobe --corner tt --at temp=-40`, twice, 2026-12-20.
 
 ## strobe deck: an isolated DQ bit does not cross before the DFE; the front end's .op at -40 C
 - Symptom: the first strobe deck stopped at tt: "dq_nom: transition 14 has 0 crossings near its expected
@@ -674,7 +710,7 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
 - Symptom: run2 printed eye_decision_centre_mv = +52.35 where the eye from the decisions spans -162.3 ..
   +57.6 mV about the threshold, and eye_centre_mv was -40.4.
 - Cause: the centre was written (down - up) / 2.
-- Fix: (up - down) / 2 (commit after run2); run3 is the proof. The committed plot takes run2's figures
+- Fix: (up - down) / 2 (commit bd67bff); run3 printed -29.81 against eye_centre_mv -25.81. The committed plot takes run2's figures
   with the sign corrected by hand in a copy of its log (build/, not committed).
 
 ## lane: a CPU second a bit is nine
@@ -810,7 +846,11 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
   cell header's figures to the last digit. ss_cold: vcm 0.727..0.751 V, bw_run 266 MHz (R1 and the pole
   met). The bench also takes the bias current as a parameter (`--at ib=13.07u`): on the 13.07 uA that
   rx_bias gives at ss_cold (bias bench, i_amp_ua) the amplifier keeps vcm 0.752..0.765 V, gain 7.63 dB
-  (9.40 on an ideal 20 uA), bw_run 267 MHz.
+  (9.40 on an ideal 20 uA), bw_run 267 MHz. On rx_bias's current at the other crossings (27.38 / 25.92 /
+  15.88 uA at ff_hot_lo / ss_bcs / ff_wcs): vcm 0.721..0.783 V, gain 7.44 / 6.48 / 9.13 dB, bw_run 345 /
+  345 / 272 MHz. The gain's spread (6.5..9.1 dB, against 7.3..8.4 at tt / ss / ff on 20 uA) has no bar of
+  its own; whether ss_bcs's 6.5 dB keeps the eye is the lane's and the budget's to show (not run here).
+  The amp runs at ff_hot_lo, ss_bcs and ff_wcs before and after the rshunt line agree to the last digit.
 
 ## pad_rx at the crossings (no change)
 - 57.4..64.7 ohm and 196.0..203.4 fF at the four crossings, inside the locked corners' 53.65..67.95 ohm;
@@ -840,5 +880,47 @@ runs' logs name their commit); each is in docs/crossed-corners.md with its run.
   dqsgate bench (714 at ss), dqs_rx 224 ps (171). The strobe reach (pending strobe-reach, L3) is worst at
   the slow, cold crossing, not at the locked ss.
 - Met at every crossing: rx_bias (settling 35..39 ns, outputs off with en = 0; ibias_amp 13.1..27.4 uA,
-  constant-gm), dqs_gate (no false edge, 11 and 19 edges, closes low). clk_div and deser2to8: see below.
+  constant-gm; ibias_dly 17.3..21.0 uA), dqs_gate (no false edge, 11 and 19 edges, closes low; strobe_in to
+  strobe_out 148 ps at ss_cold), clk_div (align_ok 1, in to sclk 80..138 ps), deser2to8 (24 of 24 words,
+  last word written, q stable 4.21 ns at least (ss_cold), wr 0.64 ns or wider, 3.89 ns or more before q moves).
+
+## part: the lead's merge of issue 7's parts (2026-12-20)
+
+## model: the byte model held the pulse's last sample for every older bit
+- Symptom: the logic bench (`signoff sim ... logic`, branch h/logic) failed 8 checks: after training at ss,
+  single-bit errors in the last words of 64-bit reads, and every 256-bit tracking probe at tt failing on both
+  sides; the model alone gave 43..55 errors a bit in 256-bit PRBS7 bursts at trained codes.
+- Cause: model/byte.py interpolated the pulse with its last sample (about 4 mV at 10 ns) held beyond the
+  record, so every bit older than 10 ns added it again; link.p_at did the same.
+- Fix: the tail beyond the record is carried as an exponential fitted to the record's last 2 ns
+  (link.tail_tau, about 5.6 ns; byte.py calls link.p_at). The logic bench then gave 0 failures in 66194 checks
+  (`signoff sim ... logic --corner tt` on the merge, 2026-12-20, and the CI run of ff12354).
+
+## lane: the 2:8's reset tied to sclk after the 2:8's port changed
+- Symptom: after the merge, cells/lane.sp still passed `sclk` in the dq_bit port where the 2:8 now takes the
+  logic's `rst` (found by reading the merge, before any run; the port count is the same, so ngspice would not
+  have complained).
+- Cause: the 2:8's framing input changed from sclk to rst (L5) in cells/dq_bit.sp; cells/lane.sp belonged to
+  another part of the work.
+- Fix: cells/lane.sp passes rst; benches/strobe/strobe.py's 2:8 load takes rst too. The lane then made 0
+  errors in 256 bits at tt, ss and ff (CI run of ff12354).
+
+## lane: the third-cut dqs_delay moves the strobe path beyond the lane's placement
+- Symptom: the strobe part's third cut (branch h/strobe) makes the path from the DRAM's edge 1862 / 2301 /
+  1569 ps at code 0 (tt / ss / ff, `signoff sim ... strobe`, branch h/strobe) against 1584 / 1971 / 1334 ps for
+  the second cut, while the lane places each bit on the edge sent one UI before it, at 1650..1683 ps.
+- Cause: four starved stages add about 280..330 ps at code 0; the reach it buys (812 / 957 / 650 ps) is meant
+  to be used with training choosing the edge (L3), which the lane does not do yet (its codes are chosen in
+  Python, signoff/pending training-in-loop).
+- Fix: none in this landing: the third cut and its rx_bias stay on branch h/strobe, and the second cut stays
+  in cells/ until the lane runs on the RTL's trained codes with the bit and word slip.
+
+## lane: a solver's note split a VREF value (the budget stopped at ss in CI)
+- Symptom: in the CI run of ff12354 the budget bench stopped at ss: "lane_vref: no value for vref_24"; the
+  lane at ss, running the same function, read all 64 values.
+- Cause: the VREF ladder's second cut (issue 5) needs gmin stepping at some codes at ss; ngspice's note about
+  it goes to stderr unbuffered, and landed inside the line "vref_24 = 0.167426", still in stdout's buffer.
+- Fix: measure_vref (benches/lane/lane.py) runs every operating point first and echoes the 64 values after
+  the last one. `signoff sim signoff/coir.toml budget --corner ss` then ran: voltage_margin 173.5 mV,
+  timing_margin 0.058 UI, eye_width 0.749 UI (2026-12-20).
 

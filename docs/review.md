@@ -62,7 +62,7 @@ the clean-clone run of `.ci/run` after the merge is named in README.md, "Results
 | L1 kickback into the amplifier's output | bench `dfeamp` (benches/dfe/dfe_amp.sp): the dfe behind a real rx_amp and rx_bias (16 fF of wire a side), fb_en = 1, tau 2, wt 3; test bits T1 +30 mV deep in ones, T2 -30 mV deep in zeros, T3 -30 mV right after a 1, T4 +30 mV right after a 0; row review_l1_decisions (ok_all) | all 25 bits right at tt, ss and ff (ok_all 1). Kick at the aperture (clocked less clocks held, ap - an) T1..T4: 10.4 / -11.3 / 17.1 / -3.1 mV (tt), 13.2 / -16.2 / 11.5 / -3.6 (ss), 7.3 / -6.4 / 12.9 / 3.0 (ff). Margins read: T1, T2 at 30.0 / -30.4 (tt), 30.0 / -30.1 (ss), 30.0 / -31.3 (ff); T3 and T4 missed their setting (T3 -2.8 / -14.9 / -9.1 mV, decided right; T4 +57 / +46 / +57 mV) | `signoff sim signoff/coir.toml dfeamp --corner tt/ss/ff`, 2026-12-20 15:37..15:48 |
 | L6 trim found at one common mode of the legs, used at another | bench `dfe`: legs_cm_mv, trim_cm_shift_mv_c0/_c16, trim_cm_err_mv (nominal devices); bench `offset`: res_cm_mv (clk_o latch after five decisions, legs running) and res_preamble_mv (clk_e latch, first decision with fb_en = 1) with mismatch | nominal: legs 88 / 87 / 84 mV up, the trim's step at code 16 moves 3.6 / 1.9 / 1.8 mV (tt / ss / ff). With mismatch, tt, 30 samples: res_cm_mv 1.5..30.0 mV, 12 samples over 12 mV; res_preamble_mv up to 14.3 mV (2 over). Not met: see the design note "offset: 13 of 30 samples over 12 mV at tt" | `signoff sim ... dfe --corner C`; `signoff sim ... offset --corner tt --samples 30`, 2026-12-20 |
 | L7 codes at the ends of their ranges, tau not monotonic | bench `dfe`: rho_t0..7, w_mv_w1..7, tau_monotonic, wt_monotonic, aperture_ps (bisected to 2 ps) | tau string one code up (617..1752 / 727..1942 / 514..1510 ps), flying unit 1.5 x (w 41..245 / 27..174 / 35..223 mV over wt 1..7); tau_monotonic 1, wt_monotonic 1 at tt, ss, ff; aperture 102 / 135 / 79 ps. At ss the step grows less (26 -> 27 mV at wt 1): the dump is cut by the clock (design note 4 of 4). Whether the lane's choices now sit inside the ranges is for the lane's next run | `signoff sim ... dfe --corner C`, 2026-12-20 14:42..15:00 |
-| R7 (offset part) calibration with the feedback live | bench `offset`: the search with fb_en = 0, cal = 1; before_mv, residual_mv of both latches | tt, 30 samples: before_mv 9.5..59.5 mV, residual_mv 4.8..30.0 mV, 13 over 12 mV (row offset_residual missed). ss (10 samples) and ff (8 samples): see the report | `signoff sim ... offset --corner tt --samples 30 -j 2`, 14:58..15:36 |
+| R7 (offset part) calibration with the feedback live | bench `offset`: the search with fb_en = 0, cal = 1; before_mv, residual_mv of both latches | tt, 30 samples: before_mv 9.5..59.5 mV, residual_mv 4.8..30.0 mV, 13 over 12 mV (row offset_residual missed). ss, 10 samples: before 12.6..35.3, residual 5.9..15.1 (4 over: legs 15.1, -40 C 12.6, 105 C 12.6). ff, 8 samples: before 10.4..57.0, residual 6.3..20.7 (3 over: 105 C 20.7, legs 20.5, -40 C 15.5) | `signoff sim ... offset --corner tt --samples 30 -j 2`, 14:58..15:36; `--corner ss --samples 10 -j 1`, 15:37..16:03; `--corner ff --samples 8 -j 1`, 15:49..16:03 |
 | second review, case 5: trim carried over temperature | bench `offset`: code held from 25 C; res_cold_mv, res_hot_mv, res_up_mv, res_down_mv | tt, 30 samples: -40 C up to 14.3 mV (4 over 12), 105 C up to 11.9, supply +60 mV up to 14.3 (1 over), -60 mV up to 11.9 (each bound includes one code of quantisation, 2.38 mV) | the same |
 | R2, R7 planted faults | tests/faults/r2_dump_wrong_leg.patch (fails review_r2_step_after_1), tests/faults/r7_fboff_dump_closed.patch (fails review_r7_fboff), [[fault]] entries | scratch runs of the dfe bench's runs 2..4 on the patched cell at tt: step1_mv_w1 -37.9 mV (clean +39.6), fboff_step_mv 257 mV (clean 0.0004); signoff's own fault run (every corner, the whole dfe bench) not run here | scratch decks in build/scratch, 2026-12-20 15:37 |
 
@@ -70,16 +70,16 @@ the clean-clone run of `.ci/run` after the merge is named in README.md, "Results
 
 | finding | test | result | run |
 |---|---|---|---|
-| L5 framing window closes at ss | deser bench: real deskew at codes 0 and 63, one dfe's clock load, real clk_div from rst, bursts of 4, 2 and 2 words with rst released 2, 6, 9 ns before r1, at tt, ss, ff; rows review_l5_frame_code0, review_l5_frame_code63, review_l5_misframed, review_r11_q_stable, review2_case2_last_word | first cut (samples sclk) right at ss with clk_div's second cut, inside what the range leaves; repaired: the 2:8 frames on its own clk_e edges from rst, the same at both codes and every corner: frame_ok 1 / 1 and misframed 0 at tt, ss, ff; q_stable_min_ns 4.453 / 4.220 / 4.609 | `signoff sim signoff/coir.toml deser --corner tt`, `ss`, `ff`, 2026-12-20 |
-| L2 (deskew part) bench loads | deskew bench loaded by one dfe and one deser2to8 as dq_bit wires them | not run at ss and ff on this landing: the deskew bench with a real dfe and 2:8 as load (one 240 ns scan of the 64 codes, about 30 minutes a corner) stays on branch h/framing until it has run there (signoff/pending, l2-deskew-loads); CI judges the deskew rows on the 50 fF bench | `signoff sim signoff/coir.toml deskew --corner ss`, `ff`, 2026-12-20 |
-| second review, case 2 | fault tests/faults/case2_wr_on_sclk.patch (wr made from sclk, not from the word's own pulse) aimed at review2_case2_last_word | FAULTROW | scratch, patched copy of HEAD |
+| L5 framing window closes at ss | deser bench: real deskew at codes 0 and 63, one dfe's clock load, real clk_div from rst, bursts of 4, 2 and 2 words with rst released 2, 6, 9 ns before r1, at tt, ss, ff; rows review_l5_frame_code0, review_l5_frame_code63, review_l5_misframed, review_r11_q_stable, review2_case2_last_word | first cut (samples sclk, run at ss only, scratch) right with clk_div's second cut, 211 ps left at ss code 63, the window being what the range leaves; repaired: the 2:8 frames on its own clk_e edges from rst, the same at both codes and every corner: frame_ok 1 / 1 and misframed 0 at tt, ss, ff; q_stable_min_ns 4.453 / 4.220 / 4.609 | `signoff sim signoff/coir.toml deser --corner tt`, `ss`, `ff`, 2026-12-20 |
+| L2 (deskew part) bench loads | deskew bench loaded by one dfe and one deser2to8 as dq_bit wires them | ff: range_ps 357.7 (met), step_ps 26.4, monotonic; ss: step_ps 39.6 (deskew_step_slow missed), monotonic 0, range 715 ps; open (below). This bench stays on branch h/framing: the landing keeps the 50 fF bench for the deskew rows until the ss miss is traced to the cell or to the bench's code stepping (signoff/pending, l2-deskew-loads) | `signoff sim signoff/coir.toml deskew --corner ss`, `ff`, 2026-12-20 |
+| second review, case 2 | fault tests/faults/case2_wr_on_sclk.patch (wr made from sclk, not from the word's own pulse) aimed at review2_case2_last_word | clean: last_word_ok 1 at tt, ss, ff (above); patched: last_word_ok 0 at tt (22 wr pulses for 16 words, every word read out of place; the L5 rows miss too). Run at tt only; signoff's faults check reruns it at every corner | `signoff sim signoff/coir.toml deser --corner tt` in a copy of 544b830 with the patch applied (`patch -p1`), 2026-12-20 16:15 |
 
 ### the strobe path's reach and supply step (branch h/strobe; its dqs_delay third cut and rx_bias are held back from this landing, see strobe-reach in signoff/pending)
 
 | finding | test | result | run |
 |---|---|---|---|
-| L3 the strobe path cannot reach its target over corners and drift | `signoff sim signoff/coir.toml strobe --corner C` (benches/strobe/strobe.py): path from the DRAM's edge to the dfe's clk_e at dqs_delay 0 / 64 / 127 (deskew 32, real dfe and deser2to8 loads), target = DQ crossing + UI/2 + m UI - aperture, slack at each end with 40 ps of drift each way; `--at temp=-40`, `--at temp=105` at tt; dqs_delay bench (now on rx_bias) at tt, ss, ff | partly met. dqs_delay third cut (four stages, ibias_dly = Vgs/R): line range 812 / 957 / 650 ps, largest step 8.2 / 9.9 / 6.7 ps, monotonic (tt / ss / ff); path 1862..2688 ps at tt (reach 826, m = 2, slack 642 / 104 ps, reach_ok 1), 1569..2232 at ff (reach 663, m = 1, slack 270 / 313, reach_ok 1), 2301 / 2821 at ss codes 0 / 64 but code 127 swallows the preamble's first pulse (reach_ok 0; about 3270 ps steady, reach about 970). Not met: reach 650 ps at ff against 705 ps (1 UI + 80), 9.9 ps steps at ss against 8, the lost first edge at ss, code 127. Second cut for comparison (run lane_d): 1584..2147 / 1971..2364 (edges lost at 96, 127) / 1334..1784 ps. DRIFT | `signoff sim ... strobe`, 2026-12-20, tt / ss / ff; `signoff sim ... dqsdelay`, 2026-12-20 |
-| L4 a 5% supply step moves the strobe path by more than the budget | the same bench: the strobe path and the DQ path (driver, channel, pad, rx_amp) with every core supply at 1.05 and 0.95 of the corner's, dqs_delay 64 | not met: strobe path less DQ path -110.6 / +137.5 ps at tt, -158 / +198 ps at ss, -78.3 / +94.0 ps at ff (+5 % / -5 %); the DQ path moves -3.0 / +4.2 ps at tt. The budget's 20 ps item must carry the measured figure until the strobe path's supply is regulated or replica-biased (a later repair). The third cut's bias made the line's current nearly supply-flat (0.15 %/%, from about 1), but four stages put more gates in the path; dqs_delay alone moves -51.9 / -77.5 / -32.2 ps at code 64 for +60 mV | `signoff sim ... strobe`, 2026-12-20 (ss figures read from that run's raw files: its script stopped at the lost edge before printing them; the rerun with the fixed script is SSRERUN) |
+| L3 the strobe path cannot reach its target over corners and drift | `signoff sim signoff/coir.toml strobe --corner C` (benches/strobe/strobe.py): path from the DRAM's edge to the dfe's clk_e at dqs_delay 0 / 64 / 127 (deskew 32, real dfe and deser2to8 loads), target = DQ crossing + UI/2 + m UI - aperture, slack at each end with 40 ps of drift each way; `--at temp=-40`, `--at temp=105` at tt; dqs_delay bench (now on rx_bias) at tt, ss, ff | partly met. dqs_delay third cut (four stages, ibias_dly = Vgs/R): line range 812 / 957 / 650 ps, largest step 8.2 / 9.9 / 6.7 ps, monotonic (tt / ss / ff); path 1862..2688 ps at tt (reach 826, m = 2, slack 642 / 104 ps, reach_ok 1), 1569..2232 at ff (reach 663, m = 1, slack 270 / 313, reach_ok 1), 2301 / 2821 at ss codes 0 / 64 but code 127 swallows the preamble's first pulse (reach_ok 0; about 3270 ps steady, reach about 970). Not met: reach 650 ps at ff against 705 ps (1 UI + 80), 9.9 ps steps at ss against 8, the lost first edge at ss, code 127. Second cut for comparison (run lane_d): 1584..2147 / 1971..2364 (edges lost at 96, 127) / 1334..1784 ps. Drift at tt (`--at temp=105`, supply runs left out): path 1874 / 2288 / 2701 ps at codes 0 / 64 / 127 and DQ centre 1402 ps against 1862 / 2279 / 2688 and 1384 at 25 C: the path less the DQ path moves -6 / -9 / -5 ps from 25 to 105 C (the second cut's bias would have given about -60 ps at code 64, scratch). -40 C: not measured (the strobe path's operating point fails at tt, -40 C; below); in the same try the DQ centre came 56 ps later at -40 C than at 25 C (1440 against 1384 ps), so the cold end of the drift may be larger than the hot end: to be run once the operating point is found | `signoff sim ... strobe`, 2026-12-20, tt / ss / ff; `signoff sim ... dqsdelay`, 2026-12-20 |
+| L4 a 5% supply step moves the strobe path by more than the budget | the same bench: the strobe path and the DQ path (driver, channel, pad, rx_amp) with every core supply at 1.05 and 0.95 of the corner's, dqs_delay 64 | not met: strobe path less DQ path -110.6 / +137.5 ps at tt, -158 / +198 ps at ss, -78.3 / +94.0 ps at ff (+5 % / -5 %); the DQ path moves -3.0 / +4.2 ps at tt. The budget's 20 ps item must carry the measured figure until the strobe path's supply is regulated or replica-biased (a later repair). The third cut's bias made the line's current nearly supply-flat (0.15 %/%, from about 1), but four stages put more gates in the path; dqs_delay alone moves -51.9 / -77.5 / -32.2 ps at code 64 for +60 mV | `signoff sim ... strobe`, 2026-12-20 (ss figures read from that run's raw files: its script stopped at the lost edge before printing them; not rerun with the fixed script for want of time) |
 | second review case 1 (planted) | tests/faults/case1_ofs_release.patch: dqs_gate releases ofs_en as the gate opens; [[fault]] case1_ofs_release aimed at review2_case1_false_edges | caught: dqsgate at tt gives false_edges 1 (and edges_bl0 10) with the patch, 0 (and 11) without | `signoff sim ... dqsgate --corner tt` on a patched copy and on the worktree, 2026-12-20 |
 
 ### the lane bench's figures (branch h/lane)

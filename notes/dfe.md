@@ -103,7 +103,7 @@ pending rows (signoff/pending). Figures are `signoff sim signoff/coir.toml BENCH
 | L1 kickback into the amplifier's output | bench `dfeamp` (benches/dfe/dfe_amp.sp): the dfe behind a real rx_amp and rx_bias (16 fF of wire a side), fb_en = 1, tau 2, wt 3; test bits T1 +30 mV deep in ones, T2 -30 mV deep in zeros, T3 -30 mV right after a 1, T4 +30 mV right after a 0; row review_l1_decisions (ok_all) | all 25 bits right at tt, ss and ff (ok_all 1). Kick at the aperture (clocked less clocks held, ap - an) T1..T4: 10.4 / -11.3 / 17.1 / -3.1 mV (tt), 13.2 / -16.2 / 11.5 / -3.6 (ss), 7.3 / -6.4 / 12.9 / 3.0 (ff). Margins read: T1, T2 at 30.0 / -30.4 (tt), 30.0 / -30.1 (ss), 30.0 / -31.3 (ff); T3 and T4 missed their setting (T3 -2.8 / -14.9 / -9.1 mV, decided right; T4 +57 / +46 / +57 mV) | `signoff sim signoff/coir.toml dfeamp --corner tt/ss/ff`, 2026-12-20 15:37..15:48 |
 | L6 trim found at one common mode of the legs, used at another | bench `dfe`: legs_cm_mv, trim_cm_shift_mv_c0/_c16, trim_cm_err_mv (nominal devices); bench `offset`: res_cm_mv (clk_o latch after five decisions, legs running) and res_preamble_mv (clk_e latch, first decision with fb_en = 1) with mismatch | nominal: legs 88 / 87 / 84 mV up, the trim's step at code 16 moves 3.6 / 1.9 / 1.8 mV (tt / ss / ff). With mismatch, tt, 30 samples: res_cm_mv 1.5..30.0 mV, 12 samples over 12 mV; res_preamble_mv up to 14.3 mV (2 over). Not met: see the design note "offset: 13 of 30 samples over 12 mV at tt" | `signoff sim ... dfe --corner C`; `signoff sim ... offset --corner tt --samples 30`, 2026-12-20 |
 | L7 codes at the ends of their ranges, tau not monotonic | bench `dfe`: rho_t0..7, w_mv_w1..7, tau_monotonic, wt_monotonic, aperture_ps (bisected to 2 ps) | tau string one code up (617..1752 / 727..1942 / 514..1510 ps), flying unit 1.5 x (w 41..245 / 27..174 / 35..223 mV over wt 1..7); tau_monotonic 1, wt_monotonic 1 at tt, ss, ff; aperture 102 / 135 / 79 ps. At ss the step grows less (26 -> 27 mV at wt 1): the dump is cut by the clock (design note 4 of 4). Whether the lane's choices now sit inside the ranges is for the lane's next run | `signoff sim ... dfe --corner C`, 2026-12-20 14:42..15:00 |
-| R7 (offset part) calibration with the feedback live | bench `offset`: the search with fb_en = 0, cal = 1; before_mv, residual_mv of both latches | tt, 30 samples: before_mv 9.5..59.5 mV, residual_mv 4.8..30.0 mV, 13 over 12 mV (row offset_residual missed). ss (10 samples) and ff (8 samples): see the report | `signoff sim ... offset --corner tt --samples 30 -j 2`, 14:58..15:36 |
+| R7 (offset part) calibration with the feedback live | bench `offset`: the search with fb_en = 0, cal = 1; before_mv, residual_mv of both latches | tt, 30 samples: before_mv 9.5..59.5 mV, residual_mv 4.8..30.0 mV, 13 over 12 mV (row offset_residual missed). ss, 10 samples: before 12.6..35.3, residual 5.9..15.1 (4 over: legs 15.1, -40 C 12.6, 105 C 12.6). ff, 8 samples: before 10.4..57.0, residual 6.3..20.7 (3 over: 105 C 20.7, legs 20.5, -40 C 15.5) | `signoff sim ... offset --corner tt --samples 30 -j 2`, 14:58..15:36; `--corner ss --samples 10 -j 1`, 15:37..16:03; `--corner ff --samples 8 -j 1`, 15:49..16:03 |
 | second review, case 5: trim carried over temperature | bench `offset`: code held from 25 C; res_cold_mv, res_hot_mv, res_up_mv, res_down_mv | tt, 30 samples: -40 C up to 14.3 mV (4 over 12), 105 C up to 11.9, supply +60 mV up to 14.3 (1 over), -60 mV up to 11.9 (each bound includes one code of quantisation, 2.38 mV) | the same |
 | R2, R7 planted faults | tests/faults/r2_dump_wrong_leg.patch (fails review_r2_step_after_1), tests/faults/r7_fboff_dump_closed.patch (fails review_r7_fboff), [[fault]] entries | scratch runs of the dfe bench's runs 2..4 on the patched cell at tt: step1_mv_w1 -37.9 mV (clean +39.6), fboff_step_mv 257 mV (clean 0.0004); signoff's own fault run (every corner, the whole dfe bench) not run here | scratch decks in build/scratch, 2026-12-20 15:37 |
 
@@ -112,8 +112,9 @@ pending rows (signoff/pending). Figures are `signoff sim signoff/coir.toml BENCH
 - `coir:spec:offset_residual`: replace "not built yet" with: the offset bench misses at tt: residual_mv
   up to 30.0 mV, 13 of 30 samples over 12 mV, mostly with the legs at their running common mode (res_cm_mv
   up to 30.0) and at -40 C (14.3); the trim is searched with the port at vss and used with the port on
-  the legs (`signoff sim signoff/coir.toml offset --corner tt --samples 30`, 2026-12-20); ss and ff not
-  run with 30 samples here.
+  the legs (`signoff sim signoff/coir.toml offset --corner tt --samples 30`, 2026-12-20); ss (10
+  samples) 15.1 mV and ff (8 samples) 20.7 mV (105 C with a code of 21); 30 samples at ss and ff not run
+  here (about 3 minutes a sample on this machine under its load).
 - `dfe-contract`: drop the trim half (met: trim_range_mv 62.7 / 57.4 / 68.6, trim_lsb_mv 2.38 / 2.52 /
   2.59); keep the decision time: t_decide_ps 357 / 509 / 256 against 250 ps at ss.
 - `review-case-5`: the offset bench is built; keep the row with its figures (-40 C up to 14.3 mV at tt).

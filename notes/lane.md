@@ -4,7 +4,10 @@ Branch h/lane. Runs, all `signoff sim signoff/coir.toml lane --corner tt` from t
 - base: COIR_LANE_BURSTS=3 COIR_LANE_JOBS=2, 48 bits, 13:53..14:12 UTC, the bench before these changes;
 - run1: the same schedule with the new figures (commit 673d09c; h/model was merged into the worktree while it ran, so its model step found model/link.py), 14:16..14:41 UTC;
 - run2: all 15 bursts, 256 bits, COIR_LANE_JOBS=2 (commit 38d3892, h/model merged), 14:42..15:34 UTC;
-- run3: COIR_LANE_BURSTS=3 COIR_LANE_JOBS=2 after the sign fix of eye_decision_centre_mv, from 15:34 UTC.
+- run3: COIR_LANE_BURSTS=3 COIR_LANE_JOBS=2 at commit bd67bff (the sign fix), 15:34..16:05 UTC: errors 0 of
+  48, eye_height_mv 197.9, eye_decision_mv 249.9 (centre -29.81, now with eye_centre_mv's sign; step 4),
+  model 250.9 (recomputed from its lane_figures.json: 250.93 mV; run2's 250.9 with other codes and bursts
+  is a coincidence, recomputed 251.06), eye_height_error_pct 26.8, cpu_scan_s 1101 (three rounds).
 ss and ff were not run from this branch (the lead's three-corner run follows).
 
 run2 at tt (tau 3, wt 5, VREF 25, dqs_delay 21, deskew 32, as lane_d chose): errors 0 of 256 bits;
@@ -60,7 +63,7 @@ t_sample_lane_ps 1131; model_eye_height_mv 250.9, eye_height_error_pct 25.5 (row
 - Symptom: run2 printed eye_decision_centre_mv = +52.35 where the eye from the decisions spans -162.3 ..
   +57.6 mV about the threshold, and eye_centre_mv was -40.4.
 - Cause: the centre was written (down - up) / 2.
-- Fix: (up - down) / 2 (commit after run2); run3 is the proof. The committed plot takes run2's figures
+- Fix: (up - down) / 2 (commit bd67bff); run3 printed -29.81 against eye_centre_mv -25.81. The committed plot takes run2's figures
   with the sign corrected by hand in a copy of its log (build/, not committed).
 
 ### lane: a CPU second a bit is nine

@@ -32,8 +32,9 @@ hand-run ngspice decks under build/scr (not committed) on the same kit and corne
   870 / 950 / 722 ps (ss/ff 1.32, scratch v4a), but that current rises 0.24 %/K.
 - Cause: the line with a temperature-flat current already falls 0.27 (code 0) to 0.74 ps/K (code 64) by
   itself (scratch v4a with the second cut's bias at -40, 25, 105 C: code 64 1152 / 1097 / 1045 ps); the
-  rest of the strobe path less the DQ path moves little (scratch build/scr/rest.tpl: +35 ps from 25 to
-  -40 C, -5 ps from 25 to 105 C). A PTAT current would add about 2 ps/K: some 300 ps of drift.
+  rest of the strobe path less the DQ path moved little in a scratch estimate (build/scr/rest.tpl, VREF
+  fixed at 0.18 V and the crossing read at zero: +35 ps from 25 to -40 C, -5 ps from 25 to 105 C; the
+  strobe bench later found the DQ centre 56 ps later at -40 C, so the cold end is not settled). A PTAT current would add about 2 ps/K: some 300 ps of drift.
 - Fix: ibias_dly = Vgs(MDD)/R_DL, MDD 4/0.5 um on a 10 uA PTAT copy: -0.12 %/K, supply +0.15 %/%,
   19.8 uA at tt, 17.8 uA at ss (105 C), 21.5 uA at ff (-40 C); at 25 C 19.7 / 19.8 / 20.0 uA over ss / tt / ff.
 - Run: scratch build/scr/comp.tpl and bt.tpl, 2026-12-20; `signoff sim signoff/coir.toml bias`.
@@ -59,6 +60,18 @@ hand-run ngspice decks under build/scr (not committed) on the same kit and corne
 - Run: `signoff sim signoff/coir.toml strobe --corner ss`, 2026-12-20 (its raw files read again by hand for
   the figures below, since that run's script stopped at the lost edge before printing them).
 
+### strobe deck: no operating point at tt, -40 C
+- Symptom: `signoff sim signoff/coir.toml strobe --corner tt --at temp=-40` stopped: "strobe_nom: ... Transient
+  op failed, timestep too small; trouble with diodevdd_mod-instance d.xdqs.xpadt.xdp.diodevdd_2k"; gmin and
+  source stepping failed too; with .option rshunt=1e12 and without KLU the same (scratch build/scr/m40).
+  The ff corner (also -40 C) found its operating point.
+- Cause: not found (the pads' ESD diodes at -40 C with the typical models; the dfe's rppd also warned).
+- Fix: not found. A second try from zero (uic, core supplies ramped over 20 ns, 80 ns before the first read)
+  gave no strobe edge at the samplers in any read (cause not found); it was taken out again, so the run at
+  tt, -40 C fails, as a run that cannot start must. The DQ path, the aperture (90 ps) and the DQ crossing
+  (1127 ps, centre 1440 ps) did run at -40 C in that try; the lane's pulse (.op) did not.
+- Run: `signoff sim signoff/coir.toml strobe --corner tt --at temp=-40`, twice, 2026-12-20.
+
 ### strobe deck: an isolated DQ bit does not cross before the DFE; the front end's .op at -40 C
 - Symptom: the first strobe deck stopped at tt: "dq_nom: transition 14 has 0 crossings near its expected
   time"; at -40 C its VREF operating point ran for minutes (gmin and source stepping failed, transient op).
@@ -72,8 +85,8 @@ hand-run ngspice decks under build/scr (not committed) on the same kit and corne
 
 | finding | test | result | run |
 |---|---|---|---|
-| L3 the strobe path cannot reach its target over corners and drift | `signoff sim signoff/coir.toml strobe --corner C` (benches/strobe/strobe.py): path from the DRAM's edge to the dfe's clk_e at dqs_delay 0 / 64 / 127 (deskew 32, real dfe and deser2to8 loads), target = DQ crossing + UI/2 + m UI - aperture, slack at each end with 40 ps of drift each way; `--at temp=-40`, `--at temp=105` at tt; dqs_delay bench (now on rx_bias) at tt, ss, ff | partly met. dqs_delay third cut (four stages, ibias_dly = Vgs/R): line range 812 / 957 / 650 ps, largest step 8.2 / 9.9 / 6.7 ps, monotonic (tt / ss / ff); path 1862..2688 ps at tt (reach 826, m = 2, slack 642 / 104 ps, reach_ok 1), 1569..2232 at ff (reach 663, m = 1, slack 270 / 313, reach_ok 1), 2301 / 2821 at ss codes 0 / 64 but code 127 swallows the preamble's first pulse (reach_ok 0; about 3270 ps steady, reach about 970). Not met: reach 650 ps at ff against 705 ps (1 UI + 80), 9.9 ps steps at ss against 8, the lost first edge at ss, code 127. Second cut for comparison (run lane_d): 1584..2147 / 1971..2364 (edges lost at 96, 127) / 1334..1784 ps. DRIFT | `signoff sim ... strobe`, 2026-12-20, tt / ss / ff; `signoff sim ... dqsdelay`, 2026-12-20 |
-| L4 a 5% supply step moves the strobe path by more than the budget | the same bench: the strobe path and the DQ path (driver, channel, pad, rx_amp) with every core supply at 1.05 and 0.95 of the corner's, dqs_delay 64 | not met: strobe path less DQ path -110.6 / +137.5 ps at tt, -158 / +198 ps at ss, -78.3 / +94.0 ps at ff (+5 % / -5 %); the DQ path moves -3.0 / +4.2 ps at tt. The budget's 20 ps item must carry the measured figure until the strobe path's supply is regulated or replica-biased (a later repair). The third cut's bias made the line's current nearly supply-flat (0.15 %/%, from about 1), but four stages put more gates in the path; dqs_delay alone moves -51.9 / -77.5 / -32.2 ps at code 64 for +60 mV | `signoff sim ... strobe`, 2026-12-20 (ss figures read from that run's raw files: its script stopped at the lost edge before printing them; the rerun with the fixed script is SSRERUN) |
+| L3 the strobe path cannot reach its target over corners and drift | `signoff sim signoff/coir.toml strobe --corner C` (benches/strobe/strobe.py): path from the DRAM's edge to the dfe's clk_e at dqs_delay 0 / 64 / 127 (deskew 32, real dfe and deser2to8 loads), target = DQ crossing + UI/2 + m UI - aperture, slack at each end with 40 ps of drift each way; `--at temp=-40`, `--at temp=105` at tt; dqs_delay bench (now on rx_bias) at tt, ss, ff | partly met. dqs_delay third cut (four stages, ibias_dly = Vgs/R): line range 812 / 957 / 650 ps, largest step 8.2 / 9.9 / 6.7 ps, monotonic (tt / ss / ff); path 1862..2688 ps at tt (reach 826, m = 2, slack 642 / 104 ps, reach_ok 1), 1569..2232 at ff (reach 663, m = 1, slack 270 / 313, reach_ok 1), 2301 / 2821 at ss codes 0 / 64 but code 127 swallows the preamble's first pulse (reach_ok 0; about 3270 ps steady, reach about 970). Not met: reach 650 ps at ff against 705 ps (1 UI + 80), 9.9 ps steps at ss against 8, the lost first edge at ss, code 127. Second cut for comparison (run lane_d): 1584..2147 / 1971..2364 (edges lost at 96, 127) / 1334..1784 ps. Drift at tt (`--at temp=105`, supply runs left out): path 1874 / 2288 / 2701 ps at codes 0 / 64 / 127 and DQ centre 1402 ps against 1862 / 2279 / 2688 and 1384 at 25 C: the path less the DQ path moves -6 / -9 / -5 ps from 25 to 105 C (the second cut's bias would have given about -60 ps at code 64, scratch). -40 C: not measured (the strobe path's operating point fails at tt, -40 C; below); in the same try the DQ centre came 56 ps later at -40 C than at 25 C (1440 against 1384 ps), so the cold end of the drift may be larger than the hot end: to be run once the operating point is found | `signoff sim ... strobe`, 2026-12-20, tt / ss / ff; `signoff sim ... dqsdelay`, 2026-12-20 |
+| L4 a 5% supply step moves the strobe path by more than the budget | the same bench: the strobe path and the DQ path (driver, channel, pad, rx_amp) with every core supply at 1.05 and 0.95 of the corner's, dqs_delay 64 | not met: strobe path less DQ path -110.6 / +137.5 ps at tt, -158 / +198 ps at ss, -78.3 / +94.0 ps at ff (+5 % / -5 %); the DQ path moves -3.0 / +4.2 ps at tt. The budget's 20 ps item must carry the measured figure until the strobe path's supply is regulated or replica-biased (a later repair). The third cut's bias made the line's current nearly supply-flat (0.15 %/%, from about 1), but four stages put more gates in the path; dqs_delay alone moves -51.9 / -77.5 / -32.2 ps at code 64 for +60 mV | `signoff sim ... strobe`, 2026-12-20 (ss figures read from that run's raw files: its script stopped at the lost edge before printing them; not rerun with the fixed script for want of time) |
 | second review case 1 (planted) | tests/faults/case1_ofs_release.patch: dqs_gate releases ofs_en as the gate opens; [[fault]] case1_ofs_release aimed at review2_case1_false_edges | caught: dqsgate at tt gives false_edges 1 (and edges_bl0 10) with the patch, 0 (and 11) without | `signoff sim ... dqsgate --corner tt` on a patched copy and on the worktree, 2026-12-20 |
 
 ## Pending rows proposed (for signoff/pending)
