@@ -32,7 +32,7 @@
 *   0.96 fF/um2 at 0.17 V there, against 2.7 at tt), over the 2 mV of architecture.md. The decap grew by half
 *   (4400 -> 6800 um2, 1.72 mV at ss_cold), which alone slowed a code change's settling from 2.3 to over
 *   3 us at tt, so both strings' resistances were halved (m=2, switches doubled) to win it back: 1.3..1.8 us
-*   at tt, for 19 uW more from VDDQ (notes/crossed.md; `signoff sim signoff/crossed.toml vref --corner C`).
+*   at tt, for 19 uW more from VDDQ (docs/design-notes.md, "vref_ladder: the decap lost its depth at the slow, cold crossing"; `signoff sim signoff/crossed.toml vref --corner C`).
 * Devices: 18 rppd (each m=2), 56 MOS (42 switches, 12 in inverters, foot, decap), 2 cap_cmim.
 
 * ---- coarse 8:1 tree: picks one of the coarse taps for one end of the fine string ----

@@ -192,7 +192,7 @@ def main():
     w("the vref bench does not read; cells/vref_ladder.sp was as committed in 2007071. Later logs name the files.")
     w("")
     w("docs/plots/crossed_vref_kick.png (docs/plots/plot_crossed_kick.py, from the same logs) shows the VREF kick")
-    w("before and after the vref_ladder mend; notes/crossed.md has each failure with its cause and fix.")
+    w("before and after the vref_ladder mend; docs/design-notes.md ("part: the crossed corners") has each failure with its cause and fix.")
     w("")
     # summary
     w("## Summary")

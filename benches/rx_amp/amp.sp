@@ -35,7 +35,7 @@ rx_amp bench: output common mode (R1), gain, bandwidth, second pole, step tail, 
 * rshunt 1 Tohm from every node to ground: with clk_e held high, X1's evaluating latch has nodes that
 * no DC path holds (the bootstrapped tail gates g1, g2 behind their Cb, and the first stage's x and
 * floating sources with the tails off), and its second stage sits at its balanced point; at ss, 1.14 V,
-* -40 C no operating point was found without it (gmin and source stepping failed; notes/crossed.md).
+* -40 C no operating point was found without it (gmin and source stepping failed; docs/design-notes.md, "rx_amp bench: no operating point with the held latch at ss, -40 C").
 * Against the 5 kohm outputs and the microamp branches it moves nothing (tt, ss and ff figures as before).
 .option reltol=1e-4 rshunt=1e12
 

@@ -678,7 +678,7 @@ branch, merged by the lead); the figures name their runs. `## part:` headings be
   from the front deck, whose samplers' clocks are held: 33 fF a side against 48 fF running (front_text's
   docstring), a faster pole, so a larger pulse and a smaller tail than the running lane's; it takes v_F as
   the recursion with the running w and rho, and no kick. Which of these makes the 50 mV is not measured.
-  The folded waveforms (benches/lane/plots/lane-eye-tt.png) show (inp - inn) moving by tens of mV within
+  The folded waveforms (docs/plots/lane-eye-tt.png) show (inp - inn) moving by tens of mV within
   100 ps of the instant: the lowest 1s are the first bits of bursts, still rising, and the 0s lift by
   15..22 mV about 50 ps after their clock's crossing (the latches' kick), so a single reading depends on
   the instant chosen.

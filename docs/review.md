@@ -87,7 +87,7 @@ the clean-clone run of `.ci/run` after the merge is named in README.md, "Results
 
 | finding | test | result | run |
 |---|---|---|---|
-| L2 (lane part) figures read where the latch does not look | the lane prints eye_height_mv at each decision's clock crossing plus the measured aperture from the port (tp, tn), eye_height_legs_mv from the legs at that instant, eye_height_clk_mv (the first reading), and eye_decision_mv from a threshold scan (the sampler pair re-driven by the lane's recorded amplifier outputs and clocks with a series offset, up and down to the first wrong decision, to 4 mV); row review_l2_eye_decision (>= 50 mV); plot benches/lane/plots/lane-eye-tt.png | tt, 256 bits: 200.0 / 199.0 / 149.7 / 220 mV; the decisions' eye is 20 mV wider than the reading at the aperture, 70 mV wider than the first reading; ss and ff not run here; the deskew bench's load is not this bench's | run2 |
+| L2 (lane part) figures read where the latch does not look | the lane prints eye_height_mv at each decision's clock crossing plus the measured aperture from the port (tp, tn), eye_height_legs_mv from the legs at that instant, eye_height_clk_mv (the first reading), and eye_decision_mv from a threshold scan (the sampler pair re-driven by the lane's recorded amplifier outputs and clocks with a series offset, up and down to the first wrong decision, to 4 mV); row review_l2_eye_decision (>= 50 mV); plot docs/plots/lane-eye-tt.png | tt, 256 bits: 200.0 / 199.0 / 149.7 / 220 mV; the decisions' eye is 20 mV wider than the reading at the aperture, 70 mV wider than the first reading; ss and ff not run here; the deskew bench's load is not this bench's | run2 |
 | L7 (lane part) the DFE's code ranges | the lane prints rho and w for every tau (wt 4) and every wt (tau 4) it measured, tau_monotonic, wt_monotonic, and the chosen codes' distance from each end; rows review_l7_tau_monotonic, review_l7_wt_monotonic, review_l7_{tau,wt}_room_{lo,hi} (>= 1) | tt: rho 0.345..0.550 over tau 0..7 and w 31.6..138 mV over wt 1..7, both monotonic (w3 73.2 mV, w4 73.9 mV: a step of 0.7 mV, the thinnest); chosen tau 3, wt 5: room 3 / 4 and 5 / 2, all rows met; run1's 3-burst schedule chose tau 7 (room 0 at the top) | run2 |
 | model agreement | model.link.eye_for_bursts on figures from this run (levels, ladder, pulse, running w and rho, aperture, strobe, deskew; trim, offset, noise, jitter and supply step from model/data/tt.json, named in not_measured_here), the lane's bursts, codes and its measured instant | 250.9 mV against 200.0: 25.5 % (row model_agreement missed at tt) | run2 |
 
