@@ -121,15 +121,21 @@ signoff/pending, strobe-reach and l7-rows.
 
 ## Status
 
-Built: every leaf block of the plan as a hand-written transistor subcircuit with its bench, the levels
-above, the fixtures, the lane bench, the channel bench and test, the project's rows for the design review,
-and this sign-off configuration. The lane takes each bit on the strobe edge sent one UI before it
-(docs/interfaces.md, "Clocks and framing"), because the strobe path is longer than the DQ path.
+Built: every leaf block of the plan as a hand-written transistor subcircuit with its bench, the levels above,
+the fixtures, the lane bench, the channel bench and test, the project's rows for the design review and the
+lane review, and this sign-off configuration (issues 1..4); and, from issue 7 (open): the dfe's third pass
+(capacitive trim), the 2:8 framing on its own clocks (L5), the VREF ladder's second cut (issue 5's slow,
+cold crossing), the peak-distortion model (`model/`) with the budget bench (`make budget`), the byte's logic
+(`rtl/`) with its cocotb bench against the model, `make train` and the wake bench (`make idle`), the offset
+bench, the strobe-path bench (L3, L4), the dfe-behind-rx_amp bench (L1), the lane's L2 and L7 figures,
+energy by block and CPU time, five planted faults (`tests/faults/`), and the crossed corners' runs
+(`signoff/crossed.toml`, docs/crossed-corners.md; outside CI).
 
-The lane carries PRBS7 through the channel without an error at tt, ss and ff with every block in transistors
-(the dfe's second pass, a double-tail latch, replaced the first cut, whose regeneration stood on the legs).
+The lane carries PRBS7 through the channel without an error at tt, ss and ff with every block in transistors.
 
-Not met yet (each with its figure in `signoff/pending`, which `make test` prints): the dfe's decision time and
-trim range against docs/interfaces.md, and the slow corner's strobe path, which sits at the end of the
-codes' reach. Not built yet: the logic, the link model and the budget, the offset and wake benches, the drawn
-sampler pair, the flow and the datasheet (later issues); the crossed corners of issue 5 have not been run.
+Not met yet (each with its figure in `signoff/pending`, which `make test` prints): the residual offset after
+trim (L6, case 5), the timing margin (the strobe path's supply step, L4, and its reach, L3), the model's
+agreement at ss, the dfe's decision time, and what the crossed corners found in dqs_delay, deskew, dqs_rx and
+the dfe. Not done yet in issue 7: the transistor lane on the RTL's trained codes, and the third-cut dqs_delay
+(branch h/strobe) that goes with it. Not built yet: the drawn sampler pair, the logic's flow, the drift run,
+the 2 Gb/s lane and the datasheet (issues 8 and 9).
