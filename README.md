@@ -5,8 +5,9 @@ a differential strobe DQS_t/DQS_c) at 1.6 Gb/s per pin, in IHP SG13G2 1.2 V CMOS
 VDD 1.14..1.26 V and -40..105 C. A PMOS-input amplifier on each DQ pin feeds two half-rate StrongARM latches
 that cancel the amplifier's first-order tail with an IIR DFE on a shared rppd/cap_cmim network; a gated,
 delayed and per-bit deskewed strobe clocks them; a 2:8 deserialiser hands words to SystemVerilog logic that
-trains, calibrates, tracks and idles the byte (the logic, the link model and the drawn sampler pair come
-with later issues; see "Status").
+trains, calibrates, tracks and idles the byte; a Python peak-distortion model, fed by ngspice pulse
+responses at each corner, gives the margins (the drawn sampler pair and the logic's flow come with later
+issues; see "Status").
 
 ```
 make lane              # one DQ bit and its strobe in transistors at tt (CORNER=ss or ff for the others)
@@ -17,11 +18,12 @@ make idle CORNER=ss    # wake from idle: rx_bias and rx_amp settling in transist
                        # exit against the model: word_clocks (bench wake)
 ```
 
-Both install what they need (`make deps`: the Python packages of `requirements.txt`); the EDA tools (ngspice,
-Icarus, Verilator) and the kit (`$PDK_ROOT/ihp-sg13g2`) are the machine's. `.ci/run` is CI: it installs
-what the project uses and calls `make test`. `make lane` takes about 35 minutes at one corner on an idle
-8-core machine (three ngspice runs side by side); each block has its own bench folder under `benches/`
-with a Makefile (`make` there runs its deck through signoff at `CORNER`).
+All install what they need (`make deps`: the Python packages of `requirements.txt`, cocotb among them); the
+EDA tools (ngspice, Icarus, Yosys) and the kit (`$PDK_ROOT/ihp-sg13g2`) are the machine's. `.ci/run` is CI:
+it installs what the project uses into a virtual environment under build/ and calls `make test`. `make lane`
+takes about 45..60 minutes at one corner (three ngspice runs side by side, then the decision scan; about 9
+CPU seconds a bit), `make budget` about 12 minutes on two; each block has its own bench folder under
+`benches/` with a Makefile (`make` there runs its deck through signoff at `CORNER`).
 
 ## Sign-off
 
