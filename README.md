@@ -58,9 +58,10 @@ Figures from the clean-clone run of `.ci/run` on commit ff12354 (2026-12-20, /tm
 three corners and every bench side by side on 8 cores while other runs shared the machine; its spec group took
 5191 s, faults 1590 s, 113 minutes in all) unless a row names another run. Schematic netlists; no block is
 drawn yet. That run ended SIGNOFF FAIL, its spec group in ERROR on one item outside `signoff/pending`: the
-budget bench stopped at ss, where a solver's note on stderr broke the VREF ladder's read-out (docs/design-
-notes.md, "lane: a solver's note split a VREF value"); the read-out was mended (every operating point first,
-then every value) and the budget re-run alone at ss; the whole of `.ci/run` has not been run again since.
+budget bench stopped at ss, where a solver's note on stderr broke the VREF ladder's read-out
+(docs/design-notes.md, "lane: a solver's note split a VREF value"); the read-out was mended (every operating
+point first, then every value) and the budget re-run alone at ss; the whole of `.ci/run` has not been run
+again since.
 
 **Rows of the specification**
 
