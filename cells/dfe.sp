@@ -132,7 +132,9 @@ XD vdd l vdd vdd sg13_lv_pmos w=0.15u l=0.27u ng=1 m={nu}
 .subckt dfe_fly wv rst rstb dp dn tp tn vdd vss nu=1
 * 18.9 fF unit (3.55 um square). The second pass's 12.6 fF unit gave about 24 mV of step a unit at tt
 * (dfe bench), and the lane chose wt 5 / 7 / 4 (tt / ss / ff, lane_d), at the top at ss, where the h1 to
-* cancel is largest; 1.5 times the unit puts those choices near 3 / 5 / 3 with room each side (L7)
+* cancel is largest; 1.5 times the unit was meant to put them near 3 / 5 / 3, but the CI run of ff12354
+* (2026-12-20) chose wt 5 / 7 / 3: at ss the dump is cut short by the next clock, so the larger unit adds
+* little there (signoff/pending, dfe-contract and l7-rows)
 XC1 a b cap_cmim w=3.55u l=3.55u m={nu}
 * precharge of a to wv: a transmission gate, since wv is either rail (switches 1.5 um a unit, scaled
 * with the unit's capacitance from the first cut's 6.6 fF and 0.5 um, for the same settling)
