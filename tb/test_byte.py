@@ -36,13 +36,27 @@ SKEW_SEED = int(os.environ.get("COIR_SEED", "1"))
 
 
 def model_decide(corner=CORNER, seed=SKEW_SEED):
-    """ByteModel at the corner's figures; raises if the model or its figures are missing (never a stand-in)."""
+    """ByteModel at the corner's figures; raises if the model or its figures are missing (never a stand-in).
+
+    COIR_FIG: another figures file (the lane bench's lane_figures.json of its own run, or a diagnostic run;
+    the logic bench uses the corner's committed model/data/CORNER.json).
+    COIR_BYTE: a JSON file that states the byte instead of the seeded draw: "skew_s", 8 DQ-to-DQS skews in s,
+    and "offset_v", 8 pairs (clk_e latch, clk_o latch) of latch offsets in V (positive decides 1 more often).
+    Either key may be left out, and that part of the byte is then drawn from the seed as ByteModel does."""
     from model.byte import ByteModel
-    # COIR_FIG: another figures file (a diagnostic run; every bench run uses the corner's committed one)
     path = os.environ.get("COIR_FIG") or os.path.join(ROOT, "model", "data", f"{corner}.json")
     with open(path) as f:
         fig = json.load(f)
-    bm = ByteModel(fig, seed=seed)
+    byte = {}
+    if os.environ.get("COIR_BYTE"):
+        with open(os.environ["COIR_BYTE"]) as f:
+            byte = json.load(f)
+    bm = ByteModel(fig, skew=byte.get("skew_s"), seed=seed)
+    if "offset_v" in byte:
+        off = [tuple(float(x) for x in pair) for pair in byte["offset_v"]]
+        if len(off) != 8 or any(len(pair) != 2 for pair in off):
+            raise ValueError("COIR_BYTE offset_v: 8 pairs (clk_e, clk_o) of latch offsets in V")
+        bm.offset = off
     return bm, bm.read
 
 
@@ -355,15 +369,24 @@ async def train(dut):
     half = max(4, min(32, int(0.5 * 625e-12 / per)))
     await env.write(0x18, 26 | (3 << 8) | (4 << 12) | (half << 16) | (1 << 24))
     await env.write(0x00, 0x03)
+    wclk0 = env.wclk_count
     err = await env.wait_trained()
+    train_wclk = env.wclk_count - wclk0
     rows = print_trace(env, dut._log)
     tos = [await env.read(0x20 + 4 * k) for k in range(7)]
-    dut._log.info("time-outs (wclk) %s; error %d; skews %s ps", tos, err,
-                  [round(s * 1e12, 1) for s in bm.skew])
+    dut._log.info("time-outs (wclk) %s; error %d; skews %s ps; %d wclk", tos, err,
+                  [round(s * 1e12, 1) for s in bm.skew], train_wclk)
     env.t.check(err == 0, f"training at {CORNER}: error code {err}")
-    env.t.check(to_int(dut.u_seq.trained) == 1, f"trained at {CORNER}")
+    trained = to_int(dut.u_seq.trained)
+    env.t.check(trained == 1, f"trained at {CORNER}")
     slips = [((await env.read(0x50 + 4 * i)) >> 16) & 63 for i in range(8)]
     slips = [s - 64 if s >= 32 else s for s in slips]
+    # the trained codes as the registers read them back (the codes the byte drives, bit by bit)
+    final = env.codes()
+    final["slip"] = slips
+    head = {"error": err, "trained": trained, "train_wclk": train_wclk, "codes": final, "trace": rows,
+            "slips": slips, "timeouts": tos, "skew_ps": [s * 1e12 for s in bm.skew],
+            "offset_mv": [[o * 1e3 for o in pair] for pair in bm.offset]}
     e, lost = await reads(env, 12, f"data after training ({CORNER})")
     env.t.check(e == 0, f"data after training at {CORNER}: {e} word errors")
     # a trained slip of +-1 leaves a place at a burst's end that no framed decision took (the 2:8 frames from
@@ -372,8 +395,7 @@ async def train(dut):
                            f"(slips {slips})")
     ce, cb = await check_burst(env)
     env.t.check(sum(ce) == 0, f"pattern check after training: {ce}")
-    save(env, f"train_{CORNER}", {"error": err, "trace": rows, "slips": slips, "lost_bits": lost,
-                                  "timeouts": tos, "skew_ps": [s * 1e12 for s in bm.skew]})
+    save(env, f"train_{CORNER}", dict(head, lost_bits=lost))
 
 
 @cocotb.test()

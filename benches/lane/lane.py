@@ -5,20 +5,26 @@ Run by signoff once a corner (`make lane CORNER=tt`, or `signoff sim signoff/coi
 It measures at the corner what the codes need, then runs the whole lane with those codes:
 
   1. levels   DQ high and low at the amplifier input (.op through driver, channel and pad), and the
-              VREF ladder at all 64 codes: VREF is the code nearest the middle of the two levels.
+              VREF ladder at all 64 codes: the code nearest the middle of the two levels is the VREF the
+              measurements below run at, and the model's reference code (py_vref_code).
   2. pulse    the single-bit pulse response at the amplifier output (driver, channel, pad, amplifier).
   3. dfe      the sampler pair's feedback: v_F after one decided 1 among 0s, for each tau and wt code;
               w and rho = exp(-UI/tau) of each code, read at the decision instants.
-  4. codes    the amplifier's output for the lane's own DQ bursts (strobe idle); the sampling instant
-              (within 0.4 UI of the pulse's peak) and the DFE codes that give the largest least margin
-              about the samplers' threshold over those bursts, v_F by the IIR recursion with each code's
-              w and rho (bursts start after gaps of zeros, so this traffic's eye is not symmetric, and the
-              amplifier is not linear at full swing: the bursts themselves are simulated).
+  4. pattern  the amplifier's output for the lane's own DQ bursts (strobe idle), from which the script's
+              own choice is made and printed for comparison only (py_*): the sampling instant and DFE codes
+              with the largest least margin over those bursts, and dqs_delay and deskew for it.
   5. strobe   the samplers' aperture (how long after its clock's crossing a latch takes its input), and
-              the strobe path's delay, DRAM edge to clk_e at the samplers, for dqs_delay and deskew codes;
-              each bit is taken by the strobe edge sent one UI before it (docs/interfaces.md, "Clocks and
-              framing"), so dqs_delay and deskew are set for a path delay of one UI plus the chosen
-              sampling instant less the aperture.
+              the strobe path's delay, DRAM edge to clk_e at the samplers, at five dqs_delay codes, and
+              the deskew's delay at every code.
+  5a. train   the model's figures of this run (lane_figures: the levels, the VREF ladder and the
+              amplifier's VREF gain, the pulse, the DFE table, the aperture, the strobe delays, the deskew
+              curve; trim, offset, noise and jitter from model/data/<corner>.json), written to
+              lane_figures.json; then the RTL's seq trains the byte from all-default codes against
+              model/byte.py's ByteModel on those figures, on Icarus under cocotb (tb/train.py, train_lane;
+              tb/test_byte.py, case `train`), with the lane as bit LANE_BIT of a byte stated in
+              tb/train.py (lane_byte). The lane runs on the codes seq chose for that bit: vref, dly, dsk,
+              tau, wt, trim_e, trim_o and the slip. A training that ends with an error code or a time-out,
+              a crash or an unreadable code stops the bench (non-zero exit, no errors figure).
   6. lane     the whole lane with those codes: PRBS7 in read bursts with gaps, preambles and postambles
               (benches/fixtures/stimulus.py), the gate opened on the word clock's grid, the other seven
               bits' amplifier inputs switching on VREF with this one (R12). The bursts run as
@@ -80,7 +86,14 @@ It prints, at every corner, even when the lane fails:
   model_eye_height_mv    the model's eye height for the lane's bursts, codes and t_sample_lane_ps (step 8)
   eye_height_error_pct   |model_eye_height_mv - eye_height_mv| / eye_height_mv x 100 (row model_agreement);
                      neither is printed when model/link.py is not on the branch (the row then has no value)
-and the codes and intermediate figures it chose. It exits non-zero only when a simulation did not run.
+  vref_code, dly_code, dsk_code, tau_code, wt_code, trim_e_code, trim_o_code, slip_code
+                     the codes the lane ran on: those the RTL's training chose for the lane's bit
+  train_error        seq's error code at the training's end (0: trained; the bench stops otherwise)
+  train_wclk         word clocks (10 ns) from the training's start to its end
+  train_case_failures  the training case's other self-checks against the model (data reads after it)
+  cpu_train_s        CPU seconds of the training (Icarus, cocotb, the model)
+  py_vref_code, py_dly_code, py_dsk_code, py_tau_code, py_wt_code   the script's own choice, for comparison
+and the intermediate figures. It exits non-zero when a simulation did not run or the training failed.
 """
 
 import math
@@ -93,8 +106,12 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "fixtures"))
 
+sys.path.insert(0, os.path.join(HERE, "..", "..", "tb"))
+sys.path.insert(0, os.path.join(HERE, "..", ".."))
+
 from spice import Corner, SimError, read_raw, code_sources, crossings  # noqa: E402
 import stimulus as st  # noqa: E402
+from train import TrainingFailed, lane_byte, train_lane  # noqa: E402
 
 UI = st.UI
 NBURSTS = int(os.environ.get("COIR_LANE_BURSTS", "15"))   # 15 bursts, one of them two reads back to back
@@ -211,7 +228,7 @@ Cwan an 0 16f
 
 
 def default_codes():
-    return dict(vref=32, dly=64, dsk=32, tau=4, wt=4, trim_e=0, trim_o=0, fb_en=1)
+    return dict(vref=32, dly=64, dsk=32, tau=4, wt=4, trim_e=0, trim_o=0, fb_en=1, slip=0)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -502,6 +519,30 @@ def choose(t, p, tp, yp, table, sched):
             if best is None or m > best[0]:
                 best = (m, ts, code)
     return best
+
+
+def script_choice(t, p, tp, yp, fb, sched, aperture, sd, dsk_curve, vref_code):
+    """The codes this script chose before the RTL trained them, kept for comparison only: the sampling
+    instant and (tau, wt) with the largest least margin over the lane's bursts (choose), then dqs_delay to
+    the nearest code and deskew for the rest, for the edge sent one UI before the bit."""
+    margin, ts, (tau, wt) = choose(t, p, tp, yp, dfe_table(fb), sched)
+    dl = np.array(sorted(sd))
+    de = np.array([sd[d][0] for d in dl])
+    fine = np.interp(np.arange(dl[0], dl[-1] + 1), dl, de)
+    # the edge sent one UI before the bit, its clock leading the sampling instant by the aperture
+    t_clk = ts - aperture + UI
+    dly = int(dl[0] + np.argmin(np.abs(fine - t_clk)))
+    dsk = int(np.argmin(np.abs(dsk_curve - (t_clk - fine[dly - dl[0]]))))
+    return dict(vref_code=vref_code, tau_code=tau, wt_code=wt, dly_code=dly, dsk_code=dsk, margin=margin,
+                ts=ts, t_clk=t_clk)
+
+
+def lane_clock(sd, dsk_curve, dly, dsk):
+    """clk_e's delay from the DRAM's strobe edge at dqs_delay dly and deskew dsk, from this run's strobe
+    path (measured at deskew 32, interpolated between its dqs_delay codes) and deskew curve."""
+    dl = np.array(sorted(sd))
+    de = np.array([sd[d][0] for d in dl])
+    return float(np.interp(dly, dl, de) + dsk_curve[dsk] - dsk_curve[32])
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -806,9 +847,15 @@ write {c.path(f'lane_run{j}.raw')}
     return [read_raw(c.path(f"lane_run{j}.raw")) for j in range(len(parts))]
 
 
-def check(c, r, sched, aperture=0.0, blocks=None):
+def check(c, r, sched, aperture=0.0, blocks=None, slip=0):
     """Aligned word compare on wr, eye height at the sampling instants, energy over the data (by block when
-    blocks, {net: block}, names the lane's supply sources Vp_<net>)."""
+    blocks, {net: block}, names the lane's supply sources Vp_<net>).
+
+    The compare aligns as the logic does with the slip that training chose (rtl/bitlane.sv): the words read
+    on wr are the burst's framed decisions r[0 ..] from f2, and data bit j is r[j + slip]. A place j + slip
+    outside the burst's framed decisions was taken by no framed decision: the logic masks it (lost), so it
+    is neither compared nor counted in bits. A word that never came counts its places as errors, an extra
+    word all its 8 bits (R10)."""
     t = r["time"]
     half = c.vdd / 2
     wr_rise = crossings(t, r["v(wr)"], half)
@@ -837,31 +884,39 @@ def check(c, r, sched, aperture=0.0, blocks=None):
         hi = bursts[j + 1].t0 if j + 1 < len(bursts) else t[-1] + 1
         got = [w for tm, w in words if lo <= tm < hi]
         want = b.words
-        bits += len(b.bits)
-        for i, wv in enumerate(want):
-            if i < len(got):
-                errors += sum(x != y for x, y in zip(wv, got[i]))
-            else:
-                errors += 8
+        n = len(b.bits)
+        raw = [x for w in got[:len(want)] for x in w]
+        for jb in range(n):
+            pos = jb + slip
+            if pos < 0 or pos >= n:
+                continue                       # lost: no framed decision of this burst took it
+            bits += 1
+            if pos >= len(raw) or raw[pos] != b.bits[jb]:
+                errors += 1
         errors += 8 * max(0, len(got) - len(want))
         # sampling instants: clk_e (f1, then f2 .. for the even data bits), clk_o (r1 r2, then r3 .. for the
         # odd data bits)
         e = ce[(ce >= lo) & (ce < hi)]
         o = co[(co >= lo) & (co < hi)]
-        n = len(b.bits)
         if len(e) < 1 + n // 2 or len(o) < 2 + n // 2:
             lost_edges += 1
             continue
         placed += list(e[1:1 + n // 2] - (b.r3 + np.arange(-1, n - 1, 2) * UI))
         for m in range(n):
-            ts = e[1 + m // 2] if m % 2 == 0 else o[2 + m // 2]
+            # bit m was decided in framed place p = m + slip: even places on clk_e (f2 ..), odd on clk_o
+            # (r3 ..); a place outside 0 .. n-1 is masked by the logic and left out of the eye as well
+            p_ = m + slip
+            ie, io = 1 + p_ // 2, 2 + p_ // 2
+            if p_ < 0 or p_ >= n or (p_ % 2 == 0 and ie >= len(e)) or (p_ % 2 and io >= len(o)):
+                continue
+            ts = e[ie] if p_ % 2 == 0 else o[io]
             x = np.interp(ts, t, diff) - np.interp(ts, t, vf)
             (ones if b.bits[m] else zeros).append(x)
             xa = np.interp(ts + aperture, t, diff) - np.interp(ts + aperture, t, vt)
             (ones_ap if b.bits[m] else zeros_ap).append(xa)
             xl = np.interp(ts + aperture, t, diff) - np.interp(ts + aperture, t, vf)
             (ones_lg if b.bits[m] else zeros_lg).append(xl)
-            samples.append((j, m, b.bits[m], xa, ts))
+            samples.append((j, p_, b.bits[m], xa, ts))   # p_: its place, whose parity names the latch
     # energy while each burst's data pass the samplers: from its first to past its last sampling instant
     blocks = blocks or {}
     if blocks:
@@ -1125,11 +1180,12 @@ def lane_figures(c, k, m):
     return fig
 
 
-def model_agreement(c, k, m, t_sample):
-    """The model's eye height (model.link.eye_for_bursts) for the lane's own bursts, codes and sampling
-    instant (t_sample, from the DRAM's launch of each bit), on figures from this run. None, with a comment
-    line, when the model is not on this branch: the figures eye_height_error_pct and model_eye_height_mv are
-    then not printed, and the row model_agreement has no value."""
+def model_agreement(fig, k, sched, t_sample):
+    """The model's eye height (model.link.eye_for_bursts) for the lane's own bursts, the codes the lane ran
+    on and its sampling instant (t_sample, from the DRAM's launch of each bit), on figures from this run
+    (lane_figures, measured before the training). None, with a comment line, when the model is not on this
+    branch: the figures eye_height_error_pct and model_eye_height_mv are then not printed, and the row
+    model_agreement has no value."""
     root = os.path.abspath(os.path.join(HERE, "..", ".."))
     if root not in sys.path:
         sys.path.insert(0, root)
@@ -1138,15 +1194,56 @@ def model_agreement(c, k, m, t_sample):
     except ImportError as e:
         print(f"# model_agreement: model/link.py is not on this branch ({e}); no model figure", flush=True)
         return None
-    m = dict(m, vref_gain=measure_vref_gain(c, k, m["vref"]))
-    fig = lane_figures(c, k, m)
-    import json
-    with open(c.path("lane_figures.json"), "w") as f:
-        json.dump(fig, f)
-    bursts = [list(b.bits) for b in m["sched"].bursts]
+    bursts = [list(b.bits) for b in sched.bursts]
     codes = dict(vref=k["vref"], dly=k["dly"], dsk=k["dsk"], tau=k["tau"], wt=k["wt"],
                  trim_e=k["trim_e"], trim_o=k["trim_o"], fb_en=k["fb_en"], cal=0)
     return float(eye_for_bursts(fig, bursts, codes, t_sample))
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The RTL's training against the model on this run's figures (issue 7, part 6)
+# ---------------------------------------------------------------------------------------------------------
+
+# the byte's bit that the transistor lane is (tb/train.py, lane_byte: its skew and offsets 0)
+LANE_BIT = 0
+
+
+def trained_codes(c, fig, k):
+    """seq (rtl/) trains the byte from all-default codes against model/byte.py's ByteModel on this run's
+    figures (written to lane_figures.json), on Icarus under cocotb (tb/train.py, train_lane); returns the
+    lane's codes, those seq chose for bit LANE_BIT, and the training's record. Prints train_error and
+    train_wclk. A training error or time-out, a crash or an unreadable code raises TrainingFailed."""
+    import json
+    with open(c.path("lane_figures.json"), "w") as f:
+        json.dump(fig, f)
+    byte = lane_byte(fig, LANE_BIT)
+    with open(c.path("train_byte.json"), "w") as f:
+        json.dump(byte, f, indent=1)
+    t0 = os.times()
+    try:
+        rec = train_lane(c.path("lane_figures.json"), c.path("train_byte.json"), c.name, c.path("train"))
+    finally:
+        t1 = os.times()
+        out("cpu_train_s", (t1.children_user + t1.children_system + t1.user + t1.system)
+            - (t0.children_user + t0.children_system + t0.user + t0.system))
+    out("train_error", rec["error"], "{:d}")
+    out("train_wclk", rec["train_wclk"], "{:d}")
+    out("train_case_failures", rec["failures"], "{:d}")
+    for miss in rec.get("misses", []):
+        print(f"# training case: {miss}", flush=True)
+    for row in rec["trace"]:
+        cc = row["codes"]
+        print(f"# training step {row['step']} {row['name']:7s} wclk {row['wclk']:6d} error {row['err']:2d} "
+              f"vref {cc['vref']:2d} dly {cc['dly']:3d} bit {LANE_BIT}: dsk {cc['dsk'][LANE_BIT]} "
+              f"tau {cc['tau'][LANE_BIT]} wt {cc['wt'][LANE_BIT]} trim_e {cc['trim_e'][LANE_BIT]} "
+              f"trim_o {cc['trim_o'][LANE_BIT]}", flush=True)
+    cc = rec["codes"]
+    print(f"# trained byte: vref {cc['vref']} dly {cc['dly']} dsk {cc['dsk']} tau {cc['tau']} wt {cc['wt']} "
+          f"trim_e {cc['trim_e']} trim_o {cc['trim_o']} slips {cc['slip']}; skews "
+          f"{[round(x * 1e12, 1) for x in byte['skew_s']]} ps; the lane is bit {LANE_BIT}", flush=True)
+    b = LANE_BIT
+    return dict(k, vref=cc["vref"], dly=cc["dly"], dsk=cc["dsk"][b], tau=cc["tau"][b], wt=cc["wt"][b],
+                trim_e=cc["trim_e"][b], trim_o=cc["trim_o"][b], slip=cc["slip"][b], fb_en=1), rec
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -1165,11 +1262,13 @@ def main():
         k = default_codes()
         v_hi, v_lo = measure_levels(c)
         vref = measure_vref(c)
+        # the measurements' VREF (and the model's reference code, lane_figures): the code nearest the middle
+        # of the two levels; the lane itself runs on the VREF that training chooses
         k["vref"] = int(np.argmin(np.abs(vref - (v_hi + v_lo) / 2)))
         out("dq_high_mv", v_hi * 1e3)
         out("dq_low_mv", v_lo * 1e3)
-        out("vref_code", k["vref"], "{:d}")
-        out("vref_mv", vref[k["vref"]] * 1e3)
+        out("py_vref_code", k["vref"], "{:d}")
+        out("py_vref_mv", vref[k["vref"]] * 1e3)
 
         t, p, base, vcm = measure_pulse(c, k)
         out("amp_vcm_v", vcm)
@@ -1205,16 +1304,6 @@ def main():
         bad = [f"tau {a} wt {b}" for (a, b), v in fb.items() if not v["ok"]]
         if bad:
             print("# the DFE bench decided other than it was driven at: " + ", ".join(bad), flush=True)
-        margin, ts, (k["tau"], k["wt"]) = choose(t, p, tp, yp, dfe_table(fb), sched)
-        out("pattern_margin_mv", margin * 1e3)
-        out("t_sample_ps", ts * 1e12)
-        out("tau_code", k["tau"], "{:d}")
-        out("wt_code", k["wt"], "{:d}")
-        out("tau_room_lo", k["tau"], "{:d}")
-        out("tau_room_hi", 7 - k["tau"], "{:d}")
-        out("wt_room_lo", k["wt"], "{:d}")
-        out("wt_room_hi", 7 - k["wt"], "{:d}")
-
         out("dsk_range_ps", (dsk_curve[63] - dsk_curve[0]) * 1e12)
         out("strobe_codes_lost", len(dlys) - len(sd), "{:d}")
         if len(sd) < 2:
@@ -1224,21 +1313,45 @@ def main():
         out("strobe_delay_min_ps", de[0] * 1e12)
         out("strobe_delay_max_ps", de[-1] * 1e12)
         out("dly_step_ps", float(np.mean(np.diff(de) / np.diff(dl))) * 1e12)
-        fine = np.interp(np.arange(dl[0], dl[-1] + 1), dl, de)
-        # the edge sent one UI before the bit, its clock leading the sampling instant by the aperture
-        t_clk = ts - aperture + UI
-        k["dly"] = int(dl[0] + np.argmin(np.abs(fine - t_clk)))
-        rest = t_clk - fine[k["dly"] - dl[0]]
-        k["dsk"] = int(np.argmin(np.abs(dsk_curve - rest)))
-        out("dly_code", k["dly"], "{:d}")
-        out("dsk_code", k["dsk"], "{:d}")
         mid = dl[len(dl) // 2]
         out("strobe_spacing_err_ps", (sd[mid][1] - sd[mid][0]) * 1e12)
+
+        # the script's own choice, printed for comparison only (py_*): the lane runs on the trained codes
+        py = script_choice(t, p, tp, yp, fb, sched, aperture, sd, dsk_curve, k["vref"])
+        for name in ("tau_code", "wt_code", "dly_code", "dsk_code"):
+            out("py_" + name, py[name], "{:d}")
+        out("py_pattern_margin_mv", py["margin"] * 1e3)
+        out("py_t_sample_ps", py["ts"] * 1e12)
+        out("py_strobe_delay_target_ps", py["t_clk"] * 1e12)
+
+        # the model's figures of this run, then seq's training against them (issue 7, part 6)
+        vref_gain = measure_vref_gain(c, k, vref)
+        out("vref_gain", vref_gain)
+        m = dict(v_hi=v_hi, v_lo=v_lo, vref=vref, t=t, p=p, base=base, fb=fb, aperture=aperture, sd=sd,
+                 dsk=dsk_curve, sched=sched, vref_gain=vref_gain)
+        fig = lane_figures(c, k, m)
+        k, tr = trained_codes(c, fig, k)
+        out("vref_code", k["vref"], "{:d}")
+        out("vref_mv", vref[k["vref"]] * 1e3)
+        out("dly_code", k["dly"], "{:d}")
+        out("dsk_code", k["dsk"], "{:d}")
+        out("tau_code", k["tau"], "{:d}")
+        out("wt_code", k["wt"], "{:d}")
+        out("trim_e_code", k["trim_e"], "{:d}")
+        out("trim_o_code", k["trim_o"], "{:d}")
+        out("slip_code", k["slip"], "{:d}")
+        out("tau_room_lo", k["tau"], "{:d}")
+        out("tau_room_hi", 7 - k["tau"], "{:d}")
+        out("wt_room_lo", k["wt"], "{:d}")
+        out("wt_room_hi", 7 - k["wt"], "{:d}")
+        # where the trained codes put the clock, by this run's strobe and deskew measurements
+        t_clk = lane_clock(sd, dsk_curve, k["dly"], k["dsk"])
         out("strobe_delay_target_ps", t_clk * 1e12)
+        out("t_sample_ps", (t_clk - UI + aperture + k["slip"] * UI) * 1e12)
 
         parts = segments(sched, JOBS)
         raws = run_lane(c, k, parts)
-        checks = [check(c, r, part, aperture, c.blocks) for r, part in zip(raws, parts)]
+        checks = [check(c, r, part, aperture, c.blocks, slip=k["slip"]) for r, part in zip(raws, parts)]
         res = combine(checks)
         out("strobe_delay_lane_ps", res["placed"] * 1e12)
         out("words_read", res["words"], "{:d}")
@@ -1275,17 +1388,20 @@ def main():
             out("eye_decision_step_mv", max(steps) * 1e3 if len(steps) == 2 else float("nan"))
         out("cpu_scan_s", sum(c.cpu.get(n, 0.0) for n in scan_runs))
 
-        # the model against the transistors (row model_agreement)
-        t_lane = res["placed"] - UI + aperture
+        # the model against the transistors (row model_agreement), at the trained codes and the slip
+        t_lane = res["placed"] - UI + aperture + k["slip"] * UI
         out("t_sample_lane_ps", t_lane * 1e12)
-        model_eye = model_agreement(c, k, dict(v_hi=v_hi, v_lo=v_lo, vref=vref, t=t, p=p, base=base, fb=fb,
-                                               aperture=aperture, sd=sd, dsk=dsk_curve, sched=sched), t_lane)
+        model_eye = model_agreement(fig, k, sched, t_lane)
         if model_eye is not None:
             out("model_eye_height_mv", model_eye * 1e3)
             out("eye_height_error_pct", abs(model_eye - res["eye"]) / abs(res["eye"]) * 100)
         out("cpu_total_s", sum(c.cpu.values()))
     except SimError as e:
         print(f"lane: a simulation did not run: {e}", file=sys.stderr, flush=True)
+        return 1
+    except TrainingFailed as e:
+        # never a fallback to the script's codes: the lane does not run, no errors figure
+        print(f"lane: the RTL's training failed: {e}", file=sys.stderr, flush=True)
         return 1
     return 0
 
