@@ -1021,6 +1021,10 @@ write {c.path(raw)}
     return text
 
 
+# round 1's offsets about the port reading's margin, each way (measure_decisions), V
+FIRST = {"up": (-0.006, -0.002, 0.002, 0.006), "down": (0.002, 0.006, 0.010, 0.014)}
+
+
 def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005, per=2):
     """The eye from the decisions: how far the samplers' threshold moves up, and down, before the first
     wrong decision, with everything else as the lane ran it.
@@ -1032,13 +1036,19 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
     to the window's end must be decided right, read at the clock's crossing plus 0.95 UI, before the 2:8
     takes it on the next clock edge (cells/deser2to8.sp). A deck holds `per` copies of the pair, each at
     one offset, over one burst's window; the decks of a round run side by side (JOBS). Round 1 tries four
-    offsets about the port reading's margin (-30, -10, +10, +30 mV); a direction with no pass and fail
-    bracketing its threshold tries 10, 20, 30 and 45 mV beyond its last offset; a bracket wider than `step`
-    is split in five; at most `rounds` rounds. A pass above a fail is not taken (the first wrong decision
+    offsets each way about the port reading's margin (FIRST); a direction with no pass and fail bracketing
+    its threshold tries 4, 8, 16 and 32 mV beyond its last offset; a bracket wider than `step` is split in
+    five; at most `rounds` rounds. A pass above a fail is not taken (the first wrong decision
     bounds it). Returns {'up': (largest passing, smallest failing), 'down': (...)}, in V of threshold
     movement (down as a positive figure; None where no offset passed or failed), and the runs' names.
     A round cost about 8.5 CPU minutes at tt over a BL16 burst each way with four offsets (run of
     2026-12-20 14:30, two decks of four copies: 2.75 and 5.8 minutes).
+
+    FIRST's offsets are 4 mV apart where the decisions' edge lay against the port reading's margin in the
+    CI run of commit ff12354 at tt, ss and ff (up: -6..+6 mV, down: +2..+14 mV; the 0 side decides better
+    than the port reads), so one round of eight copies usually brackets both edges to 4 mV, the resolution
+    that two rounds of eight (about 20 then 4 mV) gave before: half the scan's CPU when it does, and no
+    less resolution when it does not (the later rounds then find the edge as before).
     """
     samples = [(p, j, m, bit, x, ts) for p, ch in enumerate(checks) for (j, m, bit, x, ts) in ch["samples"]]
     if not samples:
@@ -1067,11 +1077,11 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
         for d, pl in plan.items():
             lo, hi = pl["passed"], pl["failed"]
             if lo is None and hi is None:
-                pl["trial"] = [pl["pred"] + dv for dv in (-0.03, -0.01, 0.01, 0.03)]
+                pl["trial"] = [pl["pred"] + dv for dv in FIRST[d]]
             elif hi is None:
-                pl["trial"] = [lo + dv for dv in (0.01, 0.02, 0.03, 0.045)]
+                pl["trial"] = [lo + dv for dv in (0.004, 0.008, 0.016, 0.032)]
             elif lo is None:
-                pl["trial"] = [hi - dv for dv in (0.01, 0.02, 0.03, 0.045)]
+                pl["trial"] = [hi - dv for dv in (0.004, 0.008, 0.016, 0.032)]
             elif hi - lo > step:
                 pl["trial"] = [lo + (hi - lo) * f for f in (0.2, 0.4, 0.6, 0.8)]
             else:

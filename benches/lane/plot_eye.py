@@ -10,7 +10,7 @@ sampling instant (its clock's crossing plus the aperture), 1s and 0s apart, and 
 bench prints: the eye at the aperture (eye_height_mv, eye_centre_mv), the eye at the clock's crossing on the
 legs (eye_height_clk_mv) and the eye from the decisions' threshold scan (eye_decision_mv,
 eye_decision_centre_mv). The schedule is rebuilt from the run's bursts and jobs (COIR_LANE_BURSTS,
-COIR_LANE_JOBS, as the run had them). The title names the run: LABEL, or the run folder.
+COIR_LANE_JOBS, as the run had them); each bit is read in its place after the trained slip (slip_code). The title names the run: LABEL, or the run folder.
 """
 
 import os
@@ -49,6 +49,7 @@ def main(run, png, label=None):
     sched = st.make_schedule(([0] * 7 + [1] + [0] * 7)[:nb], [14, 16, 18])
     parts = lane.segments(sched, jobs)
     ap = f["aperture_ps"] * 1e-12
+    slip = int(f.get("slip_code", 0))
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=80)
     span = np.linspace(-UI, UI, 81)
     for j, part in enumerate(parts):
@@ -66,7 +67,11 @@ def main(run, png, label=None):
             if len(e) < 1 + n // 2 or len(o) < 2 + n // 2:
                 continue
             for m in range(n):
-                ts = (e[1 + m // 2] if m % 2 == 0 else o[2 + m // 2]) + ap
+                # bit m was decided in framed place m + slip (the slip that training chose, lane.check)
+                q = m + slip
+                if q < 0 or q >= n or (q % 2 == 0 and 1 + q // 2 >= len(e)) or (q % 2 and 2 + q // 2 >= len(o)):
+                    continue
+                ts = (e[1 + q // 2] if q % 2 == 0 else o[2 + q // 2]) + ap
                 ax.plot(span * 1e12, np.interp(ts + span, t, x) * 1e3, lw=0.4,
                         color="tab:red" if b.bits[m] else "tab:blue", alpha=0.5)
     c, h = f["eye_centre_mv"], f["eye_height_mv"]
