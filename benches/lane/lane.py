@@ -1022,7 +1022,7 @@ write {c.path(raw)}
 
 
 # round 1's offsets about the port reading's margin, each way (measure_decisions), V
-FIRST = {"up": (-0.006, -0.002, 0.002, 0.006), "down": (0.002, 0.006, 0.010, 0.014)}
+FIRST = {d: (-0.006, -0.002, 0.002, 0.006, 0.010, 0.014) for d in ("up", "down")}
 
 
 def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005, per=2):
@@ -1035,7 +1035,7 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
     0 (scan down) by the port reading at the aperture (n_worst of each); every data bit of those bursts up
     to the window's end must be decided right, read at the clock's crossing plus 0.95 UI, before the 2:8
     takes it on the next clock edge (cells/deser2to8.sp). A deck holds `per` copies of the pair, each at
-    one offset, over one burst's window; the decks of a round run side by side (JOBS). Round 1 tries four
+    one offset, over one burst's window; the decks of a round run side by side (JOBS). Round 1 tries six
     offsets each way about the port reading's margin (FIRST); a direction with no pass and fail bracketing
     its threshold tries 4, 8, 16 and 32 mV beyond its last offset; a bracket wider than `step` is split in
     five; at most `rounds` rounds. A pass above a fail is not taken (the first wrong decision
@@ -1044,11 +1044,11 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
     A round cost about 8.5 CPU minutes at tt over a BL16 burst each way with four offsets (run of
     2026-12-20 14:30, two decks of four copies: 2.75 and 5.8 minutes).
 
-    FIRST's offsets are 4 mV apart where the decisions' edge lay against the port reading's margin in the
-    CI run of commit ff12354 at tt, ss and ff (up: -6..+6 mV, down: +2..+14 mV; the 0 side decides better
-    than the port reads), so one round of eight copies usually brackets both edges to 4 mV, the resolution
-    that two rounds of eight (about 20 then 4 mV) gave before: half the scan's CPU when it does, and no
-    less resolution when it does not (the later rounds then find the edge as before).
+    FIRST's offsets are 4 mV apart over -6..+14 mV about the port reading's margin, where the decisions'
+    edges lay in the twelve scans (three corners, up and down) of the CI run of commit ff12354 and of the
+    lane runs on trained codes of 2026-12-20 20:00 UTC: one round of twelve copies then brackets both edges
+    to 4 mV, the resolution that two rounds of eight (20 mV, then 4 mV) gave, with a quarter less CPU and
+    half the wall time. An edge outside that span is found by the later rounds as before.
     """
     samples = [(p, j, m, bit, x, ts) for p, ch in enumerate(checks) for (j, m, bit, x, ts) in ch["samples"]]
     if not samples:
