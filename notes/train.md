@@ -70,7 +70,17 @@ every code at tt and ff, and at ss VREF 18 instead of 19. `make train CORNER=tt`
 
 The decision scan's new first round, replayed on the three runs' raws (`python3 /tmp/.../replay.py`: the
 run's check and measure_decisions of this branch, COIR_LANE_JOBS=2 each):
-REPLAY
+| corner | round 1 (new plan): up / down, last right - first wrong | eye_decision_mv (run) | centre (run) | step | cpu_scan_s new (run, old plan: two rounds) |
+|---|---|---|---|---|---|
+| tt | 91.4 - 95.4 / 94.6 - 98.6 mV | 186.0 (186.0) | -1.604 (-1.604) | 4 | 672 (878.6) |
+| ss | 49.9 - 53.9 / 13.2 - 17.2 mV | 63.12 (63.12) | 18.35 (18.35) | 4 | 615 (797.3) |
+| ff | 101.8 - 105.8 / 88.9 - 92.9 mV | 190.7 (190.7) | 6.433 (6.433) | 4 | 679 (913.2) |
+
+The same figures to the last digit in one round instead of two: 24..26 % less CPU, one batch of decks instead
+of two (about 5 minutes of wall time less a corner at this load). At ss both edges lay at the span's low end
+(-6 mV right, -2 mV wrong): an edge below it costs a second round, as much as the old plan.
+The replay script (replay.py, /tmp, not committed) sets signoff's environment by hand for the run folder;
+the plan itself is lane.py's measure_decisions.
 
 ## Design-notes entries
 
