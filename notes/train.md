@@ -88,22 +88,26 @@ the plan itself is lane.py's measure_decisions.
 - Symptom: the lane on RTL-trained codes: eye_height_mv 166.0 / 75.12 / 186.7 at tt / ss / ff against
   model_eye_height_mv 257.8 / 137.7 / 288.7; eye_height_error_pct 55.25 / 83.36 / 54.63 (row
   model_agreement, at most 20). On the script's codes the CI run of ff12354 had 6.0 / 28.0 / 3.5 %.
-- Cause: the model's pulse comes from the lane's front deck, whose samplers' clocks are held (front_text:
-  33 fF a side against 48 fF running), so its tail is smaller than the running lane's. A least-squares fit
-  of the run's own amplifier output at the sampling instants (ap - an, six cursors and a base, 256 bits;
-  /tmp script, not committed) against the model's cursors at the same instant, tt: h0 384.5 / 395.4 mV,
-  h1 185.1 / 161.4, h2 59.6 / 49.5, h3 31.1 / 22.5, h4 24.3 / 14.7, h5 24.3 / 11.6 (lane / model); ff and
-    ss alike (h1 +25 mV at ff, +30 mV at ss; the fit leaves 19.5 / 55 / 23 mV rms at tt / ss / ff, the
-  amplifier not being linear at full swing). The training against that model takes a weak DFE (tau 3, wt 2: w
-  44 mV at
-  tt) that the model says suffices (model eye 267 mV), where the script's choice took tau 1 wt 5 (83 mV).
-  With the run's figures' pulse given the lane's fitted post-cursors (offline, indicative), the model's eye
-  at the trained codes is 190 mV (14 % over the lane's 166) and at the script's 273 mV (the CI lane: 260),
-  and training against it takes tau 3 wt 3, dly 28.
-- Fix: none in these runs (a lane run costs an hour). Proposed: measure the pulse that the model takes
-  with the samplers clocked as in the lane (front_text's clocks running at the strobe's rate during the
-  pulse deck), in lane.py's measure_pulse, which benches/budget/measure.py and benches/strobe also call, so
-  that model/data and the lane's own figures carry the running tail; then a lane run at three corners.
+- What was measured: a least-squares fit of the run's own amplifier output at the sampling instants
+  (ap - an, a base and six cursors over the 256 bits; /tmp script, not committed) against the model's
+  cursors at the same instant, tt: h0 384.5 / 395.4 mV, h1 185.1 / 161.4, h2 59.6 / 49.5, h3 31.1 / 22.5,
+  h4 24.3 / 14.7, h5 24.3 / 11.6 (lane / model); h1 +25 mV at ff, +30 mV at ss; the fit leaves 19.5 / 55 /
+  23 mV rms at tt / ss / ff. In the running lane the amplifier output carries about 25 mV more of the
+  previous bit, and 10 mV more of each of the next four, than the model's pulse. The training against the
+  model takes a weak DFE (tau 3, wt 2: w 44 mV at tt) that the model says suffices (267 mV), where the
+  script's choice took tau 1 wt 5 (83 mV), which covers the extra. With the run's figures' pulse given the
+  lane's fitted post-cursors (offline, indicative), the model's eye at the trained codes is 190 mV (14 %
+  over the lane's 166) and at the script's codes 273 mV (the CI lane: 260), and training against it takes
+  tau 3 wt 3, dly 28.
+- Cause: not established. Not the samplers' clock load (the first guess, front_text's docstring): the
+  front deck's pulse with the samplers' clocks running at the strobe's rate (fb_en 0, tt, two transients of
+  16 ns, 111 CPU s; /tmp script) has h0..h5 345.3 148.0 48.7 21.7 13.6 10.5 mV, no larger a tail than the
+  held clocks' 395.4 161.4 49.5 22.5 14.7 11.6. Left: terms that follow past decisions rather than past
+  bits, as the latches' kick into the amplifier output does (the folded eye shows the 0s lifted 15..22 mV
+  50 ps after the crossing, docs/design-notes.md), and the amplifier's non-linearity at full swing in runs.
+- Fix: none in these runs (a lane run costs an hour). Next: the model's pulse and a decision-following term
+  fitted from a running deck with the samplers deciding (the lane's pattern run with clocks), or the
+  model's figures taken from the lane's own recorded bursts; then a lane run at three corners.
 - Run: `COIR_LANE_JOBS=2 signoff sim signoff/coir.toml lane --corner tt|ss|ff`, 2026-12-20 20:00 UTC.
 
 ### lane at ss: training samples 0.29 UI after the pulse's peak (eye 75 mV against 150 on the script's codes)
@@ -129,8 +133,9 @@ the plan itself is lane.py's measure_decisions.
   CI run's figures, 2026-12-20.
 
 ## Pending rows proposed
-- model_agreement: missed on RTL-trained codes, 55.25 / 83.36 / 54.63 % at tt / ss / ff (the model's pulse
-  is measured with the samplers' clocks held; see the design note), lane runs of 2026-12-20 20:00 UTC.
+- model_agreement: missed on RTL-trained codes, 55.25 / 83.36 / 54.63 % at tt / ss / ff (the running lane's
+  amplifier output carries about 25 mV more of the previous bit than the model's pulse; cause not
+  established, see the design note), lane runs of 2026-12-20 20:00 UTC.
 - lane-ss-late-sampling: at ss the trained sampling instant is 0.29 UI after the pulse's peak (eye 75 mV,
   eye_decision 63 mV: met, with half the margin of the script's codes).
 - model-strobe-lost-codes: at ss the strobe path loses edges at dqs_delay 96 and 127 (both runs); the
