@@ -4,12 +4,14 @@ model of one DQ bit with its strobe (model/), and the margins.
 
 Run by signoff once a corner (`signoff sim signoff/coir.toml budget --corner ss`, or `make budget CORNER=ss`).
 
-  1. measure   model.figures.measure(c): levels, VREF ladder, pulse at the amplifier output, the DFE's w
-               and rho, aperture, strobe path delay at five dqs_delay codes (the lane's own functions,
-               benches/lane/lane.py); the deskew curve with settled codes, the noise at the sampler input
-               (.noise), the VREF gain, the 5% supply step of strobe path less DQ path
-               (benches/budget/measure.py). At most two
-               ngspice processes at a time, one thread each. The figures go to $SIGNOFF_DIR/figures.json.
+  1. measure   model.figures.measure(c): levels, VREF ladder, the held pulse at the amplifier output, the
+               DFE's w and rho, aperture, strobe path delay at five dqs_delay codes (the lane's own
+               functions, benches/lane/lane.py); the deskew curve with settled codes, the noise at the
+               sampler input (.noise), the VREF gain, the 5% supply step of strobe path less DQ path, and
+               the pulse the model takes, with the samplers' clocks running at the codes and instant the
+               model chooses on the held one (benches/budget/measure.py). At most two ngspice processes at
+               a time, one thread each. The figures go to $SIGNOFF_DIR/figures.json; the CPU seconds of
+               each run are printed as comment lines, with cpu_total_s and measure_wall_s.
   2. model     model.link.budget(fig): the model's own best VREF code, sampling phase, tau and wt (as
                training would choose them), the statistical eye with the noise and jitter, eye height and
                width at 1e-12, the placed strobe (dqs_delay and deskew codes, quantised), and the timing
@@ -52,6 +54,11 @@ def main():
     except SimError as e:
         print(f"budget: a simulation did not run: {e}", file=sys.stderr, flush=True)
         return 1
+    # CPU seconds of each ngspice run (user + system, the processes' own resource usage), longest first
+    for name, s in sorted(c.cpu.items(), key=lambda x: -x[1]):
+        print(f"# cpu {name}: {s:.0f} s", flush=True)
+    out("cpu_total_s", sum(c.cpu.values()))
+    out("measure_wall_s", fig["measure_s"])
     figures.save(fig, os.path.join(c.dir, "figures.json"))
     # the model runs on the figures as saved (6 significant digits), so that the committed model/data file
     # gives what this bench prints (a near-tie of two VREF codes can turn on the last digit)
