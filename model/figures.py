@@ -7,7 +7,7 @@ measurements are imported from benches/lane/lane.py and reused as they stand:
 
     dq_high, dq_low      lane.measure_levels      DQ at the amplifier input for a long 1 and a long 0
     vref                 lane.measure_vref        the ladder at all 64 codes
-    pulse_held, pulse_base  lane.measure_pulse    single-bit pulse at the amplifier output, the samplers'
+    pulse, pulse_base    lane.measure_pulse       single-bit pulse at the amplifier output, the samplers'
                                                   clocks held (the lane's front deck), VREF at the code
                                                   nearest the middle of the two levels
     aperture             lane.measure_aperture    clock crossing to the latch's sampling instant
@@ -16,10 +16,11 @@ measurements are imported from benches/lane/lane.py and reused as they stand:
 
 and measured here (benches/budget/measure.py):
 
-    pulse                the single-bit pulse with the samplers' clocks running and the feedback on, at the
-                         codes and instant the model chooses on the held pulse (measure_pulse_running;
-                         pulse_run names them): the running lane's load, kick and feedback coupling on the
-                         amplifier's output, which the held pulse lacks (notes/model.md, model_agreement)
+    pulse_run            the single-bit pulse with the samplers' clocks running and the feedback on, at the
+                         codes and instant the model chooses on the held pulse (measure_pulse_running,
+                         with them): the running lane's load, kick and feedback coupling on the
+                         amplifier's output, which the held pulse lacks. A figure of that instant only (the
+                         kick sits at its clock's crossings); not the model's pulse (notes/model.md)
 
     noise_rms            .noise of the DQ path (far-end Thevenin, channel, pad, VREF ladder, amplifier,
                          the samplers as load) at the sampler input with DQ on VREF, without KLU

@@ -4,7 +4,8 @@ Notation (architecture.md, "Model"; docs/interfaces.md, "Clocks and framing"):
 
     b[n] in {0, 1}            the bit sent at n; d[n] = 2 b[n] - 1 the decision (+-1), taken as right
     p(t)                      the single-bit pulse at the amplifier output (outp - outn), base subtracted,
-                              t from the DRAM's launch of the bit (fig["pulse"])
+                              t from the DRAM's launch of the bit (fig["pulse"], with the samplers running
+                              at fig["pulse_run"]'s instant when it is there: pulse())
     h_k = p(t_s + k UI)       the cursors at a sampling instant t_s (k < 0: precursors, k = 0 the main one)
     y[n] = base + sum_k b[n-k] h_k                  the amplifier's output at decision n (a linear channel)
     v_F[n] = rho v_F[n-1] + w d[n-1]                the IIR feedback; rho = exp(-UI/tau)
@@ -50,7 +51,26 @@ NPRE = 2                      # precursors carried
 # ---------------------------------------------------------------------------------------------------------
 
 def pulse(fig):
-    return np.asarray(fig["pulse"]["t"], float), np.asarray(fig["pulse"]["y"], float)
+    """p(t) on the record's grid: the pulse taken with the samplers' clocks held (fig["pulse"]), and, when the
+    figures carry one taken with them running at one sampling instant t_r (fig["pulse_run"]), corrected by
+    the running less the held pulse at that instant's cursors, linear between them:
+
+        p(t) = p_held(t) + delta(t),   delta(t_r + k UI) = p_run(t_r + k UI) - p_held(t_r + k UI),  k = -2 .. 15
+
+    so that the cursors at t_r are the running lane's (its samplers' load and kick, and its feedback's
+    coupling back into the amplifier's output: notes/model.md), while at another instant the pulse keeps the
+    held one's shape. The running pulse itself is not taken whole: its kick sits at the clock crossings of
+    the instant it was taken at, and read at another phase it misplaces them (the RTL's training, which
+    sweeps the phase, slipped a bit at ss on it)."""
+    t = np.asarray(fig["pulse"]["t"], float)
+    y = np.asarray(fig["pulse"]["y"], float)
+    run = fig.get("pulse_run")
+    if run and "y" in run:
+        tr, yr = np.asarray(run["t"], float), np.asarray(run["y"], float)
+        tk = float(run["t_sample"]) + np.arange(-NPRE, 16) * UI
+        delta = np.interp(tk, tr, yr) - np.interp(tk, t, y)
+        y = y + np.interp(t, tk, delta, left=0.0, right=0.0)
+    return t, y
 
 
 def tail_tau(fig):

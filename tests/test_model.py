@@ -143,3 +143,23 @@ def test_committed_figures_are_whole():
         fig = figures.load(corner)
         assert figures.check(fig) == [], corner
         assert fig["corner"] == corner and len(fig["vref"]) == 64 and len(fig["deskew"]) == 64
+
+
+def test_pulse_with_a_running_pulse_takes_its_cursors_at_its_instant():
+    """pulse(): with fig["pulse_run"] the cursors at its instant are the running pulse's, the shape between
+    them the held one's plus a correction linear between cursors; without it the held pulse unchanged."""
+    fig = known_fig()
+    t, y = link.pulse(fig)
+    assert np.array_equal(y, np.asarray(fig["pulse"]["y"]))
+    tg = np.arange(-0.5e-9, 10e-9, 5e-12)
+    held = np.interp(tg, t, y)
+    fig["pulse"] = {"t": list(tg), "y": list(held)}
+    bump = 0.03 * np.exp(-0.5 * ((tg - (T_S + UI)) / 50e-12) ** 2)      # a kick 1 UI after the instant
+    fig["pulse_run"] = {"t": list(tg), "y": list(held + bump), "t_sample": T_S}
+    t2, y2 = link.pulse(fig)
+    k, h = link.cursors(fig, T_S, 6)
+    assert h[k == 1][0] == pytest.approx(np.interp(T_S + UI, tg, held + bump), abs=1e-9)
+    assert h[k == 0][0] == pytest.approx(np.interp(T_S, tg, held), abs=1e-6)
+    # half a UI off the instant the correction is half the cursor's, not the bump's shape
+    mid = T_S + 1.5 * UI
+    assert np.interp(mid, t2, y2) - np.interp(mid, tg, held) == pytest.approx(0.015, rel=1e-3)

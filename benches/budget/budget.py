@@ -8,8 +8,8 @@ Run by signoff once a corner (`signoff sim signoff/coir.toml budget --corner ss`
                DFE's w and rho, aperture, strobe path delay at five dqs_delay codes (the lane's own
                functions, benches/lane/lane.py); the deskew curve with settled codes, the noise at the
                sampler input (.noise), the VREF gain, the 5% supply step of strobe path less DQ path, and
-               the pulse the model takes, with the samplers' clocks running at the codes and instant the
-               model chooses on the held one (benches/budget/measure.py). At most two ngspice processes at
+               the pulse with the samplers' clocks running at the codes and instant the model chooses on
+               the held one, kept as the figure pulse_run (benches/budget/measure.py). At most two ngspice processes at
                a time, one thread each. The figures go to $SIGNOFF_DIR/figures.json; the CPU seconds of
                each run are printed as comment lines, with cpu_total_s and measure_wall_s.
   2. model     model.link.budget(fig): the model's own best VREF code, sampling phase, tau and wt (as

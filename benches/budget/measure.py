@@ -386,18 +386,20 @@ def measure_all(c, log=print):
         "supply_step": {"up": sup["up"], "down": sup["down"], "dly": dly,
                         "strobe": sup["strobe"], "dq": sup["dq"]},
     }
-    # the pulse the model takes: with the samplers running (measure_pulse_running), at the codes and the
-    # instant the model chooses on the held pulse (model.link.choose_dfe; one pass, not iterated); the
-    # held pulse is kept beside it, and the supply step's DQ edges stay on held pulses at all three supplies
+    # the pulse with the samplers running (measure_pulse_running), at the codes and the instant the model
+    # chooses on the held pulse (model.link.choose_dfe), past its 6 ns record the held pulse's tail. It is a
+    # figure of that instant: the latches' kick sits at the clock's crossings, so read at another phase it
+    # misplaces them, and the RTL's training against the byte model, which sweeps the phase, slipped a bit
+    # at ss on it (notes/model.md). The model's phase-free pulse stays the held one; pulse_run is for the
+    # eye at the lane's own instant (row model_agreement) until the model carries the phase.
     sys.path.insert(0, ROOT)
     import model.link as link
     _, ts, (tau, wt) = link.choose_dfe(fig)
     tr, pr, base_r = measure_pulse_running(c, dict(k, tau=tau, wt=wt), ts, aperture)
     log(f"# pulse with the samplers running (tau {tau}, wt {wt}, clk_e at {(ts - aperture) * 1e12:.0f} ps "
         f"after the launch): {time.time() - t0:.0f} s")
-    fig["pulse_held"] = fig["pulse"]
     y_run = np.where(tg <= tr[-1], np.interp(tg, tr, pr), yg)     # past the running record: the held tail
-    fig["pulse"] = {"t": [float(x) for x in tg], "y": [float(x) for x in y_run]}
-    fig["pulse_run"] = {"tau": int(tau), "wt": int(wt), "t_sample": float(ts), "base": base_r}
+    fig["pulse_run"] = {"t": [float(x) for x in tg], "y": [float(x) for x in y_run], "tau": int(tau),
+                        "wt": int(wt), "t_sample": float(ts), "base": base_r}
     fig["measure_s"] = time.time() - t0
     return fig

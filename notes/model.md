@@ -53,8 +53,8 @@ reconstruction gives the CI figures back: lane 149.5 mV, model 190.9 mV (CI: 191
 - Fix: benches/budget/measure.py measure_pulse_running: the lane's front deck with clk_e / clk_o running
   (ideal, 40 ps edges, clk_e's crossing at t_sample - aperture after the bit), the feedback on at the
   codes, the bit 5 ns into the run, less a run of zeros with the same clocks; 6 ns of record, the held
-  pulse's tail beyond. The budget takes it as fig["pulse"] at the codes and instant the model chooses on
-  the held pulse, and keeps the held one as pulse_held (pulse_run names the codes and instant).
+  pulse's tail beyond. First taken by the budget as fig["pulse"] (commit 3339082, data f218696); that
+  broke the training (attempt 4), and it is now the figure pulse_run.
 - Figures (scratch runs of that deck on the CI corners' headers at the lane's codes and instant, the
   whole 11 ns record; model.link.eye_for_bursts on the lane's bursts with the table's w and rho as now):
   252.9 / 167.4 / 287.3 mV against the lane's 260.5 / 149.5 / 310.8 mV: -2.9 / +12.0 / -7.6 % (tt / ss /
@@ -72,17 +72,27 @@ reconstruction gives the CI figures back: lane 149.5 mV, model 190.9 mV (CI: 191
 
 ## budget-time (pending row budget-time)
 CPU seconds of each ngspice run, now printed by the bench (`# cpu RUN: s`, `cpu_total_s`,
-`measure_wall_s`). Runs at tt on a machine at load 8..12 (8 cores), so a run's CPU varies by about +-20 %
-with the load alone:
+`measure_wall_s`):
 
-| run (tt)                                   | before: base_tt, 20:21 UTC | after: new_tt, 20:35 UTC |
-| lane_strobe (5 codes in 2 decks, +-5 % VDD)| 328 s                      | 349 s (windows cut, see below; reverted) |
-| lane_dfe_* (15 decks, the lane's)          | 368 s                      | 355 s |
-| lane_pulse (held; also at +-5 % VDD before)| 145 s (3 runs)             | 39 s (1 run) |
-| budget_pulse_edge (+-5 % VDD, edge only)   | -                          | 58 s (2 runs) |
-| budget_pulse_run_* (running pulse, new)    | -                          | 136 s (2 runs, 11 ns of record then; 6 ns now) |
-| lane_aperture / budget_deskew / noise / ops| 72 / 48 / 18 / 18 s        | 100 / 65 / 17 / 14 s |
-| total CPU / measure wall                   | 997 s / 553 s              | 1135 s / 606 s |
+| run                                        | tt before (base_tt, 20:21) | tt after (fin_tt, 21:02) | ss after (new_ss, 20:50) |
+| lane_strobe (5 codes in 2 decks, +-5 % VDD)| 328 s                      | 319 s                    | 402 s |
+| lane_dfe_* (15 decks, the lane's)          | 368 s                      | 310 s                    | 358 s |
+| lane_pulse (held; also at +-5 % VDD before)| 145 s (3 runs)             | 36 s (1 run)             | 46 s |
+| budget_pulse_edge (+-5 % VDD, edge only)   | -                          | 48 s (2 runs)            | 45 s |
+| budget_pulse_run_* (running pulse, new)    | -                          | 61 s (2 runs)            | 77 s |
+| lane_aperture / budget_deskew              | 72 / 48 s                  | 108 / 63 s               | 83 / 67 s |
+| total CPU (cpu_total_s)                    | 997 s                      | 969 s                    | 1129 s |
+| measure wall (measure_wall_s), 2 processes | 553 s (9.2 min)            | 513 s (8.6 min)          | 606 s (10.1 min) |
+
+All three runs: `signoff sim signoff/coir.toml budget --corner C --out build/signoff/NAME`, 2026-12-20, load
+about 10 on 8 cores. The same deck's CPU moved by up to 40 % between runs (lane_aperture 72 / 108 s at
+tt), so differences under about 20 % are the load's. Against the step-1 tt run (20:13), fin_tt printed
+the same figures to the last digit for everything that does not depend on the pulse's shape (strobe,
+deskew, spacing, supply step and its items, noise, jitter, trim), and figures.json differs only in
+pulse (now the running one), pulse_held (the old pulse, identical) and pulse_run; the pulse-dependent
+figures moved with the running pulse: eye_height_mv 269 -> 233.5, pd_eye_height_mv 294.1 -> 255.9,
+timing_margin_ui 0.146 -> 0.126, eye_width_ui 0.774 -> 0.730 (tt); at ss eye_height_mv 185.5 -> 154.5,
+timing_margin_ui 0.058 -> 0.011 (new_ss against the step-1 ss run).
 
 - Kept: the DQ path's pulses at VDD +-5 % run only to 2.5 ns past the launch (benches/budget/measure.py
   pulse_edge; the supply step reads the rising edge at half the peak, 1.1..1.2 ns after the launch): 16 ns
@@ -101,3 +111,71 @@ with the load alone:
   tt. In CI one bench reading the other's figures (or both reading one measuring bench) would remove that
   half; it is a change of the benches' wiring in signoff/coir.toml, for the lead.
 - The running pulse adds two front-deck runs (about 90 s at tt with the 6 ns record).
+
+### Attempt 4: the running pulse's cursors carried into the model, not its shape (kept: model/link.py)
+- Symptom of attempt 3 as first committed (f218696, the running pulse as fig["pulse"] in model/data): the
+  RTL's training against the byte model at ss (`python3 tb/train.py --corner ss`, 2026-12-20 21:1x)
+  ended with every bit slipped by one (slips -1 x 8, "96 bits lost at burst ends", failures 1); on the
+  held-pulse files (5b8b5ce, and main's c3c8f10) it passes (slips 0, failures 0).
+- Cause: the running pulse carries the latches' kick at the clock crossings of the instant it was taken
+  at (ripples of 10..50 mV about its peak at ss: 312 / 338 / 335 / 301 / 299 mV at 1100..1300 ps);
+  training sweeps the phase, and read at other phases the pulse misplaces them.
+- Fix: model/data back to the held-pulse files (99be62a); the budget keeps the running pulse as the
+  figure pulse_run (t, y, t_sample, tau, wt), and model.link.pulse() takes p(t) = p_held(t) + delta(t),
+  delta at the instant's cursors the running less the held pulse, linear between them (zero before k =
+  -2 and after k = 15). At the instant it was taken the cursors are the running ones; elsewhere the held
+  shape. tests/test_model.py: test_pulse_with_a_running_pulse_takes_its_cursors_at_its_instant.
+- Figures: training at ss on held + delta (from the budget run build/signoff/new_ss): slips 0, failures 0
+  (checks 5152). The model on the CI lane's bursts with pulse_run taken at the lane's instant: 253.9 /
+  168.5 / 290.2 mV against 260.5 / 149.5 / 310.8 mV: -2.5 / +12.7 / -6.6 % (tt / ss / ff); taken 72 ps
+  late at ss, +15.5 %.
+
+## Change proposed for benches/lane/lane.py (s2/train's file; not edited here)
+For the row model_agreement to see attempt 4, the lane's model figures need pulse_run: in main(), after
+the lane run and before model_agreement, and in lane_figures:
+
+    sys.path.insert(0, os.path.join(HERE, "..", "budget"))
+    import measure as M                      # benches/budget/measure.py
+    tr, pr, _ = M.measure_pulse_running(c, k, t_lane, aperture)     # the lane's codes and instant
+    fig["pulse_run"] = {"t": list(t), "y": list(np.where(t <= tr[-1], np.interp(t, tr, pr), p)),
+                        "t_sample": t_lane}
+
+Two front-deck transients of 11.5 ns (about 40 s of CPU each at ss). Expected on the CI run of ff12354
+(scratch): -2.5 / +12.7 / -6.6 % (tt / ss / ff).
+
+## Design-notes entries (for docs/design-notes.md)
+### model: the held pulse carries a first post-cursor 30 mV short of the running lane's
+- Symptom: CI run of ff12354: model_eye_height_mv 191.3 against eye_height_mv 149.5 at ss (28 %).
+- Cause: the pulse is taken with the samplers' clocks held (lane.front_text): 33 fF a side against 48 fF
+  running, no kick and no coupling of the feedback's port steps into (ap - an). Least squares over the
+  lane's own decisions give h1 = 189 mV at ss against the held pulse's 157 mV (tt 189 / 159, ff 179 /
+  151); the running pulse (scratch, the lane's codes and instant) 185 mV. The feedback as measured
+  (dfe bench, +-400 mV) is also stronger and slower than the lane's under data (c_j 39.7, 18.8, 10.0 mV
+  against w rho^j 50.0, 34.7, 24.1 mV at ss); that part is not mended (attempt 2).
+- Fix: benches/budget/measure.py measure_pulse_running (the budget's figure pulse_run), and
+  model.link.pulse() takes its cursors at its instant over the held pulse's shape; the lane to take it too
+  (proposed above). Scratch on the CI run: -2.5 / +12.7 / -6.6 % (tt / ss / ff).
+### budget: the strobe path's CPU is in its reads, not its windows
+- Symptom: budget 11..13 minutes a corner against 6 (pending budget-time).
+- Cause: per-run CPU (new comment lines of the bench): at tt 997 s, of which the strobe's seven reads
+  328 s, the dfe's 15 decks 368 s, three held pulses 145 s. Tighter windows cut the strobe's points 15 %
+  and no CPU; a 60 ps step limit cut 9 % of CPU and moved the delays by 2 ps.
+- Fix: the supply step's pulses cut to their edge (-40 s at tt, figures identical); the rest is the
+  lane's measurements made twice in CI (see budget-time above).
+
+## Review lines (finding, test, result, run)
+- model_agreement: the model's pulse is the held one | model on the CI lane's bursts with pulse_run
+  (scratch of the budget's measure_pulse_running deck on the CI corners, model.link.pulse) | -2.5 /
+  +12.7 / -6.6 % (was +6.0 / +28.0 / -3.5) | scratch runs 2026-12-20 20:15..20:25 UTC on /tmp/ci.sd7U
+- training on the running pulse as fig["pulse"] | python3 tb/train.py --corner ss | slips -1 x 8, failed;
+  on held + delta slips 0, passed | 2026-12-20 21:1x UTC
+- budget-time | per-run CPU printed by the budget | tt 997 s before (base_tt, 20:21), 1135 s after
+  (new_tt, 20:35, an earlier variant with 11 ns of running record), ss 1129 s (new_ss, 20:50) | not met
+
+## Pending rows proposed
+- model_agreement: "the lane's figures carry no pulse_run yet (lane.measure_pulse, held): -2.5 / +12.7 /
+  -6.6 % expected with it (benches/budget/measure.py measure_pulse_running, model.link.pulse; scratch on
+  the CI run of ff12354); the lane to take it (s2/train)"; the feedback under data (attempt 2) stays open.
+- budget-time: "about 1000..1130 s of CPU a corner (two processes: 9..10 minutes at load 10), half of it
+  the lane's own measurements made again; the strobe's reads and the dfe's 15 decks are the rest".
+- model-data: see the top of this file.
