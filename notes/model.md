@@ -8,8 +8,15 @@
   Those runs printed: tau/wt 0/5, 3/7, 0/3; eye_height_mv 269 / 185.5 / 308.7; timing_margin_ui 0.146 /
   0.058 / 0.190 (tt / ss / ff). The dfe bench decided other than driven at tau 4 wt 7 (tt) and tau 4 wt 6,
   wt 7 (ss): their "ok" is false in the files. The ss strobe run lost dqs_delay 127 (7 edges of 11), as in CI.
-- Proposed pending row: remove model-data (or: "model/data from the budget runs of 2026-12-20 20:13..20:15 on
-  the third-pass dfe, with the held pulse; to be taken again once the budget's running pulse is merged").
+- Then (f218696) taken again with the running pulse as the model's pulse, which broke the training at
+  ss (attempt 4), and reverted (99be62a, the files of 5b8b5ce).
+- Last: taken from `signoff sim signoff/coir.toml budget --corner C --out build/signoff/last_C` on
+  3a32f74 (the held pulse as "pulse", the running one as "pulse_run"; every other figure identical to
+  5b8b5ce's runs): tt 21:32, ss 21:41, ff 21:50 UTC. `python3 tb/train.py --corner C` on them: failures
+  0, slips 0 at tt, ss and ff. Budget figures: eye_height_mv 234 / 162 / 294, timing_margin_ui 0.150 /
+  0.034 / 0.193, eye_width_ui 0.778 / 0.698 / 0.774 (were 269 / 185.5 / 308.7, 0.146 / 0.058 / 0.190,
+  0.774 / 0.749 / 0.768); cpu_total_s 1029 / 1017 / 1041, measure_wall_s 552 / 539 / 544.
+- Proposed pending row: remove model-data.
 
 ## model_agreement at ss (row model_agreement, 20 %): three attempts, the third in reach
 
@@ -89,10 +96,11 @@ about 10 on 8 cores. The same deck's CPU moved by up to 40 % between runs (lane_
 tt), so differences under about 20 % are the load's. Against the step-1 tt run (20:13), fin_tt printed
 the same figures to the last digit for everything that does not depend on the pulse's shape (strobe,
 deskew, spacing, supply step and its items, noise, jitter, trim), and figures.json differs only in
-pulse (now the running one), pulse_held (the old pulse, identical) and pulse_run; the pulse-dependent
-figures moved with the running pulse: eye_height_mv 269 -> 233.5, pd_eye_height_mv 294.1 -> 255.9,
-timing_margin_ui 0.146 -> 0.126, eye_width_ui 0.774 -> 0.730 (tt); at ss eye_height_mv 185.5 -> 154.5,
-timing_margin_ui 0.058 -> 0.011 (new_ss against the step-1 ss run).
+pulse (then the running one, whole), pulse_held (the old pulse, identical) and pulse_run; the
+pulse-dependent figures moved with it: eye_height_mv 269 -> 233.5, timing_margin_ui 0.146 -> 0.126 (tt);
+at ss eye_height_mv 185.5 -> 154.5, timing_margin_ui 0.058 -> 0.011 (new_ss). Those runs took the running
+pulse whole as the model's pulse (commit 3339082); the final code (3a32f74) runs the same decks, so the
+CPU figures hold, and takes it as pulse_run (runs last_tt / last_ss / last_ff, below).
 
 - Kept: the DQ path's pulses at VDD +-5 % run only to 2.5 ns past the launch (benches/budget/measure.py
   pulse_edge; the supply step reads the rising edge at half the peak, 1.1..1.2 ns after the launch): 16 ns
