@@ -22,6 +22,8 @@
 .option reltol=1e-4
 * no listing of the initial transient solution
 .option noinit
+* straight to gmin stepping for each code's operating point (the direct Newton iteration fails at every code)
+.option noopiter
 
 **** Parameters
 * code bits, set by the loop below; vh is the 50% level, v2/v8 the 20%/80% levels
@@ -29,6 +31,7 @@
 .csparam vh={vdd/2}
 .csparam v2={0.2*vdd}
 .csparam v8={0.8*vdd}
+.csparam vv={vdd}
 
 **** Force
 Vdd vdd 0 {vdd}
@@ -70,14 +73,17 @@ while i < 64
   let b2 = floor(i/4) - 2*floor(i/8)
   let b1 = floor(i/2) - 2*floor(i/4)
   let b0 = i - 2*floor(i/2)
-  alterparam c5 = $&b5
-  alterparam c4 = $&b4
-  alterparam c3 = $&b3
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
-  reset
-  tran 5p 7n
+  * the code set on the sources themselves: no reset, so the deck is not parsed again for each code
+  * (0.5 s of CPU a code at tt)
+  alter V5 dc = b5*vv
+  alter V4 dc = b4*vv
+  alter V3 dc = b3*vv
+  alter V2 dc = b2*vv
+  alter V1 dc = b1*vv
+  alter V0 dc = b0*vv
+  * 6.5 ns: the last measure is clk_e's 4th falling edge at 20 %, about 5.95 ns at ss for code 63 (clk_in's
+  * 4th fall at 4.9 ns, about 1.0 ns of delay); the steps up to it are the same as a longer run's
+  tran 5p 6.5n
   meas tran tir when v(clk_in)=$&vh rise=4 > /dev/null
   meas tran tif when v(clk_in)=$&vh fall=4 > /dev/null
   meas tran ter when v(clk_e)=$&vh rise=4 > /dev/null
