@@ -69,6 +69,13 @@ DRIFT = 40e-12          # s, each way: 80 ps over -40..105 C from 25 C codes
 BUDGET = 20e-12         # s, the timing budget's item for a 5% supply step (architecture.md)
 DSK = 32                # deskew code: the middle, as the lane holds it for the byte's centring
 CODES = (0, 64, 127)    # dqs_delay codes of the nominal run
+# the reads of a strobe run: gate_en and rst 1.6 ns before t0 (make_schedule's first draw is 1.59 ns), 6 ns
+# from one read's end to the next t0. The gate closes 2 ns after a read's end and the next code comes 1.4 ns
+# later, 1 ns before gate_en (the last strobe edge long through dqs_delay); rst stays high 1.9 ns (the lane's
+# schedules go down to 0.6 ns). make_schedule's own leads (0.3..9.9 ns, the gate's early opening) and 12 ns
+# gaps cost 12 ns more of the three-code run, and nothing read here depends on how early the gate opens.
+GATE_LEAD = 1.6e-9
+GAP_NS = 6
 STEP_CODE = 64          # dqs_delay code of the supply runs
 # COIR_STROBE_SUPPLY=0 leaves the four supply runs out (for hand-run drift sweeps with --at temp=...; the
 # sign-off's run always makes them)
@@ -129,7 +136,9 @@ xdes de do ck_e ck_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vdd_dq 0 deser2to8
 def strobe_run(c, name, codes, ks):
     """One transient: a BL16 read for each dqs_delay code; returns the delay (DRAM edge to clk_e rising at
     the dfe) for each code, or None for a code whose read lost or added an edge."""
-    sched = st.make_schedule([0] * len(codes), [12], t_first=4e-9)
+    sched = st.make_schedule([0] * len(codes), [GAP_NS], t_first=4e-9)
+    for b in sched.bursts:
+        b.t_gate = b.t0 - GATE_LEAD
     src = st.sources(sched, c.vdd * ks, "s")
     keep = "\n".join(l for l in src.splitlines() if not l.startswith(("Vs_dq ", "Vs_dqen ")))
     bits = [st.Pwl() for _ in range(7)]
@@ -289,6 +298,8 @@ def main():
     except SimError as e:
         print(f"strobe: a simulation did not run: {e}", file=sys.stderr, flush=True)
         return 1
+    print("# ngspice CPU s: " + ", ".join(f"{k} {v:.0f}" for k, v in sorted(c.cpu.items()))
+          + f"; total {sum(c.cpu.values()):.0f}", flush=True)
 
     lost = sum(1 for d in list(s0.values()) + list(sp.values()) + list(sm.values()) if d is None)
     out("strobe_edges_lost", lost, "{:d}")
