@@ -152,9 +152,12 @@ foreach ld 9.9n 5n 0.3n
     let i = i + 1
   end
   alter @vnc[pwl] = pn
-  * 5 ps largest step: with 10 ps a scratch copy of this deck stopped at a strobe breakpoint (timestep too
-  * small) once dqs_delay loaded the gate
-  tran 2p $&tstop 0 5p
+  * 10 ps largest step: the edges take shorter steps from the truncation error anyway, so the bound acts on the
+  * flat stretches between them; 5 ps cost 1.5 times the CPU for figures within 0.7 ps at tt
+  * (docs/design-notes.md, "dqsgate bench: a 5 ps largest step where 10 ps fits the edges"). The first-cut gate
+  * stopped at a strobe breakpoint with 10 ps and dqs_delay as its load (timestep too small); this gate ran at
+  * tt, ss and ff
+  tran 2p $&tstop 0 10p
   * rising edges of the gated strobe, inside and outside each burst's window (r1 - 0.3 ns .. tend)
   let s = v(gated) gt vmid
   let n = length(s)
