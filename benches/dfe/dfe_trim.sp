@@ -5,7 +5,7 @@
 * (the resistors set to 1 ohm), since they characterise the latch itself.
 * v_F = v(x1.vfp) - v(x1.vfn). Clocks are ideal 800 MHz pulses with 40 ps edges; the edge of a pulse
 * that starts at td is taken at td + 20 ps. Codes are voltage sources; each run starts from the deck's
-* codes (fb_en = 1, tau = 3, wt = 4, trims 0), the state in which the trim search was taken in dfe_fb.sp.
+* codes (fb_en = 1, tau = 3, wt = 4, trims 0), the state in which the one-deck bench took the trim search.
 * Prints (figures, one a line):
 *   trim_lsb_mv      largest threshold step at 0 -> 1 and at the major carry 15 -> 16, sign 0 on the
 *                    clk_e latch and sign 1 on the clk_o latch (bisection on the decisions)
@@ -19,6 +19,7 @@
 *                    less its threshold with fb_en = 0, at trim code 0 and 16 (sign 0)
 *   trim_cm_err_mv   _c16 less _c0: what the legs' common mode does to the trim's own step (L6)
 * Run: make trim (CORNER=tt|ss|ff) in this folder, or signoff sim signoff/coir.toml dfetrim --corner tt
+
 **** Include
 * (signoff supplies the kit's models, the corner, .param vdd and cells/dfe.sp)
 
