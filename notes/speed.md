@@ -41,7 +41,8 @@ minutes are given as measured.
   (`signoff sim signoff/coir.toml dqsgate --corner tt`, 19:56 and 20:33). 20 ps (10 % less CPU again) moved
   them up to 1.4 ps (rx_to_dly 549.27): not taken. ff (`... dqsgate --corner ff`, 21:16): false_edges 0,
   edges_bl0 11, edges_bl1 19, closed_low 1, gate_delay_ps 75.29, rx_to_dly_ps 445.11, close_ps 256.29 (the
-  old deck's ff run was not repeated here). Left: starting each run's bursts at its own lead (t0 = lead +
+  old deck's ff run was not repeated here); ss (21:44): false_edges 0, edges_bl0 11, edges_bl1 19,
+  closed_low 1, gate_delay_ps 125.45, rx_to_dly_ps 714.76, close_ps 479.56. Left: starting each run's bursts at its own lead (t0 = lead +
   2.1 ns) would save 14 % more, but shortens the closed-gate stretches with noise that false_edges also
   counts; not done.
 
@@ -63,7 +64,8 @@ minutes are given as measured.
 - Run: `signoff sim signoff/coir.toml dfe --corner tt` and `... dfetrim --corner tt`, 20:39 and 20:52: every
   figure equal to the old deck's to the last printed digit (20:05 run); dfe 97 CPU s, dfetrim 233 s, against
   345 s for the old bench (different loads). Faults still caught: r2 at ss (step1_mv_w1 -25.72, row
-  review_r2_step_after_1 missed), r7 at ff (below).
+  review_r2_step_after_1 missed), r7 at ff (below). dfetrim at ss (21:44): trim_lsb_mv 2.5195, trim_range_mv
+  57.408, aperture_ps 135.31, trim_cm_err_mv 1.9375; rows dfe_trim_range and dfe_trim_step met (164 CPU s).
 
 ### deskew bench: a parse a code and half a nanosecond past the last edge
 - Symptom: 64 runs of 7 ns, each after `alterparam` and `reset`.
