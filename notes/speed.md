@@ -109,7 +109,12 @@ minutes are given as measured.
   the DQ path's, aperture and pulse figures equal. CPU 924 / 986 s (15.4 / 16.4 min, two processes, wall
   8.3 / 9.0 min) under different loads; the new run's own split: strobe_nom 389 s, strobe_up 159,
   strobe_dn 172, lane_aperture 103, lane_pulse 45, dq 37..44 each. The gain is about 6 % of the bench: its
-  cost is the strobe path with its real loads (dfe, deser2to8, deskew: about 5 s a nanosecond).
+  cost is the strobe path with its real loads (dfe, deser2to8, deskew: about 5 s a nanosecond). ss (old
+  bench on a scratch copy, 21:52, new 21:33): both lose the same edges at dqs_delay 127 (7 clk_e of 11,
+  reach_ok 0, as in CI), strobe_delay_mid_ps 2338 / 2337, strobe_step_up_ps -152.8 / -152.0,
+  strobe_step_down_ps 192.9 / 193.7, supply_step_up_ps -143.9 / -143.1, supply_step_down_ps 179.8 / 180.6,
+  the DQ path's figures equal; strobe_nom 5868 / 5251 points; CPU 877 / 907 s beside different runs (a
+  single run's CPU is not a measure of a 6 % change on this machine).
 
 ## Review lines (docs/review.md)
 
