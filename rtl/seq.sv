@@ -2,7 +2,11 @@
 // seq: the byte's training sequencer and the owner of every code (architecture.md, "Logic"; design-review.md
 // R6, R7, R10, L3). Training runs in R6's order; each step has a time-out (regs, in wclk) and error codes:
 //
-//   step 1 OFFSET   cal = 1, fb_en = 0 (R7): both amplifier inputs on VREF, so each latch decides the sign of
+//   step 1 OFFSET   cal = 1, fb_en = 1, wt = 0 on every bit (R7: no flying capacitor selected, every dump path
+//                   open; L6: the port left to fb_en, so that a dfe whose port follows fb_en alone holds its legs
+//                   at their running common mode while the latches decide; cells/dfe.sp as it stands ties the
+//                   port to vss for wt = 0, as for fb_en = 0; the wt codes come back at the step's end): both
+//                   amplifier inputs on VREF, so each latch decides the sign of
 //                   its own offset less its trim. Each sampler's trim (signed -31..+31, sent sign-magnitude,
 //                   bit 5 = 1 raising the threshold) is found by successive approximation, 16, 8, 4, 2, 1,
 //                   toward as many 1s as 0s in a calibration burst (the clk_e latch owns the even places of
@@ -243,8 +247,8 @@ module seq (
 
                 // ---- step 1: offset calibration ----
                 S_OFS_INIT: begin
-                    cal <= 1'b1; fb_en <= 1'b0;
-                    for (int i = 0; i < 8; i++) begin te[i] <= '0; to_[i] <= '0; end
+                    cal <= 1'b1; fb_en <= 1'b1;
+                    for (int i = 0; i < 8; i++) begin te[i] <= '0; to_[i] <= '0; wtr[i] <= '0; end
                     sa_step <= 5'd16;
                     req_kind <= 2'd2; req_bl <= cal_bl;
                     ret <= S_OFS_UPD; s <= S_REQ;
@@ -281,6 +285,7 @@ module seq (
                         end
                     end
                     cal <= 1'b0; fb_en <= 1'b1;
+                    for (int i = 0; i < 8; i++) wtr[i] <= wt_def;
                 end
 
                 // ---- step 2: coarse strobe centring, then VREF ----
@@ -574,8 +579,10 @@ module seq (
                     endcase
                 end
                 S_FAIL: if (!bbusy) begin
-                    // once no burst is in flight: codes stay as they are; cal off, feedback on
+                    // once no burst is in flight: codes stay as they are; cal off, feedback on (a failed or
+                    // timed-out offset step gives the wt codes back, as its end does)
                     cal <= 1'b0; fb_en <= 1'b1;
+                    if (step == 4'd1) for (int i = 0; i < 8; i++) wtr[i] <= wt_def;
                     step_done <= 1'b1;
                     step <= 4'd0;
                     s <= S_IDLE;

@@ -354,8 +354,21 @@ async def train(dut):
     per = (dsk[-1] - dsk[0]) / 63.0
     half = max(4, min(32, int(0.5 * 625e-12 / per)))
     await env.write(0x18, 26 | (3 << 8) | (4 << 12) | (half << 16) | (1 << 24))
+    cal_codes, after = [], []                # the offset step's bursts: fb_en, wt (R7, L6); the next step's wt
+
+    def rec_cal(info, words):
+        if info["codes"]["cal"]:
+            cal_codes.append((info["codes"]["fb_en"], info["codes"]["wt"]))
+        elif info["step"] == 2:
+            after.append(info["codes"]["wt"])
+        return words
+    env.hooks = [rec_cal]
     await env.write(0x00, 0x03)
     err = await env.wait_trained()
+    env.hooks = []
+    env.t.check(len(cal_codes) > 0 and all(fb == 1 and not any(w) for fb, w in cal_codes),
+                f"offset step with fb_en = 1, wt = 0 on every bit: {len(cal_codes)} bursts")
+    env.t.check(len(after) > 0 and after[0] == [4] * 8, f"wt_def (4) back after the offset step: {after[:1]}")
     rows = print_trace(env, dut._log)
     tos = [await env.read(0x20 + 4 * k) for k in range(7)]
     dut._log.info("time-outs (wclk) %s; error %d; skews %s ps", tos, err,
