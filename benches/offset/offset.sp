@@ -2,10 +2,15 @@
 * DUT: rx_bias, rx_amp (cal = 1: both inputs at VREF) and the dfe, wired as in cells/dq_bit.sp (16 fF of
 * wire a side between amplifier and samplers). Nothing ideal sits between the amplifier and the latches:
 * the offset is read through the trim step. The clocks run without a break, as in a burst (clk_e rises at
-* 0.3 ns + 1.25 ns k, clk_o 0.625 ns later); a latch's decision is read 450 ps after its edge from its
-* outputs o1, o2 (o1 below o2: decided 1). The transient stops there (ngspice stop / resume), the search
-* takes the decision, and that latch's next code is set by alter: 800 ps before its next edge, its trim
-* lines settle in about 450 ps at tt and 550 ps at ss (scratch, 2026-12-20), while its x nodes precharge.
+* 0.3 ns + 1.25 ns k, clk_o 0.625 ns later); a latch's decision is read 610 ps after its edge (15 ps
+* before its clock falls) from its outputs o1, o2 (o1 below o2: decided 1). The transient stops there
+* (ngspice stop / resume), the search takes the decision, and that latch's next code is set by alter,
+* 640 ps before its next edge: its trim lines start to move about 230 ps later (330 at ss) and are
+* settled (1 mV) some 430 ps after the alter at tt, 530 at ss (scratch, 2026-12-20), while its own x
+* nodes precharge and after the other latch's aperture (102 / 135 / 79 ps), so a code change disturbs
+* neither latch's next decision. Read at 450 ps, the alter moved the lines inside the other latch's
+* aperture. Time step at most 10 ps: with 20 ps the balances moved by up to 3 codes (held codes and parts
+* 2, 3, scratch, tt samples 1 and 2), with 5 ps every figure was as with 10 ps (notes/offset.md).
 * Codes are signed: s = +k is sign 1 and magnitude k (threshold up), s = -k sign 0; a latch decides 1 for
 * s below its balance point and 0 above. A search keeps lo (decides 1) and lo + 1 (decides 0).
 * Run (docs/interfaces.md, "Rules for parts not built yet", the offset bench; second review case 5;
@@ -164,9 +169,11 @@ let p5 = 0
 let done = 0
 let fl = 0
 * ---------------------------------------------------------------- the continuous transients
-* rep cycles a bisection step in part 1 (the step's code decided rep times, the last one counted); kp
-* part 1's last cycle, kt the first cycle of part 5's tries (one cycle after kp to settle)
-let rep = 2
+* rep cycles a bisection step (the step's code decided rep times, the last one counted): 1, since a code
+* is settled at its latch's next edge and its lines move outside the other latch's aperture (rep = 2 gave
+* the same codes, scratch, tt samples 1, 2); kp part 1's last cycle, kt the first cycle of part 5's tries
+* (one cycle after kp for wt's switch)
+let rep = 1
 let kp = 6*rep - 1
 let kt = kp + 2
 * kind 1: part 1, then part 5, at 25 C and the corner's supply (tries from cycle 7, three cycles each:
@@ -198,7 +205,7 @@ foreach kk 1 2 3 4 5
     alter Vsup dc = $&vdn
   end
   if kind gt 1
-    let ncyc = 7
+    let ncyc = 1 + 6*rep
     let lk = cs - 4
     let hk = cs + 4
     let tc = cs
@@ -228,9 +235,9 @@ foreach kk 1 2 3 4 5
     delete all
     let k = 0
     while k lt ncyc
-      let ts = 0.77e-9 + 1.25e-9*k
+      let ts = 0.91e-9 + 1.25e-9*k
       stop when time = $&ts
-      let ts = 1.395e-9 + 1.25e-9*k
+      let ts = 1.535e-9 + 1.25e-9*k
       stop when time = $&ts
       let r = k - kt - 3*floor((k - kt)/3)
       if (kind eq 1)*(k ge kt)*(r eq 2)
@@ -239,31 +246,32 @@ foreach kk 1 2 3 4 5
       end
       let k = k + 1
     end
-    let tend = 1.4e-9 + 1.25e-9*(ncyc - 1)
+    let tend = 1.54e-9 + 1.25e-9*(ncyc - 1)
     let ntry = 0
     let done = 0
     let tlast = 0
-    tran 20p $&tend
+    tran 10p $&tend
     set tp = $curplot
     while done lt 1
       setplot $tp
       let n = length(time)
       let tn = time[n-1]
-      let a1 = v(xd.xle.o1)[n-1]
-      let a2 = v(xd.xle.o2)[n-1]
-      let b1 = v(xd.xlo.o1)[n-1]
-      let b2 = v(xd.xlo.o2)[n-1]
-      let c1 = v(xd.vfp)[n-1]
-      let c2 = v(xd.vfn)[n-1]
+      let ea = v(xd.xle.o1)[n-1] lt v(xd.xle.o2)[n-1]
+      let ob = v(xd.xlo.o1)[n-1] lt v(xd.xlo.o2)[n-1]
+      let vfd = 1e3*(v(xd.vfp)[n-1] - v(xd.vfn)[n-1])
+      let vfc = 1e3*(v(xd.vfp)[n-1] + v(xd.vfn)[n-1])/2
       set s_tn = "$&tn"
-      set s_a = "$&a1 $&a2"
-      set s_b = "$&b1 $&b2"
-      set s_c = "$&c1 $&c2"
+      set s_ea = "$&ea"
+      set s_ob = "$&ob"
+      set s_vd = "$&vfd"
+      set s_vc = "$&vfc"
       setplot const
+      * (one value a string: a list such as "1.2 -4e-05" would be read as a difference)
       let tn = $s_tn
-      compose ya values $s_a
-      compose yb values $s_b
-      compose yc values $s_c
+      let d_e = $s_ea
+      let d_o = $s_ob
+      let vfd = $s_vd
+      let vfc = $s_vc
       * a transient that ran to its end without the search ending: flagged
       if tn ge tend - 1e-12
         let fl = 1
@@ -271,24 +279,27 @@ foreach kk 1 2 3 4 5
       end
       let k = floor((tn - 0.3e-9)/1.25e-9 + 1e-3)
       let ph = tn - 0.3e-9 - 1.25e-9*k
-      let ev = 1 + (ph gt 0.6e-9) + (ph gt 1.0e-9)
+      let ev = 1 + (ph gt 0.65e-9) + (ph gt 1.0e-9)
       * ev 1: clk_e read; 2: part-5 v_F; 3: clk_o read. lt the latch whose code is set, q the code
       let chg = 0
       let li = (ev eq 3)
-      let dd = (ya[0] lt ya[1])*(ev eq 1) + (yb[0] lt yb[1])*(ev eq 3)
+      let dd = d_e*(ev eq 1) + d_o*(ev eq 3)
       let rn = (k + 1) - kt - 3*floor((k + 1 - kt)/3)
       let pend = (done lt 1)
       if (ev eq 2)*pend
-        let vfr = 1e3*(yc[0] - yc[1])
-        let legs_cm_mv = 1e3*(yc[0] + yc[1])/2
+        let vfr = vfd
+        let legs_cm_mv = vfc
       end
       * -- bisection (part 1: cycles 0..5; parts 2, 3: cycles 1..6), the latch read here
-      let bis = (ev ne 2)*pend*(((kind eq 1)*(k le kp)*((k - rep*floor(k/rep)) eq (rep - 1))) + ((kind gt 1)*(k ge 1)))
+      let cnt1 = (kind eq 1)*(k le kp)*(((k + 1) - rep*floor((k + 1)/rep)) eq 0)
+      let cnt2 = (kind gt 1)*(k ge 1)*((k - rep*floor(k/rep)) eq 0)
+      let jj = cnt1*((k + 1)/rep - 1) + cnt2*(k/rep - 1)
+      let bis = (ev ne 2)*pend*(cnt1 + cnt2)
       if bis gt 0
         if sd[li] lt 1
           let lk[li] = tc[li]*dd + lk[li]*(1 - dd)
           let hk[li] = tc[li]*(1 - dd) + hk[li]*dd
-          if (kind gt 1)*(k eq 3)
+          if (kind gt 1)*(jj eq 2)
             * a balance at an edge of the window (its outer code never tried): the window 8 codes out
             let up = (lk[li] ge cs[li] + 3)
             let dw = (hk[li] le cs[li] - 3)
@@ -296,10 +307,10 @@ foreach kk 1 2 3 4 5
             let lk[li] = lk[li]*(1 - dw) + (cs[li] - 11)*dw
             let sd[li] = ((up + dw) eq 0)
           end
-          if (kind gt 1)*(k eq 6)
+          if (kind gt 1)*(jj eq 5)
             let sd[li] = 1
           end
-          if (kind eq 1)*(k eq kp)
+          if (kind eq 1)*(jj eq 5)
             let sd[li] = 1
           end
           if sd[li] lt 1
@@ -454,7 +465,7 @@ while (i lt 8)*(done lt 1)
   end
   let g = vv*(t0 gt 0)
   alter Ve5 dc = $&g
-  tran 20p 0.78n
+  tran 10p 0.78n
   meas tran ea1 find v(xd.xle.o1) at=0.77n > /dev/null
   meas tran ea2 find v(xd.xle.o2) at=0.77n > /dev/null
   set ya = "$&ea1"
