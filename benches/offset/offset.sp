@@ -249,7 +249,9 @@ foreach kk 1 2 3 4 5
       end
       let k = k + 1
     end
-    let tend = 1.54e-9 + 1.25e-9*(ncyc - 1)
+    * the transient ends 60 ps after its last stop: with 5 ps between them, the last clk_o read was not
+    * met in 3 of the first 11 ss samples (part 5's eighth try: the transient ran out, 99)
+    let tend = 1.595e-9 + 1.25e-9*(ncyc - 1)
     let ntry = 0
     let done = 0
     let tlast = 0
