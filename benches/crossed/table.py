@@ -47,8 +47,8 @@ CHECKS = [
     ("dfe", "fboff_step_mv", -1, 1, "fb_en = 0: network at rest (R7)", ROW + "review_r7_fboff"),
     ("dfe", "wt0_step_mv", -1, 1, "wt = 0: network at rest (R7)", ROW + "review_r7_wt0"),
     ("dfe", "t_decide_ps", None, 250, "decision within 250 ps of the clock for 20 mV", IF + " (de, do); signoff/pending dfe-contract"),
-    ("dfe", "trim_range_mv", 40, None, "trim range >= +-40 mV", IF + " (Codes); signoff/pending dfe-contract"),
-    ("dfe", "trim_lsb_mv", None, 3, "trim step <= 3 mV", IF + " (Codes); signoff/pending dfe-contract"),
+    ("dfetrim", "trim_range_mv", 40, None, "trim range >= +-40 mV", IF + " (Codes); signoff/pending dfe-contract"),
+    ("dfetrim", "trim_lsb_mv", None, 3, "trim step <= 3 mV", IF + " (Codes); signoff/pending dfe-contract"),
     ("dqsrx", "spacing_err_ps", None, 10, "clk_e-to-clk_o spacing error (R5)", ROW + "review_r5_spacing"),
     ("dqsrx", "idle_low", 1, None, "an undriven strobe reads low with ofs_en = 1", AR + " (dqs_rx, R5)"),
     ("dqsrx", "ofs_mv", 20, 40, "offset toward low with ofs_en = 1", AR + " (dqs_rx: 20..40 mV)"),
@@ -82,8 +82,8 @@ PAIRED = [
     ("deser", "words_ok = words_sent: every word right", lambda f: (f["words_ok"], f["words_ok"] == f["words_sent"]),
      "benches/deser2to8/deser.sp (R3)"),
 ]
-BENCH_ORDER = ["pad", "vref", "bias", "amp", "dfe", "dqsrx", "dqsgate", "dqsdelay", "clkdiv", "deser", "deskew"]
-BENCH_CELL = {"pad": "pad_rx", "vref": "vref_ladder", "bias": "rx_bias", "amp": "rx_amp", "dfe": "dfe",
+BENCH_ORDER = ["pad", "vref", "bias", "amp", "dfe", "dfetrim", "dqsrx", "dqsgate", "dqsdelay", "clkdiv", "deser", "deskew"]
+BENCH_CELL = {"pad": "pad_rx", "vref": "vref_ladder", "bias": "rx_bias", "amp": "rx_amp", "dfe": "dfe", "dfetrim": "dfe",
               "dqsrx": "dqs_rx", "dqsgate": "dqs_gate", "dqsdelay": "dqs_delay", "clkdiv": "clk_div",
               "deser": "deser2to8", "deskew": "deskew"}
 
@@ -192,7 +192,7 @@ def main():
     w("the vref bench does not read; cells/vref_ladder.sp was as committed in 2007071. Later logs name the files.")
     w("")
     w("docs/plots/crossed_vref_kick.png (docs/plots/plot_crossed_kick.py, from the same logs) shows the VREF kick")
-    w("before and after the vref_ladder mend; docs/design-notes.md ("part: the crossed corners") has each failure with its cause and fix.")
+    w("before and after the vref_ladder mend; docs/design-notes.md (\"part: the crossed corners\") has each failure with its cause and fix.")
     w("")
     # summary
     w("## Summary")
