@@ -76,6 +76,20 @@ place. Runs named here were made in this worktree on 2026-12-20; "scratch" runs 
 - Cause: `compose v values $s` with s = "1.2 -4.6e-05" reads one value, the difference of the two.
 - Fix: each value read back alone (the decision computed in the transient's plot as 0 or 1).
 
+### offset: a transient ended 5 ps after its last stop, which was then not met (bench, fixed after the runs)
+- Symptom: `signoff sim signoff/coir.toml offset --corner ss --samples 30 -j 2 --out build/ofs30_ss`
+  (commit 2579027, 21:38..22:06): res_cm_mv 99 and before_mv 99 + the bound in 15 of the first 26
+  samples (6, 8, 11, 13, 16..26); sample 8's log shows the stop at the eighth part-5 read (39.035 ns) never met, the transient running to its end
+  (39.04 ns) and the run's end flag set.
+- Cause: the deck ended each transient 5 ps after its last stop; at ss part 5 used all eight tries (at tt
+  it ended within fewer), and ngspice did not stop at a time 5 ps before the end.
+- Fix: each transient ends 60 ps after its last stop (commit 8843a67). Not rerun: the ss figures of
+  this deck are still to be made. The 11 unflagged ss samples of that run: residual_mv 7.56..22.7 mV, 9
+  over 12 (first preamble decision up to 22.7, 5 over; legs running up to 19.2, 6 over; 105 C up to
+  12.6, 1 over; -40 C and supply +60 mV under 12), before_mv 15.1..65.5 mV. The tt run is not touched
+  by the defect in its parts 1 and 5 (no before_mv at 99 but sample 25's, whose clk_e balance was out
+  of range); whether sample 25's 99 at 105 C and -60 mV came from it was not checked.
+
 ### offset: CPU a sample
 - Before (c3c8f10's deck, attempt 1): 75 s a sample at its 20 ps step (tt samples 1, 2: 149.5 s of user
   time, `signoff sim ... offset --corner tt --samples 2`, load 4..8 on 8 cores, 19:57); at a converged
@@ -148,7 +162,8 @@ attempt 3's candidate, not a recorded attempt: it has to be made in the cell and
 tt, ss and ff.
 
 ## Open (not done on this branch)
-- ss and ff were not run with this deck (tt only: 30 samples, and the scratch cell change at tt).
+- ss: the run of 2579027 is voided in 15 of 26 samples by the stop defect above; ss and ff are still to be
+  run with 8843a67 (the scratch cell change was run at tt only).
 - Part 5's test is still made with clk_e at +31 (its forced 0 before the clk_o test), whose code moves
   the clk_o latch's balance (attempt 2's item 3: 1..5 codes over clk_e's range, tt sample 2). A test with
   clk_e at its held code for that decision (it decides 0 there by itself, v_F being some +30 mV after the
