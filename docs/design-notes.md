@@ -924,3 +924,414 @@ runs' logs name their commit); each is in docs/crossed-corners.md with its run.
   the last one. `signoff sim signoff/coir.toml budget --corner ss` then ran: voltage_margin 173.5 mV,
   timing_margin 0.058 UI, eye_width 0.749 UI (2026-12-20).
 
+
+# Issue 7, second landing, 2026-12-20 (evening): training in the loop, L6's second attempt, CI's time
+
+Failures met by each part of this landing, written where each part was built (a helper session on its
+own branch, merged by the lead); the figures name their runs.
+
+## part: training in the loop: the lane on the RTL's trained codes (branch s2/train)
+
+## lane: on trained codes the transistors' eye is a third under the model's (model_agreement 55 / 83 / 55 %)
+- Symptom: the lane on RTL-trained codes: eye_height_mv 166.0 / 75.12 / 186.7 at tt / ss / ff against
+  model_eye_height_mv 257.8 / 137.7 / 288.7; eye_height_error_pct 55.25 / 83.36 / 54.63 (row
+  model_agreement, at most 20). On the script's codes the CI run of ff12354 had 6.0 / 28.0 / 3.5 %.
+- What was measured: a least-squares fit of the run's own amplifier output at the sampling instants
+  (ap - an, a base and six cursors over the 256 bits; /tmp script, not committed) against the model's
+  cursors at the same instant, tt: h0 384.5 / 395.4 mV, h1 185.1 / 161.4, h2 59.6 / 49.5, h3 31.1 / 22.5,
+  h4 24.3 / 14.7, h5 24.3 / 11.6 (lane / model); h1 +25 mV at ff, +30 mV at ss; the fit leaves 19.5 / 55 /
+  23 mV rms at tt / ss / ff. In the running lane the amplifier output carries about 25 mV more of the
+  previous bit, and 10 mV more of each of the next four, than the model's pulse. The training against the
+  model takes a weak DFE (tau 3, wt 2: w 44 mV at tt) that the model says suffices (267 mV), where the
+  script's choice took tau 1 wt 5 (83 mV), which covers the extra. With the run's figures' pulse given the
+  lane's fitted post-cursors (offline, indicative), the model's eye at the trained codes is 190 mV (14 %
+  over the lane's 166) and at the script's codes 273 mV (the CI lane: 260), and training against it takes
+  tau 3 wt 3, dly 28.
+- Cause: not established. Not the samplers' clock load (the first guess, front_text's docstring): the
+  front deck's pulse with the samplers' clocks running at the strobe's rate (fb_en 0, tt, two transients of
+  16 ns, 111 CPU s; /tmp script) has h0..h5 345.3 148.0 48.7 21.7 13.6 10.5 mV, no larger a tail than the
+  held clocks' 395.4 161.4 49.5 22.5 14.7 11.6. Left: terms that follow past decisions rather than past
+  bits, as the latches' kick into the amplifier output does (the folded eye shows the 0s lifted 15..22 mV
+  50 ps after the crossing, docs/design-notes.md), and the amplifier's non-linearity at full swing in runs.
+- Fix: none in these runs (a lane run costs an hour). Next: the model's pulse and a decision-following term
+  fitted from a running deck with the samplers deciding (the lane's pattern run with clocks), or the
+  model's figures taken from the lane's own recorded bursts; then a lane run at three corners.
+- Run: `COIR_LANE_JOBS=2 signoff sim signoff/coir.toml lane --corner tt|ss|ff`, 2026-12-20 20:00 UTC.
+
+## lane at ss: training samples 0.29 UI after the pulse's peak (eye 75 mV against 150 on the script's codes)
+- Symptom: at ss the trained codes (dly 12, dsk 14) put the sampling instant at 1353 ps after the launch
+  (the lane read 1339), the script's choice at 1174 (dly 0, dsk 5: the ends of both ranges); eye_height_mv
+  75.12 against the CI run's 149.5, eye_decision_mv 63.12 (row review_l2_eye_decision, at least 50: met).
+- Cause: at ss the strobe path at dly 0 and deskew 32 is 1971 ps, so the eye's early half lies beyond
+  the codes' reach: seq's coarse step found no slip-0 eye at deskew 32 and took the deskew base 8 (trace:
+  step 2 dsk 8, dly 8); the byte's passing run of dqs_delay then starts at code 0, cut by the range, and seq
+  takes the run's centre, later than the eye's. The model says 122 mV at that instant, 222 mV at the peak.
+- Fix: not here (rtl/seq.sv and the strobe path are not this branch's). The strobe path's reach at ss
+  (L3: dqs_delay's code 0 at ss) or a coarse step that, on a run cut by the code range, centres on the
+  eye's early edge plus half the eye found at the other corners. The ss eye still meets eye_height_slow.
+- Run: as above.
+
+## part: the offset bench in the calibration condition, L6 attempt 2 (branch s2/offset)
+
+## offset: L6's repair, attempt 2 of 3: the trim searched in seq's calibration condition, clocks running
+- Symptom (attempt 1's state, the first landing): row offset_residual missed, residual_mv 4.76..99 mV over
+  90 runs, 46 over 12 mV (CI run of ff12354); at tt 13 of 30 over 12 mV, 12 of them with the legs at their
+  running common mode (res_cm_mv up to 30.0 mV), 4 at -40 C (docs/design-notes.md, "offset: 13 of 30
+  samples over 12 mV at tt").
+- Cause, as read in the cell and measured in scratch runs (items 1..4):
+  1. the proposed condition fb_en = 1, wt = 0 does not reach the legs in this dfe: cells/dfe.sp decodes
+     en = fb_en and (wt != 0) (XW0, XW2), and en alone connects the port (XMenp/XMenn) or ties it to vss
+     (XMdp/XMdn). With wt = 0 the port is on vss exactly as with fb_en = 0, so the search still sees the
+     legs at 0. The condition is right for R7 (no flying capacitor is selected: wv = en and wt) but not
+     for L6 without a cell change (below, "Cell change").
+  2. attempt 1 searched each code in its own transient from the operating point: the clk_e latch's trial
+     decision was its first (the other latch precharged since t = 0), the clk_o latch's followed one
+     clk_e decision at a trial code. A running latch decides otherwise: tt sample 2, both codes static,
+     clocks running: clk_e at code 13 decided 0 at its first edge and 1 at the nine after (o at 12);
+     attempt 1's search held clk_e at 11, this bench's at 14.
+  3. the other latch's code moves a latch's threshold: tt sample 2, from the operating point, fb_en = 1,
+     wt = 0, the clk_o latch's balance after one clk_e decision with clk_e at -31 / 0 / 12 / +31 (deciding
+     1 / 1 / 0 / 0) is between codes 11-12 / 8-9 / 7-8 / 6-7: some 4 codes over clk_e's range, 1 code
+     for clk_e's own decision (0 to 12). Not separated further (the likeliest path: the clk_e latch's x
+     nodes, loaded on one side by its trim, precharge at the clk_o edge and kick the amplifier's outputs).
+     Attempt 1's part 5 made its test with clk_e at +31, forced, so its res_cm_mv carries this shift.
+  4. attempt 1's part 5 set the tried code 355..375 ps before the test edge (3.05..3.07 ns for 3.425 ns):
+     the trim's select lines need about 430 ps at tt and 530 ps at ss to settle (scratch, code 0 to 31,
+     line of bit 4 within 1 mV), so at ss the test decided on half-switched lines. Not rerun at ss; a
+     likely part of ss's 99 mV.
+- Fix made (benches/offset/offset.sp, rtl/seq.sv, tb/test_byte.py): the search runs in seq's calibration
+  condition (cal = 1, fb_en = 1, wt = 0, tau = 2) with the clocks running without a break, one transient a
+  condition (ngspice stop / resume at each decision; the next code set by alter 640 ps before that latch's
+  next edge, outside the other latch's aperture, so both latches decide every cycle as in a burst and
+  each is searched with the other near its own code); -40 C, 105 C and the supply steps searched the same
+  way after one cycle at the held code; part 5 inside part 1's transient after wt goes to 1, its five
+  forced decisions and test every three cycles, each bound taken with the v_F of its own try; part 4
+  (first preamble decision) still a transient a try from the operating point. seq's offset step sets
+  fb_en = 1 and wt = 0 on every bit and gives wt_def back at its end (and on a failure); the logic bench
+  checks both.
+- Figures: `signoff sim signoff/coir.toml offset --corner tt --samples 30 -j 2 --out build/ofs30_tt`
+  (commit 88463b6, 2026-12-20 20:32..21:04; plot benches/offset/offset-tt.png): row offset_residual missed,
+  residual_mv 6.67..99 mV, 20 of 30 over 12 mV (attempt 1 at tt: 13). By part, largest and samples over
+  12 mV: -40 C 11.9, 0 (attempt 1: 14.3, 4); 105 C 99, 3 (11.9, 0); supply +60 mV 9.52, 0 (14.3, 1);
+  -60 mV 99, 1 (11.9, 0); first preamble decision 35.7, 11 (14.3, 2); legs at running common mode 26.5,
+  11 (30.0, 12). Held codes clk_e -32..25, clk_o -24..26 (attempt 1: -23..24); sample 25's clk_e decided
+  0 at code -31 while running (its balance below the trim's range: 99 in its parts 3 and 105 C, before_mv
+  175 = 99 + 76). before_mv 9.52..76.2 mV in the other samples. legs_cm_mv 85.4..89.7 at the part-5 test.
+  What moved: -40 C and the supply steps stay under 12 mV (but sample 25's 99), with the code searched
+  as the latch runs; the
+  first preamble decision now carries the difference between a first decision and a running one, which
+  grows with the code (codes -24 / 25 / -32 give 26.2 / 21.4 / 35.7 mV; but codes 5 and 6 also gave
+  14.3 mV); res_cm_mv is still over 12 mV in 11 samples, with the legs at 0 while searching
+  (item 1) and the part-5 test made with clk_e at +31 (item 3).
+- Left: with this cell the condition leaves the legs at 0 while searching (item 1); the cell change below
+  was tried in scratch only, at tt: 30 samples, residual_mv 7.14..19.0 mV, 2 over 12 mV (105 C 19.0 in sample 25, legs running 15.5 in sample 14), first preamble decision at most 11.9, -40 C and supply steps at most 9.5; held codes clk_e -20..16, clk_o -14..18; legs 64..72 mV while searching ("Cell change" below).
+
+## offset: a 20 ps time step moved the balances by up to 3 codes
+- Symptom: the same deck and sample gave different held codes and residuals with `tran 20p` and `tran
+  10p`: tt sample 2, code_e 13 / 14, res_hot_mv 9.52 / 2.38, res_up_mv 7.14 / 2.38; sample 1 res_hot_mv
+  7.14 / 4.76 (scratch, 2026-12-20 20:20..20:28). With 5 ps every figure of both samples was as with 10
+  ps (res_cm_mv within 0.02 mV).
+- Cause: ngspice's largest step is the smaller of tstep and a fiftieth of the span, 20 ps in every
+  transient of attempt 1 (1.4 ns spans: 20 ps; 0.78 ns: 15.6 ps); a decision a code from its balance
+  turns on a few mV at the integrating nodes, which a 20 ps step does not resolve. With 50 ps code_e of
+  sample 2 was 17.
+- Fix: `tran 10p` in every transient of the bench. Attempt 1's figures were made at 20 ps.
+
+## offset: values read back as a list were subtracted (bench, fixed before the recorded runs)
+- Symptom: in the first scratch runs of the continuous deck, tt sample 1 held code_e = 19 (attempt 1: 3)
+  and res_preamble_mv 99.
+- Cause: `compose v values $s` with s = "1.2 -4.6e-05" reads one value, the difference of the two.
+- Fix: each value read back alone (the decision computed in the transient's plot as 0 or 1).
+
+## offset: a transient ended 5 ps after its last stop, which was then not met (bench, fixed after the runs)
+- Symptom: `signoff sim signoff/coir.toml offset --corner ss --samples 30 -j 2 --out build/ofs30_ss`
+  (commit 2579027, 21:38..22:06): res_cm_mv 99 and before_mv 99 + the bound in 15 of the first 26
+  samples (6, 8, 11, 13, 16..26); sample 8's log shows the stop at the eighth part-5 read (39.035 ns) never met, the transient running to its end
+  (39.04 ns) and the run's end flag set.
+- Cause: the deck ended each transient 5 ps after its last stop; at ss part 5 used all eight tries (at tt
+  it ended within fewer), and ngspice did not stop at a time 5 ps before the end.
+- Fix: each transient ends 60 ps after its last stop (commit 8843a67). Not rerun: the ss figures of
+  this deck are still to be made. The 11 unflagged ss samples of that run: residual_mv 7.56..22.7 mV, 9
+  over 12 (first preamble decision up to 22.7, 5 over; legs running up to 19.2, 6 over; 105 C up to
+  12.6, 1 over; -40 C and supply +60 mV under 12), before_mv 15.1..65.5 mV. The tt run is not touched
+  by the defect in its parts 1 and 5 (no before_mv at 99 but sample 25's, whose clk_e balance was out
+  of range); whether sample 25's 99 at 105 C and -60 mV came from it was not checked.
+
+## offset: CPU a sample
+- Before (c3c8f10's deck, attempt 1): 75 s a sample at its 20 ps step (tt samples 1, 2: 149.5 s of user
+  time, `signoff sim ... offset --corner tt --samples 2`, load 4..8 on 8 cores, 19:57); at a converged
+  10 ps step the same deck took 127 and 121 s (samples 1, 2, scratch, 21:35..21:39, load 6..9), and its
+  figures moved (sample 1: res_cold_mv 4.76 to 9.52; sample 2: code_e 11 to 10).
+- After (this deck, 10 ps): 89 and 99 s for samples 1 and 2 (scratch, 20:26..20:28, load 10..17; part 4
+  then still at 20 ps), 66..161 s, mean 104 s over the 30 scratch runs with the cell change (the same
+  deck and one print, two runs at a time, load 6..17). The signoff run of 30 samples took 32 minutes
+  with -j 2 (20:32..21:04).
+- So: about a quarter less than attempt 1's deck at the same, converged step, and about a third more than
+  attempt 1's figure at 20 ps; not the cut that CI's 90 minutes asks for. Where it goes: each transient
+  costs about 1.6 s of operating point and about 1 s of CPU a simulated ns at 20 ps steps (1.2..1.3 s at
+  10 ps). The stops save one operating point a bisection step (6 in part 1, 3..6 in each of parts 2 and
+  3) and one for each of part 5's tries; running clocks add the first cycle of parts 2 and 3, part 5's
+  lead-in cycle and its three-cycle tries. Not tried: part 5 with two-cycle tries (the forced history
+  changes), the supply steps inside the 25 C transient (a step while running, with the bias to settle),
+  fewer cycles a try in part 4 (from the operating point it is a single decision already).
+
+## part: the model's corner data, its agreement with the lane and the budget's cost (branch s2/model)
+
+## model_agreement: four attempts on the first landing's lane folders (model helper, branch s2/model)
+
+All offline on copies of the CI lane folders of commit ff12354 (/tmp/ci.sd7U/.../spec/lane/{tt,ss,ff}:
+lane_figures.json, command.log, lane_run*.raw, lane_pattern.raw, lane_dfe_*.raw), with scratch scripts
+(not committed) that rebuild the lane's schedule, read (ap - an) and (tp - tn) at each decision's clock
+crossing plus the aperture as lane.check does, and evaluate model.link on the lane's bursts. The
+reconstruction gives the CI figures back: lane 149.5 mV, model 190.9 mV (CI: 191.3) at ss.
+
+### Attempt 1: which cause carries the gap (diagnosis)
+- Symptom: model 191.3 mV against the lane's 149.5 mV at ss (28 %); 6.0 % tt, 3.5 % ff.
+- Test: swap one part of the model for the lane's own reading at the same instants (ss):
+  | amplifier output y     | feedback v_F             | eye (mV) |
+  | model (held pulse)     | model (w 50.0, rho 0.695)| 190.9    |
+  | lane's (ap - an)       | model                    | 183.6    |
+  | model                  | lane's (tp - tn)         | 203.7    |
+  | lane's                 | lane's                   | 149.5    |
+  Least squares over the lane's decisions (n >= 2 of each burst): the running amplifier's cursors are
+  h0..h3 = 362, 189, 64, 28 mV against the held pulse's 354, 157, 52, 23 mV (ss; tt 389/189 against
+  397/159, ff 446/179 against 438/151); the feedback at the aperture is c_j = 39.7, 18.8, 10.0, 6.3 mV
+  against the model's w rho^(j-1) = 50.0, 34.7, 24.1, 16.8. A linear model with both fitted sets gives
+  146.3 mV (lane 149.5). Neither cause alone carries the gap: the residual first post-cursor
+  h1 - 2 c1 is 109 mV in the lane against 54 mV in the model, half from each.
+- Cause: the pulse taken with the samplers' clocks held (h1 about 30 mV low at every corner) and the
+  feedback measured against +-400 mV inputs (the dfe bench in lane.measure_dfe) reads stronger and slower
+  than the running lane's.
+
+### Attempt 2: the feedback read running, at the aperture (not kept)
+- Fix tried: w and rho, or the steps c_j themselves, from a running front deck (DQ path, samplers clocked
+  at the lane's phase, feedback on at the lane's codes): one 1 among zeros less the zeros, (tp - tn) read
+  at the clock crossing plus the aperture.
+- Figures (ss, tau 5 wt 7): steps 50.6, 24.1, 19.0, 12.3, 8.4 mV: after an isolated 1 the feedback decays
+  as slowly as in the dfe bench, unlike the lane's PRBS fit. The model's eye on the lane's bursts with
+  these steps: 230.7 mV on the held pulse, 198.9 mV on the running pulse (+33 %); tt 286.4 (+9.9 %), ff
+  338.6 (+8.9 %). Worse at ss; not kept.
+- Open: under PRBS the lane's feedback decays faster (c2/c1 about 0.47 at ss) than after an isolated 1
+  (0.48, then 0.79, alternating between the two latches); cells/dfe.sp's header names the decisions' own
+  discharge into the legs (iir_err_mv 93 / 111 / 51). Modelling it needs a measurement under data.
+
+### Attempt 3: the pulse taken with the samplers running (kept, in the budget's measurement)
+- Fix: benches/budget/measure.py measure_pulse_running: the lane's front deck with clk_e / clk_o running
+  (ideal, 40 ps edges, clk_e's crossing at t_sample - aperture after the bit), the feedback on at the
+  codes, the bit 5 ns into the run, less a run of zeros with the same clocks; 6 ns of record, the held
+  pulse's tail beyond. First taken by the budget as fig["pulse"] (commit 3339082, data f218696); that
+  broke the training (attempt 4), and it is now the figure pulse_run.
+- Figures (scratch runs of that deck on the CI corners' headers at the lane's codes and instant, the
+  whole 11 ns record; model.link.eye_for_bursts on the lane's bursts with the table's w and rho as now):
+  252.9 / 167.4 / 287.3 mV against the lane's 260.5 / 149.5 / 310.8 mV: -2.9 / +12.0 / -7.6 % (tt / ss /
+  ff), inside the row's 20 % at all three (held: +6.0 / +28.0 / -3.5 %). Spliced at 6 ns as the budget
+  takes it: 255.8 / 168.1 / 290.7 mV.
+- Sensitivities, same scratch at ss: the pulse run with the feedback off 179.5 mV (+20.1 %; the steps on
+  the port couple back into (ap - an) through the input pair: h0 +19, h1 +18 mV); clk_e 72 ps later
+  152.1 mV; the bit 3 ns into the run (network still charging) h1 175 mV and 190.6 mV, 5 and 8 ns in
+  h1 185.3 / 185.7 mV. The pulse holds only taken at the lane's codes and instant, from the long-zero
+  state.
+- The row is the lane's: lane.model_agreement builds its figures from lane.measure_pulse (held), so it
+  moves only when the lane takes the running pulse (the change for benches/lane/lane.py is in the report).
+- A first scratch evaluator cut the running pulse to zero past its record, where model.link.p_at carries
+  the tail on as an exponential, and read 176.1 mV at ss; the figures above are the model's own.
+
+### Attempt 4: the running pulse's cursors carried into the model, not its shape (kept: model/link.py)
+- Symptom of attempt 3 as first committed (f218696, the running pulse as fig["pulse"] in model/data): the
+  RTL's training against the byte model at ss (`python3 tb/train.py --corner ss`, 2026-12-20 21:1x)
+  ended with every bit slipped by one (slips -1 x 8, "96 bits lost at burst ends", failures 1); on the
+  held-pulse files (5b8b5ce, and main's c3c8f10) it passes (slips 0, failures 0).
+- Cause: the running pulse carries the latches' kick at the clock crossings of the instant it was taken
+  at (ripples of 10..50 mV about its peak at ss: 312 / 338 / 335 / 301 / 299 mV at 1100..1300 ps);
+  training sweeps the phase, and read at other phases the pulse misplaces them.
+- Fix: model/data back to the held-pulse files (99be62a); the budget keeps the running pulse as the
+  figure pulse_run (t, y, t_sample, tau, wt), and model.link.pulse() takes p(t) = p_held(t) + delta(t),
+  delta at the instant's cursors the running less the held pulse, linear between them (zero before k =
+  -2 and after k = 15). At the instant it was taken the cursors are the running ones; elsewhere the held
+  shape. tests/test_model.py: test_pulse_with_a_running_pulse_takes_its_cursors_at_its_instant.
+- Figures: training at ss on held + delta (from the budget run build/signoff/new_ss): slips 0, failures 0
+  (checks 5152). The model on the CI lane's bursts with pulse_run taken at the lane's instant: 253.9 /
+  168.5 / 290.2 mV against 260.5 / 149.5 / 310.8 mV: -2.5 / +12.7 / -6.6 % (tt / ss / ff); taken 72 ps
+  late at ss, +15.5 %.
+
+## Change proposed for benches/lane/lane.py (s2/train's file; not edited here)
+For the row model_agreement to see attempt 4, the lane's model figures need pulse_run: in main(), after
+the lane run and before model_agreement, and in lane_figures:
+
+    sys.path.insert(0, os.path.join(HERE, "..", "budget"))
+    import measure as M                      # benches/budget/measure.py
+    tr, pr, _ = M.measure_pulse_running(c, k, t_lane, aperture)     # the lane's codes and instant
+    fig["pulse_run"] = {"t": list(t), "y": list(np.where(t <= tr[-1], np.interp(t, tr, pr), p)),
+                        "t_sample": t_lane}
+
+Two front-deck transients of 11.5 ns (about 40 s of CPU each at ss). Expected on the CI run of ff12354
+(scratch): -2.5 / +12.7 / -6.6 % (tt / ss / ff).
+
+## model: the held pulse carries a first post-cursor 30 mV short of the running lane's
+- Symptom: CI run of ff12354: model_eye_height_mv 191.3 against eye_height_mv 149.5 at ss (28 %).
+- Cause: the pulse is taken with the samplers' clocks held (lane.front_text): 33 fF a side against 48 fF
+  running, no kick and no coupling of the feedback's port steps into (ap - an). Least squares over the
+  lane's own decisions give h1 = 189 mV at ss against the held pulse's 157 mV (tt 189 / 159, ff 179 /
+  151); the running pulse (scratch, the lane's codes and instant) 185 mV. The feedback as measured
+  (dfe bench, +-400 mV) is also stronger and slower than the lane's under data (c_j 39.7, 18.8, 10.0 mV
+  against w rho^j 50.0, 34.7, 24.1 mV at ss); that part is not mended (attempt 2).
+- Fix: benches/budget/measure.py measure_pulse_running (the budget's figure pulse_run), and
+  model.link.pulse() takes its cursors at its instant over the held pulse's shape; the lane to take it too
+  (proposed above). Scratch on the CI run: -2.5 / +12.7 / -6.6 % (tt / ss / ff).
+## budget: the strobe path's CPU is in its reads, not its windows
+- Symptom: budget 11..13 minutes a corner against 6 (pending budget-time).
+- Cause: per-run CPU (new comment lines of the bench): at tt 997 s, of which the strobe's seven reads
+  328 s, the dfe's 15 decks 368 s, three held pulses 145 s. Tighter windows cut the strobe's points 15 %
+  and no CPU; a 60 ps step limit cut 9 % of CPU and moved the delays by 2 ps.
+- Fix: the supply step's pulses cut to their edge (-40 s at tt, figures identical); the rest is the
+  lane's measurements made twice in CI (see budget-time above).
+
+## part: CI's time: the block benches' CPU (branch s2/speed)
+
+## block benches: CPU for issue 7 (where it goes)
+- Symptom: the block benches cost (CI run of ff12354, minutes a corner under load) dqsgate 9..10, deser
+  9..11, strobe 7..9, dfe 5..6, deskew 4..5, and the faults group reruns dqsgate, deser and dfe (twice) at
+  every corner.
+- Cause: ngspice's own counts (`rusage everything` after each transient, scratch copies of the decks, tt):
+  the device evaluation of the PSP103 transistors takes 85..93 % of a transient (dqsgate 160 of 185 s,
+  deser's delay run 38.5 of 43.5 s, deskew 3.5 of 3.8 s a code); the matrix factor and solve take 2..7 %. So
+  the cost is time points x Newton iterations x transistors, and the sparse solver does not matter: KLU ran
+  the dqsgate run 3 % faster (176.6 against 185.0 s) and made deser's operating point 1700 iterations
+  instead of 480 (its transient the same). Every operating point of these benches falls back to dynamic
+  gmin stepping after 100 failed direct iterations (dfe: 330 of a short run's 718 iterations are the
+  operating point). A `reset` parses the deck again: 0.5 s of a deskew code's 4.8 s, 5 s of each of
+  deser's four runs.
+- Fix: per bench below; no cell, stimulus, tolerance or measure changed, so every figure keeps its meaning.
+- Run: scratch copies of the build/signoff decks under /tmp, `ngspice -b` with signoff's .spiceinit, 2026-12-20
+  20:05..20:50.
+
+## dqsgate bench: a 5 ps largest step where 10 ps fits the edges
+- Symptom: 16037 time points in each 67.75 ns run (4.2 ps on average): the 5 ps bound set every step, also
+  in the 26 ns a run with the gate closed and in the flat half of every strobe period.
+- Cause: the bound came from the first-cut gate's stop at a strobe breakpoint with 10 ps ("dqs_gate: scratch
+  bench stopped at a strobe breakpoint"); the edges themselves take shorter steps from the truncation error.
+- Fix: `tran 2p tstop 0 10p`: 9884 points a run (about 750 rejected and retaken shorter at the edges),
+  28 % fewer Newton iterations. No timestep-too-small at tt, ss (the case-1 fault's run) or ff.
+- Run (the old and new deck side by side, same load, tt): 554 against 372 CPU s (-33 %). Figures, old / new:
+  false_edges 0 / 0, edges_bl0 11 / 11, edges_bl1 19 / 19, closed_low 1 / 1, gate_dcd_ps -1.863 / -1.963,
+  gate_delay_ps 94.28 / 94.46, gate_delay_fall_ps 92.41 / 92.50, rx_to_gated_ps 217.18 / 217.67,
+  rx_to_dly_ps 547.91 / 548.63, close_ps 346.81 / 346.65, gate_idd_ua 113.02 / 113.12
+  (`signoff sim signoff/coir.toml dqsgate --corner tt`, 19:56 and 20:33). 20 ps (10 % less CPU again) moved
+  them up to 1.4 ps (rx_to_dly 549.27): not taken. ff (`... dqsgate --corner ff`, 21:16): false_edges 0,
+  edges_bl0 11, edges_bl1 19, closed_low 1, gate_delay_ps 75.29, rx_to_dly_ps 445.11, close_ps 256.29 (the
+  old deck's ff run was not repeated here); ss (21:44): false_edges 0, edges_bl0 11, edges_bl1 19,
+  closed_low 1, gate_delay_ps 125.45, rx_to_dly_ps 714.76, close_ps 479.56. Left: starting each run's bursts at its own lead (t0 = lead +
+  2.1 ns) would save 14 % more, but shortens the closed-gate stretches with noise that false_edges also
+  counts; not done.
+
+## dfe bench: the R2 and R7 faults reran the trim search at every corner
+- Symptom: each of the six fault reruns of bench dfe (r2_dump_wrong_leg, r7_fboff_dump_closed, three
+  corners) ran all 83 transients, 63 of them the trim search, the aperture and the trim at the legs'
+  running common mode (L6), which no row of R2 or R7 reads.
+- Cause: one deck for the feedback and the trim; tool-notes.md: aim each fault at a short bench.
+- Fix: runs 7, 7b and 7c moved unchanged to benches/dfe/dfe_trim.sp, bench dfetrim (its figures trim_lsb_mv,
+  trim_range_mv, trim_step_min_mv, aperture_ps, legs_cm_mv, trim_cm_shift_mv_c0/_c16, trim_cm_err_mv);
+  dfe_fb.sp sets before run 8 the state the trim runs left (fb_en 0, 1 ohm sources, tau 3, wt 1), so
+  t_decide_ps and idd_ua are taken as before. signoff runs only the benches that rows read (README: CI does
+  not run dqsdelay), so two rows from docs/interfaces.md's trim contract go with dfetrim: dfe_trim_range
+  (trim_range_mv >= 40) and dfe_trim_step (trim_lsb_mv <= 3), met at tt, ss and ff by the third pass (62.7 /
+  57.4 / 68.6 and 2.38 / 2.52 / 2.59 mV, README); CI then runs the trim search once a corner, as inside dfe
+  before, and the six fault reruns leave it out. Both decks go straight to gmin stepping (`.option
+  noopiter`): 618 instead of 718 iterations a short run, the same operating point (gmin stepping starts from
+  zero either way).
+- Run: `signoff sim signoff/coir.toml dfe --corner tt` and `... dfetrim --corner tt`, 20:39 and 20:52: every
+  figure equal to the old deck's to the last printed digit (20:05 run); dfe 97 CPU s, dfetrim 233 s, against
+  345 s for the old bench (different loads). Faults still caught: r2 at ss (step1_mv_w1 -25.72, row
+  review_r2_step_after_1 missed), r7 at ff (below). dfetrim at ss (21:44): trim_lsb_mv 2.5195, trim_range_mv
+  57.408, aperture_ps 135.31, trim_cm_err_mv 1.9375; rows dfe_trim_range and dfe_trim_step met (164 CPU s).
+
+## deskew bench: a parse a code and half a nanosecond past the last edge
+- Symptom: 64 runs of 7 ns, each after `alterparam` and `reset`.
+- Cause: the reset parses the deck again (0.51 s of a code's 4.8 s); the last measure (clk_e's 4th fall at
+  20 %) comes near 5.95 ns at ss for code 63; each operating point fails 100 direct iterations first.
+- Fix: the code set by `alter` on the six sources, 6.5 ns runs (the largest step is 5 ps either way, so
+  the time points up to 6.5 ns are those of the 7 ns run), `.option noopiter`. The 5 ps step stays: 10 ps
+  moved rise_ps and fall_ps by 0.45 ps (interpolated 20/80 % crossings) for 40 % less.
+- Run: `signoff sim signoff/coir.toml deskew --corner tt`, 20:05 and 20:53: every figure equal (step_ps
+  20.166, range_ps 500.73, monotonic 1, step_min_ps 6.545, skew_eo_ps 3.684, delay_min_ps 205.89, rise_ps
+  51.448, fall_ps 43.875, dcd_ps 4.215, idd_ua 354.41, first_ps 0.399); 272 against 193 CPU s (loads
+  differ). ss (old deck on a scratch copy, 21:09, and the new, 21:16): equal again (step_ps 13.73, range_ps
+  715.51, monotonic 1, step_min_ps 8.765, skew_eo_ps 5.137, delay_min_ps 284.36, rise_ps 70.954, fall_ps
+  61.579, dcd_ps 7.737, idd_ua 331.61, first_ps 7.797), 236 and 248 CPU s beside different runs; the first
+  eight codes of both decks side by side (tt, scratch): 23.7 against 18.4 CPU s (-22 %).
+
+## deser bench: not changed (its cost is its circuit's)
+- Symptom: 9..11 minutes a corner, and the case-2 fault reruns it at every corner.
+- Cause: about 1000 transistors (deskew, dfe, deser2to8, clk_div, driver) at 12 ms a Newton iteration; the
+  88 ns run at its 20 ps bound (5550 points, 20062 iterations a code) and the 9 ns delay run (998 points);
+  the four operating points and parses about 11 s each.
+- Tried: a 40 ps bound in the 88 ns run, -17 % CPU (4090 points), but q_change_early_ns moved 4.6 ps,
+  q_change_late_ns 8.1 ps, wr_setup_ns and release_ns 4.4 ps: the q crossings are interpolated between
+  points, so the figures would lose resolution; not taken. KLU: no gain (above).
+- Left: `alter` of the sources instead of the four resets, and `noopiter`, about 5 % together; the gaps
+  between bursts (41 % of the 88 ns) set rst's timing and the sclk grid that L5 and case 2 test.
+
+## strobe bench: 12 ns of gaps in the three-code run that no figure reads
+- Symptom: the strobe path's run of three reads (dqs_delay 0, 64, 127) was 79 ns, 398 s of its bench's
+  920 s (tt; wall time of each run, two at a time).
+- Cause: make_schedule's 12 ns gaps, sized for its gate leads of up to 9.9 ns (the gate's early opening,
+  which the dqsgate bench tests); here nothing read depends on how early the gate opens.
+- Fix: gate_en and rst 1.6 ns before each t0 (make_schedule's first draw was 1.59 ns) and 6 ns from a
+  read's end to the next t0: the gate closes 2 ns after the end, the next code comes 1.4 ns later and 1 ns
+  before gate_en, rst is high 1.9 ns (the lane's schedules go down to 0.6 ns). 67 ns, 5064 points against
+  5671. The bench prints each ngspice run's CPU as a comment line.
+- Run: `signoff sim signoff/coir.toml strobe --corner tt`, 20:11 and 20:57. Old / new: strobe_edges_lost
+  0 / 0, strobe_delay_min_ps 1568 / 1568, _mid 1880 / 1879, _max 2128 / 2127, dly_reach_ps 560.9 / 559.6,
+  slack_lo_ps 252 / 252, slack_hi_ps 228.9 / 227.7, reach_ok 1 / 1, strobe_step_up_ps -107.3 / -107.0,
+  strobe_step_down_ps 132.9 / 133.2, supply_step_up_ps -104.4 / -104.1, supply_step_down_ps 128.6 / 129.0;
+  the DQ path's, aperture and pulse figures equal. CPU 924 / 986 s (15.4 / 16.4 min, two processes, wall
+  8.3 / 9.0 min) under different loads; the new run's own split: strobe_nom 389 s, strobe_up 159,
+  strobe_dn 172, lane_aperture 103, lane_pulse 45, dq 37..44 each. The gain is about 6 % of the bench: its
+  cost is the strobe path with its real loads (dfe, deser2to8, deskew: about 5 s a nanosecond). ss (old
+  bench on a scratch copy, 21:52, new 21:33): both lose the same edges at dqs_delay 127 (7 clk_e of 11,
+  reach_ok 0, as in CI), strobe_delay_mid_ps 2338 / 2337, strobe_step_up_ps -152.8 / -152.0,
+  strobe_step_down_ps 192.9 / 193.7, supply_step_up_ps -143.9 / -143.1, supply_step_down_ps 179.8 / 180.6,
+  the DQ path's figures equal; strobe_nom 5868 / 5251 points; CPU 877 / 907 s beside different runs (a
+  single run's CPU is not a measure of a 6 % change on this machine).
+
+## part: the lead's merge of the second landing (2026-12-20, evening)
+
+## lane: on trained codes the model's amplifier output, not its feedback, is off
+- Symptom: model_agreement 55 / 83 / 55 % on the RTL's trained codes (lane runs of branch s2/train, above).
+- Test (offline, scratch scripts on those runs' raws, not committed): at tt, burst 8 of 15 (bits
+  11001010101111111000000100000110, the lane's codes vref 19, tau 3, wt 2), each decision's amplifier output
+  (ap - an) and port (tp - tn) at the clock's crossing plus the aperture, beside the model's y and v_F at the
+  same instant, and beside the amplifier output of the lane's pattern run (the DQ path alone, samplers
+  unclocked). The first 0 after seven 1s: lane y 0.2 mV, model -72.9, pattern run -69.6 (model and pattern
+  run differ by the VREF shift only); its port 73.4 mV against the model's v_F 100.8. Over the burst the
+  port follows the model's v_F within about 10 mV, while the lane's y sits 30..70 mV above the model's for
+  the 0s and 10..60 mV for the 1s. Least-squares fits of the pattern run's own output (a linear pulse, and
+  separate rising and falling edge responses) give the model's eye within 1..8 mV (258.9 and 258.0 mV at tt
+  against 257.7): the amplifier's non-linearity at full swing in the unclocked run is not the gap.
+- Cause: the amplifier's output with the samplers running carries more of the previous bits than with them
+  unclocked (the model helper's attempt 1: h1 about 30 mV more at every corner); the model's feedback is
+  close. Against the running lane the model therefore overrates a weak DFE, and the training, which
+  maximises the model's eye, takes one (tau 3, wt 2 at tt and ff).
+- Fix: not in this landing (a lane run a corner is an hour): the lane to measure the pulse with the
+  samplers running (benches/budget/measure.py's measure_pulse_running) and carry it as pulse_run, which
+  model/link.py now takes (attempt 4); then the training and a lane run at three corners.
+
+## crossed corners: benches/crossed/table.py did not parse
+- Symptom: `python3 -c "import ast; ast.parse(open('benches/crossed/table.py').read())"` failed at its
+  closing line on docs/design-notes.md (found while adding bench dfetrim to it).
+- Cause: the first landing's edit of a plot path put double quotes inside a double-quoted string.
+- Fix: the inner quotes escaped; dfetrim added to benches/crossed/run.py and table.py (the trim figures now
+  come from it).
+
+## offset: attempt 3 (the port on fb_en alone) not made in this landing
+- Symptom: attempt 2 (above) meets no more samples than attempt 1 at tt (20 of 30 over 12 mV): with
+  cells/dfe.sp as it stands wt = 0 ties the port to vss, so the calibration condition does not reach the
+  legs. The offset helper's scratch cell (XW2 an inverter of fbb, the port on fb_en alone, the flying
+  capacitors' selects unchanged) gave 2 of 30 over 12 mV at tt (residual 7.14..19.0 mV).
+- Cause of holding it back: with the port on the legs at wt = 0, each decision's x-node charge moves the
+  legs, which row review_r7_wt0 (wt = 0: network at rest, +-1 mV) reads as feedback; that row is met now
+  and its limit is not to be eased. The repair needs the calibration to choose the port (a cal input to the
+  dfe, or the port on the legs only while cal = 1) so that wt = 0 in use keeps the network at rest, then
+  the dfe, dfeamp, offset and lane benches again.
+- Fix: proposed, not made (signoff/pending, coir:spec:offset_residual).
+

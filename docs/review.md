@@ -125,3 +125,49 @@ the clean-clone run of `.ci/run` after the merge is named in README.md, "Results
 | R1 output common mode | bench `amp` at the crossings | 0.727..0.789 V over the VREF range at the four crossings |
 | R5 spacing | bench `dqsrx` at the crossings | missed at ss_cold 13.69 ps and ss_bcs 10.52 ps |
 
+
+## Issue 7's tests, second landing (2026-12-20, evening)
+
+From each part's own runs on its branch before the merge (the run named in each line); the clean-clone
+run of `.ci/run` after the merge is named in README.md, "Results".
+
+### training in the loop: the lane on the RTL's trained codes (branch s2/train)
+
+- Issue 7, part 6, training in the loop | test: the lane bench trains the RTL's seq against the model on
+  its own run's figures and runs PRBS7 on the codes of its bit (printed: vref_code .. slip_code, train_error,
+  train_wclk; the script's choice as py_*) | result: lane_errors 0 and lane_bits 256 at tt, ss and ff,
+  train_error 0 at each, 13239..14381 word clocks, 21..27 CPU s | run: the three lane runs above.
+- A training failure stops the lane | test: offline, a figures file with the pulse cut to 2 % | result: seq
+  error 2, "lane: the RTL's training failed", exit 1, no errors figure | run: /tmp mock of lane.main on the
+  CI run's figures, 2026-12-20.
+
+### the offset bench in the calibration condition, L6 attempt 2 (branch s2/offset)
+
+| finding | test | result | run |
+|---|---|---|---|
+| L6 the trim found at one common mode of the legs, used at another (attempt 2) | bench `offset`: the trim searched in seq's calibration condition (cal = 1, fb_en = 1, wt = 0) with the clocks running; res_cm_mv (clk_o latch, legs running, wt = 1) and res_preamble_mv with mismatch | not met: with cells/dfe.sp as it stands wt = 0 ties the port to vss (legs 0.00 mV while searching, scratch), so the condition does not reach the legs. tt, 30 samples: res_cm_mv 1.7..26.5 mV (11 over 12), res_preamble_mv 2.4..35.7 (11 over). With the port on fb_en alone (scratch cell, below): 30 samples, residual_mv 7.14..19.0 mV, 2 over 12 mV (105 C 19.0 in sample 25, legs running 15.5 in sample 14), first preamble decision at most 11.9, -40 C and supply steps at most 9.5; held codes clk_e -20..16, clk_o -14..18; legs 64..72 mV while searching | `signoff sim signoff/coir.toml offset --corner tt --samples 30 -j 2`, 20:32..21:04 (88463b6); scratch build/x, 21:04..21:35 |
+| R7 (offset part) calibration with the feedback live | rtl/seq.sv step 1: cal = 1, fb_en = 1, wt = 0 on every bit (no flying capacitor selected); the logic bench's `train` case records every calibration burst's fb_en and wt and the wt after the step | met in the logic: `signoff sim signoff/coir.toml logic --corner tt`: failures 0, 66200 checks (train at tt, ss, ff each with both new checks). In the offset bench the search runs with wt = 0; the dfe bench's review_r7_wt0 is unchanged (cells not touched) | `signoff sim ... logic --corner tt`, 2026-12-20 20:09 (b5ae506's sources, uncommitted then) |
+| second review, case 5: trim carried over temperature (attempt 2) | bench `offset`: code held from 25 C, searched running; res_cold_mv, res_hot_mv, res_up_mv, res_down_mv | tt, 30 samples: -40 C up to 11.9 mV (0 over 12), 105 C up to 14.3 (2 over) and 99 (sample 25, balance beyond the trim's range while running), supply +60 mV up to 9.5, -60 mV up to 7.1 apart from sample 25's 99 | the same tt run |
+
+### the model's corner data, its agreement with the lane and the budget's cost (branch s2/model)
+
+- model_agreement: the model's pulse is the held one | model on the CI lane's bursts with pulse_run
+  (scratch of the budget's measure_pulse_running deck on the CI corners, model.link.pulse) | -2.5 /
+  +12.7 / -6.6 % (was +6.0 / +28.0 / -3.5) | scratch runs 2026-12-20 20:15..20:25 UTC on /tmp/ci.sd7U
+- training on the running pulse as fig["pulse"] | python3 tb/train.py --corner ss | slips -1 x 8, failed;
+  on held + delta slips 0, passed | 2026-12-20 21:1x UTC
+- budget-time | per-run CPU printed by the budget | tt 997 s before (base_tt, 20:21), 1135 s after
+  (new_tt, 20:35, an earlier variant with 11 ns of running record), ss 1129 s (new_ss, 20:50) | not met
+
+### CI's time: the block benches' CPU (branch s2/speed)
+
+Table rows in review.md's form (finding | test | result | run); each planted fault on a scratch copy of this
+branch (`patch -p1`), after the bench changes:
+
+| second review case 1 (planted), after the dqsgate bench's 10 ps step | tests/faults/case1_ofs_release.patch; `signoff sim signoff/coir.toml dqsgate --corner C` on the patched copy | caught at all three: false_edges 1 / 1 / 2 (tt / ss / ff), edges_bl0 10 / 11 / 9; without the patch 0 and 11 at tt and ff | 2026-12-20 21:07..21:32, branch s2/speed |
+| R2 (planted), after the dfe bench's split | tests/faults/r2_dump_wrong_leg.patch; `... dfe --corner ss` | caught: step1_mv_w1 -25.72 mV (row review_r2_step_after_1 missed) | 2026-12-20 20:56, branch s2/speed |
+| R7 (planted), after the split | tests/faults/r7_fboff_dump_closed.patch; `... dfe --corner ff` | caught: fboff_step_mv 271.05 mV (row review_r7_fboff missed) | 2026-12-20 21:07, branch s2/speed |
+| L6 / L7 figures after the split | bench dfetrim prints aperture_ps, legs_cm_mv, trim_cm_shift_mv_c0/_c16, trim_cm_err_mv (and the trim figures) | equal to the one-deck bench's at tt to the last digit (aperture 101.56 ps, legs_cm_mv 87.87, trim_cm_err_mv 3.5625) | `signoff sim ... dfetrim --corner tt`, 2026-12-20 20:52 |
+
+The case-2 fault (deser) was not rerun: its bench and the cells are unchanged on this branch.
+
