@@ -48,7 +48,8 @@
 * `signoff sim signoff/coir.toml dfe --corner C`, 2026-12-20 runs of this cell: the conservative step
 * for a figure that must stay small. The corner is told by its supply (1.14 V ss, 1.26 V ff).
 * Prints: code_e, code_o (held), before_e_mv, before_o_mv (untrimmed: the bound of |balance| steps),
-* res_cold_mv, res_hot_mv, res_up_mv, res_down_mv (supply; -1 where not run), res_preamble_mv,
+* res_cold_mv, res_hot_mv, res_up_mv, res_down_mv (supply +-60 mV; -1 where the step would leave the
+*   specification's 1.14..1.26 V and is not run: down at ss, up at ff), res_preamble_mv,
 * res_cm_mv, legs_cm_mv and vf_cm_mv (the legs' common mode and v_F at the last part-5 test), and
 *   residual_mv  the largest of the parts 2..5 and of the held code's own bound at 25 C
 *   before_mv    the larger of before_e_mv, before_o_mv
