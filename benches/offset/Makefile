@@ -12,4 +12,4 @@ sim:
 OUT ?= build/signoff/coir.sim.offset
 .PHONY: plot
 plot:
-	cd ../.. && python3 benches/offset/plot_offset.py $(OUT) $(CORNER) benches/offset/offset-$(CORNER).png
+	cd ../.. && python3 benches/offset/plot_offset.py $(OUT) $(CORNER) docs/plots/offset-$(CORNER).png
