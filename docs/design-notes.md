@@ -1010,7 +1010,7 @@ own branch, merged by the lead); the figures name their runs.
   fb_en = 1 and wt = 0 on every bit and gives wt_def back at its end (and on a failure); the logic bench
   checks both.
 - Figures: `signoff sim signoff/coir.toml offset --corner tt --samples 30 -j 2 --out build/ofs30_tt`
-  (commit 88463b6, 2026-12-20 20:32..21:04; plot benches/offset/offset-tt.png): row offset_residual missed,
+  (commit 88463b6, 2026-12-20 20:32..21:04; plot docs/plots/offset-tt.png): row offset_residual missed,
   residual_mv 6.67..99 mV, 20 of 30 over 12 mV (attempt 1 at tt: 13). By part, largest and samples over
   12 mV: -40 C 11.9, 0 (attempt 1: 14.3, 4); 105 C 99, 3 (11.9, 0); supply +60 mV 9.52, 0 (14.3, 1);
   -60 mV 99, 1 (11.9, 0); first preamble decision 35.7, 11 (14.3, 2); legs at running common mode 26.5,
