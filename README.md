@@ -21,8 +21,9 @@ make idle CORNER=ss    # wake from idle: rx_bias and rx_amp settling in transist
 All install what they need (`make deps`: the Python packages of `requirements.txt`, cocotb among them); the
 EDA tools (ngspice, Icarus, Yosys) and the kit (`$PDK_ROOT/ihp-sg13g2`) are the machine's. `.ci/run` is CI:
 it installs what the project uses into a virtual environment under build/ and calls `make test`. `make lane`
-takes about 45..60 minutes at one corner (three ngspice runs side by side, then the decision scan; about 9
-CPU seconds a bit), `make budget` about 12 minutes on two; each block has its own bench folder under
+takes about 60..75 minutes at one corner (its measurements, the RTL's training on Icarus, about 25 CPU
+seconds, three ngspice runs side by side, then the decision scan; about 9 CPU seconds a bit), `make budget`
+about 10 minutes on two; each block has its own bench folder under
 `benches/` with a Makefile (`make` there runs its deck through signoff at `CORNER`).
 
 ## Sign-off
@@ -130,15 +131,19 @@ lane review, and this sign-off configuration (issues 1..4); and, from issue 7 (o
 (capacitive trim), the 2:8 framing on its own clocks (L5), the VREF ladder's second cut (issue 5's slow,
 cold crossing), the peak-distortion model (`model/`) with the budget bench (`make budget`), the byte's logic
 (`rtl/`) with its cocotb bench against the model, `make train` and the wake bench (`make idle`), the offset
-bench, the strobe-path bench (L3, L4), the dfe-behind-rx_amp bench (L1), the lane's L2 and L7 figures,
-energy by block and CPU time, five planted faults (`tests/faults/`), and the crossed corners' runs
-(`signoff/crossed.toml`, docs/crossed-corners.md; outside CI).
+bench (the trim searched in seq's calibration condition), the strobe-path bench (L3, L4), the
+dfe-behind-rx_amp bench (L1), the lane's L2 and L7 figures, energy by block and CPU time, five planted
+faults (`tests/faults/`), and the crossed corners' runs (`signoff/crossed.toml`, docs/crossed-corners.md;
+outside CI).
 
-The lane carries PRBS7 through the channel without an error at tt, ss and ff with every block in transistors.
+The lane carries PRBS7 through the channel without an error at tt, ss and ff with every block in
+transistors, on the codes that the RTL's `seq` trained against the model on the lane's own measured figures
+(training in the loop, issue 7 part 6).
 
 Not met yet (each with its figure in `signoff/pending`, which `make test` prints): the residual offset after
-trim (L6, case 5), the timing margin (the strobe path's supply step, L4, and its reach, L3), the model's
-agreement at ss, the dfe's decision time, and what the crossed corners found in dqs_delay, deskew, dqs_rx and
-the dfe. Not done yet in issue 7: the transistor lane on the RTL's trained codes, and the third-cut dqs_delay
-(branch h/strobe) that goes with it. Not built yet: the drawn sampler pair, the logic's flow, the drift run,
-the 2 Gb/s lane and the datasheet (issues 8 and 9).
+trim (L6, case 5: the dfe's port at wt = 0 is the next repair), the model's agreement with the transistors
+on the trained codes (the lane's figures still take the pulse with the samplers' clocks held), the timing
+margin (the strobe path's supply step, L4, and its reach, L3: at ss the trained codes sample late), the dfe's
+decision time, the CI's and the budget's time, and what the crossed corners found in dqs_delay, deskew,
+dqs_rx and the dfe. Not landed yet: the third-cut dqs_delay (branch h/strobe). Not built yet: the drawn
+sampler pair, the logic's flow, the drift run, the 2 Gb/s lane and the datasheet (issues 8 and 9).
