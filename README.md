@@ -55,43 +55,45 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit ff12354 (2026-12-20, /tmp/ci.sd7U, empty HOME, the
-three corners and every bench side by side on 8 cores while other runs shared the machine; its spec group took
-5191 s, faults 1590 s, 113 minutes in all) unless a row names another run. Schematic netlists; no block is
-drawn yet. That run ended SIGNOFF FAIL, its spec group in ERROR on one item outside `signoff/pending`: the
-budget bench stopped at ss, where a solver's note on stderr broke the VREF ladder's read-out
-(docs/design-notes.md, "lane: a solver's note split a VREF value"); the read-out was mended (every operating
-point first, then every value) and the budget re-run alone at ss; the whole of `.ci/run` has not been run
-again since.
+Figures of the second landing of issue 7 (2026-12-20, evening), each from the run named in its row: the
+lane from three verification runs of the merged commit (`COIR_LANE_JOBS=2 signoff sim signoff/coir.toml
+lane --corner C`, started 21:47 UTC, build/signoff/v_lane_C, the three corners side by side), the budget from
+the model helper's runs (`signoff sim ... budget --corner C`, runs last_tt / last_ss / last_ff, 21:32..21:50
+UTC), the offset bench from the offset helper's 30-sample run at tt (20:32..21:04 UTC) and a 3-sample check
+at ss and ff of the merged commit (22:03..22:10 UTC), other rows from the clean-clone CI run of the first
+landing (commit ff12354) where this landing did not change their benches. Schematic netlists; no block is
+drawn yet. The clean-clone run of `.ci/run` on this landing is named in the closing note.
 
 **Rows of the specification**
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of ff12354 |
-| deskew_step_slow | <= 30 ps at ss | | 13.73 | | the same (the bench with 50 fF loads) |
+| deskew_step_slow | <= 30 ps at ss | | 13.73 | | the same (the bench with 50 fF loads; its deck is faster now, figures identical at tt and ss) |
 | deskew_range_fast | >= 320 ps at ff | | | 357.75 | the same |
-| lane_errors | 0 | 0 | 0 | 0 | the same |
+| lane_errors | 0 | 0 | 0 | 0 | lane verification runs (v_lane_C), on the RTL's trained codes |
 | lane_bits | >= 254 | 256 | 256 | 256 | the same |
-| eye_height_slow | >= 50 mV at ss | (260.5) | 149.5 | (310.8) | the same: read at the clock's crossing plus the aperture on the port (L2) |
-| energy_per_bit | <= 6 pJ/bit at tt | 2.73 | (2.18) | (3.36) | the same; dqs_rx costs most (0.76 pJ/bit at tt), then the dfe (0.74) |
-| model_agreement | <= 20 % | 6.0 | **28.0** | 3.5 | the same (model 276.1 / 191.3 / 300.1 mV against 260.5 / 149.5 / 310.8 mV): pending |
-| offset_residual | <= 12 mV, 30 samples | **up to 99 mV over the 90 runs, 46 over 12** | | | the same: pending (L6, case 5) |
-| offset_before_trim | printed | 7.6..67.3 mV over the 90 runs | | | the same |
-| voltage_margin | >= 20 mV | 257.0 | 173.5 | 296.7 | tt, ff: the same; ss: `signoff sim ... budget --corner ss` after the read-out's mend, 2026-12-20 |
-| timing_margin | >= 0.15 UI | **0.146** | **0.058** | 0.190 | the same; before the drift run, with the measured 5% supply step (L4): pending |
+| eye_height_slow | >= 50 mV at ss | (166.0) | 75.39 | (186.7) | the same: read at the clock's crossing plus the aperture on the port (L2) |
+| energy_per_bit | <= 6 pJ/bit at tt | 2.683 | (2.215) | (3.296) | the same |
+| model_agreement | <= 20 % | **55.25** | **83.36** | **54.63** | lane runs of branch s2/train (20:00 UTC, the same codes but ss's VREF 19): pending |
+| offset_residual | <= 12 mV, 30 samples | **6.67..99 mV, 20 of 30 over 12** | (3 samples: 10.08..18.2) | (3 samples: 7.77..15.5) | offset runs named above: pending (L6, case 5) |
+| offset_before_trim | printed | 9.52..175.2 mV | (20.2..45.4) | (13.0..38.9) | the same |
+| voltage_margin | >= 20 mV | 222 | 150 | 282 | budget runs last_C |
+| timing_margin | >= 0.15 UI | 0.150 | **0.034** | 0.193 | the same; before the drift run, with the measured 5% supply step (L4): pending |
 | noise_stated, jitter_stated | printed | 1.198 mV, 2.236 ps | 1.259 mV, 2.236 ps | 1.122 mV, 2.236 ps | the same |
-| eye_width (stretch) | >= 0.5 UI | 0.774 | 0.749 | 0.768 | the same |
+| eye_width (stretch) | >= 0.5 UI | 0.778 | 0.698 | 0.774 | the same |
 | wake_from_idle | <= 32 word clocks | 15 | 14 | 15 | CI run of ff12354 (settling 37.0 / 24.6 / 32.6 ns from transistors) |
-| logic_failures, logic_checks | 0, >= 1000 | 0, 66194 | | | the same (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
+| logic_failures, logic_checks | 0, >= 1000 | 0, 66200 | | | `signoff sim ... logic --corner tt`, branch s2/offset, 2026-12-20 (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
 | flow_*, lane_2g | | | | | not built yet (issue 9) |
 
-In the CI run the lane chose VREF 25 / 27 / 22, tau 1 / 5 / 2 and wt 5 / 7 / 3, dqs_delay 18 / 0 / 90 and
-deskew 32 / 5 / 32 (tt / ss / ff), every burst gave its 32 words with no strobe edge lost; the eye from the
-decisions (a threshold scan on the lane's own waveforms, L2) was 272.5 / 153.5 / 306.8 mV beside the port
-reading's 260.5 / 149.5 / 310.8 mV and the old reading at the clock's crossing, 205.3 / 43.9 / 253.6 mV. The
-lane took 9.4 / 8.7 / 9.4 CPU seconds a bit. At ss the codes sit at ends of their ranges (dqs_delay 0, wt 7):
-signoff/pending, strobe-reach and l7-rows.
+In the lane runs the RTL's `seq` trained the byte from all-default codes against the model on each run's
+own figures (about 13200..14400 word clocks, 21..27 CPU seconds on Icarus), and the lane ran on its bit's
+codes: VREF 19 / 18 / 16, dqs_delay 20 / 12 / 78, deskew 31 / 14 / 31, tau 3 / 3 / 3, wt 2 / 7 / 2, trims 1 and 1,
+slip 0 (tt / ss / ff); the script's own choice, printed for comparison, was VREF 25 / 27 / 22, dqs_delay
+18 / 0 / 90, deskew 32 / 5 / 32, tau 1 / 5 / 2, wt 5 / 7 / 3. The trained VREF puts the eye's centre on the
+threshold; the trained DFE is weaker than the script's, and at ss the codes sample 0.29 UI after the pulse's
+peak (signoff/pending, model_agreement and strobe-reach), so the eye at ss is half the first landing's
+(149.5 mV) while still over the row. The lane took about 9 CPU seconds a bit.
 
 **Blocks** (tt / ss / ff)
 
@@ -101,7 +103,7 @@ signoff/pending, strobe-reach and l7-rows.
 | vref_ladder (second cut) | 100.0..300.0 mV in 64 codes at tt, largest step 3.20 mV, monotonic; kick from eight amplifiers 0.87 / 0.73 / 0.93 mV (R12), 1.68 mV at the slow, cold crossing; 63.5 uA from VDDQ at tt (issue 5's runs, 2026-12-20, docs/crossed-corners.md) | `vref` |
 | rx_bias | ibias_amp 19.9 / 19.5 / 21.1 uA; ibias_dly 20.05 / 17.0 / 23.7 uA | `bias` |
 | rx_amp | output common mode 0.776 / 0.761 / 0.791 V (R1), gain 8.0 / 7.3 / 8.4 dB; with the second-pass dfe and 16 fF a side as load, pole 308 / 269 / 348 MHz with the samplers' clocks running, 375 / 326 / 432 MHz with them held (2026-12-20); 0.43 mW at tt | `amp` |
-| dfe (third pass) | double-tail latches with bootstrapped tails; tau 617..1752 / 727..1942 / 514..1510 ps, w 41..245 / 27..174 / 35..223 mV over wt 1..7, both monotonic (L7), the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7); capacitive trim 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV; aperture 102 / 135 / 79 ps; all 25 test bits right behind a real rx_amp (L1, bench `dfeamp`); decision 357 / 509 / 256 ps for 20 mV (over 250 at ss: signoff/pending, dfe-contract); 957 / 804 / 1094 uA (2026-12-20, branch h/dfe) | `dfe`, `dfeamp` |
+| dfe (third pass) | double-tail latches with bootstrapped tails; tau 617..1752 / 727..1942 / 514..1510 ps, w 41..245 / 27..174 / 35..223 mV over wt 1..7, both monotonic (L7), the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7); capacitive trim 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV; aperture 102 / 135 / 79 ps; all 25 test bits right behind a real rx_amp (L1, bench `dfeamp`); decision 357 / 509 / 256 ps for 20 mV (over 250 at ss: signoff/pending, dfe-contract); 957 / 804 / 1094 uA (2026-12-20, branch h/dfe) | `dfe`, `dfetrim` (trim, aperture, L6), `dfeamp` |
 | deskew | code-0 delay 206 / 284 / 153 ps, range 501 / 716 / 358 ps, largest step 20.2 / 13.7 / 26 ps, monotonic | `deskew` |
 | deser2to8 (second cut) | frames words on its own clocks from the logic's rst (L5): every word framed right at deskew 0 and 63 with the real deskew, dfe and clk_div around it, the last word written (R3, case 2), q stable 4.45 / 4.22 / 4.61 ns of 5 (R11); 0.15 mW at tt (2026-12-20, branch h/framing) | `deser` |
 | dqs_rx | pad to out 136 / 171 / 117 ps, clk_e-to-clk_o spacing error 6.7 / 8.2 / 4.1 ps (R5), 1.22 mW at tt | `dqsrx` |
