@@ -55,39 +55,36 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
-Figures of the second landing of issue 7 (2026-12-20, evening), each from the run named in its row: the
-lane from three verification runs of the merged commit (`COIR_LANE_JOBS=2 signoff sim signoff/coir.toml
-lane --corner C`, started 21:47 UTC, build/signoff/v_lane_C, the three corners side by side), the budget from
-the model helper's runs (`signoff sim ... budget --corner C`, runs last_tt / last_ss / last_ff, 21:32..21:50
-UTC), the offset bench from the offset helper's 30-sample run at tt (20:32..21:04 UTC) and a 3-sample check
-at ss and ff of the merged commit (22:03..22:10 UTC), other rows from the clean-clone CI run of the first
-landing (commit ff12354) where this landing did not change their benches. Schematic netlists; no block is
-drawn yet. The clean-clone run of `.ci/run` on this landing is named in the closing note.
+Figures from the clean-clone run of `.ci/run` on commit 9dad00c (2026-12-20 22:37 UTC.., /tmp/ci.M5L5, empty
+HOME, the three corners and every bench side by side on 8 cores with nothing else running) unless a row names
+another run. Schematic netlists; no block is drawn yet. Its spec group took 4868 s (OPEN: every failure on
+signoff/pending), faults 1543 s (5 of 5 caught), 108 minutes in all, last line SIGNOFF OPEN, exit 0;
+over the 90 minutes issue 7 asks (signoff/pending, ci-time).
 
 **Rows of the specification**
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of ff12354 |
-| deskew_step_slow | <= 30 ps at ss | | 13.73 | | the same (the bench with 50 fF loads; its deck is faster now, figures identical at tt and ss) |
+| channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of 9dad00c |
+| deskew_step_slow | <= 30 ps at ss | | 13.73 | | the same (the bench with 50 fF loads) |
 | deskew_range_fast | >= 320 ps at ff | | | 357.75 | the same |
-| lane_errors | 0 | 0 | 0 | 0 | lane verification runs (v_lane_C), on the RTL's trained codes |
+| lane_errors | 0 | 0 | 0 | 0 | the same, on the RTL's trained codes |
 | lane_bits | >= 254 | 256 | 256 | 256 | the same |
-| eye_height_slow | >= 50 mV at ss | (166.0) | 75.39 | (186.7) | the same: read at the clock's crossing plus the aperture on the port (L2) |
+| eye_height_slow | >= 50 mV at ss | (166.1) | 75.48 | (186.5) | the same: read at the clock's crossing plus the aperture on the port (L2); from the decisions 186.1 / 63.48 / 190.5 mV |
 | energy_per_bit | <= 6 pJ/bit at tt | 2.683 | (2.215) | (3.296) | the same |
-| model_agreement | <= 20 % | **55.25** | **83.36** | **54.63** | lane runs of branch s2/train (20:00 UTC, the same codes but ss's VREF 19): pending |
-| offset_residual | <= 12 mV, 30 samples | **6.67..99 mV, 20 of 30 over 12** | (3 samples: 10.08..18.2) | (3 samples: 7.77..15.5) | offset runs named above: pending (L6, case 5) |
-| offset_before_trim | printed | 9.52..175.2 mV | (20.2..45.4) | (13.0..38.9) | the same |
-| voltage_margin | >= 20 mV | 222 | 150 | 282 | budget runs last_C |
+| model_agreement | <= 20 % | **55.18** | **82.55** | **54.8** | the same: pending |
+| offset_residual | <= 12 mV, 30 samples | **6.67..99 mV, 20 of 30 over 12** | **5.05..99 mV, 27 over 12 (17 flagged 99 in part 5)** | **7.77..99 mV, 27 over 12** | the same, attempt 2: pending (L6, case 5) |
+| offset_before_trim | printed | 9.52..175.2 mV | 15.1..179.6 mV | 13.0..75.1 mV | the same |
+| voltage_margin | >= 20 mV | 222 | 150 | 282 | the same |
 | timing_margin | >= 0.15 UI | 0.150 | **0.034** | 0.193 | the same; before the drift run, with the measured 5% supply step (L4): pending |
 | noise_stated, jitter_stated | printed | 1.198 mV, 2.236 ps | 1.259 mV, 2.236 ps | 1.122 mV, 2.236 ps | the same |
 | eye_width (stretch) | >= 0.5 UI | 0.778 | 0.698 | 0.774 | the same |
-| wake_from_idle | <= 32 word clocks | 15 | 14 | 15 | CI run of ff12354 (settling 37.0 / 24.6 / 32.6 ns from transistors) |
-| logic_failures, logic_checks | 0, >= 1000 | 0, 66200 | | | `signoff sim ... logic --corner tt`, branch s2/offset, 2026-12-20 (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
+| wake_from_idle | <= 32 word clocks | 15 | 14 | 15 | the same |
+| logic_failures, logic_checks | 0, >= 1000 | 0, 65950 | | | the same (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
 | flow_*, lane_2g | | | | | not built yet (issue 9) |
 
-In the lane runs the RTL's `seq` trained the byte from all-default codes against the model on each run's
-own figures (about 13200..14400 word clocks, 21..27 CPU seconds on Icarus), and the lane ran on its bit's
+In the CI run the RTL's `seq` trained the byte from all-default codes against the model on each run's
+own figures, and the lane ran on its bit's
 codes: VREF 19 / 18 / 16, dqs_delay 20 / 12 / 78, deskew 31 / 14 / 31, tau 3 / 3 / 3, wt 2 / 7 / 2, trims 1 and 1,
 slip 0 (tt / ss / ff); the script's own choice, printed for comparison, was VREF 25 / 27 / 22, dqs_delay
 18 / 0 / 90, deskew 32 / 5 / 32, tau 1 / 5 / 2, wt 5 / 7 / 3. The trained VREF puts the eye's centre on the

@@ -1335,3 +1335,11 @@ Two front-deck transients of 11.5 ns (about 40 s of CPU each at ss). Expected on
   the dfe, dfeamp, offset and lane benches again.
 - Fix: proposed, not made (signoff/pending, coir:spec:offset_residual).
 
+## offset: part 5 printed 99 in 17 of 30 samples at ss in CI (not fixed)
+- Symptom: the CI run of commit 9dad00c (/tmp/ci.M5L5): offset at ss, res_cm_mv = 99 in 17 of 30 samples
+  (the other parts at most 22.7 mV); the 3-sample check of the merged commit at ss (samples 1..3) had none.
+- Cause (as read in the logs, not rerun): part 5's search window is placed about the v_F the deck expects
+  at the test (vf0 = -4.4 mV at ss), while these runs read vf_cm_mv about +9 mV (sample 6: +8.86 mV); a
+  balance outside the window is flagged 99 (the row then fails, as it should for a search that did not end).
+- Fix: not made; the window to start from the v_F measured in part 1's transient, with attempt 3.
+
