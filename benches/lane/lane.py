@@ -6,13 +6,14 @@ It measures at the corner what the codes need, then runs the whole lane with tho
 
   1. levels   DQ high and low at the amplifier input (.op through driver, channel and pad), and the
               VREF ladder at all 64 codes: the code nearest the middle of the two levels is the VREF the
-              measurements below run at, and the model's reference code (py_vref_code).
+              measurements below run at.
   2. pulse    the single-bit pulse response at the amplifier output (driver, channel, pad, amplifier).
   3. dfe      the sampler pair's feedback: v_F after one decided 1 among 0s, for each tau and wt code;
               w and rho = exp(-UI/tau) of each code, read at the decision instants.
-  4. pattern  the amplifier's output for the lane's own DQ bursts (strobe idle), from which the script's
-              own choice is made and printed for comparison only (py_*): the sampling instant and DFE codes
-              with the largest least margin over those bursts, and dqs_delay and deskew for it.
+  4. (none)   the script's own choice of codes from a run of the DQ path alone over the lane's bursts
+              (py_*, for comparison) was dropped for CI's time (docs/design-notes.md, "lane: the script's
+              own choice of codes cost a fifth of the measurements"); the budget bench prints the model's
+              own choice (model.link.budget) at the same corner.
   5. strobe   the samplers' aperture (how long after its clock's crossing a latch takes its input), and
               the strobe path's delay, DRAM edge to clk_e at the samplers, at five dqs_delay codes, and
               the deskew's delay at every code.
@@ -92,11 +93,9 @@ It prints, at every corner, even when the lane fails:
   train_wclk         word clocks (10 ns) from the training's start to its end
   train_case_failures  the training case's other self-checks against the model (data reads after it)
   cpu_train_s        CPU seconds of the training (Icarus, cocotb, the model)
-  py_vref_code, py_dly_code, py_dsk_code, py_tau_code, py_wt_code   the script's own choice, for comparison
 and the intermediate figures. It exits non-zero when a simulation did not run or the training failed.
 """
 
-import math
 import os
 import sys
 
@@ -116,7 +115,6 @@ from train import TrainingFailed, lane_byte, train_lane  # noqa: E402
 UI = st.UI
 NBURSTS = int(os.environ.get("COIR_LANE_BURSTS", "15"))   # 15 bursts, one of them two reads back to back
 JOBS = int(os.environ.get("COIR_LANE_JOBS", "3"))          # ngspice runs at a time, each one thread
-PRE = 3      # sampler decisions in a burst before its first data bit (preamble edges r1, f1, r2)
 
 
 def out(name, value, fmt="{:.4g}"):
@@ -440,102 +438,9 @@ def measure_dfe(c, vcm):
     return res
 
 
-def dfe_table(res):
-    """w and rho for every (tau, wt), from the two sweeps: rho by tau, w scaled by tau's share."""
-    table = {}
-    w_tau = {tau: res[(tau, 4)]["w"] for tau in range(8)}
-    for tau in range(8):
-        for wt in range(8):
-            w_wt = res[(4, wt)]["w"] if wt != 4 else res[(4, 4)]["w"]
-            scale = w_tau[tau] / w_tau[4] if abs(w_tau[4]) > 1e-6 else 1.0
-            table[(tau, wt)] = (w_wt * scale, res[(tau, 4)]["rho"])
-    return table
-
-
 # ---------------------------------------------------------------------------------------------------------
-# 4. sampling instant and DFE codes from the pulse response
+# 4. where the trained codes put the clock
 # ---------------------------------------------------------------------------------------------------------
-
-def measure_pattern(c, k, sched):
-    """The amplifier's output for the lane's own DQ bursts: the DQ path alone, the samplers unclocked."""
-    src = st.sources(sched, c.vdd, "p")
-    keep = [l for l in src.splitlines() if l.startswith(("Vp_dq ", "Vp_dqen "))]
-    body = front_text(c, k) + "\n".join(keep) + f"""
-.control
-save v(ap) v(an)
-tran 5p {sched.t_stop:.4e} 0 20p
-linearize
-write {c.path('lane_pattern.raw')}
-.endc
-"""
-    c.run("lane_pattern", c.deck("the amplifier's output for the lane's DQ bursts", body))
-    r = read_raw(c.path("lane_pattern.raw"))
-    return r["time"], r["v(ap)"] - r["v(an)"]
-
-
-def pattern_y(tp, yp, ts, sched):
-    """The amplifier's output at every decision of the lane's bursts if each is sampled ts after its launch.
-
-    Returns, a burst at a time, the preamble's three decisions before the first data bit (clk_o on r1,
-    clk_e on f1, clk_o on r2; zeros: DQ undriven) and the data's, with the bits and the time of the first.
-    """
-    out = []
-    for b in sched.bursts:
-        bits = [0] * PRE + list(b.bits)
-        tn = b.r3 + (np.arange(len(bits)) - PRE) * UI
-        out.append((bits, np.interp(tn + ts, tp, yp), tn[0]))
-    return out
-
-
-def pattern_margin(ys, w, rho):
-    """Least margin about the samplers' threshold: min over 1s of (y - v_F), over 0s of (v_F - y), in V.
-
-    v_F[n] = rho v_F[n-1] + w d[n-1] over the preamble's and the data's decisions (d = +-1), and decays as
-    rho per UI through a gap, where no clock runs.
-    """
-    worst = np.inf
-    vf = 0.0
-    t_prev = None
-    for bits, y, t_first in ys:
-        if t_prev is not None and rho > 0:
-            vf *= rho ** ((t_first - t_prev) / UI)
-        for n, bit in enumerate(bits):
-            if n >= PRE:
-                x = y[n] - vf
-                worst = min(worst, x if bit else -x)
-            vf = rho * vf + w * (1 if bit else -1)
-        t_prev = t_first + len(bits) * UI
-    return worst
-
-
-def choose(t, p, tp, yp, table, sched):
-    """The sampling instant and (tau, wt) with the largest least margin over the lane's bursts."""
-    i_pk = int(np.argmax(p))
-    best = None
-    for ts in np.arange(t[i_pk] - 0.4 * UI, t[i_pk] + 0.4 * UI, 10e-12):
-        ys = pattern_y(tp, yp, ts, sched)
-        for code, (w, rho) in table.items():
-            m = pattern_margin(ys, w, rho)
-            if best is None or m > best[0]:
-                best = (m, ts, code)
-    return best
-
-
-def script_choice(t, p, tp, yp, fb, sched, aperture, sd, dsk_curve, vref_code):
-    """The codes this script chose before the RTL trained them, kept for comparison only: the sampling
-    instant and (tau, wt) with the largest least margin over the lane's bursts (choose), then dqs_delay to
-    the nearest code and deskew for the rest, for the edge sent one UI before the bit."""
-    margin, ts, (tau, wt) = choose(t, p, tp, yp, dfe_table(fb), sched)
-    dl = np.array(sorted(sd))
-    de = np.array([sd[d][0] for d in dl])
-    fine = np.interp(np.arange(dl[0], dl[-1] + 1), dl, de)
-    # the edge sent one UI before the bit, its clock leading the sampling instant by the aperture
-    t_clk = ts - aperture + UI
-    dly = int(dl[0] + np.argmin(np.abs(fine - t_clk)))
-    dsk = int(np.argmin(np.abs(dsk_curve - (t_clk - fine[dly - dl[0]]))))
-    return dict(vref_code=vref_code, tau_code=tau, wt_code=wt, dly_code=dly, dsk_code=dsk, margin=margin,
-                ts=ts, t_clk=t_clk)
-
 
 def lane_clock(sd, dsk_curve, dly, dsk):
     """clk_e's delay from the DRAM's strobe edge at dqs_delay dly and deskew dsk, from this run's strobe
@@ -1291,12 +1196,10 @@ def main():
         with ThreadPoolExecutor(max_workers=5) as pool:
             f_ap = pool.submit(measure_aperture, c, vcm)
             f_fb = pool.submit(measure_dfe, c, vcm)
-            f_pat = pool.submit(measure_pattern, c, k, sched)
             f_dsk = pool.submit(measure_deskew, c)
             f_sd = pool.submit(measure_strobe, c, dict(k, dsk=32), dlys)
             aperture, _ = f_ap.result()
             fb = f_fb.result()
-            tp, yp = f_pat.result()
             dsk_curve = f_dsk.result()
             sd = f_sd.result()
         out("aperture_ps", aperture * 1e12)
@@ -1325,14 +1228,6 @@ def main():
         out("dly_step_ps", float(np.mean(np.diff(de) / np.diff(dl))) * 1e12)
         mid = dl[len(dl) // 2]
         out("strobe_spacing_err_ps", (sd[mid][1] - sd[mid][0]) * 1e12)
-
-        # the script's own choice, printed for comparison only (py_*): the lane runs on the trained codes
-        py = script_choice(t, p, tp, yp, fb, sched, aperture, sd, dsk_curve, k["vref"])
-        for name in ("tau_code", "wt_code", "dly_code", "dsk_code"):
-            out("py_" + name, py[name], "{:d}")
-        out("py_pattern_margin_mv", py["margin"] * 1e3)
-        out("py_t_sample_ps", py["ts"] * 1e12)
-        out("py_strobe_delay_target_ps", py["t_clk"] * 1e12)
 
         # the model's figures of this run, then seq's training against them (issue 7, part 6)
         vref_gain = measure_vref_gain(c, k, vref)
