@@ -35,7 +35,10 @@
 *    running at the next edge (the decision takes ~480 ps there), so its step grows less (see below).
 *  - fb_en = 0 or wt = 0: the port switches tie tp and tn to vss and open them from the legs, and no
 *    flying capacitor is selected, so every dump path is open (R7) and each latch decides plainly against
-*    its trim; the legs decay to 0.
+*    its trim; the legs decay to 0. cal = 1 (the offset calibration: fb_en = 1, wt = 0) is the one
+*    exception: the port stays on the legs with no flying capacitor selected, so the x nodes' discharge
+*    holds the legs at the common mode they have in a burst while the trim is searched (L6). cal is the
+*    bit's calibration line, the one that puts both amplifier inputs on VREF (rx_amp); it is 0 in use.
 *  - Legs: each a cap_cmim (22.3 um square, 746 fF, with about 180 fF of switch and wire capacitance on the
 *    port) to vss and an rppd string to vss with eight taps; tau[2:0] closes one tap switch, one-hot, so
 *    tau is about 1.17^code apart (617..1752 ps at tt, rho 0.36..0.70; rppd x cap_cmim, as the
@@ -293,15 +296,21 @@ XF2 wv2 rst rstb dpd dnd tp tn vdd vss dfe_fly nu=4
 .ends dfe_lat
 
 *---------------------------------------------------------------------------- the block
-.subckt dfe inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+.subckt dfe inp inn clk_e clk_o fb_en cal de do tau2 tau1 tau0 wt2 wt1 wt0
 + trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd vss
 * the two samplers, identical, on one port
 XLe inp inn clk_e tp tn wv2 wv1 wv0 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 de vdd vss dfe_lat
 XLo inp inn clk_o tp tn wv2 wv1 wv0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 do vdd vss dfe_lat
-* -- enable and weight decode (static). en = fb_en and (wt != 0); wv = wt in binary, when en.
+* -- enable and weight decode (static). en = fb_en and (wt != 0 or cal): the port on the legs; wv = wt in
+* binary, when en. cal = 1 (seq's offset step: fb_en = 1, wt = 0) puts the port on the legs with no flying
+* capacitor selected, so the trim is searched with the legs at the common mode that the x nodes' discharge
+* gives them while the latches run (L6); with cal = 0 and wt = 0 every dump path stays open (R7).
 XW0 wt2 wt1 wt0 wz vdd vss dfe_nor3
 XW1 fb_en fbb vdd vss dfe_inv
-XW2 fbb wz enx vdd vss dfe_nor2
+* wzc = (wt == 0) and not cal
+XWc1 wz wnz vdd vss dfe_inv
+XWc2 wnz cal wzc vdd vss dfe_nor2
+XW2 fbb wzc enx vdd vss dfe_nor2
 XW3 enx enb vdd vss dfe_inv
 * en drives 48 um of port-switch gates: a larger inverter (static, only its settling after a code change)
 XW3b enb en vdd vss dfe_inv wn=1u wp=2u

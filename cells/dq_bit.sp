@@ -13,7 +13,7 @@
 + q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss
 xpad pad dq odt_en vdd vss pad_rx
 xamp dq vref ap an ibias en cal vdd vss rx_amp
-xdfe ap an clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+xdfe ap an clk_e clk_o fb_en cal de do tau2 tau1 tau0 wt2 wt1 wt0
 + trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd vss dfe
 xdsk clk_in dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 clk_o clk_e vdd vss deskew
 xdes de do clk_e clk_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss deser2to8

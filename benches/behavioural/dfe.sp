@@ -1,7 +1,7 @@
 * dfe stand-in: two ideal samplers (XSPICE flip-flops on a comparator) against v_F = vfp - vfn of an ideal
 * two-leg network; 100 ps after each clock edge the decision injects w C_F onto vfp (a 1) or vfn (a 0):
 * v_F[n] = rho v_F[n-1] + w d[n-1]. tau = 300 ps x 1.17^tau code, w = 15 mV x wt code, C_F = 400 fF.
-.subckt dfe inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+.subckt dfe inp inn clk_e clk_o fb_en cal de do tau2 tau1 tau0 wt2 wt1 wt0
 + trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd vss
 Bt nt vss V = 4*(v(tau2)>0.6) + 2*(v(tau1)>0.6) + (v(tau0)>0.6)
 Bw nw vss V = (4*(v(wt2)>0.6) + 2*(v(wt1)>0.6) + (v(wt0)>0.6)) * (v(fb_en)>0.6)

@@ -69,7 +69,7 @@ xb ibias ibias_dqs ibias_dly en vdd 0 rx_bias
 xamp dq vref ap an ibias en cal vdd 0 rx_amp
 Cwap ap 0 16f
 Cwan an 0 16f
-xd ap an clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0
+xd ap an clk_e clk_o fb_en 0 de do tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0
 + vdd 0 dfe
 * the 2:8's input on each output (estimate), and loads for the unused bias outputs
 Cde de 0 10f

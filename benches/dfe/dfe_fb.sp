@@ -82,7 +82,7 @@ Vo1 trim_o1 0 0
 Vo0 trim_o0 0 0
 
 **** DUT
-X1 inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+X1 inp inn clk_e clk_o fb_en 0 de do tau2 tau1 tau0 wt2 wt1 wt0
 + trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd 0 dfe
 * the 2:8 deserialiser's input on each output (estimate)
 Cde de 0 10f

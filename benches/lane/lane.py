@@ -218,7 +218,7 @@ Rdqs ibias_dqs 0 25k
 Rdly ibias_dly 0 25k
 xpad dq_pad dq odt_en vdd_dq 0 pad_rx
 xamp dq vref ap an ibias_amp en cal vdd_dq 0 rx_amp
-xdfe ap an ck1 ck0 fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+xdfe ap an ck1 ck0 fb_en cal de do tau2 tau1 tau0 wt2 wt1 wt0
 + trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd_dq 0 dfe
 Cwap ap 0 16f
 Cwan an 0 16f
@@ -329,7 +329,7 @@ Vco clk_o 0 {clk_o}
 Vdd vdd 0 {{vdd}}
 Vfb fb_en 0 {c.vdd if fb else 0}
 {code_sources("tau", 3, tau, c.vdd)}{code_sources("wt", 3, wt, c.vdd)}{code_sources("te", 6, 0, c.vdd)}{code_sources("to", 6, 0, c.vdd)}
-xd inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
+xd inp inn clk_e clk_o fb_en 0 de do tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
 Cde de 0 5f
 Cdo do 0 5f
 .control
@@ -911,7 +911,7 @@ Vfb fb_en 0 {c.vdd if k['fb_en'] else 0}
     for i, vo in enumerate(offsets):
         text += f"""Vop{i} inp{i} apr {-vo / 2:.6g}
 Von{i} inn{i} anr {vo / 2:.6g}
-xd{i} inp{i} inn{i} clk_e clk_o fb_en de{i} do{i} tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
+xd{i} inp{i} inn{i} clk_e clk_o fb_en 0 de{i} do{i} tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
 Cde{i} de{i} 0 5f
 Cdo{i} do{i} 0 5f
 """

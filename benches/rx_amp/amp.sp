@@ -108,13 +108,13 @@ Cw1p op1 0 {cw}
 Cw1n on1 0 {cw}
 Vsp op1 ip1 0
 Vsn on1 in1 0
-Xd1 ip1 in1 vdf1 0 off de1 do1 0 vdf1 vdf1 vdf1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdf1 0 dfe
+Xd1 ip1 in1 vdf1 0 off 0 de1 do1 0 vdf1 vdf1 vdf1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdf1 0 dfe
 Cde1 de1 0 10f
 Cdo1 do1 0 10f
 * X6's load: the same, clocks running
 Cw6p op6 0 {cw}
 Cw6n on6 0 {cw}
-Xd6 op6 on6 cke6 cko6 off de6 do6 0 vdf6 vdf6 vdf6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdf6 0 dfe
+Xd6 op6 on6 cke6 cko6 off 0 de6 do6 0 vdf6 vdf6 vdf6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdf6 0 dfe
 Cde6 de6 0 10f
 Cdo6 do6 0 10f
 * X2..X5: the lane's load as a capacitor

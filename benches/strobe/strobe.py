@@ -126,7 +126,7 @@ xdsk clk_out dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 ck_o ck_e vdd_dq 0 deskew
 * the dfe's inputs held 50 mV apart about the amplifier's common mode (its clocks' load is what counts)
 Vinp inp 0 {{0.78 + 0.025}}
 Vinn inn 0 {{0.78 - 0.025}}
-xdfe inp inn ck_e ck_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+xdfe inp inn ck_e ck_o fb_en 0 de do tau2 tau1 tau0 wt2 wt1 wt0
 + te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd_dq 0 dfe
 * the 2:8 takes the logic's rst, as cells/dq_bit.sp wires it (its clocks' load is what counts here)
 xdes de do ck_e ck_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vdd_dq 0 deser2to8
@@ -205,7 +205,7 @@ Rdqs ibias_dqs 0 25k
 Rdly ibias_dly 0 25k
 xpad dq_pad dq odt_en vdd_dq 0 pad_rx
 xamp dq vref ap an ibias_amp en cal vdd_dq 0 rx_amp
-xdfe ap an ck1 ck0 fb_en de do tau2 tau1 tau0 wt2 wt1 wt0
+xdfe ap an ck1 ck0 fb_en cal de do tau2 tau1 tau0 wt2 wt1 wt0
 + te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd_dq 0 dfe
 * wire load, as in cells/dq_bit.sp
 Cwap ap 0 16f

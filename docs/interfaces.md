@@ -25,7 +25,7 @@ Buses are spelled MSB first, one port a bit, as `code5 code4 ... code0` for `cod
 | vref_ladder | `vref_ladder vddq vref code5 code4 code3 code2 code1 code0 en vss` |
 | rx_bias | `rx_bias ibias_amp ibias_dqs ibias_dly en vdd vss` |
 | rx_amp | `rx_amp dq vref outp outn ibias en cal vdd vss` |
-| dfe | `dfe inp inn clk_e clk_o fb_en de do tau2 tau1 tau0 wt2 wt1 wt0 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd vss` |
+| dfe | `dfe inp inn clk_e clk_o fb_en cal de do tau2 tau1 tau0 wt2 wt1 wt0 trim_e5 trim_e4 trim_e3 trim_e2 trim_e1 trim_e0 trim_o5 trim_o4 trim_o3 trim_o2 trim_o1 trim_o0 vdd vss` |
 | deskew | `deskew clk_in code5 code4 code3 code2 code1 code0 clk_e clk_o vdd vss` |
 | deser2to8 | `deser2to8 de do clk_e clk_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vdd vss` |
 | dqs_rx | `dqs_rx inp inn out ofs_en ibias en vdd vss` |
