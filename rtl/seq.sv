@@ -2,10 +2,9 @@
 // seq: the byte's training sequencer and the owner of every code (architecture.md, "Logic"; design-review.md
 // R6, R7, R10, L3). Training runs in R6's order; each step has a time-out (regs, in wclk) and error codes:
 //
-//   step 1 OFFSET   cal = 1, fb_en = 1, wt = 0 on every bit (R7: no flying capacitor selected, every dump path
-//                   open; L6: the port left to fb_en, so that a dfe whose port follows fb_en alone holds its legs
-//                   at their running common mode while the latches decide; cells/dfe.sp as it stands ties the
-//                   port to vss for wt = 0, as for fb_en = 0; the wt codes come back at the step's end): both
+//   step 1 OFFSET   cal = 1, fb_en = 1, wt = 0 on every bit (R7: no flying capacitor selected; L6: with cal = 1
+//                   cells/dfe.sp keeps its port on the legs, so the legs sit at their running common mode while
+//                   the latches decide; the wt codes come back at the step's end): both
 //                   amplifier inputs on VREF, so each latch decides the sign of
 //                   its own offset less its trim. Each sampler's trim (signed -31..+31, sent sign-magnitude,
 //                   bit 5 = 1 raising the threshold) is found by successive approximation, 16, 8, 4, 2, 1,

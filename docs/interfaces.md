@@ -67,7 +67,12 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
   (the internal nets are named `vfp` and `vfn`, so a bench probes `v(x1.vfp)`). A decided 1 is `inp - inn > v_F`.
   The output that falls on a decided 1 dumps its charge onto `vfp` (R2), so
   `v_F[n] = rho v_F[n-1] + w d[n-1]` with `d = +-1` and `rho = exp(-UI/tau)`.
-  `fb_en` = 0 or `wt` = 0 opens every dump path (R7).
+  `fb_en` = 0 or `wt` = 0 opens every dump path (R7), except that `cal` = 1 with `fb_en` = 1 and `wt` = 0
+  (seq's offset step) keeps the port on the legs with no flying capacitor selected, so the trim is searched
+  with the legs at the common mode the latches' own discharge gives them in a burst (L6). `cal` is the bit's
+  calibration line, the one that puts both `rx_amp` inputs on VREF; it is 0 in use. The port `cal` is an
+  addition to architecture.md's port list for the dfe ("Blocks"), made for L6 (docs/design-notes.md,
+  "offset: L6's repair, attempt 3").
 - `de`, `do`: CMOS NRZ from SR latches; `de` is the latest decision of the `clk_e` latch, `do` of the `clk_o`
   latch. A decision is valid at the SR output within 250 ps of its clock's rising edge at the slow corner
   (the dfe's second pass takes 510 ps for 20 mV at ss and 358 ps at tt, `signoff sim ... dfe`, 2026-12-20:
@@ -186,7 +191,8 @@ Written here so that the issue that builds each part starts from them (second re
   longest interval (100 us, about 7 ps of strobe drift at 0.5 ps/K and 145 K/ms), and a wake after a longer
   idle runs tracking bursts until two agree before data is released. The drift run (`make drift`) holds its
   idle for that whole interval, and the budget carries the drift accrued over it as a timing item.
-- The offset bench (case 5): for each mismatch sample the trim is searched at 25 C with fb_en = 0, the code is
+- The offset bench (case 5): for each mismatch sample the trim is searched at 25 C in seq's calibration
+  condition (cal = 1, fb_en = 1, wt = 0: the legs at their running common mode, L6), the code is
   held, and the offset is then measured at -40 C and 105 C and after the 5% supply step; `residual_mv` is
   the largest of these, `before_mv` the largest untrimmed offset.
 - `rd_fifo` (case 2): writes each word on `deser2to8.wr`, not on `sclk`, so the last word of a read is
