@@ -46,3 +46,15 @@
   build/v_ofs_tt`, attempt 2's deck, 2026-12-21 02:38..02:52): residual_mv 7.14..11.35 mV, none over 12
   (attempt 2, the same samples in the CI run of 9dad00c: 7.14..19.04 mV, 4 over 12); by part, largest: -40 C 9.52, 105 C 9.52, supply
   steps 9.52, first preamble decision 9.52, legs running 11.35 mV.
+- ss, 4 samples (`signoff sim signoff/coir.toml offset --corner ss --samples 4 -j 2 --out build/v_ofs_ss`,
+  attempt 2's deck, 2026-12-21 02:49..03:05), against the same samples of attempt 2 in the CI run of 9dad00c:
+  residual_mv 99 / 18.7 / 18.3 / 99 (attempt 2: 10.1 / 17.5 / 18.2 / 15.1). By part: -40 C 15.1 / 12.6 /
+  15.1 / 10.1 (attempt 2: 10.1 / 7.6 / 7.6 / 5.0): worse, the held code now carries the legs' common mode
+  at 25 C, which moves with temperature; first preamble decision 2.5 / 12.6 / 12.6 / 2.5 (2.5 / 15.1 / 2.5 /
+  15.1); legs running 99 / 18.7 / 18.3 / 99 (3.9 / 17.5 / 18.2 / 3.8): the 99s are part 5's window (its
+  gallop starts from the stated v_F0 = -4.4 mV, these runs read v_F = +10.0 and +9.95 mV; branch s3/offset
+  starts it from the measured v_F); the 18 mV of samples 2 and 3 are the same in both attempts, so not the
+  legs' common mode: part 5 forces the other latch's decisions with its trim at -31 / +31, which moves the
+  tested latch's threshold by some codes (attempt 2's note, item 3).
+- Result: at tt the repair holds every sample of ten under 12 mV; at ss it does not (cold and part 5), so
+  row offset_residual stays pending after three recorded attempts, with the CI run's figures.
