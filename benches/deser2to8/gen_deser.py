@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
-"""Writes benches/deser2to8/deser.sp, the deser bench (the sources' PWL lines and the expected words).
+"""Writes the 2:8's benches from one template (the sources' PWL lines, the expected words, the figures).
 
-    python3 benches/deser2to8/gen_deser.py            # the bench as committed (2:8 with its rst input)
+    python3 benches/deser2to8/gen_deser.py            # both benches as committed (2:8 with its rst input):
+                                                      # deser.sp (bench deser, three bursts) and
+                                                      # deser_last.sp (bench deserlast, one burst)
     python3 benches/deser2to8/gen_deser.py --sclk     # the first cut's port (sclk sampled for framing),
                                                       # written to build/deser_sclk.sp for the lane review's
                                                       # L5 test of the framing it replaced
 
-The stimulus is the delayed strobe of three read bursts (docs/interfaces.md, "Clocks and framing"), the
-logic's rst around them as benches/fixtures/stimulus.py moves it, and the two latches' NRZ decisions de, do
-as the dfe's SR latches give them, each a fixed 150..250 ps after its own sampling clock's edge at the 2:8.
-Everything here is a bench fixture; nothing is measured.
+The stimulus is the delayed strobe of read bursts (docs/interfaces.md, "Clocks and framing"), the logic's
+rst around them as benches/fixtures/stimulus.py moves it, and the two latches' NRZ decisions de, do as the
+dfe's SR latches give them, each a fixed 150..250 ps after its own sampling clock's edge at the 2:8.
+Everything here is a bench fixture; nothing is measured. The two decks share the circuit, the two deskew
+codes and the control; deser_last.sp has burst A's first 9 ns (so the same deskew delays) and one BL16
+burst, the case the second review's case 2 and its planted fault need (tests/faults/case2_wr_on_sclk.patch).
 """
 
 import os
@@ -28,6 +32,13 @@ RST_AFTER = 1.0  # ns from the postamble's last falling edge at the 2:8's input 
                  # at the slowest strobe path, t_end + 2.5 ns at the far end; earlier is harder)
 DEC = [0.150, 0.250, 0.200, 0.175, 0.225]   # ns, decision delay after the sampling clock's edge, cycled
 T_STOP = 88.0
+# deser_last.sp: one BL16 burst after the same 4 ns start as burst A (rst high, released 2 ns before r1,
+# the clocks still; the strobe and rst of the delay runs' 9 ns equal deser.sp's), its first word burst A's
+# and its last word burst A's last, which ends in a 1 (a load after the postamble's zero decisions would
+# read 0);
+# the run stops 5.875 ns after the postamble's last falling edge, as deser.sp does after burst C
+BURSTS_LAST = [(4.0, [0x96, 0x71], 2.0)]
+T_STOP_LAST = 23.0
 
 
 def bits_of(w):
@@ -55,11 +66,11 @@ def pwl(points, td=None, init=0):
     return "PWL(" + text.strip() + ")" + (f" td={{{td}}}" if td else "")
 
 
-def build():
+def build(bursts):
     strobe, rst, de, do = [], [], [], []
     wexp, wm2, wp2, last = [], [], [], []
     k_dec = 0
-    for r1, words, pre in BURSTS:
+    for r1, words, pre in bursts:
         n = len(words)
         nr = 3 + 4 * n                                   # rising edges: r1 r2, data, postamble
         rise = [r1 + i * TCK for i in range(nr)]          # r(i+1)
@@ -89,21 +100,35 @@ def build():
     return strobe, rst, de, do, wexp, wm2, wp2, last
 
 
-def deck(sclk_port):
-    strobe, rst, de, do, wexp, wm2, wp2, last = build()
-    t_a = BURSTS[0][0]
+FIGURES = ["frame_ok_d0", "frame_ok_d63", "misframed_d0", "misframed_d63", "words_bad_d0", "words_bad_d63",
+           "words_ok", "words_sent", "words_read", "last_word_ok", "q_stable_min_ns", "q_change_early_ns",
+           "q_change_late_ns", "wr_margin_ns", "wr_setup_ns", "wr_width_ns", "release_ns", "dly_min_ns",
+           "dly_max_ns", "t_sclk_ps", "idd_ua"]
+# deser_last.sp prints the case's figure and what shows the run was whole: the words, wr's timing, the delays
+FIGURES_LAST = ["last_word_ok", "words_ok", "words_sent", "words_read", "wr_margin_ns", "wr_setup_ns",
+                "wr_width_ns", "dly_min_ns", "dly_max_ns"]
+
+
+def deck(sclk_port, last=False):
+    bursts = BURSTS_LAST if last else BURSTS
+    strobe, rst, de, do, wexp, wm2, wp2, lastw = build(bursts)
+    t_a, words_a = bursts[0][0], bursts[0][1]
     t_grid = t_a + TCK + UI     # f2 of burst A at the driver's input: sclk's first rise follows it
     port = "sclk" if sclk_port else "rst"
     words = " ".join(f"{w:#04x}" for w in wexp)
+    head = (HEAD_LAST if last else HEAD_FULL).format(gen=" --sclk" if sclk_port else "", words=words)
     return TEMPLATE.format(
-        gen=" --sclk" if sclk_port else "", words=words,
+        head=head,
         strobe=pwl(strobe), rst=pwl(rst, init=1), de=pwl(de, "dly_e"), do=pwl(do, "dly_o"),
         wexp=" ".join(map(str, wexp)), wm2=" ".join(map(str, wm2)), wp2=" ".join(map(str, wp2)),
-        l1=last[0], l2=last[1], l3=last[2], nw=len(wexp), port=port, tstop=T_STOP,
-        ta=f"{t_a}n", tgrid=f"{t_grid}n", tdata0=f"{t_a + 2 * TCK}n", tdata1=f"{t_a + 2 * TCK + 16 * UI * 2}n",
+        lastk="(" + " + ".join(f"(k eq {k})" for k in lastw) + ")",
+        nw=len(wexp), port=port, tstop=T_STOP_LAST if last else T_STOP,
+        ta=f"{t_a}n", tgrid=f"{t_grid}n", tdata0=f"{t_a + 2 * TCK}n",
+        tdata1=f"{t_a + 2 * TCK + 8 * len(words_a) * UI}n",
         sclk_note=("* (first cut: the 2:8's framing flops sample sclk: Xdes takes sclk in rst's place)\n"
                    if sclk_port else ""),
-        rel=(SDM if sclk_port else REL))
+        rel=(SDM if sclk_port else REL),
+        echo="".join(f'echo "{f} = $&{f}"\n' for f in (FIGURES_LAST if last else FIGURES)))
 
 
 REL = r"""    * release: least time from the 2:8's release (rq rising) to the next framing clock (cf rising)
@@ -151,7 +176,7 @@ SDM = r"""    * first cut only: each framing sample (cf rising) against the edge
     let rel = rel * (rel le f2) + f2 * (f2 lt rel)
 """
 
-TEMPLATE = r"""* deser bench: cells/deser2to8.sp framing and loading words on the bit's own clocks, as cells/dq_bit.sp
+HEAD_FULL = r"""* deser bench: cells/deser2to8.sp framing and loading words on the bit's own clocks, as cells/dq_bit.sp
 * wires it: the transistor deskew (codes 0 and 63) drives the 2:8 and one dfe (its two latches' clock
 * inputs, the real load), clk_div makes sclk from the same delayed strobe with the logic's rst, over three
 * read bursts with gaps. Words are read on wr and compared with what was sent (the lane review's L5 test,
@@ -187,7 +212,37 @@ TEMPLATE = r"""* deser bench: cells/deser2to8.sp framing and loading words on th
 *   t_sclk_ps       clk_div's delay, the first data falling edge at clk_in to sclk rising (code 0 run)
 *   idd_ua          the deserialiser's own supply current over burst A's data, at deskew code 0
 * Run: make (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deser --corner tt
+"""
 
+HEAD_LAST = r"""* deserlast bench: the second review's case 2 alone (the last word of a burst loaded and written on wr
+* with no edge after the postamble) on the deser bench's circuit and control (cells/deser2to8.sp, the
+* transistor deskew at codes 0 and 63, one dfe as the clocks' load, clk_div, rst as the logic moves it), over
+* one burst: the short bench that the case's row and its planted fault (tests/faults/case2_wr_on_sclk.patch,
+* rerun at every corner) read; deser.sp keeps the three bursts and every other figure. Written by
+* benches/deser2to8/gen_deser.py{gen}; edit that, not this.
+*
+* Stimulus (times at the driver's input; the delayed strobe, UI 625 ps, tCK 1.25 ns), as deser.sp's burst A
+* up to its first word: the clocks still and rst high from the start, rst falling 2 ns before r1 (4 ns);
+* 2 tCK preamble r1 f1 r2 f2, 16 bits (one BL16, bl = 0), postamble r11 f11; rst rises 1 ns after f11 (the
+* earliest the deser bench takes, while the last word's load and wr are still running); the run ends 5.875 ns
+* after f11, as deser.sp's ends after burst C.
+*   Words sent, q7 first: {words} (the last ends in a 1, which a load after the postamble's zero
+*   decisions would read as 0).
+*   de, do and the deskew delay runs as in deser.sp (below). The strobe and rst of the first 9 ns (the delay
+*   runs) equal deser.sp's (de and do there take other turns of the decision-delay cycle), so dly_min_ns and
+*   dly_max_ns compare with that bench's.
+*   Runs: deskew code 0 and code 63 (the deskew's whole range at the corner).
+* Prints (figures):
+*   last_word_ok    1 if, in both runs, the last word of the burst was read on wr and equal to the word sent,
+*                   and no other wr pulse came (row review2_case2_last_word)
+*   words_ok, words_sent, words_read   over both runs
+*   wr_margin_ns, wr_setup_ns, wr_width_ns, dly_min_ns, dly_max_ns   as in deser.sp, over this burst
+*   (the shared control computes deser.sp's other figures too; over one burst they stand for nothing and are
+*   not printed)
+* Run: make last (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deserlast --corner tt
+"""
+
+TEMPLATE = r"""{head}
 **** Include
 * (signoff supplies the kit's models, the corner, .param vdd and the cells deskew, deser2to8, dfe, clk_div)
 
@@ -361,7 +416,7 @@ while ir < 2
       end
       let okr = okr + good
       * the last word of each burst
-      if ((k eq {l1}) + (k eq {l2}) + (k eq {l3})) * (good eq 0)
+      if {lastk} * (good eq 0)
         let lastok = 0
       end
       let w1 = w1 * (w1 le (tf - tr)) + (tf - tr) * ((tf - tr) lt w1)
@@ -424,38 +479,20 @@ let dly_min_ns = 1e9 * dmin
 let dly_max_ns = 1e9 * dmax
 let t_sclk_ps = 1e12 * tsc
 let idd_ua = 1e6 * idd
-echo "frame_ok_d0 = $&frame_ok_d0"
-echo "frame_ok_d63 = $&frame_ok_d63"
-echo "misframed_d0 = $&misframed_d0"
-echo "misframed_d63 = $&misframed_d63"
-echo "words_bad_d0 = $&words_bad_d0"
-echo "words_bad_d63 = $&words_bad_d63"
-echo "words_ok = $&words_ok"
-echo "words_sent = $&words_sent"
-echo "words_read = $&words_read"
-echo "last_word_ok = $&last_word_ok"
-echo "q_stable_min_ns = $&q_stable_min_ns"
-echo "q_change_early_ns = $&q_change_early_ns"
-echo "q_change_late_ns = $&q_change_late_ns"
-echo "wr_margin_ns = $&wr_margin_ns"
-echo "wr_setup_ns = $&wr_setup_ns"
-echo "wr_width_ns = $&wr_width_ns"
-echo "release_ns = $&release_ns"
-echo "dly_min_ns = $&dly_min_ns"
-echo "dly_max_ns = $&dly_max_ns"
-echo "t_sclk_ps = $&t_sclk_ps"
-echo "idd_ua = $&idd_ua"
-.endc
+{echo}.endc
 
 .end
 """
 
 if __name__ == "__main__":
     here = os.path.dirname(os.path.abspath(__file__))
-    sclk = "--sclk" in sys.argv[1:]
-    path = (os.path.join(here, "..", "..", "build", "deser_sclk.sp") if sclk
-            else os.path.join(here, "deser.sp"))
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as f:
-        f.write(deck(sclk))
-    print(f"wrote {os.path.relpath(path)}")
+    if "--sclk" in sys.argv[1:]:
+        outs = [(os.path.join(here, "..", "..", "build", "deser_sclk.sp"), deck(True))]
+    else:
+        outs = [(os.path.join(here, "deser.sp"), deck(False)),
+                (os.path.join(here, "deser_last.sp"), deck(False, last=True))]
+    for path, text in outs:
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as f:
+            f.write(text)
+        print(f"wrote {os.path.relpath(path)}")

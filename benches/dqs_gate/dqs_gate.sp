@@ -10,9 +10,9 @@
 
 *---- Include ----------------------------------------------------------------------------------
 * signoff supplies the kit models, temperature, .param vdd / vddq and the listed cells
-* (dqs_gate, dqs_rx, pad_rx, dqs_delay); the far-end driver and the channel are bench fixtures.
-.include benches/fixtures/driver.sp
-.include benches/fixtures/channel.sp
+* (dqs_gate, dqs_rx, pad_rx, dqs_delay); the far-end driver, the channel, the sources that do not move
+* with the bursts and the DUT are in dqs_gate_dut.sp, shared with dqs_gate_open.sp (bench dqsopen).
+.include benches/dqs_gate/dqs_gate_dut.sp
 
 *---- Options ----------------------------------------------------------------------------------
 .option method=gear maxord=2
@@ -29,48 +29,18 @@
 .csparam tenda={tenda} tendb={tendb} tstop={tstop} vdd_c={vdd}
 
 *---- Force ------------------------------------------------------------------------------------
-Vdd vdd 0 {vdd}
-* the gate on its own supply, so that its current is measured alone
-Vddg vddg 0 {vdd}
-Vq vq 0 {vddq}
-Ib 0 ibias dc 20u
-Ven en 0 {vdd}
-Vodt odt 0 {vdd}
+* (the shared sources are in dqs_gate_dut.sp)
 * far-end enable (0..1 V): on from t0 to tend of each burst
 Vsen sen 0 pwl(0 0 {t0a-edge} 0 {t0a} 1 {tenda} 1 {tenda+edge} 0 {t0b-edge} 0 {t0b} 1 {tendb} 1
 + {tendb+edge} 0)
-* DQS_t and DQS_c data (0..1 V): written edge by edge in .control
-Vst st 0 pwl(0 0 1 0)
-Vsc sc 0 pwl(0 1 1 1)
 * gate_en on the word clock's grid: rises lead before t0, falls 2 ns after tend
 Vge gate_en 0 pwl(0 0 {t0a-lead-50p} 0 {t0a-lead+50p} {vdd} {tenda+2n} {vdd} {tenda+2.1n} 0
 + {t0b-lead-50p} 0 {t0b-lead+50p} {vdd} {tendb+2n} {vdd} {tendb+2.1n} 0)
 * bl = 0 for the first burst, 1 for the second (set between them, stable while the gate is open)
 Vbl0 bl0 0 pwl(0 0 {tenda+3n} 0 {tenda+3.1n} {vdd})
-Vbl1 bl1 0 0
-Vbl2 bl2 0 0
-Vbl3 bl3 0 0
-Vbl4 bl4 0 0
-Vbl5 bl5 0 0
-* seeded noise on both legs at the receiver input (written in .control)
-Vnt rxtn rxt pwl(0 0 1 0)
-Vnc rxcn rxc pwl(0 0 1 0)
 
 *---- DUT --------------------------------------------------------------------------------------
-Xdt padft st sen vq drv_far
-Xct padft padt channel
-Xdc padfc sc sen vq drv_far
-Xcc padfc padc channel
-Xpt padt rxt odt vdd 0 pad_rx
-Xpc padc rxc odt vdd 0 pad_rx
-Xrx rxtn rxcn strobe ofs_en ibias en vdd 0 dqs_rx
-Xg strobe gate_en gated ofs_en bl5 bl4 bl3 bl2 bl1 bl0 vddg 0 dqs_gate
-* load, as in the lane (cells/dqs_path.sp): dqs_delay at code 0 on the main supply, its output on the
-* lane's 230 fF (eight deskew inputs and the spine), and 10 um of wire at 0.2 fF/um, doubled until drawn
-Ibd 0 ibd dc 20u
-Xd gated dly 0 0 0 0 0 0 0 ibd en vdd 0 dqs_delay
-Cdl dly 0 230f
-Cw gated 0 4f
+* (dqs_gate_dut.sp)
 
 *---- Control ----------------------------------------------------------------------------------
 .control
