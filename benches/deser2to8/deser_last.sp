@@ -120,6 +120,7 @@ let dmin = 1
 let dmax = -1
 let idd = 0
 let tsc = 0
+let wend = -1
 let fok = vector(2)
 let fmis = vector(2)
 let fbad = vector(2)
@@ -131,7 +132,7 @@ while ir < 2
     alterparam dly_o = 0
     reset
     * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
-    tran 10p 9n
+    tran 20p 9n
     meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
     meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
     meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
@@ -146,7 +147,7 @@ while ir < 2
     alterparam dly_e = $s_d
     alterparam dly_o = $s_d2
     reset
-    tran 20p 23.0n
+    tran 20p 20.125n
     * sclk's first rise (burst A's f2 through clk_div) starts the 5 ns grid; clk_div's delay from f2
     meas tran t0 when v(sclk)=$&vh rise=1 > /dev/null
     meas tran tf2 when v(clk_in)=$&vh fall=2 > /dev/null
@@ -214,6 +215,12 @@ while ir < 2
     if nw ne 2
       let lastok = 0
     end
+    * the last wr pulse's end after the postamble's last falling edge (driver input): the tail covers it
+    let we = 0
+    if nw gt 0
+      let we = tf - 17.1250n
+    end
+    let wend = wend * (wend ge we) + we * (we gt wend)
     * release: least time from the 2:8's release (rq rising) to the next framing clock (cf rising)
     let va = v(xdes.rq)[0,n-2]
     let vb = v(xdes.rq)[1,n-1]
@@ -284,10 +291,12 @@ let dly_min_ns = 1e9 * dmin
 let dly_max_ns = 1e9 * dmax
 let t_sclk_ps = 1e12 * tsc
 let idd_ua = 1e6 * idd
+let wr_end_ns = 1e9 * wend
 echo "last_word_ok = $&last_word_ok"
 echo "words_ok = $&words_ok"
 echo "words_sent = $&words_sent"
 echo "words_read = $&words_read"
+echo "wr_end_ns = $&wr_end_ns"
 echo "wr_margin_ns = $&wr_margin_ns"
 echo "wr_setup_ns = $&wr_setup_ns"
 echo "wr_width_ns = $&wr_width_ns"

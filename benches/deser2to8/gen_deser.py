@@ -36,9 +36,10 @@ T_STOP = 88.0
 # the clocks still; the strobe and rst of the delay runs' 9 ns equal deser.sp's), its first word burst A's
 # and its last word burst A's last, which ends in a 1 (a load after the postamble's zero decisions would
 # read 0);
-# the run stops 5.875 ns after the postamble's last falling edge, as deser.sp does after burst C
+# the run stops 3 ns after the postamble's last falling edge: 2 ns after rst rises, 1.3 ns or more after the
+# last wr pulse ends (wr_end_ns, printed: 1.18 / 1.71 / 0.93 ns at tt / ss / ff, FILLED BELOW)
 BURSTS_LAST = [(4.0, [0x96, 0x71], 2.0)]
-T_STOP_LAST = 23.0
+T_STOP_LAST = 20.125
 
 
 def bits_of(w):
@@ -105,8 +106,8 @@ FIGURES = ["frame_ok_d0", "frame_ok_d63", "misframed_d0", "misframed_d63", "word
            "q_change_late_ns", "wr_margin_ns", "wr_setup_ns", "wr_width_ns", "release_ns", "dly_min_ns",
            "dly_max_ns", "t_sclk_ps", "idd_ua"]
 # deser_last.sp prints the case's figure and what shows the run was whole: the words, wr's timing, the delays
-FIGURES_LAST = ["last_word_ok", "words_ok", "words_sent", "words_read", "wr_margin_ns", "wr_setup_ns",
-                "wr_width_ns", "dly_min_ns", "dly_max_ns"]
+FIGURES_LAST = ["last_word_ok", "words_ok", "words_sent", "words_read", "wr_end_ns", "wr_margin_ns",
+                "wr_setup_ns", "wr_width_ns", "dly_min_ns", "dly_max_ns"]
 
 
 def deck(sclk_port, last=False):
@@ -116,6 +117,8 @@ def deck(sclk_port, last=False):
     t_grid = t_a + TCK + UI     # f2 of burst A at the driver's input: sclk's first rise follows it
     port = "sclk" if sclk_port else "rst"
     words = " ".join(f"{w:#04x}" for w in wexp)
+    r1_z, words_z = bursts[-1][0], bursts[-1][1]
+    t_post = r1_z + (2 + 4 * len(words_z)) * TCK + UI      # the last postamble's last falling edge
     head = (HEAD_LAST if last else HEAD_FULL).format(gen=" --sclk" if sclk_port else "", words=words)
     return TEMPLATE.format(
         head=head,
@@ -128,8 +131,22 @@ def deck(sclk_port, last=False):
         sclk_note=("* (first cut: the 2:8's framing flops sample sclk: Xdes takes sclk in rst's place)\n"
                    if sclk_port else ""),
         rel=(SDM if sclk_port else REL),
-        echo="".join(f'echo "{f} = $&{f}"\n' for f in (FIGURES_LAST if last else FIGURES)))
+        pre_step="20p" if last else "10p",
+        wrend_init="let wend = -1\n" if last else "",
+        wrend=WREND.format(tpost=f"{t_post:.4f}n") if last else "",
+        echo=("let wr_end_ns = 1e9 * wend\n" if last else "")
+        + "".join(f'echo "{f} = $&{f}"\n' for f in (FIGURES_LAST if last else FIGURES)))
 
+
+# deser_last.sp: when the last wr pulse ends, after the postamble's last falling edge, which the run's tail
+# must cover (tf is the last pulse's fall from the wr loop)
+WREND = r"""    * the last wr pulse's end after the postamble's last falling edge (driver input): the tail covers it
+    let we = 0
+    if nw gt 0
+      let we = tf - {tpost}
+    end
+    let wend = wend * (wend ge we) + we * (we gt wend)
+"""
 
 REL = r"""    * release: least time from the 2:8's release (rq rising) to the next framing clock (cf rising)
     let va = v(xdes.rq)[0,n-2]
@@ -331,7 +348,7 @@ let dmin = 1
 let dmax = -1
 let idd = 0
 let tsc = 0
-let fok = vector(2)
+{wrend_init}let fok = vector(2)
 let fmis = vector(2)
 let fbad = vector(2)
 let ir = 0
@@ -342,7 +359,7 @@ while ir < 2
     alterparam dly_o = 0
     reset
     * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
-    tran 10p 9n
+    tran {pre_step} 9n
     meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
     meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
     meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
@@ -425,7 +442,7 @@ while ir < 2
     if nw ne {nw}
       let lastok = 0
     end
-{rel}    meas tran iav avg i(Vddd) from={tdata0} to={tdata1} > /dev/null
+{wrend}{rel}    meas tran iav avg i(Vddd) from={tdata0} to={tdata1} > /dev/null
     set r_ok = "$&okr"
     set r_mis = "$&mis"
     set r_nw = "$&nw"
