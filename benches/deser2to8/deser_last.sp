@@ -8,19 +8,27 @@
 * Stimulus (times at the driver's input; the delayed strobe, UI 625 ps, tCK 1.25 ns), as deser.sp's burst A
 * up to its first word: the clocks still and rst high from the start, rst falling 2 ns before r1 (4 ns);
 * 2 tCK preamble r1 f1 r2 f2, 16 bits (one BL16, bl = 0), postamble r11 f11; rst rises 1 ns after f11 (the
-* earliest the deser bench takes, while the last word's load and wr are still running); the run ends 5.875 ns
-* after f11, as deser.sp's ends after burst C.
+* earliest the deser bench takes, while the last word's load and wr are still running); the run ends 3 ns
+* after f11, 2 ns after rst rises and over a nanosecond after the last wr pulse ends (wr_end_ns).
 *   Words sent, q7 first: 0x96 0x71 (the last ends in a 1, which a load after the postamble's zero
 *   decisions would read as 0).
-*   de, do and the deskew delay runs as in deser.sp (below). The strobe and rst of the first 9 ns (the delay
-*   runs) equal deser.sp's (de and do there take other turns of the decision-delay cycle), so dly_min_ns and
-*   dly_max_ns compare with that bench's.
+*   de, do (ideal CMOS, as the dfe's SR latches give them) as in deser.sp: bit 2m is taken on f(2+m) by the
+*   samplers' clk_e (deskew's complement output), bit 2m+1 on r(3+m) by clk_o; each decision changes
+*   150..250 ps (a fixed cycle of 150, 250, 200, 175, 225) after its own clock's edge at the 2:8; preamble and
+*   postamble decide 0. deser.sp shifts de and do by the deskew delays that a first 9 ns run measures at
+*   each code; here one transient a code stops at 6 ns, when r1 and f1 have passed the deskew and before de
+*   or do first changes, reads the delays of those first edges, shifts de and do by them and resumes. After
+*   the run the third edges' delays (deser.sp's) are read too: dly_first_err_ps says how far the shift was
+*   from them (the 2:8 takes de and do about 560 ps from their changes on both sides).
 *   Runs: deskew code 0 and code 63 (the deskew's whole range at the corner).
 * Prints (figures):
 *   last_word_ok    1 if, in both runs, the last word of the burst was read on wr and equal to the word sent,
 *                   and no other wr pulse came (row review2_case2_last_word)
 *   words_ok, words_sent, words_read   over both runs
-*   wr_margin_ns, wr_setup_ns, wr_width_ns, dly_min_ns, dly_max_ns   as in deser.sp, over this burst
+*   wr_end_ns       latest end of the last wr pulse after the postamble's last falling edge (driver input)
+*   wr_margin_ns, wr_setup_ns, wr_width_ns   as in deser.sp, over this burst
+*   dly_min_ns, dly_max_ns   deskew delay (clk_in falling to clk_e rising, third edges) of the two runs
+*   dly_first_err_ps   largest difference of the first edges' delays (clk_e and clk_o) from the third's
 *   (the shared control computes deser.sp's other figures too; over one burst they stand for nothing and are
 *   not printed)
 * Run: make last (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deserlast --corner tt
@@ -33,8 +41,8 @@
 .option noinit
 
 **** Parameters
-* dly_e, dly_o: deskew delays (s), set from the first short run; cd: 1 sets all six deskew code bits (63)
-.param dly_e=0 dly_o=0 cd=0
+* cd: 1 sets all six deskew code bits (63); de and do are shifted by the deskew delays in the control
+.param cd=0
 .csparam vh={vdd/2}
 
 **** Force
@@ -53,9 +61,9 @@ Vsp sp 0 PWL(0.0000n 0 3.9800n 0 4.0200n {vdd} 4.6050n {vdd} 4.6450n 0 5.2300n 0
 + 15.2700n {vdd} 15.8550n {vdd} 15.8950n 0 16.4800n 0 16.5200n {vdd} 17.1050n {vdd} 17.1450n 0)
 Vrst rst 0 PWL(0.0000n {vdd} 1.9800n {vdd} 2.0200n 0 18.1050n 0 18.1450n {vdd})
 Vde de 0 PWL(0.0000n 0 6.1050n 0 6.1450n {vdd} 7.3050n {vdd} 7.3450n 0 9.8300n 0 9.8700n {vdd} 11.0050n {vdd} 
-+ 11.0450n 0 12.3550n 0 12.3950n {vdd} 13.5550n {vdd} 13.5950n 0) td={dly_e}
++ 11.0450n 0 12.3550n 0 12.3950n {vdd} 13.5550n {vdd} 13.5950n 0)
 Vdo do 0 PWL(0.0000n 0 7.9550n 0 7.9950n {vdd} 10.4800n {vdd} 10.5200n 0 11.6800n 0 11.7200n {vdd} 14.2050n {vdd} 
-+ 14.2450n 0 15.3800n 0 15.4200n {vdd} 16.7300n {vdd} 16.7700n 0) td={dly_o}
++ 14.2450n 0 15.3800n 0 15.4200n {vdd} 16.7300n {vdd} 16.7700n 0)
 * the amplifier's output at the dfe: 0.75 V common mode, +-100 mV, turning every 3.1 ns (not a multiple of
 * the strobe period, so both latches decide ones and zeros and their clocks see every kind of cycle)
 Vinp inp 0 PULSE({0.75-0.1} {0.75+0.1} 1n 50p 50p 3.05n 6.2n)
@@ -121,6 +129,7 @@ let dmax = -1
 let idd = 0
 let tsc = 0
 let wend = -1
+let derr = 0
 let fok = vector(2)
 let fmis = vector(2)
 let fbad = vector(2)
@@ -128,11 +137,36 @@ let ir = 0
 while ir < 2
     let c = rcd[ir]
     alterparam cd = $&c
-    alterparam dly_e = 0
-    alterparam dly_o = 0
     reset
-    * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
-    tran 20p 9n
+    * one transient: stopped at 6.0 ns, after r1 and f1 have passed the deskew (clk_o and clk_e rising, at
+    * most 5.7 ns at ss, code 63) and before de or do first changes as written (6.105 ns), to shift de and do by
+    * the deskew delays of those first edges; then resumed
+    stop when time > 6.0n
+    tran 20p 20.125n
+    delete all
+    meas tran ta when v(clk_in)=$&vh fall=1 > /dev/null
+    meas tran tb when v(clk_e)=$&vh rise=1 > /dev/null
+    meas tran tc when v(clk_in)=$&vh rise=1 > /dev/null
+    meas tran td when v(clk_o)=$&vh rise=1 > /dev/null
+    let d1e = tb - ta
+    let d1o = td - tc
+    let pe = @vde[pwl]
+    let po = @vdo[pwl]
+    let i = 2
+    while i lt length(pe)
+      let pe[i] = pe[i] + d1e
+      let i = i + 2
+    end
+    let i = 2
+    while i lt length(po)
+      let po[i] = po[i] + d1o
+      let i = i + 2
+    end
+    alter @vde[pwl] = pe
+    alter @vdo[pwl] = po
+    resume
+    * the deskew delays at the third edges (f3, r3), as deser.sp's first short run reads them, and the first
+    * edges' error against them (what the shift of de and do was off by)
     meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
     meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
     meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
@@ -141,13 +175,10 @@ while ir < 2
     let d2 = td - tc
     set s_d = "$&d"
     set s_d2 = "$&d2"
-    set tp = $curplot
-    setplot const
-    destroy $tp
-    alterparam dly_e = $s_d
-    alterparam dly_o = $s_d2
-    reset
-    tran 20p 20.125n
+    let er = abs(d1e - d)
+    let derr = derr * (derr ge er) + er * (er gt derr)
+    let er = abs(d1o - d2)
+    let derr = derr * (derr ge er) + er * (er gt derr)
     * sclk's first rise (burst A's f2 through clk_div) starts the 5 ns grid; clk_div's delay from f2
     meas tran t0 when v(sclk)=$&vh rise=1 > /dev/null
     meas tran tf2 when v(clk_in)=$&vh fall=2 > /dev/null
@@ -292,6 +323,7 @@ let dly_max_ns = 1e9 * dmax
 let t_sclk_ps = 1e12 * tsc
 let idd_ua = 1e6 * idd
 let wr_end_ns = 1e9 * wend
+let dly_first_err_ps = 1e12 * derr
 echo "last_word_ok = $&last_word_ok"
 echo "words_ok = $&words_ok"
 echo "words_sent = $&words_sent"
@@ -302,6 +334,7 @@ echo "wr_setup_ns = $&wr_setup_ns"
 echo "wr_width_ns = $&wr_width_ns"
 echo "dly_min_ns = $&dly_min_ns"
 echo "dly_max_ns = $&dly_max_ns"
+echo "dly_first_err_ps = $&dly_first_err_ps"
 .endc
 
 .end

@@ -12,8 +12,9 @@ The stimulus is the delayed strobe of read bursts (docs/interfaces.md, "Clocks a
 rst around them as benches/fixtures/stimulus.py moves it, and the two latches' NRZ decisions de, do as the
 dfe's SR latches give them, each a fixed 150..250 ps after its own sampling clock's edge at the 2:8.
 Everything here is a bench fixture; nothing is measured. The two decks share the circuit, the two deskew
-codes and the control; deser_last.sp has burst A's first 9 ns (so the same deskew delays) and one BL16
-burst, the case the second review's case 2 and its planted fault need (tests/faults/case2_wr_on_sclk.patch).
+codes and the control; deser_last.sp has one BL16 burst that starts as burst A, the case the second
+review's case 2 and its planted fault need (tests/faults/case2_wr_on_sclk.patch), and one transient a code
+(RUNS_LAST) where deser.sp has a delay run and a transient.
 """
 
 import os
@@ -33,12 +34,12 @@ RST_AFTER = 1.0  # ns from the postamble's last falling edge at the 2:8's input 
 DEC = [0.150, 0.250, 0.200, 0.175, 0.225]   # ns, decision delay after the sampling clock's edge, cycled
 T_STOP = 88.0
 # deser_last.sp: one BL16 burst after the same 4 ns start as burst A (rst high, released 2 ns before r1,
-# the clocks still; the strobe and rst of the delay runs' 9 ns equal deser.sp's), its first word burst A's
-# and its last word burst A's last, which ends in a 1 (a load after the postamble's zero decisions would
-# read 0);
+# the clocks still), its first word burst A's and its last word burst A's last, which ends in a 1 (a load
+# after the postamble's zero decisions would read 0);
 # the run stops 3 ns after the postamble's last falling edge: 2 ns after rst rises, 1.3 ns or more after the
 # last wr pulse ends (wr_end_ns, printed: 1.18 / 1.71 / 0.93 ns at tt / ss / ff, FILLED BELOW)
 BURSTS_LAST = [(4.0, [0x96, 0x71], 2.0)]
+T_SHIFT = 6.0    # ns: deser_last.sp stops here to shift de and do (RUNS_LAST)
 T_STOP_LAST = 20.125
 
 
@@ -107,7 +108,7 @@ FIGURES = ["frame_ok_d0", "frame_ok_d63", "misframed_d0", "misframed_d63", "word
            "dly_max_ns", "t_sclk_ps", "idd_ua"]
 # deser_last.sp prints the case's figure and what shows the run was whole: the words, wr's timing, the delays
 FIGURES_LAST = ["last_word_ok", "words_ok", "words_sent", "words_read", "wr_end_ns", "wr_margin_ns",
-                "wr_setup_ns", "wr_width_ns", "dly_min_ns", "dly_max_ns"]
+                "wr_setup_ns", "wr_width_ns", "dly_min_ns", "dly_max_ns", "dly_first_err_ps"]
 
 
 def deck(sclk_port, last=False):
@@ -119,10 +120,16 @@ def deck(sclk_port, last=False):
     words = " ".join(f"{w:#04x}" for w in wexp)
     r1_z, words_z = bursts[-1][0], bursts[-1][1]
     t_post = r1_z + (2 + 4 * len(words_z)) * TCK + UI      # the last postamble's last falling edge
+    # deser_last.sp: de's and do's first change as written (before the shift) must come after T_SHIFT
+    t_first = min(next(t for t, v in seq if v) for seq in (de, do)) - EDGE / 2
+    assert not last or T_SHIFT < t_first, (T_SHIFT, t_first)
     head = (HEAD_LAST if last else HEAD_FULL).format(gen=" --sclk" if sclk_port else "", words=words)
     return TEMPLATE.format(
         head=head,
-        strobe=pwl(strobe), rst=pwl(rst, init=1), de=pwl(de, "dly_e"), do=pwl(do, "dly_o"),
+        strobe=pwl(strobe), rst=pwl(rst, init=1),
+        de=pwl(de, None if last else "dly_e"), do=pwl(do, None if last else "dly_o"),
+        params=PARAMS_LAST if last else PARAMS_FULL,
+        runs=RUNS_LAST.format(tshift=T_SHIFT, tfirst=f"{t_first:.3f}", tstop=T_STOP_LAST) if last else RUNS_FULL.format(tstop=T_STOP),
         wexp=" ".join(map(str, wexp)), wm2=" ".join(map(str, wm2)), wp2=" ".join(map(str, wp2)),
         lastk="(" + " + ".join(f"(k eq {k})" for k in lastw) + ")",
         nw=len(wexp), port=port, tstop=T_STOP_LAST if last else T_STOP,
@@ -131,12 +138,88 @@ def deck(sclk_port, last=False):
         sclk_note=("* (first cut: the 2:8's framing flops sample sclk: Xdes takes sclk in rst's place)\n"
                    if sclk_port else ""),
         rel=(SDM if sclk_port else REL),
-        pre_step="20p" if last else "10p",
-        wrend_init="let wend = -1\n" if last else "",
+        last_init="let wend = -1\nlet derr = 0\n" if last else "",
         wrend=WREND.format(tpost=f"{t_post:.4f}n") if last else "",
-        echo=("let wr_end_ns = 1e9 * wend\n" if last else "")
+        echo=("let wr_end_ns = 1e9 * wend\nlet dly_first_err_ps = 1e12 * derr\n" if last else "")
         + "".join(f'echo "{f} = $&{f}"\n' for f in (FIGURES_LAST if last else FIGURES)))
 
+
+PARAMS_FULL = r"""* dly_e, dly_o: deskew delays (s), set from the first short run; cd: 1 sets all six deskew code bits (63)
+.param dly_e=0 dly_o=0 cd=0
+"""
+PARAMS_LAST = r"""* cd: 1 sets all six deskew code bits (63); de and do are shifted by the deskew delays in the control
+.param cd=0
+"""
+
+RUNS_FULL = r"""    alterparam dly_e = 0
+    alterparam dly_o = 0
+    reset
+    * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
+    tran 10p 9n
+    meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
+    meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
+    meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
+    meas tran td when v(clk_o)=$&vh rise=3 > /dev/null
+    let d = tb - ta
+    let d2 = td - tc
+    set s_d = "$&d"
+    set s_d2 = "$&d2"
+    set tp = $curplot
+    setplot const
+    destroy $tp
+    alterparam dly_e = $s_d
+    alterparam dly_o = $s_d2
+    reset
+    tran 20p {tstop}n
+"""
+
+# deser_last.sp: one transient a code. It stops at T_SHIFT, after the first rising edges of clk_o and clk_e
+# (r1 and f1 through the deskew) and before de or do first changes as written, reads the deskew delays there,
+# shifts de and do by them and resumes: the delay runs' operating point and 9 ns are saved. The third edges'
+# delays (deser.sp's) are read after the run, and the first edges' error against them is printed.
+RUNS_LAST = r"""    reset
+    * one transient: stopped at {tshift} ns, after r1 and f1 have passed the deskew (clk_o and clk_e rising, at
+    * most 5.7 ns at ss, code 63) and before de or do first changes as written ({tfirst} ns), to shift de and do by
+    * the deskew delays of those first edges; then resumed
+    stop when time > {tshift}n
+    tran 20p {tstop}n
+    delete all
+    meas tran ta when v(clk_in)=$&vh fall=1 > /dev/null
+    meas tran tb when v(clk_e)=$&vh rise=1 > /dev/null
+    meas tran tc when v(clk_in)=$&vh rise=1 > /dev/null
+    meas tran td when v(clk_o)=$&vh rise=1 > /dev/null
+    let d1e = tb - ta
+    let d1o = td - tc
+    let pe = @vde[pwl]
+    let po = @vdo[pwl]
+    let i = 2
+    while i lt length(pe)
+      let pe[i] = pe[i] + d1e
+      let i = i + 2
+    end
+    let i = 2
+    while i lt length(po)
+      let po[i] = po[i] + d1o
+      let i = i + 2
+    end
+    alter @vde[pwl] = pe
+    alter @vdo[pwl] = po
+    resume
+    * the deskew delays at the third edges (f3, r3), as deser.sp's first short run reads them, and the first
+    * edges' error against them (what the shift of de and do was off by)
+    meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
+    meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
+    meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
+    meas tran td when v(clk_o)=$&vh rise=3 > /dev/null
+    let d = tb - ta
+    let d2 = td - tc
+    set s_d = "$&d"
+    set s_d2 = "$&d2"
+    let er = abs(d1e - d)
+    let derr = derr * (derr ge er) + er * (er gt derr)
+    let er = abs(d1o - d2)
+    let derr = derr * (derr ge er) + er * (er gt derr)
+"""
 
 # deser_last.sp: when the last wr pulse ends, after the postamble's last falling edge, which the run's tail
 # must cover (tf is the last pulse's fall from the wr loop)
@@ -241,19 +324,27 @@ HEAD_LAST = r"""* deserlast bench: the second review's case 2 alone (the last wo
 * Stimulus (times at the driver's input; the delayed strobe, UI 625 ps, tCK 1.25 ns), as deser.sp's burst A
 * up to its first word: the clocks still and rst high from the start, rst falling 2 ns before r1 (4 ns);
 * 2 tCK preamble r1 f1 r2 f2, 16 bits (one BL16, bl = 0), postamble r11 f11; rst rises 1 ns after f11 (the
-* earliest the deser bench takes, while the last word's load and wr are still running); the run ends 5.875 ns
-* after f11, as deser.sp's ends after burst C.
+* earliest the deser bench takes, while the last word's load and wr are still running); the run ends 3 ns
+* after f11, 2 ns after rst rises and over a nanosecond after the last wr pulse ends (wr_end_ns).
 *   Words sent, q7 first: {words} (the last ends in a 1, which a load after the postamble's zero
 *   decisions would read as 0).
-*   de, do and the deskew delay runs as in deser.sp (below). The strobe and rst of the first 9 ns (the delay
-*   runs) equal deser.sp's (de and do there take other turns of the decision-delay cycle), so dly_min_ns and
-*   dly_max_ns compare with that bench's.
+*   de, do (ideal CMOS, as the dfe's SR latches give them) as in deser.sp: bit 2m is taken on f(2+m) by the
+*   samplers' clk_e (deskew's complement output), bit 2m+1 on r(3+m) by clk_o; each decision changes
+*   150..250 ps (a fixed cycle of 150, 250, 200, 175, 225) after its own clock's edge at the 2:8; preamble and
+*   postamble decide 0. deser.sp shifts de and do by the deskew delays that a first 9 ns run measures at
+*   each code; here one transient a code stops at 6 ns, when r1 and f1 have passed the deskew and before de
+*   or do first changes, reads the delays of those first edges, shifts de and do by them and resumes. After
+*   the run the third edges' delays (deser.sp's) are read too: dly_first_err_ps says how far the shift was
+*   from them (the 2:8 takes de and do about 560 ps from their changes on both sides).
 *   Runs: deskew code 0 and code 63 (the deskew's whole range at the corner).
 * Prints (figures):
 *   last_word_ok    1 if, in both runs, the last word of the burst was read on wr and equal to the word sent,
 *                   and no other wr pulse came (row review2_case2_last_word)
 *   words_ok, words_sent, words_read   over both runs
-*   wr_margin_ns, wr_setup_ns, wr_width_ns, dly_min_ns, dly_max_ns   as in deser.sp, over this burst
+*   wr_end_ns       latest end of the last wr pulse after the postamble's last falling edge (driver input)
+*   wr_margin_ns, wr_setup_ns, wr_width_ns   as in deser.sp, over this burst
+*   dly_min_ns, dly_max_ns   deskew delay (clk_in falling to clk_e rising, third edges) of the two runs
+*   dly_first_err_ps   largest difference of the first edges' delays (clk_e and clk_o) from the third's
 *   (the shared control computes deser.sp's other figures too; over one burst they stand for nothing and are
 *   not printed)
 * Run: make last (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deserlast --corner tt
@@ -268,9 +359,7 @@ TEMPLATE = r"""{head}
 .option noinit
 
 **** Parameters
-* dly_e, dly_o: deskew delays (s), set from the first short run; cd: 1 sets all six deskew code bits (63)
-.param dly_e=0 dly_o=0 cd=0
-.csparam vh={{vdd/2}}
+{params}.csparam vh={{vdd/2}}
 
 **** Force
 Vdd vdd 0 {{vdd}}
@@ -348,34 +437,14 @@ let dmin = 1
 let dmax = -1
 let idd = 0
 let tsc = 0
-{wrend_init}let fok = vector(2)
+{last_init}let fok = vector(2)
 let fmis = vector(2)
 let fbad = vector(2)
 let ir = 0
 while ir < 2
     let c = rcd[ir]
     alterparam cd = $&c
-    alterparam dly_e = 0
-    alterparam dly_o = 0
-    reset
-    * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
-    tran {pre_step} 9n
-    meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
-    meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
-    meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
-    meas tran td when v(clk_o)=$&vh rise=3 > /dev/null
-    let d = tb - ta
-    let d2 = td - tc
-    set s_d = "$&d"
-    set s_d2 = "$&d2"
-    set tp = $curplot
-    setplot const
-    destroy $tp
-    alterparam dly_e = $s_d
-    alterparam dly_o = $s_d2
-    reset
-    tran 20p {tstop}n
-    * sclk's first rise (burst A's f2 through clk_div) starts the 5 ns grid; clk_div's delay from f2
+{runs}    * sclk's first rise (burst A's f2 through clk_div) starts the 5 ns grid; clk_div's delay from f2
     meas tran t0 when v(sclk)=$&vh rise=1 > /dev/null
     meas tran tf2 when v(clk_in)=$&vh fall=2 > /dev/null
     let tsd = t0 - tf2
