@@ -129,7 +129,8 @@ def deck(sclk_port, last=False):
         strobe=pwl(strobe), rst=pwl(rst, init=1),
         de=pwl(de, None if last else "dly_e"), do=pwl(do, None if last else "dly_o"),
         params=PARAMS_LAST if last else PARAMS_FULL,
-        runs=RUNS_LAST.format(tshift=T_SHIFT, tfirst=f"{t_first:.3f}", tstop=T_STOP_LAST) if last else RUNS_FULL.format(tstop=T_STOP),
+        runs=RUNS_LAST.format(tshift=T_SHIFT, tfirst=f"{t_first:.3f}", tstop=T_STOP_LAST,
+                             delays1=delays(1, "d1e", "d1o"), delays3=DELAYS3) if last else RUNS_FULL.format(tstop=T_STOP, delays3=DELAYS3),
         wexp=" ".join(map(str, wexp)), wm2=" ".join(map(str, wm2)), wp2=" ".join(map(str, wp2)),
         lastk="(" + " + ".join(f"(k eq {k})" for k in lastw) + ")",
         nw=len(wexp), port=port, tstop=T_STOP_LAST if last else T_STOP,
@@ -156,15 +157,7 @@ RUNS_FULL = r"""    alterparam dly_e = 0
     reset
     * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
     tran 10p 9n
-    meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
-    meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
-    meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
-    meas tran td when v(clk_o)=$&vh rise=3 > /dev/null
-    let d = tb - ta
-    let d2 = td - tc
-    set s_d = "$&d"
-    set s_d2 = "$&d2"
-    set tp = $curplot
+{delays3}    set tp = $curplot
     setplot const
     destroy $tp
     alterparam dly_e = $s_d
@@ -172,6 +165,18 @@ RUNS_FULL = r"""    alterparam dly_e = 0
     reset
     tran 20p {tstop}n
 """
+
+def delays(k, e, o):
+    """Control lines: the deskew delays at clk_in's k-th edges, clk_e's (into e) and clk_o's (into o)."""
+    return (f"    meas tran ta when v(clk_in)=$&vh fall={k} > /dev/null\n"
+            f"    meas tran tb when v(clk_e)=$&vh rise={k} > /dev/null\n"
+            f"    meas tran tc when v(clk_in)=$&vh rise={k} > /dev/null\n"
+            f"    meas tran td when v(clk_o)=$&vh rise={k} > /dev/null\n"
+            f"    let {e} = tb - ta\n    let {o} = td - tc\n")
+
+
+DELAYS3 = delays(3, "d", "d2") + '    set s_d = "$&d"\n    set s_d2 = "$&d2"\n'
+
 
 # deser_last.sp: one transient a code. It stops at T_SHIFT, after the first rising edges of clk_o and clk_e
 # (r1 and f1 through the deskew) and before de or do first changes as written, reads the deskew delays there,
@@ -184,13 +189,7 @@ RUNS_LAST = r"""    reset
     stop when time > {tshift}n
     tran 20p {tstop}n
     delete all
-    meas tran ta when v(clk_in)=$&vh fall=1 > /dev/null
-    meas tran tb when v(clk_e)=$&vh rise=1 > /dev/null
-    meas tran tc when v(clk_in)=$&vh rise=1 > /dev/null
-    meas tran td when v(clk_o)=$&vh rise=1 > /dev/null
-    let d1e = tb - ta
-    let d1o = td - tc
-    let pe = @vde[pwl]
+{delays1}    let pe = @vde[pwl]
     let po = @vdo[pwl]
     let i = 2
     while i lt length(pe)
@@ -207,15 +206,7 @@ RUNS_LAST = r"""    reset
     resume
     * the deskew delays at the third edges (f3, r3), as deser.sp's first short run reads them, and the first
     * edges' error against them (what the shift of de and do was off by)
-    meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
-    meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
-    meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
-    meas tran td when v(clk_o)=$&vh rise=3 > /dev/null
-    let d = tb - ta
-    let d2 = td - tc
-    set s_d = "$&d"
-    set s_d2 = "$&d2"
-    let er = abs(d1e - d)
+{delays3}    let er = abs(d1e - d)
     let derr = derr * (derr ge er) + er * (er gt derr)
     let er = abs(d1o - d2)
     let derr = derr * (derr ge er) + er * (er gt derr)
