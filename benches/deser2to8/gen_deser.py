@@ -36,8 +36,9 @@ T_STOP = 88.0
 # deser_last.sp: one BL16 burst after the same 4 ns start as burst A (rst high, released 2 ns before r1,
 # the clocks still), its first word burst A's and its last word burst A's last, which ends in a 1 (a load
 # after the postamble's zero decisions would read 0);
-# the run stops 3 ns after the postamble's last falling edge: 2 ns after rst rises, 1.3 ns or more after the
-# last wr pulse ends (wr_end_ns, printed: 1.18 / 1.71 / 0.93 ns at tt / ss / ff, FILLED BELOW)
+# the run stops 3 ns after the postamble's last falling edge: 2 ns after rst rises and 1.2 ns after the
+# last wr pulse ends at ss (wr_end_ns, printed: 0.84 / 1.79 ns at tt / ss, `signoff sim signoff/coir.toml
+# deserlast --corner tt|ss`, 2026-12-21); with the planted case-2 fault the pulses end 2.12 ns after it (tt)
 BURSTS_LAST = [(4.0, [0x96, 0x71], 2.0)]
 T_SHIFT = 6.0    # ns: deser_last.sp stops here to shift de and do (RUNS_LAST)
 T_STOP_LAST = 20.125
