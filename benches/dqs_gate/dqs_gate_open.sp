@@ -7,8 +7,8 @@
 * preamble and one BL16 read (bl = 0), tend, gate_en falling 2 ns after tend, and 0.9 ns more. Every run thus
 * opens the gate 2.1 ns after its start, as dqs_gate.sp's first run does; its first burst is this one.
 * Both legs carry 3 mV rms of seeded noise, the same draws as dqs_gate.sp's at the same times from the burst
-* (that deck draws 679 values a leg and run for its 67.75 ns runs, its bursts' t0 at 12 ns): run 1 sees that
-* deck's first run up to this one's end, runs 2 and 3 that deck's runs from 4.9 and 9.6 ns on.
+* (that deck draws 679 values a leg and run for its 67.75 ns runs, its first burst's t0 at 12 ns): run 1 sees
+* that deck's first run up to this one's end, runs 2 and 3 that deck's runs from 4.9 and 9.6 ns on.
 * Prints false_edges (rising edges of the gated strobe outside r1 - 0.3 ns .. tend, over the three runs; row
 * review2_case1_false_edges) and edges_bl0 (the count inside, the one furthest from 11, as dqs_gate.sp's).
 * Run: cd ../.. && signoff sim signoff/coir.toml dqsopen --corner tt   (or make open CORNER=ss here)
