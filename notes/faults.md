@@ -63,7 +63,35 @@ CPU seconds of two runs compare only roughly.
 
 ### Figures, short against long, a corner a row (2026-12-21 UTC, worktree s3/faults)
 
-LONG_TABLE
+CPU: user seconds of the `signoff sim` run (ngspice inside), with its UTC window; the machine's load average
+was 4..12 from other sessions' runs, so a run's CPU moves by some 20 % with the load. The long benches'
+figures at all three corners equal the CI run's of 9dad00c (/tmp/ci.M5L5) to the printed digit.
+
+| corner | deser last_word_ok | deser CPU s | deserlast last_word_ok | deserlast CPU s | short / long |
+|---|---|---|---|---|---|
+| tt | 1 | 609.6 (02:32..02:43) | 1 | 172.1 (02:52..02:55) | 28 % |
+| ss | 1 | 610.1 (03:05..03:18) | 1 | 158.9 (02:59..03:02) | 26 % |
+| ff | 1 | 662.4 (03:18..03:30) | 1 | 145.0 (03:02..03:05) | 22 % |
+
+deserlast's other figures, tt / ss / ff: words_ok 4 / 4 / 4 of words_sent 4, words_read 4; wr_end_ns 0.837 /
+1.793 / 0.217; wr_margin_ns 4.054 / 3.885 / 4.156 (deser 4.052 / 3.879 / 4.153); wr_setup_ns 0.2415 / 0.3692 /
+0.1590 (deser 0.2418 / 0.3664 / 0.1588); wr_width_ns 0.6518 / 0.6696 / 0.6468 (deser 0.6487 / 0.6653 /
+0.6462); dly_min_ns 0.2490 / 0.3472 / 0.1847 (deser 0.2479 / 0.3467 / 0.1834); dly_max_ns 0.7404 / 1.048 /
+0.5382 (deser 0.7351 / 1.042 / 0.5279); dly_first_err_ps 2.854 / 5.286 / 3.055.
+
+| corner | dqsgate false_edges | dqsgate CPU s | dqsopen false_edges | dqsopen CPU s | short / long |
+|---|---|---|---|---|---|
+| tt | 0 | 506.9 (02:45..02:55) | 0 | 152.0 (02:41..02:44) | 30 % |
+| ss | 0 | 412.2 (03:05..03:13); 439.5 (03:30..03:38) | 0 | 171.1 (02:59..03:02); 200.0 (03:30..03:34, load 10..12) | 42 %; 46 % (side by side) |
+| ff | 0 | 417.6 (03:13..03:20) | 0 | 152.9 (03:02..03:05) | 37 % |
+
+dqsopen's edges_bl0 is 11 at every corner (dqsgate's 11), each run "11 in the burst, 0 outside". By ngspice's
+own count (rusage in a copy of the ss run deck, 03:40 UTC) dqsopen takes 10816 time points and 37300 Newton
+iterations over its three runs (OP 1..2.6 s and reset 0.9 s a run), against dqsgate's 3 x 9884 points
+(CI log): about 37 %, over the third that the brief set for deserlast. The runs' 2.1 ns head with the gate
+closed is kept so that run 1 is dqsgate's first run to the time step (the planted fault's false edge at tt is
+the same edge in both benches); a 0.5 ns head and a 2.5 ns tail (0.4 ns after gate_en's ramp) would take
+8.6 % of the simulated time off (about 33 %), not made.
 
 ## For docs/review.md (finding | test | result | run)
 
