@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""Writes benches/deser2to8/deser.sp, the deser bench (the sources' PWL lines and the expected words).
+"""Writes the 2:8's benches from one template (the sources' PWL lines, the expected words, the figures).
 
-    python3 benches/deser2to8/gen_deser.py            # the bench as committed (2:8 with its rst input)
+    python3 benches/deser2to8/gen_deser.py            # both benches as committed (2:8 with its rst input):
+                                                      # deser.sp (bench deser, three bursts) and
+                                                      # deser_last.sp (bench deserlast, one burst)
     python3 benches/deser2to8/gen_deser.py --sclk     # the first cut's port (sclk sampled for framing),
                                                       # written to build/deser_sclk.sp for the lane review's
                                                       # L5 test of the framing it replaced
 
-The stimulus is the delayed strobe of three read bursts (docs/interfaces.md, "Clocks and framing"), the
-logic's rst around them as benches/fixtures/stimulus.py moves it, and the two latches' NRZ decisions de, do
-as the dfe's SR latches give them, each a fixed 150..250 ps after its own sampling clock's edge at the 2:8.
-Everything here is a bench fixture; nothing is measured.
+The stimulus is the delayed strobe of read bursts (docs/interfaces.md, "Clocks and framing"), the logic's
+rst around them as benches/fixtures/stimulus.py moves it, and the two latches' NRZ decisions de, do as the
+dfe's SR latches give them, each a fixed 150..250 ps after its own sampling clock's edge at the 2:8.
+Everything here is a bench fixture; nothing is measured. The two decks share the circuit, the two deskew
+codes and the control; deser_last.sp has one BL16 burst that starts as burst A, the case the second
+review's case 2 and its planted fault need (tests/faults/case2_wr_on_sclk.patch), and one transient a code
+(RUNS_LAST) where deser.sp has a delay run and a transient.
 """
 
 import os
@@ -28,6 +33,15 @@ RST_AFTER = 1.0  # ns from the postamble's last falling edge at the 2:8's input 
                  # at the slowest strobe path, t_end + 2.5 ns at the far end; earlier is harder)
 DEC = [0.150, 0.250, 0.200, 0.175, 0.225]   # ns, decision delay after the sampling clock's edge, cycled
 T_STOP = 88.0
+# deser_last.sp: one BL16 burst after the same 4 ns start as burst A (rst high, released 2 ns before r1,
+# the clocks still), its first word burst A's and its last word burst A's last, which ends in a 1 (a load
+# after the postamble's zero decisions would read 0);
+# the run stops 3 ns after the postamble's last falling edge: 2 ns after rst rises and 1.2 ns after the
+# last wr pulse ends at ss (wr_end_ns, printed: 0.84 / 1.79 ns at tt / ss, `signoff sim signoff/coir.toml
+# deserlast --corner tt|ss`, 2026-12-21); with the planted case-2 fault the pulses end 2.12 ns after it (tt)
+BURSTS_LAST = [(4.0, [0x96, 0x71], 2.0)]
+T_SHIFT = 6.0    # ns: deser_last.sp stops here to shift de and do (RUNS_LAST)
+T_STOP_LAST = 20.125
 
 
 def bits_of(w):
@@ -55,11 +69,11 @@ def pwl(points, td=None, init=0):
     return "PWL(" + text.strip() + ")" + (f" td={{{td}}}" if td else "")
 
 
-def build():
+def build(bursts):
     strobe, rst, de, do = [], [], [], []
     wexp, wm2, wp2, last = [], [], [], []
     k_dec = 0
-    for r1, words, pre in BURSTS:
+    for r1, words, pre in bursts:
         n = len(words)
         nr = 3 + 4 * n                                   # rising edges: r1 r2, data, postamble
         rise = [r1 + i * TCK for i in range(nr)]          # r(i+1)
@@ -89,22 +103,125 @@ def build():
     return strobe, rst, de, do, wexp, wm2, wp2, last
 
 
-def deck(sclk_port):
-    strobe, rst, de, do, wexp, wm2, wp2, last = build()
-    t_a = BURSTS[0][0]
+FIGURES = ["frame_ok_d0", "frame_ok_d63", "misframed_d0", "misframed_d63", "words_bad_d0", "words_bad_d63",
+           "words_ok", "words_sent", "words_read", "last_word_ok", "q_stable_min_ns", "q_change_early_ns",
+           "q_change_late_ns", "wr_margin_ns", "wr_setup_ns", "wr_width_ns", "release_ns", "dly_min_ns",
+           "dly_max_ns", "t_sclk_ps", "idd_ua"]
+# deser_last.sp prints the case's figure and what shows the run was whole: the words, wr's timing, the delays
+FIGURES_LAST = ["last_word_ok", "words_ok", "words_sent", "words_read", "wr_end_ns", "wr_margin_ns",
+                "wr_setup_ns", "wr_width_ns", "dly_min_ns", "dly_max_ns", "dly_first_err_ps"]
+
+
+def deck(sclk_port, last=False):
+    bursts = BURSTS_LAST if last else BURSTS
+    strobe, rst, de, do, wexp, wm2, wp2, lastw = build(bursts)
+    t_a, words_a = bursts[0][0], bursts[0][1]
     t_grid = t_a + TCK + UI     # f2 of burst A at the driver's input: sclk's first rise follows it
     port = "sclk" if sclk_port else "rst"
     words = " ".join(f"{w:#04x}" for w in wexp)
+    r1_z, words_z = bursts[-1][0], bursts[-1][1]
+    t_post = r1_z + (2 + 4 * len(words_z)) * TCK + UI      # the last postamble's last falling edge
+    # deser_last.sp: de's and do's first change as written (before the shift) must come after T_SHIFT
+    t_first = min(next(t for t, v in seq if v) for seq in (de, do)) - EDGE / 2
+    assert not last or T_SHIFT < t_first, (T_SHIFT, t_first)
+    head = (HEAD_LAST if last else HEAD_FULL).format(gen=" --sclk" if sclk_port else "", words=words)
     return TEMPLATE.format(
-        gen=" --sclk" if sclk_port else "", words=words,
-        strobe=pwl(strobe), rst=pwl(rst, init=1), de=pwl(de, "dly_e"), do=pwl(do, "dly_o"),
+        head=head,
+        strobe=pwl(strobe), rst=pwl(rst, init=1),
+        de=pwl(de, None if last else "dly_e"), do=pwl(do, None if last else "dly_o"),
+        params=PARAMS_LAST if last else PARAMS_FULL,
+        runs=RUNS_LAST.format(tshift=T_SHIFT, tfirst=f"{t_first:.3f}", tstop=T_STOP_LAST,
+                             delays1=delays(1, "d1e", "d1o"), delays3=DELAYS3) if last else RUNS_FULL.format(tstop=T_STOP, delays3=DELAYS3),
         wexp=" ".join(map(str, wexp)), wm2=" ".join(map(str, wm2)), wp2=" ".join(map(str, wp2)),
-        l1=last[0], l2=last[1], l3=last[2], nw=len(wexp), port=port, tstop=T_STOP,
-        ta=f"{t_a}n", tgrid=f"{t_grid}n", tdata0=f"{t_a + 2 * TCK}n", tdata1=f"{t_a + 2 * TCK + 16 * UI * 2}n",
+        lastk="(" + " + ".join(f"(k eq {k})" for k in lastw) + ")",
+        nw=len(wexp), port=port, tstop=T_STOP_LAST if last else T_STOP,
+        ta=f"{t_a}n", tgrid=f"{t_grid}n", tdata0=f"{t_a + 2 * TCK}n",
+        tdata1=f"{t_a + 2 * TCK + 8 * len(words_a) * UI}n",
         sclk_note=("* (first cut: the 2:8's framing flops sample sclk: Xdes takes sclk in rst's place)\n"
                    if sclk_port else ""),
-        rel=(SDM if sclk_port else REL))
+        rel=(SDM if sclk_port else REL),
+        last_init="let wend = -1\nlet derr = 0\n" if last else "",
+        wrend=WREND.format(tpost=f"{t_post:.4f}n") if last else "",
+        echo=("let wr_end_ns = 1e9 * wend\nlet dly_first_err_ps = 1e12 * derr\n" if last else "")
+        + "".join(f'echo "{f} = $&{f}"\n' for f in (FIGURES_LAST if last else FIGURES)))
 
+
+PARAMS_FULL = r"""* dly_e, dly_o: deskew delays (s), set from the first short run; cd: 1 sets all six deskew code bits (63)
+.param dly_e=0 dly_o=0 cd=0
+"""
+PARAMS_LAST = r"""* cd: 1 sets all six deskew code bits (63); de and do are shifted by the deskew delays in the control
+.param cd=0
+"""
+
+RUNS_FULL = r"""    alterparam dly_e = 0
+    alterparam dly_o = 0
+    reset
+    * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
+    tran 10p 9n
+{delays3}    set tp = $curplot
+    setplot const
+    destroy $tp
+    alterparam dly_e = $s_d
+    alterparam dly_o = $s_d2
+    reset
+    tran 20p {tstop}n
+"""
+
+def delays(k, e, o):
+    """Control lines: the deskew delays at clk_in's k-th edges, clk_e's (into e) and clk_o's (into o)."""
+    return (f"    meas tran ta when v(clk_in)=$&vh fall={k} > /dev/null\n"
+            f"    meas tran tb when v(clk_e)=$&vh rise={k} > /dev/null\n"
+            f"    meas tran tc when v(clk_in)=$&vh rise={k} > /dev/null\n"
+            f"    meas tran td when v(clk_o)=$&vh rise={k} > /dev/null\n"
+            f"    let {e} = tb - ta\n    let {o} = td - tc\n")
+
+
+DELAYS3 = delays(3, "d", "d2") + '    set s_d = "$&d"\n    set s_d2 = "$&d2"\n'
+
+
+# deser_last.sp: one transient a code. It stops at T_SHIFT, after the first rising edges of clk_o and clk_e
+# (r1 and f1 through the deskew) and before de or do first changes as written, reads the deskew delays there,
+# shifts de and do by them and resumes: the delay runs' operating point and 9 ns are saved. The third edges'
+# delays (deser.sp's) are read after the run, and the first edges' error against them is printed.
+RUNS_LAST = r"""    reset
+    * one transient: stopped at {tshift} ns, after r1 and f1 have passed the deskew (clk_o and clk_e rising, at
+    * most 5.7 ns at ss, code 63) and before de or do first changes as written ({tfirst} ns), to shift de and do by
+    * the deskew delays of those first edges; then resumed
+    stop when time > {tshift}n
+    tran 20p {tstop}n
+    delete all
+{delays1}    let pe = @vde[pwl]
+    let po = @vdo[pwl]
+    let i = 2
+    while i lt length(pe)
+      let pe[i] = pe[i] + d1e
+      let i = i + 2
+    end
+    let i = 2
+    while i lt length(po)
+      let po[i] = po[i] + d1o
+      let i = i + 2
+    end
+    alter @vde[pwl] = pe
+    alter @vdo[pwl] = po
+    resume
+    * the deskew delays at the third edges (f3, r3), as deser.sp's first short run reads them, and the first
+    * edges' error against them (what the shift of de and do was off by)
+{delays3}    let er = abs(d1e - d)
+    let derr = derr * (derr ge er) + er * (er gt derr)
+    let er = abs(d1o - d2)
+    let derr = derr * (derr ge er) + er * (er gt derr)
+"""
+
+# deser_last.sp: when the last wr pulse ends, after the postamble's last falling edge, which the run's tail
+# must cover (tf is the last pulse's fall from the wr loop)
+WREND = r"""    * the last wr pulse's end after the postamble's last falling edge (driver input): the tail covers it
+    let we = 0
+    if nw gt 0
+      let we = tf - {tpost}
+    end
+    let wend = wend * (wend ge we) + we * (we gt wend)
+"""
 
 REL = r"""    * release: least time from the 2:8's release (rq rising) to the next framing clock (cf rising)
     let va = v(xdes.rq)[0,n-2]
@@ -151,7 +268,7 @@ SDM = r"""    * first cut only: each framing sample (cf rising) against the edge
     let rel = rel * (rel le f2) + f2 * (f2 lt rel)
 """
 
-TEMPLATE = r"""* deser bench: cells/deser2to8.sp framing and loading words on the bit's own clocks, as cells/dq_bit.sp
+HEAD_FULL = r"""* deser bench: cells/deser2to8.sp framing and loading words on the bit's own clocks, as cells/dq_bit.sp
 * wires it: the transistor deskew (codes 0 and 63) drives the 2:8 and one dfe (its two latches' clock
 * inputs, the real load), clk_div makes sclk from the same delayed strobe with the logic's rst, over three
 * read bursts with gaps. Words are read on wr and compared with what was sent (the lane review's L5 test,
@@ -187,7 +304,45 @@ TEMPLATE = r"""* deser bench: cells/deser2to8.sp framing and loading words on th
 *   t_sclk_ps       clk_div's delay, the first data falling edge at clk_in to sclk rising (code 0 run)
 *   idd_ua          the deserialiser's own supply current over burst A's data, at deskew code 0
 * Run: make (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deser --corner tt
+"""
 
+HEAD_LAST = r"""* deserlast bench: the second review's case 2 alone (the last word of a burst loaded and written on wr
+* with no edge after the postamble) on the deser bench's circuit and control (cells/deser2to8.sp, the
+* transistor deskew at codes 0 and 63, one dfe as the clocks' load, clk_div, rst as the logic moves it), over
+* one burst: the short bench that the case's row and its planted fault (tests/faults/case2_wr_on_sclk.patch,
+* rerun at every corner) read; deser.sp keeps the three bursts and every other figure. Written by
+* benches/deser2to8/gen_deser.py{gen}; edit that, not this.
+*
+* Stimulus (times at the driver's input; the delayed strobe, UI 625 ps, tCK 1.25 ns), as deser.sp's burst A
+* up to its first word: the clocks still and rst high from the start, rst falling 2 ns before r1 (4 ns);
+* 2 tCK preamble r1 f1 r2 f2, 16 bits (one BL16, bl = 0), postamble r11 f11; rst rises 1 ns after f11 (the
+* earliest the deser bench takes, while the last word's load and wr are still running); the run ends 3 ns
+* after f11, 2 ns after rst rises and over a nanosecond after the last wr pulse ends (wr_end_ns).
+*   Words sent, q7 first: {words} (the last ends in a 1, which a load after the postamble's zero
+*   decisions would read as 0).
+*   de, do (ideal CMOS, as the dfe's SR latches give them) as in deser.sp: bit 2m is taken on f(2+m) by the
+*   samplers' clk_e (deskew's complement output), bit 2m+1 on r(3+m) by clk_o; each decision changes
+*   150..250 ps (a fixed cycle of 150, 250, 200, 175, 225) after its own clock's edge at the 2:8; preamble and
+*   postamble decide 0. deser.sp shifts de and do by the deskew delays that a first 9 ns run measures at
+*   each code; here one transient a code stops at 6 ns, when r1 and f1 have passed the deskew and before de
+*   or do first changes, reads the delays of those first edges, shifts de and do by them and resumes. After
+*   the run the third edges' delays (deser.sp's) are read too: dly_first_err_ps says how far the shift was
+*   from them (the 2:8 takes de and do about 560 ps from their changes on both sides).
+*   Runs: deskew code 0 and code 63 (the deskew's whole range at the corner).
+* Prints (figures):
+*   last_word_ok    1 if, in both runs, the last word of the burst was read on wr and equal to the word sent,
+*                   and no other wr pulse came (row review2_case2_last_word)
+*   words_ok, words_sent, words_read   over both runs
+*   wr_end_ns       latest end of the last wr pulse after the postamble's last falling edge (driver input)
+*   wr_margin_ns, wr_setup_ns, wr_width_ns   as in deser.sp, over this burst
+*   dly_min_ns, dly_max_ns   deskew delay (clk_in falling to clk_e rising, third edges) of the two runs
+*   dly_first_err_ps   largest difference of the first edges' delays (clk_e and clk_o) from the third's
+*   (the shared control computes deser.sp's other figures too; over one burst they stand for nothing and are
+*   not printed)
+* Run: make last (CORNER=tt|ss|ff), from this folder; or signoff sim signoff/coir.toml deserlast --corner tt
+"""
+
+TEMPLATE = r"""{head}
 **** Include
 * (signoff supplies the kit's models, the corner, .param vdd and the cells deskew, deser2to8, dfe, clk_div)
 
@@ -196,9 +351,7 @@ TEMPLATE = r"""* deser bench: cells/deser2to8.sp framing and loading words on th
 .option noinit
 
 **** Parameters
-* dly_e, dly_o: deskew delays (s), set from the first short run; cd: 1 sets all six deskew code bits (63)
-.param dly_e=0 dly_o=0 cd=0
-.csparam vh={{vdd/2}}
+{params}.csparam vh={{vdd/2}}
 
 **** Force
 Vdd vdd 0 {{vdd}}
@@ -276,34 +429,14 @@ let dmin = 1
 let dmax = -1
 let idd = 0
 let tsc = 0
-let fok = vector(2)
+{last_init}let fok = vector(2)
 let fmis = vector(2)
 let fbad = vector(2)
 let ir = 0
 while ir < 2
     let c = rcd[ir]
     alterparam cd = $&c
-    alterparam dly_e = 0
-    alterparam dly_o = 0
-    reset
-    * first short run: the deskew delays at this code (third falling and rising edges of clk_in: f3, r3)
-    tran 10p 9n
-    meas tran ta when v(clk_in)=$&vh fall=3 > /dev/null
-    meas tran tb when v(clk_e)=$&vh rise=3 > /dev/null
-    meas tran tc when v(clk_in)=$&vh rise=3 > /dev/null
-    meas tran td when v(clk_o)=$&vh rise=3 > /dev/null
-    let d = tb - ta
-    let d2 = td - tc
-    set s_d = "$&d"
-    set s_d2 = "$&d2"
-    set tp = $curplot
-    setplot const
-    destroy $tp
-    alterparam dly_e = $s_d
-    alterparam dly_o = $s_d2
-    reset
-    tran 20p {tstop}n
-    * sclk's first rise (burst A's f2 through clk_div) starts the 5 ns grid; clk_div's delay from f2
+{runs}    * sclk's first rise (burst A's f2 through clk_div) starts the 5 ns grid; clk_div's delay from f2
     meas tran t0 when v(sclk)=$&vh rise=1 > /dev/null
     meas tran tf2 when v(clk_in)=$&vh fall=2 > /dev/null
     let tsd = t0 - tf2
@@ -361,7 +494,7 @@ while ir < 2
       end
       let okr = okr + good
       * the last word of each burst
-      if ((k eq {l1}) + (k eq {l2}) + (k eq {l3})) * (good eq 0)
+      if {lastk} * (good eq 0)
         let lastok = 0
       end
       let w1 = w1 * (w1 le (tf - tr)) + (tf - tr) * ((tf - tr) lt w1)
@@ -370,7 +503,7 @@ while ir < 2
     if nw ne {nw}
       let lastok = 0
     end
-{rel}    meas tran iav avg i(Vddd) from={tdata0} to={tdata1} > /dev/null
+{wrend}{rel}    meas tran iav avg i(Vddd) from={tdata0} to={tdata1} > /dev/null
     set r_ok = "$&okr"
     set r_mis = "$&mis"
     set r_nw = "$&nw"
@@ -424,38 +557,20 @@ let dly_min_ns = 1e9 * dmin
 let dly_max_ns = 1e9 * dmax
 let t_sclk_ps = 1e12 * tsc
 let idd_ua = 1e6 * idd
-echo "frame_ok_d0 = $&frame_ok_d0"
-echo "frame_ok_d63 = $&frame_ok_d63"
-echo "misframed_d0 = $&misframed_d0"
-echo "misframed_d63 = $&misframed_d63"
-echo "words_bad_d0 = $&words_bad_d0"
-echo "words_bad_d63 = $&words_bad_d63"
-echo "words_ok = $&words_ok"
-echo "words_sent = $&words_sent"
-echo "words_read = $&words_read"
-echo "last_word_ok = $&last_word_ok"
-echo "q_stable_min_ns = $&q_stable_min_ns"
-echo "q_change_early_ns = $&q_change_early_ns"
-echo "q_change_late_ns = $&q_change_late_ns"
-echo "wr_margin_ns = $&wr_margin_ns"
-echo "wr_setup_ns = $&wr_setup_ns"
-echo "wr_width_ns = $&wr_width_ns"
-echo "release_ns = $&release_ns"
-echo "dly_min_ns = $&dly_min_ns"
-echo "dly_max_ns = $&dly_max_ns"
-echo "t_sclk_ps = $&t_sclk_ps"
-echo "idd_ua = $&idd_ua"
-.endc
+{echo}.endc
 
 .end
 """
 
 if __name__ == "__main__":
     here = os.path.dirname(os.path.abspath(__file__))
-    sclk = "--sclk" in sys.argv[1:]
-    path = (os.path.join(here, "..", "..", "build", "deser_sclk.sp") if sclk
-            else os.path.join(here, "deser.sp"))
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as f:
-        f.write(deck(sclk))
-    print(f"wrote {os.path.relpath(path)}")
+    if "--sclk" in sys.argv[1:]:
+        outs = [(os.path.join(here, "..", "..", "build", "deser_sclk.sp"), deck(True))]
+    else:
+        outs = [(os.path.join(here, "deser.sp"), deck(False)),
+                (os.path.join(here, "deser_last.sp"), deck(False, last=True))]
+    for path, text in outs:
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path, "w") as f:
+            f.write(text)
+        print(f"wrote {os.path.relpath(path)}")
