@@ -88,7 +88,7 @@ Cskl sclk 0 160f
 * true output their clk_o; all six code bits tied to cd (code 0 or 63)
 Xdsk clk_in cd cd cd cd cd cd clk_o clk_e vdd 0 deskew
 * the real load on both clocks: one dfe (both latches' clock inputs, local clocks and bootstraps)
-Xdfe inp inn clk_e clk_o fb_en dfe_e dfe_o t2 0 0 w2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdfe 0 dfe
+Xdfe inp inn clk_e clk_o fb_en 0 dfe_e dfe_o t2 0 0 w2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdfe 0 dfe
 Xdes de do clk_e clk_o rst q7 q6 q5 q4 q3 q2 q1 q0 wr vddd 0 deser2to8
 * the FIFO's inputs: 5 fF on each q, 10 fF on wr (estimates)
 Cq7 q7 0 5f
