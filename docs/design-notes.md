@@ -1343,3 +1343,163 @@ Two front-deck transients of 11.5 ns (about 40 s of CPU each at ss). Expected on
   balance outside the window is flagged 99 (the row then fails, as it should for a search that did not end).
 - Fix: not made; the window to start from the v_F measured in part 1's transient, with attempt 3.
 
+# Issue 7, third landing, 2026-12-21: CI's time, L6's third attempt
+
+The second landing's CI run on the tracker went over 7200 s; this landing cuts the CPU of the spec and
+faults groups (branches s3/faults, s3/offset and the lead's s3/lead, merged on s3/integ) and makes L6's
+third attempt, a cal input on the dfe.
+
+## part: the lead's branch (s3/lead)
+
+## ci: the tracker's run of the second landing did not finish in 7200 s
+- Symptom: the project's CI of the second landing (commit 23ab064) stopped at its limit of 7200 s (`issues
+  ci`: make's jobs cut off after the spec group's table); the clean-clone run of 9dad00c on this machine took
+  108 minutes (spec group 4868 s, faults group 1543 s).
+- Cause (the run folders of /tmp/ci.M5L5, file times): the spec group is CPU-bound on 8 cores: three lanes of
+  about 4300 CPU s each (measurements 14 minutes, PRBS 22, decision scan 8, three ngspice runs a corner), 90
+  offset runs of 100..300 s of wall each five at a time beside them, then 31 minutes of block benches
+  (deser 12 minutes a corner, strobe 10, dqsgate 9, budget 14); the faults group runs each fault's corners
+  two at a time, so case2_wr_on_sclk (the deser bench, 527 / 500 / 510 s) took 1537 s and
+  case1_ofs_release (dqsgate) 1097 s, the other three within 4 minutes.
+- Fix: (1) the two faults aimed at short benches of their own case (branch s3/faults); (2) the offset bench's
+  CPU a sample (branch s3/offset); (3) the lane's run of the DQ path over its bursts, used only for the
+  script's own choice of codes printed for comparison (py_*), dropped (below). A cache of runs shared by
+  the lane, the budget and the strobe bench (the budget's measurements repeat the lane's decks at the same
+  corner) was written and withdrawn before any run gated on it: issue 7 asks the model's figures "from
+  ngspice at the corner ... no cache".
+
+## lane: the script's own choice of codes cost a fifth of the measurements
+- Symptom: the lane's measurement step took 14 minutes a corner in CI; lane_pattern (the DQ path alone over
+  the lane's 16 bursts, 5 ps step) ran 22:38..22:50 at tt (about 420 CPU s), longer than every other
+  measurement but the strobe's.
+- Cause: since the second landing the lane runs on the codes the RTL's training chose; lane_pattern fed only
+  script_choice, whose codes were printed as py_* for comparison and used by nothing else.
+- Fix: measure_pattern, pattern_y, pattern_margin, choose, script_choice and dfe_table removed from
+  benches/lane/lane.py with the py_* figures; the budget bench prints the model's own choice of codes
+  (model.link.budget) at the same corner, the comparison that remains.
+
+## offset: L6's repair, attempt 3 of 3: the dfe's port on the legs while cal = 1
+- Symptom: attempt 2 (the trim searched in seq's calibration condition, fb_en = 1, wt = 0, clocks running)
+  left 20 of 30 tt samples over 12 mV, 27 at ss and 27 at ff in CI (run of 9dad00c): with wt = 0 the cell
+  tied its port to vss, so the search saw the legs at 0 and the running lane sees them at 85..90 mV.
+- Cause: cells/dfe.sp decoded en = fb_en and (wt != 0) for the port as for the flying capacitors; R7 (row
+  review_r7_wt0) needs wt = 0 in use to keep the network at rest, so the port cannot simply follow fb_en.
+- Fix: a cal input on the dfe (the bit's calibration line, the one that puts rx_amp's inputs on VREF; 0 in
+  use): en = fb_en and (wt != 0 or cal) (XWc1, XWc2: two minimum gates in the static decode). With cal = 1,
+  fb_en = 1, wt = 0 (seq's offset step) the port is on the legs and no flying capacitor is selected, so the
+  x nodes' discharge holds the legs at their running common mode while the trim is searched. With cal = 0
+  the decode is the old one: the dfe bench at tt gives every figure as before (step1_mv_w1 39.57, fboff and
+  wt0 steps 0.0004 mV; `signoff sim signoff/coir.toml dfe --corner tt`, 2026-12-21 02:37). Every instance
+  takes the pin (cal in cells/dq_bit.sp, the lane's and strobe bench's DQ paths and the offset bench, 0
+  elsewhere); the R7 fault's patch follows the decode's new line; docs/interfaces.md states the addition to
+  architecture.md's port list.
+- Figures: tt, 10 samples (`signoff sim signoff/coir.toml offset --corner tt --samples 10 -j 3 --out
+  build/v_ofs_tt`, attempt 2's deck, 2026-12-21 02:38..02:52): residual_mv 7.14..11.35 mV, none over 12
+  (attempt 2, the same samples in the CI run of 9dad00c: 7.14..19.04 mV, 4 over 12); by part, largest: -40 C 9.52, 105 C 9.52, supply
+  steps 9.52, first preamble decision 9.52, legs running 11.35 mV.
+- ss, 4 samples (`signoff sim signoff/coir.toml offset --corner ss --samples 4 -j 2 --out build/v_ofs_ss`,
+  attempt 2's deck, 2026-12-21 02:49..03:05), against the same samples of attempt 2 in the CI run of 9dad00c:
+  residual_mv 99 / 18.7 / 18.3 / 99 (attempt 2: 10.1 / 17.5 / 18.2 / 15.1). By part: -40 C 15.1 / 12.6 /
+  15.1 / 10.1 (attempt 2: 10.1 / 7.6 / 7.6 / 5.0): worse, the held code now carries the legs' common mode
+  at 25 C, which moves with temperature; first preamble decision 2.5 / 12.6 / 12.6 / 2.5 (2.5 / 15.1 / 2.5 /
+  15.1); legs running 99 / 18.7 / 18.3 / 99 (3.9 / 17.5 / 18.2 / 3.8): the 99s are part 5's window (its
+  gallop starts from the stated v_F0 = -4.4 mV, these runs read v_F = +10.0 and +9.95 mV; branch s3/offset
+  starts it from the measured v_F); the 18 mV of samples 2 and 3 are the same in both attempts, so not the
+  legs' common mode: part 5 forces the other latch's decisions with its trim at -31 / +31, which moves the
+  tested latch's threshold by some codes (attempt 2's note, item 3).
+- Result: at tt the repair holds every sample of ten under 12 mV; at ss it does not (cold and part 5), so
+  row offset_residual stays pending after three recorded attempts, with the CI run's figures.
+- The cell change elsewhere (cal = 0), runs of branch s3/lead, 2026-12-21: the lane at tt and ss on the
+  changed dfe and without lane_pattern trained the same codes as CI's run of 9dad00c (tt VREF 19, dqs_delay
+  20, deskew 31, tau 3, wt 2, trims 1 / 1, slip 0; ss 18, 12, 14, 3, 7), 0 errors in 256 bits, eye_height_mv
+  165.6 (CI 166.1) and 75.48 (75.48), eye_decision_mv 185.6 and 63.48 (`signoff sim signoff/coir.toml lane
+  --corner tt|ss --out build/v_lane_C`, 02:48..03:16 and 03:19..03:52); the dfe bench at ss and ff (R7 rows
+  0.00025 / 0.00061 mV, as before), the amp bench at tt (review_r1 rows 0.776 / 0.780 / 0.767 V, as CI),
+  the strobe bench at tt (the L4 rows as before, 129 ps down); the R7 fault on a patched copy at tt caught
+  as in CI (run 8 of the dfe bench gives no decision-time value, the row fails); deserlast at tt met and the
+  case-2 fault caught on it (branch s3/integ, 03:45..03:53).
+
+## part: short benches for the second review's cases 1 and 2 (branch s3/faults)
+
+## faults: the case-1 and case-2 faults reran the long dqsgate and deser benches at every corner
+- Symptom: in the clean-clone CI run of 9dad00c (/tmp/ci.M5L5, 2026-12-20 23:58..00:24 UTC) the faults group
+  took 1543 s, set by case2_wr_on_sclk (1537 s: deser at tt, ss, ff) and case1_ofs_release (1097 s: dqsgate).
+- Cause: rows review2_case2_last_word and review2_case1_false_edges read deser (three bursts, two codes,
+  with L5's, R11's and wr's figures) and dqsgate (two bursts a run, with case 3's and the gate's timing);
+  a [[fault]] reruns its row's bench at every corner (tool-notes.md: aim each fault at a short bench).
+- Fix: two short benches on the same circuits. deserlast (benches/deser2to8/deser_last.sp, written by
+  gen_deser.py from deser.sp's template: one BL16 burst that starts as deser.sp's burst A, deskew codes 0 and
+  63, rst rising 1 ns after the postamble, the run ending 3 ns after it). dqsopen (benches/dqs_gate/
+  dqs_gate_open.sp: gate_en 9.9, 5 and 0.3 ns before t0, each run 2.1 ns closed, the lead, one BL16 read, tend,
+  gate_en falling 2 ns later and 0.9 ns more; the same noise draws as dqs_gate.sp at the same times from the
+  burst). dqs_gate.sp's circuit and fixed sources moved to benches/dqs_gate/dqs_gate_dut.sp, which both
+  decks include. The two rows read the short benches; deser and dqsgate keep their figures under new rows
+  review2_case2_last_word_bursts and review2_case1_false_edges_bursts. The faults name the short rows; the
+  case-2 patch gives both decks' Xdes the sclk port. deser.sp's text is unchanged (regenerated, no diff).
+- Runs (2026-12-21, `signoff sim signoff/coir.toml B --corner C`, worktree s3/faults): see the table below.
+
+## deserlast: one burst still cost 43 % of deser's CPU
+- Symptom: the first cut (one burst, a 23 ns run, deser.sp's 9 ns delay run kept at each code) took 261.5
+  CPU s at tt against deser's 609.6 s (43 %; runs of 02:32..02:43 UTC).
+- Cause: ngspice `rusage` lines in a copy of that run deck (tt): each 9 ns delay run 41 / 60 s wall, each
+  main run 91 / 87 s; each transient's operating point needs dynamic gmin stepping (6..12 s) and each reset
+  reloads the circuit (3..4 s). The delay runs, with their operating points, were a third of the bench.
+- Tried: a 20 ps bound in the delay runs and a 3 ns tail: 218.9 s (36 %), and dly_max_ns moved 3.4 ps from
+  deser's: not kept.
+- Fix: one transient a code. It stops at 6 ns (`stop when time > 6n`), when r1 and f1 have passed the deskew
+  (at most 5.7 ns at ss, code 63) and before de or do first changes as written (6.105 ns; gen_deser.py asserts
+  it), reads the deskew delays of those first edges, shifts de's and do's PWL by them (`alter @vde[pwl]`) and
+  resumes. After the run it reads the third edges' delays as deser.sp does (dly_min_ns, dly_max_ns) and
+  prints how far the shift was from them (dly_first_err_ps 2.9 / 5.3 / 3.1 ps at tt / ss / ff; the 2:8 takes
+  de and do about 560 ps from their changes). The tail after the postamble's last falling edge is 3 ns, 2 ns
+  after rst rises; wr_end_ns (printed) says the last wr pulse ends 0.84 / 1.79 / 0.22 ns after that edge.
+  172.1 CPU s at tt (28 % of 609.6).
+- dly_min_ns / dly_max_ns read on the main run's 20 ps bound differ from deser's (10 ps delay run) by 1..6 ps
+  (tt 0.2490 / 0.7404 against 0.2479 / 0.7351).
+
+## deserlast: ngspice prints "doAnalyses: Too many iterations without convergence" at the stop
+- Symptom: each stop at 6 ns prints it, then "tran simulation interrupted"; the run resumes and ends whole
+  (1306..1320 rows a code, words_read 4, row met at tt, ss, ff; the fault's run the same).
+- Cause: read as the operating point's message (its Newton stage fails before dynamic gmin stepping), printed
+  again on the pause; a 1-resistor deck stopped the same way prints "pause requested". Not traced in
+  ngspice's source.
+- Fix: none; signoff takes the run (figures parsed). A reader of the log should know it.
+
+## dqsgate: its circuit in dqs_gate_dut.sp (no change of figures)
+- The Include, Force and DUT lines that do not move with the bursts are in dqs_gate_dut.sp; dqs_gate.sp keeps
+  its sources sen, gate_en, bl0, its parameters and its control. tt after the move (02:45..02:55 UTC): all
+  eleven figures equal CI's of 9dad00c to the last digit (false_edges 0, edges_bl0 11, edges_bl1 19,
+  closed_low 1, gate_dcd_ps -1.963, gate_delay_ps 94.46, gate_delay_fall_ps 92.5, rx_to_gated_ps 217.67,
+  rx_to_dly_ps 548.63, close_ps 346.65, gate_idd_ua 113.12); 506.9 CPU s. ss and ff: see the table.
+
+## Figures, short against long, a corner a row (2026-12-21 UTC, worktree s3/faults)
+
+CPU: user seconds of the `signoff sim` run (ngspice inside), with its UTC window; the machine's load average
+was 4..12 from other sessions' runs, so a run's CPU moves by some 20 % with the load. The long benches'
+figures at all three corners equal the CI run's of 9dad00c (/tmp/ci.M5L5) to the printed digit.
+
+| corner | deser last_word_ok | deser CPU s | deserlast last_word_ok | deserlast CPU s | short / long |
+|---|---|---|---|---|---|
+| tt | 1 | 609.6 (02:32..02:43) | 1 | 172.1 (02:52..02:55) | 28 % |
+| ss | 1 | 610.1 (03:05..03:18) | 1 | 158.9 (02:59..03:02) | 26 % |
+| ff | 1 | 662.4 (03:18..03:30) | 1 | 145.0 (03:02..03:05) | 22 % |
+
+deserlast's other figures, tt / ss / ff: words_ok 4 / 4 / 4 of words_sent 4, words_read 4; wr_end_ns 0.837 /
+1.793 / 0.217; wr_margin_ns 4.054 / 3.885 / 4.156 (deser 4.052 / 3.879 / 4.153); wr_setup_ns 0.2415 / 0.3692 /
+0.1590 (deser 0.2418 / 0.3664 / 0.1588); wr_width_ns 0.6518 / 0.6696 / 0.6468 (deser 0.6487 / 0.6653 /
+0.6462); dly_min_ns 0.2490 / 0.3472 / 0.1847 (deser 0.2479 / 0.3467 / 0.1834); dly_max_ns 0.7404 / 1.048 /
+0.5382 (deser 0.7351 / 1.042 / 0.5279); dly_first_err_ps 2.854 / 5.286 / 3.055.
+
+| corner | dqsgate false_edges | dqsgate CPU s | dqsopen false_edges | dqsopen CPU s | short / long |
+|---|---|---|---|---|---|
+| tt | 0 | 506.9 (02:45..02:55) | 0 | 152.0 (02:41..02:44) | 30 % |
+| ss | 0 | 412.2 (03:05..03:13); 439.5 (03:30..03:38) | 0 | 171.1 (02:59..03:02); 200.0 (03:30..03:34, load 10..12) | 42 %; 46 % (side by side) |
+| ff | 0 | 417.6 (03:13..03:20) | 0 | 152.9 (03:02..03:05) | 37 % |
+
+dqsopen's edges_bl0 is 11 at every corner (dqsgate's 11), each run "11 in the burst, 0 outside". By ngspice's
+own count (rusage in a copy of the ss run deck, 03:40 UTC) dqsopen takes 10816 time points and 37300 Newton
+iterations over its three runs (OP 1..2.6 s and reset 0.9 s a run), against dqsgate's 3 x 9884 points
+(CI log): about 37 %, over the third that the brief set for deserlast. The runs' 2.1 ns head with the gate
+closed is kept so that run 1 is dqsgate's first run to the time step (the planted fault's false edge at tt is
+the same edge in both benches); a 0.5 ns head and a 2.5 ns tail (0.4 ns after gate_en's ramp) would take
+8.6 % of the simulated time off (about 33 %), not made.
