@@ -171,3 +171,26 @@ branch (`patch -p1`), after the bench changes:
 
 The case-2 fault (deser) was not rerun: its bench and the cells are unchanged on this branch.
 
+## Issue 7's tests, third landing (2026-12-21)
+
+Each line: the finding, its test, the result, the run. The clean-clone CI run of this landing is named in
+README.md ("Results").
+
+### L6's third attempt and the dfe's cal input (branch s3/lead)
+
+| finding | test | result | run |
+|---|---|---|---|
+| L6 the trim found at one common mode of the legs, used at another (attempt 3) | cells/dfe.sp: a cal input, the port on the legs with no flying capacitor while cal = 1 (seq's offset step: fb_en = 1, wt = 0); bench `offset` (attempt 2's deck) | tt, 10 samples: residual_mv 7.14..11.35 mV, none over 12 (attempt 2 on the same samples: 4 over 12); ss, 4 samples: 18.3..99 mV, all over 12 (-40 C up to 15.1 mV, part 5's window 99 in two) | `signoff sim signoff/coir.toml offset --corner tt --samples 10 -j 3`, `... --corner ss --samples 4 -j 2`, 2026-12-21 02:38..03:05, branch s3/lead |
+| R7 with the cal input (cal = 0) | bench `dfe`: rows review_r7_fboff, review_r7_wt0 | met at tt, ss, ff: 0.00041 / 0.00025 / 0.00061 mV, as before | `signoff sim signoff/coir.toml dfe --corner C`, 2026-12-21 02:37..03:30, branch s3/lead |
+| R7 (planted) after the decode's change | tests/faults/r7_fboff_dump_closed.patch (XW2's fb_en input tied off, on the new line) on a copy | caught at tt: the bench's decision-time run (feedback left on) gives no value, the row fails, as in the CI run of 9dad00c | `signoff sim signoff/coir.toml dfe --corner tt` in /tmp/r7copy, 2026-12-21 03:21 |
+| the lane on the changed dfe (cal = 0) | bench `lane` at tt and ss | the same trained codes as CI's run of 9dad00c, 0 errors in 256 bits, eye_height_mv 165.6 / 75.48 (CI 166.1 / 75.48) | `signoff sim signoff/coir.toml lane --corner tt|ss`, 2026-12-21 02:48..03:52, branch s3/lead |
+
+### short benches for the second review's cases 1 and 2 (branch s3/faults)
+
+| finding | test | result | run |
+|---|---|---|---|
+| second review, case 1 | bench `dqsopen` (dqs_gate_open.sp): the gate opened 9.9, 5 and 0.3 ns before t0 over the undriven, noisy strobe, one BL16 read a run, its edges counted in and outside r1 - 0.3 ns .. tend until 0.9 ns after gate_en falls; row review2_case1_false_edges; dqsgate's two bursts a run under review2_case1_false_edges_bursts | false_edges 0 at tt, ss, ff (edges_bl0 11), equal to dqsgate's 0 / 0 / 0 | `signoff sim signoff/coir.toml dqsopen --corner tt`, `ss`, `ff`, 2026-12-21 02:41..03:08 UTC, branch s3/faults |
+| second review, case 2 | bench `deserlast` (deser_last.sp): one BL16 burst after rst released 2 ns before r1, deskew codes 0 and 63, rst rising 1 ns after the postamble, the last word (0x71, ending in a 1) read on wr; row review2_case2_last_word; deser's three bursts under review2_case2_last_word_bursts | last_word_ok 1 at tt, ss, ff (words 4 of 4, no other wr), equal to deser's 1 / 1 / 1 | `signoff sim signoff/coir.toml deserlast --corner tt`, `ss`, `ff`, 2026-12-21 02:52..03:08 UTC, branch s3/faults |
+| second review case 1 (planted), on the short bench | tests/faults/case1_ofs_release.patch applied to a copy of the worktree (`cp -a`, `patch -p1`); [[fault]] case1_ofs_release aimed at review2_case1_false_edges (bench dqsopen) | caught at tt: false_edges 1, edges_bl0 10 (run 1, gate 9.9 ns early: 10 in the burst, 1 outside), as dqsgate's CI fault run at tt (1 outside, 10 in burst a of that run) | `signoff sim signoff/coir.toml dqsopen --corner tt` in /tmp/flt_case1_ofs_release, 2026-12-21 02:56..02:58 UTC |
+| second review case 2 (planted), on the short bench | tests/faults/case2_wr_on_sclk.patch (both decks' Xdes and the cell's wr line) applied to a copy of the worktree; [[fault]] case2_wr_on_sclk aimed at review2_case2_last_word (bench deserlast) | caught at tt: last_word_ok 0, words_ok 0 of 4, 6 wr pulses for 4 words, the last ending 2.12 ns after the postamble (inside the run's 3 ns tail) | `signoff sim signoff/coir.toml deserlast --corner tt` in /tmp/flt_case2_wr_on_sclk, 2026-12-21 02:56..02:58 UTC |
+| second review case 2 (planted), on the short bench with the dfe's cal pin | tests/faults/case2_wr_on_sclk.patch on a copy of the merged branch | caught at tt: last_word_ok 0; without the patch 1 | `signoff sim signoff/coir.toml deserlast --corner tt`, 2026-12-21 03:45..03:53, branch s3/integ |
