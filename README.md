@@ -100,11 +100,11 @@ peak (signoff/pending, model_agreement and strobe-reach), so the eye at ss is ha
 | vref_ladder (second cut) | 100.0..300.0 mV in 64 codes at tt, largest step 3.20 mV, monotonic; kick from eight amplifiers 0.87 / 0.73 / 0.93 mV (R12), 1.68 mV at the slow, cold crossing; 63.5 uA from VDDQ at tt (issue 5's runs, 2026-12-20, docs/crossed-corners.md) | `vref` |
 | rx_bias | ibias_amp 19.9 / 19.5 / 21.1 uA; ibias_dly 20.05 / 17.0 / 23.7 uA | `bias` |
 | rx_amp | output common mode 0.776 / 0.761 / 0.791 V (R1), gain 8.0 / 7.3 / 8.4 dB; with the second-pass dfe and 16 fF a side as load, pole 308 / 269 / 348 MHz with the samplers' clocks running, 375 / 326 / 432 MHz with them held (2026-12-20); 0.43 mW at tt | `amp` |
-| dfe (third pass) | double-tail latches with bootstrapped tails; tau 617..1752 / 727..1942 / 514..1510 ps, w 41..245 / 27..174 / 35..223 mV over wt 1..7, both monotonic (L7), the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7); capacitive trim 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV; aperture 102 / 135 / 79 ps; all 25 test bits right behind a real rx_amp (L1, bench `dfeamp`); decision 357 / 509 / 256 ps for 20 mV (over 250 at ss: signoff/pending, dfe-contract); 957 / 804 / 1094 uA (2026-12-20, branch h/dfe) | `dfe`, `dfetrim` (trim, aperture, L6), `dfeamp` |
+| dfe (third pass) | double-tail latches with bootstrapped tails; tau 617..1752 / 727..1942 / 514..1510 ps, w 41..245 / 27..174 / 35..223 mV over wt 1..7, both monotonic (L7), the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7), the port kept on the legs with no flying capacitor while cal = 1 (the offset calibration, L6); capacitive trim 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV; aperture 102 / 135 / 79 ps; all 25 test bits right behind a real rx_amp (L1, bench `dfeamp`); decision 357 / 509 / 256 ps for 20 mV (over 250 at ss: signoff/pending, dfe-contract); 957 / 804 / 1094 uA (2026-12-20, branch h/dfe) | `dfe`, `dfetrim` (trim, aperture, L6), `dfeamp` |
 | deskew | code-0 delay 206 / 284 / 153 ps, range 501 / 716 / 358 ps, largest step 20.2 / 13.7 / 26 ps, monotonic | `deskew` |
-| deser2to8 (second cut) | frames words on its own clocks from the logic's rst (L5): every word framed right at deskew 0 and 63 with the real deskew, dfe and clk_div around it, the last word written (R3, case 2), q stable 4.45 / 4.22 / 4.61 ns of 5 (R11); 0.15 mW at tt (2026-12-20, branch h/framing) | `deser` |
+| deser2to8 (second cut) | frames words on its own clocks from the logic's rst (L5): every word framed right at deskew 0 and 63 with the real deskew, dfe and clk_div around it, the last word written (R3, case 2), q stable 4.45 / 4.22 / 4.61 ns of 5 (R11); 0.15 mW at tt (2026-12-20, branch h/framing) | `deser`, `deserlast` (case 2 on one burst, the fault's bench) |
 | dqs_rx | pad to out 136 / 171 / 117 ps, clk_e-to-clk_o spacing error 6.7 / 8.2 / 4.1 ps (R5), 1.22 mW at tt | `dqsrx` |
-| dqs_gate (second cut, NAND) | no false edge with the gate opened 9.9, 5 or 0.3 ns early (second review case 1), 11 and 19 falling edges for bl = 0 and 1 (case 3); strobe_in to strobe_out 94 / 125 / 76 ps with dqs_delay as its load (over the 40 ps allotted), dqs_rx's input to dqs_delay's output 548 / 714 / 444 ps, closes 347 / 480 / 256 ps after the last falling edge (2026-12-20) | `dqsgate` |
+| dqs_gate (second cut, NAND) | no false edge with the gate opened 9.9, 5 or 0.3 ns early (second review case 1), 11 and 19 falling edges for bl = 0 and 1 (case 3); strobe_in to strobe_out 94 / 125 / 76 ps with dqs_delay as its load (over the 40 ps allotted), dqs_rx's input to dqs_delay's output 548 / 714 / 444 ps, closes 347 / 480 / 256 ps after the last falling edge (2026-12-20) | `dqsgate`, `dqsopen` (case 1 on one read a lead, the fault's bench) |
 | dqs_delay (second cut) | code-0 delay 336 ps, range 564 ps, largest step 5.5 ps, monotonic, duty-cycle change -3.2 ps at tt; ss and ff of this cut not recorded here (its own bench at ss and ff is in cells/dqs_delay.sp's header; CI does not run the `dqsdelay` bench, as no row uses it) | `dqsdelay` |
 | clk_div (second cut) | 8 sclk rises and 7 falls as expected (align_ok 1), in to sclk 95 / 138 / 66 ps rising and 103 / 149 / 74 ps falling, 159 / 147 / 172 uA with its bench's 2:8 load (2026-12-20) | `clkdiv` |
 
@@ -140,7 +140,8 @@ transistors, on the codes that the RTL's `seq` trained against the model on the 
 (training in the loop, issue 7 part 6).
 
 Not met yet (each with its figure in `signoff/pending`, which `make test` prints): the residual offset after
-trim (L6, case 5: the dfe's port at wt = 0 is the next repair), the model's agreement with the transistors
+trim (L6, case 5: three attempts recorded, the third, the dfe's port on the legs while cal = 1, holds tt
+but not ss), the model's agreement with the transistors
 on the trained codes (the lane's figures still take the pulse with the samplers' clocks held), the timing
 margin (the strobe path's supply step, L4, and its reach, L3: at ss the trained codes sample late), the dfe's
 decision time, the CI's and the budget's time, and what the crossed corners found in dqs_delay, deskew,
