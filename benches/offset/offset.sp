@@ -401,7 +401,7 @@ foreach kk 1 2 3 4 5
         let lk[1] = -99
         let hk[1] = 99
         let st[1] = 1
-        let ctr = cs[1] - floor(vfg/lsb + 0.5)
+        let ctr = cs[1] - floor(vfg/lsb + 0.5) + floor(1.5 - 0.37*cs[1])
       end
       * -- part 5 (kind 1, from cycle 5 on): the forced codes and the test
       if (kind eq 1)*(k ge kp)*(ev ne 2)*pend
@@ -440,7 +440,7 @@ foreach kk 1 2 3 4 5
             let ntry = ntry + 1
             let nbt = nbt + (1 - ok)
             let nbu = (nbu + 1)*(1 - ok)
-            let ctr = (cs[1] - floor(vfr/lsb + 0.5))*ok + ctr*(1 - ok)
+            let ctr = (cs[1] - floor(vfr/lsb + 0.5) + floor(1.5 - 0.37*cs[1]))*ok + ctr*(1 - ok)
             let xa = tc[1]
             echo "part5 try $&ntry code $&xa decided $&dd vf $&vfr mV legs $&legs_cm_mv mV centre $&ctr used $&ok"
             * three tries in a row not used: the history cannot be forced (a clk_e balance outside the
@@ -450,9 +450,11 @@ foreach kk 1 2 3 4 5
           end
           let q = 31*(rn eq 0) - 31*(rn eq 1)
           if rn eq 2
-            * the next test code: the centre c - v_F / step (v_F of the last try; before the first,
-            * vfg), reached from a known bound in one step, else a gallop from the bound known
-            * (1, 2, 4 ... codes), then bisection
+            * the next test code: the centre c - v_F / step + 1 - 0.37 c (v_F of the last used try;
+            * before the first, vfg; the balance with the legs at their running common mode lies
+            * 1 - 0.37 c codes from c - v_F / step, 2.6 codes rms about it against 5.2 without: 30 tt
+            * samples, scratch, L6), reached from a known bound in one step, else a gallop from the
+            * bound known (1, 2, 4 ... codes), then bisection
             let kl = lk[1] gt -90
             let kh = hk[1] lt 90
             let ju = kl*(1 - kh)*(ctr gt lk[1])
@@ -565,13 +567,16 @@ let lk[0] = -99
 let hk[0] = 99
 let st[0] = 1
 let i = 0
+* the gallop's start: the balance of the first decision lies near 0.6 c (c - 0.395 c - 0.23 fitted, 2.1
+* codes rms about it, against 5.4 about c: 30 tt samples, scratch; only where the first try goes)
+let c4 = cs[0] + floor(0.27 - 0.395*cs[0])
 let done = 0
 let tr4 = t0 + 0.48e-9
 let tm4 = t0 + 0.47e-9
 while (i lt 12)*(done lt 1)
   let kl = lk[0] gt -90
   let kh = hk[0] lt 90
-  let t0c = (1 - kl)*(1 - kh)*cs[0] + kl*(1 - kh)*(lk[0] + st[0]) + (1 - kl)*kh*(hk[0] - st[0]) + kl*kh*floor((lk[0] + hk[0])/2)
+  let t0c = (1 - kl)*(1 - kh)*c4 + kl*(1 - kh)*(lk[0] + st[0]) + (1 - kl)*kh*(hk[0] - st[0]) + kl*kh*floor((lk[0] + hk[0])/2)
   let st[0] = st[0]*(1 + ((kl + kh) eq 1))
   let t0c = t0c*(abs(t0c) le 31) + 31*(t0c gt 31) - 31*(t0c lt -31)
   let me = abs(t0c)
