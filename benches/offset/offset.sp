@@ -28,17 +28,21 @@
 *   3. after the 5% supply step at 25 C (architecture.md, Model: up 60 mV from the slow corner's 1.14 V,
 *      down 60 mV from the fast corner's 1.26 V, both ways at tt), code held, searched as in 2
 *   4. the first preamble decision (clk_e latch): fb_en = 1, tau = 2, wt = 1, the legs at rest; a gallop
-*      from c (c, c + 1 or c - 1, then 2, 4 codes out, then bisection), a transient a try from the
+*      from c - 0.395 c (where the first decision's balance lies: the trim acts more strongly there; then
+*      1, 2, 4 codes out from the bound found, then bisection; up to 12 tries), a transient a try from the
 *      operating point (the legs at rest are the operating point's), up to the read 470 ps after the edge
 *   5. the legs at their running common mode (clk_o latch, L6): in part 1's transient, wt = 1 from the
 *      end of the search (one cycle to settle), then tries of three cycles each: five decisions forced by
 *      the trim codes (clk_e -31, clk_o +31, clk_e -31, clk_o -31, clk_e +31: decided 1, 0, 1, 1, 0), then
 *      the clk_o latch's test decision; v_F = vfp - vfn is read at that edge plus the aperture and taken
-*      off (the feedback is the intended threshold, not an offset). The first try at c - vfg / step (vfg
-*      the median v_F of the CI run of 9dad00c at the corner), then each try centred on c - v_F / step
-*      with the v_F measured at the last test: reached from the known bound in one step, else a gallop
-*      from it (1, 2, 4 ... codes), then bisection. A try whose forced decisions did not all go as forced,
-*      or whose stops were not all met in turn, is not used (its history was another) and is repeated
+*      off (the feedback is the intended threshold, not an offset). Each try is centred on c - v_F /
+*      step + 1 - k5 c with the v_F measured at the last used test (the first on a median v_F at the
+*      corner, vfg; k5 0.37 at tt and ff, 0 at ss, from this bench's runs: where the legs' common mode
+*      puts the balance): reached from the known bound in one step, else a gallop from it (1, 2, 4 ...
+*      codes), then bisection; up to 16 tries. A try whose forced decisions did not all go as forced, or
+*      whose stops were not all met in turn, is not used (its history was another) and is repeated;
+*      three such in a row end the part (99). The figure does not depend on where the tries start, but
+*      for the code next to the balance, which can decide either way with the test before it
 * What the cell does with the calibration condition (cells/dfe.sp, "enable and weight decode"): the port
 * switches follow en = fb_en and (wt != 0), so with wt = 0 the port is tied to vss and off the legs
 * exactly as with fb_en = 0; no flying capacitor is selected (R7 holds). With this cell the search
@@ -147,19 +151,21 @@ Rdly ibias_dly 0 20k
 .control
 set wr_singlescale
 * the corner, from its supply (1.14 V ss, 1.26 V ff, else tt): the dfe bench's largest trim step (mV a
-* code) and aperture (ps), where part 5's first test goes (vfg, mV: the median v_F that the CI run of
-* 9dad00c read at the test, tt -7.0, ss +2.3, ff -10.7; only the first try's place, see part 5), and the
-* supply steps
+* code) and aperture (ps), where part 5's first test goes (vfg, mV: the median v_F read at the test, tt
+* -7.0 and ff -10.7 in the CI run of 9dad00c, ss -0.9 in this deck's run, build/ofs_new_ss, 2026-12-21
+* 03:29; only the first try's place, see part 5), k5 (part 5's centre, see there), and the supply steps
 let v0 = vv
 let lsb = 2.38
 let apt = 102
 let vfg = -7.0
+let k5 = 0.37
 let vup = v0 + 0.06
 let vdn = v0 - 0.06
 if v0 lt 1.17
   let lsb = 2.52
   let apt = 135
-  let vfg = 2.3
+  let vfg = -0.9
+  let k5 = 0
   let vdn = 0
 end
 if v0 gt 1.23
@@ -401,7 +407,7 @@ foreach kk 1 2 3 4 5
         let lk[1] = -99
         let hk[1] = 99
         let st[1] = 1
-        let ctr = cs[1] - floor(vfg/lsb + 0.5) + floor(1.5 - 0.37*cs[1])
+        let ctr = cs[1] - floor(vfg/lsb + 0.5) + floor(1.5 - k5*cs[1])
       end
       * -- part 5 (kind 1, from cycle 5 on): the forced codes and the test
       if (kind eq 1)*(k ge kp)*(ev ne 2)*pend
@@ -440,7 +446,7 @@ foreach kk 1 2 3 4 5
             let ntry = ntry + 1
             let nbt = nbt + (1 - ok)
             let nbu = (nbu + 1)*(1 - ok)
-            let ctr = (cs[1] - floor(vfr/lsb + 0.5) + floor(1.5 - 0.37*cs[1]))*ok + ctr*(1 - ok)
+            let ctr = (cs[1] - floor(vfr/lsb + 0.5) + floor(1.5 - k5*cs[1]))*ok + ctr*(1 - ok)
             let xa = tc[1]
             echo "part5 try $&ntry code $&xa decided $&dd vf $&vfr mV legs $&legs_cm_mv mV centre $&ctr used $&ok"
             * three tries in a row not used: the history cannot be forced (a clk_e balance outside the
@@ -450,11 +456,12 @@ foreach kk 1 2 3 4 5
           end
           let q = 31*(rn eq 0) - 31*(rn eq 1)
           if rn eq 2
-            * the next test code: the centre c - v_F / step + 1 - 0.37 c (v_F of the last used try;
+            * the next test code: the centre c - v_F / step + 1 - k5 c (v_F of the last used try;
             * before the first, vfg; the balance with the legs at their running common mode lies
-            * 1 - 0.37 c codes from c - v_F / step, 2.6 codes rms about it against 5.2 without: 30 tt
-            * samples, scratch, L6), reached from a known bound in one step, else a gallop from the
-            * bound known (1, 2, 4 ... codes), then bisection
+            * 1 - 0.37 c codes from c - v_F / step at tt, 2.6 codes rms about it against 5.2 without,
+            * 30 samples, scratch, L6; at ss 1 code, 2.0 rms, no trend with c, 10 samples: k5 0.37 at
+            * tt and ff, 0 at ss; only where the tries go), reached from a known bound in one step,
+            * else a gallop from the bound known (1, 2, 4 ... codes), then bisection
             let kl = lk[1] gt -90
             let kh = hk[1] lt 90
             let ju = kl*(1 - kh)*(ctr gt lk[1])
