@@ -36,9 +36,9 @@
 *      the trim codes (clk_e -31, clk_o +31, clk_e -31, clk_o -31, clk_e +31: decided 1, 0, 1, 1, 0), then
 *      the clk_o latch's test decision; v_F = vfp - vfn is read at that edge plus the aperture and taken
 *      off (the feedback is the intended threshold, not an offset). Each try is centred on c - v_F /
-*      step + 1 - k5 c with the v_F measured at the last used test (the first on a median v_F at the
-*      corner, vfg; k5 0.37 at tt and ff, 0 at ss, from this bench's runs: where the legs' common mode
-*      puts the balance): reached from the known bound in one step, else a gallop from it (1, 2, 4 ...
+*      step + b5 - k5 c with the v_F measured at the last used test (the first on a median v_F at the
+*      corner, vfg; b5, k5 from this bench's runs, where the legs' common mode puts the balance: 1, 0.37
+*      at tt, 1, 0 at ss, 0, 0 at ff): reached from the known bound in one step, else a gallop from it (1, 2, 4 ...
 *      codes), then bisection; up to 16 tries. A try whose forced decisions did not all go as forced, or
 *      whose stops were not all met in turn, is not used (its history was another) and is repeated;
 *      three such in a row end the part (99). The figure does not depend on where the tries start, but
@@ -153,12 +153,13 @@ set wr_singlescale
 * the corner, from its supply (1.14 V ss, 1.26 V ff, else tt): the dfe bench's largest trim step (mV a
 * code) and aperture (ps), where part 5's first test goes (vfg, mV: the median v_F read at the test, tt
 * -7.0 and ff -10.7 in the CI run of 9dad00c, ss -0.9 in this deck's run, build/ofs_new_ss, 2026-12-21
-* 03:29; only the first try's place, see part 5), k5 (part 5's centre, see there), and the supply steps
+* 03:29; only the first try's place, see part 5), b5, k5 (part 5's centre, see there), the supply steps
 let v0 = vv
 let lsb = 2.38
 let apt = 102
 let vfg = -7.0
 let k5 = 0.37
+let b5 = 1
 let vup = v0 + 0.06
 let vdn = v0 - 0.06
 if v0 lt 1.17
@@ -172,6 +173,8 @@ if v0 gt 1.23
   let lsb = 2.59
   let apt = 80
   let vfg = -10.7
+  let k5 = 0
+  let b5 = 0
   let vup = 0
 end
 * clock timing (as the sources above): clk_e's first rising edge t0, clk_o's 625 ps later, period per
@@ -407,7 +410,7 @@ foreach kk 1 2 3 4 5
         let lk[1] = -99
         let hk[1] = 99
         let st[1] = 1
-        let ctr = cs[1] - floor(vfg/lsb + 0.5) + floor(1.5 - k5*cs[1])
+        let ctr = cs[1] - floor(vfg/lsb + 0.5) + floor(0.5 + b5 - k5*cs[1])
       end
       * -- part 5 (kind 1, from cycle 5 on): the forced codes and the test
       if (kind eq 1)*(k ge kp)*(ev ne 2)*pend
@@ -446,7 +449,7 @@ foreach kk 1 2 3 4 5
             let ntry = ntry + 1
             let nbt = nbt + (1 - ok)
             let nbu = (nbu + 1)*(1 - ok)
-            let ctr = (cs[1] - floor(vfr/lsb + 0.5) + floor(1.5 - k5*cs[1]))*ok + ctr*(1 - ok)
+            let ctr = (cs[1] - floor(vfr/lsb + 0.5) + floor(0.5 + b5 - k5*cs[1]))*ok + ctr*(1 - ok)
             let xa = tc[1]
             echo "part5 try $&ntry code $&xa decided $&dd vf $&vfr mV legs $&legs_cm_mv mV centre $&ctr used $&ok"
             * three tries in a row not used: the history cannot be forced (a clk_e balance outside the
@@ -456,12 +459,13 @@ foreach kk 1 2 3 4 5
           end
           let q = 31*(rn eq 0) - 31*(rn eq 1)
           if rn eq 2
-            * the next test code: the centre c - v_F / step + 1 - k5 c (v_F of the last used try;
+            * the next test code: the centre c - v_F / step + b5 - k5 c (v_F of the last used try;
             * before the first, vfg; the balance with the legs at their running common mode lies
             * 1 - 0.37 c codes from c - v_F / step at tt, 2.6 codes rms about it against 5.2 without,
-            * 30 samples, scratch, L6; at ss 1 code, 2.0 rms, no trend with c, 10 samples: k5 0.37 at
-            * tt and ff, 0 at ss; only where the tries go), reached from a known bound in one step,
-            * else a gallop from the bound known (1, 2, 4 ... codes), then bisection
+            * 30 samples, scratch, L6; at ss +1 code, at ff -0.8, no trend with c in 10 and 5 samples:
+            * b5, k5 1, 0.37 at tt, 1, 0 at ss, 0, 0 at ff; only where the tries go), reached from a
+            * known bound in one step, else a gallop from the bound known (1, 2, 4 ... codes), then
+            * bisection
             let kl = lk[1] gt -90
             let kh = hk[1] lt 90
             let ju = kl*(1 - kh)*(ctr gt lk[1])
