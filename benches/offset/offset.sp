@@ -18,7 +18,7 @@
 * Run (docs/interfaces.md, "Rules for parts not built yet", the offset bench; second review case 5;
 * design-review.md R6, R7, L6), each part for both latches unless it says otherwise:
 *   1. 25 C, the corner's supply, the calibration condition of rtl/seq.sv: cal = 1, fb_en = 1, wt = 0,
-*      tau = 2 (L6's repair as far as the cell allows: see below). Each latch's code searched by bisection
+*      tau = 2 (L6's repair: the dfe's port on the legs while cal = 1, below). Each latch's code searched by bisection
 *      over -32..31, one step a cycle, both latches in one transient (6 cycles); the code c = lo is held
 *      (it and c + 1 decide 1 and 0: R6's rule)
 *   2. -40 C and 105 C, the calibration condition, code held: one cycle at c, then the balance searched
@@ -44,12 +44,13 @@
 *      three such in a row end the part (99). The figure does not depend on where the tries start, but
 *      for the code next to the balance, which can decide either way with the test before it
 * What the cell does with the calibration condition (cells/dfe.sp, "enable and weight decode"): the port
-* switches follow en = fb_en and (wt != 0), so with wt = 0 the port is tied to vss and off the legs
-* exactly as with fb_en = 0; no flying capacitor is selected (R7 holds). With this cell the search
-* therefore sees the legs at 0, not at their running common mode (L6 is not repaired by the condition
-* alone); with a port switched by fb_en alone (the flying capacitors still selected by fb_en and wt), the
-* same condition puts the legs at their running common mode, built up over part 1's first, coarse steps
-* and over the first cycle of parts 2 and 3.
+* switches follow en = fb_en and (wt != 0 or cal), and cal is tied to this bench's cal (1), so in parts 1..3
+* (wt = 0) the port stays on the legs with no flying capacitor selected: the x nodes' discharge holds the
+* legs at their running common mode while the trim is searched (L6, attempt 3), built up over part 1's
+* first, coarse steps and over the first cycle of parts 2 and 3. In use (cal = 0) wt = 0 ties the port to
+* vss as fb_en = 0 does (R7). Part 4's start (c - 0.395 c) and part 5's centre (b5, k5) were fitted on runs
+* of the cell before the cal input (attempt 2, the legs at 0 while searching); only where the tries start
+* depends on them.
 * An offset is the latch's threshold at code c less the input it sees (0, and v_F in part 5), referred to
 * the sampler input: (c - balance) x step, with the balance point between lo and lo + 1 (so its bound is
 * taken: the larger of |c - lo| and |c - lo - 1| steps, one step at 25 C by construction; in part 5 each
