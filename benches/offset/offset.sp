@@ -570,9 +570,9 @@ echo "res_up_mv = $&res_up_mv"
 echo "res_down_mv = $&res_down_mv"
 * ---------------------------------------------------------------- part 4: first preamble decision (clk_e)
 * fb_en = 1, wt = 1 from the start, legs at rest; clk_o's first edge (t0 + 625 ps) comes after the stop
-* time. Gallop from c as in part 5; a transient a try, each from the operating point, read 470 ps after
-* the clk_e edge as before (t0 + 0.47 ns). 12 tries at most: the gallop reaches either end of the range
-* in 6 and the bisection ends in 5 more.
+* time. A gallop from c4 (below), 1, 2, 4 ... codes out from the bound found, then bisection; a transient
+* a try, each from the operating point, read 470 ps after the clk_e edge (t0 + 0.47 ns). 12 tries at
+* most: the gallop reaches either end of the range in 6 and the bisection ends in 5 more.
 alter Vw0 dc = $&vv
 let lk[0] = -99
 let hk[0] = 99
