@@ -69,7 +69,9 @@
 * The CPU goes into the simulated time at the 10 ps step (about 1.2 s a ns on this machine unloaded,
 * 90 % of it in the models' evaluation), each operating point (gmin stepping: about 1.6 s with ngspice's
 * sparse solver, half that with KLU, chosen here; same figures, tt sample 1) and about 3 s of netlist
-* expansion. This deck against attempt 2's, sample by sample, figures and CPU: docs/design-notes.md,
+* expansion: 74..117 s a sample with -j 3 on this machine (signoff's totals, 2026-12-21: tt 105, ss 95,
+* ff 74 s), about what attempt 2 took (the parts need the simulated time they take, within some 10 %).
+* This deck against attempt 2's, sample by sample, figures and CPU: docs/design-notes.md,
 * "offset: CPU a sample, attempt 2's deck against this one".
 * signoff runs the samples side by side (-j).
 * Run: make (CORNER=tt|ss|ff, SAMPLES=30) in this folder, or
