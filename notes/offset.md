@@ -23,7 +23,7 @@ The deck's commits: a3fa578 (first cut), e7e3b0a (first edge back at 0.3 ns), b1
   samples without 99 had res_cm_mv from such a search too (CI: samples 3, 7, 9 at 18.2, 19.2, 18.3 mV).
   Why ngspice passes the stop over at ss was not found: with every stop set in time order before the
   transient it still did (scratch ss 20), and with only the next stop set, while the transient waited, the
-  stop at 12.535 ns was passed over as well (scratch ss 11 and 20 ran on to the transient's end).
+  stop at 12.535 ns was passed over as well (scratch ss 11 and 20 ran on past it; stopped by hand).
 - Fix (benches/offset/offset.sp): one stop at a time, set as 'time = t' with 'time > t + 1 ps' beside it:
   with both, every stop of the runs below was met at its time (no "stop late" line in any log). The deck
   checks that the stops come in turn (one passed over flags parts 1..3 with 99 and leaves a part-5 try
