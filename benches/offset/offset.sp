@@ -70,7 +70,9 @@
 * The CPU goes into the simulated time at the 10 ps step (about 1.2 s a ns on this machine unloaded,
 * 90 % of it in the models' evaluation), each operating point (gmin stepping: about 1.6 s with ngspice's
 * sparse solver, half that with KLU, chosen here; same figures, tt sample 1) and about 3 s of netlist
-* expansion. This deck against attempt 2's, sample by sample, figures and CPU: docs/design-notes.md,
+* expansion: 74..117 s a sample with -j 3 on this machine (signoff's totals, 2026-12-21: tt 105, ss 95,
+* ff 74 s), about what attempt 2 took (the parts need the simulated time they take, within some 10 %).
+* This deck against attempt 2's, sample by sample, figures and CPU: docs/design-notes.md,
 * "offset: CPU a sample, attempt 2's deck against this one".
 * signoff runs the samples side by side (-j).
 * Run: make (CORNER=tt|ss|ff, SAMPLES=30) in this folder, or
@@ -571,9 +573,9 @@ echo "res_up_mv = $&res_up_mv"
 echo "res_down_mv = $&res_down_mv"
 * ---------------------------------------------------------------- part 4: first preamble decision (clk_e)
 * fb_en = 1, wt = 1 from the start, legs at rest; clk_o's first edge (t0 + 625 ps) comes after the stop
-* time. Gallop from c as in part 5; a transient a try, each from the operating point, read 470 ps after
-* the clk_e edge as before (t0 + 0.47 ns). 12 tries at most: the gallop reaches either end of the range
-* in 6 and the bisection ends in 5 more.
+* time. A gallop from c4 (below), 1, 2, 4 ... codes out from the bound found, then bisection; a transient
+* a try, each from the operating point, read 470 ps after the clk_e edge (t0 + 0.47 ns). 12 tries at
+* most: the gallop reaches either end of the range in 6 and the bisection ends in 5 more.
 alter Vw0 dc = $&vv
 let lk[0] = -99
 let hk[0] = 99
