@@ -194,3 +194,10 @@ README.md ("Results").
 | second review case 1 (planted), on the short bench | tests/faults/case1_ofs_release.patch applied to a copy of the worktree (`cp -a`, `patch -p1`); [[fault]] case1_ofs_release aimed at review2_case1_false_edges (bench dqsopen) | caught at tt: false_edges 1, edges_bl0 10 (run 1, gate 9.9 ns early: 10 in the burst, 1 outside), as dqsgate's CI fault run at tt (1 outside, 10 in burst a of that run) | `signoff sim signoff/coir.toml dqsopen --corner tt` in /tmp/flt_case1_ofs_release, 2026-12-21 02:56..02:58 UTC |
 | second review case 2 (planted), on the short bench | tests/faults/case2_wr_on_sclk.patch (both decks' Xdes and the cell's wr line) applied to a copy of the worktree; [[fault]] case2_wr_on_sclk aimed at review2_case2_last_word (bench deserlast) | caught at tt: last_word_ok 0, words_ok 0 of 4, 6 wr pulses for 4 words, the last ending 2.12 ns after the postamble (inside the run's 3 ns tail) | `signoff sim signoff/coir.toml deserlast --corner tt` in /tmp/flt_case2_wr_on_sclk, 2026-12-21 02:56..02:58 UTC |
 | second review case 2 (planted), on the short bench with the dfe's cal pin | tests/faults/case2_wr_on_sclk.patch on a copy of the merged branch | caught at tt: last_word_ok 0; without the patch 1 | `signoff sim signoff/coir.toml deserlast --corner tt`, 2026-12-21 03:45..03:53, branch s3/integ |
+
+### the offset bench's CPU and its part 5 at ss (branch s3/offset)
+
+| finding | test | result | run |
+|---|---|---|---|
+| Offset bench part 5 at ss (CI of 9dad00c: res_cm_mv 99 in 17 of 30) | the CI logs' met stops against the reads set (all 30 ss samples passed over part-5 clk_o reads, tt and ff none), scratch ss 6, 8, 11, 20; the deck now sets one stop at a time with a 'time >' beside it, checks the stops' order and the forced decisions | ss 1..10 no 99, no stop passed over, no try unused | `signoff sim signoff/coir.toml offset --corner ss --samples 10 -j 3 --out build/ofs_new_ss`, 2026-12-21 04:00..04:06. |
+| Offset bench CPU (CI over 120 minutes) | the same samples side by side under /usr/bin/time | not met (tt 1..5 +17 %, ss 1..5 -11 %, ff 1..3 -11 %; simulated time -10 %) | build/scr/pairs.sh, 2026-12-21 04:09..04:24. |
