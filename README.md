@@ -21,9 +21,10 @@ make idle CORNER=ss    # wake from idle: rx_bias and rx_amp settling in transist
 All install what they need (`make deps`: the Python packages of `requirements.txt`, cocotb among them); the
 EDA tools (ngspice, Icarus, Yosys) and the kit (`$PDK_ROOT/ihp-sg13g2`) are the machine's. `.ci/run` is CI:
 it installs what the project uses into a virtual environment under build/ and calls `make test`. `make lane`
-takes about 60..75 minutes at one corner (its measurements, the RTL's training on Icarus, about 25 CPU
-seconds, three ngspice runs side by side, then the decision scan; about 9 CPU seconds a bit), `make budget`
-about 10 minutes on two; each block has its own bench folder under
+takes about 30..45 minutes at one corner on three ngspice processes (27 minutes at tt and 33 at ss beside
+other runs on 2026-12-21, branch s3/lead: its measurements, the RTL's training on Icarus, about 25 CPU
+seconds, the PRBS bursts in three transients side by side, then the decision scan; about 9 CPU seconds a
+bit), `make budget` about 10 minutes on two; each block has its own bench folder under
 `benches/` with a Makefile (`make` there runs its deck through signoff at `CORNER`).
 
 ## Sign-off
