@@ -1409,6 +1409,17 @@ third attempt, a cal input on the dfe.
   tested latch's threshold by some codes (attempt 2's note, item 3).
 - Result: at tt the repair holds every sample of ten under 12 mV; at ss it does not (cold and part 5), so
   row offset_residual stays pending after three recorded attempts, with the CI run's figures.
+- CI run of commit 5e88568 (clean clone, 2026-12-21 04:19.., /tmp/ci.Uemw; 30 samples a corner, the deck of
+  branch s3/offset with this cell): residual_mv at tt 7.14..99 mV, 4 of 30 over 12 (attempt 2 in CI: 20),
+  every part under 12 mV (-40 C, 105 C, VDD +-5 %, first preamble decision up to 11.9 mV) but the legs
+  running: two at 12.6..14.3 mV and two 99 (part 5's forced histories did not go as forced three tries in
+  a row; the clk_e latch held at -17 and -20, forced at +-31); at ss 7.56..20.16 mV, 21 over 12 (attempt 2:
+  27): VDD +5 % up to 20.2 mV (12 over), -40 C up to 17.6 (8), 105 C up to 15.1 (8), first preamble
+  decision 12.6 (6), legs running 14.9 (4); at ff 7.77..99 mV, 10 over 12 (attempt 2: 27): 105 C up to 15.5
+  (8), -40 C and VDD -5 % 13.0 (1 each), one part-5 99 (clk_e at -20). before_mv 4.76..47.6 / 5.04..63.0 /
+  5.18..51.8 mV. So the running common mode was most of tt's residual; at ss and ff what remains is the
+  offset's drift with temperature and supply from a 25 C code (case 5), which a trim at 2.5 mV a step
+  holds only to within 12 mV where the drift is under about 4 codes.
 - The cell change elsewhere (cal = 0), runs of branch s3/lead, 2026-12-21: the lane at tt and ss on the
   changed dfe and without lane_pattern trained the same codes as CI's run of 9dad00c (tt VREF 19, dqs_delay
   20, deskew 31, tau 3, wt 2, trims 1 / 1, slip 0; ss 18, 12, 14, 3, 7), 0 errors in 256 bits, eye_height_mv
