@@ -56,26 +56,27 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit 9dad00c (2026-12-20 22:37 UTC.., /tmp/ci.M5L5, empty
-HOME, the three corners and every bench side by side on 8 cores with nothing else running) unless a row names
-another run. Schematic netlists; no block is drawn yet. Its spec group took 4868 s (OPEN: every failure on
-signoff/pending), faults 1543 s (5 of 5 caught), 108 minutes in all, last line SIGNOFF OPEN, exit 0;
-over the 90 minutes issue 7 asks (signoff/pending, ci-time).
+Figures from the clean-clone run of `.ci/run` on commit 5e88568 (2026-12-21 04:19..05:52 UTC, /tmp/ci.Uemw,
+empty HOME, the three corners and every bench side by side on 8 cores with nothing else running) unless a row
+names another run. Schematic netlists; no block is drawn yet. Its spec group took 5100 s (OPEN: every failure
+on signoff/pending), faults 455 s (5 of 5 caught), 93 minutes in all, last line SIGNOFF OPEN, exit 0; over
+the 90 minutes issue 7 asks (signoff/pending, ci-time). The commits after it change comments, docs, the
+offset plot and signoff/pending's texts only.
 
 **Rows of the specification**
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of 9dad00c |
+| channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of 5e88568 |
 | deskew_step_slow | <= 30 ps at ss | | 13.73 | | the same (the bench with 50 fF loads) |
 | deskew_range_fast | >= 320 ps at ff | | | 357.75 | the same |
 | lane_errors | 0 | 0 | 0 | 0 | the same, on the RTL's trained codes |
 | lane_bits | >= 254 | 256 | 256 | 256 | the same |
-| eye_height_slow | >= 50 mV at ss | (166.1) | 75.48 | (186.5) | the same: read at the clock's crossing plus the aperture on the port (L2); from the decisions 186.1 / 63.48 / 190.5 mV |
+| eye_height_slow | >= 50 mV at ss | (165.6) | 75.48 | (186.9) | the same: read at the clock's crossing plus the aperture on the port (L2); from the decisions 185.6 / 63.48 / 190.9 mV |
 | energy_per_bit | <= 6 pJ/bit at tt | 2.683 | (2.215) | (3.296) | the same |
-| model_agreement | <= 20 % | **55.18** | **82.55** | **54.8** | the same: pending |
-| offset_residual | <= 12 mV, 30 samples | **6.67..99 mV, 20 of 30 over 12** | **5.05..99 mV, 27 over 12 (17 flagged 99 in part 5)** | **7.77..99 mV, 27 over 12** | the same, attempt 2: pending (L6, case 5) |
-| offset_before_trim | printed | 9.52..175.2 mV | 15.1..179.6 mV | 13.0..75.1 mV | the same |
+| model_agreement | <= 20 % | **55.64** | **82.54** | **54.4** | the same: pending (four attempts recorded) |
+| offset_residual | <= 12 mV, 30 samples | **7.14..99 mV, 4 of 30 over 12** | **7.56..20.16 mV, 21 over 12** | **7.77..99 mV, 10 over 12** | the same, attempt 3 (the dfe's port on the legs while cal = 1): pending (L6, case 5; three attempts recorded); attempt 2: 20 / 27 / 27 over 12 |
+| offset_before_trim | printed | 4.76..47.6 mV | 5.04..63.0 mV | 5.18..51.8 mV | the same |
 | voltage_margin | >= 20 mV | 222 | 150 | 282 | the same |
 | timing_margin | >= 0.15 UI | 0.150 | **0.034** | 0.193 | the same; before the drift run, with the measured 5% supply step (L4): pending |
 | noise_stated, jitter_stated | printed | 1.198 mV, 2.236 ps | 1.259 mV, 2.236 ps | 1.122 mV, 2.236 ps | the same |
@@ -87,11 +88,12 @@ over the 90 minutes issue 7 asks (signoff/pending, ci-time).
 In the CI run the RTL's `seq` trained the byte from all-default codes against the model on each run's
 own figures, and the lane ran on its bit's
 codes: VREF 19 / 18 / 16, dqs_delay 20 / 12 / 78, deskew 31 / 14 / 31, tau 3 / 3 / 3, wt 2 / 7 / 2, trims 1 and 1,
-slip 0 (tt / ss / ff); the script's own choice, printed for comparison, was VREF 25 / 27 / 22, dqs_delay
-18 / 0 / 90, deskew 32 / 5 / 32, tau 1 / 5 / 2, wt 5 / 7 / 3. The trained VREF puts the eye's centre on the
-threshold; the trained DFE is weaker than the script's, and at ss the codes sample 0.29 UI after the pulse's
+slip 0 (tt / ss / ff), the same as in the run of 9dad00c; the training took 13719 / 14381 / 13239 word clocks
+and 21..24 CPU seconds. The trained VREF puts the eye's centre on the threshold; the trained DFE is weaker
+than the one the script chose before (VREF 25 / 27 / 22, tau 1 / 5 / 2, wt 5 / 7 / 3 in the run of 9dad00c;
+the script's choice is no longer made, for CI's time), and at ss the codes sample 0.29 UI after the pulse's
 peak (signoff/pending, model_agreement and strobe-reach), so the eye at ss is half the first landing's
-(149.5 mV) while still over the row. The lane took about 9 CPU seconds a bit.
+(149.5 mV) while still over the row. The lane took about 10 CPU seconds a bit beside the other benches.
 
 **Blocks** (tt / ss / ff)
 
