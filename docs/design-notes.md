@@ -1367,6 +1367,12 @@ third attempt, a cal input on the dfe.
   the lane, the budget and the strobe bench (the budget's measurements repeat the lane's decks at the same
   corner) was written and withdrawn before any run gated on it: issue 7 asks the model's figures "from
   ngspice at the corner ... no cache".
+- Result: the clean-clone run of commit 5e88568 (2026-12-21 04:19..05:52 UTC, /tmp/ci.Uemw) took 93
+  minutes, rc 0, SIGNOFF OPEN: spec group 5100 s (lanes 46 minutes, offset runs 51, block benches 34, the
+  strobe bench last), faults 455 s (was 1543). Still over issue 7's 90 minutes: the offset bench's deck
+  costs what attempt 2's did (its part-5 repair and checks take what KLU and the placed tries saved), the
+  two short benches add about 300 CPU s a corner to the spec group, and the lanes' CPU a bit rose with the
+  machine's load (10.1 against 8.6 CPU s a bit). signoff/pending, ci-time, names the next cuts.
 
 ## lane: the script's own choice of codes cost a fifth of the measurements
 - Symptom: the lane's measurement step took 14 minutes a corner in CI; lane_pattern (the DQ path alone over

@@ -185,6 +185,12 @@ README.md ("Results").
 | R7 (planted) after the decode's change | tests/faults/r7_fboff_dump_closed.patch (XW2's fb_en input tied off, on the new line) on a copy | caught at tt: the bench's decision-time run (feedback left on) gives no value, the row fails, as in the CI run of 9dad00c | `signoff sim signoff/coir.toml dfe --corner tt` in /tmp/r7copy, 2026-12-21 03:21 |
 | the lane on the changed dfe (cal = 0) | bench `lane` at tt and ss | the same trained codes as CI's run of 9dad00c, 0 errors in 256 bits, eye_height_mv 165.6 / 75.48 (CI 166.1 / 75.48) | `signoff sim signoff/coir.toml lane --corner tt|ss`, 2026-12-21 02:48..03:52, branch s3/lead |
 
+### CI's time
+
+| finding | test | result | run |
+|---|---|---|---|
+| the tracker's CI of the second landing over its 7200 s | `.ci/run` on a clean clone (empty HOME, ../shared linked, nothing else on the machine) | 93 minutes, rc 0, SIGNOFF OPEN (spec 5100 s, faults 455 s, 5 of 5 caught); issue 7's 90 minutes not met (signoff/pending, ci-time) | commit 5e88568, 2026-12-21 04:19..05:52 UTC, /tmp/ci.Uemw |
+
 ### short benches for the second review's cases 1 and 2 (branch s3/faults)
 
 | finding | test | result | run |
