@@ -1436,6 +1436,22 @@ third attempt, a cal input on the dfe.
   as in CI (run 8 of the dfe bench gives no decision-time value, the row fails); deserlast at tt met and the
   case-2 fault caught on it (branch s3/integ, 03:45..03:53).
 
+## offset: part 5's forced decisions fail where the other latch's held code is large (CI, attempt 3)
+- Symptom: in the CI run of 5e88568 part 5 printed 99 in tt samples 21 and 25 and ff sample 25 (clk_e held
+  at -17, -20 and -20): after some used tries, three tries in a row had a forced clk_e decision that did
+  not go as forced ("part5 forced clk_e decision at cycle 22 not as forced", tt_sample_21/run.log), and the
+  deck ended the part (its rule: three unused tries in a row).
+- Cause (read in the logs, not rerun): part 5 forces the clk_e latch with its trim at -31 and +31 while the
+  feedback runs (wt = 1, w about 40 mV at tt). With the latch's balance at -17..-20 codes, -31 clears it
+  by only 11..14 codes (about 26..33 mV at 2.38 mV a code), less than the threshold that two decided 1s in
+  a row leave on the legs, so the forced 1 after a 1 can decide 0. Attempt 2's CI run held clk_e codes up
+  to -32..25 as well, but its part 5 did not check the forced decisions (its 99s at ss were stops passed
+  over, branch s3/offset's entry above).
+- Fix (not made; the next attempt at the bench, not at the cell): force the other latch through its input
+  rather than its trim (the amplifier's cal released and DQ driven to a long 1 or 0 for the forced cycles),
+  or size the forced codes from the held code and the corner's w so that each clears its balance by more
+  than the feedback; the row stays pending either way (signoff/pending, offset_residual).
+
 ## part: short benches for the second review's cases 1 and 2 (branch s3/faults)
 
 ## faults: the case-1 and case-2 faults reran the long dqsgate and deser benches at every corner
