@@ -6,12 +6,13 @@ It measures at the corner what the codes need, then runs the whole lane with tho
 
   1. levels   DQ high and low at the amplifier input (.op through driver, channel and pad), and the
               VREF ladder at all 64 codes: the code nearest the middle of the two levels is the VREF the
-              measurements below run at.
+              measurements below run at (printed as py_vref_code, py_vref_mv).
   2. pulse    the single-bit pulse response at the amplifier output (driver, channel, pad, amplifier).
   3. dfe      the sampler pair's feedback: v_F after one decided 1 among 0s, for each tau and wt code;
               w and rho = exp(-UI/tau) of each code, read at the decision instants.
-  4. (none)   the script's own choice of codes from a run of the DQ path alone over the lane's bursts
-              (py_*, for comparison) was dropped for CI's time (docs/design-notes.md, "lane: the script's
+  4. (none)   the script's own choice of the other codes from a run of the DQ path alone over the lane's
+              bursts (py_tau_code, py_wt_code, py_dly_code, py_dsk_code, for comparison) was dropped for
+              CI's time (docs/design-notes.md, "lane: the script's
               own choice of codes cost a fifth of the measurements"); the budget bench prints the model's
               own choice (model.link.budget) at the same corner.
   5. strobe   the samplers' aperture (how long after its clock's crossing a latch takes its input), and
@@ -93,6 +94,7 @@ It prints, at every corner, even when the lane fails:
   train_wclk         word clocks (10 ns) from the training's start to its end
   train_case_failures  the training case's other self-checks against the model (data reads after it)
   cpu_train_s        CPU seconds of the training (Icarus, cocotb, the model)
+  py_vref_code, py_vref_mv   the measurements' VREF code (nearest the middle of the levels) and its value
 and the intermediate figures. It exits non-zero when a simulation did not run or the training failed.
 """
 

@@ -1376,7 +1376,8 @@ third attempt, a cal input on the dfe.
 
 ## lane: the script's own choice of codes cost a fifth of the measurements
 - Symptom: the lane's measurement step took 14 minutes a corner in CI; lane_pattern (the DQ path alone over
-  the lane's 16 bursts, 5 ps step) ran 22:38..22:50 at tt (about 420 CPU s), longer than every other
+  the lane's 16 bursts, 5 ps step) ran 22:38..22:50 at tt (about 420 CPU s, estimated from its wall time
+  and that run's ratio of wall to CPU time; the lane does not print each run's CPU), longer than every other
   measurement but the strobe's.
 - Cause: since the second landing the lane runs on the codes the RTL's training chose; lane_pattern fed only
   script_choice, whose codes were printed as py_* for comparison and used by nothing else.
@@ -1451,6 +1452,16 @@ third attempt, a cal input on the dfe.
   rather than its trim (the amplifier's cal released and DQ driven to a long 1 or 0 for the forced cycles),
   or size the forced codes from the held code and the corner's w so that each clears its balance by more
   than the feedback; the row stays pending either way (signoff/pending, offset_residual).
+
+## dqsopen: its row could pass on a run in which the gate never opens (noticed at the review read, not mended)
+- Symptom (read in benches/dqs_gate/dqs_gate_open.sp, not run): row review2_case1_false_edges reads only
+  false_edges, the gated strobe's rising edges outside the burst's window; a run in which the gate or the
+  strobe path never moves counts 0 and meets the row. The deck prints edges_bl0 (11 when the burst passes),
+  but no row reads it.
+- What guards it now: the long bench dqsgate runs the same circuit (dqs_gate_dut.sp) in the same sign-off
+  run, and its rows review2_case3_bl0 / _bl1 (11 and 19 edges) fail on a dead gate.
+- Fix (for a later change, with its own CI run): a row on dqsopen.edges_bl0 = 11, or false_edges printed
+  as failing when a run's burst did not pass its 11 edges; not made here, as it adds a gate after the CI run.
 
 ## part: short benches for the second review's cases 1 and 2 (branch s3/faults)
 
