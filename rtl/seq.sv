@@ -125,6 +125,7 @@ module seq (
         S_CO_INIT, S_CO_PT, S_CO_FIND, S_CO_CHK, S_CO_NEXT, S_CO_END,
         S_VR_INIT, S_VR_PT, S_VR_NEXT, S_VR_END, S_SL_FIND, S_SL_SET,
         S_DK_INIT, S_DK_PT, S_DK_NEXT, S_DK_END,
+        S_DW_CODE, S_DW_PT, S_DW_NEXT, S_DW_CEND,
         S_DF_INIT, S_DF_CAND, S_DF_PT, S_DF_NEXT, S_DF_CEND, S_DF_END,
         S_FI_INIT, S_FI_PT, S_FI_NEXT, S_FI_VEND, S_FI_DEND,
         S_FN_FIND, S_FN_SET, S_FN_CHK, S_FN_END,
@@ -153,6 +154,11 @@ module seq (
     logic [6:0]  bestw [0:7];
     logic [2:0]  bestv [0:7];              // best wt (phase 0) or tau (phase 1)
     logic        fi_dly;                   // fine: 0 VREF scan, 1 dly scan
+    logic [6:0]  dly_keep;                 // fine: dqs_delay before its re-centring
+    logic [7:0]  cut;                      // deskew: the bit's passing run ends at code 0 or 63 (reach)
+    logic [6:0]  dwc, dwhi;                // deskew by VREF window: code now tried, last code to try
+    logic [5:0]  blo [0:7];                // the first and last deskew code of the widest VREF window
+    logic [5:0]  bhi [0:7];
     logic [15:0] tmr;
     logic [7:0]  lpass;
     logic        short_seen;
@@ -161,6 +167,15 @@ module seq (
     always_comb begin
         for (int i = 0; i < 8; i++)
             lpass[i] = (r_errs[16*i +: 16] == 16'd0) && (r_bits[16*i +: 16] != 16'd0);
+    end
+
+    // step 3's runs: none passed (dk_none), or the longest ends at deskew code 0 or 63 (dk_cut)
+    logic [7:0] dk_none, dk_cut;
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            dk_none[i] = (lbl[i] == 0);
+            dk_cut[i] = !dk_none[i] && (lbs[i] == 7'd0 || lbs[i] + lbl[i] - 1'b1 >= 7'd63);
+        end
     end
 
     always_comb begin
@@ -432,13 +447,70 @@ module seq (
                     else begin cur <= cur + 1'b1; s <= S_DK_PT; end
                 end
                 S_DK_END: begin
-                    s <= S_STEP_END;
+                    // issue 20: a run that ends at code 0 or 63 is cut by the deskew's reach, not by the eye:
+                    // its middle is not the eye's, so such a bit is placed by its VREF window (S_DW_*)
+                    if (|dk_none) begin err <= 8'd4; s <= S_FAIL; end
+                    else if (|dk_cut) s <= S_DW_CODE;
+                    else s <= S_STEP_END;
+                    cut <= dk_cut;
                     for (int i = 0; i < 8; i++) begin
-                        if (lbl[i] == 0) begin err <= 8'd4; s <= S_FAIL; dskr[i] <= 6'd32; end
+                        if (dk_none[i]) dskr[i] <= 6'd32;
                         else begin
                             dskr[i] <= 6'(lbs[i] + (lbl[i] - 1'b1) / 2);
                             widr[i] <= (lbl[i] > 7'd63) ? 6'd63 : 6'(lbl[i]);   // a run of all 64 codes reads 63
                         end
+                        bestw[i] <= '0; blo[i] <= '0; bhi[i] <= '0;
+                    end
+                    dwc <= lo; dwhi <= hi;
+                end
+                // step 3, a cut run: each cut bit's deskew scanned in steps of 2 over the step's window; at
+                // each code VREF is scanned in steps of 2 over the coarse VREF +- 20 (as the DFE step scores
+                // its candidates), and the bit takes the middle of the codes whose VREF window is widest
+                // (the eye's tallest place that the reach allows). Bits whose run was whole keep its middle.
+                S_DW_CODE: begin
+                    for (int i = 0; i < 8; i++) begin
+                        if (cut[i]) dskr[i] <= dwc[5:0];
+                        lcl[i] <= '0; lbl[i] <= '0;
+                    end
+                    lo <= (vref_c < 6'd20) ? 7'd0 : 7'(vref_c - 6'd20);
+                    hi <= (vref_c > 6'd43) ? 7'd63 : 7'(vref_c + 6'd20);
+                    cur <= (vref_c < 6'd20) ? 7'd0 : 7'(vref_c - 6'd20);
+                    stepsz <= 3'd2;
+                    s <= S_DW_PT;
+                end
+                S_DW_PT: begin
+                    vref <= cur[5:0];
+                    ret <= S_DW_NEXT; s <= S_REQ;
+                end
+                S_DW_NEXT: begin
+                    for (int i = 0; i < 8; i++) begin
+                        if (lpass[i]) begin
+                            lcl[i] <= lcl[i] + 1'b1;
+                            if (lcl[i] + 1'b1 > lbl[i]) lbl[i] <= lcl[i] + 1'b1;
+                        end else lcl[i] <= '0;
+                    end
+                    if (cur + 7'(stepsz) > hi) s <= S_DW_CEND;
+                    else begin cur <= cur + 7'(stepsz); s <= S_DW_PT; end
+                end
+                S_DW_CEND: begin
+                    for (int i = 0; i < 8; i++) begin
+                        if (lbl[i] > bestw[i]) begin bestw[i] <= lbl[i]; blo[i] <= dwc[5:0]; bhi[i] <= dwc[5:0]; end
+                        else if (lbl[i] == bestw[i] && lbl[i] != 0 && 7'(bhi[i]) + 7'd2 == dwc) bhi[i] <= dwc[5:0];
+                    end
+                    if (dwc + 7'd2 > dwhi) begin
+                        vref <= vref_c;
+                        s <= S_STEP_END;
+                        for (int i = 0; i < 8; i++)
+                            if (cut[i]) begin
+                                if (bestw[i] == 0 && lbl[i] == 0) begin err <= 8'd4; s <= S_FAIL; end
+                                else if (lbl[i] > bestw[i]) dskr[i] <= dwc[5:0];
+                                else if (lbl[i] == bestw[i] && 7'(bhi[i]) + 7'd2 == dwc)
+                                    dskr[i] <= 6'((7'(blo[i]) + dwc) / 2);
+                                else dskr[i] <= 6'((7'(blo[i]) + 7'(bhi[i])) / 2);
+                            end
+                    end else begin
+                        dwc <= dwc + 7'd2;
+                        s <= S_DW_CODE;
                     end
                 end
 
@@ -531,6 +603,7 @@ module seq (
                         vref <= 6'(bs + (bln - 1'b1) / 2);
                         vref_c <= 6'(bs + (bln - 1'b1) / 2);
                         fi_dly <= 1'b1;
+                        dly_keep <= dly;
                         lo <= (dly < 7'd16) ? 7'd0 : dly - 7'd16;
                         hi <= (dly > 7'd111) ? 7'd127 : dly + 7'd16;
                         cur <= (dly < 7'd16) ? 7'd0 : dly - 7'd16;
@@ -541,7 +614,9 @@ module seq (
                 S_FI_DEND: begin
                     if (bln == 0) begin err <= 8'd2; s <= S_FAIL; end
                     else begin
-                        dly <= bs + (bln - 1'b1) / 2;
+                        // a run that ends at code 0 or 127 is cut by dqs_delay's reach: its middle is not the
+                        // eye's, and dqs_delay keeps its code (issue 20; the deskews placed the bits)
+                        dly <= (bs == 7'd0 || bs + bln - 1'b1 >= 7'd127) ? dly_keep : bs + (bln - 1'b1) / 2;
                         s <= S_STEP_END;
                     end
                 end

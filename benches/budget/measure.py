@@ -241,61 +241,6 @@ write {c.path('budget_deskew.raw')}
     return d - d[0]
 
 
-def measure_pulse_running(c, k, t_s, aperture, t_on=5e-9, t_rec=6e-9):
-    """The single-bit pulse at the amplifier output (outp - outn) with the samplers' clocks running and the
-    feedback on at k's codes, the clk_e latch's clock crossing t_s - aperture after the bit's launch: what
-    the running lane's latch sees. Returns (t from the launch, pulse, the base run's level at t_on - 0.2 ns).
-
-    The lane's front deck (lane.front_text) holds the clocks (clk_e high, clk_o low): the held latches load
-    the amplifier with 33 fF a side against 48 fF running, and neither kicks it nor couples the feedback's
-    steps on the port back into it through the input pair's gate-source capacitance. Taken held, the pulse
-    read at ss a first post-cursor of 157 mV where the CI lane's own bursts (ff12354) give 188 mV by least
-    squares, and the running pulse 185 mV (notes/model.md). Two transients side by side, the bit and a base
-    of zeros with the same clocks and codes; the pulse is their difference, so the clocks' own kick and the
-    network's start from rest cancel. Clocks: ideal 40 ps edges, as the lane's dfe bench. The bit comes 5 ns
-    into the run, after the network has run from rest to near its long-zero state (2.6 of the slowest
-    tau, 1.9 ns at ss): launched 3 ns in, the bit met a network still charging and read h1 = 175 mV at ss
-    against 185.3 and 185.7 mV launched 5 and 8 ns in (scratch, notes/model.md). The record ends t_rec =
-    6 ns past the bit; beyond it the caller takes the held pulse's tail (the channel's, within 0.5 mV of
-    the running one there): the model's eye on the CI lane's bursts moved by 1.7 mV at most at ss between
-    a splice at 5 ns and the whole running record (scratch)."""
-    t_x = t_on + t_s - aperture                        # clk_e's crossing for the bit launched at t_on
-    t_e0 = t_x - 20e-12 - 2 * UI * int((t_x - 1e-9) / (2 * UI))
-    clk_e = f"PULSE(0 {c.vdd} {t_e0:.5e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
-    clk_o = f"PULSE(0 {c.vdd} {t_e0 + UI:.5e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
-    front = L.front_text(c, k)
-    held = ("Vck0 ck0 0 0\n", "Vck1 ck1 0 {vdd}\n")
-    if not all(h in front for h in held):
-        raise SimError("running pulse: lane.front_text no longer holds the clocks as Vck0 / Vck1")
-    # in front_text the samplers' clk_e is ck1 and clk_o is ck0
-    front = front.replace(held[0], f"Vck0 ck0 0 {clk_o}\n").replace(held[1], f"Vck1 ck1 0 {clk_e}\n")
-    jobs = []
-    for tag, bit in (("bit", 1), ("base", 0)):
-        pw = L.st.Pwl()
-        if bit:
-            pw.go(t_on, 1.0)
-            pw.go(t_on + UI, 0.0)
-        drive = pw.line("Vdqd", "dq_data") if bit else "Vdqd dq_data 0 0\n"
-        body = front + "* ---- Force: one bit, or none, from the far end\n" + drive + f"""Vdqe dq_en 0 1
-* ---- Control
-.control
-save v(ap) v(an)
-tran 2p {t_on + t_rec + 0.5e-9:.4e} 0 5p
-linearize
-write {c.path(f'budget_pulse_run_{tag}.raw')}
-.endc
-"""
-        jobs.append((f"budget_pulse_run_{tag}",
-                     c.deck(f"single-bit pulse at the amplifier output, samplers running ({tag})", body), ()))
-    c.run_many(jobs, 2)
-    rb = read_raw(c.path("budget_pulse_run_bit.raw"))
-    r0 = read_raw(c.path("budget_pulse_run_base.raw"))
-    t = rb["time"]
-    y0 = np.interp(t, r0["time"], r0["v(ap)"] - r0["v(an)"])
-    p = (rb["v(ap)"] - rb["v(an)"]) - y0
-    return t - t_on, p, float(np.interp(t_on - 0.2e-9, t, y0))
-
-
 def pick_dly(sd, t_clk):
     """The dqs_delay code whose clk_e delay (interpolated between measured codes) is nearest t_clk."""
     dl = np.array(sorted(sd))
@@ -386,7 +331,7 @@ def measure_all(c, log=print):
         "supply_step": {"up": sup["up"], "down": sup["down"], "dly": dly,
                         "strobe": sup["strobe"], "dq": sup["dq"]},
     }
-    # the pulse with the samplers running (measure_pulse_running), at the codes and the instant the model
+    # the pulse with the samplers running (lane.measure_pulse_running), at the codes and the instant the model
     # chooses on the held pulse (model.link.choose_dfe), past its 6 ns record the held pulse's tail. It is a
     # figure of that instant: the latches' kick sits at the clock's crossings, so read at another phase it
     # misplaces them, and the RTL's training against the byte model, which sweeps the phase, slipped a bit
@@ -395,7 +340,7 @@ def measure_all(c, log=print):
     sys.path.insert(0, ROOT)
     import model.link as link
     _, ts, (tau, wt) = link.choose_dfe(fig)
-    tr, pr, base_r = measure_pulse_running(c, dict(k, tau=tau, wt=wt), ts, aperture)
+    tr, pr, base_r = L.measure_pulse_running(c, dict(k, tau=tau, wt=wt), ts, aperture)
     log(f"# pulse with the samplers running (tau {tau}, wt {wt}, clk_e at {(ts - aperture) * 1e12:.0f} ps "
         f"after the launch): {time.time() - t0:.0f} s")
     y_run = np.where(tg <= tr[-1], np.interp(tg, tr, pr), yg)     # past the running record: the held tail

@@ -117,6 +117,14 @@ from train import TrainingFailed, lane_byte, train_lane  # noqa: E402
 UI = st.UI
 NBURSTS = int(os.environ.get("COIR_LANE_BURSTS", "15"))   # 15 bursts, one of them two reads back to back
 JOBS = int(os.environ.get("COIR_LANE_JOBS", "3"))          # ngspice runs at a time, each one thread
+# issue 20: a continuous read of 16 x BL16 (bl = 15, 256 bits) after the short bursts, as a controller's
+# streaming read gives it: the IIR feedback and the amplifier run on with no gap to reset them, and the
+# threshold's place against the eye's edges is tried over 256 bits in a row
+STREAM_BL = 15
+# the training's passes on the pulse taken with the samplers running (train_running): at most RUN_PASSES,
+# until the lane bit's sampling instant moves by less than RUN_SETTLE
+RUN_PASSES = 2
+RUN_SETTLE = 20e-12
 
 
 def out(name, value, fmt="{:.4g}"):
@@ -712,6 +720,14 @@ def metered_lane(c):
 # 6. the lane
 # ---------------------------------------------------------------------------------------------------------
 
+def lane_parts(sched, n):
+    """The lane's transients: the continuous read (the schedule's last burst, STREAM_BL) alone as part 0,
+    listed first so that the longest run starts first, then the short bursts in n consecutive groups
+    (segments). Every part starts 12 ns into a run of its own, after a gap with the gate closed."""
+    return segments(st.Schedule(bursts=sched.bursts[-1:]), 1) + \
+        segments(st.Schedule(bursts=sched.bursts[:-1]), n)
+
+
 def segments(sched, n):
     """The schedule's bursts in n consecutive groups, each moved to start 12 ns into a run of its own."""
     import copy
@@ -928,6 +944,21 @@ write {c.path(raw)}
     return text
 
 
+# a re-driven window that starts inside a burst (the continuous read's) runs WARM before the first bit it
+# checks: the copies' feedback network starts at rest and meets the lane's within a few of its time
+# constants (rho about 0.65 a UI at tau 7, so 16 UI leave about 1e-3 of the difference)
+WARM = 16 * UI
+
+
+def window_start(b, ts_first):
+    """Where a re-driven window of burst b starts, and the first instant it checks: 0.5 ns before the
+    driver turns on (in the gap, clocks stopped, legs at rest) when the first bit to check lies within WARM
+    of the burst's start, else WARM before that bit, checking from there on."""
+    if ts_first - WARM <= b.t0:
+        return b.t0 - 0.5e-9, 0.0
+    return ts_first - WARM, ts_first - 0.6 * UI
+
+
 # round 1's offsets about the port reading's margin, each way (measure_decisions), V
 FIRST = {d: (-0.006, -0.002, 0.002, 0.006, 0.010, 0.014) for d in ("up", "down")}
 
@@ -963,14 +994,15 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
     ones = sorted([s for s in samples if s[3]], key=lambda s: s[4])
     zeros = sorted([s for s in samples if not s[3]], key=lambda s: -s[4])
     plan = {}
+    starts = {}                     # (part, burst): the earliest checked bit's instant
     for d, worst in (("up", ones[:n_worst]), ("down", zeros[:n_worst])):
         if not worst:
             raise SimError(f"decision scan: no {'1' if d == 'up' else '0'} was sampled")
         wins = {}
         for p, j, m, bit, x, ts in worst:
-            b = parts[p].bursts[j]
             t_end = max(w[5] for w in worst if w[0] == p and w[1] == j) + 1.2 * UI
             wins[(p, j)] = max(wins.get((p, j), 0.0), t_end)
+            starts[(p, j)] = min(starts.get((p, j), ts), ts)
         margin = worst[0][4] if d == "up" else -worst[0][4]
         plan[d] = dict(wins=wins, pred=margin, passed=None, failed=None, tried=[])
     # one window a burst, long enough for every direction checked in it
@@ -1002,26 +1034,26 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
         for (p, j), t_end in bursts.items():
             copies = [(d, v, v if d == "up" else -v) for d in todo if (p, j) in plan[d]["wins"]
                       for v in plan[d]["trial"]]
-            t_a = parts[p].bursts[j].t0 - 0.5e-9
+            t_a, t_chk0 = window_start(parts[p].bursts[j], starts[(p, j)])
             for q in range(0, len(copies), per):
                 part_c = copies[q:q + per]
                 name = f"lane_scan_r{rnd}_p{p}_b{j}_{q // per}"
                 jobs.append((name, c.deck(f"decision scan, round {rnd + 1}, part {p + 1} burst {j + 1}",
                                           scan_deck(c, k, raws[p], t_a, t_end, [o for _, _, o in part_c],
                                                     name + ".raw"), levels=False, klu=False), ()))
-                meta.append((p, j, t_a, name, part_c))
+                meta.append((p, j, t_a, t_chk0, name, part_c))
                 runs.append(name)
         # the longest windows first, so that the jobs end together
         order = sorted(range(len(jobs)), key=lambda i: -len(jobs[i][1]))
         c.run_many([jobs[i] for i in order], JOBS)
         ok = {d: {v: True for v in plan[d]["trial"]} for d in todo}
-        for p, j, t_a, name, part_c in meta:
+        for p, j, t_a, t_chk0, name, part_c in meta:
             r = read_raw(c.path(name + ".raw"))
             t = r["time"] + t_a
             for i, (d, v, _) in enumerate(part_c):
                 t_chk = plan[d]["wins"][(p, j)]
                 for (pp, jj, m, bit, x, ts) in samples:
-                    if pp != p or jj != j or ts + 0.95 * UI > t_chk:
+                    if pp != p or jj != j or ts < t_chk0 or ts + 0.95 * UI > t_chk:
                         continue
                     wave = r[f"v(de{i})"] if m % 2 == 0 else r[f"v(do{i})"]
                     if int(np.interp(ts + 0.95 * UI, t, wave) > c.vdd / 2) != bit:
@@ -1062,6 +1094,61 @@ echo "vd_{code} = $&d"
                           want=(name,)))
     lo, hi = k["vref"] - step, k["vref"] + step
     return (out_[f"vd_{hi}"] - out_[f"vd_{lo}"]) / (vref[hi] - vref[lo])
+
+
+def measure_pulse_running(c, k, t_s, aperture, t_on=5e-9, t_rec=6e-9, prefix="budget"):
+    """The single-bit pulse at the amplifier output (outp - outn) with the samplers' clocks running and the
+    feedback on at k's codes, the clk_e latch's clock crossing t_s - aperture after the bit's launch: what
+    the running lane's latch sees. Returns (t from the launch, pulse, the base run's level at t_on - 0.2 ns).
+
+    The lane's front deck (lane.front_text) holds the clocks (clk_e high, clk_o low): the held latches load
+    the amplifier with 33 fF a side against 48 fF running, and neither kicks it nor couples the feedback's
+    steps on the port back into it through the input pair's gate-source capacitance. Taken held, the pulse
+    read at ss a first post-cursor of 157 mV where the CI lane's own bursts (ff12354) give 188 mV by least
+    squares, and the running pulse 185 mV (notes/model.md). Two transients side by side, the bit and a base
+    of zeros with the same clocks and codes; the pulse is their difference, so the clocks' own kick and the
+    network's start from rest cancel. Clocks: ideal 40 ps edges, as the lane's dfe bench. The bit comes 5 ns
+    into the run, after the network has run from rest to near its long-zero state (2.6 of the slowest
+    tau, 1.9 ns at ss): launched 3 ns in, the bit met a network still charging and read h1 = 175 mV at ss
+    against 185.3 and 185.7 mV launched 5 and 8 ns in (scratch, notes/model.md). The record ends t_rec =
+    6 ns past the bit; beyond it the caller takes the held pulse's tail (the channel's, within 0.5 mV of
+    the running one there): the model's eye on the CI lane's bursts moved by 1.7 mV at most at ss between
+    a splice at 5 ns and the whole running record (scratch)."""
+    t_x = t_on + t_s - aperture                        # clk_e's crossing for the bit launched at t_on
+    t_e0 = t_x - 20e-12 - 2 * UI * int((t_x - 1e-9) / (2 * UI))
+    clk_e = f"PULSE(0 {c.vdd} {t_e0:.5e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
+    clk_o = f"PULSE(0 {c.vdd} {t_e0 + UI:.5e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
+    front = front_text(c, k)
+    held = ("Vck0 ck0 0 0\n", "Vck1 ck1 0 {vdd}\n")
+    if not all(h in front for h in held):
+        raise SimError("running pulse: front_text no longer holds the clocks as Vck0 / Vck1")
+    # in front_text the samplers' clk_e is ck1 and clk_o is ck0
+    front = front.replace(held[0], f"Vck0 ck0 0 {clk_o}\n").replace(held[1], f"Vck1 ck1 0 {clk_e}\n")
+    jobs = []
+    for tag, bit in (("bit", 1), ("base", 0)):
+        pw = st.Pwl()
+        if bit:
+            pw.go(t_on, 1.0)
+            pw.go(t_on + UI, 0.0)
+        drive = pw.line("Vdqd", "dq_data") if bit else "Vdqd dq_data 0 0\n"
+        body = front + "* ---- Force: one bit, or none, from the far end\n" + drive + f"""Vdqe dq_en 0 1
+* ---- Control
+.control
+save v(ap) v(an)
+tran 2p {t_on + t_rec + 0.5e-9:.4e} 0 5p
+linearize
+write {c.path(f'{prefix}_pulse_run_{tag}.raw')}
+.endc
+"""
+        jobs.append((f"{prefix}_pulse_run_{tag}",
+                     c.deck(f"single-bit pulse at the amplifier output, samplers running ({tag})", body), ()))
+    c.run_many(jobs, 2)
+    rb = read_raw(c.path(f"{prefix}_pulse_run_bit.raw"))
+    r0 = read_raw(c.path(f"{prefix}_pulse_run_base.raw"))
+    t = rb["time"]
+    y0 = np.interp(t, r0["time"], r0["v(ap)"] - r0["v(an)"])
+    p = (rb["v(ap)"] - rb["v(an)"]) - y0
+    return t - t_on, p, float(np.interp(t_on - 0.2e-9, t, y0))
 
 
 def lane_figures(c, k, m):
@@ -1125,24 +1212,77 @@ def model_agreement(fig, k, sched, t_sample):
 LANE_BIT = 0
 
 
-def trained_codes(c, fig, k):
+def train_running(c, fig, k, sd, dsk_curve, aperture):
+    """seq's training against the model with the pulse the running lane's latches see (issue 20).
+
+    The held pulse (front_text: the samplers' clocks held) leaves out what running latches do to the
+    amplifier's output: their load, their kick and the feedback's steps coupled back through the input
+    pair; at ss the lane's own bursts carried some 30 mV more first post-cursor than the held pulse, the
+    model put the eye's middle about 25 mV from the lane's, and the training chose a VREF 6 to 7 codes
+    off (docs/design-notes.md, "lane at ss: the training's VREF and sampling point"). So the training runs
+    in passes: pass 1 on the held pulse; then the pulse with the samplers running (measure_pulse_running)
+    at the lane bit's codes and sampling instant of the last pass, as fig["pulse_run"] (model.link.pulse
+    corrects the held pulse's cursors at that instant), and the training again, at most RUN_PASSES times,
+    until the lane bit's sampling instant moves by less than RUN_SETTLE. The last pass's codes and figures
+    are the lane's. Prints run_passes and, for each pass, its codes as a comment."""
+    def t_samp(kk):
+        return lane_clock(sd, dsk_curve, kk["dly"], kk["dsk"]) - UI + aperture + kk["slip"] * UI
+    kk, tr = trained_codes(c, fig, k, final=False)
+    n = 0
+    for n in range(1, RUN_PASSES + 1):
+        ts = t_samp(kk)
+        tr_, pr, base_r = measure_pulse_running(c, dict(k, tau=kk["tau"], wt=kk["wt"]), ts, aperture,
+                                                prefix=f"lane_p{n}")
+        tg = np.asarray(fig["pulse"]["t"])
+        yg = np.asarray(fig["pulse"]["y"])
+        y_run = np.where(tg <= tr_[-1], np.interp(tg, tr_, pr), yg)     # past the running record: the held tail
+        fig = dict(fig, pulse_run={"t": [float(x) for x in tg], "y": [float(x) for x in y_run],
+                                   "tau": int(kk["tau"]), "wt": int(kk["wt"]), "t_sample": float(ts),
+                                   "base": base_r})
+        k2, tr = trained_codes(c, fig, k, final=(n == RUN_PASSES))
+        moved = abs(t_samp(k2) - ts)
+        print(f"# training pass {n + 1} on the pulse taken running at {ts * 1e12:.0f} ps (tau {kk['tau']}, "
+              f"wt {kk['wt']}): the lane bit's instant moved {moved * 1e12:.0f} ps", flush=True)
+        kk = k2
+        if moved < RUN_SETTLE:
+            break
+    if n < RUN_PASSES:
+        # the last pass printed nothing: print its record now
+        kk, tr = trained_codes(c, fig, k, final=True, rec=tr)
+    out("run_passes", n, "{:d}")
+    out("pulse_run_t_ps", fig["pulse_run"]["t_sample"] * 1e12)
+    return kk, fig, tr
+
+
+def trained_codes(c, fig, k, final=True, rec=None):
     """seq (rtl/) trains the byte from all-default codes against model/byte.py's ByteModel on this run's
     figures (written to lane_figures.json), on Icarus under cocotb (tb/train.py, train_lane); returns the
     lane's codes, those seq chose for bit LANE_BIT, and the training's record. Prints train_error and
     train_wclk. A training error or time-out, a crash or an unreadable code raises TrainingFailed."""
     import json
-    with open(c.path("lane_figures.json"), "w") as f:
-        json.dump(fig, f)
     byte = lane_byte(fig, LANE_BIT)
-    with open(c.path("train_byte.json"), "w") as f:
-        json.dump(byte, f, indent=1)
-    t0 = os.times()
-    try:
-        rec = train_lane(c.path("lane_figures.json"), c.path("train_byte.json"), c.name, c.path("train"))
-    finally:
-        t1 = os.times()
-        out("cpu_train_s", (t1.children_user + t1.children_system + t1.user + t1.system)
-            - (t0.children_user + t0.children_system + t0.user + t0.system))
+    if rec is None:
+        with open(c.path("lane_figures.json"), "w") as f:
+            json.dump(fig, f)
+        with open(c.path("train_byte.json"), "w") as f:
+            json.dump(byte, f, indent=1)
+        t0 = os.times()
+        try:
+            rec = train_lane(c.path("lane_figures.json"), c.path("train_byte.json"), c.name, c.path("train"))
+        finally:
+            t1 = os.times()
+            c.cpu_train = getattr(c, "cpu_train", 0.0) + (t1.children_user + t1.children_system + t1.user
+                                                           + t1.system) - (t0.children_user + t0.children_system
+                                                                           + t0.user + t0.system)
+    if not final:
+        cc = rec["codes"]
+        print(f"# training pass on {'the held pulse' if 'pulse_run' not in fig else 'the running pulse'}: "
+              f"vref {cc['vref']} dly {cc['dly']} bit {LANE_BIT}: dsk {cc['dsk'][LANE_BIT]} "
+              f"tau {cc['tau'][LANE_BIT]} wt {cc['wt'][LANE_BIT]} slip {cc['slip'][LANE_BIT]}", flush=True)
+        b = LANE_BIT
+        return dict(k, vref=cc["vref"], dly=cc["dly"], dsk=cc["dsk"][b], tau=cc["tau"][b], wt=cc["wt"][b],
+                    trim_e=cc["trim_e"][b], trim_o=cc["trim_o"][b], slip=cc["slip"][b], fb_en=1), rec
+    out("cpu_train_s", c.cpu_train)
     out("train_error", rec["error"], "{:d}")
     out("train_wclk", rec["train_wclk"], "{:d}")
     out("train_case_failures", rec["failures"], "{:d}")
@@ -1193,7 +1333,7 @@ def main():
 
         # the measurements below are independent: run side by side, COIR_LANE_JOBS ngspice runs at a time
         from concurrent.futures import ThreadPoolExecutor
-        sched = st.make_schedule(([0] * 7 + [1] + [0] * 7)[:NBURSTS], [14, 16, 18])
+        sched = st.make_schedule(([0] * 7 + [1] + [0] * 7)[:NBURSTS] + [STREAM_BL], [14, 16, 18])
         dlys = (0, 32, 64, 96, 127)
         with ThreadPoolExecutor(max_workers=5) as pool:
             f_ap = pool.submit(measure_aperture, c, vcm)
@@ -1237,7 +1377,7 @@ def main():
         m = dict(v_hi=v_hi, v_lo=v_lo, vref=vref, t=t, p=p, base=base, fb=fb, aperture=aperture, sd=sd,
                  dsk=dsk_curve, sched=sched, vref_gain=vref_gain)
         fig = lane_figures(c, k, m)
-        k, tr = trained_codes(c, fig, k)
+        k, fig, tr = train_running(c, fig, k, sd, dsk_curve, aperture)
         out("vref_code", k["vref"], "{:d}")
         out("vref_mv", vref[k["vref"]] * 1e3)
         out("dly_code", k["dly"], "{:d}")
@@ -1256,10 +1396,16 @@ def main():
         out("strobe_delay_target_ps", t_clk * 1e12)
         out("t_sample_ps", (t_clk - UI + aperture + k["slip"] * UI) * 1e12)
 
-        parts = segments(sched, JOBS)
+        parts = lane_parts(sched, JOBS)
         raws = run_lane(c, k, parts)
         checks = [check(c, r, part, aperture, c.blocks, slip=k["slip"]) for r, part in zip(raws, parts)]
         res = combine(checks)
+        # the continuous read alone (part 0, lane_parts): issue 20's row lane_stream_errors
+        stream = combine(checks[:1])
+        out("stream_errors", stream["errors"], "{:d}")
+        out("stream_bits", stream["bits"], "{:d}")
+        out("stream_eye_height_mv", stream["eye"] * 1e3)
+        out("stream_eye_centre_mv", stream["centre"] * 1e3)
         out("strobe_delay_lane_ps", res["placed"] * 1e12)
         out("words_read", res["words"], "{:d}")
         out("bursts_missing_edges", res["lost_edges"], "{:d}")
