@@ -11,7 +11,9 @@
 //                       [5] a trained slip is not 0 (a place at a burst's end is lost: L3) [7:6] 0
 //                       [11:8] step [23:16] error code (seq.sv) [31:24] writes dropped
 //   0x08 RL         RW  [3:0] read latency, wclk (4)
-//   0x0C SETTLE     RW  [15:0] wake settle count, wclk (the bench `wake` sets it from transistors)
+//   0x0C SETTLE     RW  [15:0] wake settle count, wclk (20). The row wake_from_idle assumes SETTLE
+//                       programmed to the wake bench's settle_count (4 / 3 / 4 word clocks at tt / ss / ff).
+//                       The reset value, 20, lengthens the wake by 20 less that count.
 //   0x10 TPERIOD    RW  [15:0] tracking period, wclk (1024)
 //   0x14 MAXIDLE    RW  [15:0] longest interval without tracking, wclk (10000 = 100 us)
 //   0x18 TRAIN      RW  [5:0] vref_def (26) [10:8] tau_def (3) [14:12] wt_def (4) [21:16] dsk_half (32)

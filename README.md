@@ -81,7 +81,7 @@ offset plot and signoff/pending's texts only.
 | timing_margin | >= 0.15 UI | 0.150 | **0.034** | 0.193 | the same; before the drift run, with the measured 5% supply step (L4): pending |
 | noise_stated, jitter_stated | printed | 1.198 mV, 2.236 ps | 1.259 mV, 2.236 ps | 1.122 mV, 2.236 ps | the same |
 | eye_width (stretch) | >= 0.5 UI | 0.778 | 0.698 | 0.774 | the same |
-| wake_from_idle | <= 32 word clocks | 15 | 14 | 15 | the same |
+| wake_from_idle | <= 32 word clocks | 15 | 14 | 15 | the same. The row assumes SETTLE programmed to the wake bench's settle_count (4 / 3 / 4 word clocks at tt / ss / ff). The reset value, 20, lengthens the wake by 20 less that count |
 | logic_failures, logic_checks | 0, >= 1000 | 0, 65950 | | | the same (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
 | flow_*, lane_2g | | | | | not built yet (issue 9) |
 
@@ -104,7 +104,7 @@ peak (signoff/pending, model_agreement and strobe-reach), so the eye at ss is ha
 | rx_bias | ibias_amp 19.9 / 19.5 / 21.1 uA; ibias_dly 20.05 / 17.0 / 23.7 uA | `bias` |
 | rx_amp | output common mode 0.776 / 0.761 / 0.791 V (R1), gain 8.0 / 7.3 / 8.4 dB; with the second-pass dfe and 16 fF a side as load, pole 308 / 269 / 348 MHz with the samplers' clocks running, 375 / 326 / 432 MHz with them held (2026-12-20); 0.43 mW at tt | `amp` |
 | dfe (third pass) | double-tail latches with bootstrapped tails; tau 617..1752 / 727..1942 / 514..1510 ps, w 41..245 / 27..174 / 35..223 mV over wt 1..7, both monotonic (L7), the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7), the port kept on the legs with no flying capacitor while cal = 1 (the offset calibration, L6); capacitive trim 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV; aperture 102 / 135 / 79 ps; all 25 test bits right behind a real rx_amp (L1, bench `dfeamp`); decision 357 / 509 / 256 ps for 20 mV (over 250 at ss: signoff/pending, dfe-contract); 957 / 804 / 1094 uA (2026-12-20, branch h/dfe) | `dfe`, `dfetrim` (trim, aperture, L6), `dfeamp` |
-| deskew | code-0 delay 206 / 284 / 153 ps, range 501 / 716 / 358 ps, largest step 20.2 / 13.7 / 26 ps, monotonic | `deskew` |
+| deskew | code-0 delay 206 / 284 / 153 ps, range 501 / 716 / 358 ps, largest step 20.2 / 13.7 / 26 ps; monotonic on the bench's 50 fF loads. With this bit's samplers and 2:8 as its loads, the delay steps back at the first coarse boundary (code 15 to 16) at tt and ss | `deskew` |
 | deser2to8 (second cut) | frames words on its own clocks from the logic's rst (L5): every word framed right at deskew 0 and 63 with the real deskew, dfe and clk_div around it, the last word written (R3, case 2), q stable 4.45 / 4.22 / 4.61 ns of 5 (R11); 0.15 mW at tt (2026-12-20, branch h/framing) | `deser`, `deserlast` (case 2 on one burst, the fault's bench) |
 | dqs_rx | pad to out 136 / 171 / 117 ps, clk_e-to-clk_o spacing error 6.7 / 8.2 / 4.1 ps (R5), 1.22 mW at tt | `dqsrx` |
 | dqs_gate (second cut, NAND) | no false edge with the gate opened 9.9, 5 or 0.3 ns early (second review case 1), 11 and 19 falling edges for bl = 0 and 1 (case 3); strobe_in to strobe_out 94 / 125 / 76 ps with dqs_delay as its load (over the 40 ps allotted), dqs_rx's input to dqs_delay's output 548 / 714 / 444 ps, closes 347 / 480 / 256 ps after the last falling edge (2026-12-20) | `dqsgate`, `dqsopen` (case 1 on one read a lead, the fault's bench) |
