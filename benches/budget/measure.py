@@ -252,9 +252,11 @@ def measure_pulse_running(c, k, t_s, aperture, t_on=5e-9, t_rec=6e-9):
     read at ss a first post-cursor of 157 mV where the CI lane's own bursts (ff12354) give 188 mV by least
     squares, and the running pulse 185 mV (notes/model.md). Two transients side by side, the bit and a base
     of zeros with the same clocks and codes; the pulse is their difference, so the clocks' own kick and the
-    network's start from rest cancel. Clocks: ideal 40 ps edges, as the lane's dfe bench. The bit comes 5 ns
-    into the run, after the network has run from rest to near its long-zero state (2.6 of the slowest
-    tau, 1.9 ns at ss): launched 3 ns in, the bit met a network still charging and read h1 = 175 mV at ss
+    network's start from rest cancel. Clocks: ideal 40 ps edges, as the lane's dfe bench; the aperture
+    (lane.measure_aperture) is measured on clocks of the lane's edge rate, and on these edges the latch
+    takes its input 12..20 ps sooner after the crossing (notes/aperture.md), so here about that much before
+    t_s (its effect on the pulse not measured). The bit comes 5 ns into the run, after the network has run
+    from rest to near its long-zero state (2.6 of the slowest tau, 1.9 ns at ss): launched 3 ns in, the bit met a network still charging and read h1 = 175 mV at ss
     against 185.3 and 185.7 mV launched 5 and 8 ns in (scratch, notes/model.md). The record ends t_rec =
     6 ns past the bit; beyond it the caller takes the held pulse's tail (the channel's, within 0.5 mV of
     the running one there): the model's eye on the CI lane's bursts moved by 1.7 mV at most at ss between

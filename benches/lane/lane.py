@@ -15,9 +15,11 @@ It measures at the corner what the codes need, then runs the whole lane with tho
               CI's time (docs/design-notes.md, "lane: the script's
               own choice of codes cost a fifth of the measurements"); the budget bench prints the model's
               own choice (model.link.budget) at the same corner.
-  5. strobe   the samplers' aperture (how long after its clock's crossing a latch takes its input), and
-              the strobe path's delay, DRAM edge to clk_e at the samplers, at five dqs_delay codes, and
-              the deskew's delay at every code.
+  5. strobe   the samplers' aperture (how long after its clock's 50 % crossing at its pins a latch takes
+              its input: the pair alone from a stiff source, +-30 mV steps on a 20 ps and then a 4 ps
+              grid, its clocks through kit inverters with about the lane's own 20..80 % edges at the
+              pins; measure_aperture), and the strobe path's delay, DRAM edge to clk_e at the samplers,
+              at five dqs_delay codes, and the deskew's delay at every code.
   5a. train   the model's figures of this run (lane_figures: the levels, the VREF ladder and the
               amplifier's VREF gain, the pulse, the DFE table, the aperture, the strobe delays, the deskew
               curve; trim, offset, noise and jitter from model/data/<corner>.json), written to
@@ -55,8 +57,10 @@ It prints, at every corner, even when the lane fails:
   eye_height_mv      inner eye where the latch looks: (inp - inn) - (tp - tn), the amplifier output less the
                      sampler pair's port (the input pair's sources sit on tp, tn through the tails), at each
                      decision's clock crossing (clk_e or clk_o at vdd/2 at the samplers) plus the measured
-                     aperture; lowest 1 less highest 0 over all compared bits. This is the row eye_height_slow's
-                     figure: it is read at the instant and on the nodes the latch compares, which the clock
+                     aperture (step 5: from clocks of the lane's own edge rate; the ideal 40 ps ramps of
+                     the first version put it 15 ps early at ss, docs/design-notes.md, "lane: the
+                     aperture from ideal clock ramps"); lowest 1 less highest 0 over all compared bits.
+                     This is the row eye_height_slow's figure: it is read at the instant and on the nodes the latch compares, which the clock
                      crossing and the legs are not (design-review.md, L2)
   eye_centre_mv      where that eye's middle sits against the samplers' threshold (0 V)
   eye_height_clk_mv  the first reading, kept beside it: (inp - inn) - (vfp - vfn), the legs, at the clock's
@@ -110,7 +114,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "fixtures"))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "tb"))
 sys.path.insert(0, os.path.join(HERE, "..", ".."))
 
-from spice import Corner, SimError, read_raw, code_sources, crossings  # noqa: E402
+from spice import PDK, Corner, SimError, read_raw, code_sources, crossings  # noqa: E402
 import stimulus as st  # noqa: E402
 from train import TrainingFailed, lane_byte, train_lane  # noqa: E402
 
@@ -318,17 +322,24 @@ write {c.path('lane_pulse.raw')}
 # 3. the sampler pair's feedback, for each tau and wt code
 # ---------------------------------------------------------------------------------------------------------
 
-def dfe_alone(c, vcm, din, clk_e, clk_o, tau, wt, fb, t_stop, raw, rs="2k"):
-    """The sampler pair alone: input vd (differential, about vcm) through rs a side, ideal clocks."""
+def dfe_alone(c, vcm, din, clk_e, clk_o, tau, wt, fb, t_stop, raw, rs="2k", chain=False):
+    """The sampler pair alone: input vd (differential, about vcm) through rs a side.
+
+    chain False: clk_e and clk_o are ideal sources on the pair's clock pins. chain True: they are the
+    sources' specifications of ideal edges into a chain of kit inverters a clock (CLOCK_CHAIN), whose last
+    stage drives the pins with about the lane's own edge; the sources must then be the clocks' complements
+    (three inversions)."""
+    if chain:
+        clocks = CLOCK_CHAIN.format(stdcell=STDCELL, clk_e=clk_e, clk_o=clk_o)
+    else:
+        clocks = f"Vce clk_e 0 {clk_e}\nVco clk_o 0 {clk_o}\n"
     return din.line("Vd", "vd") + f"""
 Vcm cmn 0 {vcm}
 Ep inp_s cmn vd 0 0.5
 En inn_s cmn vd 0 -0.5
 Rp inp_s inp {rs}
 Rn inn_s inn {rs}
-Vce clk_e 0 {clk_e}
-Vco clk_o 0 {clk_o}
-Vdd vdd 0 {{vdd}}
+{clocks}Vdd vdd 0 {{vdd}}
 Vfb fb_en 0 {c.vdd if fb else 0}
 {code_sources("tau", 3, tau, c.vdd)}{code_sources("wt", 3, wt, c.vdd)}{code_sources("te", 6, 0, c.vdd)}{code_sources("to", 6, 0, c.vdd)}
 xd inp inn clk_e clk_o fb_en 0 de do tau2 tau1 tau0 wt2 wt1 wt0 te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0 vdd 0 dfe
@@ -343,51 +354,113 @@ write {c.path(raw)}
 """
 
 
-def measure_aperture(c, vcm):
-    """The samplers' aperture: how long after its clock's crossing a latch takes its input.
+STDCELL = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
-    Feedback off. The clk_e latch decides once every 4 UI (clk_o runs as its complement, its decisions are
-    not read). Before each clk_e edge the input sits at -100 mV; it steps to +100 mV at a delay d after the
-    edge (d from -160 to +320 ps, 20 ps apart, 20 ps steps) and returns 1000 ps later, after the decision
-    and well before the next edge's step. A latch that samples before the step decides 0, after it 1; the
-    aperture is where the decisions turn, interpolated between the two delays that bracket it. (A return
-    300 ps after the step, as first written, came before the second-pass latch had finished integrating at
-    ss, and the decisions then turned twice.)
-    """
+# The samplers' clocks for the aperture: each an ideal 40 ps edge into three kit inverters, so that the edge
+# at the pair's clock pins is about the lane's own. In the lane, deskew's drivers (3.0/6.2 um on clk_e,
+# 4.6/7.0 on clk_o) drive the pair and the 2:8; their 20..80 % times there are, clk_e rise / fall and clk_o
+# rise / fall, 46 / 39, 39 / 36 ps at tt, 61 / 52, 52 / 48 at ss, 36 / 30, 29 / 28 at ff (benches/lane/
+# clk_edges.sp; the lane at ss, run of bd48be6: 65 / 56, 54 / 50). This chain gives 44 / 39 ps at tt,
+# 58 / 54 at ss, 33 / 30 at ff on both clocks (notes/aperture.md): the mean of the two edges that start a
+# clk_e decision (clk_e rising, clk_o falling) within 1.3 ps of clk_edges.sp's at each corner.
+CLOCK_CHAIN = """* ---- Force: the clocks through kit inverters (the lane's edge rate at the pins)
+.include {stdcell}
+Vse se 0 {clk_e}
+Vso so 0 {clk_o}
+* inv_1: takes the ideal edge, so that the next stage sees a gate's edge
+xse1 se1 se vdd 0 sg13g2_inv_1
+xso1 so1 so vdd 0 sg13g2_inv_1
+* inv_2: a fan-out of 4 into the driver; with inv_1 here the driver's input edge was so slow that inv_8
+* fell in 64 ps at ss with the pair alone on it, 12 ps slower than the lane
+xse2 se2 se1 vdd 0 sg13g2_inv_2
+xso2 so2 so1 vdd 0 sg13g2_inv_2
+* inv_8 (5.9/9.0 um): the driver. inv_4 (3.0/4.5 um; deskew's is 3.0/6.2) rose in 67 ps at ss with the
+* pair alone on it, 6 ps slower than the lane's clk_e with no room for the 2:8's load
+xse3 clk_e se2 vdd 0 sg13g2_inv_8
+xso3 clk_o so2 vdd 0 sg13g2_inv_8
+* the 2:8's clock inputs, which share the pins in the lane (deskew's estimate of them, 20 fF): with this
+* load inv_8's edges come within 6 ps of the lane's on each edge at every corner
+Cse clk_e 0 20f
+Cso clk_o 0 20f
+"""
+
+
+def _aperture_pass(c, vcm, delays, name):
+    """One transient of measure_aperture: clk_e decisions for input steps at the given delays after the
+    sources' edges; returns, for each, the step's centre less clk_e's 50 % crossing at the pins, and the
+    decision (1: the step was taken)."""
     t_start = 2e-9
-    delays = [(-160 + 20 * i) * 1e-12 for i in range(25)]
     per = 4 * UI
     lead = 2
-    din = st.Pwl(-0.1)
+    # +-30 mV: about the signal at the eye's edge, where the lane's sampling instant matters (the ss eye is
+    # about 75 mV); issue 20 found +-10 and +-100 mV on the same 20 ps step of the old grid
+    amp = 0.03
+    din = st.Pwl(-amp)
     for i, d in enumerate(delays):
         te = t_start + (lead + i) * per
-        din.go(te + d, 0.1, 20e-12)
-        din.go(te + d + 1000e-12, -0.1, 20e-12)
-    clk_e = f"PULSE(0 {c.vdd} {t_start} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
-    clk_o = f"PULSE(0 {c.vdd} {t_start + UI:.4e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
+        din.go(te + d, amp, 20e-12)
+        din.go(te + d + 1000e-12, -amp, 20e-12)
+    # the sources are the clocks' complements (three inverters): each falls at its clock's edge
+    clk_e = f"PULSE({c.vdd} 0 {t_start} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
+    clk_o = f"PULSE({c.vdd} 0 {t_start + UI:.4e} 40p 40p {UI - 40e-12:.4e} {2 * UI:.4e})"
     t_stop = t_start + (lead + len(delays) + 1) * per
     # a stiff source (10 ohm): the latch's own aperture against the voltage at its inputs, where the lane's
     # sampling instant is chosen. Through 2 kohm alone (no capacitance) the second-pass latch's kick on
     # its own input (about 4 fF of gate-drain charge swinging 1.2 V into some 20 fF) outweighed the
     # 200 mV step and turned the decisions over at tt and ss.
-    c.run("lane_aperture", c.deck("sampler aperture", dfe_alone(c, vcm, din, clk_e, clk_o, 4, 0, 0, t_stop,
-                                                                 "lane_aperture.raw", rs="10"),
-                                  levels=False, klu=False))
-    r = read_raw(c.path("lane_aperture.raw"))
+    c.run(name, c.deck("sampler aperture", dfe_alone(c, vcm, din, clk_e, clk_o, 4, 0, 0, t_stop, name + ".raw",
+                                                     rs="10", chain=True),
+                       levels=False, klu=False))
+    r = read_raw(c.path(name + ".raw"))
     t = r["time"]
-    got = []
+    ups = crossings(t, r["v(clk_e)"], c.vdd / 2, rising=True)
+    rel, got = [], []
     for i, d in enumerate(delays):
         te = t_start + (lead + i) * per
-        got.append(int(np.interp(te + 0.95 * UI, t, r["v(de)"]) > c.vdd / 2))
+        x = ups[(ups > te) & (ups < te + UI)]
+        if len(x) != 1:
+            raise SimError(f"aperture: {len(x)} rising crossings of clk_e at the pins after the edge at "
+                           f"{te * 1e9:.3f} ns")
+        rel.append(te + d - x[0])
+        got.append(int(np.interp(x[0] + 0.95 * UI, t, r["v(de)"]) > c.vdd / 2))
     # a step before the sampling instant is taken (1), a step after it is not (0): 1s first, then 0s
     if got[0] != 1 or got[-1] != 0:
-        raise SimError(f"aperture: the decisions did not turn over {delays[0] * 1e12:.0f}.."
-                       f"{delays[-1] * 1e12:.0f} ps ({got})")
+        raise SimError(f"aperture: the decisions did not turn over {rel[0] * 1e12:.0f}.."
+                       f"{rel[-1] * 1e12:.0f} ps ({got})")
     i0 = got.index(0)
     if any(got[i0:]):
         raise SimError(f"aperture: the decisions turned more than once ({got})")
-    # delays count from the start of the clock's 40 ps ramp; it crosses vdd/2 20 ps later
-    return (delays[i0 - 1] + delays[i0]) / 2 - 20e-12, got
+    return rel, got, i0
+
+
+def measure_aperture(c, vcm):
+    """The samplers' aperture: how long after its clock's crossing at its pins a latch takes its input.
+
+    Feedback off. The clk_e latch decides once every 4 UI (clk_o runs as its complement, its decisions are
+    not read). The clocks come through kit inverters (CLOCK_CHAIN) with about the lane's own edges at the
+    pins: from the ideal 40 ps ramps of the first version it came out 20 / 15 / 12 ps early at tt / ss /
+    ff (docs/design-notes.md, "lane: the aperture from ideal clock ramps"). Before each clk_e edge the input
+    sits at -30 mV; it steps to +30 mV at a delay d after the edge and returns 1000 ps later, after the
+    decision and well before the next edge's step. A latch that samples before the step decides 0, after
+    it 1. A coarse pass moves the step on 20 ps over 560 ps, about -190..+370 ps from the crossing at
+    ss; a fine pass moves it on 4 ps over the coarse bracket and 8 ps either side. Each d is counted from
+    clk_e's 50 % crossing at the pair's pins, read from the waveform, to the centre of the input's 20 ps
+    step; the aperture is the middle of the fine pair that brackets the turn (to +-2 ps). In each pass
+    the decisions must turn exactly once. Both passes run with a 10 ps step limit, as the first version
+    did: with 5 ps the fine pass cost 51 CPU s against 30 at ss and moved the aperture by 0.2 ps. (A
+    return 300 ps after the step, as first written, came before the second-pass latch had finished
+    integrating at ss, and the decisions then turned twice.)
+    Returns the aperture and the fine pass's (delay, decision) pairs.
+    """
+    # the sources' delays: 0..560 ps. The chain takes about 190 ps from the source's edge to the pins'
+    # crossing at ss (less at tt and ff), so this spans about -190..+370 ps from the crossing at ss
+    coarse = [20e-12 * i for i in range(29)]
+    rel, _, i0 = _aperture_pass(c, vcm, coarse, "lane_aperture")
+    # the same shift from the sources' delays to the pins' on both passes: the fine delays about the bracket
+    lo, hi = coarse[i0 - 1], coarse[i0]
+    fine = [lo - 8e-12 + 4e-12 * i for i in range(int(round((hi - lo + 16e-12) / 4e-12)) + 1)]
+    rel, got, i0 = _aperture_pass(c, vcm, fine, "lane_aperture_fine")
+    return (rel[i0 - 1] + rel[i0]) / 2, list(zip(rel, got))
 
 
 def measure_dfe(c, vcm):

@@ -1738,3 +1738,23 @@ CPU mean 108 -> 96 s (-11 %), 5 samples
 
 residual over 12 mV: 4 -> 4 of 5; 99: 0 -> 0
 CPU mean 79 -> 71 s (-11 %), 3 samples
+
+## lane: the aperture from ideal clock ramps
+- Symptom: issue 20: the lane reads its eye (eye_height_slow) at the clock's crossing plus the aperture, and
+  measure_aperture (benches/lane/lane.py) put that instant about 20 ps before the latches decide in the lane
+  at ss: 130 ps at ss from the old function (the lane run of bd48be6, aperture_ps), against about 155 ps
+  from clocks of the lane's edge rate in the issue.
+- Cause: the pair's clocks in measure_aperture were ideal PULSE sources with 40 ps ramps (24 ps from 20 to
+  80 %); in the lane deskew's drivers give 46 / 39 ps (clk_e rise / fall) at tt, 61 / 52 at ss, 36 / 30 at
+  ff at the pair's pins (benches/lane/clk_edges.sp, 2026-12-22 05:14..05:17 UTC; the ss lane run: 65 / 56),
+  and a latch on a slower edge takes its input later after the crossing (about 0.45 ps per ps of 20..80 %
+  time at ss).
+- Fix: measure_aperture drives the pair's clk_e and clk_o through kit inverters (sg13g2_inv_1, inv_2,
+  inv_8, 20 fF beside the pins for the 2:8's clock inputs: edges 44 / 39, 58 / 54, 33 / 30 ps), reads each
+  clk_e crossing from the waveform at the pins, and steps the input by +-30 mV on a 20 ps grid and then a
+  4 ps grid about the turn. Old / new aperture: 90 / 110.2 ps at tt, 130 / 145.2 at ss, 70 / 82.4 at ff
+  (measure_aperture alone through a scratch driver with signoff's variables set by hand, 2026-12-22
+  05:23..05:38 UTC; notes/aperture.md). Its CPU rose from about 60 s to 102..110 s a corner. At ss the
+  new figure is 10 ps under the issue's 155: the issue read 155 and 135 (ideal ramps; 130 here) on a 20 ps
+  grid (+-10 ps), with edges of about 60 ps against 56 here (about 2 ps of aperture). The lane and budget
+  benches were not rerun with the new function.
