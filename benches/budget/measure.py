@@ -340,7 +340,7 @@ def measure_all(c, log=print):
     sys.path.insert(0, ROOT)
     import model.link as link
     _, ts, (tau, wt) = link.choose_dfe(fig)
-    tr, pr, base_r = L.measure_pulse_running(c, dict(k, tau=tau, wt=wt), ts, aperture)
+    tr, pr, base_r, ts = L.measure_pulse_running(c, dict(k, tau=tau, wt=wt), ts, aperture)
     log(f"# pulse with the samplers running (tau {tau}, wt {wt}, clk_e at {(ts - aperture) * 1e12:.0f} ps "
         f"after the launch): {time.time() - t0:.0f} s")
     y_run = np.where(tg <= tr[-1], np.interp(tg, tr, pr), yg)     # past the running record: the held tail
