@@ -1321,7 +1321,8 @@ def train_running(c, fig, k, sd, dsk_curve, aperture):
     are the lane's. Prints run_passes and, for each pass, its codes as a comment."""
     def t_samp(kk):
         return lane_clock(sd, dsk_curve, kk["dly"], kk["dsk"]) - UI + aperture + kk["slip"] * UI
-    kk, tr = trained_codes(c, fig, k, final=False)
+    kk, tr = trained_codes(c, fig, k, final=(RUN_PASSES == 0))
+    printed = RUN_PASSES == 0
     n = 0
     for n in range(1, RUN_PASSES + 1):
         ts = t_samp(kk)
@@ -1334,17 +1335,19 @@ def train_running(c, fig, k, sd, dsk_curve, aperture):
                                    "tau": int(kk["tau"]), "wt": int(kk["wt"]), "t_sample": float(ts),
                                    "base": base_r})
         k2, tr = trained_codes(c, fig, k, final=(n == RUN_PASSES))
+        printed = n == RUN_PASSES
         moved = abs(t_samp(k2) - ts)
         print(f"# training pass {n + 1} on the pulse taken running at {ts * 1e12:.0f} ps (tau {kk['tau']}, "
               f"wt {kk['wt']}): the lane bit's instant moved {moved * 1e12:.0f} ps", flush=True)
         kk = k2
         if moved < RUN_SETTLE:
             break
-    if n < RUN_PASSES:
+    if not printed:
         # the last pass printed nothing: print its record now
         kk, tr = trained_codes(c, fig, k, final=True, rec=tr)
     out("run_passes", n, "{:d}")
-    out("pulse_run_t_ps", fig["pulse_run"]["t_sample"] * 1e12)
+    if "pulse_run" in fig:
+        out("pulse_run_t_ps", fig["pulse_run"]["t_sample"] * 1e12)
     return kk, fig, tr
 
 
