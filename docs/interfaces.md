@@ -178,10 +178,21 @@ code 50, with its range (>= 500 ps) covering the corners' spread of the rest.
   and DRAM package, 6.0..6.5 dB insertion loss at 800 MHz in 50 ohm. One instance for each of DQ, DQS_t and
   DQS_c.
 - `driver.sp`: `.subckt drv_far pad data en vddq`: the DRAM's output, 40 ohm to `vddq` or to ground as `data`
-  says (0..1 V control, 120 ps edges carried by the stimulus), high impedance while `en` < 0.5 V, and 250 fF of
+  says (0..1 V control, edges carried by the stimulus), high impedance while `en` < 0.5 V, and 250 fF of
   pad at `pad`. Behavioural, a bench fixture only.
 - `stimulus.py`: writes the PWL sources of a run (DQ data and enable, DQS_t and DQS_c, `gate_en`, `rst`,
   `bl`) and the list of bursts with their bits, for the lane and the benches that need the channel's strobe.
+  The far end's edges are the specification's 120 ps read from 20 to 80 %, drawn as 200 ps linear ramps
+  (0..100 %). The block benches that draw their own strobe (dqs_rx.sp, dqs_gate.sp, dqs_gate_open.sp) and
+  vref.sp keep 120 ps ramps 0..100 %, faster than the lane's (signoff/pending, stimulus-edges).
+- The lane's traffic (benches/lane/lane.py): 15 short reads after gaps (fourteen BL16 and one BL32, 256
+  bits), then a continuous 16 x BL16 read (bl = 15, 256 bits) after its own gap, all PRBS7; the rows
+  lane_stream_errors and lane_stream_bits judge the continuous read alone.
+- The samplers' aperture (benches/lane/lane.py, measure_aperture): the time from a latch's clock crossing
+  vdd/2 at its pins to the instant it takes its input, measured on the pair alone with its clocks through kit
+  inverters that give the lane's own edge rate at the pins (about 40 / 55 / 30 ps from 20 to 80 % at tt /
+  ss / ff), a +-30 mV step, on a 4 ps grid. The lane reads its eye (row eye_height_slow) at each decision's
+  clock crossing plus this aperture.
 
 ## Rules for parts not built yet
 
