@@ -24,12 +24,18 @@
 //   step 3 DESKEW   each bit's deskew scanned over the byte's base (32, 8 or 56) +- dsk_half (regs: the codes of half a UI) with its slip
 //                   held: a neighbouring eye then fails (its bits are one place off), so the search stays within
 //                   +-0.5 UI of the byte's centre (R10). Each bit takes its passing run's centre; the run's
-//                   width is kept for tracking.
+//                   width is kept for tracking. A run that ends at code 0 or 63 is cut by the deskew's
+//                   reach, not by the eye, and its centre is not the eye's: each such bit's deskew is then
+//                   scanned again in steps of 2 over the same window, with VREF scanned at each code in
+//                   steps of 2 over the coarse VREF +- 20, and the bit takes the middle of the codes whose
+//                   VREF window is widest, the eye's tallest place inside the reach (issue 20: at ss the
+//                   run was cut at code 0 and its centre sampled 0.29 UI after the pulse's peak).
 //   step 4 DFE      at the final phase: wt 0..7 at tau_def, then tau 0..7 at each bit's best wt; each candidate
 //                   scored by the width of its VREF window (VREF in steps of 2 over the coarse VREF +- 20);
 //                   each bit keeps its widest.
 //   step 5 FINE     VREF scanned in steps of 1 over its whole range and centred; dqs_delay re-centred in steps
-//                   of 1 over +-16.
+//                   of 1 over +-16, unless the byte's passing run ends at code 0 or 127 (cut by the reach:
+//                   dqs_delay then keeps its code).
 //   step 6 DFE2     one more DFE pass (step 4 again).
 //   step 7 FINAL    the slips found once more and one checking burst with no error on any bit.
 //
