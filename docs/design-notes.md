@@ -1739,6 +1739,14 @@ CPU mean 108 -> 96 s (-11 %), 5 samples
 residual over 12 mV: 4 -> 4 of 5; 99: 0 -> 0
 CPU mean 79 -> 71 s (-11 %), 3 samples
 
+# Issue 20, 2026-12-22: the slow corner on the codes the RTL trains
+
+Issue 20 found that at ss, on the codes seq trained against the model (VREF 18, dqs_delay 12, deskew 14,
+tau 3, wt 7), the lane made 8 and 11 errors in a continuous 16 x BL16 read, with an eye of 35..53 mV at the
+latches' instant, where the project's bench (15 short bursts, far-end ramps 72 ps from 20 to 80 %, the eye
+read at an aperture from ideal 40 ps clock ramps) had shown 0 errors and 75 mV. The bench was made to show
+it first, then the training was mended. The notes below go in that order.
+
 ## lane: the aperture from ideal clock ramps
 - Symptom: issue 20: the lane reads its eye (eye_height_slow) at the clock's crossing plus the aperture, and
   measure_aperture (benches/lane/lane.py) put that instant about 20 ps before the latches decide in the lane
@@ -1758,3 +1766,73 @@ CPU mean 79 -> 71 s (-11 %), 3 samples
   new figure is 10 ps under the issue's 155: the issue read 155 and 135 (ideal ramps; 130 here) on a 20 ps
   grid (+-10 ps), with edges of about 60 ps against 56 here (about 2 ps of aperture). The lane and budget
   benches were not rerun with the new function.
+
+## lane: the bench did not carry the fault (issue 20, the bench)
+- Symptom: the lane bench passed at ss (0 errors in 256 bits, eye 75.48 mV, lane run of bd48be6 at ss,
+  2026-12-22 05:10..05:24 UTC, /work/base) on codes that make errors in a continuous read.
+- Cause: its traffic was 15 short bursts, each after a gap in which the IIR network and the amplifier come to
+  rest, so the threshold's place against the eye's edges was tried only a few bits deep; its far-end ramps
+  were 120 ps 0..100 %, 72 ps from 20 to 80 %, faster than the specification's 120 ps edges; and the eye was
+  read at an aperture measured with ideal clock ramps (the note above).
+- Fix: benches/fixtures/stimulus.py draws the far end's edges as 200 ps ramps (120 ps from 20 to 80 %);
+  benches/lane/lane.py sends a continuous 16 x BL16 PRBS7 read (bl = 15) after the short bursts, as a
+  transient of its own (lane_parts: the continuous read and two groups of short bursts, three transients
+  side by side), prints stream_errors, stream_bits and the continuous read's own eye, and the rows
+  lane_stream_errors and lane_stream_bits (signoff/coir.toml) judge it at every corner; the decision scan
+  re-drives a window inside the continuous read from WARM (16 UI) before the bit it checks. With the old
+  training (seq of bd48be6, the model on the held pulse alone) the new bench fails at ss: 5 errors in 512
+  bits, all 5 in the continuous read, eye_height_mv 45.14 mV with its centre 30.9 mV off the threshold,
+  on VREF 19, dqs_delay 11, deskew 13, tau 3, wt 7 (lane run of 89d1353 with rtl/seq.sv of bd48be6 and
+  RUN_PASSES = 0, 2026-12-22 05:41..06:07 UTC, /work/run2). lane_errors, lane_stream_errors and
+  eye_height_slow fail on it, as they must.
+
+## lane at ss: the training's VREF and sampling point (issue 20, the repair)
+- Symptom: at ss the trained VREF left the eye's middle 25..40 mV above the samplers' threshold, and the
+  trained deskew put the sampling instant 0.29 UI after the pulse's peak.
+- Cause, VREF: the model's amplifier output was taken from the held pulse (the samplers' clocks held). A
+  least-squares fit of the lane's own amplifier output at its 256 decisions (run of bd48be6 at ss,
+  /work/base; scratch /work/scratch/decomp.py) gave cursors h-1..h3 = 111.7, 323.5, 145.8, 49.4 mV against
+  the held pulse's 109.1, 320.1, 114.6, 39.7 mV at the same instant, and about 2..4 mV more in each later
+  post-cursor: the running latches' load, their kick and the feedback's steps coupled back add some 63 mV of
+  post-cursors in all, which on PRBS7 moves the amplifier's output up by 25..28 mV at both the 1s and the 0s.
+  Its constant (-327.6 mV) and the VREF gain were right to 1..2 mV (the amplifier's VREF gain at its balance,
+  -2.29, against -1.875 at the long zero: 10 mV of the 25, the rest the cursors).
+- Cause, timing: at ss the strobe path is long (dqs_delay 0 with deskew 8 samples 1211 ps after the launch,
+  the eye's tallest place is near 1200 ps), so the deskew step's passing runs started at code 0 and seq took
+  their middle, late in the eye.
+- Fix, the model: benches/lane/lane.py train_running trains in passes: on the held pulse, then on the pulse
+  taken with the samplers running (measure_pulse_running, moved from benches/budget/measure.py into
+  lane.py, its clocks now through the aperture's kit-inverter chain) at the lane bit's codes and instant, as
+  fig["pulse_run"], at most twice, until the instant moves under 20 ps. Offline, the ss figures of bd48be6
+  with the lane's own cursors in pulse_run trained VREF 25, the code issue 20's control run found by hand.
+- Fix, the training: rtl/seq.sv, step 3: a bit whose passing deskew run ends at code 0 or 63 is cut by the
+  reach; its deskew is scanned again in steps of 2, with VREF scanned in steps of 2 over the coarse VREF
+  +- 20 at each code, and it takes the middle of the codes with the widest VREF window. Step 5 keeps
+  dqs_delay when the byte's run ends at code 0 or 127. Training now takes 20..22k word clocks (13..14.7k
+  before), under every step's time-out (60000); the logic bench gave 0 failures in 107040 checks
+  (`signoff sim signoff/coir.toml logic`, 2026-12-22 05:28..05:37 UTC). At tt and ff the deskew runs also
+  reach code 0 or 63 (the model's eye is wider than the deskew's range there), so those bits are placed by
+  the same rule: against model/data's figures the training gave deskews spread with the bits' skews (tt
+  24..39, ff 22..46) where the old rule gave 27..31 and 31 on every bit (`python3 tb/train.py --corner tt`
+  and `ff`, each seq, 2026-12-22 05:30..05:33 UTC).
+- Result at ss (lane run of 89d1353, 2026-12-22 05:42..06:07 UTC, /work/run3): VREF 24, dqs_delay 8, deskew
+  2, tau 3, wt 7, sampling 1209 ps after the launch; 0 errors in 512 bits, 0 in the continuous read;
+  eye_height_mv 109.4 mV, centre +2.9 mV; the continuous read's eye 120.2 mV; eye from the decisions
+  101.4 mV; one running pass (the instant moved 12 ps). An earlier cut with the old aperture and ideal clocks
+  in the running pulse (run of 2c7f083, 05:26..05:47 UTC, /work/run1): VREF 22, 0 errors, 92.7 mV, centre
+  +14.6 mV.
+- What stays: the model's eye is still 46 % over the lane's at ss (159.9 against 109.4 mV). The amplifier
+  output now agrees (h1 179.4 mV in the lane against 172.4 in the model at 1201 ps, run1); the feedback does
+  not: a fit of the lane's port (tp - tn) gives steps of 68.4, 31.7, 17.0, 10.6 mV after a 1 against the
+  table's 73.4, 47.0, 30.1, 19.3 (rho 0.46..0.62 under data against 0.64 after one 1 at rest), and it moves
+  16.5 mV with the bit being decided. model_agreement stays pending.
+
+## lane: CPU a bit (issue 20; a helper's probe, branch s5/cost, not merged)
+- What was measured: the lane's transient on 48 bits (one BL16 and one BL32 burst) at tt and ss, one thread,
+  KLU: 4.48 / 4.46 CPU s a bit on an idle machine, 90 % of it in the PSP103 device evaluation (about 8 ms a
+  Newton iteration, 3.5 iterations a time point); the gaps take about 18 % of the iterations. CI's 9..11
+  CPU s a bit came from a loaded machine; the lane runs of this issue gave 3.6 CPU s a bit (runs above).
+- Tried: the step cap (100 ps, 1 ns), trtol, reltol, chgtol, abstol/vntol, gear, bypass, no KLU, the
+  stimulus as B sources. Only a 100 ps cap kept the words and the eye within 1 mV of the reference (1.13x
+  in iterations, saved in the gaps only); settings of 1.65x and more moved the eye by over 1 mV. Not taken:
+  the gain is small and it would change every corner's figures.
