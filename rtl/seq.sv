@@ -131,7 +131,7 @@ module seq (
         S_CO_INIT, S_CO_PT, S_CO_FIND, S_CO_CHK, S_CO_NEXT, S_CO_END,
         S_VR_INIT, S_VR_PT, S_VR_NEXT, S_VR_END, S_SL_FIND, S_SL_SET,
         S_DK_INIT, S_DK_PT, S_DK_NEXT, S_DK_END,
-        S_DW_CODE, S_DW_PT, S_DW_NEXT, S_DW_CEND,
+        S_DW_CODE, S_DW_CEND,
         S_DF_INIT, S_DF_CAND, S_DF_PT, S_DF_NEXT, S_DF_CEND, S_DF_END,
         S_FI_INIT, S_FI_PT, S_FI_NEXT, S_FI_VEND, S_FI_DEND,
         S_FN_FIND, S_FN_SET, S_FN_CHK, S_FN_END,
@@ -163,6 +163,7 @@ module seq (
     logic [6:0]  dly_keep;                 // fine: dqs_delay before its re-centring
     logic [7:0]  cut;                      // deskew: the bit's passing run ends at code 0 or 63 (reach)
     logic [6:0]  dwc, dwhi;                // deskew by VREF window: code now tried, last code to try
+    logic        dw;                       // the VREF-window scan (S_DF_PT, S_DF_NEXT) serves step 3's S_DW_*
     logic [5:0]  blo [0:7];                // the first and last deskew code of the widest VREF window
     logic [5:0]  bhi [0:7];
     logic [15:0] tmr;
@@ -195,7 +196,7 @@ module seq (
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             s <= S_IDLE; ret <= S_IDLE;
-            trained <= 1'b0; step <= '0; step_done <= 1'b0; err <= '0;
+            trained <= 1'b0; step <= '0; step_done <= 1'b0; err <= '0; dw <= 1'b0;
             vref <= 6'd26; dly <= 7'd64; fb_en <= 1'b1; cal <= 1'b0;
             for (int i = 0; i < 8; i++) begin
                 te[i] <= '0; to_[i] <= '0; dskr[i] <= 6'd32; taur[i] <= 3'd3; wtr[i] <= 3'd4;
@@ -245,7 +246,7 @@ module seq (
                 S_IDLE: if (restore) begin
                     trained <= 1'b1; err <= '0;
                 end else if (start) begin
-                    trained <= 1'b0; err <= '0; short_seen <= 1'b0;
+                    trained <= 1'b0; err <= '0; short_seen <= 1'b0; dw <= 1'b0;
                     // all-default codes
                     vref <= vref_def; dly <= 7'd64; fb_en <= 1'b1; cal <= 1'b0;
                     for (int i = 0; i < 8; i++) begin
@@ -482,21 +483,8 @@ module seq (
                     hi <= (vref_c > 6'd43) ? 7'd63 : 7'(vref_c + 6'd20);
                     cur <= (vref_c < 6'd20) ? 7'd0 : 7'(vref_c - 6'd20);
                     stepsz <= 3'd2;
-                    s <= S_DW_PT;
-                end
-                S_DW_PT: begin
-                    vref <= cur[5:0];
-                    ret <= S_DW_NEXT; s <= S_REQ;
-                end
-                S_DW_NEXT: begin
-                    for (int i = 0; i < 8; i++) begin
-                        if (lpass[i]) begin
-                            lcl[i] <= lcl[i] + 1'b1;
-                            if (lcl[i] + 1'b1 > lbl[i]) lbl[i] <= lcl[i] + 1'b1;
-                        end else lcl[i] <= '0;
-                    end
-                    if (cur + 7'(stepsz) > hi) s <= S_DW_CEND;
-                    else begin cur <= cur + 7'(stepsz); s <= S_DW_PT; end
+                    dw <= 1'b1;
+                    s <= S_DF_PT;
                 end
                 S_DW_CEND: begin
                     for (int i = 0; i < 8; i++) begin
@@ -504,6 +492,7 @@ module seq (
                         else if (lbl[i] == bestw[i] && lbl[i] != 0 && 7'(bhi[i]) + 7'd2 == dwc) bhi[i] <= dwc[5:0];
                     end
                     if (dwc + 7'd2 > dwhi) begin
+                        dw <= 1'b0;
                         vref <= vref_c;
                         s <= S_STEP_END;
                         for (int i = 0; i < 8; i++)
@@ -550,7 +539,9 @@ module seq (
                             if (lcl[i] + 1'b1 > lbl[i]) lbl[i] <= lcl[i] + 1'b1;
                         end else lcl[i] <= '0;
                     end
-                    if (cur + 7'(stepsz) > hi) s <= S_DF_CEND;
+                    if (cur + 7'(stepsz) > hi) begin
+                        if (dw) s <= S_DW_CEND; else s <= S_DF_CEND;
+                    end
                     else begin cur <= cur + 7'(stepsz); s <= S_DF_PT; end
                 end
                 S_DF_CEND: begin

@@ -1376,9 +1376,7 @@ def trained_codes(c, fig, k, final=True, rec=None):
         print(f"# training pass on {'the held pulse' if 'pulse_run' not in fig else 'the running pulse'}: "
               f"vref {cc['vref']} dly {cc['dly']} bit {LANE_BIT}: dsk {cc['dsk'][LANE_BIT]} "
               f"tau {cc['tau'][LANE_BIT]} wt {cc['wt'][LANE_BIT]} slip {cc['slip'][LANE_BIT]}", flush=True)
-        b = LANE_BIT
-        return dict(k, vref=cc["vref"], dly=cc["dly"], dsk=cc["dsk"][b], tau=cc["tau"][b], wt=cc["wt"][b],
-                    trim_e=cc["trim_e"][b], trim_o=cc["trim_o"][b], slip=cc["slip"][b], fb_en=1), rec
+        return bit_codes(k, cc), rec
     out("cpu_train_s", c.cpu_train)
     out("train_error", rec["error"], "{:d}")
     out("train_wclk", rec["train_wclk"], "{:d}")
@@ -1395,9 +1393,14 @@ def trained_codes(c, fig, k, final=True, rec=None):
     print(f"# trained byte: vref {cc['vref']} dly {cc['dly']} dsk {cc['dsk']} tau {cc['tau']} wt {cc['wt']} "
           f"trim_e {cc['trim_e']} trim_o {cc['trim_o']} slips {cc['slip']}; skews "
           f"{[round(x * 1e12, 1) for x in byte['skew_s']]} ps; the lane is bit {LANE_BIT}", flush=True)
+    return bit_codes(k, cc), rec
+
+
+def bit_codes(k, cc):
+    """The lane's codes: the byte's VREF and dqs_delay and bit LANE_BIT's own codes from seq's record cc."""
     b = LANE_BIT
     return dict(k, vref=cc["vref"], dly=cc["dly"], dsk=cc["dsk"][b], tau=cc["tau"][b], wt=cc["wt"][b],
-                trim_e=cc["trim_e"][b], trim_o=cc["trim_o"][b], slip=cc["slip"][b], fb_en=1), rec
+                trim_e=cc["trim_e"][b], trim_o=cc["trim_o"][b], slip=cc["slip"][b], fb_en=1)
 
 
 # ---------------------------------------------------------------------------------------------------------
