@@ -21,10 +21,11 @@ make idle CORNER=ss    # wake from idle: rx_bias and rx_amp settling in transist
 All install what they need (`make deps`: the Python packages of `requirements.txt`, cocotb among them); the
 EDA tools (ngspice, Icarus, Yosys) and the kit (`$PDK_ROOT/ihp-sg13g2`) are the machine's. `.ci/run` is CI:
 it installs what the project uses into a virtual environment under build/ and calls `make test`. `make lane`
-takes about 30..45 minutes at one corner on three ngspice processes (27 minutes at tt and 33 at ss beside
-other runs on 2026-12-21, branch s3/lead: its measurements, the RTL's training on Icarus, about 25 CPU
-seconds, the PRBS bursts in three transients side by side, then the decision scan; about 9 CPU seconds a
-bit), `make budget` about 10 minutes on two; each block has its own bench folder under
+takes about 25..45 minutes at one corner on three ngspice processes (26 minutes at ss beside other runs,
+lane run of 89d1353 on 2026-12-22, /work/run3: its measurements, the RTL's training on Icarus in two or three
+passes, 40..90 CPU seconds, the 512 bits in three transients side by side, the continuous read and two
+groups of short reads, then the decision scan; 3.5..3.8 CPU seconds a bit in the CI run of 347833f),
+`make budget` about 10 minutes on two; each block has its own bench folder under
 `benches/` with a Makefile (`make` there runs its deck through signoff at `CORNER`).
 
 ## Sign-off
@@ -56,44 +57,48 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit 5e88568 (2026-12-21 04:19..05:52 UTC, /tmp/ci.Uemw,
-empty HOME, the three corners and every bench side by side on 8 cores with nothing else running) unless a row
-names another run. Schematic netlists; no block is drawn yet. Its spec group took 5100 s (OPEN: every failure
-on signoff/pending), faults 455 s (5 of 5 caught), 93 minutes in all, last line SIGNOFF OPEN, exit 0; over
-the 90 minutes issue 7 asks (signoff/pending, ci-time). The commits after it change comments, docs, the
-offset plot and signoff/pending's texts only.
+Figures from the clean-clone run of `.ci/run` on commit 347833f (2026-12-22 06:15..07:28 UTC, /tmp/ci.bmUl,
+empty HOME, ../shared beside the clone, the three corners and every bench side by side on 8 cores; other
+runs shared the machine for its first 14 minutes) unless a row names another run. Schematic netlists; no
+block is drawn yet. Its spec group took 4105 s (OPEN: every failure on signoff/pending), faults 231 s (5 of 5
+caught), 4353 s (73 minutes) and 7.9 CPU hours in all (bash `times` around `.ci/run`), last line SIGNOFF
+OPEN, exit 0; over the 60 minutes set for CI on 8 cores (signoff/pending, ci-time). The commits after it change
+docs and signoff/pending's texts only.
 
 **Rows of the specification**
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of 5e88568 |
+| channel_loss | 6.0..6.5 dB | 6.284 | | | CI run of 347833f |
 | deskew_step_slow | <= 30 ps at ss | | 13.73 | | the same (the bench with 50 fF loads) |
 | deskew_range_fast | >= 320 ps at ff | | | 357.75 | the same |
-| lane_errors | 0 | 0 | 0 | 0 | the same, on the RTL's trained codes |
-| lane_bits | >= 254 | 256 | 256 | 256 | the same |
-| eye_height_slow | >= 50 mV at ss | (165.6) | 75.48 | (186.9) | the same: read at the clock's crossing plus the aperture on the port (L2); from the decisions 185.6 / 63.48 / 190.9 mV |
-| energy_per_bit | <= 6 pJ/bit at tt | 2.683 | (2.215) | (3.296) | the same |
-| model_agreement | <= 20 % | **55.64** | **82.54** | **54.4** | the same: pending (four attempts recorded) |
-| offset_residual | <= 12 mV, 30 samples | **7.14..99 mV, 4 of 30 over 12** | **7.56..20.16 mV, 21 over 12** | **7.77..99 mV, 10 over 12** | the same, attempt 3 (the dfe's port on the legs while cal = 1): pending (L6, case 5; three attempts recorded); attempt 2: 20 / 27 / 27 over 12 |
+| lane_errors | 0 | 0 | 0 | 0 | the same, on the RTL's trained codes: 15 short reads and a continuous 16 x BL16 read, far-end edges 120 ps from 20 to 80 % |
+| lane_bits | >= 254 | 512 | 512 | 512 | the same |
+| eye_height_slow | >= 50 mV at ss | (137.8) | 109.4 | (171.1) | the same: read at the clock's crossing plus the aperture (measured on clocks of the lane's edge rate: 110.2 / 145.2 / 82.4 ps) on the port (L2); from the decisions 141.8 / 101.4 / 163.1 mV |
+| energy_per_bit | <= 6 pJ/bit at tt | 2.676 | (2.194) | (3.298) | the same |
+| model_agreement | <= 20 % | **52.14** | **46.21** | **54.84** | the same: pending (the model's feedback, five attempts recorded) |
+| offset_residual | <= 12 mV, 30 samples | **7.14..99 mV, 4 of 30 over 12** | **7.56..20.16 mV, 21 over 12** | **7.77..99 mV, 10 over 12** | the same, attempt 3 (the dfe's port on the legs while cal = 1): pending (L6, case 5; three attempts recorded) |
 | offset_before_trim | printed | 4.76..47.6 mV | 5.04..63.0 mV | 5.18..51.8 mV | the same |
-| voltage_margin | >= 20 mV | 222 | 150 | 282 | the same |
-| timing_margin | >= 0.15 UI | 0.150 | **0.034** | 0.193 | the same; before the drift run, with the measured 5% supply step (L4): pending |
+| voltage_margin | >= 20 mV | 223.2 | 144.5 | 274.2 | the same |
+| timing_margin | >= 0.15 UI | **0.135** | **0.044** | 0.192 | the same; before the drift run, with the measured 5% supply step (L4): pending. tt gave 0.150 in the run of 5e88568, on far-end ramps of 72 ps from 20 to 80 % and the aperture of ideal clock ramps |
 | noise_stated, jitter_stated | printed | 1.198 mV, 2.236 ps | 1.259 mV, 2.236 ps | 1.122 mV, 2.236 ps | the same |
-| eye_width (stretch) | >= 0.5 UI | 0.778 | 0.698 | 0.774 | the same |
+| eye_width (stretch) | >= 0.5 UI | 0.771 | 0.714 | 0.781 | the same |
 | wake_from_idle | <= 32 word clocks | 15 | 14 | 15 | the same. The row assumes SETTLE programmed to the wake bench's settle_count (4 / 3 / 4 word clocks at tt / ss / ff). The reset value, 20, lengthens the wake by 20 less that count |
-| logic_failures, logic_checks | 0, >= 1000 | 0, 65950 | | | the same (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
+| logic_failures, logic_checks | 0, >= 1000 | 0, 107040 | | | the same (the RTL trained against the model at tt, ss and ff, Yosys: no latch) |
 | flow_*, lane_2g | | | | | not built yet (issue 9) |
 
-In the CI run the RTL's `seq` trained the byte from all-default codes against the model on each run's
-own figures, and the lane ran on its bit's
-codes: VREF 19 / 18 / 16, dqs_delay 20 / 12 / 78, deskew 31 / 14 / 31, tau 3 / 3 / 3, wt 2 / 7 / 2, trims 1 and 1,
-slip 0 (tt / ss / ff), the same as in the run of 9dad00c; the training took 13719 / 14381 / 13239 word clocks
-and 21..24 CPU seconds. The trained VREF puts the eye's centre on the threshold; the trained DFE is weaker
-than the one the script chose before (VREF 25 / 27 / 22, tau 1 / 5 / 2, wt 5 / 7 / 3 in the run of 9dad00c;
-the script's choice is no longer made, for CI's time), and at ss the codes sample 0.29 UI after the pulse's
-peak (signoff/pending, model_agreement and strobe-reach), so the eye at ss is half the first landing's
-(149.5 mV) while still over the row. The lane took about 10 CPU seconds a bit beside the other benches.
+The project's rows lane_stream_errors and lane_stream_bits (issue 20: the continuous read alone) read 0 errors
+in 256 bits at tt, ss and ff, its eye 137.8 / 120.2 / 171.1 mV (the same run).
+
+In the CI run the RTL's `seq` trained the byte from all-default codes against the model on each run's own
+figures, first on the pulse taken with the samplers' clocks held and then on the pulse taken with them
+running at the lane bit's codes and instant (2 / 1 / 1 running passes), and the lane ran on its bit's codes:
+VREF 19 / 24 / 17, dqs_delay 20 / 8 / 76, deskew 27 / 2 / 30, tau 3 / 3 / 3, wt 2 / 7 / 2, trims 1 and 1,
+slip 0 (tt / ss / ff); the training took 23383 / 20327 / 22423 word clocks and 44..81 CPU seconds. At ss the
+eye's middle sits 2.9 mV from the samplers' threshold (7.5 / 3.7 mV at tt / ff), where the codes of the run
+of 5e88568 (VREF 18, dqs_delay 12, deskew 14) left it 25..40 mV off and sampled 0.29 UI after the pulse's
+peak; on the new bench the old training (VREF 19, dqs_delay 11, deskew 13) made 5 errors in 512 bits with a
+45.1 mV eye (lane run at ss, 2026-12-22, /work/run2; docs/design-notes.md, issue 20). The lane took 3.5..3.8 CPU seconds a bit.
 
 **Blocks** (tt / ss / ff)
 
@@ -139,14 +144,15 @@ faults (`tests/faults/`), and the crossed corners' runs (`signoff/crossed.toml`,
 outside CI).
 
 The lane carries PRBS7 through the channel without an error at tt, ss and ff with every block in
-transistors, on the codes that the RTL's `seq` trained against the model on the lane's own measured figures
-(training in the loop, issue 7 part 6).
+transistors, short reads and a continuous 16 x BL16 read, on the codes that the RTL's `seq` trained against
+the model on the lane's own measured figures (training in the loop, issue 7 part 6; issue 20).
 
 Not met yet (each with its figure in `signoff/pending`, which `make test` prints): the residual offset after
 trim (L6, case 5: three attempts recorded, the third, the dfe's port on the legs while cal = 1, holds tt
 but not ss), the model's agreement with the transistors
-on the trained codes (the lane's figures still take the pulse with the samplers' clocks held), the timing
-margin (the strobe path's supply step, L4, and its reach, L3: at ss the trained codes sample late), the dfe's
+on the trained codes (the model trains on the pulse taken with the samplers running, but its feedback
+decays more slowly than the lane's under data), the timing margin (the strobe path's supply step, L4, and its
+reach, L3: at ss the earliest codes sample near the eye's tallest place, with no room earlier), the dfe's
 decision time, the CI's and the budget's time, and what the crossed corners found in dqs_delay, deskew,
 dqs_rx and the dfe. Not landed yet: the third-cut dqs_delay (branch h/strobe). Not built yet: the drawn
 sampler pair, the logic's flow, the drift run, the 2 Gb/s lane and the datasheet (issues 8 and 9).

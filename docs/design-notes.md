@@ -1821,6 +1821,10 @@ it first, then the training was mended. The notes below go in that order.
   101.4 mV; one running pass (the instant moved 12 ps). An earlier cut with the old aperture and ideal clocks
   in the running pulse (run of 2c7f083, 05:26..05:47 UTC, /work/run1): VREF 22, 0 errors, 92.7 mV, centre
   +14.6 mV.
+- The CI run of 347833f (2026-12-22 06:15..07:28 UTC, /tmp/ci.bmUl) gave the same figures at ss, and at tt
+  and ff 0 errors in 512 bits, eyes 137.8 and 171.1 mV, centres 7.5 and 3.7 mV, on VREF 19 / 17, dqs_delay
+  20 / 76, deskew 27 / 30, tau 3, wt 2. The budget's timing_margin at tt fell from 0.150 to 0.135 UI in it
+  (the specified edges and the new aperture, not run apart; signoff/pending).
 - What stays: the model's eye is still 46 % over the lane's at ss (159.9 against 109.4 mV). The amplifier
   output now agrees (h1 179.4 mV in the lane against 172.4 in the model at 1201 ps, run1); the feedback does
   not: a fit of the lane's port (tp - tn) gives steps of 68.4, 31.7, 17.0, 10.6 mV after a 1 against the

@@ -207,3 +207,9 @@ README.md ("Results").
 |---|---|---|---|
 | Offset bench part 5 at ss (CI of 9dad00c: res_cm_mv 99 in 17 of 30) | the CI logs' met stops against the reads set (all 30 ss samples passed over part-5 clk_o reads, tt and ff none), scratch ss 6, 8, 11, 20; the deck now sets one stop at a time with a 'time >' beside it, checks the stops' order and the forced decisions | ss 1..10 no 99, no stop passed over, no try unused | `signoff sim signoff/coir.toml offset --corner ss --samples 10 -j 3 --out build/ofs_new_ss`, 2026-12-21 04:00..04:06. |
 | Offset bench CPU (CI over 120 minutes) | the same samples side by side under /usr/bin/time | not met (tt 1..5 +17 %, ss 1..5 -11 %, ff 1..3 -11 %; simulated time -10 %) | build/scr/pairs.sh, 2026-12-21 04:09..04:24. |
+
+### issue 20 (2026-12-22)
+
+| finding | test | result | run |
+|---|---|---|---|
+| ss: errors on trained codes | lane: continuous 16 x BL16 read, 120 ps 20..80 % edges, real-edge aperture; rows lane_stream_* | old training 5 errors, 45.1 mV; repaired 0 errors, 109.4 mV | /work/run2; CI run of 347833f |
