@@ -1051,7 +1051,8 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
     0 (scan down) by the port reading at the aperture (n_worst of each); every data bit of those bursts up
     to the window's end must be decided right, read at the clock's crossing plus 0.95 UI, before the 2:8
     takes it on the next clock edge (cells/deser2to8.sp). A deck holds `per` copies of the pair, each at
-    one offset, over one burst's window; the decks of a round run side by side (JOBS). Round 1 tries six
+    one offset, over one direction's window in one burst (window_start: a window that starts inside a
+    burst checks from WARM on); the decks of a round run side by side (JOBS). Round 1 tries six
     offsets each way about the port reading's margin (FIRST); a direction with no pass and fail bracketing
     its threshold tries 4, 8, 16 and 32 mV beyond its last offset; a bracket wider than `step` is split in
     five; at most `rounds` rounds. A pass above a fail is not taken (the first wrong decision
@@ -1072,7 +1073,7 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
     ones = sorted([s for s in samples if s[3]], key=lambda s: s[4])
     zeros = sorted([s for s in samples if not s[3]], key=lambda s: -s[4])
     plan = {}
-    starts = {}                     # (part, burst): the earliest checked bit's instant
+    starts = {}                     # (direction, part, burst): the earliest checked bit's instant
     for d, worst in (("up", ones[:n_worst]), ("down", zeros[:n_worst])):
         if not worst:
             raise SimError(f"decision scan: no {'1' if d == 'up' else '0'} was sampled")
@@ -1080,14 +1081,11 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
         for p, j, m, bit, x, ts in worst:
             t_end = max(w[5] for w in worst if w[0] == p and w[1] == j) + 1.2 * UI
             wins[(p, j)] = max(wins.get((p, j), 0.0), t_end)
-            starts[(p, j)] = min(starts.get((p, j), ts), ts)
+            starts[(d, p, j)] = min(starts.get((d, p, j), ts), ts)
         margin = worst[0][4] if d == "up" else -worst[0][4]
         plan[d] = dict(wins=wins, pred=margin, passed=None, failed=None, tried=[])
-    # one window a burst, long enough for every direction checked in it
-    bursts = {}
-    for d, pl in plan.items():
-        for (p, j), t_end in pl["wins"].items():
-            bursts[(p, j)] = max(bursts.get((p, j), 0.0), t_end)
+    # one window a direction and burst: in the continuous read the lowest 1 and the highest 0 can lie
+    # hundreds of UI apart, and a window shared by both directions carried every copy over that span
     runs = []
     for rnd in range(rounds):
         todo = []
@@ -1107,15 +1105,15 @@ def measure_decisions(c, k, raws, parts, checks, n_worst=1, rounds=3, step=0.005
                 todo.append(d)
         if not todo:
             break
-        # decks of `per` copies: a burst's copies spread over the jobs, each deck the burst's whole window
+        # decks of `per` copies: a direction's copies in a burst spread over the jobs, each deck that
+        # direction's window in the burst
         jobs, meta = [], []
-        for (p, j), t_end in bursts.items():
-            copies = [(d, v, v if d == "up" else -v) for d in todo if (p, j) in plan[d]["wins"]
-                      for v in plan[d]["trial"]]
-            t_a, t_chk0 = window_start(parts[p].bursts[j], starts[(p, j)])
+        for d, (p, j), t_end in [(d, pj, te) for d in todo for pj, te in plan[d]["wins"].items()]:
+            copies = [(d, v, v if d == "up" else -v) for v in plan[d]["trial"]]
+            t_a, t_chk0 = window_start(parts[p].bursts[j], starts[(d, p, j)])
             for q in range(0, len(copies), per):
                 part_c = copies[q:q + per]
-                name = f"lane_scan_r{rnd}_p{p}_b{j}_{q // per}"
+                name = f"lane_scan_r{rnd}_{d}_p{p}_b{j}_{q // per}"
                 jobs.append((name, c.deck(f"decision scan, round {rnd + 1}, part {p + 1} burst {j + 1}",
                                           scan_deck(c, k, raws[p], t_a, t_end, [o for _, _, o in part_c],
                                                     name + ".raw"), levels=False, klu=False), ()))
