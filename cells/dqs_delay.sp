@@ -46,14 +46,25 @@
 * delay <= 350 ps at tt, first edge after idle within 20 ps of the steady delay, with dqs_gate <= 0.7 mW at tt,
 * with the lane's load on out (eight deskew inputs and the clock spine, 230 fF).
 * Bench: benches/dqs_delay/dqs_delay.sp (`signoff sim signoff/coir.toml dqsdelay --corner C`), delays taken
-* at the 8th edge of each run. Figures of the final runs, tt / ss / ff:
-*         delay_min range step_max/min monotonic dcd  dcd0  d_delay_dvdd idd(127) idd64 first_ps
-*   tt    336.2     563.6 5.46/2.66    1         -3.2 -2.5  -30.1        671 uA   562   38.6
-*   ss    442.5     589.8 6.27/1.84    1         -7.2 -2.3  -47.9        612 uA   533   140.9
-*   ff    264.1     505.6 4.95/2.82    1         +1.9 +0.9  -19.6        720 uA   596   6.7
-*   (ps unless marked; as printed by signoff sim dqsdelay at each corner for the sizes in this file)
-* Not met: first_ps (the first edge after idle is late by the unfinished swing: over 20 ps from code 111 at
-* tt and from code 81 at ss); power (562 uA at code 64 is 0.67 mW at tt, with dqs_gate's 0.1 mW 0.77 mW
+* at the 8th edge of each run. Figures on the bench as it is now (bias from rx_bias's ibias_dly: 20.05 / 17.0
+* / 23.7 uA at tt / ss / ff, 17.3 at ss_cold), commit 27b375c, 2026-12-22 (tt, ss, ff: `signoff sim
+* signoff/crossed.toml dqsdelay --corner C`, 20:23..20:43 UTC; the crossings: the lead's runs, started
+* 19:44..19:46 UTC):
+*           delay_min range step_max/min monotonic dcd    dcd0  d_delay_dvdd idd(127) idd64 first_ps
+*   tt      336.0     562.8 5.45/2.67    1         -3.2   -2.5  -45.8        671 uA   562   38.3
+*   ss      453.8     680.3 7.14/-9.23   0         -162.7 -1.8  -64.5        581 uA   531   2577
+*   ff      252.2     447.4 4.37/2.34    1         +2.6   +0.5  -30.3        719 uA   595   2.8
+*   ss_cold no figure: from code 115 an edge is lost (docs/design-notes.md, issue 5, second crossed run)
+*   ff_hot_lo 296.3   435.5 4.06/2.06    1         +2.3   +3.0  -33.0        662 uA   547   11.2
+*   ss_bcs  439.7     521.2 5.05/2.40    1         -3.3   -2.4  -62.4        595 uA   512   48.7
+*   ff_wcs  267.2     597.5 6.01/2.81    1         -5.8   +0.3  -34.6        764 uA   623   26.2
+*   (ps unless marked). The sizes and balances described above were set on the bench's earlier flat 20 uA
+*   (then: ss 442.5 / 589.8 ps, dcd -7.2, monotonic; ff 264.1 / 505.6 ps): with the real 17.0 / 17.3 uA at
+*   ss / ss_cold the top codes' nodes no longer finish their swing in the half period (ss: monotonic 0, dcd
+*   -163 ps; ss_cold: edges lost). Not mended in this cut; see the design note.
+* Not met: ss and ss_cold at the top codes (above); first_ps (the first edge after idle is late by the
+* unfinished swing: over 20 ps from code 111 at tt and, on the flat 20 uA, from code 81 at ss); power
+* (562 uA at code 64 is 0.67 mW at tt, with dqs_gate's 0.1 mW 0.77 mW
 * against 0.7; the lane's 230 fF takes 0.27 mW and 64 minimum units 0.16 mW of it, so 0.5 mW is out of reach
 * with cmim units; the sense, flip, snap and switch sizes are what lets the ss top codes finish: 15 uA less
 * of them (scratch) cost 4 ps of ss duty cycle and 9 ps of ff range).

@@ -1840,3 +1840,54 @@ it first, then the training was mended. The notes below go in that order.
   stimulus as B sources. Only a 100 ps cap kept the words and the eye within 1 mV of the reference (1.13x
   in iterations, saved in the gaps only); settings of 1.65x and more moved the eye by over 1 mV. Not taken:
   the gain is small and it would change every corner's figures.
+
+## issue 5, second crossed run: dqs_delay loses edges at ss_cold from code 115 (diagnosis; not mended)
+- Symptom: `signoff sim signoff/crossed.toml dqsdelay --corner ss_cold` (the lead's run, commit 27b375c,
+  started 2026-12-22 19:44 UTC, build/crossed/dqsdelay/ss_cold) printed no figure: the measure tof failed at
+  code 115 and tor and tof at code 118 on (run.log); the first crossed run (2026-12-20, docs/crossed-corners.md)
+  still printed step_max 18.6 ps, step_min -23.2 ps, dcd 275 ps there.
+- Where (scratch copies of that run's deck, /work/scratch/dqsdelay, one transient a code, delays at the 6th,
+  7th and 8th edge as the bench takes them, 2026-12-22 20:20..20:30 UTC): rising / falling delay 460.0 / 456.9
+  ps at code 0, 922 / 915 at 64, 1008 / 1008 at 80 (6.9 ps a code, balanced); at 96 1059 / 1094 (dcd +34.5,
+  the rising delay has stopped growing); at 104 the rising delay falls, 1055, 1048, 1044 ps over the three
+  edges (not monotonic and no steady state), at 108 1050 -> 1020 and at 110 1049 -> 1003 ps, the falling
+  1180 -> 1197. At 115 and above each edge's delay walks by 50..60 ps a period (the output's period at code
+  127 is 1.17..1.20 ns against the strobe's 1.25), so after the previous code's delay the bench's window
+  (0.3 ns early) no longer holds the edge: that is the "found nothing". Code 127: y1 swings 0.06..1.01 V and
+  y2 0.01..1.15 V of 1.14.
+- Cause: the two nodes' top-code ramps do not fit in the 625 ps half period at the slow corners on the real
+  bias. The cell's balances (snaps, source ratio, switch sizes: its header) were set on the bench's earlier
+  flat 20 uA; rx_bias's ibias_dly = (2/3) vdd / R_DL gives 17.3 uA at ss_cold, 17.0 at ss, 20.05 at tt, 23.7
+  at ff (operating points of the same deck), so at the slow corners a node carries wcs cmim on 15 % less
+  current. At ss_cold a code costs 6.9..7.2 ps against 4.4 at tt (range about 915 ps if it held): at code 64
+  the rising edge's y1 ramp takes 203 ps (77 at code 0) and the sense s1 answers 150 ps after y1 crosses
+  vdd/2 (79 at code 0); y2 186 ps, s2 174 ps (79). Against ss (105 C, same deck) the cold adds the sense's
+  lag (132 / 146 ps at code 64 there): at -40 C and 1.14 V the slow corner's thresholds leave the 3/6 um sense
+  barely on at its trip, and the lag grows as the ramp slows. A node at code 127 thus needs about 400 ps to
+  its trip and 200+ ps of sense lag, and the completion through the 8/3 um switch (about 1 kohm on some
+  190 fF: a 200 ps time constant read off the waveform) has nothing left. The locked corner ss fails the same way on today's bench: `signoff sim
+  signoff/crossed.toml dqsdelay --corner ss --out build/h/base/dqsdelay/ss` (commit 27b375c, 20:23 UTC):
+  delay_min 453.78, range 680.26, step_max 7.141, step_min -9.234, monotonic 0, dcd -162.71, dcd0 -1.817,
+  d_delay_dvdd -64.471, idd 581.48, idd64 530.6, first_ps 2577.1 (the header's ss figures, monotonic with
+  dcd -7.2, were the flat 20 uA's). tt and ff on the same commit (20:31..20:43 UTC): tt 336.0 / 562.82 /
+  5.451 / 2.671 / 1 / -3.205 / -2.513 / -45.767 / 671.4 / 562.29 / 38.254; ff 252.18 / 447.35 / 4.366 /
+  2.337 / 1 / 2.608 / 0.452 / -30.29 / 718.96 / 594.58 / 2.8197 (same order).
+- Tried (scratch, same decks): sources x19 / x37.5 (20.5 uA-equivalent at ss_cold): code 127 at ss_cold
+  1073 / 1115 ps (dcd about +45); with 1.5x switches and snaps as well the code-0 delay grew 42 ps and code
+  127 got worse (+90); 1.5x senses: 1024 / 1091 (+67); equal strong snaps (S1 fp 9 um, S2 fn 3.5 um):
+  1141 / 1082 (-58), so the ss_cold balance lies between but moves with the corner. x19 on rx_bias's
+  third-cut Vgs/R ibias_dly (aba7468: 21.1 / 17.8 / 19.8 / 21.5 uA at ss_cold / ss / tt / ff): code 127
+  1018 / 1029 at ss_cold (about +10), 1007 / 978 at ss (about -29). Sources x22 / x43.5 (about 23.8
+  uA-equivalent at ss_cold): the whole bench at ss_cold passes (scratch run of the bench deck, 20:43..20:56
+  UTC: delay_min 413.9, range 618.0, step_max 6.03, step_min 2.33, monotonic 1, dcd -7.3, dcd0 -1.9,
+  d_delay_dvdd -74.7, idd 625.8, idd64 531.0, first_ps 59.3), but ss still misses the duty cycle (range
+  541.3, step_max 5.41, monotonic 1, dcd -22.7, first_ps 53.8) and the range falls to 435 ps at tt and
+  328 ps at ff (codes 0 / 127: 306 / 741 and 225 / 553 ps) from 563 and 447: a weaker line, not taken.
+- Why no mend here: two nodes carry about 300 ps of range each at the slowest corner; with a bias that
+  spreads 17.0..23.7 uA over process in the same direction as cmim (and the cold sense's lag on top), the
+  line's range spreads about 2:1 between ss_cold and ff, so the current that lets ss_cold's top codes finish
+  leaves ff near 330 ps. A mend needs the spread cut (an ibias_dly flat over process, at about 23..24 uA,
+  and the snaps' balance scanned again at ss and ss_cold together: at that current ss's dcd was -22.7) or
+  shorter ramps per node (the third cut's four nodes, +280..330 ps at code 0). Neither was reachable in this
+  session with the seven corners to rerun; the cell is unchanged, its header's figures are now those of
+  today's bench.
