@@ -1865,7 +1865,8 @@ it first, then the training was mended. The notes below go in that order.
   lag (132 / 146 ps at code 64 there): at -40 C and 1.14 V the slow corner's thresholds leave the 3/6 um sense
   barely on at its trip, and the lag grows as the ramp slows. A node at code 127 thus needs about 400 ps to
   its trip and 200+ ps of sense lag, and the completion through the 8/3 um switch (about 1 kohm on some
-  190 fF: a 200 ps time constant read off the waveform) has nothing left. The locked corner ss fails the same way on today's bench: `signoff sim
+  190 fF: a 200 ps time constant read off the waveform) has nothing left. The locked corner ss fails the
+  same way on today's bench: `signoff sim
   signoff/crossed.toml dqsdelay --corner ss --out build/h/base/dqsdelay/ss` (commit 27b375c, 20:23 UTC):
   delay_min 453.78, range 680.26, step_max 7.141, step_min -9.234, monotonic 0, dcd -162.71, dcd0 -1.817,
   d_delay_dvdd -64.471, idd 581.48, idd64 530.6, first_ps 2577.1 (the header's ss figures, monotonic with
