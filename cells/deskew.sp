@@ -17,8 +17,11 @@
 *   code1: 2, code0: 1), a cap_cmim each whose bottom plate a PMOS switch ties to vdd when its bit is 1.
 *   Only the active cell's u moves, so the fine step is one unit cell's delay at whatever coarse code; the
 *   fine code counts cells, monotonic by construction. A coarse step (about 17.5 fine steps at tt, 16 at ss,
-*   20 at ff) is larger than the fine range (15 steps) at every corner, so code = 16 C + fine is monotonic
-*   across the coarse boundaries too.
+*   20 at ff) is larger than the fine range (15 steps) at tt, ss and ff, so code = 16 C + fine is monotonic
+*   across the coarse boundaries there. Not at the crossed corners (run of 27b375c, 2026-12-22): the ratio
+*   runs from about 14.5 (ss_cold: a boundary step of -5.4 ps, not monotonic) to 21.5 (ff_hot_lo: 37.0 ps;
+*   ss_bcs 40.1 ps), because the coarse step scales with MOS capacitance and the fine step with cmim. Open:
+*   docs/design-notes.md, "issue 5, second crossed run: deskew".
 * - Switch polarity: every u idles high (clk_in idles low), so the cells switch to vdd through PMOS: an off
 *   cell's floating plate then rests at vdd and only swings below it, never forward-biasing its junction.
 *   (The first cut's NMOS switches on idle-high nodes pumped their plates below ground, which made the first

@@ -1840,3 +1840,52 @@ it first, then the training was mended. The notes below go in that order.
   stimulus as B sources. Only a 100 ps cap kept the words and the eye within 1 mV of the reference (1.13x
   in iterations, saved in the gaps only); settings of 1.65x and more moved the eye by over 1 mV. Not taken:
   the gain is small and it would change every corner's figures.
+
+## issue 5, second crossed run: deskew's coarse boundaries (not mended; branch h5/deskew)
+- Symptom (crossed run of 27b375c, 2026-12-22, /work/main/build/crossed/deskew/*/sim.log, `signoff sim
+  signoff/crossed.toml deskew --corner C`): ss_cold step 13.7 ps but monotonic 0 (smallest step -5.38 ps);
+  ff_hot_lo largest step 36.98 ps (range 453 ps); ss_bcs 40.08 ps (range 692 ps); ff_wcs met. The bench by
+  hand on the same cell (below) puts all of it at the coarse boundaries 15>16, 31>32, 47>48: ss_cold
+  4.6 / 1.8, -3.8 / -5.4, -3.0 / -1.4 ps (rising / falling edge), ff_hot_lo 21.0 / 37.0, 24.1 / 32.8,
+  25.2 / 35.6 ps; the fine steps inside a coarse cell are 10.5..13.0 ps and 5.2..6.5 ps there.
+- Cause: a boundary step is b = f (r - 15), f the fine step, r the coarse step over the fine step. The coarse
+  step is four gate delays (MOS capacitance, intrinsic delay), the fine step a gate driving cmim; r runs from
+  about 14.5 (ss_cold: slow, cold, wcs cmim) to 21.5 (ff_hot_lo: fast, hot, bcs cmim), 1.48 to 1. For b in
+  (0, 30] everywhere, r must stay above 15 at every corner and under about 18 where f is largest (ss_bcs,
+  f about 9.5 ps): a spread of at most about 1.18. No sizing of the cmim cells meets that (a smaller cell
+  lifts ss_cold and raises ff_hot_lo's step to about 41 ps).
+- Tried (decks by hand, /work/scratch/deskew/q.py and qr.py: the bench's source, loads and 4th-edge measures on
+  a subset of codes, the kit's corner libraries as signoff sets them; one thread, two runs at once; 2026-12-22
+  20:20..21:00 UTC, on 27b375c's cell with the fine cells replaced; none committed):
+  - PMOS gate capacitors (0.5 x 0.5 um) on the plate switches in place of cmim: fine step 3.5 ps rising,
+    6.5 falling at tt (a PMOS capacitor is on only while u is below vdd - |Vtp|), boundary steps 71..108 ps
+    rising; code 0 28 ps later at tt. Rejected: one edge only.
+  - NMOS + PMOS capacitors with their plates driven to the rails by inverters (off: reversed): code 0 67 ps
+    later at tt (the off cells' depletion capacitance) and the step of one cell falling from 12.5 to 6.7 ps
+    along the code at ss_bcs. Rejected.
+  - Dummy gate loads behind transmission gates: code 0 only 13 ps later at tt, but at ss_bcs the last cell's
+    step fell from 18.5 ps (code 0>1) to 1.2 ps (62>63): at 1.14 V and ss both halves of the gate are
+    nearly off at mid-rail, just where u crosses r's threshold. Rejected.
+  - NMOS + PMOS capacitors (0.42 x 0.45 um each a cell) with plate switches (PMOS to vdd, floating when off,
+    as today; NMOS to vss, held at vdd by a 0.15 um PMOS when off, so that no plate is pumped below ground):
+    even edges, steps within 15 % along the code. Boundary steps (rising / falling): tt 1.0 / -2.8, 8.0 / 5.4,
+    9.1 / 7.5; ss_cold 24.0 / 19.6, 20.8 / 18.6, 20.6 / 22.9; ss_bcs 21.8 / 19.9, 27.9 / 25.2, 27.8 / 29.3;
+    ff_hot_lo -18.3 / 1.7, -3.9 / 7.4, -2.8 / 10.3 ps. Code 0 255 / 345 / 356 / 241 ps (206 / 277 / - / 192
+    with cmim). The cmim's passives corner is gone, but r now moves with the process: 17.75 at ss_bcs
+    against 14.52 at ff_hot_lo on the rising edge (1.22), 17.49 against 16.02 falling (1.09). Moving the
+    NMOS / PMOS share (0.30 / 0.50, 0.52 / 0.32), the return NAND's PMOS (3.0, 1.0 um) or the turnaround
+    NAND's NMOS (2.6, 0.8 um) gave rising-edge spreads of 1.21, 1.22, 1.22, 1.24, 1.29, 1.16 (the last with a
+    falling-edge spread of 1.65).
+  - The same with fixed NMOS + PMOS loads (2.0 x 0.45 um) on the return inverters' outputs r1, r3, r5 (the
+    inverters cut to 0.5 / 1.0 um), so that part of the coarse step is the fine cells' kind of load: spread
+    1.17 rising, 1.13 falling over tt, ss_bcs, ff_hot_lo and ss_cold, but a coarse step of 231 ps at tt (131
+    before) and a range of 817 ps. Direction that works, sizes that do not.
+- State: cells/deskew.sp unchanged (the cmim cell of 27b375c) but for its header, which no longer claims
+  monotonic at every corner. The bench was not rerun on it (the crossed logs above and the header's tt / ss
+  / ff figures stand). deskew_step_slow and deskew_range_fast are still met at ss and ff; monotonic at every
+  corner (docs/interfaces.md) fails at ss_cold, and step <= 30 ps fails at ff_hot_lo and ss_bcs.
+- What a mend needs: a coarse step whose share of the fine cells' kind of load is large (over about two
+  thirds by the figures above) at a step near today's 130 ps at tt, so the gates in it must be faster and
+  lighter than today's; or switched MOS loads whose threshold dependence matches the gates' (the rising
+  edge's 1.22 is the process axis ss against ff at 105 C, 1.14 V). Either changes the code-0 delay the lane
+  was trained with, so it goes with a lane rerun.
