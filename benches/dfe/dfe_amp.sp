@@ -16,7 +16,8 @@
 * step riding on the amplifier's output). Every other bit is a full DQ level (0.36 / 0 V at tt, VDDQ x 0.6
 * and 0). The test bits' DQ levels are searched: run 0 at full level, run 1 40 mV nearer VREF, then a
 * secant step a run on each bit's last two levels, all four bits at once (the margin is far from linear in
-* the level between the rail and VREF, and each test bit's level moves the next bits' margins), until every
+* the level between the rail and VREF, and each test bit's level moves the next bits' margins; a test bit
+* decided wrong steps back halfway instead, since its kick and the feedback then turn over), until every
 * margin is within 2 mV of its target, 10 runs at most; then the last run's levels again with the clocks
 * held low (no decision, no kick) for the kick.
 * Prints, for T = 1..4 (and a line a run of the search, levels, margins and decisions):
@@ -172,7 +173,8 @@ alter @Vsn[pwl] = [ 0 0 1u 0 ]
 * ---------------------------------------------------------------- runs 0..: the test bits' levels
 * run 0: test bits at full level; run 1: 40 mV less (toward VREF); then secant steps, all four bits
 * together (a bit within tol holds its level), until every margin is within tol or nrun runs are spent;
-* then one run with the last levels and the clocks held low (no decision, no kick) for the kick.
+* then one run with the last levels and the clocks held low (no decision, no kick) for the kick. A run in
+* which a test bit is decided wrong steps that bit back halfway to its previous level (below).
 let lev = vector(4)
 let lp = vector(4)
 let mp = vector(4)
@@ -318,24 +320,34 @@ while held lt 2
           let j = j + 1
         end
       else
+        * a test bit decided wrong: its margin (its own kick turned over) and the next bits' (the
+        * feedback turned over) are off the branch being searched, so this run is not used; the wrong
+        * bits step back halfway to their previous levels, the others hold
+        let nwr = 4 - okr[0] - okr[1] - okr[2] - okr[3]
         let j = 0
         while j lt 4
-          let dl = lev[j] - lp[j]
-          if abs(dl) gt 1e-4
-            let s = (mm[j] - mp[j])/dl
-            let s = s*(s ge smin) + smin*(s lt smin)
-            let s = s*(s le smax) + smax*(s gt smax)
-            let sl[j] = s
-          end
-          if abs(err[j]) gt tol
-            let st = err[j]/sl[j]
-            let st = st*(abs(st) le dmax) + dmax*(st gt dmax) - dmax*(st lt -dmax)
-            let nl = lev[j] + st
-            let nl = nl*(nl gt 0)
-            let nl = nl*(nl le vh) + vh*(nl gt vh)
-            let lp[j] = lev[j]
-            let mp[j] = mm[j]
-            let lev[j] = nl
+          if nwr gt 0
+            if okr[j] eq 0
+              let lev[j] = (lev[j] + lp[j])/2
+            end
+          else
+            let dl = lev[j] - lp[j]
+            if abs(dl) gt 1e-4
+              let s = (mm[j] - mp[j])/dl
+              let s = s*(s ge smin) + smin*(s lt smin)
+              let s = s*(s le smax) + smax*(s gt smax)
+              let sl[j] = s
+            end
+            if abs(err[j]) gt tol
+              let st = err[j]/sl[j]
+              let st = st*(abs(st) le dmax) + dmax*(st gt dmax) - dmax*(st lt -dmax)
+              let nl = lev[j] + st
+              let nl = nl*(nl gt 0)
+              let nl = nl*(nl le vh) + vh*(nl gt vh)
+              let lp[j] = lev[j]
+              let mp[j] = mm[j]
+              let lev[j] = nl
+            end
           end
           let j = j + 1
         end
