@@ -1840,3 +1840,57 @@ it first, then the training was mended. The notes below go in that order.
   stimulus as B sources. Only a 100 ps cap kept the words and the eye within 1 mV of the reference (1.13x
   in iterations, saved in the gaps only); settings of 1.65x and more moved the eye by over 1 mV. Not taken:
   the gain is small and it would change every corner's figures.
+
+## issue 5, second crossed run: dfeamp's test bits missed their margins (bench, not the dfe)
+- Symptom: the lead's crossed run of commit 27b375c (2026-12-22 19:27..20:15 UTC, `signoff sim
+  signoff/crossed.toml dfeamp --corner C`): the test bits' final margins, set for +-30 mV, read T3 -2.8 /
+  T4 +57.1 mV at tt, T3 -14.9 / T4 +45.8 at ss, T3 -9.1 / T4 +56.9 at ff; at ss_cold T3 +14.3 mV (ok_t3 0)
+  and at ff_wcs T3 +17.2, T4 -31.2 mV (ok_t3 = ok_t4 = 0): row review_l1_decisions failed at both.
+- Cause (bench): (1) the levels came from a line through a run at full level and one 40 mV nearer VREF,
+  then one correction with the same slope. The margin is far from linear in the level: T3 at ss_cold
+  (lead's debug run) rose 0.78 mV a mV from 0 to 40 mV, 0.39 from 40 to 124; at tt (this run) 0.55 from 120
+  to 151 mV and 1.52 from 151 to 176. (2) The test bits move each other's margins: at ss_cold T3 went from
+  -31.1 to -39.5 mV with its own level held, when T2 moved 120 -> 145 mV and T4 222 -> 203 mV. (3) A level
+  that overshoots puts the margin past zero; the latch then decides by the sign of what it was given, its
+  kick and the feedback turn over, and the next bit's margin with them. So ss_cold's and ff_wcs's T3 "wrong"
+  decisions were the latch deciding 1 on +14.3 / +17.2 mV of margin (right for its input), and ff_wcs's T4
+  was read after that wrong 1 with v_F turned over. (4) The aperture came from the supply (102 / 135 / 80
+  ps): at ff_hot_lo (1.14 V) the bench read its margins at 135 ps while the latch takes its input at 88.4 ps
+  there (90.3 ps in dfetrim of the same run); ss_bcs at 135 against 135.3 here (139.1 in dfetrim).
+- Not the dfe: with the margins reached, every test bit is decided right at every corner (below). The
+  latch's threshold at trim 0 sits within a few mV of zero margin: in the searches it decided right on
+  -6.5 mV (tt, run 4), -4.4 mV (ss, run 5) and -3.6 mV (ff_wcs, run 8 of fc0756c), and decided 1 on +4.0
+  mV (ff_wcs, run 4) and +25.0 mV (ss, run 4). T3's kick (+10.4..+21.8 mV, against its 0) is included in
+  its -30 mV; at ss_cold the kick deep in runs is +36.1 / -34.5 mV (T1 / T2), in the bit's own direction.
+- Fix (benches/dfe/dfe_amp.sp): run A measures the aperture on the deck itself (dfetrim's step search,
+  8 runs, the step riding on the amplifier's output through two 0 V sources Vsp / Vsn between ap, an and
+  the latches' inputs sp, sn); then the levels are searched: run 0 at full level, run 1 40 mV nearer VREF,
+  then a secant step a run on each bit's last two levels, all four bits at once (slope held within 0.1..3,
+  step at most 80 mV, level within 0 .. the full 1; a bit within 2 mV holds), until every margin is within
+  2 mV of its target, 10 runs at most; a run in which a test bit is decided wrong is not used (its branch
+  turned over): that bit steps back halfway to its previous level, the others hold. The clocks-held run for
+  the kick stays. Decisions are read 590 ps after the edge (as dfetrim reads; was 450), 1 only with o1 below
+  vdd/2 and o2 above, so an undecided latch counts wrong; the test bits' decision times are printed (to
+  the transient's time points, about 10..20 ps). A search that runs out prints margins_met = 0 and ok_all =
+  0, so the row fails: a scratch copy of this tt deck with nrun = 3 (`ngspice -b`, by hand, 2026-12-22
+  21:02..21:05 UTC) printed runs 3, margins_met 0, margins +30.3 / -24.8 / -60.4 / +108.0 mV and ok_all 0
+  with all 25 bits right.
+- Runs: `nice -n 5 signoff sim signoff/crossed.toml dfeamp --corner C --out build/h/dfeamp/C -j 1`, commit
+  dcad61e, 2026-12-22 20:41..21:02 UTC, two at a time (margin / kick in mV, ok):
+
+| corner | aperture ps | runs | T1 | T2 | T3 | T4 | t_decide ps T1..T4 | ok_all |
+|---|---|---|---|---|---|---|---|---|
+| tt | 99.7 | 6 | +30.3 / +9.4, 1 | -30.1 / -10.7, 1 | -29.3 / +19.0, 1 | +28.3 / -1.0, 1 | 229 / 250 / 229 / 237 | 1 |
+| ss | 135.3 | 8 | +28.9 / +13.3, 1 | -30.1 / -16.2, 1 | -29.5 / +12.5, 1 | +29.0 / -2.9, 1 | 322 / 322 / 322 / 330 | 1 |
+| ff | 77.2 | 6 | +30.5 / +5.5, 1 | -30.4 / -4.9, 1 | -29.0 / +13.7, 1 | +29.6 / +5.3, 1 | 168 / 169 / 191 / 190 | 1 |
+| ss_cold | 139.1 | 6 | +30.1 / +36.1, 1 | -30.0 / -34.5, 1 | -29.7 / +10.4, 1 | +29.2 / -2.5, 1 | 301 / 321 / 301 / 310 | 1 |
+| ff_hot_lo | 88.4 | 6 | +30.2 / +1.4, 1 | -30.2 / -0.7, 1 | -29.6 / +16.3, 1 | +30.8 / +0.0, 1 | 208 / 208 / 207 / 221 | 1 |
+| ss_bcs | 135.3 | 6 | +29.9 / +11.4, 1 | -30.0 / -11.2, 1 | -30.0 / +10.5, 1 | +28.5 / -3.5, 1 | 322 / 322 / 322 / 330 | 1 |
+| ff_wcs | 77.2 | 9 | +29.6 / +2.6, 1 | -30.7 / -4.4, 1 | -31.6 / +21.8, 1 | +29.1 / +5.8, 1 | 183 / 183 / 170 / 170 | 1 |
+
+- The first version of the search (commit fc0756c, no step back) reached the margins at ss_cold in 6 runs
+  (the same figures) and at ff_wcs only in its 10th and last run (-31.3 / +28.0 mV), after two runs with T3
+  decided wrong had thrown T4's secant to 271 mV; hence the step back.
+- What stays: ff_wcs takes 9 of the 10 runs (T3 and T4 move each other's margins: T3's moved +1.1 mV when
+  only T4's level moved +2.6 mV, runs 6 -> 7); docs/review.md's L1 row and README's dfe row still quote the 2026-12-20
+  figures (not changed here).
