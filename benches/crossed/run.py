@@ -20,7 +20,8 @@ import time
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 CONFIG = "signoff/crossed.toml"
 # The block benches of signoff/coir.toml (the lane and the channel fixture are not block benches).
-BENCHES = ["pad", "vref", "bias", "amp", "dfe", "dfetrim", "dqsrx", "dqsgate", "dqsdelay", "clkdiv", "deser", "deskew"]
+BENCHES = ["pad", "vref", "bias", "amp", "dfe", "dfetrim", "dfeamp", "dqsrx", "dqsgate", "dqsopen", "dqsdelay", "clkdiv",
+           "deser", "deserlast", "deskew"]
 CROSSINGS = ["ss_cold", "ff_hot_lo", "ss_bcs", "ff_wcs"]
 
 

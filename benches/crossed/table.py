@@ -49,6 +49,7 @@ CHECKS = [
     ("dfe", "t_decide_ps", None, 250, "decision within 250 ps of the clock for 20 mV", IF + " (de, do); signoff/pending dfe-contract"),
     ("dfetrim", "trim_range_mv", 40, None, "trim range >= +-40 mV", IF + " (Codes); signoff/pending dfe-contract"),
     ("dfetrim", "trim_lsb_mv", None, 3, "trim step <= 3 mV", IF + " (Codes); signoff/pending dfe-contract"),
+    ("dfeamp", "ok_all", 1, None, "behind a real rx_amp, all 25 bits right with the test bits at +-30 mV (L1)", ROW + "review_l1_decisions"),
     ("dqsrx", "spacing_err_ps", None, 10, "clk_e-to-clk_o spacing error (R5)", ROW + "review_r5_spacing"),
     ("dqsrx", "idle_low", 1, None, "an undriven strobe reads low with ofs_en = 1", AR + " (dqs_rx, R5)"),
     ("dqsrx", "ofs_mv", 20, 40, "offset toward low with ofs_en = 1", AR + " (dqs_rx: 20..40 mV)"),
@@ -57,6 +58,7 @@ CHECKS = [
     ("dqsgate", "edges_bl1", 19, 19, "bl = 1: 19 falling edges (case 3)", ROW + "review2_case3_bl1"),
     ("dqsgate", "edges_bl0", 11, 11, "bl = 0: 11 falling edges (case 3)", ROW + "review2_case3_bl0"),
     ("dqsgate", "closed_low", 1, None, "opens and closes only while the strobe is low", AR + " (dqs_gate)"),
+    ("dqsopen", "false_edges", None, 0, "no edge from an undriven strobe, gate opened early (case 1)", ROW + "review2_case1_false_edges"),
     ("dqsdelay", "step_max_ps", None, 8, "steps <= 8 ps (bound at ss)", AR + " (dqs_delay)"),
     ("dqsdelay", "monotonic", 1, None, "monotonic", AR + " (dqs_delay)"),
     ("dqsdelay", "dcd_ps", -10, 10, "duty-cycle change over the codes", "benches/dqs_delay/dqs_delay.sp (<= 10); architecture.md, Budgets (clk_e against clk_o)"),
@@ -66,6 +68,7 @@ CHECKS = [
     ("deser", "wr_width_ns", 0.3, None, "wr pulse at least 300 ps", IF + " (deser2to8.wr)"),
     ("deser", "wr_setup_ns", 0, None, "wr rises after q has settled", IF + " (deser2to8.wr)"),
     ("deser", "wr_margin_ns", 1, None, "wr falls at least 1 ns before q next changes", IF + " (deser2to8.wr)"),
+    ("deserlast", "last_word_ok", 1, None, "last word written, deskew codes 0 and 63 (case 2)", ROW + "review2_case2_last_word"),
     ("deskew", "step_ps", None, 30, "largest step <= 30 ps (bound at ss)", LIM + "deskew_step_slow"),
     ("deskew", "range_ps", 320, None, "range >= 320 ps (bound at ff)", LIM + "deskew_range_fast"),
     ("deskew", "monotonic", 1, None, "monotonic", AR + " (deskew)"),
@@ -82,10 +85,11 @@ PAIRED = [
     ("deser", "words_ok = words_sent: every word right", lambda f: (f["words_ok"], f["words_ok"] == f["words_sent"]),
      "benches/deser2to8/deser.sp (R3)"),
 ]
-BENCH_ORDER = ["pad", "vref", "bias", "amp", "dfe", "dfetrim", "dqsrx", "dqsgate", "dqsdelay", "clkdiv", "deser", "deskew"]
+BENCH_ORDER = ["pad", "vref", "bias", "amp", "dfe", "dfetrim", "dfeamp", "dqsrx", "dqsgate", "dqsopen", "dqsdelay", "clkdiv",
+               "deser", "deserlast", "deskew"]
 BENCH_CELL = {"pad": "pad_rx", "vref": "vref_ladder", "bias": "rx_bias", "amp": "rx_amp", "dfe": "dfe", "dfetrim": "dfe",
-              "dqsrx": "dqs_rx", "dqsgate": "dqs_gate", "dqsdelay": "dqs_delay", "clkdiv": "clk_div",
-              "deser": "deser2to8", "deskew": "deskew"}
+              "dfeamp": "dfe behind rx_amp", "dqsrx": "dqs_rx", "dqsgate": "dqs_gate", "dqsopen": "dqs_gate", "dqsdelay": "dqs_delay", "clkdiv": "clk_div",
+              "deser": "deser2to8", "deserlast": "deser2to8", "deskew": "deskew"}
 
 
 def read_log(path):

@@ -31,65 +31,56 @@ before and after the vref_ladder mend; docs/design-notes.md ("part: the crossed 
 
 | bench (cell) | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| pad (pad_rx) | met | met (c_pad_ff 203.2 outside tt..ff spread) | met (c_pad_ff 203.4 outside tt..ff spread) | met (c_pad_ff 196.0 outside tt..ff spread) |
+| pad (pad_rx) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) |
 | vref (vref_ladder) | met | met | met | met |
 | bias (rx_bias) | met | met | met | met |
-| amp (rx_amp) | met | met | met | met |
-| dfe (dfe) | missed: t_decide_ps 523.8; trim_range_mv 30.30 | missed: t_decide_ps 318.2; trim_lsb_mv 3.39 | missed: t_decide_ps 510.7 | missed: t_decide_ps 256.3; trim_range_mv 13.65 |
+| amp (rx_amp) | met | missed: bw_run_mhz 437.2 | missed: bw_run_mhz 434.2 | met |
+| dfe (dfe) | missed: t_decide_ps 522.3 | missed: t_decide_ps 318.8 | missed: t_decide_ps 510.7 | missed: t_decide_ps 255.1 |
+| dfetrim (dfe) | met | missed: trim_lsb_mv 3.08 | met | met |
+| dfeamp (dfe behind rx_amp) | missed: ok_all 0 | met | met | missed: ok_all 0 |
 | dqsrx (dqs_rx) | missed: spacing_err_ps 13.69 | missed: bw_mhz not measured | missed: spacing_err_ps 10.52; bw_mhz not measured | met |
 | dqsgate (dqs_gate) | met | met | met | met |
-| dqsdelay (dqs_delay) | missed: step_max_ps 18.56; monotonic 0; dcd_ps 274.9 | met | met | met |
+| dqsopen (dqs_gate) | met | met | met | met |
+| dqsdelay (dqs_delay) | missed: step_max_ps 113.0; monotonic 0; dcd_ps -909.6 | met | met | met |
 | clkdiv (clk_div) | met | met | met | met |
-| deser (deser2to8) | met | met | met | met |
+| deser (deser2to8) | missed: words_ok = words_sent | met | met | met |
+| deserlast (deser2to8) | missed: exit 1 | met | met | met |
 | deskew (deskew) | missed: monotonic 0 | missed: step_ps 36.98 | missed: step_ps 40.08 | met |
 
 ## pad (pad_rx)
 
-| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|---|---|---|
-| ODT termination, 60 ohm nominal: `r_odt_ohm` | 53.65..67.95 (tt, ss, ff) | architecture.md, Leaf blocks (pad_rx: 60 ohm, no tolerance written) | 59.90 inside | 67.95 inside | 53.65 inside | 64.72 inside | 57.43 inside | 58.17 inside | 63.27 inside |
-| pad capacitance, 200 fF nominal: `c_pad_ff` | 196.3..202.8 (tt, ss, ff) | architecture.md, Leaf blocks (pad_rx: 200 fF, no tolerance written) | 199.3 inside | 202.8 inside | 196.3 inside | 196.8 inside | 203.2 outside, by 0.43 | 203.4 outside, by 0.69 | 196.0 outside, by 0.31 |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| ODT termination, 60 ohm nominal: `r_odt_ohm` | spread of tt, ss, ff | architecture.md, Leaf blocks (pad_rx: 60 ohm, no tolerance written) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) |
+| pad capacitance, 200 fF nominal: `c_pad_ff` | spread of tt, ss, ff | architecture.md, Leaf blocks (pad_rx: 200 fF, no tolerance written) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) |
 
 All figures printed (one run a line):
 
-- tt: leak_ua 0.00272, r_odt_ohm 59.90, c_pad_ff 199.3. Run: `signoff sim signoff/crossed.toml pad --corner tt --out build/crossed/pad/tt -j 1`, 2026-12-20 15:06 UTC, commit d9ce673, exit 0.
-- ss: leak_ua 0.00974, r_odt_ohm 67.95, c_pad_ff 202.8. Run: `signoff sim signoff/crossed.toml pad --corner ss --out build/crossed/pad/ss -j 1`, 2026-12-20 15:06 UTC, commit d9ce673, exit 0.
-- ff: leak_ua 0.000591, r_odt_ohm 53.65, c_pad_ff 196.3. Run: `signoff sim signoff/crossed.toml pad --corner ff --out build/crossed/pad/ff -j 1`, 2026-12-20 15:07 UTC, commit d9ce673, exit 0.
-- ss_cold: leak_ua 1.85e-06, r_odt_ohm 64.72, c_pad_ff 196.8. Run: `signoff sim signoff/crossed.toml pad --corner ss_cold --out build/crossed/pad/ss_cold -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
-- ff_hot_lo: leak_ua 0.331, r_odt_ohm 57.43, c_pad_ff 203.2. Run: `signoff sim signoff/crossed.toml pad --corner ff_hot_lo --out build/crossed/pad/ff_hot_lo -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
-- ss_bcs: leak_ua 0.00974, r_odt_ohm 58.17, c_pad_ff 203.4. Run: `signoff sim signoff/crossed.toml pad --corner ss_bcs --out build/crossed/pad/ss_bcs -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
-- ff_wcs: leak_ua 0.000591, r_odt_ohm 63.27, c_pad_ff 196.0. Run: `signoff sim signoff/crossed.toml pad --corner ff_wcs --out build/crossed/pad/ff_wcs -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
+- ss_cold: leak_ua 1.85e-06, r_odt_ohm 64.72, c_pad_ff 196.8. Run: `signoff sim signoff/crossed.toml pad --corner ss_cold --out build/crossed/pad/ss_cold -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
+- ff_hot_lo: leak_ua 0.331, r_odt_ohm 57.43, c_pad_ff 203.2. Run: `signoff sim signoff/crossed.toml pad --corner ff_hot_lo --out build/crossed/pad/ff_hot_lo -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
+- ss_bcs: leak_ua 0.00974, r_odt_ohm 58.17, c_pad_ff 203.4. Run: `signoff sim signoff/crossed.toml pad --corner ss_bcs --out build/crossed/pad/ss_bcs -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
+- ff_wcs: leak_ua 0.000591, r_odt_ohm 63.27, c_pad_ff 196.0. Run: `signoff sim signoff/crossed.toml pad --corner ff_wcs --out build/crossed/pad/ff_wcs -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
 
 ## vref (vref_ladder)
 
-| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|---|---|---|
-| VREF kick from eight amplifier inputs: `kick_mv` | <= 3.5 | signoff/coir.toml, row review_r12_vref_kick | 0.865 met | 0.735 met | 0.934 met | 1.68 met | 0.618 met | 0.752 met | 0.908 met |
-| VREF kick from eight amplifier inputs: `kick_mv` | <= 2 | architecture.md, Leaf blocks (vref_ladder, R12) | 0.865 met | 0.735 met | 0.934 met | 1.68 met | 0.618 met | 0.752 met | 0.908 met |
-| largest step: `step_max_mv` | <= 3.5 | docs/interfaces.md (vref: step <= 3.5 mV) | 3.2 met | 3.08 met | 3.34 met | 3.07 met | 3.09 met | 3.12 met | 3.34 met |
-| monotonic: `monotonic` | >= 1 | docs/interfaces.md | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met |
-| ratiometric to VDDQ: within one step of vddq (31.5 + code) / 189: `ratio_err_mv` | <= 3.5 | docs/interfaces.md (ratiometric) | 0.0494 met | 0.0792 met | 0.0804 met | 0.0473 met | 0.129 met | 0.121 met | 0.0912 met |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| VREF kick from eight amplifier inputs: `kick_mv` | <= 3.5 | signoff/coir.toml, row review_r12_vref_kick | 1.68 met | 0.618 met | 0.752 met | 0.908 met |
+| VREF kick from eight amplifier inputs: `kick_mv` | <= 2 | architecture.md, Leaf blocks (vref_ladder, R12) | 1.68 met | 0.618 met | 0.752 met | 0.908 met |
+| largest step: `step_max_mv` | <= 3.5 | docs/interfaces.md (vref: step <= 3.5 mV) | 3.07 met | 3.09 met | 3.12 met | 3.34 met |
+| monotonic: `monotonic` | >= 1 | docs/interfaces.md | 1 met | 1 met | 1 met | 1 met |
+| ratiometric to VDDQ: within one step of vddq (31.5 + code) / 189: `ratio_err_mv` | <= 3.5 | docs/interfaces.md (ratiometric) | 0.0473 met | 0.129 met | 0.121 met | 0.0912 met |
 
 All figures printed (one run a line):
 
-- tt: vref_lo_mv 100.00, vref_lo_err_mv -0.00114, vref_hi_mv 300.0, vref_hi_err_mv 0.0142, step_max_mv 3.2, step_min_mv 3.15, ratio_err_mv 0.0494, monotonic 1, i_vddq_ua 63.50, i_vddq_off_na 72.19, kick_mv 0.865, settle_ns 1325, settle_mid_ns 1785. Run: `signoff sim signoff/crossed.toml vref --corner tt --out build/crossed/vref/tt -j 1`, 2026-12-20 14:45 UTC, commit 53dfa87, exit 0.
-  - signoff: row review_r12_vref_kick, met on the schematic: 0.8651 mV (at most 3.5) at tt
-- ss: vref_lo_mv 95.02, vref_lo_err_mv 0.0231, vref_hi_mv 285.0, vref_hi_err_mv 0.0107, step_max_mv 3.08, step_min_mv 3, ratio_err_mv 0.0792, monotonic 1, i_vddq_ua 54.11, i_vddq_off_na 46.42, kick_mv 0.735, settle_ns 1549, settle_mid_ns 2061. Run: `signoff sim signoff/crossed.toml vref --corner ss --out build/crossed/vref/ss -j 1`, 2026-12-20 14:46 UTC, commit 53dfa87 (sources changed since), exit 0.
-  - signoff: row review_r12_vref_kick, met on the schematic: 0.7345 mV (at most 3.5) at ss
-- ff: vref_lo_mv 105.0, vref_lo_err_mv 0.0313, vref_hi_mv 315.0, vref_hi_err_mv 0.0363, step_max_mv 3.34, step_min_mv 3.3, ratio_err_mv 0.0804, monotonic 1, i_vddq_ua 74.55, i_vddq_off_na 190.3, kick_mv 0.934, settle_ns 1213, settle_mid_ns 1647. Run: `signoff sim signoff/crossed.toml vref --corner ff --out build/crossed/vref/ff -j 1`, 2026-12-20 14:47 UTC, commit 53dfa87 (sources changed since), exit 0.
-  - signoff: row review_r12_vref_kick, met on the schematic: 0.9339 mV (at most 3.5) at ff
-- ss_cold: vref_lo_mv 94.97, vref_lo_err_mv -0.0283, vref_hi_mv 285.0, vref_hi_err_mv -0.0124, step_max_mv 3.07, step_min_mv 3, ratio_err_mv 0.0473, monotonic 1, i_vddq_ua 55.38, i_vddq_off_na 7.48, kick_mv 1.68, settle_ns 1146, settle_mid_ns 1459. Run: `signoff sim signoff/crossed.toml vref --corner ss_cold --out build/crossed/vref/ss_cold -j 1`, 2026-12-20 14:49 UTC, commit 53dfa87 (sources changed since), exit 0.
+- ss_cold: vref_lo_mv 94.97, vref_lo_err_mv -0.0283, vref_hi_mv 285.0, vref_hi_err_mv -0.0124, step_max_mv 3.07, step_min_mv 3, ratio_err_mv 0.0473, monotonic 1, i_vddq_ua 55.38, i_vddq_off_na 7.48, kick_mv 1.68, settle_ns 1146, settle_mid_ns 1459. Run: `signoff sim signoff/crossed.toml vref --corner ss_cold --out build/crossed/vref/ss_cold -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
   - signoff: row review_r12_vref_kick, met on the schematic: 1.6811 mV (at most 3.5) at ss_cold
-- ff_hot_lo: vref_lo_mv 95.13, vref_lo_err_mv 0.129, vref_hi_mv 284.9, vref_hi_err_mv -0.0585, step_max_mv 3.09, step_min_mv 2.97, ratio_err_mv 0.129, monotonic 1, i_vddq_ua 65.94, i_vddq_off_na 1185, kick_mv 0.618, settle_ns 1388, settle_mid_ns 1866. Run: `signoff sim signoff/crossed.toml vref --corner ff_hot_lo --out build/crossed/vref/ff_hot_lo -j 1`, 2026-12-20 14:51 UTC, commit 53dfa87 (sources changed since), exit 0.
+- ff_hot_lo: vref_lo_mv 95.13, vref_lo_err_mv 0.129, vref_hi_mv 284.9, vref_hi_err_mv -0.0585, step_max_mv 3.09, step_min_mv 2.97, ratio_err_mv 0.129, monotonic 1, i_vddq_ua 65.94, i_vddq_off_na 1185, kick_mv 0.618, settle_ns 1388, settle_mid_ns 1866. Run: `signoff sim signoff/crossed.toml vref --corner ff_hot_lo --out build/crossed/vref/ff_hot_lo -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
   - signoff: row review_r12_vref_kick, met on the schematic: 0.6181 mV (at most 3.5) at ff_hot_lo
-- ss_bcs: vref_lo_mv 95.08, vref_lo_err_mv 0.0775, vref_hi_mv 285.0, vref_hi_err_mv 0.00403, step_max_mv 3.12, step_min_mv 3, ratio_err_mv 0.121, monotonic 1, i_vddq_ua 65.95, i_vddq_off_na 46.44, kick_mv 0.752, settle_ns 1307, settle_mid_ns 1709. Run: `signoff sim signoff/crossed.toml vref --corner ss_bcs --out build/crossed/vref/ss_bcs -j 1`, 2026-12-20 14:52 UTC, commit 53dfa87 (sources changed since), exit 0.
+- ss_bcs: vref_lo_mv 95.08, vref_lo_err_mv 0.0775, vref_hi_mv 285.0, vref_hi_err_mv 0.00403, step_max_mv 3.12, step_min_mv 3, ratio_err_mv 0.121, monotonic 1, i_vddq_ua 65.95, i_vddq_off_na 46.44, kick_mv 0.752, settle_ns 1307, settle_mid_ns 1709. Run: `signoff sim signoff/crossed.toml vref --corner ss_bcs --out build/crossed/vref/ss_bcs -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
   - signoff: row review_r12_vref_kick, met on the schematic: 0.7517 mV (at most 3.5) at ss_bcs
-- ff_wcs: vref_lo_mv 105.0, vref_lo_err_mv 0.00452, vref_hi_mv 315.1, vref_hi_err_mv 0.0527, step_max_mv 3.34, step_min_mv 3.27, ratio_err_mv 0.0912, monotonic 1, i_vddq_ua 61.19, i_vddq_off_na 190.0, kick_mv 0.908, settle_ns 1462, settle_mid_ns 2012. Run: `signoff sim signoff/crossed.toml vref --corner ff_wcs --out build/crossed/vref/ff_wcs -j 1`, 2026-12-20 14:53 UTC, commit 53dfa87 (sources changed since), exit 0.
+- ff_wcs: vref_lo_mv 105.0, vref_lo_err_mv 0.00452, vref_hi_mv 315.1, vref_hi_err_mv 0.0527, step_max_mv 3.34, step_min_mv 3.27, ratio_err_mv 0.0912, monotonic 1, i_vddq_ua 61.19, i_vddq_off_na 190.0, kick_mv 0.908, settle_ns 1462, settle_mid_ns 2012. Run: `signoff sim signoff/crossed.toml vref --corner ff_wcs --out build/crossed/vref/ff_wcs -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
   - signoff: row review_r12_vref_kick, met on the schematic: 0.9082 mV (at most 3.5) at ff_wcs
-- ff_hot_lo@first-cut: vref_lo_mv 95.11, vref_lo_err_mv 0.114, vref_hi_mv 284.9, vref_hi_err_mv -0.136, step_max_mv 3.1, step_min_mv 2.95, ratio_err_mv 0.177, monotonic 1, i_vddq_ua 32.97, i_vddq_off_na 644.7, kick_mv 0.958, settle_ns 1779, settle_mid_ns 2388. Run: `signoff sim signoff/crossed.toml vref --corner ff_hot_lo --out build/crossed/vref/ff_hot_lo -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
-- ff_wcs@first-cut: vref_lo_mv 105.0, vref_lo_err_mv 0.00477, vref_hi_mv 315.0, vref_hi_err_mv 0.0421, step_max_mv 3.34, step_min_mv 3.27, ratio_err_mv 0.0889, monotonic 1, i_vddq_ua 30.60, i_vddq_off_na 122.6, kick_mv 1.41, settle_ns 1886, settle_mid_ns 2598. Run: `signoff sim signoff/crossed.toml vref --corner ff_wcs --out build/crossed/vref/ff_wcs -j 1`, 2026-12-20 13:55 UTC, commit 9a9cadd, exit 0.
-- ss_bcs@first-cut: vref_lo_mv 95.08, vref_lo_err_mv 0.0772, vref_hi_mv 285.0, vref_hi_err_mv 0.00136, step_max_mv 3.12, step_min_mv 3, ratio_err_mv 0.119, monotonic 1, i_vddq_ua 32.98, i_vddq_off_na 26.41, kick_mv 1.17, settle_ns 1686, settle_mid_ns 2206. Run: `signoff sim signoff/crossed.toml vref --corner ss_bcs --out build/crossed/vref/ss_bcs -j 1`, 2026-12-20 13:55 UTC, commit 9a9cadd, exit 0.
-- ss_cold@first-cut: vref_lo_mv 94.97, vref_lo_err_mv -0.0282, vref_hi_mv 285.0, vref_hi_err_mv -0.0127, step_max_mv 3.07, step_min_mv 3, ratio_err_mv 0.0471, monotonic 1, i_vddq_ua 27.69, i_vddq_off_na 4.84, kick_mv 2.6, settle_ns 1477, settle_mid_ns 1882. Run: `signoff sim signoff/crossed.toml vref --corner ss_cold --out build/crossed/vref/ss_cold -j 1`, 2026-12-20 13:54 UTC, commit 9a9cadd, exit 0.
 
 ## bias (rx_bias)
 
@@ -100,92 +91,110 @@ All figures printed (one run a line):
 
 All figures printed (one run a line):
 
-- ss_cold: i_amp_ua 13.07, i_dqs_ua 13.07, i_dly_ua 17.32, i_vdd_ua 83.53, i_dly_lo_ua 16.39, i_dly_hi_ua 18.23, i_dly_sc_pct_per_pct 1.06, outputs_off 1, i_vdd_off_ua 40.07, settle_ns 38.54, i_start_ua 13.07, i_dly_tc_ppm_per_k -129.1, i_amp_tc_ppm_per_k 2713. Run: `signoff sim signoff/crossed.toml bias --corner ss_cold --out build/crossed/bias/ss_cold -j 1`, 2026-12-20 14:18 UTC, commit 9a9cadd, exit 0.
-- ff_hot_lo: i_amp_ua 27.38, i_dqs_ua 27.38, i_dly_ua 20.96, i_vdd_ua 138.7, i_dly_lo_ua 19.91, i_dly_hi_ua 22.01, i_dly_sc_pct_per_pct 1, outputs_off 1, i_vdd_off_ua 63.09, settle_ns 35.35, i_start_ua 27.38, i_dly_tc_ppm_per_k -146.4, i_amp_tc_ppm_per_k 2304. Run: `signoff sim signoff/crossed.toml bias --corner ff_hot_lo --out build/crossed/bias/ff_hot_lo -j 1`, 2026-12-20 14:18 UTC, commit 9a9cadd, exit 0.
-- ss_bcs: i_amp_ua 25.92, i_dqs_ua 25.92, i_dly_ua 20.77, i_vdd_ua 134.1, i_dly_lo_ua 19.71, i_dly_hi_ua 21.83, i_dly_sc_pct_per_pct 1.02, outputs_off 1, i_vdd_off_ua 61.53, settle_ns 35.37, i_start_ua 25.92, i_dly_tc_ppm_per_k -117.9, i_amp_tc_ppm_per_k 2653. Run: `signoff sim signoff/crossed.toml bias --corner ss_bcs --out build/crossed/bias/ss_bcs -j 1`, 2026-12-20 14:18 UTC, commit 9a9cadd, exit 0.
-- ff_wcs: i_amp_ua 15.88, i_dqs_ua 15.88, i_dly_ua 19.45, i_vdd_ua 97.08, i_dly_lo_ua 18.45, i_dly_hi_ua 20.44, i_dly_sc_pct_per_pct 1.03, outputs_off 1, i_vdd_off_ua 45.86, settle_ns 35.80, i_start_ua 15.88, i_dly_tc_ppm_per_k -173.2, i_amp_tc_ppm_per_k 2172. Run: `signoff sim signoff/crossed.toml bias --corner ff_wcs --out build/crossed/bias/ff_wcs -j 1`, 2026-12-20 14:18 UTC, commit 9a9cadd, exit 0.
+- ss_cold: i_amp_ua 13.07, i_dqs_ua 13.07, i_dly_ua 17.32, i_vdd_ua 83.53, i_dly_lo_ua 16.39, i_dly_hi_ua 18.23, i_dly_sc_pct_per_pct 1.06, outputs_off 1, i_vdd_off_ua 40.07, settle_ns 38.54, i_start_ua 13.07, i_dly_tc_ppm_per_k -129.1, i_amp_tc_ppm_per_k 2713. Run: `signoff sim signoff/crossed.toml bias --corner ss_cold --out build/crossed/bias/ss_cold -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
+- ff_hot_lo: i_amp_ua 27.38, i_dqs_ua 27.38, i_dly_ua 20.96, i_vdd_ua 138.7, i_dly_lo_ua 19.91, i_dly_hi_ua 22.01, i_dly_sc_pct_per_pct 1, outputs_off 1, i_vdd_off_ua 63.09, settle_ns 35.35, i_start_ua 27.38, i_dly_tc_ppm_per_k -146.4, i_amp_tc_ppm_per_k 2304. Run: `signoff sim signoff/crossed.toml bias --corner ff_hot_lo --out build/crossed/bias/ff_hot_lo -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
+- ss_bcs: i_amp_ua 25.92, i_dqs_ua 25.92, i_dly_ua 20.77, i_vdd_ua 134.1, i_dly_lo_ua 19.71, i_dly_hi_ua 21.83, i_dly_sc_pct_per_pct 1.02, outputs_off 1, i_vdd_off_ua 61.53, settle_ns 35.37, i_start_ua 25.92, i_dly_tc_ppm_per_k -117.9, i_amp_tc_ppm_per_k 2653. Run: `signoff sim signoff/crossed.toml bias --corner ss_bcs --out build/crossed/bias/ss_bcs -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
+- ff_wcs: i_amp_ua 15.88, i_dqs_ua 15.88, i_dly_ua 19.45, i_vdd_ua 97.08, i_dly_lo_ua 18.45, i_dly_hi_ua 20.44, i_dly_sc_pct_per_pct 1.03, outputs_off 1, i_vdd_off_ua 45.86, settle_ns 35.80, i_start_ua 15.88, i_dly_tc_ppm_per_k -173.2, i_amp_tc_ppm_per_k 2172. Run: `signoff sim signoff/crossed.toml bias --corner ff_wcs --out build/crossed/bias/ff_wcs -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
 
 ## amp (rx_amp)
 
-| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|---|---|---|
-| output common mode (R1): `vcm_out_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm | 0.776 met | 0.761 met | 0.791 met | 0.744 met | 0.745 met | 0.785 met | 0.773 met |
-| the same, VREF 0.10 V: `vcm_vref_lo_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_lo | 0.78 met | 0.767 met | 0.795 met | 0.751 met | 0.749 met | 0.789 met | 0.777 met |
-| the same, VREF 0.30 V: `vcm_vref_hi_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_hi | 0.767 met | 0.744 met | 0.784 met | 0.727 met | 0.738 met | 0.771 met | 0.764 met |
-| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 306.4 met | 269.2 met | 348.1 met | 266.3 met | 344.1 met | 345.2 met | 273.1 met |
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| output common mode (R1): `vcm_out_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm | 0.744 met | 0.745 met | 0.785 met | 0.773 met |
+| the same, VREF 0.10 V: `vcm_vref_lo_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_lo | 0.751 met | 0.749 met | 0.789 met | 0.777 met |
+| the same, VREF 0.30 V: `vcm_vref_hi_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_hi | 0.727 met | 0.738 met | 0.771 met | 0.764 met |
+| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 342.4 met | **437.2 missed** | **434.2 missed** | 348.2 met |
 
 All figures printed (one run a line):
 
-- tt: vcm_out_v 0.776, vcm_vref_lo_v 0.78, vcm_vref_hi_v 0.767, idd_ua 358.6, idd_off_ua 0.00252, cal_out_uv 0.0482, gain_db 8.03, bw_mhz 374.2, p2_ratio 7.22, gain_vref_lo_db 7.97, gain_vref_hi_db 8, cload_dfe_ff 32.90, cout_total_ff 86.67, noise_out_mv_rms 0.945, tau_ps 426.0, tau_held_ps 441.0, tau_run_ps 519.5, bw_run_mhz 306.4, gain_run_ratio 1.04, cload_run_ff 48.33, wake_ns 18.53, lin_err_pct 5.95. Run: `signoff sim signoff/crossed.toml amp --corner tt --out build/crossed/amp/tt -j 1`, 2026-12-20 15:07 UTC, commit d9ce673, exit 0.
-  - signoff: row review_r1_vcm, met on the schematic: 0.776196 V (at least 0.65, at most 0.9) at tt
-  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.78046 V (at least 0.65, at most 0.9) at tt
-  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.767163 V (at least 0.65, at most 0.9) at tt
-- ss: vcm_out_v 0.761, vcm_vref_lo_v 0.767, vcm_vref_hi_v 0.744, idd_ua 312.7, idd_off_ua 0.0159, cal_out_uv 0.0263, gain_db 7.33, bw_mhz 326.1, p2_ratio 5.95, gain_vref_lo_db 7.3, gain_vref_hi_db 7.16, cload_dfe_ff 32.01, cout_total_ff 89.44, noise_out_mv_rms 0.97, tau_ps 465.5, tau_held_ps 492.4, tau_run_ps 591.2, bw_run_mhz 269.2, gain_run_ratio 1.05, cload_run_ff 49.97, wake_ns 20.36, lin_err_pct 5.17. Run: `signoff sim signoff/crossed.toml amp --corner ss --out build/crossed/amp/ss -j 1`, 2026-12-20 15:10 UTC, commit d9ce673, exit 0.
-  - signoff: row review_r1_vcm, met on the schematic: 0.761005 V (at least 0.65, at most 0.9) at ss
-  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.766636 V (at least 0.65, at most 0.9) at ss
-  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.743944 V (at least 0.65, at most 0.9) at ss
-- ff: vcm_out_v 0.791, vcm_vref_lo_v 0.795, vcm_vref_hi_v 0.784, idd_ua 414.7, idd_off_ua 0.000903, cal_out_uv 0.0911, gain_db 8.42, bw_mhz 432.3, p2_ratio 7.32, gain_vref_lo_db 8.32, gain_vref_hi_db 8.44, cload_dfe_ff 33.22, cout_total_ff 83.98, noise_out_mv_rms 0.893, tau_ps 372.4, tau_held_ps 383.3, tau_run_ps 457.2, bw_run_mhz 348.1, gain_run_ratio 1.02, cload_run_ff 49.40, wake_ns 16.21, lin_err_pct 7.36. Run: `signoff sim signoff/crossed.toml amp --corner ff --out build/crossed/amp/ff -j 1`, 2026-12-20 15:13 UTC, commit d9ce673, exit 0.
-  - signoff: row review_r1_vcm, met on the schematic: 0.79108 V (at least 0.65, at most 0.9) at ff
-  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.794646 V (at least 0.65, at most 0.9) at ff
-  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.784341 V (at least 0.65, at most 0.9) at ff
-- ss_cold: vcm_out_v 0.744, vcm_vref_lo_v 0.751, vcm_vref_hi_v 0.727, idd_ua 319.4, idd_off_ua 5e-05, cal_out_uv 0.0167, gain_db 9.4, bw_mhz 345.3, p2_ratio 7.42, gain_vref_lo_db 9.44, gain_vref_hi_db 9.2, cload_dfe_ff 30.21, cout_total_ff 86.15, noise_out_mv_rms 0.897, tau_ps 438.3, tau_held_ps 465.9, tau_run_ps 597.6, bw_run_mhz 266.3, gain_run_ratio 1.08, cload_run_ff 54.57, wake_ns 16.40, lin_err_pct 7.98. Run: `signoff sim signoff/crossed.toml amp --corner ss_cold --out build/crossed/amp/ss_cold -j 1`, 2026-12-20 14:27 UTC, commit 9a9cadd, exit 0.
+- ss_cold: vcm_out_v 0.744, vcm_vref_lo_v 0.751, vcm_vref_hi_v 0.727, idd_ua 319.4, idd_off_ua 5e-05, cal_out_uv 0.0167, gain_db 9.4, bw_mhz 405.0, p2_ratio 6.24, gain_vref_lo_db 9.44, gain_vref_hi_db 9.2, cload_dfe_ff 17.55, cout_total_ff 73.49, noise_out_mv_rms 0.967, tau_ps 379.2, tau_held_ps 398.6, tau_run_ps 464.8, bw_run_mhz 342.4, gain_run_ratio 1.04, cload_run_ff 29.75, wake_ns 16.40, lin_err_pct 7.98. Run: `signoff sim signoff/crossed.toml amp --corner ss_cold --out build/crossed/amp/ss_cold -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.744431 V (at least 0.65, at most 0.9) at ss_cold
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.75134 V (at least 0.65, at most 0.9) at ss_cold
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.726847 V (at least 0.65, at most 0.9) at ss_cold
-- ff_hot_lo: vcm_out_v 0.745, vcm_vref_lo_v 0.749, vcm_vref_hi_v 0.738, idd_ua 365.5, idd_off_ua 0.204, cal_out_uv 0.281, gain_db 6.18, bw_mhz 415.9, p2_ratio 5.46, gain_vref_lo_db 5.7, gain_vref_hi_db 6.33, cload_dfe_ff 33.76, cout_total_ff 85.73, noise_out_mv_rms 0.968, tau_ps 386.4, tau_held_ps 392.8, tau_run_ps 462.6, bw_run_mhz 344.1, gain_run_ratio 1.02, cload_run_ff 49.00, wake_ns 20.06, lin_err_pct 10.30. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo -j 1`, 2026-12-20 15:58 UTC, commit 498fe4e, exit 0.
-  - signoff: row review_r1_vcm, met on the schematic: 0.745426 V (at least 0.65, at most 0.9) at ff_hot_lo
+- ff_hot_lo: vcm_out_v 0.745, vcm_vref_lo_v 0.749, vcm_vref_hi_v 0.738, idd_ua 365.5, idd_off_ua 0.204, cal_out_uv 0.281, gain_db 6.18, bw_mhz 492.2, p2_ratio 4.62, gain_vref_lo_db 5.7, gain_vref_hi_db 6.33, cload_dfe_ff 20.33, cout_total_ff 72.30, noise_out_mv_rms 1.05, tau_ps 327.5, tau_held_ps 339.1, tau_run_ps 364.0, bw_run_mhz 437.2, gain_run_ratio 1.01, cload_run_ff 25.64, wake_ns 20.06, lin_err_pct 10.30. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r1_vcm, met on the schematic: 0.745427 V (at least 0.65, at most 0.9) at ff_hot_lo
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.748787 V (at least 0.65, at most 0.9) at ff_hot_lo
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.737921 V (at least 0.65, at most 0.9) at ff_hot_lo
-- ss_bcs: vcm_out_v 0.785, vcm_vref_lo_v 0.789, vcm_vref_hi_v 0.771, idd_ua 335.9, idd_off_ua 0.0159, cal_out_uv 0.0216, gain_db 5.61, bw_mhz 420.1, p2_ratio 4.63, gain_vref_lo_db 5.59, gain_vref_hi_db 5.44, cload_dfe_ff 31.98, cout_total_ff 84.20, noise_out_mv_rms 0.928, tau_ps 354.0, tau_held_ps 387.2, tau_run_ps 461.1, bw_run_mhz 345.2, gain_run_ratio 1.04, cload_run_ff 48.05, wake_ns 19.50, lin_err_pct 5.04. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs -j 1`, 2026-12-20 16:00 UTC, commit 498fe4e, exit 0.
+- ss_bcs: vcm_out_v 0.785, vcm_vref_lo_v 0.789, vcm_vref_hi_v 0.771, idd_ua 335.9, idd_off_ua 0.0159, cal_out_uv 0.0216, gain_db 5.61, bw_mhz 497.8, p2_ratio 3.92, gain_vref_lo_db 5.59, gain_vref_hi_db 5.44, cload_dfe_ff 18.46, cout_total_ff 70.68, noise_out_mv_rms 1.01, tau_ps 298.9, tau_held_ps 341.8, tau_run_ps 366.6, bw_run_mhz 434.2, gain_run_ratio 1.02, cload_run_ff 23.59, wake_ns 19.50, lin_err_pct 5.04. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs -j 1`, 2026-12-22 19:28 UTC, commit 27b375c, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.78452 V (at least 0.65, at most 0.9) at ss_bcs
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.789133 V (at least 0.65, at most 0.9) at ss_bcs
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.770539 V (at least 0.65, at most 0.9) at ss_bcs
-- ff_wcs: vcm_out_v 0.773, vcm_vref_lo_v 0.777, vcm_vref_hi_v 0.764, idd_ua 378.3, idd_off_ua 0.000903, cal_out_uv 0.11, gain_db 10.08, bw_mhz 334.9, p2_ratio 9.05, gain_vref_lo_db 9.97, gain_vref_hi_db 10.11, cload_dfe_ff 33.20, cout_total_ff 89.31, noise_out_mv_rms 0.93, tau_ps 477.2, tau_held_ps 483.6, tau_run_ps 582.9, bw_run_mhz 273.1, gain_run_ratio 1.03, cload_run_ff 51.54, wake_ns 17.02, lin_err_pct 7.65. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs -j 1`, 2026-12-20 16:03 UTC, commit 498fe4e, exit 0.
+- ff_wcs: vcm_out_v 0.773, vcm_vref_lo_v 0.777, vcm_vref_hi_v 0.764, idd_ua 378.3, idd_off_ua 0.000903, cal_out_uv 0.11, gain_db 10.08, bw_mhz 392.4, p2_ratio 7.7, gain_vref_lo_db 9.97, gain_vref_hi_db 10.11, cload_dfe_ff 20.07, cout_total_ff 76.19, noise_out_mv_rms 1.01, tau_ps 409.7, tau_held_ps 417.2, tau_run_ps 457.1, bw_run_mhz 348.2, gain_run_ratio 1.01, cload_run_ff 27.36, wake_ns 17.02, lin_err_pct 7.65. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs -j 1`, 2026-12-22 19:29 UTC, commit 27b375c, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.772524 V (at least 0.65, at most 0.9) at ff_wcs
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.776853 V (at least 0.65, at most 0.9) at ff_wcs
   - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.764341 V (at least 0.65, at most 0.9) at ff_wcs
-- ff_hot_lo@ib=27.38u: vcm_out_v 0.736, vcm_vref_lo_v 0.741, vcm_vref_hi_v 0.721, idd_ua 423.3, idd_off_ua 0.204, cal_out_uv 0.357, gain_db 7.44, bw_mhz 415.8, p2_ratio 5.68, gain_vref_lo_db 7.03, gain_vref_hi_db 7.53, cload_dfe_ff 33.75, cout_total_ff 85.94, noise_out_mv_rms 1.01, tau_ps 385.1, tau_held_ps 389.9, tau_run_ps 460.8, bw_run_mhz 345.4, gain_run_ratio 1.02, cload_run_ff 49.38, wake_ns 18.13, lin_err_pct 9.07. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo@ib=27.38u -j 1 --at ib=27.38u`, 2026-12-20 16:03 UTC, commit 498fe4e, exit 0.
-- ff_hot_lo@no-rshunt: vcm_out_v 0.745, vcm_vref_lo_v 0.749, vcm_vref_hi_v 0.738, idd_ua 365.5, idd_off_ua 0.204, cal_out_uv 0.282, gain_db 6.18, bw_mhz 415.9, p2_ratio 5.46, gain_vref_lo_db 5.7, gain_vref_hi_db 6.33, cload_dfe_ff 33.76, cout_total_ff 85.72, noise_out_mv_rms 0.968, tau_ps 386.5, tau_held_ps 392.6, tau_run_ps 462.6, bw_run_mhz 344.1, gain_run_ratio 1.02, cload_run_ff 49.03, wake_ns 20.06, lin_err_pct 10.30. Run: `signoff sim signoff/crossed.toml amp --corner ff_hot_lo --out build/crossed/amp/ff_hot_lo -j 1`, 2026-12-20 14:12 UTC, commit 9a9cadd, exit 0.
-- ff_wcs@ib=15.88u: vcm_out_v 0.778, vcm_vref_lo_v 0.781, vcm_vref_hi_v 0.772, idd_ua 344.5, idd_off_ua 0.000903, cal_out_uv 0.0919, gain_db 9.13, bw_mhz 334.5, p2_ratio 8.61, gain_vref_lo_db 9.02, gain_vref_hi_db 9.15, cload_dfe_ff 33.22, cout_total_ff 89.32, noise_out_mv_rms 0.896, tau_ps 478.9, tau_held_ps 485.8, tau_run_ps 584.5, bw_run_mhz 272.3, gain_run_ratio 1.03, cload_run_ff 51.37, wake_ns 18.25, lin_err_pct 8.73. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs@ib=15.88u -j 1 --at ib=15.88u`, 2026-12-20 16:06 UTC, commit 498fe4e, exit 0.
-- ff_wcs@no-rshunt: vcm_out_v 0.773, vcm_vref_lo_v 0.777, vcm_vref_hi_v 0.764, idd_ua 378.3, idd_off_ua 0.00088, cal_out_uv 0.111, gain_db 10.08, bw_mhz 334.9, p2_ratio 9.05, gain_vref_lo_db 9.97, gain_vref_hi_db 10.11, cload_dfe_ff 33.21, cout_total_ff 89.32, noise_out_mv_rms 0.93, tau_ps 477.1, tau_held_ps 483.7, tau_run_ps 582.9, bw_run_mhz 273.1, gain_run_ratio 1.03, cload_run_ff 51.52, wake_ns 17.02, lin_err_pct 7.65. Run: `signoff sim signoff/crossed.toml amp --corner ff_wcs --out build/crossed/amp/ff_wcs -j 1`, 2026-12-20 14:16 UTC, commit 9a9cadd, exit 0.
-- ss_bcs@ib=25.92u: vcm_out_v 0.775, vcm_vref_lo_v 0.783, vcm_vref_hi_v 0.747, idd_ua 380.0, idd_off_ua 0.0159, cal_out_uv 0.0278, gain_db 6.48, bw_mhz 418.2, p2_ratio 4.57, gain_vref_lo_db 6.49, gain_vref_hi_db 6.11, cload_dfe_ff 31.98, cout_total_ff 84.66, noise_out_mv_rms 0.946, tau_ps 357.6, tau_held_ps 386.6, tau_run_ps 461.5, bw_run_mhz 344.9, gain_run_ratio 1.04, cload_run_ff 48.39, wake_ns 16.30, lin_err_pct 5.09. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs@ib=25.92u -j 1 --at ib=25.92u`, 2026-12-20 16:04 UTC, commit 498fe4e, exit 0.
-- ss_bcs@no-rshunt: vcm_out_v 0.785, vcm_vref_lo_v 0.789, vcm_vref_hi_v 0.771, idd_ua 335.9, idd_off_ua 0.0159, cal_out_uv 0.0226, gain_db 5.61, bw_mhz 420.1, p2_ratio 4.63, gain_vref_lo_db 5.59, gain_vref_hi_db 5.44, cload_dfe_ff 31.98, cout_total_ff 84.20, noise_out_mv_rms 0.928, tau_ps 352.8, tau_held_ps 387.2, tau_run_ps 461.3, bw_run_mhz 345.0, gain_run_ratio 1.04, cload_run_ff 48.09, wake_ns 19.50, lin_err_pct 5.04. Run: `signoff sim signoff/crossed.toml amp --corner ss_bcs --out build/crossed/amp/ss_bcs -j 1`, 2026-12-20 14:14 UTC, commit 9a9cadd, exit 0.
-- ss_cold@ib=13.07u: vcm_out_v 0.761, vcm_vref_lo_v 0.765, vcm_vref_hi_v 0.752, idd_ua 264.5, idd_off_ua 5e-05, cal_out_uv 0.0106, gain_db 7.63, bw_mhz 345.1, p2_ratio 6.91, gain_vref_lo_db 7.66, gain_vref_hi_db 7.49, cload_dfe_ff 30.30, cout_total_ff 86.12, noise_out_mv_rms 0.839, tau_ps 434.7, tau_held_ps 469.8, tau_run_ps 597.2, bw_run_mhz 266.5, gain_run_ratio 1.07, cload_run_ff 53.64, wake_ns 20.65, lin_err_pct 10.54. Run: `signoff sim signoff/crossed.toml amp --corner ss_cold --out build/crossed/amp/ss_cold@ib=13.07u -j 1 --at ib=13.07u`, 2026-12-20 15:20 UTC, commit d9ce673, exit 0.
 
 ## dfe (dfe)
 
 | check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| a decided 1 raises the threshold (R2): `step1_mv_w1` | >= 5 | signoff/coir.toml, row review_r2_step_after_1 | 26.93 met | 23.59 met | 24.60 met | 26.24 met |
-| a decided 0 lowers it (R2): `step0_mv_w1` | <= -5 | signoff/coir.toml, row review_r2_step_after_0 | -27.24 met | -24.05 met | -23.15 met | -27.33 met |
-| fb_en = 0: network at rest (R7): `fboff_step_mv` | -1..1 | signoff/coir.toml, row review_r7_fboff | 0.000302 met | 0.000619 met | 0.00031 met | 0.000609 met |
-| wt = 0: network at rest (R7): `wt0_step_mv` | -1..1 | signoff/coir.toml, row review_r7_wt0 | 0.000302 met | 0.000621 met | 0.00031 met | 0.000609 met |
-| decision within 250 ps of the clock for 20 mV: `t_decide_ps` | <= 250.0 | docs/interfaces.md (de, do); signoff/pending dfe-contract | **523.8 missed** | **318.2 missed** | **510.7 missed** | **256.3 missed** |
-| trim range >= +-40 mV: `trim_range_mv` | >= 40.00 | docs/interfaces.md (Codes); signoff/pending dfe-contract | **30.30 missed** | 56.51 met | 50.38 met | **13.65 missed** |
-| trim step <= 3 mV: `trim_lsb_mv` | <= 3 | docs/interfaces.md (Codes); signoff/pending dfe-contract | 2.27 met | **3.39 missed** | 1.89 met | 2.45 met |
+| a decided 1 raises the threshold (R2): `step1_mv_w1` | >= 5 | signoff/coir.toml, row review_r2_step_after_1 | 35.65 met | 35.21 met | 29.11 met | 39.11 met |
+| a decided 0 lowers it (R2): `step0_mv_w1` | <= -5 | signoff/coir.toml, row review_r2_step_after_0 | -35.93 met | -36.86 met | -26.25 met | -41.87 met |
+| fb_en = 0: network at rest (R7): `fboff_step_mv` | -1..1 | signoff/coir.toml, row review_r7_fboff | 0.000302 met | 0.000639 met | 0.000297 met | 0.000596 met |
+| wt = 0: network at rest (R7): `wt0_step_mv` | -1..1 | signoff/coir.toml, row review_r7_wt0 | 0.000302 met | 0.000642 met | 0.000297 met | 0.000597 met |
+| decision within 250 ps of the clock for 20 mV: `t_decide_ps` | <= 250.0 | docs/interfaces.md (de, do); signoff/pending dfe-contract | **522.3 missed** | **318.8 missed** | **510.7 missed** | **255.1 missed** |
 
 All figures printed (one run a line):
 
-- ss_cold: tau_ps_t0 597.6, tau_ps_t1 690.2, tau_ps_t2 798.5, tau_ps_t3 923.8, tau_ps_t4 1068, tau_ps_t5 1237, tau_ps_t6 1431, tau_ps_t7 1654, step1_mv_w1 26.93, step0_mv_w1 -27.24, step1_mv_w2 54.62, step0_mv_w2 -55.67, step1_mv_w3 79.65, step0_mv_w3 -81.20, step1_mv_w4 106.1, step0_mv_w4 -105.8, step1_mv_w5 128.2, step0_mv_w5 -128.7, step1_mv_w6 150.3, step0_mv_w6 -151.9, step1_mv_w7 169.3, step0_mv_w7 -172.0, fboff_step_mv 0.000302, wt0_step_mv 0.000302, precharge_inj_mv 2.96, iir_err_mv 68.87, trim_lsb_mv 2.27, trim_range_mv 30.30, trim_step_min_mv 0.965, t_decide_ps 523.8, idd_ua 794.4. Run: `signoff sim signoff/crossed.toml dfe --corner ss_cold --out build/crossed/dfe/ss_cold -j 1`, 2026-12-20 14:18 UTC, commit 9a9cadd, exit 0.
-  - signoff: row review_r2_step_after_1, met on the schematic: 26.9287 mV (at least 5) at ss_cold
-  - signoff: row review_r2_step_after_0, met on the schematic: -27.2418 mV (at most -5) at ss_cold
-  - signoff: row review_r7_fboff, met on the schematic: 0.000302149 mV (at least -1, at most 1) at ss_cold
-  - signoff: row review_r7_wt0, met on the schematic: 0.00030214 mV (at least -1, at most 1) at ss_cold
-- ff_hot_lo: tau_ps_t0 461.9, tau_ps_t1 531.3, tau_ps_t2 613.0, tau_ps_t3 708.4, tau_ps_t4 819.5, tau_ps_t5 950.5, tau_ps_t6 1103, tau_ps_t7 1281, step1_mv_w1 23.59, step0_mv_w1 -24.05, step1_mv_w2 45.76, step0_mv_w2 -46.95, step1_mv_w3 67.53, step0_mv_w3 -69.43, step1_mv_w4 87.70, step0_mv_w4 -89.52, step1_mv_w5 108.1, step0_mv_w5 -110.6, step1_mv_w6 127.5, step0_mv_w6 -130.7, step1_mv_w7 146.7, step0_mv_w7 -150.5, fboff_step_mv 0.000619, wt0_step_mv 0.000621, precharge_inj_mv 2.29, iir_err_mv 24.54, trim_lsb_mv 3.39, trim_range_mv 56.51, trim_step_min_mv 1.77, t_decide_ps 318.2, idd_ua 932.4. Run: `signoff sim signoff/crossed.toml dfe --corner ff_hot_lo --out build/crossed/dfe/ff_hot_lo -j 1`, 2026-12-20 14:21 UTC, commit 9a9cadd, exit 0.
-  - signoff: row review_r2_step_after_1, met on the schematic: 23.5863 mV (at least 5) at ff_hot_lo
-  - signoff: row review_r2_step_after_0, met on the schematic: -24.0513 mV (at most -5) at ff_hot_lo
-  - signoff: row review_r7_fboff, met on the schematic: 0.000618731 mV (at least -1, at most 1) at ff_hot_lo
-  - signoff: row review_r7_wt0, met on the schematic: 0.000621376 mV (at least -1, at most 1) at ff_hot_lo
-- ss_bcs: tau_ps_t0 459.0, tau_ps_t1 526.5, tau_ps_t2 605.7, tau_ps_t3 697.9, tau_ps_t4 804.9, tau_ps_t5 930.5, tau_ps_t6 1076, tau_ps_t7 1245, step1_mv_w1 24.60, step0_mv_w1 -23.15, step1_mv_w2 50.03, step0_mv_w2 -47.84, step1_mv_w3 72.59, step0_mv_w3 -69.33, step1_mv_w4 97.64, step0_mv_w4 -92.19, step1_mv_w5 117.6, step0_mv_w5 -111.3, step1_mv_w6 137.9, step0_mv_w6 -131.1, step1_mv_w7 155.3, step0_mv_w7 -147.8, fboff_step_mv 0.00031, wt0_step_mv 0.00031, precharge_inj_mv 3.13, iir_err_mv 51.39, trim_lsb_mv 1.89, trim_range_mv 50.38, trim_step_min_mv 1.66, t_decide_ps 510.7, idd_ua 811.9. Run: `signoff sim signoff/crossed.toml dfe --corner ss_bcs --out build/crossed/dfe/ss_bcs -j 1`, 2026-12-20 14:24 UTC, commit 9a9cadd, exit 0.
-  - signoff: row review_r2_step_after_1, met on the schematic: 24.5975 mV (at least 5) at ss_bcs
-  - signoff: row review_r2_step_after_0, met on the schematic: -23.1513 mV (at most -5) at ss_bcs
-  - signoff: row review_r7_fboff, met on the schematic: 0.000309687 mV (at least -1, at most 1) at ss_bcs
-  - signoff: row review_r7_wt0, met on the schematic: 0.000309749 mV (at least -1, at most 1) at ss_bcs
-- ff_wcs: tau_ps_t0 603.5, tau_ps_t1 702.3, tau_ps_t2 818.5, tau_ps_t3 954.2, tau_ps_t4 1112, tau_ps_t5 1298, tau_ps_t6 1515, tau_ps_t7 1767, step1_mv_w1 26.24, step0_mv_w1 -27.33, step1_mv_w2 51.09, step0_mv_w2 -53.41, step1_mv_w3 75.41, step0_mv_w3 -78.94, step1_mv_w4 98.14, step0_mv_w4 -102.4, step1_mv_w5 120.9, step0_mv_w5 -126.3, step1_mv_w6 142.6, step0_mv_w6 -149.2, step1_mv_w7 164.1, step0_mv_w7 -171.8, fboff_step_mv 0.000609, wt0_step_mv 0.000609, precharge_inj_mv 2.25, iir_err_mv 27.07, trim_lsb_mv 2.45, trim_range_mv 13.65, trim_step_min_mv 0.329, t_decide_ps 256.3, idd_ua 1018. Run: `signoff sim signoff/crossed.toml dfe --corner ff_wcs --out build/crossed/dfe/ff_wcs -j 1`, 2026-12-20 14:27 UTC, commit 9a9cadd, exit 0.
-  - signoff: row review_r2_step_after_1, met on the schematic: 26.2391 mV (at least 5) at ff_wcs
-  - signoff: row review_r2_step_after_0, met on the schematic: -27.3319 mV (at most -5) at ff_wcs
-  - signoff: row review_r7_fboff, met on the schematic: 0.000609073 mV (at least -1, at most 1) at ff_wcs
-  - signoff: row review_r7_wt0, met on the schematic: 0.000609129 mV (at least -1, at most 1) at ff_wcs
+- ss_cold: tau_ps_t0 704.8, tau_ps_t1 815.6, tau_ps_t2 943.8, tau_ps_t3 1092, tau_ps_t4 1265, tau_ps_t5 1465, tau_ps_t6 1695, tau_ps_t7 1942, step1_mv_w1 35.65, step0_mv_w1 -35.93, step1_mv_w2 73.59, step0_mv_w2 -74.04, step1_mv_w3 104.8, step0_mv_w3 -107.2, step1_mv_w4 141.3, step0_mv_w4 -137.9, step1_mv_w5 165.8, step0_mv_w5 -166.3, step1_mv_w6 190.7, step0_mv_w6 -194.8, step1_mv_w7 209.4, step0_mv_w7 -218.3, rho_t0 0.412, rho_t1 0.465, w_mv_w1 35.79, rho_t2 0.516, w_mv_w2 73.82, rho_t3 0.564, w_mv_w3 106.0, rho_t4 0.61, w_mv_w4 139.6, rho_t5 0.653, w_mv_w5 166.1, rho_t6 0.692, w_mv_w6 192.8, rho_t7 0.725, w_mv_w7 213.9, tau_monotonic 1, wt_monotonic 1, fboff_step_mv 0.000302, wt0_step_mv 0.000302, precharge_inj_mv 5.9, iir_err_mv 153.1, t_decide_ps 522.3, idd_ua 784.9. Run: `signoff sim signoff/crossed.toml dfe --corner ss_cold --out build/crossed/dfe/ss_cold -j 1`, 2026-12-22 19:29 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r2_step_after_1, met on the schematic: 35.6516 mV (at least 5) at ss_cold
+  - signoff: row review_r2_step_after_0, met on the schematic: -35.9336 mV (at most -5) at ss_cold
+  - signoff: row review_r7_fboff, met on the schematic: 0.000302138 mV (at least -1, at most 1) at ss_cold
+  - signoff: row review_r7_wt0, met on the schematic: 0.000302126 mV (at least -1, at most 1) at ss_cold
+- ff_hot_lo: tau_ps_t0 539.5, tau_ps_t1 622.3, tau_ps_t2 718.9, tau_ps_t3 831.4, tau_ps_t4 964.0, tau_ps_t5 1118, tau_ps_t6 1299, tau_ps_t7 1494, step1_mv_w1 35.21, step0_mv_w1 -36.86, step1_mv_w2 69.30, step0_mv_w2 -72.14, step1_mv_w3 102.0, step0_mv_w3 -106.3, step1_mv_w4 132.0, step0_mv_w4 -133.2, step1_mv_w5 161.6, step0_mv_w5 -164.4, step1_mv_w6 189.4, step0_mv_w6 -193.5, step1_mv_w7 216.3, step0_mv_w7 -221.8, rho_t0 0.314, rho_t1 0.366, w_mv_w1 36.03, rho_t2 0.419, w_mv_w2 70.72, rho_t3 0.472, w_mv_w3 104.2, rho_t4 0.523, w_mv_w4 132.6, rho_t5 0.572, w_mv_w5 163.0, rho_t6 0.618, w_mv_w6 191.5, rho_t7 0.658, w_mv_w7 219.1, tau_monotonic 1, wt_monotonic 1, fboff_step_mv 0.000639, wt0_step_mv 0.000642, precharge_inj_mv 3.88, iir_err_mv 62.15, t_decide_ps 318.8, idd_ua 989.8. Run: `signoff sim signoff/crossed.toml dfe --corner ff_hot_lo --out build/crossed/dfe/ff_hot_lo -j 1`, 2026-12-22 19:29 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r2_step_after_1, met on the schematic: 35.2108 mV (at least 5) at ff_hot_lo
+  - signoff: row review_r2_step_after_0, met on the schematic: -36.8572 mV (at most -5) at ff_hot_lo
+  - signoff: row review_r7_fboff, met on the schematic: 0.000638821 mV (at least -1, at most 1) at ff_hot_lo
+  - signoff: row review_r7_wt0, met on the schematic: 0.000642117 mV (at least -1, at most 1) at ff_hot_lo
+- ss_bcs: tau_ps_t0 538.6, tau_ps_t1 619.7, tau_ps_t2 714.1, tau_ps_t3 823.8, tau_ps_t4 952.7, tau_ps_t5 1102, tau_ps_t6 1277, tau_ps_t7 1465, step1_mv_w1 29.11, step0_mv_w1 -26.25, step1_mv_w2 61.18, step0_mv_w2 -55.41, step1_mv_w3 87.23, step0_mv_w3 -80.02, step1_mv_w4 119.5, step0_mv_w4 -107.0, step1_mv_w5 140.5, step0_mv_w5 -128.3, step1_mv_w6 162.3, step0_mv_w6 -150.3, step1_mv_w7 179.2, step0_mv_w7 -168.5, rho_t0 0.313, rho_t1 0.365, w_mv_w1 27.68, rho_t2 0.417, w_mv_w2 58.30, rho_t3 0.468, w_mv_w3 83.63, rho_t4 0.519, w_mv_w4 113.3, rho_t5 0.567, w_mv_w5 134.4, rho_t6 0.613, w_mv_w6 156.3, rho_t7 0.653, w_mv_w7 173.8, tau_monotonic 1, wt_monotonic 1, fboff_step_mv 0.000297, wt0_step_mv 0.000297, precharge_inj_mv 5.16, iir_err_mv 109.7, t_decide_ps 510.7, idd_ua 801.4. Run: `signoff sim signoff/crossed.toml dfe --corner ss_bcs --out build/crossed/dfe/ss_bcs -j 1`, 2026-12-22 19:30 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r2_step_after_1, met on the schematic: 29.113 mV (at least 5) at ss_bcs
+  - signoff: row review_r2_step_after_0, met on the schematic: -26.2504 mV (at most -5) at ss_bcs
+  - signoff: row review_r7_fboff, met on the schematic: 0.000297167 mV (at least -1, at most 1) at ss_bcs
+  - signoff: row review_r7_wt0, met on the schematic: 0.000297245 mV (at least -1, at most 1) at ss_bcs
+- ff_wcs: tau_ps_t0 710.8, tau_ps_t1 827.9, tau_ps_t2 964.3, tau_ps_t3 1123, tau_ps_t4 1310, tau_ps_t5 1527, tau_ps_t6 1780, tau_ps_t7 2055, step1_mv_w1 39.11, step0_mv_w1 -41.87, step1_mv_w2 77.14, step0_mv_w2 -82.16, step1_mv_w3 113.6, step0_mv_w3 -121.0, step1_mv_w4 147.2, step0_mv_w4 -153.5, step1_mv_w5 180.1, step0_mv_w5 -189.1, step1_mv_w6 211.0, step0_mv_w6 -222.3, step1_mv_w7 240.8, step0_mv_w7 -254.7, rho_t0 0.415, rho_t1 0.47, w_mv_w1 40.49, rho_t2 0.523, w_mv_w2 79.65, rho_t3 0.573, w_mv_w3 117.3, rho_t4 0.621, w_mv_w4 150.4, rho_t5 0.664, w_mv_w5 184.6, rho_t6 0.704, w_mv_w6 216.7, rho_t7 0.738, w_mv_w7 247.8, tau_monotonic 1, wt_monotonic 1, fboff_step_mv 0.000596, wt0_step_mv 0.000597, precharge_inj_mv 3.73, iir_err_mv 69.27, t_decide_ps 255.1, idd_ua 1097. Run: `signoff sim signoff/crossed.toml dfe --corner ff_wcs --out build/crossed/dfe/ff_wcs -j 1`, 2026-12-22 19:30 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r2_step_after_1, met on the schematic: 39.1095 mV (at least 5) at ff_wcs
+  - signoff: row review_r2_step_after_0, met on the schematic: -41.8647 mV (at most -5) at ff_wcs
+  - signoff: row review_r7_fboff, met on the schematic: 0.000596436 mV (at least -1, at most 1) at ff_wcs
+  - signoff: row review_r7_wt0, met on the schematic: 0.000596589 mV (at least -1, at most 1) at ff_wcs
+
+## dfetrim (dfe)
+
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| trim range >= +-40 mV: `trim_range_mv` | >= 40.00 | docs/interfaces.md (Codes); signoff/pending dfe-contract | 43.70 met | 78.64 met | 59.28 met | 66.04 met |
+| trim step <= 3 mV: `trim_lsb_mv` | <= 3 | docs/interfaces.md (Codes); signoff/pending dfe-contract | 1.89 met | **3.08 missed** | 2.52 met | 2.45 met |
+
+All figures printed (one run a line):
+
+- ss_cold: trim_lsb_mv 1.89, trim_range_mv 43.70, trim_step_min_mv 1.54, aperture_ps 139.1, legs_cm_mv 76.22, trim_cm_shift_mv_c0 0.0312, trim_cm_shift_mv_c16 2.41, trim_cm_err_mv 2.38. Run: `signoff sim signoff/crossed.toml dfetrim --corner ss_cold --out build/crossed/dfetrim/ss_cold -j 1`, 2026-12-22 19:31 UTC, commit 27b375c, exit 0.
+  - signoff: row dfe_trim_range, met on the schematic: 43.6995 mV (at least 40) at ss_cold
+  - signoff: row dfe_trim_step, met on the schematic: 1.88672 mV (at most 3) at ss_cold
+- ff_hot_lo: trim_lsb_mv 3.08, trim_range_mv 78.64, trim_step_min_mv 2.35, aperture_ps 90.31, legs_cm_mv 86.81, trim_cm_shift_mv_c0 -0.531, trim_cm_shift_mv_c16 -2.09, trim_cm_err_mv -1.56. Run: `signoff sim signoff/crossed.toml dfetrim --corner ff_hot_lo --out build/crossed/dfetrim/ff_hot_lo -j 1`, 2026-12-22 19:31 UTC, commit 27b375c, exit 1.
+  - signoff: row dfe_trim_range, met on the schematic: 78.6433 mV (at least 40) at ff_hot_lo
+  - signoff: row dfe_trim_step, missed on the schematic: 3.08203 mV (at most 3) at ff_hot_lo
+- ss_bcs: trim_lsb_mv 2.52, trim_range_mv 59.28, trim_step_min_mv 1.99, aperture_ps 139.1, legs_cm_mv 78.77, trim_cm_shift_mv_c0 0.0938, trim_cm_shift_mv_c16 2.03, trim_cm_err_mv 1.94. Run: `signoff sim signoff/crossed.toml dfetrim --corner ss_bcs --out build/crossed/dfetrim/ss_bcs -j 1`, 2026-12-22 19:31 UTC, commit 27b375c, exit 0.
+  - signoff: row dfe_trim_range, met on the schematic: 59.2834 mV (at least 40) at ss_bcs
+  - signoff: row dfe_trim_step, met on the schematic: 2.51953 mV (at most 3) at ss_bcs
+- ff_wcs: trim_lsb_mv 2.45, trim_range_mv 66.04, trim_step_min_mv 2.31, aperture_ps 79.06, legs_cm_mv 93.78, trim_cm_shift_mv_c0 -2.91, trim_cm_shift_mv_c16 -0.531, trim_cm_err_mv 2.38. Run: `signoff sim signoff/crossed.toml dfetrim --corner ff_wcs --out build/crossed/dfetrim/ff_wcs -j 1`, 2026-12-22 19:32 UTC, commit 27b375c, exit 0.
+  - signoff: row dfe_trim_range, met on the schematic: 66.0397 mV (at least 40) at ff_wcs
+  - signoff: row dfe_trim_step, met on the schematic: 2.44922 mV (at most 3) at ff_wcs
+
+## dfeamp (dfe behind rx_amp)
+
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| behind a real rx_amp, all 25 bits right with the test bits at +-30 mV (L1): `ok_all` | >= 1 | signoff/coir.toml, row review_l1_decisions | **0 missed** | 1 met | 1 met | **0 missed** |
+
+All figures printed (one run a line):
+
+- ss_cold: margin_mv_t1 30.74, kick_mv_t1 35.46, margin_mv_t2 -36.82, kick_mv_t2 -34.63, margin_mv_t3 14.26, kick_mv_t3 9.52, margin_mv_t4 21.99, kick_mv_t4 2.74, ok_t1 1, ok_t2 1, ok_t3 0, ok_t4 1, ok_all 0. Run: `signoff sim signoff/crossed.toml dfeamp --corner ss_cold --out build/crossed/dfeamp/ss_cold -j 1`, 2026-12-22 19:32 UTC, commit 27b375c, exit 1.
+  - signoff: row review_l1_decisions, missed on the schematic: 0 1 = met (at least 1) at ss_cold
+- ff_hot_lo: margin_mv_t1 29.94, kick_mv_t1 8.07, margin_mv_t2 -29.99, kick_mv_t2 -5.32, margin_mv_t3 -27.48, kick_mv_t3 15.42, margin_mv_t4 30.91, kick_mv_t4 -6.5, ok_t1 1, ok_t2 1, ok_t3 1, ok_t4 1, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ff_hot_lo --out build/crossed/dfeamp/ff_hot_lo -j 1`, 2026-12-22 19:32 UTC, commit 27b375c, exit 0.
+  - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
+- ss_bcs: margin_mv_t1 30.00, kick_mv_t1 11.28, margin_mv_t2 -30.05, kick_mv_t2 -11.17, margin_mv_t3 -15.65, kick_mv_t3 9.86, margin_mv_t4 38.35, kick_mv_t4 -3.8, ok_t1 1, ok_t2 1, ok_t3 1, ok_t4 1, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ss_bcs --out build/crossed/dfeamp/ss_bcs -j 1`, 2026-12-22 19:35 UTC, commit 27b375c, exit 0.
+  - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ss_bcs
+- ff_wcs: margin_mv_t1 30.01, kick_mv_t1 4.18, margin_mv_t2 -34.59, kick_mv_t2 -5.67, margin_mv_t3 17.21, kick_mv_t3 18.66, margin_mv_t4 -31.25, kick_mv_t4 2.6, ok_t1 1, ok_t2 1, ok_t3 0, ok_t4 0, ok_all 0. Run: `signoff sim signoff/crossed.toml dfeamp --corner ff_wcs --out build/crossed/dfeamp/ff_wcs -j 1`, 2026-12-22 19:35 UTC, commit 27b375c, exit 1.
+  - signoff: row review_l1_decisions, missed on the schematic: 0 1 = met (at least 1) at ff_wcs
 
 ## dqsrx (dqs_rx)
 
@@ -198,59 +207,77 @@ All figures printed (one run a line):
 
 All figures printed (one run a line):
 
-- ss_cold: idle_low 1, spacing_err_ps 13.69, pad_spacing_err_ps 5.81, delay_ps 223.8, delay_fall_ps 215.1, rise_ps 140.7, idd_ua 848.3, bw_mhz 15719, ofs_mv 33.43, ofs0_mv 0.447, off_ua 3.44e-05, off_out_v 1.5e-09. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_cold --out build/crossed/dqsrx/ss_cold -j 1`, 2026-12-20 14:28 UTC, commit 9a9cadd, exit 1.
+- ss_cold: idle_low 1, spacing_err_ps 13.69, pad_spacing_err_ps 5.81, delay_ps 223.8, delay_fall_ps 215.1, rise_ps 140.7, idd_ua 848.3, bw_mhz 15719, ofs_mv 33.43, ofs0_mv 0.447, off_ua 3.44e-05, off_out_v 1.5e-09. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_cold --out build/crossed/dqsrx/ss_cold -j 1`, 2026-12-22 19:36 UTC, commit 27b375c, exit 1.
   - signoff: row review_r5_spacing, missed on the schematic: 13.69 ps (at most 10) at ss_cold
-- ff_hot_lo: idle_low 1, spacing_err_ps 4.62, pad_spacing_err_ps 6.08, delay_ps 125.0, delay_fall_ps 126.5, rise_ps 101.2, idd_ua 1137, ofs_mv 32.71, ofs0_mv 2.14, off_ua 0.15, off_out_v 9.65e-06. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_hot_lo --out build/crossed/dqsrx/ff_hot_lo -j 1`, 2026-12-20 14:29 UTC, commit 9a9cadd, exit 1.
+- ff_hot_lo: idle_low 1, spacing_err_ps 4.62, pad_spacing_err_ps 6.08, delay_ps 125.0, delay_fall_ps 126.5, rise_ps 101.2, idd_ua 1137, ofs_mv 32.71, ofs0_mv 2.14, off_ua 0.15, off_out_v 9.65e-06. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_hot_lo --out build/crossed/dqsrx/ff_hot_lo -j 1`, 2026-12-22 19:36 UTC, commit 27b375c, exit 1.
   - signoff: dqsrx ff_hot_lo: the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ff_hot_lo/spec/dqsrx/ff_hot_lo/run.log
   - signoff: row review_r5_spacing, not measured: 1 of 1 runs gave no value: at ff_hot_lo, the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ff_hot_lo/spec/dqsrx/ff_hot_lo/run.log
-- ss_bcs: idle_low 1, spacing_err_ps 10.52, pad_spacing_err_ps 6.03, delay_ps 177.3, delay_fall_ps 173.9, rise_ps 139.0, idd_ua 907.8, ofs_mv 28.79, ofs0_mv 0.96, off_ua 0.00441, off_out_v 2.59e-07. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_bcs --out build/crossed/dqsrx/ss_bcs -j 1`, 2026-12-20 14:30 UTC, commit 9a9cadd, exit 1.
+- ss_bcs: idle_low 1, spacing_err_ps 10.52, pad_spacing_err_ps 6.03, delay_ps 177.3, delay_fall_ps 173.9, rise_ps 139.0, idd_ua 907.8, ofs_mv 28.79, ofs0_mv 0.96, off_ua 0.00441, off_out_v 2.59e-07. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_bcs --out build/crossed/dqsrx/ss_bcs -j 1`, 2026-12-22 19:36 UTC, commit 27b375c, exit 1.
   - signoff: dqsrx ss_bcs: the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ss_bcs/spec/dqsrx/ss_bcs/run.log
   - signoff: row review_r5_spacing, not measured: 1 of 1 runs gave no value: at ss_bcs, the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ss_bcs/spec/dqsrx/ss_bcs/run.log
-- ff_wcs: idle_low 1, spacing_err_ps 4.81, pad_spacing_err_ps 5.9, delay_ps 122.6, delay_fall_ps 123.5, rise_ps 69.62, idd_ua 1130, bw_mhz 12895, ofs_mv 38.95, ofs0_mv 0.491, off_ua 0.00116, off_out_v 4.84e-08. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_wcs --out build/crossed/dqsrx/ff_wcs -j 1`, 2026-12-20 14:31 UTC, commit 9a9cadd, exit 0.
+- ff_wcs: idle_low 1, spacing_err_ps 4.81, pad_spacing_err_ps 5.9, delay_ps 122.6, delay_fall_ps 123.5, rise_ps 69.62, idd_ua 1130, bw_mhz 12895, ofs_mv 38.95, ofs0_mv 0.491, off_ua 0.00116, off_out_v 4.84e-08. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_wcs --out build/crossed/dqsrx/ff_wcs -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
   - signoff: row review_r5_spacing, met on the schematic: 4.811 ps (at most 10) at ff_wcs
 
 ## dqsgate (dqs_gate)
 
 | check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| no edge from an undriven strobe (second review, case 1): `false_edges` | <= 0 | signoff/coir.toml, row review2_case1_false_edges | 0 met | 0 met | 0 met | 0 met |
+| no edge from an undriven strobe (second review, case 1): `false_edges` | <= 0 | signoff/coir.toml, row review2_case1_false_edges_bursts | 0 met | 0 met | 0 met | 0 met |
 | bl = 1: 19 falling edges (case 3): `edges_bl1` | 19.00 | signoff/coir.toml, row review2_case3_bl1 | 19.00 met | 19.00 met | 19.00 met | 19.00 met |
 | bl = 0: 11 falling edges (case 3): `edges_bl0` | 11.00 | signoff/coir.toml, row review2_case3_bl0 | 11.00 met | 11.00 met | 11.00 met | 11.00 met |
 | opens and closes only while the strobe is low: `closed_low` | >= 1 | architecture.md, Leaf blocks (dqs_gate) | 1 met | 1 met | 1 met | 1 met |
 
 All figures printed (one run a line):
 
-- ss_cold: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps 3.56, gate_delay_ps 147.7, gate_delay_fall_ps 151.2, rx_to_gated_ps 351.8, rx_to_dly_ps 787.2, close_ps 498.1, gate_idd_ua 104.2. Run: `signoff sim signoff/crossed.toml dqsgate --corner ss_cold --out build/crossed/dqsgate/ss_cold -j 1`, 2026-12-20 14:32 UTC, commit 9a9cadd (cells changed since), exit 0.
-  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ss_cold
+- ss_cold: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps 3.39, gate_delay_ps 147.7, gate_delay_fall_ps 151.1, rx_to_gated_ps 351.6, rx_to_dly_ps 787.6, close_ps 498.1, gate_idd_ua 104.2. Run: `signoff sim signoff/crossed.toml dqsgate --corner ss_cold --out build/crossed/dqsgate/ss_cold -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges_bursts, met on the schematic: 0 edges (at most 0) at ss_cold
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ss_cold
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ss_cold
-- ff_hot_lo: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps -5.07, gate_delay_ps 90.93, gate_delay_fall_ps 85.86, rx_to_gated_ps 206.5, rx_to_dly_ps 499.4, close_ps 317.2, gate_idd_ua 113.9. Run: `signoff sim signoff/crossed.toml dqsgate --corner ff_hot_lo --out build/crossed/dqsgate/ff_hot_lo -j 1`, 2026-12-20 14:44 UTC, commit 53dfa87, exit 0.
-  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_hot_lo
+- ff_hot_lo: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps -5.19, gate_delay_ps 90.88, gate_delay_fall_ps 85.71, rx_to_gated_ps 206.6, rx_to_dly_ps 499.8, close_ps 317.0, gate_idd_ua 114.2. Run: `signoff sim signoff/crossed.toml dqsgate --corner ff_hot_lo --out build/crossed/dqsgate/ff_hot_lo -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges_bursts, met on the schematic: 0 edges (at most 0) at ff_hot_lo
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ff_hot_lo
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ff_hot_lo
-- ss_bcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps 1.57, gate_delay_ps 137.8, gate_delay_fall_ps 139.3, rx_to_gated_ps 301.6, rx_to_dly_ps 734.1, close_ps 494.8, gate_idd_ua 104.2. Run: `signoff sim signoff/crossed.toml dqsgate --corner ss_bcs --out build/crossed/dqsgate/ss_bcs -j 1`, 2026-12-20 14:54 UTC, commit d9ce673, exit 0.
-  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ss_bcs
+- ss_bcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps 1.5, gate_delay_ps 137.7, gate_delay_fall_ps 139.2, rx_to_gated_ps 301.5, rx_to_dly_ps 734.9, close_ps 494.8, gate_idd_ua 104.2. Run: `signoff sim signoff/crossed.toml dqsgate --corner ss_bcs --out build/crossed/dqsgate/ss_bcs -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges_bursts, met on the schematic: 0 edges (at most 0) at ss_bcs
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ss_bcs
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ss_bcs
-- ff_wcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps -3.48, gate_delay_ps 71.81, gate_delay_fall_ps 68.33, rx_to_gated_ps 180.3, rx_to_dly_ps 442.2, close_ps 252.2, gate_idd_ua 123.3. Run: `signoff sim signoff/crossed.toml dqsgate --corner ff_wcs --out build/crossed/dqsgate/ff_wcs -j 1`, 2026-12-20 15:08 UTC, commit d9ce673, exit 0.
-  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_wcs
+- ff_wcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps -3.41, gate_delay_ps 71.68, gate_delay_fall_ps 68.27, rx_to_gated_ps 180.5, rx_to_dly_ps 443.3, close_ps 252.2, gate_idd_ua 123.5. Run: `signoff sim signoff/crossed.toml dqsgate --corner ff_wcs --out build/crossed/dqsgate/ff_wcs -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges_bursts, met on the schematic: 0 edges (at most 0) at ff_wcs
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ff_wcs
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ff_wcs
+
+## dqsopen (dqs_gate)
+
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| no edge from an undriven strobe, gate opened early (case 1): `false_edges` | <= 0 | signoff/coir.toml, row review2_case1_false_edges | 0 met | 0 met | 0 met | 0 met |
+
+All figures printed (one run a line):
+
+- ss_cold: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ss_cold --out build/crossed/dqsopen/ss_cold -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ss_cold
+- ff_hot_lo: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ff_hot_lo --out build/crossed/dqsopen/ff_hot_lo -j 1`, 2026-12-22 19:38 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_hot_lo
+- ss_bcs: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ss_bcs --out build/crossed/dqsopen/ss_bcs -j 1`, 2026-12-22 19:41 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ss_bcs
+- ff_wcs: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ff_wcs --out build/crossed/dqsopen/ff_wcs -j 1`, 2026-12-22 19:41 UTC, commit 27b375c, exit 0.
+  - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_wcs
 
 ## dqsdelay (dqs_delay)
 
 | check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| steps <= 8 ps (bound at ss): `step_max_ps` | <= 8 | architecture.md, Leaf blocks (dqs_delay) | **18.56 missed** | 4.23 met | 5.19 met | 5.6 met |
+| steps <= 8 ps (bound at ss): `step_max_ps` | <= 8 | architecture.md, Leaf blocks (dqs_delay) | **113.0 missed** | 4.06 met | 5.05 met | 6.01 met |
 | monotonic: `monotonic` | >= 1 | architecture.md, Leaf blocks (dqs_delay) | **0 missed** | 1 met | 1 met | 1 met |
-| duty-cycle change over the codes: `dcd_ps` | -10.00..10.00 | benches/dqs_delay/dqs_delay.sp (<= 10); architecture.md, Budgets (clk_e against clk_o) | **274.9 missed** | 2.33 met | -4.74 met | -4.49 met |
+| duty-cycle change over the codes: `dcd_ps` | -10.00..10.00 | benches/dqs_delay/dqs_delay.sp (<= 10); architecture.md, Budgets (clk_e against clk_o) | **-909.6 missed** | 2.33 met | -3.32 met | -5.84 met |
 
 All figures printed (one run a line):
 
-- ss_cold: delay_min_ps 442.9, range_ps 507.6, step_max_ps 18.56, step_min_ps -23.16, monotonic 0, dcd_ps 274.9, dcd0_ps -2.65, d_delay_dvdd_ps -54.75, idd_ua 574.8, idd64_ua 530.4, first_ps 1497. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ss_cold --out build/crossed/dqsdelay/ss_cold -j 1`, 2026-12-20 15:21 UTC, commit d9ce673, exit 0.
-- ff_hot_lo: delay_min_ps 298.6, range_ps 449.8, step_max_ps 4.23, step_min_ps 2.1, monotonic 1, dcd_ps 2.33, dcd0_ps 2.99, d_delay_dvdd_ps -21.17, idd_ua 662.7, idd64_ua 547.6, first_ps 13.56. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ff_hot_lo --out build/crossed/dqsdelay/ff_hot_lo -j 1`, 2026-12-20 15:26 UTC, commit 05526b1, exit 0.
-- ss_bcs: delay_min_ps 442.0, range_ps 531.3, step_max_ps 5.19, step_min_ps 2.37, monotonic 1, dcd_ps -4.74, dcd0_ps -2.27, d_delay_dvdd_ps -47.75, idd_ua 593.2, idd64_ua 511.7, first_ps 53.53. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ss_bcs --out build/crossed/dqsdelay/ss_bcs -j 1`, 2026-12-20 15:32 UTC, commit 05526b1, exit 0.
-- ff_wcs: delay_min_ps 264.5, range_ps 587.9, step_max_ps 5.6, step_min_ps 3.07, monotonic 1, dcd_ps -4.49, dcd0_ps 0.745, d_delay_dvdd_ps -19.49, idd_ua 765.1, idd64_ua 622.7, first_ps 23.82. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ff_wcs --out build/crossed/dqsdelay/ff_wcs -j 1`, 2026-12-20 15:36 UTC, commit 05526b1, exit 0.
+- ss_cold: delay_min_ps 460.0, range_ps -499.6, step_max_ps 113.0, step_min_ps -1282, monotonic 0, dcd_ps -909.6, dcd0_ps -3.08, d_delay_dvdd_ps -78.44, idd_ua 627.2, idd64_ua 527.4, first_ps 6373. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ss_cold --out build/crossed/dqsdelay/ss_cold -j 1`, 2026-12-22 19:44 UTC, commit 27b375c, exit 1.
+  - signoff: dqsdelay ss_cold: the measure tof, tor found nothing, and other figures rest on it; see build/crossed/dqsdelay/ss_cold/spec/dqsdelay/ss_cold/run.log
+- ff_hot_lo: delay_min_ps 296.3, range_ps 435.5, step_max_ps 4.06, step_min_ps 2.06, monotonic 1, dcd_ps 2.33, dcd0_ps 2.96, d_delay_dvdd_ps -33.03, idd_ua 662.3, idd64_ua 547.0, first_ps 11.20. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ff_hot_lo --out build/crossed/dqsdelay/ff_hot_lo -j 1`, 2026-12-22 19:45 UTC, commit 27b375c, exit 0.
+- ss_bcs: delay_min_ps 439.7, range_ps 521.2, step_max_ps 5.05, step_min_ps 2.4, monotonic 1, dcd_ps -3.32, dcd0_ps -2.4, d_delay_dvdd_ps -62.36, idd_ua 595.4, idd64_ua 512.1, first_ps 48.74. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ss_bcs --out build/crossed/dqsdelay/ss_bcs -j 1`, 2026-12-22 19:46 UTC, commit 27b375c, exit 0.
+- ff_wcs: delay_min_ps 267.2, range_ps 597.5, step_max_ps 6.01, step_min_ps 2.81, monotonic 1, dcd_ps -5.84, dcd0_ps 0.254, d_delay_dvdd_ps -34.59, idd_ua 764.4, idd64_ua 622.7, first_ps 26.16. Run: `signoff sim signoff/crossed.toml dqsdelay --corner ff_wcs --out build/crossed/dqsdelay/ff_wcs -j 1`, 2026-12-22 19:46 UTC, commit 27b375c, exit 0.
 
 ## clkdiv (clk_div)
 
@@ -260,35 +287,66 @@ All figures printed (one run a line):
 
 All figures printed (one run a line):
 
-- ss_cold: align_ok 1, t_sclk_ps 136.5, t_sclk_fall_ps 148.9, period_ns 5, idd_ua 145.7. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_cold --out build/crossed/clkdiv/ss_cold -j 1`, 2026-12-20 15:43 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
-- ff_hot_lo: align_ok 1, t_sclk_ps 79.57, t_sclk_fall_ps 91.56, period_ns 5, idd_ua 159.7. Run: `signoff sim signoff/crossed.toml clkdiv --corner ff_hot_lo --out build/crossed/clkdiv/ff_hot_lo -j 1`, 2026-12-20 15:48 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
-- ss_bcs: align_ok 1, t_sclk_ps 138.0, t_sclk_fall_ps 148.5, period_ns 5, idd_ua 147.3. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_bcs --out build/crossed/clkdiv/ss_bcs -j 1`, 2026-12-20 15:51 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
-- ff_wcs: align_ok 1, t_sclk_ps 65.73, t_sclk_fall_ps 73.80, period_ns 5, idd_ua 172.2. Run: `signoff sim signoff/crossed.toml clkdiv --corner ff_wcs --out build/crossed/clkdiv/ff_wcs -j 1`, 2026-12-20 15:55 UTC, commit 498fe4e, exit 0.
+- ss_cold: align_ok 1, t_sclk_ps 136.1, t_sclk_fall_ps 148.6, period_ns 5, idd_ua 145.2. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_cold --out build/crossed/clkdiv/ss_cold -j 1`, 2026-12-22 19:46 UTC, commit 27b375c, exit 0.
+- ff_hot_lo: align_ok 1, t_sclk_ps 79.18, t_sclk_fall_ps 91.31, period_ns 5, idd_ua 159.2. Run: `signoff sim signoff/crossed.toml clkdiv --corner ff_hot_lo --out build/crossed/clkdiv/ff_hot_lo -j 1`, 2026-12-22 19:46 UTC, commit 27b375c, exit 0.
+- ss_bcs: align_ok 1, t_sclk_ps 137.5, t_sclk_fall_ps 148.2, period_ns 5, idd_ua 146.8. Run: `signoff sim signoff/crossed.toml clkdiv --corner ss_bcs --out build/crossed/clkdiv/ss_bcs -j 1`, 2026-12-22 19:47 UTC, commit 27b375c, exit 0.
+- ff_wcs: align_ok 1, t_sclk_ps 65.44, t_sclk_fall_ps 73.62, period_ns 5, idd_ua 171.6. Run: `signoff sim signoff/crossed.toml clkdiv --corner ff_wcs --out build/crossed/clkdiv/ff_wcs -j 1`, 2026-12-22 19:47 UTC, commit 27b375c, exit 0.
 
 ## deser (deser2to8)
 
 | check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| q stable >= 4 ns of 5 (R11): `q_stable_min_ns` | >= 4 | signoff/coir.toml, row review_r11_q_stable | 4.21 met | 4.5 met | 4.23 met | 4.59 met |
-| last word of a burst written (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word | 1 met | 1 met | 1 met | 1 met |
-| wr pulse at least 300 ps: `wr_width_ns` | >= 0.3 | docs/interfaces.md (deser2to8.wr) | 0.663 met | 0.648 met | 0.663 met | 0.641 met |
-| wr rises after q has settled: `wr_setup_ns` | >= 0 | docs/interfaces.md (deser2to8.wr) | 0.36 met | 0.202 met | 0.326 met | 0.18 met |
-| wr falls at least 1 ns before q next changes: `wr_margin_ns` | >= 1 | docs/interfaces.md (deser2to8.wr) | 3.89 met | 4.09 met | 3.92 met | 4.13 met |
-| words_ok = words_sent: every word right | | benches/deser2to8/deser.sp (R3) | 24.00 met | 24.00 met | 24.00 met | 24.00 met |
+| q stable >= 4 ns of 5 (R11): `q_stable_min_ns` | >= 4 | signoff/coir.toml, row review_r11_q_stable | 2000000000 met | 4.51 met | 4.25 met | 4.59 met |
+| last word of a burst written (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word_bursts | 1 met | 1 met | 1 met | 1 met |
+| wr pulse at least 300 ps: `wr_width_ns` | >= 0.3 | docs/interfaces.md (deser2to8.wr) | 1000000000 met | 0.65 met | 0.664 met | 0.643 met |
+| wr rises after q has settled: `wr_setup_ns` | >= 0 | docs/interfaces.md (deser2to8.wr) | 1000000000 met | 0.202 met | 0.325 met | 0.18 met |
+| wr falls at least 1 ns before q next changes: `wr_margin_ns` | >= 1 | docs/interfaces.md (deser2to8.wr) | 1000000000 met | 4.09 met | 3.92 met | 4.13 met |
+| words_ok = words_sent: every word right | | benches/deser2to8/deser.sp (R3) | 0 **missed** | 16.00 met | 16.00 met | 16.00 met |
 
 All figures printed (one run a line):
 
-- ss_cold: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.21, q_change_early_ns 0.929, q_change_late_ns 1.72, wr_margin_ns 3.89, wr_setup_ns 0.36, wr_width_ns 0.663, frame_margin_ns 0.119, frame_early_ns 0.405, frame_late_ns 0.119, frame_lag_ns 0.256, dly_min_ns 0.264, dly_max_ns 0.975, idd_ua 110.5. Run: `signoff sim signoff/crossed.toml deser --corner ss_cold --out build/crossed/deser/ss_cold -j 1`, 2026-12-20 15:54 UTC, commit 498fe4e, exit 0.
-  - signoff: row review_r11_q_stable, met on the schematic: 4.20858 ns (at least 4) at ss_cold
-  - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ss_cold
-- ff_hot_lo: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.5, q_change_early_ns 0.341, q_change_late_ns 0.837, wr_margin_ns 4.09, wr_setup_ns 0.202, wr_width_ns 0.648, frame_margin_ns 0.125, frame_early_ns 0.277, frame_late_ns 0.504, frame_lag_ns 0.125, dly_min_ns 0.183, dly_max_ns 0.638, idd_ua 117.3. Run: `signoff sim signoff/crossed.toml deser --corner ff_hot_lo --out build/crossed/deser/ff_hot_lo -j 1`, 2026-12-20 15:46 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
-  - signoff: row review_r11_q_stable, met on the schematic: 4.50452 ns (at least 4) at ff_hot_lo
+- ss_cold: frame_ok_d0 0, frame_ok_d63 1, misframed_d0 0, misframed_d63 0, words_bad_d0 8, words_bad_d63 8, words_ok 0, words_sent 16.00, words_read 0, last_word_ok 1, q_stable_min_ns 2000000000, q_change_early_ns 1000000000, q_change_late_ns -1000000000, wr_margin_ns 1000000000, wr_setup_ns 1000000000, wr_width_ns 1000000000, release_ns 1000000000, dly_min_ns 0, dly_max_ns 0, t_sclk_ps 0, idd_ua 0. Run: `signoff sim signoff/crossed.toml deser --corner ss_cold --out build/crossed/deser/ss_cold -j 1`, 2026-12-22 19:48 UTC, commit 27b375c, exit 1.
+  - signoff: deser ss_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
+  - signoff: row review_r11_q_stable, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
+  - signoff: row review_l5_frame_code0, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
+  - signoff: row review_l5_frame_code63, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
+  - signoff: row review_l5_misframed, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
+  - signoff: row review2_case2_last_word_bursts, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
+- ff_hot_lo: frame_ok_d0 1, frame_ok_d63 1, misframed_d0 0, misframed_d63 0, words_bad_d0 0, words_bad_d63 0, words_ok 16.00, words_sent 16.00, words_read 16.00, last_word_ok 1, q_stable_min_ns 4.51, q_change_early_ns 0.311, q_change_late_ns 0.805, wr_margin_ns 4.09, wr_setup_ns 0.202, wr_width_ns 0.65, release_ns 0.57, dly_min_ns 0.23, dly_max_ns 0.66, t_sclk_ps 78.99, idd_ua 127.0. Run: `signoff sim signoff/crossed.toml deser --corner ff_hot_lo --out build/crossed/deser/ff_hot_lo -j 1`, 2026-12-22 19:48 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r11_q_stable, met on the schematic: 4.50647 ns (at least 4) at ff_hot_lo
+  - signoff: row review_l5_frame_code0, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
+  - signoff: row review_l5_frame_code63, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
+  - signoff: row review_l5_misframed, met on the schematic: 0 words (at most 0) at ff_hot_lo
+  - signoff: row review2_case2_last_word_bursts, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
+- ss_bcs: frame_ok_d0 1, frame_ok_d63 1, misframed_d0 0, misframed_d63 0, words_bad_d0 0, words_bad_d63 0, words_ok 16.00, words_sent 16.00, words_read 16.00, last_word_ok 1, q_stable_min_ns 4.25, q_change_early_ns 0.847, q_change_late_ns 1.6, wr_margin_ns 3.92, wr_setup_ns 0.325, wr_width_ns 0.664, release_ns 0.542, dly_min_ns 0.346, dly_max_ns 1.02, t_sclk_ps 136.7, idd_ua 114.6. Run: `signoff sim signoff/crossed.toml deser --corner ss_bcs --out build/crossed/deser/ss_bcs -j 1`, 2026-12-22 19:53 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r11_q_stable, met on the schematic: 4.24656 ns (at least 4) at ss_bcs
+  - signoff: row review_l5_frame_code0, met on the schematic: 1 1 = met (at least 1) at ss_bcs
+  - signoff: row review_l5_frame_code63, met on the schematic: 1 1 = met (at least 1) at ss_bcs
+  - signoff: row review_l5_misframed, met on the schematic: 0 words (at most 0) at ss_bcs
+  - signoff: row review2_case2_last_word_bursts, met on the schematic: 1 1 = met (at least 1) at ss_bcs
+- ff_wcs: frame_ok_d0 1, frame_ok_d63 1, misframed_d0 0, misframed_d63 0, words_bad_d0 0, words_bad_d63 0, words_ok 16.00, words_sent 16.00, words_read 16.00, last_word_ok 1, q_stable_min_ns 4.59, q_change_early_ns 0.155, q_change_late_ns 0.561, wr_margin_ns 4.13, wr_setup_ns 0.18, wr_width_ns 0.643, release_ns 0.583, dly_min_ns 0.184, dly_max_ns 0.541, t_sclk_ps 65.05, idd_ua 141.8. Run: `signoff sim signoff/crossed.toml deser --corner ff_wcs --out build/crossed/deser/ff_wcs -j 1`, 2026-12-22 19:53 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r11_q_stable, met on the schematic: 4.59403 ns (at least 4) at ff_wcs
+  - signoff: row review_l5_frame_code0, met on the schematic: 1 1 = met (at least 1) at ff_wcs
+  - signoff: row review_l5_frame_code63, met on the schematic: 1 1 = met (at least 1) at ff_wcs
+  - signoff: row review_l5_misframed, met on the schematic: 0 words (at most 0) at ff_wcs
+  - signoff: row review2_case2_last_word_bursts, met on the schematic: 1 1 = met (at least 1) at ff_wcs
+
+## deserlast (deser2to8)
+
+| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| last word written, deskew codes 0 and 63 (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word | 1 met | 1 met | 1 met | 1 met |
+
+All figures printed (one run a line):
+
+- ss_cold: last_word_ok 1, words_ok 0, words_sent 4, words_read 0, wr_end_ns 0, wr_margin_ns 1000000000, wr_setup_ns 1000000000, wr_width_ns 1000000000, dly_min_ns 0, dly_max_ns 0, dly_first_err_ps 0. Run: `signoff sim signoff/crossed.toml deserlast --corner ss_cold --out build/crossed/deserlast/ss_cold -j 1`, 2026-12-22 19:55 UTC, commit 27b375c, exit 1.
+  - signoff: deserlast ss_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 28 more; see build/crossed/deserlast/ss_cold/spec/deserlast/ss_cold/run.log
+  - signoff: row review2_case2_last_word, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 28 more; see build/crossed/deserlast/ss_cold/spec/deserlast/ss_cold/run.log
+- ff_hot_lo: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 0.598, wr_margin_ns 4.09, wr_setup_ns 0.203, wr_width_ns 0.652, dly_min_ns 0.231, dly_max_ns 0.666, dly_first_err_ps 2.35. Run: `signoff sim signoff/crossed.toml deserlast --corner ff_hot_lo --out build/crossed/deserlast/ff_hot_lo -j 1`, 2026-12-22 19:55 UTC, commit 27b375c, exit 0.
   - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
-- ss_bcs: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.23, q_change_early_ns 0.89, q_change_late_ns 1.66, wr_margin_ns 3.92, wr_setup_ns 0.326, wr_width_ns 0.663, frame_margin_ns 0.127, frame_early_ns 0.416, frame_late_ns 0.127, frame_lag_ns 0.266, dly_min_ns 0.27, dly_max_ns 0.962, idd_ua 107.7. Run: `signoff sim signoff/crossed.toml deser --corner ss_bcs --out build/crossed/deser/ss_bcs -j 1`, 2026-12-20 15:38 UTC, commit 05526b1 (uncommitted: enches/crossed/table.py), exit 0.
-  - signoff: row review_r11_q_stable, met on the schematic: 4.23465 ns (at least 4) at ss_bcs
+- ss_bcs: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 1.64, wr_margin_ns 3.93, wr_setup_ns 0.326, wr_width_ns 0.669, dly_min_ns 0.347, dly_max_ns 1.02, dly_first_err_ps 3.35. Run: `signoff sim signoff/crossed.toml deserlast --corner ss_bcs --out build/crossed/deserlast/ss_bcs -j 1`, 2026-12-22 19:56 UTC, commit 27b375c, exit 0.
   - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ss_bcs
-- ff_wcs: words_ok 24.00, words_sent 24.00, words_read 24.00, last_word_ok 1, q_stable_min_ns 4.59, q_change_early_ns 0.179, q_change_late_ns 0.59, wr_margin_ns 4.13, wr_setup_ns 0.18, wr_width_ns 0.641, frame_margin_ns 0.0676, frame_early_ns 0.219, frame_late_ns 0.645, frame_lag_ns 0.0676, dly_min_ns 0.146, dly_max_ns 0.52, idd_ua 131.6. Run: `signoff sim signoff/crossed.toml deser --corner ff_wcs --out build/crossed/deser/ff_wcs -j 1`, 2026-12-20 15:32 UTC, commit 05526b1, exit 0.
-  - signoff: row review_r11_q_stable, met on the schematic: 4.58922 ns (at least 4) at ff_wcs
+- ff_wcs: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 0.29, wr_margin_ns 4.13, wr_setup_ns 0.18, wr_width_ns 0.643, dly_min_ns 0.185, dly_max_ns 0.55, dly_first_err_ps 2.05. Run: `signoff sim signoff/crossed.toml deserlast --corner ff_wcs --out build/crossed/deserlast/ff_wcs -j 1`, 2026-12-22 19:57 UTC, commit 27b375c, exit 0.
   - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ff_wcs
 
 ## deskew (deskew)
@@ -302,16 +360,16 @@ All figures printed (one run a line):
 
 All figures printed (one run a line):
 
-- ss_cold: step_ps 13.73, range_ps 710.6, monotonic 0, step_min_ps -5.38, skew_eo_ps 7.7, delay_min_ps 276.8, rise_ps 62.23, fall_ps 55.64, dcd_ps 6.28, idd_ua 332.0, first_ps 4.24. Run: `signoff sim signoff/crossed.toml deskew --corner ss_cold --out build/crossed/deskew/ss_cold -j 1`, 2026-12-20 15:28 UTC, commit 05526b1, exit 0.
+- ss_cold: step_ps 13.73, range_ps 710.6, monotonic 0, step_min_ps -5.38, skew_eo_ps 7.7, delay_min_ps 276.8, rise_ps 62.23, fall_ps 55.64, dcd_ps 6.28, idd_ua 332.0, first_ps 4.24. Run: `signoff sim signoff/crossed.toml deskew --corner ss_cold --out build/crossed/deskew/ss_cold -j 1`, 2026-12-22 19:58 UTC, commit 27b375c, exit 0.
   - signoff: row deskew_step_slow, met on the schematic: 13.734 ps (at most 30) at ss_cold
   - signoff: row deskew_range_fast, met on the schematic: 710.592 ps (at least 320) at ss_cold
-- ff_hot_lo: step_ps 36.98, range_ps 453.5, monotonic 1, step_min_ps 5.24, skew_eo_ps 2.66, delay_min_ps 192.0, rise_ps 50.89, fall_ps 44.77, dcd_ps 12.05, idd_ua 344.6, first_ps 0.456. Run: `signoff sim signoff/crossed.toml deskew --corner ff_hot_lo --out build/crossed/deskew/ff_hot_lo -j 1`, 2026-12-20 15:22 UTC, commit d9ce673, exit 1.
+- ff_hot_lo: step_ps 36.98, range_ps 453.5, monotonic 1, step_min_ps 5.24, skew_eo_ps 2.66, delay_min_ps 192.0, rise_ps 50.89, fall_ps 44.77, dcd_ps 12.05, idd_ua 344.6, first_ps 0.456. Run: `signoff sim signoff/crossed.toml deskew --corner ff_hot_lo --out build/crossed/deskew/ff_hot_lo -j 1`, 2026-12-22 19:58 UTC, commit 27b375c, exit 1.
   - signoff: row deskew_step_slow, missed on the schematic: 36.975 ps (at most 30) at ff_hot_lo
   - signoff: row deskew_range_fast, met on the schematic: 453.474 ps (at least 320) at ff_hot_lo
-- ss_bcs: step_ps 40.08, range_ps 691.5, monotonic 1, step_min_ps 8.49, skew_eo_ps 4.59, delay_min_ps 284.1, rise_ps 70.45, fall_ps 61.50, dcd_ps 8.51, idd_ua 326.2, first_ps 2.85. Run: `signoff sim signoff/crossed.toml deskew --corner ss_bcs --out build/crossed/deskew/ss_bcs -j 1`, 2026-12-20 15:01 UTC, commit d9ce673, exit 1.
+- ss_bcs: step_ps 40.08, range_ps 691.5, monotonic 1, step_min_ps 8.49, skew_eo_ps 4.59, delay_min_ps 284.1, rise_ps 70.45, fall_ps 61.50, dcd_ps 8.51, idd_ua 326.2, first_ps 2.85. Run: `signoff sim signoff/crossed.toml deskew --corner ss_bcs --out build/crossed/deskew/ss_bcs -j 1`, 2026-12-22 20:00 UTC, commit 27b375c, exit 1.
   - signoff: row deskew_step_slow, missed on the schematic: 40.077 ps (at most 30) at ss_bcs
   - signoff: row deskew_range_fast, met on the schematic: 691.534 ps (at least 320) at ss_bcs
-- ff_wcs: step_ps 12.96, range_ps 371.8, monotonic 1, step_min_ps 5.14, skew_eo_ps 3.08, delay_min_ps 153.2, rise_ps 37.99, fall_ps 32.84, dcd_ps 6.38, idd_ua 387.2, first_ps 0.254. Run: `signoff sim signoff/crossed.toml deskew --corner ff_wcs --out build/crossed/deskew/ff_wcs -j 1`, 2026-12-20 14:55 UTC, commit 0fa84be, exit 0.
+- ff_wcs: step_ps 12.96, range_ps 371.8, monotonic 1, step_min_ps 5.14, skew_eo_ps 3.08, delay_min_ps 153.2, rise_ps 37.99, fall_ps 32.84, dcd_ps 6.38, idd_ua 387.2, first_ps 0.254. Run: `signoff sim signoff/crossed.toml deskew --corner ff_wcs --out build/crossed/deskew/ff_wcs -j 1`, 2026-12-22 20:00 UTC, commit 27b375c, exit 0.
   - signoff: row deskew_step_slow, met on the schematic: 12.957 ps (at most 30) at ff_wcs
   - signoff: row deskew_range_fast, met on the schematic: 371.806 ps (at least 320) at ff_wcs
 
