@@ -132,9 +132,9 @@ XMh h3 hg vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
 XRs3a vcm3 a3p vss rppd w=0.5u l=38u b=0
 XRs3b vcm3 a3n vss rppd w=0.5u l=38u b=0
 * replica of the output inverter, diode-connected, switched by en (switches 4 and 8 um, a few mV);
-* 1.5/3 um: this size puts the dc threshold within 1 mV of zero at all three corners
+* half the output inverter (1.5/3.5 um, the same P/N ratio), so the dc threshold tracks it at every corner
 XMvn vm vm vmf vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMvp vm vm vmh vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMvp vm vm vmh vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
 XMvf vmf en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMvh vmh enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 * OTA: 5T, 4/1 um devices, 20 uA tail (with 2/0.5 um devices this loop and the output inverters alone
@@ -155,11 +155,16 @@ XCc hg zc cap_cmim w=6u l=6u
 XRz zc h3 vss rppd w=0.5u l=8u b=0
 *
 * ---- output ------------------------------------------------------------------------------------------
-* 3/6 um into the 10 fF of dqs_gate and wire; its edge (86 ps 20-80 % at tt) is set by a3's slope, not by
-* its size: a 2/4 um inverter loads a3 less but was 6 ps slower
+* 3/7 um into the 10 fF of dqs_gate and wire; its edge (86 ps 20-80 % at tt) is set by a3's slope, not by
+* its size: a 2/4 um inverter loads a3 less but was 6 ps slower. P/N 7/3, not 2: on a3's slow ramp
+* (1.5..2.5 mV/ps) the inverter's output rise lags its fall even with its input centred on its own dc
+* threshold (with 3/6 um out's high time came 3..7 ps short of a3n's, more in the first cycles), and at
+* ss_cold the stage-3 common mode at the crossings no longer covered it (13.7 ps spacing error); 3/7 um
+* leaves the receiver's own share of the high-time error at -1..+5 ps over the seven corners (9u: +11 ps
+* at ss_cold; the inverter alone: 9u +11 ps, 4.5u -19 ps at ss_cold)
 XLn out a3n vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XLp out a3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XLp out a3n vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
 * the same inverter on a3p, so that a3p and a3n see the same load
 XLdn outd a3p vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XLdp outd a3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XLdp outd a3p vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
 .ends dqs_rx

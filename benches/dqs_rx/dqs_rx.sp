@@ -1,6 +1,6 @@
 * dqs_rx bench: the channel's strobe through the receiver with the gate open (R5)
-* Prints spacing_err_ps, pad_spacing_err_ps, delay_ps, delay_fall_ps, rise_ps, idle_low, idd_ua, bw_mhz,
-* ofs_mv, ofs0_mv, off_ua, off_out_v.
+* Prints idle_low, spacing_err_ps, pad_spacing_err_ps, delay_ps, delay_fall_ps, rise_ps, idd_ua, ofs_mv,
+* ofs0_mv, off_ua, off_out_v, and last the ac figures bw_mhz and gdrop_2g_db (see Measures).
 * Run: cd ../.. && signoff sim signoff/coir.toml dqsrx --corner tt   (or make CORNER=ss here)
 
 *---- Include ----------------------------------------------------------------------------------
@@ -124,16 +124,6 @@ echo "delay_ps = $&delay_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "rise_ps = $&rise_ps"
 echo "idd_ua = $&idd_ua"
-* small-signal bandwidth of the first stage (a1p - a1n, the common-gate stage) of the copy, at the
-* strobe's common mode with the gate open: where its gain falls 3 dB under its 10 MHz gain (the
-* equaliser lifts it between)
-ac dec 40 10meg 50g
-let g = vdb(x2.a1p, x2.a1n)
-meas ac g0 find g at=10meg > /dev/null
-let g3 = g0 - 3
-meas ac f3 when g=$&g3 fall=1 > /dev/null
-let bw_mhz = f3 / 1e6
-echo "bw_mhz = $&bw_mhz"
 * offset toward low with ofs_en = 1 (R5): the copy's input difference at which out rises, with both legs
 * at the undriven common mode (0 V); it must lie in 20..40 mV
 alter vz dc = $&vdd_c
@@ -157,5 +147,32 @@ let off_ua = -i(vdd3)*1e6
 let off_out_v = v(out3)
 echo "off_ua = $&off_ua"
 echo "off_out_v = $&off_out_v"
+* small-signal bandwidth of the first stage (a1p - a1n, the common-gate stage) of the copy, at the
+* strobe's common mode with the gate open: where its gain first falls 3 dB under its 10 MHz gain (the
+* equaliser lifts it in between). Last in the deck, so that no other figure follows or rests on it.
+* The -3 dB point can be missing: above about 50 GHz the stage's gain settles on a floor (4.5..5.4 dB
+* from 50 GHz to 2 THz in scratch ac runs, the devices' and the cmims' capacitive paths), so where the
+* 10 MHz gain is under about 8 dB (bcs rppd loads: 6.8 dB at ss_bcs, 7.4 dB at ff_hot_lo) the gain
+* never falls 3 dB under it and no sweep, however far, finds a crossing. The measure is therefore run
+* only when the sweep holds a point 3 dB under the 10 MHz gain (then the same measure and value as
+* before at tt, ss, ff); without one, bw_mhz is printed as 0, a value that fails any bandwidth bar
+* plainly, and the echo below says why. gdrop_2g_db, the gain at 2 GHz less the 10 MHz gain, is found
+* at every corner: the cell header's ">= 2 GHz" is gdrop_2g_db > -3.
+ac dec 40 10meg 50g
+let g = vdb(x2.a1p, x2.a1n)
+meas ac g0 find g at=10meg > /dev/null
+meas ac g2g find g at=2g > /dev/null
+let gdrop_2g_db = g2g - g0
+let g3 = g0 - 3
+let gmin = vecmin(g)
+if gmin < g3
+  meas ac f3 when g=$&g3 fall=1 > /dev/null
+  let bw_mhz = f3 / 1e6
+else
+  let bw_mhz = 0
+  echo "bandwidth: the gain stays within 3 dB of its 10 MHz gain up to 50 GHz: no -3 dB point, bw_mhz printed as 0"
+end
+echo "bw_mhz = $&bw_mhz"
+echo "gdrop_2g_db = $&gdrop_2g_db"
 .endc
 .end
