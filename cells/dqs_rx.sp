@@ -32,18 +32,30 @@
 * budget), as short as possible at ss; spacing (duty-cycle) error <= 10 ps at every corner with the
 * channel's strobe; offset 20..40 mV toward low with ofs_en = 1 and none with ofs_en = 0 (R5); bandwidth
 * of the first stage >= 2 GHz; <= 1.5 mW at tt.
-* Bench: benches/dqs_rx/dqs_rx.sp (`signoff sim signoff/coir.toml dqsrx`), schematic, one run a corner:
-*   corner  delay rise/fall  spacing_err  pad_spacing_err  rise_ps  idd_ua  bw_mhz  ofs_mv  ofs0_mv  off_ua
-*   tt      136 / 135 ps     6.7 ps       6.0 ps           86       1014    16565   33.5    0.75     0.001
-*   ss      171 / 170 ps     8.2 ps       5.6 ps           109      879     35174   34.0    0.48     0.004
-*   ff      117 / 119 ps     4.1 ps       6.3 ps           80       1176    14574   32.6    0.81     0.001
-* (first cut: 316 / 389 / 268 ps). 1.22 mW at tt. spacing_err includes the channel's own high-time error
-* (pad_spacing_err); the receiver adds -2..+4 ps. bw_mhz is the first stage's -3 dB point under its
-* 10 MHz gain (the equaliser lifts it in between, hence 35 GHz at ss). out is low (off_out_v ~ 0) with
-* en = 0. Not in the corner bench, from scratch runs (tt, mismatch models, 20 and 30 seeds): random
-* duty error of the receiver 8.3 ps rms (first cut 10.8 ps with the same deck), dc offset 5.2 mV rms
-* (first cut 6.0 mV). The price of the speed is the output edge: 86 ps 20-80 % at tt (first cut 20 ps),
-* because one inverter follows an rppd-loaded stage whose outputs move at 2.5 mV/ps; two more
+* Bench: benches/dqs_rx/dqs_rx.sp (`signoff sim signoff/coir.toml dqsrx`), schematic, one run a corner;
+* tt, ss, ff and the crossed corners of signoff/crossed.toml (`signoff sim signoff/crossed.toml dqsrx
+* --corner C`, commit bf9642d, 2026-12-22 21:02..21:07 UTC):
+*   corner     delay rise/fall  spacing_err  pad_spacing_err  rise_ps  idd_ua  bw_mhz  gdrop_2g_db  ofs_mv  ofs0_mv  off_ua
+*   tt         136 / 137 ps     3.7 ps       6.0 ps           85       1021    16552   1.9          33.1    0.32     0.001
+*   ss         170 / 172 ps     4.3 ps       5.6 ps           106      884     35337   2.3          33.5    0.00     0.005
+*   ff         118 / 122 ps     3.5 ps       6.3 ps           79       1189    14556   1.5          32.2    0.34     0.001
+*   ss_cold    221 / 219 ps     6.7 ps       5.8 ps           136      850     15714   2.0          33.1    0.28     0.000
+*   ff_hot_lo  125 / 129 ps     4.0 ps       6.1 ps           100      1152    (0)     1.8          31.7    1.04     0.161
+*   ss_bcs     175 / 176 ps     6.0 ps       6.0 ps           135      913     (0)     2.0          28.1    0.24     0.005
+*   ff_wcs     123 / 126 ps     3.2 ps       5.9 ps           70       1141    12880   1.5          38.5    0.18     0.001
+* (0): no -3 dB point: with bcs rppd loads the stage's 10 MHz gain (6.8, 7.4 dB) is less than 3 dB over
+* its high-frequency floor, so the gain never falls 3 dB under it (the bench prints 0 then; gdrop_2g_db,
+* the gain at 2 GHz less that at 10 MHz, holds the 2 GHz need at every corner). With the 3/6 um output
+* inverter of the second pass: tt 136/135 ps, 6.7 ps, 86 ps, 1014 uA; ss 171/170 ps, 8.2 ps; ff 117/119 ps,
+* 4.1 ps; ss_cold 224/215 ps, 13.7 ps (docs/design-notes.md, issue 5, second crossed run). First cut:
+* 316 / 389 / 268 ps at tt / ss / ff. 1.22 mW at tt. spacing_err includes the channel's own high-time
+* error (pad_spacing_err, -6 ps in the first data cycles, 0 later); the receiver adds -1..+5 ps over the
+* seven corners. bw_mhz is the first stage's -3 dB point under its 10 MHz gain (the equaliser lifts it in
+* between, hence 35 GHz at ss). out is low (off_out_v ~ 0) with en = 0. Not in the corner bench, from
+* scratch runs with the 3/6 um output inverter, not rerun with 3/7 um (tt, mismatch models, 20 and 30
+* seeds): random duty error of the receiver 8.3 ps rms (first cut 10.8 ps with the same deck), dc offset
+* 5.2 mV rms (first cut 6.0 mV). The price of the speed is the output edge: 85 ps 20-80 % at tt (first
+* cut 20 ps), because one inverter follows an rppd-loaded stage whose outputs move at 2.5 mV/ps; two more
 * inverters to sharpen it cost 95 ps. dqs_gate passes this edge on to dqs_delay. Crossings after the
 * pads' at tt (scratch): stage 1 22 ps, stage 2 30 ps, stage 3 60 ps, out 135 ps: the last inverter takes
 * half the delay; a faster last step (more stage-3 current, or a regenerative stage) is the next gain.

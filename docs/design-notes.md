@@ -1840,3 +1840,57 @@ it first, then the training was mended. The notes below go in that order.
   stimulus as B sources. Only a 100 ps cap kept the words and the eye within 1 mV of the reference (1.13x
   in iterations, saved in the gaps only); settings of 1.65x and more moved the eye by over 1 mV. Not taken:
   the gain is small and it would change every corner's figures.
+
+## issue 5, second crossed run: dqs_rx's spacing error at ss_cold and its bench's bandwidth measure
+- Symptom (lead's crossed run of 27b375c, 2026-12-22 19:36 UTC, build/crossed/dqsrx): at ss_cold
+  spacing_err_ps 13.69 against review_r5_spacing (<= 10 ps), pad_spacing_err 5.8 ps, delay 224 ps; at
+  ff_hot_lo and ss_bcs the measure f3 found nothing, and signoff voided every figure of those runs.
+- Cause, bench: the first stage's gain does not roll off for good: above about 50 GHz it settles on a floor
+  of 4.5..5.4 dB (scratch ac runs to 2 THz at tt, ss, ss_bcs, ff_hot_lo, 2026-12-22 ~20:50 UTC). Where
+  the 10 MHz gain is under about 8 dB (bcs rppd loads: 6.8 dB at ss_bcs, 7.4 dB at ff_hot_lo) it never
+  falls 3 dB under it, so a longer sweep would not have helped. The failed measure then made
+  `let bw_mhz = f3/1e6` an ngspice error, which voids the run, though no other figure used f3.
+- Fix, bench (benches/dqs_rx/dqs_rx.sp): the ac section is last in the deck; the -3 dB measure (same
+  sweep, 10 MHz..50 GHz, 40 points a decade, same definition) runs only when the sweep holds a point 3 dB
+  under the 10 MHz gain, so tt, ss and ff print the same bw_mhz as before (16552 / 35337 / 14556 against
+  16565 / 35174 / 14574 with the old inverter); without one it prints bw_mhz = 0, which fails any
+  bandwidth bar plainly, with an echo saying why. New figure gdrop_2g_db (gain at 2 GHz less gain at 10
+  MHz, found at every corner; the cell's ">= 2 GHz" is gdrop_2g_db > -3): +1.5..+2.3 dB at all seven.
+- Cause, cell (scratch decks of bench dqsrx with the crossings of x1's stages measured each cycle,
+  /work/scratch/dqsrx, 2026-12-22 20:20..20:50 UTC): at ss_cold, in the 4th data cycle (the worst),
+  the pads' high time was 4.45 ps short, stage 1..3's differential crossings 5.06 ps (equaliser and
+  stages 1..3 add 0.6 ps; the same at every corner, so neither the equaliser nor rppd against MOS),
+  a3n's crossing of the replica's vm 5.59 ps, out 13.69 ps. Two steps at the single-ended end:
+  (1) the output inverter: on a3's slow ramp its output rise lags its fall with its input centred on its
+  own dc threshold; with 3/6 um out's high time came 3.3..7.4 ps short of a3n's at the seven corners
+  (steady cycles), more in the first cycles; (2) the stage-3 common mode at the crossing instants: the
+  loop holds its average 2..5 mV under vm, which at tt, ss, ff and the other crossings put the crossings
+  4..9 mV under vm and made up +3..+7 ps of (1); at ss_cold the tail node t3 jumps some 50 mV at each
+  crossing (the pair's Vgs at half current against the stage-2 swing), the tail current charging it
+  lifts the common mode, and the crossings sat 0.4..2.4 mV above vm (-1.2 ps instead of +3..+7).
+  ss_bcs had the same lack (10.5 ps in the first cycles, hidden by the voided run).
+- Fix, cell (cells/dqs_rx.sp): output inverter and its dummy 3/6 -> 3/7 um, the replica 1.5/3 ->
+  1.5/3.5 um (same P/N ratio, so the dc threshold still tracks). Tried in scratch: PMOS 9 um (inverter's
+  own share +11 ps at ss_cold, too far), 4.5 um (-19 ps), stage-3 pair 6/0.13 um (ss_cold 8.3 ps but ss
+  +4 ps of delay), cross-coupled inverters between out and outd (1.5/3, 0.5/1, 0.3/0.6 um: a latch at the
+  larger size, ss delay 190..205 ps at the smaller). The receiver's own share of the high-time error is
+  now -1..+5 ps at the seven corners, against the channel's -6..0 ps.
+- Runs (`nice -n 5 signoff sim signoff/crossed.toml dqsrx --corner C --out build/h/dqsrx/C -j 1`, commit
+  bf9642d, 2026-12-22 21:02..21:07 UTC, review_r5_spacing met at every one):
+
+  | corner | spacing_err_ps | pad_spacing_err_ps | delay rise / fall ps | rise_ps | idd_ua | bw_mhz | gdrop_2g_db | ofs_mv | ofs0_mv |
+  | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+  | tt | 3.71 | 6.00 | 135.7 / 137.4 | 85.0 | 1020.6 | 16552 | 1.92 | 33.08 | 0.32 |
+  | ss | 4.28 | 5.61 | 169.7 / 172.4 | 105.8 | 884.1 | 35337 | 2.26 | 33.51 | 0.00 |
+  | ff | 3.54 | 6.32 | 117.7 / 121.7 | 79.4 | 1189.2 | 14556 | 1.50 | 32.16 | 0.34 |
+  | ss_cold | 6.72 | 5.81 | 220.8 / 219.2 | 136.3 | 850.3 | 15714 | 1.96 | 33.09 | 0.28 |
+  | ff_hot_lo | 3.96 | 6.08 | 125.0 / 129.4 | 99.9 | 1151.7 | 0 (none) | 1.85 | 31.69 | 1.04 |
+  | ss_bcs | 6.05 | 6.03 | 175.3 / 176.3 | 135.2 | 913.2 | 0 (none) | 2.01 | 28.11 | 0.24 |
+  | ff_wcs | 3.16 | 5.90 | 123.3 / 126.5 | 69.5 | 1141.2 | 12880 | 1.75 | 38.50 | 0.18 |
+
+  Against the 3/6 um inverter: rising delay tt 136.1 -> 135.7, ss 171.0 -> 169.7, ff 117.4 -> 117.7 ps;
+  falling delay 2.4..2.7 ps longer (tt 134.7 -> 137.4, ss 170 -> 172.4, ff 119 -> 121.7 ps); idd at tt
+  1013.5 -> 1020.6 uA (+0.7 %); ofs_mv within 0.5 mV, ofs0_mv 0.0..0.34 mV (was 0.48..0.81).
+- Not run: the mismatch runs (random duty error, dc offset) with the 3/7 um inverter; the cell header
+  still quotes those of the 3/6 um cut. docs/crossed-corners.md (the first crossed run) and the project's
+  pending row crossed-dqs_rx are left as they were.
