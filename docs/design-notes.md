@@ -1859,13 +1859,14 @@ it first, then the training was mended. The notes below go in that order.
 - Cause, cell (scratch decks of bench dqsrx with the crossings of x1's stages measured each cycle,
   /work/scratch/dqsrx, 2026-12-22 20:20..20:50 UTC): at ss_cold, in the 4th data cycle (the worst),
   the pads' high time was 4.45 ps short, stage 1..3's differential crossings 5.06 ps (equaliser and
-  stages 1..3 add 0.6 ps; the same at every corner, so neither the equaliser nor rppd against MOS),
+  stages 1..3 add 0.6 ps there, -0.6..+0.9 ps at the seven corners: neither the equaliser nor rppd
+  against MOS),
   a3n's crossing of the replica's vm 5.59 ps, out 13.69 ps. Two steps at the single-ended end:
   (1) the output inverter: on a3's slow ramp its output rise lags its fall with its input centred on its
   own dc threshold; with 3/6 um out's high time came 3.3..7.4 ps short of a3n's at the seven corners
   (steady cycles), more in the first cycles; (2) the stage-3 common mode at the crossing instants: the
-  loop holds its average 2..5 mV under vm, which at tt, ss, ff and the other crossings put the crossings
-  4..9 mV under vm and made up +3..+7 ps of (1); at ss_cold the tail node t3 jumps some 50 mV at each
+  loop holds its average 2..5 mV under vm, which put the crossings 4..9 mV under vm at ss and made up
+  +3..+7 ps of (1) at tt, ss, ff and the other crossings; at ss_cold the tail node t3 jumps some 50 mV at each
   crossing (the pair's Vgs at half current against the stage-2 swing), the tail current charging it
   lifts the common mode, and the crossings sat 0.4..2.4 mV above vm (-1.2 ps instead of +3..+7).
   ss_bcs had the same lack (10.5 ps in the first cycles, hidden by the voided run).
