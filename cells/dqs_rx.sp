@@ -32,18 +32,30 @@
 * budget), as short as possible at ss; spacing (duty-cycle) error <= 10 ps at every corner with the
 * channel's strobe; offset 20..40 mV toward low with ofs_en = 1 and none with ofs_en = 0 (R5); bandwidth
 * of the first stage >= 2 GHz; <= 1.5 mW at tt.
-* Bench: benches/dqs_rx/dqs_rx.sp (`signoff sim signoff/coir.toml dqsrx`), schematic, one run a corner:
-*   corner  delay rise/fall  spacing_err  pad_spacing_err  rise_ps  idd_ua  bw_mhz  ofs_mv  ofs0_mv  off_ua
-*   tt      136 / 135 ps     6.7 ps       6.0 ps           86       1014    16565   33.5    0.75     0.001
-*   ss      171 / 170 ps     8.2 ps       5.6 ps           109      879     35174   34.0    0.48     0.004
-*   ff      117 / 119 ps     4.1 ps       6.3 ps           80       1176    14574   32.6    0.81     0.001
-* (first cut: 316 / 389 / 268 ps). 1.22 mW at tt. spacing_err includes the channel's own high-time error
-* (pad_spacing_err); the receiver adds -2..+4 ps. bw_mhz is the first stage's -3 dB point under its
-* 10 MHz gain (the equaliser lifts it in between, hence 35 GHz at ss). out is low (off_out_v ~ 0) with
-* en = 0. Not in the corner bench, from scratch runs (tt, mismatch models, 20 and 30 seeds): random
-* duty error of the receiver 8.3 ps rms (first cut 10.8 ps with the same deck), dc offset 5.2 mV rms
-* (first cut 6.0 mV). The price of the speed is the output edge: 86 ps 20-80 % at tt (first cut 20 ps),
-* because one inverter follows an rppd-loaded stage whose outputs move at 2.5 mV/ps; two more
+* Bench: benches/dqs_rx/dqs_rx.sp (`signoff sim signoff/coir.toml dqsrx`), schematic, one run a corner;
+* tt, ss, ff and the crossed corners of signoff/crossed.toml (`signoff sim signoff/crossed.toml dqsrx
+* --corner C`, commit bf9642d, 2026-12-22 21:02..21:07 UTC):
+*   corner     delay rise/fall  spacing_err  pad_spacing_err  rise_ps  idd_ua  bw_mhz  gdrop_2g_db  ofs_mv  ofs0_mv  off_ua
+*   tt         136 / 137 ps     3.7 ps       6.0 ps           85       1021    16552   1.9          33.1    0.32     0.001
+*   ss         170 / 172 ps     4.3 ps       5.6 ps           106      884     35337   2.3          33.5    0.00     0.005
+*   ff         118 / 122 ps     3.5 ps       6.3 ps           79       1189    14556   1.5          32.2    0.34     0.001
+*   ss_cold    221 / 219 ps     6.7 ps       5.8 ps           136      850     15714   2.0          33.1    0.28     0.000
+*   ff_hot_lo  125 / 129 ps     4.0 ps       6.1 ps           100      1152    (0)     1.8          31.7    1.04     0.161
+*   ss_bcs     175 / 176 ps     6.0 ps       6.0 ps           135      913     (0)     2.0          28.1    0.24     0.005
+*   ff_wcs     123 / 126 ps     3.2 ps       5.9 ps           70       1141    12880   1.5          38.5    0.18     0.001
+* (0): no -3 dB point: with bcs rppd loads the stage's 10 MHz gain (6.8, 7.4 dB) is less than 3 dB over
+* its high-frequency floor, so the gain never falls 3 dB under it (the bench prints 0 then; gdrop_2g_db,
+* the gain at 2 GHz less that at 10 MHz, holds the 2 GHz need at every corner). With the 3/6 um output
+* inverter of the second pass: tt 136/135 ps, 6.7 ps, 86 ps, 1014 uA; ss 171/170 ps, 8.2 ps; ff 117/119 ps,
+* 4.1 ps; ss_cold 224/215 ps, 13.7 ps (docs/design-notes.md, issue 5, second crossed run). First cut:
+* 316 / 389 / 268 ps at tt / ss / ff. 1.22 mW at tt. spacing_err includes the channel's own high-time
+* error (pad_spacing_err, -6 ps in the first data cycles, 0 later); the receiver adds -1..+5 ps over the
+* seven corners. bw_mhz is the first stage's -3 dB point under its 10 MHz gain (the equaliser lifts it in
+* between, hence 35 GHz at ss). out is low (off_out_v ~ 0) with en = 0. Not in the corner bench, from
+* scratch runs with the 3/6 um output inverter, not rerun with 3/7 um (tt, mismatch models, 20 and 30
+* seeds): random duty error of the receiver 8.3 ps rms (first cut 10.8 ps with the same deck), dc offset
+* 5.2 mV rms (first cut 6.0 mV). The price of the speed is the output edge: 85 ps 20-80 % at tt (first
+* cut 20 ps), because one inverter follows an rppd-loaded stage whose outputs move at 2.5 mV/ps; two more
 * inverters to sharpen it cost 95 ps. dqs_gate passes this edge on to dqs_delay. Crossings after the
 * pads' at tt (scratch): stage 1 22 ps, stage 2 30 ps, stage 3 60 ps, out 135 ps: the last inverter takes
 * half the delay; a faster last step (more stage-3 current, or a regenerative stage) is the next gain.
@@ -132,9 +144,9 @@ XMh h3 hg vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
 XRs3a vcm3 a3p vss rppd w=0.5u l=38u b=0
 XRs3b vcm3 a3n vss rppd w=0.5u l=38u b=0
 * replica of the output inverter, diode-connected, switched by en (switches 4 and 8 um, a few mV);
-* 1.5/3 um: this size puts the dc threshold within 1 mV of zero at all three corners
+* half the output inverter (1.5/3.5 um, the same P/N ratio), so the dc threshold tracks it at every corner
 XMvn vm vm vmf vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMvp vm vm vmh vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMvp vm vm vmh vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
 XMvf vmf en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMvh vmh enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 * OTA: 5T, 4/1 um devices, 20 uA tail (with 2/0.5 um devices this loop and the output inverters alone
@@ -155,11 +167,16 @@ XCc hg zc cap_cmim w=6u l=6u
 XRz zc h3 vss rppd w=0.5u l=8u b=0
 *
 * ---- output ------------------------------------------------------------------------------------------
-* 3/6 um into the 10 fF of dqs_gate and wire; its edge (86 ps 20-80 % at tt) is set by a3's slope, not by
-* its size: a 2/4 um inverter loads a3 less but was 6 ps slower
+* 3/7 um into the 10 fF of dqs_gate and wire; its edge (86 ps 20-80 % at tt) is set by a3's slope, not by
+* its size: a 2/4 um inverter loads a3 less but was 6 ps slower. P/N 7/3, not 2: on a3's slow ramp
+* (1.5..2.5 mV/ps) the inverter's output rise lags its fall even with its input centred on its own dc
+* threshold (with 3/6 um out's high time came 3..7 ps short of a3n's, more in the first cycles), and at
+* ss_cold the stage-3 common mode at the crossings no longer covered it (13.7 ps spacing error); 3/7 um
+* leaves the receiver's own share of the high-time error at -1..+5 ps over the seven corners (9u: +11 ps
+* at ss_cold; the inverter alone: 9u +11 ps, 4.5u -19 ps at ss_cold)
 XLn out a3n vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XLp out a3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XLp out a3n vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
 * the same inverter on a3p, so that a3p and a3n see the same load
 XLdn outd a3p vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XLdp outd a3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XLdp outd a3p vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
 .ends dqs_rx
