@@ -53,7 +53,7 @@ CHECKS = [
     ("dqsrx", "spacing_err_ps", None, 10, "clk_e-to-clk_o spacing error (R5)", ROW + "review_r5_spacing"),
     ("dqsrx", "idle_low", 1, None, "an undriven strobe reads low with ofs_en = 1", AR + " (dqs_rx, R5)"),
     ("dqsrx", "ofs_mv", 20, 40, "offset toward low with ofs_en = 1", AR + " (dqs_rx: 20..40 mV)"),
-    ("dqsrx", "bw_mhz", 2000, None, "bandwidth >= 2 GHz", AR + " (dqs_rx)"),
+    ("dqsrx", "gdrop_2g_db", -3, None, "bandwidth >= 2 GHz: the gain at 2 GHz within 3 dB of the 10 MHz gain (bw_mhz has no -3 dB point where the equaliser holds the gain up)", AR + " (dqs_rx)"),
     ("dqsgate", "false_edges", None, 0, "no edge from an undriven strobe (second review, case 1)", ROW + "review2_case1_false_edges_bursts"),
     ("dqsgate", "edges_bl1", 19, 19, "bl = 1: 19 falling edges (case 3)", ROW + "review2_case3_bl1"),
     ("dqsgate", "edges_bl0", 11, 11, "bl = 0: 11 falling edges (case 3)", ROW + "review2_case3_bl0"),
