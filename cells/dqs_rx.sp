@@ -52,8 +52,9 @@
 * error (pad_spacing_err, -6 ps in the first data cycles, 0 later); the receiver adds -1..+5 ps over the
 * seven corners. bw_mhz is the first stage's -3 dB point under its 10 MHz gain (the equaliser lifts it in
 * between, hence 35 GHz at ss). out is low (off_out_v ~ 0) with en = 0. Not in the corner bench, from
-* scratch runs with the 3/6 um output inverter, not rerun with 3/7 um (tt, mismatch models, 20 and 30
-* seeds): random duty error of the receiver 8.3 ps rms (first cut 10.8 ps with the same deck), dc offset
+* scratch runs with the 3/6 um output inverter (tt, MOS mismatch models alone, 20 and 30 seeds): random
+* duty error of the receiver 8.3 ps rms (first cut 10.8 ps with the same deck; 3/7 um: 8.3 ps rms, 10
+* seeds; with the rppd mismatch models too 17.6 ps rms, 10 seeds, 2026-12-22, design-notes), dc offset
 * 5.2 mV rms (first cut 6.0 mV). The price of the speed is the output edge: 85 ps 20-80 % at tt (first
 * cut 20 ps), because one inverter follows an rppd-loaded stage whose outputs move at 2.5 mV/ps; two more
 * inverters to sharpen it cost 95 ps. dqs_gate passes this edge on to dqs_delay. Crossings after the

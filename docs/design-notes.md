@@ -1892,6 +1892,12 @@ it first, then the training was mended. The notes below go in that order.
   Against the 3/6 um inverter: rising delay tt 136.1 -> 135.7, ss 171.0 -> 169.7, ff 117.4 -> 117.7 ps;
   falling delay 2.4..2.7 ps longer (tt 134.7 -> 137.4, ss 170 -> 172.4, ff 119 -> 121.7 ps); idd at tt
   1013.5 -> 1020.6 uA (+0.7 %); ofs_mv within 0.5 mV, ofs0_mv 0.0..0.34 mV (was 0.48..0.81).
-- Not run: the mismatch runs (random duty error, dc offset) with the 3/7 um inverter; the cell header
-  still quotes those of the 3/6 um cut. docs/crossed-corners.md (the first crossed run) and the project's
+- Mismatch, scratch (tt, 10 seeds, seed 1..10, the receiver's share of the high time at the 23rd cycle,
+  decks of bench dqsrx with tran only, /work/scratch/dqsrx, 2026-12-22 21:10..21:28 UTC): with the kit's
+  MOS and rppd mismatch models 17.7 ps rms for the 3/6 um inverter and 17.6 ps rms for 3/7 um (every seed
+  moved by +3.0 ps, the spread unchanged; worst spacing_err of the ten 33.8 and 30.6 ps); with MOS
+  mismatch alone 8.3 ps rms for 3/7 um, as the header's 8.3 ps (which was MOS alone). The rppd mismatch
+  doubles the receiver's random duty error: not in the corner bench and not mended here; an open item for
+  R5 (which rppds carry it was not run).
+- Not run: the dc-offset mismatch run with 3/7 um. docs/crossed-corners.md (the first crossed run) and the project's
   pending row crossed-dqs_rx are left as they were.
