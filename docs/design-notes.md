@@ -1841,6 +1841,43 @@ it first, then the training was mended. The notes below go in that order.
   in iterations, saved in the gaps only); settings of 1.65x and more moved the eye by over 1 mV. Not taken:
   the gain is small and it would change every corner's figures.
 
+# Issue 5, second crossed run, 2026-12-22: each block's bench at the crossings on today's cells
+
+Every block bench (benches/crossed/run.py, now with dfeamp, dqsopen and deserlast) ran at the four crossings
+of signoff/crossed.toml on commit 27b375c (2026-12-22 19:27..20:15 UTC, six at a time; logs
+build/crossed/BENCH/CORNER/sim.log, not committed), amp and pad at tt, ss and ff as well (20:20..20:31).
+docs/crossed-corners.md is the table. What failed, and what became of it (one note each below):
+- dfeamp at ss_cold and ff_wcs (a test bit decided wrong): the bench's level search, not the dfe; mended.
+- deser and deserlast at ss_cold (no operating point): the bench's start-up; mended.
+- dqsrx: spacing 13.69 ps at ss_cold; no bandwidth figure at ff_hot_lo and ss_bcs (the whole run voided):
+  the output inverter's P/N and the bench's ac measure; mended.
+- dqs_delay at ss_cold: edges lost from code 115; at the locked ss not monotonic on rx_bias's current: not
+  mended (diagnosis below; pending crossed-dqs_delay).
+- deskew: coarse-boundary steps 37.0 / 40.1 ps at ff_hot_lo / ss_bcs, not monotonic at ss_cold: not mended
+  (pending crossed-deskew).
+- dfe: decision time over 250 ps at three crossings (as at ss; pending dfe-contract), trim step 3.08 mV at
+  ff_hot_lo: listed (crossed-dfe).
+- rx_amp: the pole the samplers see above 400 MHz at ff, ff_hot_lo and ss_bcs: listed (crossed-rx_amp).
+
+## rx_amp: the running pole rose with the dfe's third pass (listed, not mended)
+- Symptom: bw_run_mhz 391 / 342 / 443 at tt / ss / ff, 437 at ff_hot_lo and 434 at ss_bcs against
+  docs/interfaces.md's 320 MHz +-25 % (`signoff sim signoff/crossed.toml amp --corner C`, commit 27b375c,
+  2026-12-22 19:27..20:31 UTC); the cell's header gave 308 / 269 / 348 with the second-pass dfe.
+- Cause: cload_run_ff, the dfe's input capacitance a side with the clocks running, is 23.1 / 25.1 / 25.3 fF
+  (tt / ss / ff) in these runs against 48..50 fF with the second-pass dfe; C_L (27 fF) was set against the
+  heavier load and was not re-centred after the dfe's third pass (41dea7c).
+- Not mended here: a larger C_L brings the pole back to its contract but slows the amplifier the lane trains
+  on, and needs the lane at three corners; the lane is error-free on the lighter load (CI run of 347833f).
+
+## lane: the decision scan's windows one a direction and burst
+- Symptom: the decision scan cost 5040 CPU s at ff in the CI run of 347833f (ci-time).
+- Cause: the scan shared one window a burst among both directions; in the continuous read the lowest 1 and
+  the highest 0 lie far apart, so every copy of both directions ran over the whole span between them.
+- Fix: one window a direction and burst (benches/lane/lane.py, measure_decisions); each direction checks
+  its bits from WARM after its own window's start. Run: `signoff sim signoff/coir.toml lane --corner tt`,
+  commit 1b62b97, 2026-12-22 20:19..21:15 UTC (machine load 7..14): the same decisions as the CI run of
+  347833f (eye from the decisions 141.8 mV, 0 errors in 512 bits, stream 0 in 256), cpu_scan_s 651 s.
+
 ## issue 5, second crossed run: dqs_delay loses edges at ss_cold from code 115 (diagnosis; not mended)
 - Symptom: `signoff sim signoff/crossed.toml dqsdelay --corner ss_cold` (the lead's run, commit 27b375c,
   started 2026-12-22 19:44 UTC, build/crossed/dqsdelay/ss_cold) printed no figure: the measure tof failed at
