@@ -349,6 +349,15 @@ TEMPLATE = r"""{head}
 **** Options
 * no listing of the initial transient solution
 .option noinit
+* rshunt 1 Tohm from every node to ground, for the start-up only: the strobe idles low before the
+* preamble, so the dfe's clk_e latch (clk_e = deskew's complement output, high) is held evaluating at t = 0,
+* and its bootstrapped tail gates g1, g2 (behind their Cb), its x and s nodes (tails off) have no DC path,
+* and its second stage (p1, p2) sits at its balanced point. At ss, 1.14 V, -40 C no operating point was
+* found without it (gmin and source stepping and the transient op failed); the first clk_e fall defines
+* every one of these nodes, 2 tCK before the first data bit (docs/design-notes.md, issue 5, second
+* crossed run: "deser, deserlast: no operating point at ss_cold"; the amp bench's fix). 1 pA at 1 V
+* against the 2:8's and clk_div's fF nodes over 88 ns: under 0.1 mV.
+.option rshunt=1e12
 
 **** Parameters
 {params}.csparam vh={{vdd/2}}
