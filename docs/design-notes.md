@@ -1840,3 +1840,84 @@ it first, then the training was mended. The notes below go in that order.
   stimulus as B sources. Only a 100 ps cap kept the words and the eye within 1 mV of the reference (1.13x
   in iterations, saved in the gaps only); settings of 1.65x and more moved the eye by over 1 mV. Not taken:
   the gain is small and it would change every corner's figures.
+
+## issue 5, second crossed run: deser, deserlast: no operating point at ss_cold (branch h5/deser)
+- Symptom: in the lead's crossed run of 27b375c (2026-12-22, `signoff sim signoff/crossed.toml deser
+  --corner ss_cold --out build/crossed/deser/ss_cold -j 1`, 19:48 UTC, and deserlast the same) both benches
+  printed no figure: "Dynamic gmin stepping failed ... True gmin stepping failed ... source stepping failed
+  ... Transient op failed, timestep too small", every node nan. Both ran at tt, ss, ff and the three other
+  crossings (each operating point there by dynamic gmin stepping). In the first crossed run (2026-12-20)
+  deser ran at ss_cold, before the bench had the real dfe on the clocks.
+- Where (by hand, on a scratch copy of the ss_cold run.sp with an `op` in place of the control, ngspice -b,
+  /work/scratch/deser, 2026-12-22 20:19..20:30 UTC): as run, the op failed after 8 min 49 s CPU (every node
+  nan). With the dfe instance taken out it converged by dynamic gmin stepping in under a minute: clk_in 6 nV,
+  clk_e 1.14 V, clk_o 2 nV, sclk 42 nV; clk_div, the deskew and the 2:8 (all held by rst) have their states.
+  With the dfe and `.option rshunt=1e12` it converged the same way, and showed the nodes: the clk_e latch
+  (XLe, clk_e high: held evaluating) has its bootstrapped tail gates g1 / g2 at 2.4 / 5.5 mV (only Cb to
+  clkd; Mg1/Mg2 off), x1 = s1 = 0.148 V and x2 = 0.221 V (tails off, M9/M10 off, Meq off: only off
+  currents) and its second stage at its balanced point, p1 = p2 = 0.5494 V. The clk_o latch (clk_o low,
+  precharging) is defined: g1 0.1 uV (tied to tp), p1 = p2 2 nV. These are the nodes of the amp bench's
+  failure (issue 5, "rx_amp bench: no operating point with the held latch at ss, -40 C"). ss_cold is the
+  only corner with slow devices at -40 C, where the off currents that are those nodes' only DC paths are the
+  smallest: a scratch op of one Mg1 (nmos 0.5/0.13 um, gate at its source, 0.1 V across) gave 0.80 fA at
+  ss, -40 C against 590 fA at ff, -40 C, 2.6 pA at tt, 9.3 pA at ss, 105 C, 497 pA at ff_hot_lo; one M9
+  (pmos 3/0.13 um off, 0.94 V across) 0.29 pA against 31 / 81 / 381 pA / 15.7 nA (the same order of
+  corners; /work/scratch/deser/leak, 2026-12-22 21:25 UTC).
+- Bench, not circuit: the strobe idles low before the preamble (dqs_gate closes low), so clk_e (deskew's
+  complement output) is high between reads in the chip as at the bench's t = 0, and a held StrongARM's
+  tail gates and internal nodes float by design. The first clk_e fall defines every one of them (Mg1/Mg2
+  tie g to tp/tn, M9/M10 pull x high, Meq joins s1 and s2, MR1/MR2 reset p1 and p2), and the preamble
+  gives two strobe periods of edges before the first data bit while rst holds the 2:8. In the chip the
+  held latch settles to a state that its leakage and noise choose, which no block reads: the 2:8 takes de
+  only after the framing release. clk_div, the deskew and the 2:8 need no help (above). No cell changed.
+- The other benches with the dfe: dfe_fb.sp, dfe_trim.sp and dfe_amp.sp start both clocks low (pulse from
+  0), so both latches precharge at t = 0 and every latch node has a DC path (dfe, dfetrim and dfeamp gave
+  figures at ss_cold in the lead's run; dfe_fb and dfe_trim go straight to gmin stepping with noopiter). amp.sp holds
+  clk_e high and has `rshunt=1e12` (issue 5). The lane holds the same latch: front_text ties the dfe's
+  clk_e to ck1 = vdd, and in the whole lane each bit's clk_e is high while the strobe idles; it has no
+  rshunt and converges at tt, ss, ff (CI). The lane is not a block bench and has not been run at the
+  crossings (not run here either); run at ss_cold it would likely need the same option (not tried).
+- Fix: `.option rshunt=1e12` (1 Tohm from every node to ground) in gen_deser.py's Options section, with
+  the reason beside it, both decks regenerated (commit 8d1356c). A .nodeset was not tried (it crashed this
+  ngspice in the amp bench). 1 pA at 1 V into the 2:8's and clk_div's fF nodes over an 88 ns run moves them
+  under 0.1 mV.
+- Runs, commit 8d1356c (the rshunt line), "after": `nice -n 5 signoff sim signoff/crossed.toml deser
+  --corner C --out build/h/deser/C -j 1` and the same for deserlast, 2026-12-22: ss_cold both 20:32..20:44
+  UTC, deserlast tt / ss / ff 20:43..20:55, deser tt 20:43..21:00, ss 21:00..21:11, ff 21:11..21:24; every
+  run exit 0, every row met (review_r11_q_stable, review_l5_frame_code0 / code63, review_l5_misframed,
+  review2_case2_last_word_bursts; review2_case2_last_word). "before": signoff's run.sp of each after-run
+  with the rshunt line taken out, run by hand (`ngspice -b run.sp`, /work/scratch/deser/before/BENCH/C),
+  deserlast tt / ss / ff 20:55..21:04, deser tt / ss / ff 21:04..21:38 UTC. At ss_cold the before-run is the
+  lead's (no operating point, no figure).
+
+deser:
+
+| corner | run | frame_ok_d0 | frame_ok_d63 | misframed_d0 | misframed_d63 | words_bad_d0 | words_bad_d63 | words_ok | words_sent | words_read | last_word_ok | q_stable_min_ns | q_change_early_ns | q_change_late_ns | wr_margin_ns | wr_setup_ns | wr_width_ns | release_ns | dly_min_ns | dly_max_ns | t_sclk_ps | idd_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | after | 1 | 1 | 0 | 0 | 0 | 0 | 16 | 16 | 16 | 1 | 4.2195 | 0.88921 | 1.6698 | 3.9 | 0.35356 | 0.65698 | 0.54206 | 0.33848 | 1.0383 | 134.88 | 116.64 |
+| tt | after | 1 | 1 | 0 | 0 | 0 | 0 | 16 | 16 | 16 | 1 | 4.4536 | 0.44005 | 0.98647 | 4.0523 | 0.24284 | 0.64874 | 0.56469 | 0.24792 | 0.73511 | 93.975 | 126.37 |
+| tt | before | 1 | 1 | 0 | 0 | 0 | 0 | 16 | 16 | 16 | 1 | 4.4536 | 0.44006 | 0.98647 | 4.0523 | 0.2418 | 0.64874 | 0.56469 | 0.24793 | 0.73511 | 93.975 | 126.37 |
+| ss | after | 1 | 1 | 0 | 0 | 0 | 0 | 16 | 16 | 16 | 1 | 4.2202 | 0.92568 | 1.7055 | 3.8793 | 0.36637 | 0.6653 | 0.5375 | 0.34665 | 1.042 | 136.71 | 116.11 |
+| ss | before | 1 | 1 | 0 | 0 | 0 | 0 | 16 | 16 | 16 | 1 | 4.2202 | 0.92568 | 1.7055 | 3.8793 | 0.36637 | 0.6653 | 0.5375 | 0.34665 | 1.042 | 136.71 | 116.11 |
+| ff | after | 1 | 1 | 0 | 0 | 0 | 0 | 16 | 16 | 16 | 1 | 4.6088 | 0.11751 | 0.50872 | 4.1531 | 0.1588 | 0.64616 | 0.58432 | 0.18341 | 0.52793 | 65.161 | 139.81 |
+| ff | before | 1 | 1 | 0 | 0 | 0 | 0 | 16 | 16 | 16 | 1 | 4.6087 | 0.11745 | 0.50872 | 4.1531 | 0.1588 | 0.64616 | 0.58445 | 0.18342 | 0.52793 | 65.235 | 139.81 |
+
+deserlast:
+
+| corner | run | last_word_ok | words_ok | words_sent | words_read | wr_end_ns | wr_margin_ns | wr_setup_ns | wr_width_ns | dly_min_ns | dly_max_ns | dly_first_err_ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | after | 1 | 4 | 4 | 4 | 1.7248 | 3.9043 | 0.35606 | 0.65724 | 0.33915 | 1.0421 | 3.466 |
+| tt | after | 1 | 4 | 4 | 4 | 0.83738 | 4.0538 | 0.24286 | 0.64936 | 0.24904 | 0.74037 | 2.855 |
+| tt | before | 1 | 4 | 4 | 4 | 0.83738 | 4.0538 | 0.24147 | 0.65183 | 0.24904 | 0.74037 | 2.854 |
+| ss | after | 1 | 4 | 4 | 4 | 1.7927 | 3.8847 | 0.36916 | 0.66982 | 0.34723 | 1.048 | 5.285 |
+| ss | before | 1 | 4 | 4 | 4 | 1.7927 | 3.8847 | 0.36916 | 0.6696 | 0.34724 | 1.048 | 5.286 |
+| ff | after | 1 | 4 | 4 | 4 | 0.21678 | 4.1555 | 0.15896 | 0.64746 | 0.18464 | 0.53817 | 3.055 |
+| ff | before | 1 | 4 | 4 | 4 | 0.21678 | 4.1555 | 0.15896 | 0.64682 | 0.18465 | 0.53817 | 3.056 |
+
+- What moved: wr_setup_ns at tt by +1.0 ps (deser) and +1.4 ps (deserlast), deserlast's wr_width_ns by -2.5
+  / +0.2 / +0.6 ps at tt / ss / ff, at ff deser's release_ns by -0.13 ps, t_sclk_ps by -0.07 ps and
+  q_change_early_ns by +0.06 ps, and the fifth digit of a few others; nothing at ss in deser. Not traced:
+  the start differs (the held latch begins from the balanced point) and with it the transient's time grid
+  (20 ps at most), on which the crossings are interpolated; 1 pA into fF nodes cannot move a CMOS edge by a
+  picosecond. At ss_cold the figures lie next to ss's (q_stable_min_ns 4.2195 against 4.2202; the first
+  crossed run, lumped clock loads: 4.21); dly 0.338..1.038 ns against 0.264..0.975 then.
