@@ -111,7 +111,7 @@ peak; on the new bench the old training (VREF 19, dqs_delay 11, deskew 13) made 
 | dfe (third pass) | double-tail latches with bootstrapped tails; tau 617..1752 / 727..1942 / 514..1510 ps, w 41..245 / 27..174 / 35..223 mV over wt 1..7, both monotonic (L7), the right sign (R2), nothing dumped with fb_en = 0 or wt = 0 (R7), the port kept on the legs with no flying capacitor while cal = 1 (the offset calibration, L6); capacitive trim 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV; aperture 102 / 135 / 79 ps; all 25 test bits right behind a real rx_amp (L1, bench `dfeamp`); decision 357 / 509 / 256 ps for 20 mV (over 250 at ss: signoff/pending, dfe-contract); 957 / 804 / 1094 uA (2026-12-20, branch h/dfe) | `dfe`, `dfetrim` (trim, aperture, L6), `dfeamp` |
 | deskew | code-0 delay 206 / 284 / 153 ps, range 501 / 716 / 358 ps, largest step 20.2 / 13.7 / 26 ps; monotonic on the bench's 50 fF loads. With this bit's samplers and 2:8 as its loads, the delay steps back at the first coarse boundary (code 15 to 16) at tt and ss | `deskew` |
 | deser2to8 (second cut) | frames words on its own clocks from the logic's rst (L5): every word framed right at deskew 0 and 63 with the real deskew, dfe and clk_div around it, the last word written (R3, case 2), q stable 4.45 / 4.22 / 4.61 ns of 5 (R11); 0.15 mW at tt (2026-12-20, branch h/framing) | `deser`, `deserlast` (case 2 on one burst, the fault's bench) |
-| dqs_rx | pad to out 136 / 171 / 117 ps, clk_e-to-clk_o spacing error 6.7 / 8.2 / 4.1 ps (R5), 1.22 mW at tt | `dqsrx` |
+| dqs_rx | pad to out 136 / 170 / 118 ps, clk_e-to-clk_o spacing error 3.7 / 4.3 / 3.5 ps (R5; 3.2..6.7 ps at the crossed corners), 1.22 mW at tt (runs of bf9642d, 2026-12-22) | `dqsrx` |
 | dqs_gate (second cut, NAND) | no false edge with the gate opened 9.9, 5 or 0.3 ns early (second review case 1), 11 and 19 falling edges for bl = 0 and 1 (case 3); strobe_in to strobe_out 94 / 125 / 76 ps with dqs_delay as its load (over the 40 ps allotted), dqs_rx's input to dqs_delay's output 548 / 714 / 444 ps, closes 347 / 480 / 256 ps after the last falling edge (2026-12-20) | `dqsgate`, `dqsopen` (case 1 on one read a lead, the fault's bench) |
 | dqs_delay (second cut) | code-0 delay 336 ps, range 564 ps, largest step 5.5 ps, monotonic, duty-cycle change -3.2 ps at tt; ss and ff of this cut not recorded here (its own bench at ss and ff is in cells/dqs_delay.sp's header; CI does not run the `dqsdelay` bench, as no row uses it) | `dqsdelay` |
 | clk_div (second cut) | 8 sclk rises and 7 falls as expected (align_ok 1), in to sclk 95 / 138 / 66 ps rising and 103 / 149 / 74 ps falling, 159 / 147 / 172 uA with its bench's 2:8 load (2026-12-20) | `clkdiv` |
@@ -154,5 +154,6 @@ on the trained codes (the model trains on the pulse taken with the samplers runn
 decays more slowly than the lane's under data), the timing margin (the strobe path's supply step, L4, and its
 reach, L3: at ss the earliest codes sample near the eye's tallest place, with no room earlier), the dfe's
 decision time, the CI's and the budget's time, and what the crossed corners found in dqs_delay, deskew,
-dqs_rx and the dfe. Not landed yet: the third-cut dqs_delay (branch h/strobe). Not built yet: the drawn
+rx_amp's running pole and the dfe (docs/crossed-corners.md). Not landed: the third-cut dqs_delay (a
+branch of 2026-12-20, not in this repository). Not built yet: the drawn
 sampler pair, the logic's flow, the drift run, the 2 Gb/s lane and the datasheet (issues 8 and 9).

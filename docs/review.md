@@ -126,6 +126,22 @@ the clean-clone run of `.ci/run` after the merge is named in README.md, "Results
 | R5 spacing | bench `dqsrx` at the crossings | missed at ss_cold 13.69 ps and ss_bcs 10.52 ps |
 
 
+### the crossed corners, second run (issue 5, 2026-12-22)
+
+Each block bench at ss_cold, ff_hot_lo, ss_bcs and ff_wcs on commit 27b375c (2026-12-22 19:27..20:15 UTC,
+`python3 benches/crossed/run.py`), the mended benches and cell again on the merged branch h5/lead; table in
+docs/crossed-corners.md, notes in docs/design-notes.md ("Issue 5, second crossed run").
+
+| finding | test or run | result now |
+|---|---|---|
+| L1 at the crossings | bench `dfeamp` | first run: T3 decided wrong at ss_cold and ff_wcs, T3 and T4 wrong at ff_wcs; cause the bench's level search (T3's margin ended at -2.8 mV at tt, +14.3 at ss_cold, against -30); with the search mended (secant a run, up to 10 runs, margins within 2 mV, the aperture measured) all 25 bits right at the seven corners (branch h5/dfeamp, runs of dcad61e, 20:41..21:02 UTC) |
+| R5 spacing at the crossings | bench `dqsrx` | 13.69 ps at ss_cold before; the output inverter and its replica P/N 7/3: 3.7 / 4.3 / 3.5 ps at tt / ss / ff, 6.7 / 4.0 / 6.1 / 3.2 ps at the crossings (runs of bf9642d, 21:02..21:07 UTC); bandwidth: gdrop_2g_db +1.5..+2.3 dB everywhere; random duty error with rppd mismatch 17.6 ps rms at tt (scratch, 10 seeds): pending dqsrx-mismatch |
+| R11, L5, case 2 at ss_cold | benches `deser`, `deserlast` | no operating point before (the held clk_e latch's nodes have no DC path at -40 C); with rshunt 1 Tohm every row met at ss_cold, tt, ss, ff (runs of 8d1356c, 20:32..21:24 UTC) |
+| dqs_delay at ss_cold | bench `dqsdelay` | edges lost from code 115; at the locked ss not monotonic on rx_bias's current: not mended (pending crossed-dqs_delay) |
+| deskew at the crossings | bench `deskew` | 36.98 / 40.08 ps at ff_hot_lo / ss_bcs, not monotonic at ss_cold: not mended (pending crossed-deskew) |
+| rx_amp's pole | bench `amp` | bw_run 443 MHz at ff, 437 / 434 at ff_hot_lo / ss_bcs against 240..400: listed (crossed-rx_amp) |
+| dfe at the crossings | benches `dfe`, `dfetrim` | R2, R7 met; decision time 522 / 319 / 511 / 255 ps, trim step 3.08 mV at ff_hot_lo: listed (crossed-dfe, dfe-contract) |
+
 ## Issue 7's tests, second landing (2026-12-20, evening)
 
 From each part's own runs on its branch before the merge (the run named in each line); the clean-clone
