@@ -31,31 +31,34 @@ before and after the vref_ladder mend; docs/design-notes.md ("part: the crossed 
 
 | bench (cell) | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| pad (pad_rx) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) | met (r_odt_ohm not judged; c_pad_ff not judged) |
+| pad (pad_rx) | met | met (c_pad_ff 203.2 outside tt..ff spread) | met (c_pad_ff 203.4 outside tt..ff spread) | met (c_pad_ff 196.0 outside tt..ff spread) |
 | vref (vref_ladder) | met | met | met | met |
 | bias (rx_bias) | met | met | met | met |
 | amp (rx_amp) | met | missed: bw_run_mhz 437.2 | missed: bw_run_mhz 434.2 | met |
 | dfe (dfe) | missed: t_decide_ps 522.3 | missed: t_decide_ps 318.8 | missed: t_decide_ps 510.7 | missed: t_decide_ps 255.1 |
 | dfetrim (dfe) | met | missed: trim_lsb_mv 3.08 | met | met |
-| dfeamp (dfe behind rx_amp) | missed: ok_all 0 | met | met | missed: ok_all 0 |
-| dqsrx (dqs_rx) | missed: spacing_err_ps 13.69 | missed: bw_mhz not measured | missed: spacing_err_ps 10.52; bw_mhz not measured | met |
+| dfeamp (dfe behind rx_amp) | met | met | met | met |
+| dqsrx (dqs_rx) | met | met | met | met |
 | dqsgate (dqs_gate) | met | met | met | met |
 | dqsopen (dqs_gate) | met | met | met | met |
 | dqsdelay (dqs_delay) | missed: step_max_ps 113.0; monotonic 0; dcd_ps -909.6 | met | met | met |
 | clkdiv (clk_div) | met | met | met | met |
-| deser (deser2to8) | missed: words_ok = words_sent | met | met | met |
-| deserlast (deser2to8) | missed: exit 1 | met | met | met |
+| deser (deser2to8) | missed: q_stable_min_ns not measured; last_word_ok not measured; wr_width_ns not measured; wr_setup_ns not measured; wr_margin_ns not measured; words_ok = words_sent not measured | met | met | met |
+| deserlast (deser2to8) | met | met | met | met |
 | deskew (deskew) | missed: monotonic 0 | missed: step_ps 36.98 | missed: step_ps 40.08 | met |
 
 ## pad (pad_rx)
 
-| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| ODT termination, 60 ohm nominal: `r_odt_ohm` | spread of tt, ss, ff | architecture.md, Leaf blocks (pad_rx: 60 ohm, no tolerance written) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) |
-| pad capacitance, 200 fF nominal: `c_pad_ff` | spread of tt, ss, ff | architecture.md, Leaf blocks (pad_rx: 200 fF, no tolerance written) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) | not judged (tt, ss, ff not all run) |
+| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| ODT termination, 60 ohm nominal: `r_odt_ohm` | 53.65..67.95 (tt, ss, ff) | architecture.md, Leaf blocks (pad_rx: 60 ohm, no tolerance written) | 59.90 inside | 67.95 inside | 53.65 inside | 64.72 inside | 57.43 inside | 58.17 inside | 63.27 inside |
+| pad capacitance, 200 fF nominal: `c_pad_ff` | 196.3..202.8 (tt, ss, ff) | architecture.md, Leaf blocks (pad_rx: 200 fF, no tolerance written) | 199.3 inside | 202.8 inside | 196.3 inside | 196.8 inside | 203.2 outside, by 0.43 | 203.4 outside, by 0.69 | 196.0 outside, by 0.31 |
 
 All figures printed (one run a line):
 
+- tt: leak_ua 0.00272, r_odt_ohm 59.90, c_pad_ff 199.3. Run: `signoff sim signoff/crossed.toml pad --corner tt --out build/crossed/pad/tt -j 1`, 2026-12-22 20:21 UTC, commit 27b375c, exit 0.
+- ss: leak_ua 0.00974, r_odt_ohm 67.95, c_pad_ff 202.8. Run: `signoff sim signoff/crossed.toml pad --corner ss --out build/crossed/pad/ss -j 1`, 2026-12-22 20:21 UTC, commit 27b375c, exit 0.
+- ff: leak_ua 0.000591, r_odt_ohm 53.65, c_pad_ff 196.3. Run: `signoff sim signoff/crossed.toml pad --corner ff --out build/crossed/pad/ff -j 1`, 2026-12-22 20:21 UTC, commit 27b375c, exit 0.
 - ss_cold: leak_ua 1.85e-06, r_odt_ohm 64.72, c_pad_ff 196.8. Run: `signoff sim signoff/crossed.toml pad --corner ss_cold --out build/crossed/pad/ss_cold -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
 - ff_hot_lo: leak_ua 0.331, r_odt_ohm 57.43, c_pad_ff 203.2. Run: `signoff sim signoff/crossed.toml pad --corner ff_hot_lo --out build/crossed/pad/ff_hot_lo -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
 - ss_bcs: leak_ua 0.00974, r_odt_ohm 58.17, c_pad_ff 203.4. Run: `signoff sim signoff/crossed.toml pad --corner ss_bcs --out build/crossed/pad/ss_bcs -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
@@ -98,15 +101,27 @@ All figures printed (one run a line):
 
 ## amp (rx_amp)
 
-| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| output common mode (R1): `vcm_out_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm | 0.744 met | 0.745 met | 0.785 met | 0.773 met |
-| the same, VREF 0.10 V: `vcm_vref_lo_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_lo | 0.751 met | 0.749 met | 0.789 met | 0.777 met |
-| the same, VREF 0.30 V: `vcm_vref_hi_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_hi | 0.727 met | 0.738 met | 0.771 met | 0.764 met |
-| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 342.4 met | **437.2 missed** | **434.2 missed** | 348.2 met |
+| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| output common mode (R1): `vcm_out_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm | 0.776 met | 0.761 met | 0.791 met | 0.744 met | 0.745 met | 0.785 met | 0.773 met |
+| the same, VREF 0.10 V: `vcm_vref_lo_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_lo | 0.78 met | 0.767 met | 0.795 met | 0.751 met | 0.749 met | 0.789 met | 0.777 met |
+| the same, VREF 0.30 V: `vcm_vref_hi_v` | 0.65..0.9 | signoff/coir.toml, row review_r1_vcm_vref_hi | 0.767 met | 0.744 met | 0.784 met | 0.727 met | 0.738 met | 0.771 met | 0.764 met |
+| pole the samplers see (clocks running), 320 MHz +-25%: `bw_run_mhz` | 240.0..400.0 | docs/interfaces.md (rx_amp) and architecture.md, Leaf blocks | 390.8 met | 342.0 met | **443.4 missed** | 342.4 met | **437.2 missed** | **434.2 missed** | 348.2 met |
 
 All figures printed (one run a line):
 
+- tt: vcm_out_v 0.776, vcm_vref_lo_v 0.78, vcm_vref_hi_v 0.767, idd_ua 358.6, idd_off_ua 0.00252, cal_out_uv 0.0482, gain_db 8.03, bw_mhz 441.0, p2_ratio 6.17, gain_vref_lo_db 7.97, gain_vref_hi_db 8, cload_dfe_ff 19.67, cout_total_ff 73.45, noise_out_mv_rms 1.03, tau_ps 362.6, tau_held_ps 389.0, tau_run_ps 407.2, bw_run_mhz 390.8, gain_run_ratio 1.02, cload_run_ff 23.12, wake_ns 18.53, lin_err_pct 5.95. Run: `signoff sim signoff/crossed.toml amp --corner tt --out build/crossed/amp/tt -j 1`, 2026-12-22 20:21 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r1_vcm, met on the schematic: 0.776196 V (at least 0.65, at most 0.9) at tt
+  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.78046 V (at least 0.65, at most 0.9) at tt
+  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.767163 V (at least 0.65, at most 0.9) at tt
+- ss: vcm_out_v 0.761, vcm_vref_lo_v 0.767, vcm_vref_hi_v 0.744, idd_ua 312.7, idd_off_ua 0.0159, cal_out_uv 0.0263, gain_db 7.33, bw_mhz 382.2, p2_ratio 5.11, gain_vref_lo_db 7.3, gain_vref_hi_db 7.16, cload_dfe_ff 18.55, cout_total_ff 75.98, noise_out_mv_rms 1.05, tau_ps 398.7, tau_held_ps 428.6, tau_run_ps 465.3, bw_run_mhz 342.0, gain_run_ratio 1.02, cload_run_ff 25.05, wake_ns 20.36, lin_err_pct 5.17. Run: `signoff sim signoff/crossed.toml amp --corner ss --out build/crossed/amp/ss -j 1`, 2026-12-22 20:21 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r1_vcm, met on the schematic: 0.761005 V (at least 0.65, at most 0.9) at ss
+  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.766636 V (at least 0.65, at most 0.9) at ss
+  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.743944 V (at least 0.65, at most 0.9) at ss
+- ff: vcm_out_v 0.791, vcm_vref_lo_v 0.795, vcm_vref_hi_v 0.784, idd_ua 414.7, idd_off_ua 0.000903, cal_out_uv 0.0911, gain_db 8.42, bw_mhz 511.7, p2_ratio 6.17, gain_vref_lo_db 8.32, gain_vref_hi_db 8.44, cload_dfe_ff 20.13, cout_total_ff 70.89, noise_out_mv_rms 0.971, tau_ps 315.2, tau_held_ps 334.4, tau_run_ps 359.0, bw_run_mhz 443.4, gain_run_ratio 1.01, cload_run_ff 25.34, wake_ns 16.21, lin_err_pct 7.36. Run: `signoff sim signoff/crossed.toml amp --corner ff --out build/crossed/amp/ff -j 1`, 2026-12-22 20:26 UTC, commit 27b375c, exit 0.
+  - signoff: row review_r1_vcm, met on the schematic: 0.79108 V (at least 0.65, at most 0.9) at ff
+  - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.794646 V (at least 0.65, at most 0.9) at ff
+  - signoff: row review_r1_vcm_vref_hi, met on the schematic: 0.784341 V (at least 0.65, at most 0.9) at ff
 - ss_cold: vcm_out_v 0.744, vcm_vref_lo_v 0.751, vcm_vref_hi_v 0.727, idd_ua 319.4, idd_off_ua 5e-05, cal_out_uv 0.0167, gain_db 9.4, bw_mhz 405.0, p2_ratio 6.24, gain_vref_lo_db 9.44, gain_vref_hi_db 9.2, cload_dfe_ff 17.55, cout_total_ff 73.49, noise_out_mv_rms 0.967, tau_ps 379.2, tau_held_ps 398.6, tau_run_ps 464.8, bw_run_mhz 342.4, gain_run_ratio 1.04, cload_run_ff 29.75, wake_ns 16.40, lin_err_pct 7.98. Run: `signoff sim signoff/crossed.toml amp --corner ss_cold --out build/crossed/amp/ss_cold -j 1`, 2026-12-22 19:27 UTC, commit 27b375c, exit 0.
   - signoff: row review_r1_vcm, met on the schematic: 0.744431 V (at least 0.65, at most 0.9) at ss_cold
   - signoff: row review_r1_vcm_vref_lo, met on the schematic: 0.75134 V (at least 0.65, at most 0.9) at ss_cold
@@ -181,42 +196,52 @@ All figures printed (one run a line):
 
 ## dfeamp (dfe behind rx_amp)
 
-| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| behind a real rx_amp, all 25 bits right with the test bits at +-30 mV (L1): `ok_all` | >= 1 | signoff/coir.toml, row review_l1_decisions | **0 missed** | 1 met | 1 met | **0 missed** |
+| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| behind a real rx_amp, all 25 bits right with the test bits at +-30 mV (L1): `ok_all` | >= 1 | signoff/coir.toml, row review_l1_decisions | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met |
 
 All figures printed (one run a line):
 
-- ss_cold: margin_mv_t1 30.74, kick_mv_t1 35.46, margin_mv_t2 -36.82, kick_mv_t2 -34.63, margin_mv_t3 14.26, kick_mv_t3 9.52, margin_mv_t4 21.99, kick_mv_t4 2.74, ok_t1 1, ok_t2 1, ok_t3 0, ok_t4 1, ok_all 0. Run: `signoff sim signoff/crossed.toml dfeamp --corner ss_cold --out build/crossed/dfeamp/ss_cold -j 1`, 2026-12-22 19:32 UTC, commit 27b375c, exit 1.
-  - signoff: row review_l1_decisions, missed on the schematic: 0 1 = met (at least 1) at ss_cold
-- ff_hot_lo: margin_mv_t1 29.94, kick_mv_t1 8.07, margin_mv_t2 -29.99, kick_mv_t2 -5.32, margin_mv_t3 -27.48, kick_mv_t3 15.42, margin_mv_t4 30.91, kick_mv_t4 -6.5, ok_t1 1, ok_t2 1, ok_t3 1, ok_t4 1, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ff_hot_lo --out build/crossed/dfeamp/ff_hot_lo -j 1`, 2026-12-22 19:32 UTC, commit 27b375c, exit 0.
+- tt: aperture_ps 99.69, runs 6, margins_met 1, margin_mv_t1 30.26, kick_mv_t1 9.4, ok_t1 1, t_decide_ps_t1 229.2, margin_mv_t2 -30.11, kick_mv_t2 -10.66, ok_t2 1, t_decide_ps_t2 249.6, margin_mv_t3 -29.34, kick_mv_t3 18.96, ok_t3 1, t_decide_ps_t3 229.4, margin_mv_t4 28.33, kick_mv_t4 -1.04, ok_t4 1, t_decide_ps_t4 237.2, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner tt --out build/crossed/dfeamp/tt -j 1`, 2026-12-22 21:31 UTC, commit 7fa26f6, exit 0.
+  - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at tt
+- ss: aperture_ps 135.3, runs 8, margins_met 1, margin_mv_t1 28.90, kick_mv_t1 13.26, ok_t1 1, t_decide_ps_t1 322.2, margin_mv_t2 -30.10, kick_mv_t2 -16.20, ok_t2 1, t_decide_ps_t2 322.2, margin_mv_t3 -29.53, kick_mv_t3 12.47, ok_t3 1, t_decide_ps_t3 322.2, margin_mv_t4 28.99, kick_mv_t4 -2.89, ok_t4 1, t_decide_ps_t4 330.0, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ss --out build/crossed/dfeamp/ss -j 1`, 2026-12-22 21:32 UTC, commit 93a63d2, exit 0.
+  - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ss
+- ff: aperture_ps 77.19, runs 6, margins_met 1, margin_mv_t1 30.52, kick_mv_t1 5.48, ok_t1 1, t_decide_ps_t1 168.3, margin_mv_t2 -30.37, kick_mv_t2 -4.92, ok_t2 1, t_decide_ps_t2 168.7, margin_mv_t3 -29.04, kick_mv_t3 13.71, ok_t3 1, t_decide_ps_t3 190.9, margin_mv_t4 29.63, kick_mv_t4 5.3, ok_t4 1, t_decide_ps_t4 190.4, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ff --out build/crossed/dfeamp/ff -j 1`, 2026-12-22 21:38 UTC, commit 93a63d2, exit 0.
+  - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ff
+- ss_cold: aperture_ps 139.1, runs 6, margins_met 1, margin_mv_t1 30.12, kick_mv_t1 36.14, ok_t1 1, t_decide_ps_t1 301.4, margin_mv_t2 -30.02, kick_mv_t2 -34.49, ok_t2 1, t_decide_ps_t2 321.5, margin_mv_t3 -29.65, kick_mv_t3 10.42, ok_t3 1, t_decide_ps_t3 301.4, margin_mv_t4 29.21, kick_mv_t4 -2.49, ok_t4 1, t_decide_ps_t4 310.0, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ss_cold --out build/crossed/dfeamp/ss_cold -j 1`, 2026-12-22 21:43 UTC, commit 93a63d2, exit 0.
+  - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ss_cold
+- ff_hot_lo: aperture_ps 88.44, runs 6, margins_met 1, margin_mv_t1 30.20, kick_mv_t1 1.36, ok_t1 1, t_decide_ps_t1 207.5, margin_mv_t2 -30.18, kick_mv_t2 -0.743, ok_t2 1, t_decide_ps_t2 207.5, margin_mv_t3 -29.63, kick_mv_t3 16.30, ok_t3 1, t_decide_ps_t3 207.4, margin_mv_t4 30.75, kick_mv_t4 0.0397, ok_t4 1, t_decide_ps_t4 220.7, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ff_hot_lo --out build/crossed/dfeamp/ff_hot_lo -j 1`, 2026-12-22 21:55 UTC, commit 93a63d2, exit 0.
   - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
-- ss_bcs: margin_mv_t1 30.00, kick_mv_t1 11.28, margin_mv_t2 -30.05, kick_mv_t2 -11.17, margin_mv_t3 -15.65, kick_mv_t3 9.86, margin_mv_t4 38.35, kick_mv_t4 -3.8, ok_t1 1, ok_t2 1, ok_t3 1, ok_t4 1, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ss_bcs --out build/crossed/dfeamp/ss_bcs -j 1`, 2026-12-22 19:35 UTC, commit 27b375c, exit 0.
+- ss_bcs: aperture_ps 135.3, runs 6, margins_met 1, margin_mv_t1 29.92, kick_mv_t1 11.37, ok_t1 1, t_decide_ps_t1 322.2, margin_mv_t2 -29.99, kick_mv_t2 -11.23, ok_t2 1, t_decide_ps_t2 322.2, margin_mv_t3 -30.00, kick_mv_t3 10.50, ok_t3 1, t_decide_ps_t3 322.2, margin_mv_t4 28.48, kick_mv_t4 -3.53, ok_t4 1, t_decide_ps_t4 330.0, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ss_bcs --out build/crossed/dfeamp/ss_bcs -j 1`, 2026-12-22 21:58 UTC, commit 93a63d2, exit 0.
   - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ss_bcs
-- ff_wcs: margin_mv_t1 30.01, kick_mv_t1 4.18, margin_mv_t2 -34.59, kick_mv_t2 -5.67, margin_mv_t3 17.21, kick_mv_t3 18.66, margin_mv_t4 -31.25, kick_mv_t4 2.6, ok_t1 1, ok_t2 1, ok_t3 0, ok_t4 0, ok_all 0. Run: `signoff sim signoff/crossed.toml dfeamp --corner ff_wcs --out build/crossed/dfeamp/ff_wcs -j 1`, 2026-12-22 19:35 UTC, commit 27b375c, exit 1.
-  - signoff: row review_l1_decisions, missed on the schematic: 0 1 = met (at least 1) at ff_wcs
+- ff_wcs: aperture_ps 77.19, runs 9, margins_met 1, margin_mv_t1 29.62, kick_mv_t1 2.57, ok_t1 1, t_decide_ps_t1 183.0, margin_mv_t2 -30.71, kick_mv_t2 -4.41, ok_t2 1, t_decide_ps_t2 183.3, margin_mv_t3 -31.62, kick_mv_t3 21.80, ok_t3 1, t_decide_ps_t3 170.4, margin_mv_t4 29.09, kick_mv_t4 5.77, ok_t4 1, t_decide_ps_t4 170.2, ok_all 1. Run: `signoff sim signoff/crossed.toml dfeamp --corner ff_wcs --out build/crossed/dfeamp/ff_wcs -j 1`, 2026-12-22 22:03 UTC, commit 93a63d2, exit 0.
+  - signoff: row review_l1_decisions, met on the schematic: 1 1 = met (at least 1) at ff_wcs
 
 ## dqsrx (dqs_rx)
 
-| check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|
-| clk_e-to-clk_o spacing error (R5): `spacing_err_ps` | <= 10.00 | signoff/coir.toml, row review_r5_spacing | **13.69 missed** | 4.62 met | **10.52 missed** | 4.81 met |
-| an undriven strobe reads low with ofs_en = 1: `idle_low` | >= 1 | architecture.md, Leaf blocks (dqs_rx, R5) | 1 met | 1 met | 1 met | 1 met |
-| offset toward low with ofs_en = 1: `ofs_mv` | 20.00..40.00 | architecture.md, Leaf blocks (dqs_rx: 20..40 mV) | 33.43 met | 32.71 met | 28.79 met | 38.95 met |
-| bandwidth >= 2 GHz: `bw_mhz` | >= 2000 | architecture.md, Leaf blocks (dqs_rx) | 15719 met | not measured | not measured | 12895 met |
+| check | bar | source | tt | ss | ff | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| clk_e-to-clk_o spacing error (R5): `spacing_err_ps` | <= 10.00 | signoff/coir.toml, row review_r5_spacing | 3.71 met | 4.28 met | 3.54 met | 6.72 met | 3.96 met | 6.05 met | 3.16 met |
+| an undriven strobe reads low with ofs_en = 1: `idle_low` | >= 1 | architecture.md, Leaf blocks (dqs_rx, R5) | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met | 1 met |
+| offset toward low with ofs_en = 1: `ofs_mv` | 20.00..40.00 | architecture.md, Leaf blocks (dqs_rx: 20..40 mV) | 33.08 met | 33.51 met | 32.16 met | 33.09 met | 31.69 met | 28.11 met | 38.49 met |
+| bandwidth >= 2 GHz: the gain at 2 GHz within 3 dB of the 10 MHz gain (bw_mhz has no -3 dB point where the equaliser holds the gain up): `gdrop_2g_db` | >= -3 | architecture.md, Leaf blocks (dqs_rx) | 1.92 met | 2.26 met | 1.5 met | 1.96 met | 1.85 met | 2.01 met | 1.75 met |
 
 All figures printed (one run a line):
 
-- ss_cold: idle_low 1, spacing_err_ps 13.69, pad_spacing_err_ps 5.81, delay_ps 223.8, delay_fall_ps 215.1, rise_ps 140.7, idd_ua 848.3, bw_mhz 15719, ofs_mv 33.43, ofs0_mv 0.447, off_ua 3.44e-05, off_out_v 1.5e-09. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_cold --out build/crossed/dqsrx/ss_cold -j 1`, 2026-12-22 19:36 UTC, commit 27b375c, exit 1.
-  - signoff: row review_r5_spacing, missed on the schematic: 13.69 ps (at most 10) at ss_cold
-- ff_hot_lo: idle_low 1, spacing_err_ps 4.62, pad_spacing_err_ps 6.08, delay_ps 125.0, delay_fall_ps 126.5, rise_ps 101.2, idd_ua 1137, ofs_mv 32.71, ofs0_mv 2.14, off_ua 0.15, off_out_v 9.65e-06. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_hot_lo --out build/crossed/dqsrx/ff_hot_lo -j 1`, 2026-12-22 19:36 UTC, commit 27b375c, exit 1.
-  - signoff: dqsrx ff_hot_lo: the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ff_hot_lo/spec/dqsrx/ff_hot_lo/run.log
-  - signoff: row review_r5_spacing, not measured: 1 of 1 runs gave no value: at ff_hot_lo, the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ff_hot_lo/spec/dqsrx/ff_hot_lo/run.log
-- ss_bcs: idle_low 1, spacing_err_ps 10.52, pad_spacing_err_ps 6.03, delay_ps 177.3, delay_fall_ps 173.9, rise_ps 139.0, idd_ua 907.8, ofs_mv 28.79, ofs0_mv 0.96, off_ua 0.00441, off_out_v 2.59e-07. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_bcs --out build/crossed/dqsrx/ss_bcs -j 1`, 2026-12-22 19:36 UTC, commit 27b375c, exit 1.
-  - signoff: dqsrx ss_bcs: the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ss_bcs/spec/dqsrx/ss_bcs/run.log
-  - signoff: row review_r5_spacing, not measured: 1 of 1 runs gave no value: at ss_bcs, the measure f3 found nothing, and other figures rest on it; see build/crossed/dqsrx/ss_bcs/spec/dqsrx/ss_bcs/run.log
-- ff_wcs: idle_low 1, spacing_err_ps 4.81, pad_spacing_err_ps 5.9, delay_ps 122.6, delay_fall_ps 123.5, rise_ps 69.62, idd_ua 1130, bw_mhz 12895, ofs_mv 38.95, ofs0_mv 0.491, off_ua 0.00116, off_out_v 4.84e-08. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_wcs --out build/crossed/dqsrx/ff_wcs -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
-  - signoff: row review_r5_spacing, met on the schematic: 4.811 ps (at most 10) at ff_wcs
+- tt: idle_low 1, spacing_err_ps 3.71, pad_spacing_err_ps 6, delay_ps 135.7, delay_fall_ps 137.4, rise_ps 84.97, idd_ua 1021, ofs_mv 33.08, ofs0_mv 0.318, off_ua 0.00128, off_out_v 6.21e-08, bw_mhz 16552, gdrop_2g_db 1.92. Run: `signoff sim signoff/crossed.toml dqsrx --corner tt --out build/crossed/dqsrx/tt -j 1`, 2026-12-22 21:16 UTC, commit 24833d1, exit 0.
+  - signoff: row review_r5_spacing, met on the schematic: 3.71 ps (at most 10) at tt
+- ss: idle_low 1, spacing_err_ps 4.28, pad_spacing_err_ps 5.61, delay_ps 169.7, delay_fall_ps 172.4, rise_ps 105.8, idd_ua 884.1, ofs_mv 33.51, ofs0_mv -0.00182, off_ua 0.0047, off_out_v 2.99e-07, bw_mhz 35337, gdrop_2g_db 2.26. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss --out build/crossed/dqsrx/ss -j 1`, 2026-12-22 21:16 UTC, commit 24833d1, exit 0.
+  - signoff: row review_r5_spacing, met on the schematic: 4.276 ps (at most 10) at ss
+- ff: idle_low 1, spacing_err_ps 3.54, pad_spacing_err_ps 6.32, delay_ps 117.7, delay_fall_ps 121.7, rise_ps 79.39, idd_ua 1189, ofs_mv 32.16, ofs0_mv 0.338, off_ua 0.00119, off_out_v 5.06e-08, bw_mhz 14556, gdrop_2g_db 1.5. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff --out build/crossed/dqsrx/ff -j 1`, 2026-12-22 21:24 UTC, commit 24833d1, exit 0.
+  - signoff: row review_r5_spacing, met on the schematic: 3.54 ps (at most 10) at ff
+- ss_cold: idle_low 1, spacing_err_ps 6.72, pad_spacing_err_ps 5.81, delay_ps 220.8, delay_fall_ps 219.2, rise_ps 136.3, idd_ua 850.3, ofs_mv 33.09, ofs0_mv 0.277, off_ua 3.47e-05, off_out_v 1.53e-09, bw_mhz 15714, gdrop_2g_db 1.96. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_cold --out build/crossed/dqsrx/ss_cold -j 1`, 2026-12-22 21:24 UTC, commit 24833d1, exit 0.
+  - signoff: row review_r5_spacing, met on the schematic: 6.72 ps (at most 10) at ss_cold
+- ff_hot_lo: idle_low 1, spacing_err_ps 3.96, pad_spacing_err_ps 6.08, delay_ps 125.0, delay_fall_ps 129.3, rise_ps 99.85, idd_ua 1152, ofs_mv 31.69, ofs0_mv 1.04, off_ua 0.161, off_out_v 1.11e-05, bw_mhz 0, gdrop_2g_db 1.85. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_hot_lo --out build/crossed/dqsrx/ff_hot_lo -j 1`, 2026-12-22 21:30 UTC, commit 7fa26f6, exit 0.
+  - signoff: row review_r5_spacing, met on the schematic: 3.96 ps (at most 10) at ff_hot_lo
+- ss_bcs: idle_low 1, spacing_err_ps 6.05, pad_spacing_err_ps 6.03, delay_ps 175.3, delay_fall_ps 176.3, rise_ps 135.2, idd_ua 913.2, ofs_mv 28.11, ofs0_mv 0.242, off_ua 0.0047, off_out_v 2.99e-07, bw_mhz 0, gdrop_2g_db 2.01. Run: `signoff sim signoff/crossed.toml dqsrx --corner ss_bcs --out build/crossed/dqsrx/ss_bcs -j 1`, 2026-12-22 21:30 UTC, commit 7fa26f6, exit 0.
+  - signoff: row review_r5_spacing, met on the schematic: 6.049 ps (at most 10) at ss_bcs
+- ff_wcs: idle_low 1, spacing_err_ps 3.16, pad_spacing_err_ps 5.9, delay_ps 123.3, delay_fall_ps 126.5, rise_ps 69.52, idd_ua 1141, ofs_mv 38.49, ofs0_mv 0.181, off_ua 0.00119, off_out_v 5.06e-08, bw_mhz 12880, gdrop_2g_db 1.75. Run: `signoff sim signoff/crossed.toml dqsrx --corner ff_wcs --out build/crossed/dqsrx/ff_wcs -j 1`, 2026-12-22 21:31 UTC, commit 7fa26f6, exit 0.
+  - signoff: row review_r5_spacing, met on the schematic: 3.16 ps (at most 10) at ff_wcs
 
 ## dqsgate (dqs_gate)
 
@@ -229,7 +254,7 @@ All figures printed (one run a line):
 
 All figures printed (one run a line):
 
-- ss_cold: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps 3.39, gate_delay_ps 147.7, gate_delay_fall_ps 151.1, rx_to_gated_ps 351.6, rx_to_dly_ps 787.6, close_ps 498.1, gate_idd_ua 104.2. Run: `signoff sim signoff/crossed.toml dqsgate --corner ss_cold --out build/crossed/dqsgate/ss_cold -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+- ss_cold: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps 7.09, gate_delay_ps 144.7, gate_delay_fall_ps 151.8, rx_to_gated_ps 346.0, rx_to_dly_ps 781.7, close_ps 498.6, gate_idd_ua 104.1. Run: `signoff sim signoff/crossed.toml dqsgate --corner ss_cold --out build/crossed/dqsgate/ss_cold -j 1`, 2026-12-22 23:41 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case1_false_edges_bursts, met on the schematic: 0 edges (at most 0) at ss_cold
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ss_cold
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ss_cold
@@ -241,7 +266,7 @@ All figures printed (one run a line):
   - signoff: row review2_case1_false_edges_bursts, met on the schematic: 0 edges (at most 0) at ss_bcs
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ss_bcs
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ss_bcs
-- ff_wcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps -3.41, gate_delay_ps 71.68, gate_delay_fall_ps 68.27, rx_to_gated_ps 180.5, rx_to_dly_ps 443.3, close_ps 252.2, gate_idd_ua 123.5. Run: `signoff sim signoff/crossed.toml dqsgate --corner ff_wcs --out build/crossed/dqsgate/ff_wcs -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+- ff_wcs: false_edges 0, edges_bl0 11.00, edges_bl1 19.00, closed_low 1, gate_dcd_ps -2.48, gate_delay_ps 71.39, gate_delay_fall_ps 68.91, rx_to_gated_ps 180.9, rx_to_dly_ps 443.6, close_ps 252.6, gate_idd_ua 123.5. Run: `signoff sim signoff/crossed.toml dqsgate --corner ff_wcs --out build/crossed/dqsgate/ff_wcs -j 1`, 2026-12-22 23:38 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case1_false_edges_bursts, met on the schematic: 0 edges (at most 0) at ff_wcs
   - signoff: row review2_case3_bl1, met on the schematic: 19 edges (at least 19, at most 19) at ff_wcs
   - signoff: row review2_case3_bl0, met on the schematic: 11 edges (at least 11, at most 11) at ff_wcs
@@ -254,13 +279,13 @@ All figures printed (one run a line):
 
 All figures printed (one run a line):
 
-- ss_cold: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ss_cold --out build/crossed/dqsopen/ss_cold -j 1`, 2026-12-22 19:37 UTC, commit 27b375c, exit 0.
+- ss_cold: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ss_cold --out build/crossed/dqsopen/ss_cold -j 1`, 2026-12-22 22:04 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ss_cold
-- ff_hot_lo: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ff_hot_lo --out build/crossed/dqsopen/ff_hot_lo -j 1`, 2026-12-22 19:38 UTC, commit 27b375c, exit 0.
+- ff_hot_lo: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ff_hot_lo --out build/crossed/dqsopen/ff_hot_lo -j 1`, 2026-12-22 23:41 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_hot_lo
-- ss_bcs: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ss_bcs --out build/crossed/dqsopen/ss_bcs -j 1`, 2026-12-22 19:41 UTC, commit 27b375c, exit 0.
+- ss_bcs: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ss_bcs --out build/crossed/dqsopen/ss_bcs -j 1`, 2026-12-22 23:41 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ss_bcs
-- ff_wcs: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ff_wcs --out build/crossed/dqsopen/ff_wcs -j 1`, 2026-12-22 19:41 UTC, commit 27b375c, exit 0.
+- ff_wcs: false_edges 0, edges_bl0 11.00. Run: `signoff sim signoff/crossed.toml dqsopen --corner ff_wcs --out build/crossed/dqsopen/ff_wcs -j 1`, 2026-12-22 23:41 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case1_false_edges, met on the schematic: 0 edges (at most 0) at ff_wcs
 
 ## dqsdelay (dqs_delay)
@@ -296,16 +321,16 @@ All figures printed (one run a line):
 
 | check | bar | source | ss_cold | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| q stable >= 4 ns of 5 (R11): `q_stable_min_ns` | >= 4 | signoff/coir.toml, row review_r11_q_stable | 2000000000 met | 4.51 met | 4.25 met | 4.59 met |
-| last word of a burst written (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word_bursts | 1 met | 1 met | 1 met | 1 met |
-| wr pulse at least 300 ps: `wr_width_ns` | >= 0.3 | docs/interfaces.md (deser2to8.wr) | 1000000000 met | 0.65 met | 0.664 met | 0.643 met |
-| wr rises after q has settled: `wr_setup_ns` | >= 0 | docs/interfaces.md (deser2to8.wr) | 1000000000 met | 0.202 met | 0.325 met | 0.18 met |
-| wr falls at least 1 ns before q next changes: `wr_margin_ns` | >= 1 | docs/interfaces.md (deser2to8.wr) | 1000000000 met | 4.09 met | 3.92 met | 4.13 met |
-| words_ok = words_sent: every word right | | benches/deser2to8/deser.sp (R3) | 0 **missed** | 16.00 met | 16.00 met | 16.00 met |
+| q stable >= 4 ns of 5 (R11): `q_stable_min_ns` | >= 4 | signoff/coir.toml, row review_r11_q_stable | not measured | 4.51 met | 4.25 met | 4.59 met |
+| last word of a burst written (case 2): `last_word_ok` | >= 1 | signoff/coir.toml, row review2_case2_last_word_bursts | not measured | 1 met | 1 met | 1 met |
+| wr pulse at least 300 ps: `wr_width_ns` | >= 0.3 | docs/interfaces.md (deser2to8.wr) | not measured | 0.65 met | 0.664 met | 0.643 met |
+| wr rises after q has settled: `wr_setup_ns` | >= 0 | docs/interfaces.md (deser2to8.wr) | not measured | 0.202 met | 0.325 met | 0.18 met |
+| wr falls at least 1 ns before q next changes: `wr_margin_ns` | >= 1 | docs/interfaces.md (deser2to8.wr) | not measured | 4.09 met | 3.92 met | 4.13 met |
+| words_ok = words_sent: every word right | | benches/deser2to8/deser.sp (R3) | not measured | 16.00 met | 16.00 met | 16.00 met |
 
 All figures printed (one run a line):
 
-- ss_cold: frame_ok_d0 0, frame_ok_d63 1, misframed_d0 0, misframed_d63 0, words_bad_d0 8, words_bad_d63 8, words_ok 0, words_sent 16.00, words_read 0, last_word_ok 1, q_stable_min_ns 2000000000, q_change_early_ns 1000000000, q_change_late_ns -1000000000, wr_margin_ns 1000000000, wr_setup_ns 1000000000, wr_width_ns 1000000000, release_ns 1000000000, dly_min_ns 0, dly_max_ns 0, t_sclk_ps 0, idd_ua 0. Run: `signoff sim signoff/crossed.toml deser --corner ss_cold --out build/crossed/deser/ss_cold -j 1`, 2026-12-22 19:48 UTC, commit 27b375c, exit 1.
+- ss_cold: no figure printed. Run: `signoff sim signoff/crossed.toml deser --corner ss_cold --out build/crossed/deser/ss_cold -j 1`, 2026-12-22 19:48 UTC, commit 27b375c, exit 1.
   - signoff: deser ss_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
   - signoff: row review_r11_q_stable, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
   - signoff: row review_l5_frame_code0, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 29 more; see build/crossed/deser/ss_cold/spec/deser/ss_cold/run.log
@@ -339,14 +364,13 @@ All figures printed (one run a line):
 
 All figures printed (one run a line):
 
-- ss_cold: last_word_ok 1, words_ok 0, words_sent 4, words_read 0, wr_end_ns 0, wr_margin_ns 1000000000, wr_setup_ns 1000000000, wr_width_ns 1000000000, dly_min_ns 0, dly_max_ns 0, dly_first_err_ps 0. Run: `signoff sim signoff/crossed.toml deserlast --corner ss_cold --out build/crossed/deserlast/ss_cold -j 1`, 2026-12-22 19:55 UTC, commit 27b375c, exit 1.
-  - signoff: deserlast ss_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 28 more; see build/crossed/deserlast/ss_cold/spec/deserlast/ss_cold/run.log
-  - signoff: row review2_case2_last_word, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 28 more; see build/crossed/deserlast/ss_cold/spec/deserlast/ss_cold/run.log
-- ff_hot_lo: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 0.598, wr_margin_ns 4.09, wr_setup_ns 0.203, wr_width_ns 0.652, dly_min_ns 0.231, dly_max_ns 0.666, dly_first_err_ps 2.35. Run: `signoff sim signoff/crossed.toml deserlast --corner ff_hot_lo --out build/crossed/deserlast/ff_hot_lo -j 1`, 2026-12-22 19:55 UTC, commit 27b375c, exit 0.
+- ss_cold: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 1.72, wr_margin_ns 3.9, wr_setup_ns 0.356, wr_width_ns 0.657, dly_min_ns 0.339, dly_max_ns 1.04, dly_first_err_ps 3.47. Run: `signoff sim signoff/crossed.toml deserlast --corner ss_cold --out build/crossed/deserlast/ss_cold -j 1`, 2026-12-22 21:41 UTC, commit 93a63d2, exit 0.
+  - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ss_cold
+- ff_hot_lo: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 0.598, wr_margin_ns 4.09, wr_setup_ns 0.203, wr_width_ns 0.652, dly_min_ns 0.231, dly_max_ns 0.666, dly_first_err_ps 2.37. Run: `signoff sim signoff/crossed.toml deserlast --corner ff_hot_lo --out build/crossed/deserlast/ff_hot_lo -j 1`, 2026-12-22 21:52 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ff_hot_lo
-- ss_bcs: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 1.64, wr_margin_ns 3.93, wr_setup_ns 0.326, wr_width_ns 0.669, dly_min_ns 0.347, dly_max_ns 1.02, dly_first_err_ps 3.35. Run: `signoff sim signoff/crossed.toml deserlast --corner ss_bcs --out build/crossed/deserlast/ss_bcs -j 1`, 2026-12-22 19:56 UTC, commit 27b375c, exit 0.
+- ss_bcs: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 1.64, wr_margin_ns 3.93, wr_setup_ns 0.326, wr_width_ns 0.669, dly_min_ns 0.347, dly_max_ns 1.02, dly_first_err_ps 3.35. Run: `signoff sim signoff/crossed.toml deserlast --corner ss_bcs --out build/crossed/deserlast/ss_bcs -j 1`, 2026-12-22 21:59 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ss_bcs
-- ff_wcs: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 0.29, wr_margin_ns 4.13, wr_setup_ns 0.18, wr_width_ns 0.643, dly_min_ns 0.185, dly_max_ns 0.55, dly_first_err_ps 2.05. Run: `signoff sim signoff/crossed.toml deserlast --corner ff_wcs --out build/crossed/deserlast/ff_wcs -j 1`, 2026-12-22 19:57 UTC, commit 27b375c, exit 0.
+- ff_wcs: last_word_ok 1, words_ok 4, words_sent 4, words_read 4, wr_end_ns 0.29, wr_margin_ns 4.13, wr_setup_ns 0.18, wr_width_ns 0.647, dly_min_ns 0.185, dly_max_ns 0.55, dly_first_err_ps 2.05. Run: `signoff sim signoff/crossed.toml deserlast --corner ff_wcs --out build/crossed/deserlast/ff_wcs -j 1`, 2026-12-22 22:04 UTC, commit 93a63d2, exit 0.
   - signoff: row review2_case2_last_word, met on the schematic: 1 1 = met (at least 1) at ff_wcs
 
 ## deskew (deskew)

@@ -1859,6 +1859,19 @@ docs/crossed-corners.md is the table. What failed, and what became of it (one no
   ff_hot_lo: listed (crossed-dfe).
 - rx_amp: the pole the samplers see above 400 MHz at ff, ff_hot_lo and ss_bcs: listed (crossed-rx_amp).
 
+## crossed table: which runs it holds, and runs voided by the lead
+- docs/crossed-corners.md (written by benches/crossed/table.py, 2026-12-23 about 00:00 UTC) takes each
+  bench's latest log: dfeamp, dqsrx, dqsopen, deserlast and dqsgate at ss_cold were rerun on the merged
+  branch (commits 4e644de..93a63d2, 21:16..23:58 UTC); the other benches' logs are the runs of 27b375c.
+- Voided by the lead, not by the design: to give the CI run of 93a63d2 the machine, the lead stopped the
+  crossed runs' processes (SIGSTOP) at 22:37 UTC for about 65 minutes; signoff's 1800 s time-out then failed
+  eight runs (dqsopen at ff_hot_lo, ss_bcs, ff_wcs, dqsgate at ss_cold, ff_hot_lo, ss_bcs, deser at ss_cold,
+  ff_hot_lo, ss_bcs; their logs are not kept in the table). dqsopen and dqsgate at ss_cold were rerun and met;
+  for dqsgate at ff_hot_lo and ss_bcs and deser at ff_hot_lo, ss_bcs and ff_wcs the table holds the runs of
+  27b375c (met; the deser bench's rshunt line came after them). deser at ss_cold in the table is the failed
+  run of 27b375c (no operating point); with the bench's rshunt it met every row there (the deser note above
+  this section's end, runs of 8d1356c on branch h5/deser), but that run is not in the table.
+
 ## rx_amp: the running pole rose with the dfe's third pass (listed, not mended)
 - Symptom: bw_run_mhz 391 / 342 / 443 at tt / ss / ff, 437 at ff_hot_lo and 434 at ss_bcs against
   docs/interfaces.md's 320 MHz +-25 % (`signoff sim signoff/crossed.toml amp --corner C`, commit 27b375c,
