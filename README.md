@@ -57,6 +57,14 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
+Latest clean-clone run, of commit 93a63d2 (2026-12-22 22:07..23:58 UTC, /tmp/ci.Vaxf, empty HOME, ../shared
+beside the clone; crossed-corner runs shared the machine for parts of it): rc 0, SIGNOFF OPEN, 6657 s (111
+minutes) and 13.1 CPU hours, spec 6054 s, faults 568 s (5 of 5). The strobe receiver's output inverter changed
+in it (issue 5), so the lane retrained: 0 errors in 512 bits and 0 in the 256-bit stream at tt / ss / ff, eye
+138.6 / 94.7 / 163.4 mV, energy 2.682 pJ/bit at tt, model_agreement 52.3 / 50.6 / 59.8 %, timing_margin
+0.136 / 0.046 / 0.19 UI, voltage_margin 216.5 / 144.2 / 276 mV. The table below keeps the run of 347833f
+where this paragraph does not give a figure.
+
 Figures from the clean-clone run of `.ci/run` on commit 347833f (2026-12-22 06:15..07:28 UTC, /tmp/ci.bmUl,
 empty HOME, ../shared beside the clone, the three corners and every bench side by side on 8 cores; other
 runs shared the machine for its first 14 minutes) unless a row names another run. Schematic netlists; no
