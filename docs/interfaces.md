@@ -88,7 +88,7 @@ The reference stays on while `en` = 0; `en` = 0 turns the three outputs off. Out
 | `dfe.wt[2:0]` | the dumped charge, 0 none (dump paths open), k selects k flying-capacitor units of 18.9 fF (step 41..245 mV over wt 1..7 at tt, 27..174 at ss, 35..223 at ff, monotonic; third pass, `signoff sim ... dfe`, 2026-12-20, branch h/dfe), 7 largest |
 | `dfe.trim_e[5:0]`, `trim_o[5:0]` | sign-magnitude: bit 5 is the sign (1 moves the latch's threshold up, so it needs a more positive `inp - inn` to decide 1), bits 4..0 the magnitude; range >= +-40 mV, step <= 3 mV at the sampler input. The third pass trims with binary-weighted NMOS varactors on the first stage's integrating nodes: 62.7 / 57.4 / 68.6 mV, largest step 2.38 / 2.52 / 2.59 mV (tt / ss / ff, `signoff sim ... dfe`, 2026-12-20, branch h/dfe) |
 | `deskew.code[5:0]` | per-bit clock delay, 0 shortest; monotonic on the bench's 50 fF loads. With this bit's samplers and 2:8 as its loads, the delay steps back at the first coarse boundary (code 15 to 16) at tt and ss |
-| `dqs_delay.code[6:0]` | strobe delay, 0 shortest, monotonic |
+| `dqs_delay.code[6:0]` | strobe delay, 0 shortest; monotonic at tt and ff; at ss the top codes are not (smallest step -9.2 ps, duty-cycle change -162.7 ps), and at ss, 1.14 V, -40 C edges are lost from code 115 (cells/dqs_delay.sp, header; signoff/pending, crossed-dqs_delay) |
 | `dqs_gate.bl[5:0]` | the burst's length in BL16 units less one: 0 is one BL16 read (8 tCK of data), 63 is 64 of them (a 64-wclk tracking burst) |
 
 ## Clocks and framing
