@@ -1,7 +1,8 @@
 * dqs_delay: the byte's strobe-centring delay line of COIR (current-starved, 7-bit code), second cut.
 *
-* What it does: delays the gated strobe by one of 128 codes, 0 shortest, monotonic, for both edges. Two
-* identical current-starved stages in series, each a loaded node, its sense inverter and a flip:
+* What it does: delays the gated strobe by one of 128 codes, 0 shortest, for both edges; monotonic at tt and
+* ff, not at ss's top codes and edges lost at ss_cold (Not met, below). Two identical current-starved
+* stages in series, each a loaded node, its sense inverter and a flip:
 *   in -> S1 -> y1 -> se1 -> s1 -> fl1 -> f1 -> S2 -> y2 -> se2 -> s2 -> fl2 -> out
 * y1 falls on the strobe's rising edge while y2 rises (y2 is anti-phase to y1: se1, fl1 and S2 are three
 * inversions), and the other way round on the falling edge. Each node ramps on a mirrored current (NMOS
