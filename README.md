@@ -57,10 +57,11 @@ The contract between the blocks (ports, levels, codes, timing, the strobe path's
 
 ## Results
 
-Latest clean-clone run, of commit 93a63d2 (2026-12-22 22:07..23:58 UTC, /tmp/ci.Vaxf, empty HOME, ../shared
-beside the clone; crossed-corner runs shared the machine for parts of it): rc 0, SIGNOFF OPEN, 6657 s (111
-minutes) and 13.1 CPU hours, spec 6054 s, faults 568 s (5 of 5). The strobe receiver's output inverter changed
-in it (issue 5), so the lane retrained: 0 errors in 512 bits and 0 in the 256-bit stream at tt / ss / ff, eye
+Latest clean-clone run, of commit c7a7ab3 (2026-12-23 07:27..09:17 UTC, /tmp/ci.IEbY, empty HOME, ../shared
+beside the clone, nothing else running): rc 0, SIGNOFF OPEN, 6570 s (110 minutes) and 13.5 CPU hours, spec
+6043 s, faults 495 s (5 of 5); over the 60 minutes and 6 CPU hours set for CI (signoff/pending, ci-time). It
+printed the same figures as the run of 93a63d2 (2026-12-22, /tmp/ci.Vaxf), the first after the strobe
+receiver's output inverter changed (issue 5) and the lane retrained: 0 errors in 512 bits and 0 in the 256-bit stream at tt / ss / ff, eye
 138.6 / 94.7 / 163.4 mV, energy 2.682 pJ/bit at tt, model_agreement 52.3 / 50.6 / 59.8 %, timing_margin
 0.136 / 0.046 / 0.19 UI, voltage_margin 216.5 / 144.2 / 276 mV. The table below keeps the run of 347833f
 where this paragraph does not give a figure.
